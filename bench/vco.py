@@ -1,6 +1,7 @@
 """Ring VCO bench: every band at both ends of the control range, in one ngspice session."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,8 +12,17 @@ BANDS = 32
 VCTRL = (0.20, 0.45)
 TARGETS_MHZ = (737.28, 614.4, 491.52)
 SKIP = 1
-PERIODS = 5
+PERIODS = 3
 STEPS_PER_PERIOD = 50
+
+# At -40 C trap stops on the time step at static bias nodes (xbias.enb, xbias.gp, ibn_vco) in a few
+# bands at 0.20 V, and Gear at the same tolerances in others. The points that stop run again with
+# Gear and a looser current tolerance, which ran every such point and moved no frequency by more than
+# 0.01 %.
+OPTIONS = (
+    "method=trap chgtol=1e-17 trtol=3 vntol=1e-5 gmin=1e-15",
+    "method=gear chgtol=1e-17 trtol=3 abstol=1e-10 vntol=1e-5 gmin=1e-15",
+)
 
 # Each run lasts SKIP + PERIODS + 1.5 periods of a floor under every corner's frequency:
 # FLOOR_MHZ * (1 + code / FLOOR_SPAN) * (1 + FLOOR_TUNE * (vctrl - 0.2)). A band slower than its
@@ -156,10 +166,30 @@ def interpolate(x0, y0, x1, y1, x):
 
 # ---- deck ---------------------------------------------------------------------------------------
 
-def deck(header, netlist, vdd):
-    codes = " ".join(str(code) for code in range(BANDS))
-    levels = " ".join(f"{vctrl:.2f}" for vctrl in VCTRL)
-    periods = SKIP + PERIODS + 1.5
+def point_span(code, vctrl):
+    """Largest step and stop time of one point's transient."""
+    period = 1 / (FLOOR_MHZ * 1e6 * (1 + code / FLOOR_SPAN) * (1 + FLOOR_TUNE * (vctrl - VCTRL[0])))
+    return period / STEPS_PER_PERIOD, (SKIP + PERIODS + 1.5) * period
+
+
+def point_lines(code, vctrl, vdd):
+    """Control lines that run one band at one control voltage, write its waveform and say how far the
+    transient got."""
+    step, stop = point_span(code, vctrl)
+    lines = [f"* band {code} at {vctrl:.2f} V"]
+    lines += [f"alter Vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+    lines += [
+        f"alter Vctrl dc = {vctrl:.2f}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata point-{code}-{vctrl:.2f}.txt v(outp) i(Vvco)",
+        "let reached = time[length(time) - 1]",
+        f"echo point {code} {vctrl:.2f} reached $&reached",
+    ]
+    return lines
+
+
+def deck(header, netlist, vdd, points, options=OPTIONS[0]):
+    control = "\n".join(line for code, vctrl in points for line in point_lines(code, vctrl, vdd) + [""])
     return f"""coot-pointer ring VCO band sweep
 .include {header}
 .include {netlist}
@@ -168,7 +198,7 @@ def deck(header, netlist, vdd):
 * The kit's charges are far below the default chgtol, so the step control would pass over the
 * output edges and Newton then fails. The looser vntol and smaller gmin let the operating point
 * converge at the cold corners.
-.option method=trap chgtol=1e-17 trtol=3 vntol=1e-5 gmin=1e-15
+.option {options}
 
 * supplies, the VCO on its own
 Vdd vdd 0 {{vdd}}
@@ -223,24 +253,8 @@ Cw_pd_ckb pd_ckb 0 {{cwire}}
 .save v(outp) i(Vvco)
 
 .control
-let vh = {vdd}
-foreach code {codes}
-  let c = $code
-  alter Vb4 dc = vh*floor(c/16)
-  alter Vb3 dc = vh*(floor(c/8) - 2*floor(c/16))
-  alter Vb2 dc = vh*(floor(c/4) - 2*floor(c/8))
-  alter Vb1 dc = vh*(floor(c/2) - 2*floor(c/4))
-  alter Vb0 dc = vh*(c - 2*floor(c/2))
-  foreach level {levels}
-    alter Vctrl dc = $level
-    let period = 1/({FLOOR_MHZ:g}e6*(1 + c/{FLOOR_SPAN:g})*(1 + {FLOOR_TUNE:g}*($level - {VCTRL[0]:g})))
-    let tstop = {periods:g}*period
-    let tmax = period/{STEPS_PER_PERIOD}
-    tran $&tmax $&tstop 0 $&tmax
-    set name = point-{{$code}}-{{$level}}.txt
-    wrdata $name v(outp) i(Vvco)
-  end
-end
+{control}
+rusage
 .endc
 .end
 """
@@ -268,6 +282,62 @@ def measure(folder, vdd):
     return frequencies, powers
 
 
+def stopped_points(text, points):
+    """Points whose transient ended short of its stop time, from the lines that the sweep echoes."""
+    reached = {}
+    for code, vctrl, when in re.findall(r"^point (\d+) ([0-9.]+) reached ([-+0-9.eE]+)\s*$", text, re.M):
+        reached[(int(code), round(float(vctrl), 2))] = float(when)
+    stopped = []
+    for point in points:
+        if point not in reached:
+            raise SpiceError(f"the sweep did not report band {point[0]} at {point[1]:.2f} V")
+        if reached[point] < point_span(*point)[1] * (1 - 1e-6):
+            stopped.append(point)
+    return stopped
+
+
+def unsettled(folder, points, vdd):
+    """Points whose waveform is missing or too short for a frequency, as a run that stopped leaves them."""
+    left = []
+    for code, vctrl in points:
+        try:
+            data = read_table(Path(folder) / f"point-{code}-{vctrl:.2f}.txt", ["outp", "ivco"])
+            frequency(data["time"], data["outp"], vdd / 2)
+        except (SpiceError, ValueError):
+            left.append((code, vctrl))
+    return left
+
+
+def sweep(header, netlist, vdd, folder):
+    """Every point under the first options, then the points that stopped on the time step under the
+    next. Returns the CPU seconds and the points that needed each later pass."""
+    points = [(code, vctrl) for code in range(BANDS) for vctrl in VCTRL]
+    cpu, reruns = 0.0, []
+    for attempt, options in enumerate(OPTIONS):
+        start = os.times()
+        try:
+            run(deck(header, netlist, vdd, points, options), folder, f"vco_bands{attempt}", minutes=55)
+            stopped = None
+        except SpiceError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            stopped = error
+        end = os.times()
+        cpu += (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        log = (Path(folder) / f"vco_bands{attempt}.log").read_text()
+        left = unsettled(folder, points, vdd)
+        left += [point for point in stopped_points(log, points) if point not in left]
+        if not left:
+            return cpu, reruns
+        if stopped is None:
+            raise SpiceError(f"no frequency at {left[:4]} although the run did not stop")
+        if attempt + 1 == len(OPTIONS):
+            raise SpiceError(f"{len(left)} points still stop on the time step: {left[:4]} ({stopped})")
+        reruns.append(left)
+        points = left
+    raise SpiceError("no integration options to run")
+
+
 def main():
     header, netlist, folder = environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -277,7 +347,10 @@ def main():
     for old in folder.glob("point-*.txt"):
         old.unlink()
 
-    text, cpu = run(deck(header, netlist, vdd), folder, "vco_bands")
+    cpu, reruns = sweep(header, netlist, vdd, folder)
+    for points in reruns:
+        print(f"vco bench: {len(points)} points stopped on the time step and ran again with Gear: "
+              + ", ".join(f"band {code} at {vctrl:.2f} V" for code, vctrl in points), file=sys.stderr)
     frequencies, powers = measure(folder, vdd)
     figures = summary(frequencies)
 
@@ -291,6 +364,7 @@ def main():
         figures[f"band_{int(target)}"] = band
         figures[f"vctrl_{int(target)}"] = vctrl
     figures["cpu_s_per_point"] = cpu / (BANDS * len(VCTRL))
+    figures["rerun_points"] = sum(len(points) for points in reruns)
 
     for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "overlap_min_band", "band_step_max_pct",
                  "band_step_max_band", "band_step_min_pct", "tune_min_pct", "kv_mhz_per_v", "power_mw"):
@@ -299,6 +373,7 @@ def main():
         print(f"band_{int(target)} = {figures[f'band_{int(target)}']}")
         print(f"vctrl_{int(target)} = {figures[f'vctrl_{int(target)}']:.3f}")
     print(f"cpu_s_per_point = {figures['cpu_s_per_point']:.3g}")
+    print(f"rerun_points = {figures['rerun_points']}")
     for code in range(BANDS):
         print(f"band {code:2d}: {frequencies[code][0]:7.1f} {frequencies[code][1]:7.1f} MHz, "
               f"{powers[code][0]:5.2f} {powers[code][1]:5.2f} mW", file=sys.stderr)

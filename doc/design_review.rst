@@ -206,3 +206,68 @@ sound.
        Kv/f. The budget lines become 9 and 8 µs.
      - Model start-up case.
      - not built
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read from its netlists, decks, cost record and open items, and one DTC
+deck was rerun at tt to time it. Six faults stood between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 18
+     - The DTC trim is too narrow. At tt the line spans 2.04 to 2.21 ns at the fastest gain code and
+       reaches 2.4 ns near code 205, because the cell is mostly fixed gate delay. No code gives the
+       1.354 ns full scale of 737.28 MHz, so the loop can't start in lock there.
+     - high
+     - The current-set ramp is at least 80 % of the cell at the 2.4 ns trim, and the trim spans
+       1.2 ns or less to 2.4 ns or more at every corner.
+     - ``dtc`` bench, with the project's own row ``dtc_range_min`` (``dtc.range_min_ns`` ≤ 1.2)
+       beside the three locked rows.
+     - RUN_18
+   * - 19
+     - The settling run used a behavioural DTC, where the specification allows only the oscillator and
+       dividers to be behavioural.
+     - high
+     - Transistor DTC in the settling run, with the time step growing between its edges.
+     - ``loop`` bench at every corner; the lock figure in the README names that run.
+     - RUN_19
+   * - 20
+     - Benches end at their time limits: ``dtc`` and ``cycles`` finished no corner, ``vco`` stopped at
+       -40 °C on the time step and ``loop`` stopped at ff in its fit. A time-out is a failed check.
+     - high
+     - Bench costs cut from the measured unit costs (trim from few probes, taps from few edges, KLU,
+       larger steps where accuracy holds), and Gear integration for the VCO sweep.
+     - CI prints each bench's time; a comparison of the cheap and the slow DTC measurement on one
+       seed.
+     - RUN_20
+   * - 21
+     - The loop was sized on a guessed oscillator gain. The 737.28 MHz band tunes at 790 MHz/V against
+       350 to 530 MHz/V, and Icp·R1 moves 0.80 to 1.31 with the PTAT bias, so crossover and margin
+       drift with corner and band.
+     - high
+     - Icp sized from the measured gain of each band at each corner, or Icp·R1 made to track 1/Kv.
+     - Model rows ``bw_min``, ``bw_max`` and ``phase_margin`` at every corner and band.
+     - not built
+   * - 22
+     - Testbenches were written as Python strings, so a designer can't read or rerun one without the
+       script, and five scripts carried their own copy of the edge helpers.
+     - medium
+     - Plain decks ``bench/tb_*.sp`` and one measurement module with tests.
+     - Reading; the duplicate report.
+     - not done
+   * - 23
+     - The divider bench stays outside CI at 14 to 23 minutes a corner, so its count rows are checked
+       by hand only.
+     - medium
+     - A cheaper divider bench, or its count check inside the ``cycles`` run.
+     - CI log.
+     - not done

@@ -44,7 +44,7 @@ def test_frequency_of_a_clean_clock():
     times, volts = sine(737.28e6, 12e-9, 6000)
     hertz, start, stop = vco.frequency(times, volts, 0.35)
     assert hertz == pytest.approx(737.28e6, rel=1e-4)
-    assert stop - start == pytest.approx(5 / 737.28e6, rel=1e-4)
+    assert stop - start == pytest.approx(vco.PERIODS / 737.28e6, rel=1e-4)
 
 
 def test_frequency_uses_the_settled_periods():
@@ -208,10 +208,53 @@ def test_interpolate():
 
 # ---- deck ----
 
-def test_deck_sweeps_every_band_in_one_session():
-    text = vco.deck("header.spice", "cells.spice", 0.7)
-    assert text.count(".control") == 1
-    assert "foreach code " + " ".join(str(k) for k in range(32)) in text
-    assert "foreach level 0.20 0.45" in text
-    assert ".include header.spice" in text and ".include cells.spice" in text
-    assert "Xbias vdd 0 vdd " in text
+
+
+# ---- deck and reruns ----
+
+def test_deck_runs_the_points_it_is_given_under_its_options():
+    text = vco.deck("header.spice", "cells.spice", 0.7, [(3, 0.20), (17, 0.45)], "method=gear abstol=1e-10")
+    assert ".option method=gear abstol=1e-10" in text
+    assert text.count("tran ") == 2
+    assert "wrdata point-3-0.20.txt" in text and "wrdata point-17-0.45.txt" in text
+    # band 17 is 10001 in binary
+    block = text[text.index("* band 17"):]
+    assert "alter Vb4 dc = 0.7" in block and "alter Vb3 dc = 0" in block and "alter Vb0 dc = 0.7" in block
+
+
+def test_point_runs_long_enough_for_the_measured_periods():
+    lines = vco.point_lines(0, 0.20, 0.7)
+    words = [line for line in lines if line.startswith("tran ")][0].split()
+    step, stop = float(words[1]), float(words[2])
+    period = 1 / (vco.FLOOR_MHZ * 1e6)
+    assert stop == pytest.approx((vco.SKIP + vco.PERIODS + 1.5) * period, rel=1e-3)
+    assert step == pytest.approx(period / vco.STEPS_PER_PERIOD, rel=1e-3)
+
+
+def test_unsettled_finds_short_and_missing_points(tmp_path):
+    times, volts = square(500e6, 0.5, 12e-9, 1e-12, delay=0.2e-9)
+    good = "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times, volts))
+    short = "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times[:2500], volts[:2500]))
+    (tmp_path / "point-0-0.20.txt").write_text(good)
+    (tmp_path / "point-0-0.45.txt").write_text(short)
+    points = [(0, 0.20), (0, 0.45), (1, 0.20)]
+    assert vco.unsettled(tmp_path, points, 0.7) == [(0, 0.45), (1, 0.20)]
+
+
+def test_stopped_points_compare_the_end_with_the_stop_time():
+    points = [(3, 0.20), (3, 0.45), (4, 0.20)]
+    stops = {point: vco.point_span(*point)[1] for point in points}
+    log = "\n".join([
+        f"point 3 0.20 reached {0.4 * stops[(3, 0.20)]:.6e}",
+        "doAnalyses: TRAN:  Timestep too small",
+        f"point 3 0.45 reached {stops[(3, 0.45)]:.6e}",
+        f"point 4 0.20 reached {0.999 * stops[(4, 0.20)]:.6e}",
+    ])
+    assert vco.stopped_points(log, points) == [(3, 0.20), (4, 0.20)]
+    assert vco.stopped_points(log, [(3, 0.45)]) == []
+
+
+def test_a_point_that_never_reports_fails():
+    log = f"point 3 0.20 reached {vco.point_span(3, 0.20)[1]:.6e}\n"
+    with pytest.raises(vco.SpiceError, match="band 5"):
+        vco.stopped_points(log, [(3, 0.20), (5, 0.45)])
