@@ -13,6 +13,7 @@ from spicerun import SpiceError, environment, read_table, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# frequency plan
 FREF = 26e6
 TREF = 1 / FREF
 N = 28
@@ -21,35 +22,35 @@ BITS = 20
 FVCO = FREF * (N + F / (1 << BITS))
 TVCO = 1 / FVCO
 
+# loop settings
 CYCLES = 10
 TRIM_CODE = 16
-# Icp is trimmed per corner to hold the loop gain of the plan (110 uA at 440 MHz/V). At the gain of
-# the measured VCO the error would otherwise cross the pump's balance point within ten cycles.
+EDGE = 25e-12
+# Icp is set from the measured VCO gain to the plan's loop gain (110 uA at 440 MHz/V), as the chip
+# trims it. At 110 uA and 810 MHz/V the error crossed the pump's balance point within eight cycles.
 LOOP_GAIN = 110e-6 * 440e6
 ICP_UNIT = 10e-6
-EDGE = 25e-12
-# refd is placed this far ahead of the divider at the first counted edge, or behind it when the
-# oscillator runs fast, so that the drift adds to the error and the sign stays clear
+
+# The first counted refd edge comes this far ahead of the divider edge, or behind it when the VCO runs
+# fast, so that the drift of the VCO carries the error away from zero.
 START_ERROR = 100e-12
-# vctrl is read over a VCO period this far before the first edge of a pair and after the second, where
-# the pump pulses (PFD reset delay 60 to 120 ps and the output drivers) are over
+
+# vctrl windows, clear of the pump pulses
 PUMP_BEFORE = 100e-12
 PUMP_AFTER = 400e-12
 
-# The kit's device charges are far below the default chgtol, so the step would grow through the
-# edges until Newton fails. rshunt gives the latches of the PFD an operating point at ff.
+# The kit's device charges are far below the default chgtol, so the step would grow through each edge
+# until Newton fails. rshunt gives the divider's dynamic nodes an operating point.
 OPTIONS = "method=trap chgtol=1e-17 trtol=3 rshunt=1e10"
 MAX_STEP = TVCO / 50
-# a fit deck that still stops on the time step runs once more at the finer step
 FINE_STEP = 5e-12
 
 # The mmd gives its first edge one VCO period after it leaves reset, and that edge clocks the first
-# addition. The ring has run ten periods by then, so its period is measured before the reference
-# is placed.
+# addition. The ring has settled by then, so its period is known when the reference is placed.
 RELEASE = 15e-9
 KICK = "pwl(0 0 10p 20m 60p 20m 70p 0)"
 
-# band search at the preset control voltage, as the chip's own band search does it
+# band search at the preset voltage, as the chip does it
 BAND_VCTRL = 0.32
 SEARCH_STOP = 15e-9
 LOCK_STOP = 20e-9
@@ -57,14 +58,14 @@ SETTLE = 4e-9
 LOCK_STEP = 0.01
 NOMINAL_KV = 800e6
 
-# DTC trim: an 8 ns reference, each edge delayed by the code that the falling edge before it latched
+# DTC trim
 DTC_PERIOD = 8e-9
 DTC_FIRST = 1e-9
 DTC_GAINS = (0, 64)
 DTC_TRIES = 5
 RANGE_TARGET = TVCO * 511 / 512
-# a trim further off than this leaves a pattern of several picoseconds on the phase error, and the
-# run would not start in lock
+# A trim further off leaves a pattern of several picoseconds on the phase error, and the run would not
+# start in lock.
 RANGE_TOLERANCE = 0.01
 
 
@@ -699,10 +700,10 @@ def main():
     bench = Bench(header, netlist, folder)
     bench.compile_logic()
 
+    gain, (low, high) = bench.trim_dtc()
     band, f_band = bench.find_band()
     vctrl, slope = bench.find_lock(band, f_band)
     icp = icp_code(slope)
-    gain, (low, high) = bench.trim_dtc()
     span = high - low
     refd_delay = delay_at(dtc_code(F, 1), low, high)
     log(f"lock point: band {band}, {vctrl:.5f} V, {slope / 1e6:.0f} MHz/V, icp code {icp}; dtc gain {gain}, "

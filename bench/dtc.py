@@ -5,49 +5,57 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from collections import deque
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
-WORKERS = 1
+WORKERS = 4
 TARGET_NS = 2.4
-FIRST_GAIN = 205
 
-# DAC design constant: full source current over one gain step (330 uA / 1 uA)
-DAC_SPAN = 330
+# First trim probe by process corner. Near 2.4 ns the range grows by about 0.3 % a gain step, and the
+# starving devices leave saturation toward low codes, so later probes follow a secant instead.
+FIRST_GAIN = {"ss": 185, "tt": 209, "ff": 225}
+SLOPE = 0.003
 
-# Timing. The first two cycles are long so that a trim probe far from the target still measures.
-# The reference runs at 154 MHz instead of 26 MHz: 3.4 ns high covers the longest code, and 3.1 ns
-# low lets the falling edge reach tap16 and the fine stage settle within 0.1 mV after a new code.
+# Timing. The reference runs at 172 MHz instead of 26 MHz: 3.1 ns high covers the longest code, and
+# 2.7 ns low lets the falling edge reach tap16 (1.7 ns at ss) and a new code settle at the fine stage.
+# The second cycle of a trim run stays high for 4.2 ns so that a probe far from the target still reads.
 T0 = 2.0e-9
-LONG_PERIOD, LONG_HIGH = 8.6e-9, 5.5e-9
-PERIOD, HIGH = 6.5e-9, 3.4e-9
+PERIOD, HIGH = 5.8e-9, 3.1e-9
+PROBE_HIGH = 4.2e-9
 EDGE = 25e-12
 CODE_SETTLE = 50e-12
 
-# The kit card stops larger steps with "timestep too small"; a seed that still stops reruns at 1 ps.
-STEPS = ("2p", "1p")
+# The kit card stops larger steps with "timestep too small"; a run that still stops reruns at 3 ps.
+STEPS = ("6p", "3p")
 
 
-def code_sequence():
-    """Codes in edge order. The first edge runs on the reset code and the last repeats it."""
+def tap_codes():
+    """Trim run: the reset code, full code, then both ends of every tap in code order."""
     codes = [0, 511]
     for tap in range(15):
         codes += [32 * tap + 31, 32 * (tap + 1)]
-    codes += list(range(1, 31))
-    codes.append(0)
     return codes
 
 
-def edge_times(count):
-    """Rising reference edges: two long cycles, then short ones."""
-    times = [T0]
-    while len(times) < count:
-        times.append(times[-1] + (LONG_PERIOD if len(times) < 3 else PERIOD))
-    return times
+def fine_codes():
+    """Fine run on tap 0, ending on the reset code again to show drift."""
+    return list(range(32)) + [0]
+
+
+def edge_times(count, probe):
+    """Rising reference edges and their high times. In a trim run the second cycle stays high longer."""
+    times, highs, t = [], [], T0
+    for i in range(count):
+        high = PROBE_HIGH if probe and i == 1 else HIGH
+        times.append(t)
+        highs.append(high)
+        t += high + PERIOD - HIGH
+    return times, highs
 
 
 # ---- measurement -----------------------------------------------------------------------------
@@ -91,37 +99,39 @@ def delays_by_code(codes, delays):
     return first, drift
 
 
-def transfer(delay):
-    """Range, steps in code order and their parts from tap and fine delays (seconds in, ps out).
+def transfer(taps, fine):
+    """Range, steps in code order and their parts (seconds in, ps out).
 
-    The fine sweep runs on tap 0. Its steps are scaled to each tap's own fine full scale, because the
-    fine stage follows the pointer and only its gain may differ from tap to tap.
+    taps holds both ends of every tap (codes 32k and 32k + 31), fine the 32 fine codes on tap 0 from a
+    run of its own. The fine steps are scaled to each tap's own fine full scale, because the fine
+    stage follows the pointer and only its gain may differ from tap to tap.
     """
-    needed = [32 * k for k in range(16)] + [32 * k + 31 for k in range(16)] + list(range(32))
-    missing = [c for c in needed if c not in delay]
+    missing = [c for c in [32 * k for k in range(16)] + [32 * k + 31 for k in range(16)] if c not in taps]
+    missing += [f"fine {f}" for f in range(32) if f not in fine]
     if missing:
-        raise ValueError(f"codes {missing[:5]} not measured")
-    ps = {c: d * 1e12 for c, d in delay.items()}
-    fine = [ps[f] - ps[0] for f in range(32)]
-    fine_steps = [b - a for a, b in zip(fine, fine[1:])]
-    if fine[31] <= 0:
+        raise ValueError(f"not measured: {missing[:5]}")
+    tap = {c: d * 1e12 for c, d in taps.items()}
+    rel = [(fine[f] - fine[0]) * 1e12 for f in range(32)]
+    if rel[31] <= 0:
         raise ValueError("fine full scale is not positive")
+    fine_steps = [b - a for a, b in zip(rel, rel[1:])]
     steps, boundaries, cells = [], [], []
     for k in range(16):
-        scale = (ps[32 * k + 31] - ps[32 * k]) / fine[31]
+        scale = (tap[32 * k + 31] - tap[32 * k]) / rel[31]
         steps += [s * scale for s in fine_steps]
         if k < 15:
-            boundary = ps[32 * (k + 1)] - ps[32 * k + 31]
+            boundary = tap[32 * (k + 1)] - tap[32 * k + 31]
             boundaries.append(boundary)
-            cells.append(ps[32 * (k + 1)] - ps[32 * k])
+            cells.append(tap[32 * (k + 1)] - tap[32 * k])
             steps.append(boundary)
     return {
-        "range_ns": (ps[511] - ps[0]) / 1000,
+        "range_ns": (tap[511] - tap[0]) / 1000,
         "steps": steps,
         "boundaries": boundaries,
         "fine_steps": fine_steps,
         "cell_ps": sum(cells) / len(cells),
-        "fine_full_scale_ps": fine[31] * 32 / 31,
+        "fine_full_scale_ps": rel[31] * 32 / 31,
+        "fine_check_ps": abs(tap[31] - tap[0] - rel[31]),
     }
 
 
@@ -146,6 +156,7 @@ def trim_choice(probes, target_ns=TARGET_NS):
 
 
 def parse_probes(text):
+    """Trim probes (gain code to range in ns) and the code that the search chose."""
     probes = {}
     for code, r0, r511 in re.findall(r"^PROBE\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M):
         r0, r511 = float(r0), float(r511)
@@ -158,23 +169,42 @@ def parse_probes(text):
     return probes, int(float(chosen.group(1)))
 
 
+def analysis_seconds(text):
+    """CPU seconds that ngspice reports for its analyses."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise ValueError("ngspice reported no analysis time")
+    return float(found[-1])
+
+
 # ---- deck --------------------------------------------------------------------------------------
 
 def pwl(points):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def deck(header, netlist, seed, vdd, wave, step=STEPS[0]):
-    codes = code_sequence()
-    edges = edge_times(len(codes))
-    stop_full = edges[-1] + HIGH + 0.5e-9
-    stop_probe = edges[1] + LONG_HIGH
+def gain_bits(vdd, indent="", value="code"):
+    """Control lines that set the gain sources to the bits of a vector."""
+    lines = [f"{indent}let rest = {value}"]
+    for b in range(8):
+        lines += [
+            f"{indent}let volt = (rest - 2 * floor(rest / 2)) * {vdd}",
+            f"{indent}let rest = floor(rest / 2)",
+            f"{indent}alter vgain{b} dc = $&volt",
+        ]
+    return lines
+
+
+def deck(header, netlist, seed, vdd, wave, codes, gain=None, first_gain=120, step=STEPS[0]):
+    """One seed's deck. Without a gain it runs the trim search on codes 0 and 511 instead."""
+    probe = gain is None
+    edges, highs = edge_times(len(codes), probe)
+    stop = edges[-1] + highs[-1] + 0.3e-9
     half = vdd / 2
 
-    # reference: long cycles first, inverted by the kit inverter in front of the DTC
+    # reference: the kit inverter in front of the DTC inverts this source
     ref = [(0.0, vdd)]
-    for i, t in enumerate(edges):
-        high = LONG_HIGH if i < 2 else HIGH
+    for t, high in zip(edges, highs):
         ref += [(t - EDGE, vdd), (t, 0.0), (t + high - EDGE, 0.0), (t + high, vdd)]
 
     # code bits: the code for edge i+1 is applied just after edge i
@@ -193,13 +223,14 @@ def deck(header, netlist, seed, vdd, wave, step=STEPS[0]):
     code_ports = " ".join(f"code{i}" for i in range(8, -1, -1))
     lines = [
         f"* coot-pointer dtc bench, seed {seed}",
-        f".include {header}",
+        # ngspice keeps the first seed option it reads and the header sets seed=1, so this goes first
         f".option seed={seed}",
+        f".include {header}",
         f".include {netlist}",
         ".param mc=1",
-        ".option method=trap chgtol=1e-17 trtol=3",
+        ".option method=trap chgtol=1e-16 trtol=3",
         "",
-        "* supply and bias",
+        "* supply and bias, with the other two bias outputs loaded like their blocks",
         "Vdd vdd 0 {vdd}",
         "Ven en 0 {vdd}",
         "Xbias vdd 0 en ibn_cp ibn_dtc ibn_vco vpre ok bias",
@@ -218,7 +249,8 @@ def deck(header, netlist, seed, vdd, wave, step=STEPS[0]):
     for b, points in enumerate(bits):
         lines.append(f"Vcode{b} code{b} 0 pwl({pwl(points)})")
     for b in range(8):
-        lines.append(f"Vgain{b} gain{b} 0 0")
+        level = 0 if probe else vdd * ((gain >> b) & 1)
+        lines.append(f"Vgain{b} gain{b} 0 {level}")
     lines += [
         "",
         "* DTC loaded by the PFD",
@@ -232,74 +264,63 @@ def deck(header, netlist, seed, vdd, wave, step=STEPS[0]):
                 "up", "upb", "dn", "dnb", "lead", "wide"] + [f"code{b}" for b in range(9)] + [f"gain{b}" for b in range(8)]:
         lines.append(f"Cw_{net} {net} 0 {{cwire}}")
 
-    # Trim search. The first probe goes to the DAC model, range ~ 1/(span - code); later probes
-    # step inside the bracket found so far until two neighbouring codes straddle the target.
-    ctl = [
-        ".control",
-        f"let tgt = {TARGET_NS}e-9",
-        f"let span = {DAC_SPAN}",
-        f"let code = {FIRST_GAIN}",
-        "let lo = -1",
-        "let hi = 256",
-        "let n = 0",
-        "while n < 14",
-        "  let n = n + 1",
-        "  let rest = code",
-    ]
-    for b in range(8):
+    ctl = [".control"]
+    if probe:
+        # Trim search. Each probe reads codes 0 and 511 on the first two edges. The second probe
+        # assumes SLOPE, later ones follow the secant through the last two, always inside the bracket
+        # found so far, until neighbouring codes straddle the target.
         ctl += [
-            "  let volt = (rest - 2 * floor(rest / 2)) * " + f"{vdd}",
-            "  let rest = floor(rest / 2)",
-            f"  alter vgain{b} dc = $&volt",
+            f"let tgt = {TARGET_NS}e-9",
+            f"let code = {first_gain}",
+            "let lo = -1",
+            "let hi = 256",
+            "let pcode = -1",
+            "let prng = 0",
+            "let n = 0",
+            "while n < 14",
+            "  let n = n + 1",
+        ] + gain_bits(vdd, "  ") + [
+            f"  tran 20p {stop:.6e} 0 {step}",
+            "  let pr0 = -1",
+            "  let pr511 = -1",
+            f"  meas tran pr0 trig v(ref) val={half} rise=1 targ v(out) val={half} rise=1",
+            f"  meas tran pr511 trig v(ref) val={half} rise=2 targ v(out) val={half} rise=2",
+            "  echo PROBE $&code $&pr0 $&pr511",
+            "  let rng = pr511 - pr0",
+            "  if rng >= tgt",
+            "    let hi = code",
+            "  else",
+            "    let lo = code",
+            "  end",
+            "  if hi - lo <= 1",
+            "    break",
+            "  end",
+            f"  let next = ceil(code + (tgt - rng) / ({SLOPE} * rng))",
+            "  if pcode >= 0",
+            "    let next = floor((lo + hi) / 2)",
+            "    if rng <> prng",
+            "      let next = ceil(code + (tgt - rng) * (code - pcode) / (rng - prng))",
+            "    end",
+            "  end",
+            "  let pcode = code",
+            "  let prng = rng",
+            "  if next <= lo",
+            "    let next = lo + 1",
+            "  end",
+            "  if next >= hi",
+            "    let next = hi - 1",
+            "  end",
+            "  let code = next",
+            "end",
+            "echo CHOSEN $&hi",
         ]
-    ctl += [
-        f"  tran 20p {stop_probe:.6e} 0 {step}",
-        "  let pr0 = -1",
-        "  let pr511 = -1",
-        f"  meas tran pr0 trig v(ref) val={half} rise=1 targ v(out) val={half} rise=1",
-        f"  meas tran pr511 trig v(ref) val={half} rise=2 targ v(out) val={half} rise=2",
-        "  echo PROBE $&code $&pr0 $&pr511",
-        "  let rng = pr511 - pr0",
-        "  if rng >= tgt",
-        "    let hi = code",
-        "  else",
-        "    let lo = code",
-        "  end",
-        "  if hi - lo <= 1",
-        "    break",
-        "  end",
-        "  let next = ceil(span - (span - code) * rng / tgt)",
-        "  if n > 4",
-        "    let next = floor((lo + hi) / 2)",
-        "  end",
-        "  if next <= lo",
-        "    let next = lo + 1",
-        "  end",
-        "  if next >= hi",
-        "    let next = hi - 1",
-        "  end",
-        "  let code = next",
-        "end",
-        "echo CHOSEN $&hi",
-        "if hi < 256",
-        "  let rest = hi",
-    ]
-    for b in range(8):
-        ctl += [
-            "  let volt = (rest - 2 * floor(rest / 2)) * " + f"{vdd}",
-            "  let rest = floor(rest / 2)",
-            f"  alter vgain{b} dc = $&volt",
-        ]
-    ctl += [
-        f"  tran 20p {stop_full:.6e} 0 {step}",
-        f"  wrdata {wave} v(ref) v(out)",
-        "end",
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
+    else:
+        ctl += [f"tran 20p {stop:.6e} 0 {step}", f"wrdata {wave} v(ref) v(out)"]
+    ctl += ["rusage time", ".endc", ".end"]
     return "\n".join(lines + [""] + ctl) + "\n"
 
+
+# ---- runs --------------------------------------------------------------------------------------
 
 def read_vdd(header):
     if os.environ.get("SIGNOFF_VDD"):
@@ -310,50 +331,119 @@ def read_vdd(header):
     return float(match.group(1))
 
 
-def analysis_seconds(text):
-    """CPU seconds that ngspice reports for its analyses."""
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not found:
-        raise ValueError("ngspice reported no analysis time")
-    return float(found[-1])
-
-
-def run_seed(header, netlist, folder, vdd, seed):
-    name = f"dtc_seed{seed}"
-    wave = folder / f"{name}.txt"
+def simulate(folder, name, make_deck):
+    """Run a deck at the first step that does not stop; return its log, CPU seconds and step."""
     cpu = 0.0
     for step in STEPS:
         try:
-            text, _ = spicerun.run(deck(header, netlist, seed, vdd, wave.name, step), folder, name, minutes=600)
-            break
+            text, _ = spicerun.run(make_deck(step), folder, name, minutes=120)
+            return text, cpu + analysis_seconds(text), step
         except spicerun.SpiceError as error:
             log = folder / f"{name}.log"
-            stopped = log.exists() and "Timestep too small" in log.read_text()
-            if not stopped or step == STEPS[-1]:
+            text = log.read_text() if log.exists() else ""
+            if "Timestep too small" not in text or step == STEPS[-1]:
                 raise
-            text = log.read_text()
-            cpu += analysis_seconds(text) if "Total analysis time" in text else 0.0
+            if "Total analysis time" in text:
+                cpu += analysis_seconds(text)
             log.rename(folder / f"{name}-{step}.log")
-            print(f"seed {seed}: stopped at a {step} step, rerun at the next ({error})", file=sys.stderr)
-    cpu += analysis_seconds(text)
-    probes, chosen = parse_probes(text)
-    if chosen > 255:
-        raise spicerun.SpiceError(f"seed {seed}: no gain code reaches {TARGET_NS} ns")
-    if trim_choice(probes) != chosen:
-        raise spicerun.SpiceError(f"seed {seed}: trim search chose {chosen}, the probes give {trim_choice(probes)}")
-    table = spicerun.read_table(wave, ["ref", "out"])
-    codes = code_sequence()
+            print(f"{name}: stopped at a {step} step, rerun ({error})", file=sys.stderr)
+
+
+def measure(folder, name, vdd, codes, text):
+    table = spicerun.read_table(folder / f"{name}.txt", ["ref", "out"])
     ref = rising_edges(table["time"], table["ref"], vdd / 2)
     out = rising_edges(table["time"], table["out"], vdd / 2)
     if len(ref) != len(codes):
-        raise spicerun.SpiceError(f"seed {seed}: {len(ref)} reference edges for {len(codes)} codes")
-    delay, drift = delays_by_code(codes, edge_delays(ref, out))
-    result = transfer(delay)
-    # the final run repeats the chosen probe, so its range must agree with the search
-    result["trim_check_ps"] = abs(result["range_ns"] - probes[chosen]) * 1000
-    result.update(seed=seed, gain=chosen, drift_ps=drift * 1e12, cpu=cpu, step=step,
-                  edges=len(codes) + 2 * len(probes))
-    return result
+        raise spicerun.SpiceError(f"{name}: {len(ref)} reference edges for {len(codes)} codes")
+    return delays_by_code(codes, edge_delays(ref, out))
+
+
+class Seed:
+    """One seed: the trim search, then the tap run and the fine run at the trimmed gain."""
+
+    def __init__(self, header, netlist, folder, vdd, seed, first_gain):
+        self.args = header, netlist, folder, vdd
+        self.seed, self.first_gain = seed, first_gain
+        self.cpu, self.edges, self.steps = 0.0, 0, []
+        self.lock = threading.Lock()
+
+    def account(self, cpu, edges, step):
+        with self.lock:
+            self.cpu += cpu
+            self.edges += edges
+            self.steps.append(step)
+
+    def trim(self):
+        header, netlist, folder, vdd = self.args
+        name = f"dtc_seed{self.seed}_trim"
+        text, cpu, step = simulate(folder, name, lambda s: deck(header, netlist, self.seed, vdd, "", [0, 511],
+                                                                first_gain=self.first_gain, step=s))
+        probes, chosen = parse_probes(text)
+        if chosen > 255:
+            raise spicerun.SpiceError(f"seed {self.seed}: no gain code reaches {TARGET_NS} ns")
+        if trim_choice(probes) != chosen:
+            raise spicerun.SpiceError(f"seed {self.seed}: search chose {chosen}, the probes give {trim_choice(probes)}")
+        self.probes, self.gain = probes, chosen
+        self.account(cpu, 2 * len(probes), step)
+        return [self.taps, self.fine]
+
+    def run_codes(self, kind, codes):
+        header, netlist, folder, vdd = self.args
+        name = f"dtc_seed{self.seed}_{kind}"
+        text, cpu, step = simulate(folder, name, lambda s: deck(header, netlist, self.seed, vdd, f"{name}.txt",
+                                                                codes, gain=self.gain, step=s))
+        self.account(cpu, len(codes), step)
+        return measure(folder, name, vdd, codes, text)
+
+    def taps(self):
+        self.tap_delays, _ = self.run_codes("taps", tap_codes())
+        return []
+
+    def fine(self):
+        self.fine_delays, self.drift = self.run_codes("fine", fine_codes())
+        return []
+
+    def result(self):
+        result = transfer(self.tap_delays, self.fine_delays)
+        # the tap run repeats the chosen probe on its first two edges
+        result["trim_check_ps"] = abs(result["range_ns"] - self.probes[self.gain]) * 1000
+        result.update(seed=self.seed, gain=self.gain, drift_ps=self.drift * 1e12)
+        return result
+
+
+def run_all(seeds):
+    """Trim searches first, then the tap and fine runs they release, at most WORKERS runs at once."""
+    jobs = deque(seed.trim for seed in seeds)
+    state = {"pending": len(seeds) * 3, "error": None}
+    cond = threading.Condition()
+
+    def worker():
+        while True:
+            with cond:
+                while not jobs and state["pending"] > 0 and state["error"] is None:
+                    cond.wait()
+                if not jobs or state["error"] is not None:
+                    return
+                job = jobs.popleft()
+            try:
+                follow = job()
+            except Exception as error:  # noqa: BLE001 - raised again below
+                with cond:
+                    state["error"] = error
+                    cond.notify_all()
+                return
+            with cond:
+                state["pending"] -= 1
+                jobs.extend(follow)
+                cond.notify_all()
+
+    threads = [threading.Thread(target=worker) for _ in range(WORKERS)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if state["error"] is not None:
+        raise state["error"]
 
 
 def main():
@@ -362,22 +452,25 @@ def main():
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist.read_text(), re.M | re.I):
             raise spicerun.SpiceError(f"the netlist holds no {cell} cell")
     vdd = read_vdd(header)
+    first_gain = FIRST_GAIN.get(os.environ.get("SIGNOFF_PROCESS", "tt"), FIRST_GAIN["tt"])
     folder.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda seed: run_seed(header, netlist, folder, vdd, seed), SEEDS))
+    seeds = [Seed(header, netlist, folder, vdd, seed, first_gain) for seed in SEEDS]
+    run_all(seeds)
 
-    by_seed = {r["seed"]: r for r in results}
-    for r in results:
-        print(f"seed {r['seed']}: gain {r['gain']} range {r['range_ns']:.4f} ns, steps {min(r['steps']):.2f} to "
+    results = [s.result() for s in seeds]
+    for r, s in zip(results, seeds):
+        print(f"seed {r['seed']}: gain {r['gain']} ({len(s.probes)} probes), range {r['range_ns']:.4f} ns, "
+              f"steps {min(r['steps']):.2f} to "
               f"{max(r['steps']):.2f} ps, boundaries {min(r['boundaries']):.2f} to {max(r['boundaries']):.2f} ps, "
-              f"cpu {r['cpu']:.0f} s at {r['step']}", file=sys.stderr)
-    range_ns, _ = worst({s: r["range_ns"] for s, r in by_seed.items()}, min)
-    step_max, _ = worst({s: max(r["steps"]) for s, r in by_seed.items()}, max)
-    step_min, _ = worst({s: min(r["steps"]) for s, r in by_seed.items()}, min)
-    boundary_max, _ = worst({s: max(r["boundaries"]) for s, r in by_seed.items()}, max)
-    boundary_min, _ = worst({s: min(r["boundaries"]) for s, r in by_seed.items()}, min)
-    cpu = sum(r["cpu"] for r in results)
-    edges = sum(r["edges"] for r in results)
+              f"cpu {s.cpu:.0f} s at {'/'.join(s.steps)}", file=sys.stderr)
+    by_seed = {r["seed"]: r for r in results}
+    range_ns, _ = worst({k: r["range_ns"] for k, r in by_seed.items()}, min)
+    step_max, _ = worst({k: max(r["steps"]) for k, r in by_seed.items()}, max)
+    step_min, _ = worst({k: min(r["steps"]) for k, r in by_seed.items()}, min)
+    boundary_max, _ = worst({k: max(r["boundaries"]) for k, r in by_seed.items()}, max)
+    boundary_min, _ = worst({k: min(r["boundaries"]) for k, r in by_seed.items()}, min)
+    cpu = sum(s.cpu for s in seeds)
+    edges = sum(s.edges for s in seeds)
     figures = {
         "range_ns": range_ns,
         "step_max_ps": step_max,
@@ -389,9 +482,12 @@ def main():
         "boundary_step_max_ps": boundary_max,
         "boundary_step_min_ps": boundary_min,
         "fine_step_ps": sum(sum(r["fine_steps"]) / len(r["fine_steps"]) for r in results) / len(results),
+        "fine_step_max_ps": max(max(r["fine_steps"]) for r in results),
+        "fine_step_min_ps": min(min(r["fine_steps"]) for r in results),
         "fine_full_scale_ps": sum(r["fine_full_scale_ps"] for r in results) / len(results),
         "drift_ps": max(r["drift_ps"] for r in results),
         "trim_check_ps": max(r["trim_check_ps"] for r in results),
+        "fine_check_ps": max(r["fine_check_ps"] for r in results),
         "cpu_s": cpu,
         "cpu_s_per_edge": cpu / edges,
     }

@@ -5,14 +5,14 @@
 .subckt dtc_cell in out vbn vdd vss
 NPa s in vdd vdd pmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
 NNa s in m vss nmos_lvt nfin=1600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
-* 1600 fins at gm/Id near 5.5/V keep one cell within 0.3 % (1 sigma)
+* 1600 fins at the trim point (vbn near 0.57 V, gm/Id near 3.5/V) hold a cell current to 0.2 % (1 sigma)
 NNs m g vss vss nmos_lvt nfin=1600 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
 
 * local bias filter
 * The drain of NNs jumps by about 0.25 V when the cell fires and kicks its gate through Cgd.
 * Each cell gets its own 40 ns filter, so one cell's kick does not reach the cells after it.
 Rg vbn g {10k*rscale}
-NNg vdd g vdd vss nmos_lvt nfin=180000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(180000)}
+Cg g vss {4p*cscale}
 
 * ramp load
 * The load sits behind an always-on copy of the fine-stage switch. The switch lag then cancels
@@ -196,11 +196,12 @@ NPm3 fin m2 vdd vdd pmos_lvt nfin=600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 NNm3 fin m2 vss vss nmos_lvt nfin=600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(600)}
 
 * fine stage: a copy of the cell
-NPfa fs fin vdd vdd pmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
+* three times the cell precharge, so a new code settles within the reference low time
+NPfa fs fin vdd vdd pmos_lvt nfin=2400 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2400)}
 NNfa fs fin fm vss nmos_lvt nfin=1600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
 NNfs fm fg vss vss nmos_lvt nfin=1600 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
 Rfg vbn fg {10k*rscale}
-NNfg vdd fg vdd vss nmos_lvt nfin=180000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(180000)}
+Cfg fg vss {4p*cscale}
 NPfw fc vss fs vdd pmos_lvt nfin=32000 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32000)}
 NNfc vss fc vss vss nmos_lvt nfin=80000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80000)}
 NPfb fo fs vdd vdd pmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
@@ -209,7 +210,7 @@ NNfb fo fs vss vss nmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 * fine loads, binary weighted
 * A cell delay is a ramp that scales with the trim and a gate part that does not. Each bit
 * switches a ramp load (NPl/NNl, a scaled copy of the cell load and its switch) and a small load on
-* the stage output (NNo/NPo/NNp/NPp), so the fine full scale tracks the cell over trim and corners.
+* the stage output (NNo/NPo/NNp/NPp), so the fine full scale follows the cell from corner to corner.
 * NPh and NNh hold the loads of an open bit at their idle levels.
 NPgd0 gb0 q0 vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NNgd0 gb0 q0 vss vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
@@ -270,11 +271,12 @@ NNu2 out ob vss vss nmos_lvt nfin=120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 
 * gain DAC
 * NNsrc sources 330 uA into vbn through NPd/NPm, and each set gain bit takes 2^i uA back out, so
-* a higher code starves the cells more. NNvb mirrors vbn to the 1600-fin starving devices.
+* a higher code starves the cells more. NNvb mirrors vbn to the 1600-fin starving devices. NPd and
+* NPm run at 1 uA a fin so that NPm stays saturated with vbn up near 0.6 V.
 NNib ibn ibn vss vss nmos_lvt nfin=50 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(50)}
 NNsrc vp ibn vss vss nmos_lvt nfin=1650 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1650)}
-NPd vp vp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
-NPm vbn vp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
+NPd vp vp vdd vdd pmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
+NPm vbn vp vdd vdd pmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
 NNvb vbn vbn vss vss nmos_lvt nfin=5 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5)}
 NNd0 y0 ibn vss vss nmos_lvt nfin=5 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5)}
 NNw0 vbn gain0 y0 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}

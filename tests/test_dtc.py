@@ -29,6 +29,13 @@ def model_delays(cell=150.0, fine_scale=151.7, first=400.0):
     return delays
 
 
+def split(delays, offset=37e-12):
+    """Tap ends and fine codes of a model, the fine run shifted as a run of its own would be."""
+    taps = {c: d for c, d in delays.items() if c % 32 in (0, 31)}
+    fine = {f: delays[f] + offset for f in range(32)}
+    return taps, fine
+
+
 # edges
 
 def test_rising_edge_is_interpolated_at_half_supply():
@@ -68,19 +75,21 @@ def test_edge_delays_fail_on_an_extra_output_edge():
 
 # code order and transfer
 
-def test_code_sequence_holds_every_tap_end_and_fine_code():
-    codes = dtc.code_sequence()
-    assert codes[:2] == [0, 511] and codes[-1] == 0
-    needed = {32 * k for k in range(16)} | {32 * k + 31 for k in range(16)} | set(range(32))
-    assert needed <= set(codes)
-    assert len(codes) == 63
+def test_tap_and_fine_runs_hold_every_code_they_need():
+    taps, fine = dtc.tap_codes(), dtc.fine_codes()
+    assert taps[:2] == [0, 511] and len(taps) == 32
+    assert set(taps) == {32 * k for k in range(16)} | {32 * k + 31 for k in range(16)}
+    assert fine[:32] == list(range(32)) and fine[-1] == 0
 
 
-def test_edge_times_keep_the_long_cycles_first():
-    times = dtc.edge_times(5)
-    gaps = [b - a for a, b in zip(times, times[1:])]
-    assert gaps[0] == pytest.approx(dtc.LONG_PERIOD) and gaps[1] == pytest.approx(dtc.LONG_PERIOD)
-    assert gaps[2] == pytest.approx(dtc.PERIOD)
+def test_edge_times_hold_the_probe_cycle_high_longer():
+    times, highs = dtc.edge_times(3, probe=True)
+    assert highs == pytest.approx([dtc.HIGH, dtc.PROBE_HIGH, dtc.HIGH])
+    low = dtc.PERIOD - dtc.HIGH
+    assert times[1] - times[0] == pytest.approx(dtc.PERIOD)
+    assert times[2] - times[1] == pytest.approx(dtc.PROBE_HIGH + low)
+    times, highs = dtc.edge_times(3, probe=False)
+    assert times[2] - times[1] == pytest.approx(dtc.PERIOD)
 
 
 def test_delays_by_code_keeps_the_first_and_reports_drift():
@@ -95,7 +104,7 @@ def test_delays_by_code_rejects_a_short_list():
 
 
 def test_transfer_of_an_ideal_dtc():
-    result = dtc.transfer(model_delays())
+    result = dtc.transfer(*split(model_delays()))
     # range: 15 cells plus 31/32 of the fine full scale
     assert result["range_ns"] == pytest.approx((15 * 150 + 31 * 151.7 / 32) / 1000)
     assert result["cell_ps"] == pytest.approx(150.0)
@@ -104,13 +113,14 @@ def test_transfer_of_an_ideal_dtc():
     assert min(result["fine_steps"]) == pytest.approx(151.7 / 32)
     # the boundary step is the cell less 31/32 of the fine full scale
     assert result["boundaries"] == pytest.approx([150 - 31 * 151.7 / 32] * 15)
+    assert result["fine_check_ps"] == pytest.approx(0, abs=1e-9)
 
 
 def test_transfer_sees_a_swapped_tap_as_a_negative_step():
     delays = model_delays()
     for fine in range(32):
         delays[32 * 7 + fine], delays[32 * 8 + fine] = delays[32 * 8 + fine], delays[32 * 7 + fine]
-    result = dtc.transfer(delays)
+    result = dtc.transfer(*split(delays))
     # tap 8 now follows tap 6 a cell too late, and tap 7 follows tap 8 two cells too early
     assert min(result["steps"]) == pytest.approx(150 - 31 * 151.7 / 32 - 2 * 150)
     assert max(result["steps"]) == pytest.approx(150 - 31 * 151.7 / 32 + 150)
@@ -121,17 +131,21 @@ def test_transfer_scales_fine_steps_to_each_tap():
     # tap 3 has a fine stage 10 % steeper: its own steps grow, the boundary into tap 4 shrinks
     for fine in range(32):
         delays[96 + fine] = delays[96] + fine * 1.1 * 151.7 / 32 * 1e-12
-    result = dtc.transfer(delays)
+    result = dtc.transfer(*split(delays))
     tap3 = result["steps"][3 * 32:3 * 32 + 31]
     assert tap3 == pytest.approx([1.1 * 151.7 / 32] * 31)
     assert result["boundaries"][3] == pytest.approx(150 - 1.1 * 31 * 151.7 / 32)
 
 
 def test_transfer_needs_every_code_it_uses():
-    delays = model_delays()
-    del delays[480]
+    taps, fine = split(model_delays())
+    del taps[480]
     with pytest.raises(ValueError, match="480"):
-        dtc.transfer(delays)
+        dtc.transfer(taps, fine)
+    taps, fine = split(model_delays())
+    del fine[17]
+    with pytest.raises(ValueError, match="fine 17"):
+        dtc.transfer(taps, fine)
 
 
 # worst over seeds and trim
@@ -181,7 +195,22 @@ def test_parse_probes_rejects_a_garbled_log():
 
 
 def test_deck_names_the_seed_and_mismatch():
-    text = dtc.deck("header.spice", "cells.spice", 4, 0.7, "w.txt")
+    text = dtc.deck("header.spice", "cells.spice", 4, 0.7, "w.txt", dtc.fine_codes(), gain=201)
     assert ".option seed=4" in text and ".param mc=1" in text
-    assert text.index(".include header.spice") < text.index(".option seed=4")
+    assert text.index(".option seed=4") < text.index(".include header.spice")
     assert "Xpfd vdd 0 out" in text and "Xbias vdd 0 en" in text
+    # gain 201 is 11001001 in binary
+    assert "Vgain0 gain0 0 0.7" in text and "Vgain1 gain1 0 0.0" in text and "Vgain7 gain7 0 0.7" in text
+    assert "PROBE" not in text
+
+
+def test_trim_deck_searches_and_writes_no_waveform():
+    text = dtc.deck("header.spice", "cells.spice", 4, 0.7, "", [0, 511], first_gain=90)
+    assert "let code = 90" in text and "echo CHOSEN" in text and "wrdata" not in text
+
+
+def test_analysis_seconds_takes_the_last_total():
+    log = "Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 30.25\n"
+    assert dtc.analysis_seconds(log) == 30.25
+    with pytest.raises(ValueError):
+        dtc.analysis_seconds("no time here")
