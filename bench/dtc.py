@@ -24,23 +24,18 @@ PROBE_SPREAD = 8
 LINE_AIM_NS = TARGET_NS + 0.006
 RETRIM = 2
 
-# Timing. 3.1 ns high lets the rising edge pass tap16 at the longest code, and 1.6 ns low lets the
-# falling edge reach tap16, the flops load the next code and the fine stage settle.
-T0 = 1.5e-9
-HIGH, LOW = 3.1e-9, 1.6e-9
+# Timing of the testbench, which sets the same values as parameters. A probe stops once the edge has
+# passed tap16 and the gain-0 run once full code has reached out.
+TESTBENCH = Path(__file__).resolve().parent / "tb_dtc.sp"
+T0, HIGH, LOW = 1.5e-9, 3.1e-9, 1.6e-9
 PROBE_STOP = 3.4e-9
 FAST_STOP = 1.6e-9
-EDGE = 25e-12
-CODE_SETTLE = 50e-12
-STEP = "6p"
 
 TAPS = 16
 FINE = 32
 
-
-def sweep_codes():
-    """Codes of the measurement run: every fine code once and every tap twice, ending on full code."""
-    return [FINE * (edge % TAPS) + edge for edge in range(FINE)]
+# Codes of the testbench: 0, full code, then every fine code once and every tap twice.
+SWEEP = (0, 511) + tuple(FINE * (edge % TAPS) + edge for edge in range(1, FINE - 1))
 
 
 # ---- measurement -----------------------------------------------------------------------------
@@ -178,89 +173,35 @@ def analysis_seconds(text):
 
 # ---- deck --------------------------------------------------------------------------------------
 
-def pwl(points):
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-
-
-def edge_times(count):
-    return [T0 + i * (HIGH + LOW) for i in range(count)]
-
-
-def deck(header, netlist, seed, vdd, wave, codes, gain, stop=None):
-    """One seed's deck: reference edges with codes, a gain code, and the waves to read."""
-    edges = edge_times(len(codes))
-    stop = stop or edges[-1] + HIGH
-    half = vdd / 2
-
-    # reference: the kit inverter in front of the DTC inverts this source
-    ref = [(0.0, vdd)]
-    for t in edges:
-        ref += [(t - EDGE, vdd), (t, 0.0), (t + HIGH - EDGE, 0.0), (t + HIGH, vdd)]
-
-    # code bits: the code for edge i+1 is applied just after edge i
-    bits = []
-    for b in range(9):
-        points, level = [(0.0, 0.0)], 0.0
-        for i in range(len(codes) - 1):
-            value = vdd * ((codes[i + 1] >> b) & 1)
-            if value != level:
-                t = edges[i] + CODE_SETTLE
-                points += [(t, level), (t + 20e-12, value)]
-                level = value
-        bits.append(points)
-
-    gains = " ".join(f"gain{i}" for i in range(7, -1, -1))
-    code_ports = " ".join(f"code{i}" for i in range(8, -1, -1))
+def deck(header, netlist, seed, wave, gain, stop):
+    """One run: the testbench at a seed, a gain code and a stop time, and the waves to read."""
+    nodes = " ".join(f"v({node})" for node in WAVE_NODES)
     lines = [
         f"* coot-pointer dtc bench, seed {seed}, gain {gain}",
         # ngspice keeps the first seed option it reads and the header sets seed=1, so this goes first
         f".option seed={seed}",
         f".include {header}",
         f".include {netlist}",
-        ".param mc=1",
-        # At ff the floating pointer nodes leave no operating point without a shunt; 1 Gohm draws
-        # under 1 nA a node.
-        ".option method=trap chgtol=1e-16 trtol=3 rshunt=1e9 klu",
+        f".param gain={gain} tstop={stop:.6e}",
+        f".include {TESTBENCH}",
         "",
-        "* supply and bias, with the other two bias outputs loaded like their blocks",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
-        "Xbias vdd 0 en ibn_cp ibn_dtc ibn_vco vpre ok bias",
-        "NNlcp ibn_cp ibn_cp 0 0 nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}",
-        "NNlvco ibn_vco ibn_vco 0 0 nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}",
-        "",
-        "* reference through 200 ohm and a kit inverter",
-        f"Vref refs 0 pwl({pwl(ref)})",
-        "Rref refs refi 200",
-        "NPref ref refi vdd vdd pmos_lvt nfin=20 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}",
-        "NNref ref refi 0 0 nmos_lvt nfin=20 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}",
-        "",
-        "* reset, codes and gain",
-        "Vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})",
+        ".control",
+        "run",
+        f"wrdata {wave} {nodes}",
+        "rusage time",
+        ".endc",
+        ".end",
     ]
-    for b, points in enumerate(bits):
-        lines.append(f"Vcode{b} code{b} 0 pwl({pwl(points)})")
-    for b in range(8):
-        lines.append(f"Vgain{b} gain{b} 0 {vdd * ((gain >> b) & 1)}")
-    lines += [
-        "",
-        "* DTC loaded by the PFD's input stage",
-        f"Xdtc vdd 0 ref {gains} {code_ports} ibn_dtc rstb out tap16 dtc",
-        "Xpfd1 out pfd1 vdd 0 pfd_inv",
-        "Xpfd2 pfd1 pfd2 vdd 0 pfd_inv4",
-        "",
-        "* wire loads on ports",
-    ]
-    for net in ["ibn_cp", "ibn_dtc", "ibn_vco", "vpre", "ok", "refi", "ref", "rstb", "out", "tap16",
-                "pfd1", "pfd2"] + [f"code{b}" for b in range(9)] + [f"gain{b}" for b in range(8)]:
-        lines.append(f"Cw_{net} {net} 0 {{cwire}}")
+    return "\n".join(lines) + "\n"
 
-    nodes = " ".join(["v(ref)", "v(out)", "v(xdtc.fin)"] + [f"v(xdtc.tap{k})" for k in range(TAPS)] + ["v(tap16)"])
-    ctl = [".control", f"tran 20p {stop:.6e} 0 {STEP}", f"wrdata {wave} {nodes}", "rusage time", ".endc", ".end"]
-    return "\n".join(lines + [""] + ctl) + "\n", half
+
+def stop_after(edges, tail):
+    """Stop time that ends tail after the last of a number of reference edges."""
+    return T0 + (edges - 1) * (HIGH + LOW) + tail
 
 
 WAVE_COLUMNS = ["ref", "out", "fin"] + [f"tap{k}" for k in range(TAPS + 1)]
+WAVE_NODES = ["ref", "out", "xdtc.fin"] + [f"xdtc.tap{k}" for k in range(TAPS)] + ["tap16"]
 
 
 # ---- runs --------------------------------------------------------------------------------------
@@ -282,16 +223,16 @@ class Seed:
         self.seed, self.first_gain = seed, first_gain
         self.cpu, self.probes, self.log = 0.0, {}, []
 
-    def simulate(self, name, codes, gain, stop=None):
-        text, half = deck(self.header, self.netlist, self.seed, self.vdd, f"{name}.txt", codes, gain, stop)
+    def simulate(self, name, edges, gain, tail):
+        text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail))
         log, _ = spicerun.run(text, self.folder, name, minutes=60)
         self.cpu += analysis_seconds(log)
         table = spicerun.read_table(self.folder / f"{name}.txt", WAVE_COLUMNS)
-        edges = {node: rising_edges(table["time"], table[node], half) for node in WAVE_COLUMNS}
-        return edge_record(edges.pop("ref"), edges, codes)
+        found = {node: rising_edges(table["time"], table[node], self.vdd / 2) for node in WAVE_COLUMNS}
+        return edge_record(found.pop("ref"), found, SWEEP[:edges])
 
     def probe(self, gain):
-        record = self.simulate(f"dtc_seed{self.seed}_probe{gain}", [0], gain, stop=T0 + PROBE_STOP)[0]
+        record = self.simulate(f"dtc_seed{self.seed}_probe{gain}", 1, gain, PROBE_STOP)[0]
         self.probes[gain] = (record[f"tap{TAPS}"] - record["tap0"]) * 1e9
         return self.probes[gain]
 
@@ -299,15 +240,14 @@ class Seed:
         line = self.probe(self.first_gain)
         self.probe(second_probe(self.first_gain, line))
         self.gain = trim_code(self.probes)
-        codes = sweep_codes()
         for attempt in range(RETRIM + 1):
             name = f"dtc_seed{self.seed}_gain{self.gain}"
-            self.result = transfer(codes, self.simulate(name, codes, self.gain))
+            self.result = transfer(SWEEP, self.simulate(name, len(SWEEP), self.gain, HIGH))
             if self.result["range_ns"] >= TARGET_NS or attempt == RETRIM or self.gain == 255:
                 break
             self.log.append(f"gain {self.gain} gave {self.result['range_ns']:.4f} ns, one code up")
             self.gain += 1
-        fast = self.simulate(f"dtc_seed{self.seed}_gain0", [0, FINE * TAPS - 1], 0, stop=edge_times(2)[1] + FAST_STOP)
+        fast = self.simulate(f"dtc_seed{self.seed}_gain0", 2, 0, FAST_STOP)
         a, b = line_model(self.probes)
         self.result.update(seed=self.seed, gain=self.gain, cpu_s=self.cpu,
                            range_fast_ns=(fast[1]["out"] - fast[0]["out"]) * 1e9,
@@ -318,13 +258,17 @@ class Seed:
 
 def main():
     header, netlist, folder = spicerun.environment()
+    if not TESTBENCH.exists():
+        raise spicerun.SpiceError(f"{TESTBENCH} is missing")
     for cell in ("bias", "dtc", "pfd_inv", "pfd_inv4"):
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist.read_text(), re.M | re.I):
             raise spicerun.SpiceError(f"the netlist holds no {cell} cell")
     vdd = read_vdd(header)
     first_gain = FIRST_GAIN.get(os.environ.get("SIGNOFF_PROCESS", "tt"), FIRST_GAIN["tt"])
     folder.mkdir(parents=True, exist_ok=True)
-    seeds = [Seed(header, netlist, folder, vdd, seed, first_gain) for seed in SEEDS]
+    # DTC_SEEDS (for example "1") narrows a hand run, and CI leaves it unset
+    chosen = [int(seed) for seed in os.environ.get("DTC_SEEDS", "").split(",") if seed] or SEEDS
+    seeds = [Seed(header, netlist, folder, vdd, seed, first_gain) for seed in chosen]
     with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
         results = list(pool.map(Seed.run, seeds))
 

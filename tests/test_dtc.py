@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -83,15 +84,15 @@ def test_edge_record_fails_on_a_missing_or_extra_edge():
 
 # transfer
 
-def test_sweep_reaches_every_tap_and_fine_code_and_ends_on_full_code():
-    codes = dtc.sweep_codes()
-    assert len(codes) == 32 and codes[0] == 0 and codes[-1] == 511
+def test_sweep_reaches_every_tap_and_fine_code_from_code_0_and_full_code():
+    codes = dtc.SWEEP
+    assert len(codes) == 32 and codes[:2] == (0, 511)
     assert {c // 32 for c in codes} == set(range(16))
     assert sorted(c % 32 for c in codes) == list(range(32))
 
 
 def test_transfer_of_an_ideal_dtc():
-    codes = dtc.sweep_codes()
+    codes = dtc.SWEEP
     result = dtc.transfer(codes, model_records(codes))
     # range: 15 cells plus 31/32 of the fine full scale
     assert result["range_ns"] == pytest.approx((15 * CELL + 31 * FINE_SCALE / 32) / 1000)
@@ -106,7 +107,7 @@ def test_transfer_of_an_ideal_dtc():
 
 
 def test_transfer_adds_each_taps_own_pointer_delay():
-    codes = dtc.sweep_codes()
+    codes = dtc.SWEEP
     result = dtc.transfer(codes, model_records(codes, pointer={4: POINTER + 2.0}))
     # tap 4 is 2 ps late: the boundary into it grows and the one out of it shrinks
     assert result["boundaries"][3] == pytest.approx(CELL - 31 * FINE_SCALE / 32 + 2.0)
@@ -115,7 +116,7 @@ def test_transfer_adds_each_taps_own_pointer_delay():
 
 
 def test_transfer_sees_swapped_taps_as_a_negative_step():
-    codes = dtc.sweep_codes()
+    codes = dtc.SWEEP
     result = dtc.transfer(codes, model_records(codes, swap=(7, 8)))
     # tap 7 reads tap 8 a cell late, and tap 8 reads tap 7 a cell early
     boundary = CELL - 31 * FINE_SCALE / 32
@@ -124,10 +125,10 @@ def test_transfer_sees_swapped_taps_as_a_negative_step():
 
 
 def test_transfer_needs_every_tap_and_fine_code():
-    codes = [c for c in dtc.sweep_codes() if c // 32 != 9]
+    codes = tuple(c for c in dtc.SWEEP if c // 32 != 9)
     with pytest.raises(ValueError, match="tap 9"):
         dtc.transfer(codes, model_records(codes))
-    codes = dtc.sweep_codes()
+    codes = dtc.SWEEP
     with pytest.raises(ValueError):
         dtc.transfer(codes, model_records(codes)[:-1])
     records = model_records(codes)
@@ -185,15 +186,39 @@ def test_second_probe_moves_toward_the_aim_by_at_least_the_spread():
     assert dtc.second_probe(250, 1.0) == 255
 
 
-def test_deck_names_the_seed_gain_and_load():
-    text, half = dtc.deck("header.spice", "cells.spice", 4, 0.7, "w.txt", dtc.sweep_codes(), 201)
-    assert half == pytest.approx(0.35)
-    assert ".option seed=4" in text and ".param mc=1" in text
+def test_deck_sets_the_seed_first_and_the_gain_and_stop():
+    text = dtc.deck("header.spice", "cells.spice", 4, "w.txt", 201, 7.8e-9)
     assert text.index(".option seed=4") < text.index(".include header.spice")
-    assert "Xpfd1 out pfd1 vdd 0 pfd_inv" in text and "Xbias vdd 0 en" in text
-    # gain 201 is 11001001 in binary
-    assert "Vgain0 gain0 0 0.7" in text and "Vgain1 gain1 0 0.0" in text and "Vgain7 gain7 0 0.7" in text
-    assert "v(xdtc.tap15)" in text and "v(tap16)" in text
+    assert ".param gain=201 tstop=7.800000e-09" in text
+    assert text.index(".include cells.spice") < text.index(f".include {dtc.TESTBENCH}")
+    assert "v(xdtc.tap15)" in text and "v(tap16)" in text and "wrdata w.txt" in text
+
+
+def test_stop_after_counts_whole_periods():
+    assert dtc.stop_after(1, dtc.PROBE_STOP) == pytest.approx(dtc.T0 + dtc.PROBE_STOP)
+    assert dtc.stop_after(32, dtc.HIGH) == pytest.approx(dtc.T0 + 31 * 4.7e-9 + 3.1e-9)
+
+
+def spice_number(text):
+    scale = {"n": 1e-9, "p": 1e-12}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_testbench_holds_the_timing_and_codes_of_the_bench():
+    text = dtc.TESTBENCH.read_text().replace("\n+", " ")
+    params = dict(pair.split("=") for pair in re.search(r"^\.param t0=.*$", text, re.M).group(0).split()[1:])
+    assert spice_number(params["t0"]) == pytest.approx(dtc.T0)
+    assert spice_number(params["high"]) == pytest.approx(dtc.HIGH)
+    assert spice_number(params["low"]) == pytest.approx(dtc.LOW)
+    codes = [0] * len(dtc.SWEEP)
+    for bit in range(9):
+        points = re.search(rf"^Vcode{bit} code{bit} 0 pwl\((.*?)\)", text, re.M).group(1).split()
+        pairs = [(spice_number(t), v != "0") for t, v in zip(points[::2], points[1::2])]
+        for edge in range(len(dtc.SWEEP)):
+            when = dtc.T0 + edge * (dtc.HIGH + dtc.LOW) - 0.1e-9
+            level = [high for t, high in pairs if t <= when][-1]
+            codes[edge] |= level << bit
+    assert tuple(codes) == dtc.SWEEP
 
 
 def test_analysis_seconds_takes_the_last_total():
