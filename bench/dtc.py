@@ -15,14 +15,15 @@ SEEDS = (1, 2, 3)
 TARGET_NS = 2.4
 
 # Trim. The DAC's DC current falls linearly with the gain code and would reach zero near code 300
-# at every corner, so the line delay follows L = a + b / (300 - code). Two one-edge probes fix a and
-# b. The line (tap0 to tap16) is 16 cells, and the range is 15 cells and 31/32 of the fine full
-# scale, about 3 ps less, so the probes aim 6 ps above the target.
+# at every corner, so the line delay follows L = a + b / (300 - code). One-edge probes read the line
+# (tap0 to tap16) and follow that model until two adjacent codes bracket the aim, usually after
+# three. The range is the line less a cell plus 31/32 of the fine full scale and the pointer, 4 to
+# 6 ps more than the line, so the probes aim at the target itself.
 POLE = 300.0
-FIRST_GAIN = {"ss": 242, "tt": 216, "ff": 192}
-PROBE_SPREAD = 8
-LINE_AIM_NS = TARGET_NS + 0.006
-RETRIM = 2
+FIRST_GAIN = {"ss": 246, "tt": 216, "ff": 192}
+LINE_AIM_NS = TARGET_NS
+PROBES = 6
+RETRIM = 1
 
 # Timing of the testbench, which sets the same values as parameters. A probe stops once the edge has
 # passed tap16 and the gain-0 run once full code has reached out.
@@ -108,14 +109,16 @@ def transfer(codes, records):
     delay = [tap[k] + point[k] + fin[f] for k in range(TAPS) for f in range(FINE)]
     steps = [b - a for a, b in zip(delay, delay[1:])]
     boundaries = [steps[FINE * (k + 1) - 1] for k in range(TAPS - 1)]
-    cells = [tap[k + 1] - tap[k] for k in range(TAPS)]
+    # cell 16 drives only the retime clock, so the spread is taken over the cells between taps 0 and 15
+    cells = [tap[k + 1] - tap[k] for k in range(TAPS - 1)]
+    cell = mean(cells)
     return {
         "range_ns": (direct[FINE * TAPS - 1] - direct[0]) / 1000,
         "steps": steps,
         "boundaries": boundaries,
         "fine_steps": [fin[f + 1] - fin[f] for f in range(FINE - 1)],
-        "cell_ps": mean(cells),
-        "cell_spread_pct": 100 * (max(cells) - min(cells)) / mean(cells),
+        "cell_ps": cell,
+        "cell_sigma_pct": 100 * math.sqrt(sum((c - cell) ** 2 for c in cells) / (len(cells) - 1)) / cell,
         "fine_full_scale_ps": (fin[FINE - 1] - fin[0]) * FINE / (FINE - 1),
         "pointer_spread_ps": max(point.values()) - min(point.values()),
         "synthesis_check_ps": max(abs(delay[c] - direct[c]) for c in direct),
@@ -143,24 +146,40 @@ def line_model(probes):
     return l1 - b * x1, b
 
 
-def second_probe(code, line_ns, fixed_ns=0.3):
-    """The gain code for the second probe, from one probe and a typical fixed part of the line."""
-    guess = POLE - (line_ns - fixed_ns) * (POLE - code) / (LINE_AIM_NS - fixed_ns)
-    guess = round(guess)
-    if abs(guess - code) < PROBE_SPREAD:
-        guess = code + PROBE_SPREAD if guess >= code else code - PROBE_SPREAD
-    return max(0, min(255, guess))
+def bracket(probes, aim_ns=LINE_AIM_NS):
+    """The highest probed code below the aim and the lowest at or above it (None where there is none)."""
+    below = [code for code, line in probes.items() if line < aim_ns]
+    above = [code for code, line in probes.items() if line >= aim_ns]
+    return (max(below) if below else None), (min(above) if above else None)
 
 
-def trim_code(probes, aim_ns=LINE_AIM_NS):
-    """Smallest gain code whose modelled line delay reaches the aim."""
-    a, b = line_model(probes)
-    if aim_ns <= a:
-        raise ValueError(f"the line's fixed part ({a:.3f} ns) is above the aim")
-    code = math.ceil(POLE - b / (aim_ns - a) - 1e-9)
-    if code > 255:
-        raise ValueError(f"no gain code reaches {aim_ns} ns (model asks for {code})")
-    return max(code, 0)
+def next_probe(probes, aim_ns=LINE_AIM_NS, fixed_ns=0.3):
+    """The next gain code to probe, or None once two adjacent codes bracket the aim.
+
+    After one probe the guess takes a typical fixed part of the line; later guesses follow the line
+    model through the bracket, or through the two probes nearest the aim.
+    """
+    if not probes:
+        raise ValueError("no probe yet")
+    low, high = bracket(probes, aim_ns)
+    if high == 0 or (low is not None and high is not None and high - low == 1):
+        return None
+    if low == 255:
+        raise ValueError(f"no gain code reaches {aim_ns} ns: {sorted(probes.items())}")
+    if len(probes) == 1:
+        ((code, line),) = probes.items()
+        guess = POLE - (line - fixed_ns) * (POLE - code) / (aim_ns - fixed_ns)
+    else:
+        if low is not None and high is not None:
+            pair = {low: probes[low], high: probes[high]}
+        else:
+            pair = dict(sorted(probes.items(), key=lambda item: abs(item[1] - aim_ns))[:2])
+        a, b = line_model(pair)
+        guess = POLE - b / (aim_ns - a) if aim_ns > a else 0
+    code = min(max(math.ceil(guess - 1e-9), 0 if low is None else low + 1), 255 if high is None else high)
+    while code in probes:
+        code += -1 if probes[code] >= aim_ns else 1
+    return code
 
 
 def analysis_seconds(text):
@@ -237,9 +256,13 @@ class Seed:
         return self.probes[gain]
 
     def run(self):
-        line = self.probe(self.first_gain)
-        self.probe(second_probe(self.first_gain, line))
-        self.gain = trim_code(self.probes)
+        code = self.first_gain
+        while code is not None:
+            if len(self.probes) == PROBES:
+                raise ValueError(f"seed {self.seed}: no bracket after {PROBES} probes: {sorted(self.probes.items())}")
+            self.probe(code)
+            code = next_probe(self.probes)
+        low, self.gain = bracket(self.probes)
         for attempt in range(RETRIM + 1):
             name = f"dtc_seed{self.seed}_gain{self.gain}"
             self.result = transfer(SWEEP, self.simulate(name, len(SWEEP), self.gain, HIGH))
@@ -248,11 +271,9 @@ class Seed:
             self.log.append(f"gain {self.gain} gave {self.result['range_ns']:.4f} ns, one code up")
             self.gain += 1
         fast = self.simulate(f"dtc_seed{self.seed}_gain0", 2, 0, FAST_STOP)
-        a, b = line_model(self.probes)
-        self.result.update(seed=self.seed, gain=self.gain, cpu_s=self.cpu,
+        self.result.update(seed=self.seed, gain=self.gain, cpu_s=self.cpu, probes=dict(self.probes),
                            range_fast_ns=(fast[1]["out"] - fast[0]["out"]) * 1e9,
-                           trim_check_ps=(a + b / (POLE - self.gain) - self.result["line_ns"]) * 1000,
-                           below_ns=a + b / (POLE - self.gain + 1))
+                           trim_check_ps=(self.probes.get(self.gain, math.nan) - self.result["line_ns"]) * 1000)
         return self.result
 
 
@@ -276,8 +297,7 @@ def main():
         for line in s.log:
             print(f"seed {r['seed']}: {line}", file=sys.stderr)
         probes = ", ".join(f"{code}: {line:.4f}" for code, line in sorted(s.probes.items()))
-        print(f"seed {r['seed']}: probes {probes} ns, gain {r['gain']}, range {r['range_ns']:.4f} ns "
-              f"(code below {r['below_ns']:.4f} ns modelled), steps {min(r['steps']):.2f} to {max(r['steps']):.2f} ps, "
+        print(f"seed {r['seed']}: probes {probes} ns, gain {r['gain']}, range {r['range_ns']:.4f} ns, steps {min(r['steps']):.2f} to {max(r['steps']):.2f} ps, "
               f"boundaries {min(r['boundaries']):.2f} to {max(r['boundaries']):.2f} ps, "
               f"range at gain 0 {r['range_fast_ns']:.4f} ns, cpu {r['cpu_s']:.0f} s",
               file=sys.stderr)
@@ -291,7 +311,7 @@ def main():
         "gain_code_min": min(r["gain"] for r in results),
         "gain_code_max": max(r["gain"] for r in results),
         "cell_ps": sum(r["cell_ps"] for r in results) / len(results),
-        "cell_spread_pct": max(r["cell_spread_pct"] for r in results),
+        "cell_sigma_pct": max(r["cell_sigma_pct"] for r in results),
         "boundary_step_max_ps": max(max(r["boundaries"]) for r in results),
         "boundary_step_min_ps": min(min(r["boundaries"]) for r in results),
         "fine_step_max_ps": max(max(r["fine_steps"]) for r in results),
@@ -299,7 +319,7 @@ def main():
         "fine_full_scale_ps": sum(r["fine_full_scale_ps"] for r in results) / len(results),
         "pointer_spread_ps": max(r["pointer_spread_ps"] for r in results),
         "synthesis_check_ps": max(r["synthesis_check_ps"] for r in results),
-        "trim_check_ps": max(abs(r["trim_check_ps"]) for r in results),
+        "trim_check_ps": max((abs(r["trim_check_ps"]) for r in results if r["gain"] in r["probes"]), default=0.0),
         "cpu_s": sum(r["cpu_s"] for r in results),
     }
     for name, value in figures.items():

@@ -216,7 +216,7 @@ NNfb fo fs vss vss nmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 NPgd0 gb0 q0 vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NNgd0 gb0 q0 vss vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NPl0 fl0 gb0 fs vdd pmos_lvt nfin=254 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(254)}
-NNl0 vss fl0 vss vss nmos_lvt nfin=1270 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1270)}
+NNl0 vss fl0 vss vss nmos_lvt nfin=1285 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1285)}
 NPh0 fl0 q0 vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NNo0 fo0 q0 fo vss nmos_lvt nfin=44 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(44)}
 NPo0 fo0 gb0 fo vdd pmos_lvt nfin=44 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(44)}
@@ -226,7 +226,7 @@ NPp0 vdd fo0 vdd vdd pmos_lvt nfin=140 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPgd1 gb1 q1 vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNgd1 gb1 q1 vss vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NPl1 fl1 gb1 fs vdd pmos_lvt nfin=508 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(508)}
-NNl1 vss fl1 vss vss nmos_lvt nfin=2541 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2541)}
+NNl1 vss fl1 vss vss nmos_lvt nfin=2570 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2570)}
 NPh1 fl1 q1 vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 NNo1 fo1 q1 fo vss nmos_lvt nfin=88 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(88)}
 NPo1 fo1 gb1 fo vdd pmos_lvt nfin=88 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(88)}
@@ -236,7 +236,7 @@ NPp1 vdd fo1 vdd vdd pmos_lvt nfin=280 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPgd2 gb2 q2 vdd vdd pmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NNgd2 gb2 q2 vss vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NPl2 fl2 gb2 fs vdd pmos_lvt nfin=1016 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1016)}
-NNl2 vss fl2 vss vss nmos_lvt nfin=5082 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5082)}
+NNl2 vss fl2 vss vss nmos_lvt nfin=5140 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5140)}
 NPh2 fl2 q2 vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NNo2 fo2 q2 fo vss nmos_lvt nfin=176 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(176)}
 NPo2 fo2 gb2 fo vdd pmos_lvt nfin=176 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(176)}
@@ -246,7 +246,7 @@ NPp2 vdd fo2 vdd vdd pmos_lvt nfin=560 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPgd3 gb3 q3 vdd vdd pmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NNgd3 gb3 q3 vss vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NPl3 fl3 gb3 fs vdd pmos_lvt nfin=2032 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2032)}
-NNl3 vss fl3 vss vss nmos_lvt nfin=10164 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(10164)}
+NNl3 vss fl3 vss vss nmos_lvt nfin=10280 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(10280)}
 NPh3 fl3 q3 vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNo3 fo3 q3 fo vss nmos_lvt nfin=352 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(352)}
 NPo3 fo3 gb3 fo vdd pmos_lvt nfin=352 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(352)}
@@ -256,7 +256,7 @@ NPp3 vdd fo3 vdd vdd pmos_lvt nfin=1120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sq
 NPgd4 gb4 q4 vdd vdd pmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NNgd4 gb4 q4 vss vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NPl4 fl4 gb4 fs vdd pmos_lvt nfin=4064 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4064)}
-NNl4 vss fl4 vss vss nmos_lvt nfin=20328 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20328)}
+NNl4 vss fl4 vss vss nmos_lvt nfin=20560 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20560)}
 NPh4 fl4 q4 vdd vdd pmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NNo4 fo4 q4 fo vss nmos_lvt nfin=704 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(704)}
 NPo4 fo4 gb4 fo vdd pmos_lvt nfin=704 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(704)}

@@ -97,6 +97,7 @@ def test_transfer_of_an_ideal_dtc():
     # range: 15 cells plus 31/32 of the fine full scale
     assert result["range_ns"] == pytest.approx((15 * CELL + 31 * FINE_SCALE / 32) / 1000)
     assert result["cell_ps"] == pytest.approx(CELL)
+    assert result["cell_sigma_pct"] == pytest.approx(0, abs=1e-9)
     assert result["line_ns"] == pytest.approx(16 * CELL / 1000)
     assert result["fine_full_scale_ps"] == pytest.approx(FINE_SCALE)
     assert len(result["steps"]) == 511
@@ -151,9 +152,9 @@ def test_worst_of_nothing_fails():
         dtc.worst({}, max)
 
 
-def line(code, fixed=0.29, slope=180.0):
-    """Line delay in ns of a DTC whose DAC current falls to zero at code POLE."""
-    return fixed + slope / (dtc.POLE - code)
+def line(code, fixed=0.29, slope=180.0, pole=dtc.POLE):
+    """Line delay in ns of a DTC whose DAC current falls to zero at code pole."""
+    return fixed + slope / (pole - code)
 
 
 def test_line_model_recovers_both_parts_in_either_order():
@@ -168,22 +169,45 @@ def test_line_model_rejects_probes_that_do_not_rise():
         dtc.line_model({216: 2.4})
 
 
-def test_trim_code_is_the_first_code_at_or_above_the_aim():
-    probes = {216: line(216), 224: line(224)}
-    code = dtc.trim_code(probes)
-    assert line(code) >= dtc.LINE_AIM_NS > line(code - 1)
+def search(first, **shape):
+    """Probes of a trim search on a model line, and the code it stops at."""
+    probes, code = {}, first
+    while code is not None:
+        assert len(probes) < 8
+        probes[code] = line(code, **shape)
+        code = dtc.next_probe(probes)
+    return probes, dtc.bracket(probes)
 
 
-def test_trim_code_fails_when_no_code_reaches():
+def test_search_stops_on_two_adjacent_codes_around_the_aim():
+    for first in (150, 216, 250):
+        probes, (low, high) = search(first)
+        assert high - low == 1 and line(low) < dtc.LINE_AIM_NS <= line(high)
+        assert len(probes) <= 4
+
+
+def test_search_holds_when_the_model_pole_is_wrong():
+    shape = {"fixed": 0.5, "slope": 120.0, "pole": 275.0}
+    probes, (low, high) = search(200, **shape)
+    assert high - low == 1
+    assert line(low, **shape) < dtc.LINE_AIM_NS <= line(high, **shape)
+
+
+def test_search_stops_at_gain_0_when_it_already_reaches():
+    probes, (low, high) = search(216, fixed=2.5)
+    assert high == 0 and low is None
+
+
+def test_search_fails_when_no_code_reaches():
     with pytest.raises(ValueError, match="no gain code"):
-        dtc.trim_code({200: line(200, slope=20.0), 210: line(210, slope=20.0)})
+        search(216, slope=20.0)
 
 
-def test_second_probe_moves_toward_the_aim_by_at_least_the_spread():
-    assert dtc.second_probe(216, 2.30) > 216
-    assert dtc.second_probe(216, 2.60) < 216
-    assert abs(dtc.second_probe(216, dtc.LINE_AIM_NS) - 216) == dtc.PROBE_SPREAD
-    assert dtc.second_probe(250, 1.0) == 255
+def test_bracket_picks_the_codes_next_to_the_aim():
+    probes = {200: 2.2, 210: 2.35, 212: 2.41, 220: 2.6}
+    assert dtc.bracket(probes, 2.4) == (210, 212)
+    assert dtc.bracket({200: 2.2}, 2.4) == (200, None)
+    assert dtc.bracket({220: 2.6}, 2.4) == (None, 220)
 
 
 def test_deck_sets_the_seed_first_and_the_gain_and_stop():
