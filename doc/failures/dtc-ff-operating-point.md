@@ -13,5 +13,8 @@ nearly singular. Which node decides was not traced: a nodeset on the pointer nod
 did not help, while a shunt on every node did.
 
 ## Fix
-The bench sets `rshunt=1e9`. Each node then draws less than 1 nA, against 10 uA for the smallest bias
-current, and the ff deck solves after source stepping (about 40 CPU seconds more than at tt).
+The bench sets `rshunt=1e8`. Each node then draws less than 10 nA, against 10 uA for the smallest
+bias current, and the ff decks solve after source stepping (about 40 CPU seconds more than at tt).
+A first value of 1e9 ran every ff deck of seeds 1 and 2 and the trim and sweep of seed 3, but left
+seed 3 at gain 0 without an operating point. With 1e8 that deck solved, and seed 1 at gain 0 moved by
+under 0.8 ps (range 0.9318 ns against 0.9322 ns).
