@@ -17,3 +17,6 @@ The bench runs `method=trap chgtol=1e-16 trtol=3` with a 6 ps maximum step and r
 if it still stops. On five-edge decks with mismatch (seed 2) this ran ss and ff through at 4 ps and at
 6 ps, and the ss delays at 6 ps were within 0.25 ps of those at 4 ps. At 8 ps the ff deck stopped at
 10.1 ns. A reference cycle of 5.8 ns takes about 1500 steps.
+
+The present bench keeps these options, adds KLU and `rshunt=1e8`, and has no rerun. No deck of its
+runs at tt, ss and ff stopped on the time step.
