@@ -13,4 +13,10 @@ parts were not, so the fine full scale lost about 1.5 % against the cell. Cell m
 ## Fix
 The five ramp loads of the fine stage are 1.2 % larger (NNl0 1285 fins, and binary multiples of it).
 At ss the bench then gave a fine full scale 0.7 to 1.8 ps above the cell and boundary steps of 1.7
-to 5.1 ps (gains 247, 247 and 245).
+to 5.1 ps (gains 247, 247 and 245). At tt, seed 1 at gain 217 gave 3.91 to 6.19 ps on the twelve boundaries that the
+swapped-tap fault run leaves untouched, so tt still misses by about 0.2 ps.
+
+That run also read the step from fine code 30 to 31 as 3.94 ps, against 4.5 to 5.1 ps for the other
+fine steps. The bench reads code 511 on the second edge after the operating point, before the bias
+filters (40 ns) have settled, and the line grows by about 3 ps over the 32 edges. The early fine code
+31 shortens the fine full scale by up to about 0.8 ps, which raises every boundary by as much.
