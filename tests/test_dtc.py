@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import dtc  # noqa: E402
+
+CELL, FINE_SCALE, POINTER, FIRST = 150.0, 151.7, 38.0, 170.0
 
 
 def ramp(times, start, stop, low=0.0, high=0.7):
@@ -20,13 +23,26 @@ def ramp(times, start, stop, low=0.0, high=0.7):
     return out
 
 
-def model_delays(cell=150.0, fine_scale=151.7, first=400.0):
-    """Delays in seconds of an ideal DTC: code = 32 * tap + fine."""
-    delays = {}
-    for code in range(512):
-        tap, fine = divmod(code, 32)
-        delays[code] = (first + tap * cell + fine * fine_scale / 32) * 1e-12
-    return delays
+def model_records(codes, pointer=None, fine_scale=FINE_SCALE, swap=None):
+    """Edge records (s) of an ideal DTC: tap k at FIRST + k * CELL, a pointer and a linear fine stage.
+
+    pointer maps a tap to its own pointer delay in ps; swap is a pair of taps whose pointer devices
+    read each other's tap.
+    """
+    pointer = pointer or {}
+    records = []
+    for code in codes:
+        tap, bit = divmod(code, 32)
+        times = {f"tap{k}": FIRST + k * CELL for k in range(17)}
+        read = tap
+        if swap and tap in swap:
+            read = swap[1] if tap == swap[0] else swap[0]
+        fin = times[f"tap{read}"] + pointer.get(tap, POINTER)
+        out = fin + 155.0 + bit * fine_scale / 32
+        record = {name: value * 1e-12 for name, value in times.items()}
+        record.update(fin=fin * 1e-12, out=out * 1e-12)
+        records.append(record)
+    return records
 
 
 # edges
@@ -34,8 +50,7 @@ def model_delays(cell=150.0, fine_scale=151.7, first=400.0):
 def test_rising_edge_is_interpolated_at_half_supply():
     times = [i * 1e-12 for i in range(200)]
     values = ramp(times, 50e-12, 150e-12)
-    edges = dtc.rising_edges(times, values, 0.35)
-    assert edges == pytest.approx([100e-12], abs=1e-16)
+    assert dtc.rising_edges(times, values, 0.35) == pytest.approx([100e-12], abs=1e-16)
 
 
 def test_falling_edges_are_not_counted():
@@ -50,88 +65,77 @@ def test_rising_edges_rejects_unequal_series():
         dtc.rising_edges([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
 
 
-def test_edge_delays_pair_each_reference_edge_with_its_own_output_edge():
-    ref = [1e-9, 6e-9, 11e-9]
-    out = [1.4e-9, 8.9e-9, 11.2e-9]
-    assert dtc.edge_delays(ref, out) == pytest.approx([0.4e-9, 2.9e-9, 0.2e-9])
+def test_edge_record_takes_each_node_after_its_own_reference_edge():
+    refs = [1e-9, 6e-9]
+    nodes = {"out": [1.4e-9, 8.9e-9], "fin": [1.2e-9, 8.1e-9]}
+    records = dtc.edge_record(refs, nodes, [0, 511])
+    assert records[0]["out"] == pytest.approx(0.4e-9) and records[1]["out"] == pytest.approx(2.9e-9)
+    assert records[1]["fin"] == pytest.approx(2.1e-9)
 
 
-def test_edge_delays_fail_on_a_missing_output_edge():
-    with pytest.raises(ValueError, match="reference edge 1"):
-        dtc.edge_delays([1e-9, 6e-9, 11e-9], [1.4e-9, 11.2e-9])
-
-
-def test_edge_delays_fail_on_an_extra_output_edge():
+def test_edge_record_fails_on_a_missing_or_extra_edge():
+    with pytest.raises(ValueError, match="out after reference edge 1"):
+        dtc.edge_record([1e-9, 6e-9], {"out": [1.4e-9]}, [0, 511])
     with pytest.raises(ValueError):
-        dtc.edge_delays([1e-9, 6e-9], [1.4e-9, 1.5e-9, 6.3e-9])
+        dtc.edge_record([1e-9, 6e-9], {"out": [1.4e-9, 1.5e-9, 6.3e-9]}, [0, 511])
+    with pytest.raises(ValueError, match="2 reference edges for 3 codes"):
+        dtc.edge_record([1e-9, 6e-9], {"out": [1.4e-9, 6.3e-9]}, [0, 33, 511])
 
 
-# code order and transfer
+# transfer
 
-def test_code_sequence_holds_every_tap_end_and_fine_code():
-    codes = dtc.code_sequence()
-    assert codes[:2] == [0, 511] and codes[-1] == 0
-    needed = {32 * k for k in range(16)} | {32 * k + 31 for k in range(16)} | set(range(32))
-    assert needed <= set(codes)
-    assert len(codes) == 63
-
-
-def test_edge_times_keep_the_long_cycles_first():
-    times = dtc.edge_times(5)
-    gaps = [b - a for a, b in zip(times, times[1:])]
-    assert gaps[0] == pytest.approx(dtc.LONG_PERIOD) and gaps[1] == pytest.approx(dtc.LONG_PERIOD)
-    assert gaps[2] == pytest.approx(dtc.PERIOD)
-
-
-def test_delays_by_code_keeps_the_first_and_reports_drift():
-    delay, drift = dtc.delays_by_code([0, 511, 0], [400e-12, 2800e-12, 400.3e-12])
-    assert delay == {0: 400e-12, 511: 2800e-12}
-    assert drift == pytest.approx(0.3e-12)
-
-
-def test_delays_by_code_rejects_a_short_list():
-    with pytest.raises(ValueError):
-        dtc.delays_by_code([0, 511, 0], [400e-12, 2800e-12])
+def test_sweep_reaches_every_tap_and_fine_code_from_code_0_and_full_code():
+    codes = dtc.SWEEP
+    assert len(codes) == 32 and codes[:2] == (0, 511)
+    assert {c // 32 for c in codes} == set(range(16))
+    assert sorted(c % 32 for c in codes) == list(range(32))
 
 
 def test_transfer_of_an_ideal_dtc():
-    result = dtc.transfer(model_delays())
+    codes = dtc.SWEEP
+    result = dtc.transfer(codes, model_records(codes))
     # range: 15 cells plus 31/32 of the fine full scale
-    assert result["range_ns"] == pytest.approx((15 * 150 + 31 * 151.7 / 32) / 1000)
-    assert result["cell_ps"] == pytest.approx(150.0)
-    assert result["fine_full_scale_ps"] == pytest.approx(151.7)
+    assert result["range_ns"] == pytest.approx((15 * CELL + 31 * FINE_SCALE / 32) / 1000)
+    assert result["cell_ps"] == pytest.approx(CELL)
+    assert result["cell_sigma_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["line_ns"] == pytest.approx(16 * CELL / 1000)
+    assert result["fine_full_scale_ps"] == pytest.approx(FINE_SCALE)
     assert len(result["steps"]) == 511
-    assert min(result["fine_steps"]) == pytest.approx(151.7 / 32)
+    assert min(result["fine_steps"]) == pytest.approx(FINE_SCALE / 32)
     # the boundary step is the cell less 31/32 of the fine full scale
-    assert result["boundaries"] == pytest.approx([150 - 31 * 151.7 / 32] * 15)
+    assert result["boundaries"] == pytest.approx([CELL - 31 * FINE_SCALE / 32] * 15)
+    assert result["synthesis_check_ps"] == pytest.approx(0, abs=1e-6)
 
 
-def test_transfer_sees_a_swapped_tap_as_a_negative_step():
-    delays = model_delays()
-    for fine in range(32):
-        delays[32 * 7 + fine], delays[32 * 8 + fine] = delays[32 * 8 + fine], delays[32 * 7 + fine]
-    result = dtc.transfer(delays)
-    # tap 8 now follows tap 6 a cell too late, and tap 7 follows tap 8 two cells too early
-    assert min(result["steps"]) == pytest.approx(150 - 31 * 151.7 / 32 - 2 * 150)
-    assert max(result["steps"]) == pytest.approx(150 - 31 * 151.7 / 32 + 150)
+def test_transfer_adds_each_taps_own_pointer_delay():
+    codes = dtc.SWEEP
+    result = dtc.transfer(codes, model_records(codes, pointer={4: POINTER + 2.0}))
+    # tap 4 is 2 ps late: the boundary into it grows and the one out of it shrinks
+    assert result["boundaries"][3] == pytest.approx(CELL - 31 * FINE_SCALE / 32 + 2.0)
+    assert result["boundaries"][4] == pytest.approx(CELL - 31 * FINE_SCALE / 32 - 2.0)
+    assert result["pointer_spread_ps"] == pytest.approx(2.0)
 
 
-def test_transfer_scales_fine_steps_to_each_tap():
-    delays = model_delays()
-    # tap 3 has a fine stage 10 % steeper: its own steps grow, the boundary into tap 4 shrinks
-    for fine in range(32):
-        delays[96 + fine] = delays[96] + fine * 1.1 * 151.7 / 32 * 1e-12
-    result = dtc.transfer(delays)
-    tap3 = result["steps"][3 * 32:3 * 32 + 31]
-    assert tap3 == pytest.approx([1.1 * 151.7 / 32] * 31)
-    assert result["boundaries"][3] == pytest.approx(150 - 1.1 * 31 * 151.7 / 32)
+def test_transfer_sees_swapped_taps_as_a_negative_step():
+    codes = dtc.SWEEP
+    result = dtc.transfer(codes, model_records(codes, swap=(7, 8)))
+    # tap 7 reads tap 8 a cell late, and tap 8 reads tap 7 a cell early
+    boundary = CELL - 31 * FINE_SCALE / 32
+    assert min(result["steps"]) == pytest.approx(boundary - 2 * CELL)
+    assert max(result["steps"]) == pytest.approx(boundary + CELL)
 
 
-def test_transfer_needs_every_code_it_uses():
-    delays = model_delays()
-    del delays[480]
-    with pytest.raises(ValueError, match="480"):
-        dtc.transfer(delays)
+def test_transfer_needs_every_tap_and_fine_code():
+    codes = tuple(c for c in dtc.SWEEP if c // 32 != 9)
+    with pytest.raises(ValueError, match="tap 9"):
+        dtc.transfer(codes, model_records(codes))
+    codes = dtc.SWEEP
+    with pytest.raises(ValueError):
+        dtc.transfer(codes, model_records(codes)[:-1])
+    records = model_records(codes)
+    del records[5]["fin"]
+    with pytest.raises(KeyError):
+        dtc.transfer(codes, records)
 
 
 # worst over seeds and trim
@@ -148,40 +152,101 @@ def test_worst_of_nothing_fails():
         dtc.worst({}, max)
 
 
-def test_trim_choice_takes_the_bracketing_code():
-    probes = {100: 2.31, 120: 2.52, 110: 2.402, 109: 2.391, 111: 2.413}
-    assert dtc.trim_choice(probes) == 110
+def line(code, fixed=0.29, slope=180.0, pole=dtc.POLE):
+    """Line delay in ns of a DTC whose DAC current falls to zero at code pole."""
+    return fixed + slope / (pole - code)
 
 
-def test_trim_choice_needs_the_code_below_probed():
-    with pytest.raises(ValueError, match="brackets"):
-        dtc.trim_choice({100: 2.31, 110: 2.402})
+def test_line_model_recovers_both_parts_in_either_order():
+    assert dtc.line_model({216: line(216), 224: line(224)}) == pytest.approx((0.29, 180.0))
+    assert dtc.line_model({224: line(224), 200: line(200)}) == pytest.approx((0.29, 180.0))
 
 
-def test_trim_choice_fails_when_no_code_reaches():
+def test_line_model_rejects_probes_that_do_not_rise():
     with pytest.raises(ValueError):
-        dtc.trim_choice({200: 2.1, 255: 2.3, 254: 2.29})
-
-
-def test_parse_probes_reads_search_lines():
-    text = "PROBE 96 4.0E-10 2.7E-09\nPROBE 97 4.0e-10 2.81e-09\nCHOSEN 97\n"
-    probes, chosen = dtc.parse_probes(text)
-    assert chosen == 97
-    assert probes[96] == pytest.approx(2.3) and probes[97] == pytest.approx(2.41)
-
-
-def test_parse_probes_rejects_a_failed_measure():
-    with pytest.raises(ValueError, match="gain 96"):
-        dtc.parse_probes("PROBE 96 -1 2.7E-09\nCHOSEN 96\n")
-
-
-def test_parse_probes_rejects_a_garbled_log():
+        dtc.line_model({216: 2.5, 224: 2.4})
     with pytest.raises(ValueError):
-        dtc.parse_probes("PROBE 96 4e-10\n")
+        dtc.line_model({216: 2.4})
 
 
-def test_deck_names_the_seed_and_mismatch():
-    text = dtc.deck("header.spice", "cells.spice", 4, 0.7, "w.txt")
-    assert ".option seed=4" in text and ".param mc=1" in text
-    assert text.index(".include header.spice") < text.index(".option seed=4")
-    assert "Xpfd vdd 0 out" in text and "Xbias vdd 0 en" in text
+def search(first, **shape):
+    """Probes of a trim search on a model line, and the code it stops at."""
+    probes, code = {}, first
+    while code is not None:
+        assert len(probes) < 8
+        probes[code] = line(code, **shape)
+        code = dtc.next_probe(probes)
+    return probes, dtc.bracket(probes)
+
+
+def test_search_stops_on_two_adjacent_codes_around_the_aim():
+    for first in (150, 216, 250):
+        probes, (low, high) = search(first)
+        assert high - low == 1 and line(low) < dtc.LINE_AIM_NS <= line(high)
+        assert len(probes) <= 4
+
+
+def test_search_holds_when_the_model_pole_is_wrong():
+    shape = {"fixed": 0.5, "slope": 120.0, "pole": 275.0}
+    probes, (low, high) = search(200, **shape)
+    assert high - low == 1
+    assert line(low, **shape) < dtc.LINE_AIM_NS <= line(high, **shape)
+
+
+def test_search_stops_at_gain_0_when_it_already_reaches():
+    probes, (low, high) = search(216, fixed=2.5)
+    assert high == 0 and low is None
+
+
+def test_search_fails_when_no_code_reaches():
+    with pytest.raises(ValueError, match="no gain code"):
+        search(216, slope=20.0)
+
+
+def test_bracket_picks_the_codes_next_to_the_aim():
+    probes = {200: 2.2, 210: 2.35, 212: 2.41, 220: 2.6}
+    assert dtc.bracket(probes, 2.4) == (210, 212)
+    assert dtc.bracket({200: 2.2}, 2.4) == (200, None)
+    assert dtc.bracket({220: 2.6}, 2.4) == (None, 220)
+
+
+def test_deck_sets_the_seed_first_and_the_gain_and_stop():
+    text = dtc.deck("header.spice", "cells.spice", 4, "w.txt", 201, 7.8e-9)
+    assert text.index(".option seed=4") < text.index(".include header.spice")
+    assert ".param gain=201 tstop=7.800000e-09" in text
+    assert text.index(".include cells.spice") < text.index(f".include {dtc.TESTBENCH}")
+    assert "v(xdtc.tap15)" in text and "v(tap16)" in text and "wrdata w.txt" in text
+
+
+def test_stop_after_counts_whole_periods():
+    assert dtc.stop_after(1, dtc.PROBE_STOP) == pytest.approx(dtc.T0 + dtc.PROBE_STOP)
+    assert dtc.stop_after(32, dtc.HIGH) == pytest.approx(dtc.T0 + 31 * 4.7e-9 + 3.1e-9)
+
+
+def spice_number(text):
+    scale = {"n": 1e-9, "p": 1e-12}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_testbench_holds_the_timing_and_codes_of_the_bench():
+    text = dtc.TESTBENCH.read_text().replace("\n+", " ")
+    params = dict(pair.split("=") for pair in re.search(r"^\.param t0=.*$", text, re.M).group(0).split()[1:])
+    assert spice_number(params["t0"]) == pytest.approx(dtc.T0)
+    assert spice_number(params["high"]) == pytest.approx(dtc.HIGH)
+    assert spice_number(params["low"]) == pytest.approx(dtc.LOW)
+    codes = [0] * len(dtc.SWEEP)
+    for bit in range(9):
+        points = re.search(rf"^Vcode{bit} code{bit} 0 pwl\((.*?)\)", text, re.M).group(1).split()
+        pairs = [(spice_number(t), v != "0") for t, v in zip(points[::2], points[1::2])]
+        for edge in range(len(dtc.SWEEP)):
+            when = dtc.T0 + edge * (dtc.HIGH + dtc.LOW) - 0.1e-9
+            level = [high for t, high in pairs if t <= when][-1]
+            codes[edge] |= level << bit
+    assert tuple(codes) == dtc.SWEEP
+
+
+def test_analysis_seconds_takes_the_last_total():
+    log = "Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 30.25\n"
+    assert dtc.analysis_seconds(log) == 30.25
+    with pytest.raises(ValueError):
+        dtc.analysis_seconds("no time here")
