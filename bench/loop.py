@@ -1,4 +1,4 @@
-"""Settling run of the closed loop at 737.28 MHz, with a behavioural oscillator and divider fitted here."""
+"""Settling run of the closed loop, with a behavioural oscillator and divider fitted here."""
 
 import argparse
 import math
@@ -6,6 +6,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,9 +19,11 @@ BEHAV = ROOT / "bench" / "behav"
 
 FREF = 26e6
 TREF = 1 / FREF
-N = 28
-F = 374261
 WORD = 1 << 20
+# modulus and fraction by VCO frequency in MHz
+CHANNELS = {"737.28": (28, 374261), "491.52": (18, 948558)}
+CHANNEL = "737.28"
+N, F = CHANNELS[CHANNEL]
 FVCO = FREF * (N + F / WORD)
 TVCO = 1 / FVCO
 
@@ -27,6 +31,9 @@ INITIAL_ERROR = 300e-12
 ICP_CODE = 10
 TRIM_CODE = 16
 EDGE = 25e-12
+# trim decks: the first reference edge, and the divider edge after each reference edge
+TRIM_FIRST = 1e-9
+TRIM_DIV = 3.5e-9
 # The truncation check lets the step double through the edges of kit transistors until a Newton
 # iteration fails, and no shorter step converges after that. A charge tolerance far below the default
 # lets the 0.15 fF wire loads on every local net hold the step back through each edge.
@@ -34,10 +41,22 @@ OPTIONS = "method=trap chgtol=1e-17 klu"
 MAX_STEP = 100e-12
 # the kicked VCO start stops the time step at any longer step, with or without the charge tolerance
 FAST_MAX_STEP = 3e-12
-# The DTC stand-in's comparator and the starved cells of the DTC snap after a quiet ramp that the
-# truncation check can't see coming. A deck that stops on the time step at MAX_STEP runs once more
-# at this step.
-SHORT_MAX_STEP = 20e-12
+
+
+class Steps(namedtuple("Steps", "trtol chgtol max_step")):
+    def options(self):
+        return f"method=trap chgtol={self.chgtol:g} trtol={self.trtol} klu"
+
+
+# Step control of the decks with the DTC, tried in order until one runs. Each DTC cell ramps quietly
+# and then snaps its output within a few picoseconds. A Newton iteration that meets a snap at a step of
+# 15 ps or more diverges, and ngspice then starts every shorter step from the diverged solution, so
+# the run stops on the time step. Only the truncation check can shorten the step ahead of a snap:
+# trtol 3 with chgtol 1e-16 stopped at the last cell, trtol 2 ran. Decks with d_cosim need the
+# trtol again as xtrtol, because ngspice sets it to 1 for XSPICE devices.
+DTC_STEPS = (Steps(2, 1e-16, 300e-12), Steps(1, 1e-17, 100e-12))
+# The DTC stand-in's comparator also snaps after a quiet ramp, and its decks ran at 20 ps.
+STAND_IN_STEPS = (Steps(1, 1e-17, 20e-12),)
 
 # settling run, counted in reference cycles
 RUN_FIRST = 30
@@ -48,9 +67,16 @@ SETTLED_DRIFT = 5e-12
 # ngspice's measures differ from the bench's own by a few tenths of a picosecond, so the run stops a
 # margin inside the limits that the settled figure checks
 STOP_MARGIN = 0.8
-# A trim deck covers 17 ns of the DTC and PFD, so its cost foretells a reference cycle of the
-# settling run. The bench stops before a run that would pass this budget at RUN_FIRST cycles.
-SETTLE_BUDGET_S = 1200
+# The trim decks' cost a reference edge foretells the settling run's cost a reference cycle, times
+# this ratio for the charge pump, filter and logic. The bench stops before a settling run that would
+# pass the budget at RUN_FIRST cycles.
+SETTLE_COST_RATIO = 1.3
+SETTLE_BUDGET_S = 1500
+
+# trim search: codes of the reference edges of a trim deck, the first two gains and the most probes
+TRIM_CODES = (0, 0, 511)
+TRIM_START = (0, 128)
+TRIM_PROBES = 5
 
 VCTRL_POINTS = [0.25, 0.30, 0.35, 0.40]
 BAND_VCTRL = 0.32
@@ -63,6 +89,17 @@ CORE_BLOCKS = ("bias", "dtc", "pfd", "cp")
 # decks with these stand-ins stopped within 1.2 us behind kit-transistor drivers and ran 5 us behind
 # drivers without them
 BRIDGED_STAND_INS = ("pfd", "cp", "dtc")
+
+
+def use_channel(name):
+    """Set the modulus, fraction and VCO period of one channel."""
+    global CHANNEL, N, F, FVCO, TVCO
+    if name not in CHANNELS:
+        raise ValueError(f"no channel at {name} MHz; known: {', '.join(CHANNELS)}")
+    CHANNEL = name
+    N, F = CHANNELS[name]
+    FVCO = FREF * (N + F / WORD)
+    TVCO = 1 / FVCO
 
 
 # ---- measurement --------------------------------------------------------------------------------
@@ -210,8 +247,8 @@ def gain_for(range_low, range_high, code_low, code_high, target):
 
 # ---- decks --------------------------------------------------------------------------------------
 
-def max_step(stand_ins):
-    return SHORT_MAX_STEP if "dtc" in stand_ins else MAX_STEP
+def step_plan(stand_ins):
+    return STAND_IN_STEPS if "dtc" in stand_ins else DTC_STEPS
 
 
 def bits(value, width, name):
@@ -227,10 +264,10 @@ def bus(name, width):
     return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
 
 
-def head(title, header, netlist, extra=()):
+def head(title, header, netlist, extra=(), options=OPTIONS):
     includes = [f".include {header}", ".param mc=0", f".include {netlist}"]
     includes += [f".include {path}" for path in extra]
-    return f"* {title}\n" + "\n".join(includes) + f"\n.option {OPTIONS}\nVdd vdd 0 {{vdd}}\n"
+    return f"* {title}\n" + "\n".join(includes) + f"\n.option {options}\nVdd vdd 0 {{vdd}}\n"
 
 
 def vco_deck(header, netlist, band, points, stand_ins, stop, first, last):
@@ -271,7 +308,7 @@ def vco_frequencies(text, count, periods):
 
 
 def mmd_deck(header, netlist):
-    """Transistor mmd at 737.28 MHz and modulus N, fed like the VCO feeds it."""
+    """Transistor mmd at the channel's VCO frequency and modulus N, fed like the VCO feeds it."""
     deck = head("mmd delay for the divider", header, netlist, [BEHAV / "drive.sp"])
     deck += bits(N, 5, "p") + "\n"
     deck += f"""Vin src 0 pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {TVCO / 2 - EDGE} {TVCO})
@@ -291,30 +328,47 @@ rusage
     return deck
 
 
-def dtc_deck(header, netlist, gain, code, stand_ins, step):
-    """Transistor DTC at one gain and code, fed like the loop feeds it and loaded by the PFD.
+def dtc_deck(header, netlist, gain, codes, stand_ins, steps):
+    """Transistor DTC at one gain, fed like the loop feeds it and loaded by the PFD, with one reference
+    edge a reference period for each code.
 
-    The bench also times the divider driver into the PFD, which the settling run uses to place the
-    first divider edge.
+    The first code must be 0, since the retime flops leave reset at 0. Each later code reaches the
+    flops a quarter period after the edge before it, as the accumulator's code does in the loop. A
+    divider edge follows every reference edge, so the PFD resets as it does in lock, and the bench
+    times the divider driver as well, which the settling run uses to place the first divider edge.
     """
+    if not codes or codes[0] != 0:
+        raise ValueError("the first code of a trim deck must be 0")
     level = 0.5 * supply(header)
     dtc = "behav_dtc" if "dtc" in stand_ins else "dtc"
     pfd = "behav_pfd" if "pfd" in stand_ins else "pfd"
     bias = "behav_bias" if "bias" in stand_ins else "bias"
     extra = [drive_file(stand_ins)] + [BEHAV / f"{block}.sp" for block in ("bias", "pfd", "dtc") if block in stand_ins]
-    deck = head(f"DTC delay at gain {gain} and code {code}", header, netlist, extra)
+    deck = head(f"DTC delays at gain {gain}", header, netlist, extra, steps.options())
     deck += f".param behav_dtc_offset={NOMINAL_DTC_OFFSET} behav_dtc_step={TVCO / 512}\n"
-    deck += bits(gain, 8, "gain") + "\n" + bits(code, 9, "code") + "\n"
+    deck += bits(gain, 8, "gain") + "\n"
+
+    # the drivers invert, so the sources carry the complement
+    for bit in range(8, -1, -1):
+        points = ["0", "0" if codes[0] >> bit & 1 else "{vdd}"]
+        for index in range(1, len(codes)):
+            before, after = codes[index - 1] >> bit & 1, codes[index] >> bit & 1
+            if before != after:
+                at = TRIM_FIRST + (index - 1) * TREF + TREF / 4
+                points += [f"{at:.6g}", "0" if before else "{vdd}", f"{at + EDGE:.6g}", "0" if after else "{vdd}"]
+        deck += f"Vcode{bit} code_s{bit} 0 pwl({' '.join(points)})\nXcode{bit} vdd 0 code_s{bit} code{bit} behav_drive\n"
+
+    stop = TRIM_FIRST + (len(codes) - 1) * TREF + TRIM_DIV + 1e-9
     deck += f"""Xbias vdd 0 vdd ibn_cp ibn_dtc ibn_vco vpre ok {bias}
 NMcp ibn_cp ibn_cp 0 0 nmos_lvt nfin=8 l=42n delvtrand={{mc*agauss(0,sigvt,1)/sqrt(8)}}
 NMvco ibn_vco ibn_vco 0 0 nmos_lvt nfin=4 l=42n delvtrand={{mc*agauss(0,sigvt,1)/sqrt(4)}}
 Cvpre vpre 0 1p
 Vrst rstb 0 pwl(0 0 0.5n 0 0.525n {{vdd}})
-Vref src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} 4.5n 10n)
+Vref src 0 pulse({{vdd}} 0 {TRIM_FIRST:.6g} {EDGE} {EDGE} {TREF / 2 - EDGE:.6g} {TREF:.9g})
 Xref vdd 0 src ref behav_drive
 Xdtc vdd 0 ref {bus('gain', 8)} {bus('code', 9)} ibn_dtc rstb refd tap16 {dtc}
 Xpfd vdd 0 refd div rstb up upb dn dnb lead wide {pfd}
-adiv [clk_d] [div_s] trim_div_out
+Vdiv div_s 0 pulse({{vdd}} 0 {TRIM_FIRST + TRIM_DIV:.6g} {EDGE} {EDGE} {TREF / 2 - EDGE:.6g} {TREF:.9g})
 Xdiv vdd 0 div_s div behav_drive
 Cup up 0 1f
 Cupb upb 0 1f
@@ -323,15 +377,13 @@ Cdnb dnb 0 1f
 Clead lead 0 1f
 Cwide wide 0 1f
 Ctap tap16 0 1f
-.model trim_clk d_osc cntl_array=[0 1] freq_array=[100e6 100e6] rise_delay=1e-12 fall_delay=1e-12
-.model trim_div_out dac_bridge out_low={{vdd}} out_high=0 t_rise={EDGE} t_fall={EDGE}
-Vc0 c0 0 0
-aosc c0 clk_d trim_clk
 .control
 save v(refd) v(div)
-tran 1p 17n 0 {step}
-meas tran dtc_refd when v(refd)={level} rise=2
-meas tran dtc_div when v(div)={level} rise=2
+tran 1p {stop:.6g} 0 {steps.max_step:.6g}
+"""
+    for index in range(len(codes)):
+        deck += f"meas tran dtc_refd{index} when v(refd)={level} rise={index + 1}\n"
+    deck += f"""meas tran dtc_div when v(div)={level} rise=1
 rusage
 .endc
 .end
@@ -339,13 +391,12 @@ rusage
     return deck
 
 
-def dtc_delays(text):
-    """Delay of the second ref edge through the DTC and of the divider driver, from their sources."""
-    found = values(text, ["dtc_refd", "dtc_div"])
-    ref_source = 11e-9 + EDGE / 2
-    # d_osc at 100 MHz rises at 5 ns, 15 ns, ..., 1 ps after its edge
-    div_source = 15e-9 + 1e-12
-    return found["dtc_refd"] - ref_source, found["dtc_div"] - div_source
+def dtc_delays(text, count):
+    """Delay of each reference edge through the driver and DTC, and of the divider driver, from the
+    middle of their source edges."""
+    found = values(text, [f"dtc_refd{index}" for index in range(count)] + ["dtc_div"])
+    delays = [found[f"dtc_refd{index}"] - (TRIM_FIRST + index * TREF + EDGE / 2) for index in range(count)]
+    return delays, found["dtc_div"] - (TRIM_FIRST + TRIM_DIV + EDGE / 2)
 
 
 def core_netlist(stand_ins):
@@ -371,13 +422,13 @@ def core_netlist(stand_ins):
 
 
 def settle_deck(header, netlist, core_path, table, lock_vctrl, divider_delay, ref_delay, gain,
-                stand_ins, cycles, step):
+                stand_ins, cycles, steps):
     """The settling run, in chunks of RUN_CHUNK reference cycles until settled or RUN_LIMIT."""
     level = 0.5 * supply(header)
     extra = [core_path, drive_file(stand_ins), BEHAV / "oscdiv.sp"]
     extra += [BEHAV / f"{block}.sp" for block in CORE_BLOCKS if block in stand_ins]
     points, freqs = table
-    deck = head("closed loop from a preset vctrl with a phase error", header, netlist, extra)
+    deck = head("closed loop from a preset vctrl with a phase error", header, netlist, extra, steps.options())
     deck += f".param behav_dtc_offset={NOMINAL_DTC_OFFSET} behav_dtc_step={TVCO / 512}\n"
     deck += (f".model behav_osc_table d_osc cntl_array=[{' '.join(f'{p:.6g}' for p in points)}] "
              f"freq_array=[{' '.join(f'{f:.9g}' for f in freqs)}] duty_cycle=0.5 init_phase=0 "
@@ -411,11 +462,12 @@ Cw_vctrl vctrl 0 {{cwire}}
 Cw_ibn_vco ibn_vco 0 {{cwire}}
 .ic v(vctrl)={lock_vctrl:.6g} v(xcore.xlf.nz)={lock_vctrl:.6g}
 .control
+set xtrtol={steps.trtol}
 save v(xcore.refd) v(div) v(vctrl)
 """
     first = ref_delay + TREF * (RUN_FIRST + 1.5)
     deck += f"""stop when time > {first:.6g}
-tran 1p {stop:.6g} 0 {step}
+tran 1p {stop:.6g} 0 {steps.max_step:.6g}
 let chunk = 0
 """
     # Settled when the last ten errors are small and the last two groups of five agree. Each pair is
@@ -540,31 +592,49 @@ def run_pair(jobs, folder):
     return [(text, analysis_seconds(text)) for text in texts]
 
 
-def settle_forecast(deck_cpu, deck_span, cycles=RUN_FIRST):
-    """CPU seconds of a settling run of cycles reference periods, at the cost of a deck over deck_span."""
-    if deck_cpu < 0 or deck_span <= 0:
-        raise ValueError(f"no forecast from {deck_cpu} s over {deck_span} s")
-    return deck_cpu / deck_span * TREF * cycles
+def settle_forecast(edge_cpu, cycles=RUN_FIRST):
+    """CPU seconds of a settling run of cycles reference periods, from the trim decks' cost an edge."""
+    if edge_cpu < 0 or cycles <= 0:
+        raise ValueError(f"no forecast from {edge_cpu} s an edge over {cycles} cycles")
+    return SETTLE_COST_RATIO * edge_cpu * cycles
 
 
-def run_stepped(build, folder, name, step):
-    """Run the deck that build(step) writes, once more at SHORT_MAX_STEP if it stops on the time step.
+def run_stepped(build, folder, name, plan):
+    """Run the deck that build(steps) writes with each step control of plan in turn, until one runs
+    without stopping on the time step.
 
-    Returns the log, the CPU seconds of every attempt and the step of the one that ran.
+    Returns the log, the CPU seconds of every attempt and the step control of the one that ran. The
+    seconds are ngspice's own count, because two decks may run at once.
     """
-    start = os.times()
-    while True:
+    cpu = 0.0
+    for index, steps in enumerate(plan):
+        began = time.monotonic()
         try:
-            text, _ = run(build(step), folder, name, minutes=60)
-            break
+            text, _ = run(build(steps), folder, name, minutes=60)
         except SpiceError as error:
-            if "Timestep too small" not in str(error) or step <= SHORT_MAX_STEP:
+            cpu += attempt_seconds(folder / f"{name}.log", time.monotonic() - began)
+            if "Timestep too small" not in str(error) or index == len(plan) - 1:
                 raise
-            log(f"{name}: {error}; once more with a {SHORT_MAX_STEP * 1e12:.0f} ps step")
-            step = SHORT_MAX_STEP
-    end = os.times()
-    cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
-    return text, cpu, step
+            log(f"{name}: {error}; once more with trtol {plan[index + 1].trtol}, "
+                f"chgtol {plan[index + 1].chgtol:g} and a {plan[index + 1].max_step * 1e12:.0f} ps step")
+            continue
+        return text, cpu + analysis_seconds(text), steps
+    raise SpiceError(f"{name}: no step control to run")
+
+
+def attempt_seconds(log_path, wall):
+    """CPU seconds of a failed run: ngspice's count where it printed one, else the wall time, which a
+    run on one thread can't exceed."""
+    try:
+        return analysis_seconds(Path(log_path).read_text())
+    except (OSError, SpiceError):
+        return wall
+
+
+def run_many(jobs, folder):
+    """run_stepped on (build, name, plan) jobs, two at a time, the most that one bench may hold."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: run_stepped(job[0], folder, job[1], job[2]), jobs))
 
 
 def analysis_seconds(text):
@@ -599,49 +669,49 @@ def fit_mmd(header, netlist, folder, stand_ins):
 
 
 def trim_dtc(header, netlist, folder, stand_ins):
-    """Gain code whose code 0 to 511 range is nearest 511/512 of a VCO period, with the delays there."""
+    """Gain code whose code 0 to 511 range is nearest 511/512 of a VCO period, with the delays there.
+
+    The first two gains run at once. After them the secant through the two probes nearest the target
+    picks the next gain, until it picks one already run or TRIM_PROBES have run.
+    """
     target = TVCO * 511 / 512
     cpu = 0.0
+    edges = 0
     measured = {}
 
-    def at(gain):
-        nonlocal cpu
-        if gain not in measured:
-            texts = []
-            for code in (0, 511):
-                text, seconds, _ = run_stepped(lambda step: dtc_deck(header, netlist, gain, code, stand_ins, step),
-                                               folder, f"dtc_g{gain}_c{code}", max_step(stand_ins))
-                texts.append(text)
-                cpu += seconds
-            low_text, high_text = texts
-            low, div_delay = dtc_delays(low_text)
-            high, _ = dtc_delays(high_text)
-            measured[gain] = (high - low, high, div_delay)
-            log(f"dtc: gain {gain} range {(high - low) * 1e12:.1f} ps")
-        return measured[gain]
+    def probe(gains):
+        nonlocal cpu, edges
+        gains = [gain for gain in dict.fromkeys(gains) if gain not in measured]
+        jobs = [(lambda steps, gain=gain: dtc_deck(header, netlist, gain, TRIM_CODES, stand_ins, steps),
+                 f"dtc_g{gain}", step_plan(stand_ins)) for gain in gains]
+        for gain, (text, seconds, _) in zip(gains, run_many(jobs, folder)):
+            cpu += seconds
+            edges += len(TRIM_CODES)
+            delays, div_delay = dtc_delays(text, len(TRIM_CODES))
+            measured[gain] = (delays[2] - delays[1], delays[2], div_delay)
+            log(f"dtc: gain {gain} delays {', '.join(f'{delay * 1e12:.1f}' for delay in delays)} ps, "
+                f"range {measured[gain][0] * 1e12:.1f} ps, {seconds:.0f} CPU s")
 
     if "dtc" in stand_ins:
-        span, high, div_delay = at(128)
-        return 128, span, high, div_delay, cpu
+        probe([128])
+        span, high, div_delay = measured[128]
+        return 128, span, high, div_delay, cpu, cpu / edges
 
-    at(0)
-    forecast = settle_forecast(cpu / 2, 17e-9)
+    probe(TRIM_START)
+    forecast = settle_forecast(cpu / edges)
     if forecast > SETTLE_BUDGET_S:
-        raise SpiceError(f"the DTC trim deck foretells {forecast:.0f} CPU seconds for the settling run, "
+        raise SpiceError(f"the DTC trim decks foretell {forecast:.0f} CPU seconds for the settling run, "
                          f"over the {SETTLE_BUDGET_S} s budget")
-
-    # the trim lands near the low end, since 2.4 ns of range at the shortest cell is about gain 64
-    codes = [0, 64]
-    for _ in range(5):
-        first, second = codes[-2], codes[-1]
-        guess = gain_for(at(first)[0], at(second)[0], first, second, target)
+    while len(measured) < TRIM_PROBES:
+        (first, _), (second, _) = sorted(measured.items(), key=lambda item: abs(item[1][0] - target))[:2]
+        guess = gain_for(measured[first][0], measured[second][0], first, second, target)
         guess = min(255, max(0, round(guess)))
-        if guess in codes:
+        if guess in measured:
             break
-        codes.append(guess)
+        probe([guess])
     best = min(measured, key=lambda gain: abs(measured[gain][0] - target))
     span, high, div_delay = measured[best]
-    return best, span, high, div_delay, cpu
+    return best, span, high, div_delay, cpu, cpu / edges
 
 
 def settle(header, netlist, folder, fits, stand_ins):
@@ -657,17 +727,17 @@ def settle(header, netlist, folder, fits, stand_ins):
     while ref_delay < 2e-9:
         ref_delay += TREF
 
-    def build(step):
+    def build(steps):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, ref_delay,
-                           gain, stand_ins, RUN_LIMIT, step)
+                           gain, stand_ins, RUN_LIMIT, steps)
 
-    text, total, step = run_stepped(build, folder, "settle", max_step(stand_ins))
+    text, total, steps = run_stepped(build, folder, "settle", step_plan(stand_ins))
     table = drop_repeats(read_table(folder / "settle.txt", ["refd", "div", "vctrl"]))
     match = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if not match:
         raise SpiceError("settle: ngspice printed no count of accepted time points")
-    steps = int(match.group(1))
-    return table, total, analysis_seconds(text), steps, lock_vctrl, ref_delay, step
+    points_run = int(match.group(1))
+    return table, total, analysis_seconds(text), points_run, lock_vctrl, ref_delay, steps
 
 
 def main():
@@ -675,7 +745,10 @@ def main():
     parser.add_argument("--stand-in", default=os.environ.get("COOT_LOOP_STAND_INS", ""),
                         help="comma list of blocks replaced by their bench/behav stand-ins "
                              f"({', '.join(STAND_IN_BLOCKS)}); also COOT_LOOP_STAND_INS")
+    parser.add_argument("--vco-mhz", default=CHANNEL, choices=sorted(CHANNELS),
+                        help=f"channel by VCO frequency (default {CHANNEL})")
     args = parser.parse_args()
+    use_channel(args.vco_mhz)
     stand_ins = [block for block in args.stand_in.split(",") if block]
     unknown = [block for block in stand_ins if block not in STAND_IN_BLOCKS]
     if unknown:
@@ -686,10 +759,11 @@ def main():
 
     band, points, freqs, vco_cpu = fit_vco(header, netlist, folder, stand_ins)
     mmd_delay, mmd_cpu = fit_mmd(header, netlist, folder, stand_ins)
-    gain, span, dtc_high, div_drive, dtc_cpu = trim_dtc(header, netlist, folder, stand_ins)
+    gain, span, dtc_high, div_drive, dtc_cpu, edge_cpu = trim_dtc(header, netlist, folder, stand_ins)
     fits = (band, points, freqs, mmd_delay, gain, dtc_high, div_drive)
-    table, settle_cpu, last_cpu, steps, lock_vctrl, ref_delay, step = settle(header, netlist, folder, fits,
-                                                                            stand_ins)
+    table, settle_cpu, last_cpu, points_run, lock_vctrl, ref_delay, steps = settle(header, netlist, folder,
+                                                                                  fits, stand_ins)
+    cycles_run = table["time"][-1] / TREF
 
     errors = run_errors(table, ref_delay, 0.5 * supply(header))
 
@@ -702,9 +776,15 @@ def main():
         "settled": int(is_settled(errors)),
         "behavioural_osc_div": 1,
         "behavioural_blocks": len([block for block in CORE_BLOCKS if block in stand_ins]),
-        "cpu_s_per_step": last_cpu / steps,
-        "settle_max_step_ps": step * 1e12,
+        "vco_mhz": FVCO / 1e6,
+        "cpu_s_per_step": last_cpu / points_run,
+        "cpu_s_per_cycle": last_cpu / cycles_run,
+        "settle_trtol": steps.trtol,
+        "settle_chgtol": steps.chgtol,
+        "settle_max_step_ps": steps.max_step * 1e12,
         "settle_cpu_s": settle_cpu,
+        "trim_cpu_s": dtc_cpu,
+        "trim_cpu_s_per_edge": edge_cpu,
         "fit_cpu_s": vco_cpu + mmd_cpu + dtc_cpu,
         "bench_cpu_s": settle_cpu + vco_cpu + mmd_cpu + dtc_cpu,
         "lock_vctrl_v": lock_vctrl,

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -310,19 +311,25 @@ def test_run_errors_fail_on_a_missing_divider_edge():
         loop.run_errors(table, ref_delay, 0.35)
 
 
-def test_run_stepped_retries_once_at_the_short_step(monkeypatch, tmp_path):
+PLAN = (loop.Steps(2, 1e-16, 300e-12), loop.Steps(1, 1e-17, 100e-12))
+
+
+def test_run_stepped_retries_with_the_next_step_control(monkeypatch, tmp_path):
     tried = []
 
     def fake_run(deck, folder, name, minutes=30):
         tried.append(deck)
-        if deck == "step 1e-10":
+        if deck == "trtol 2":
+            (folder / f"{name}.log").write_text("Total analysis time (seconds) = 7\n")
             raise loop.SpiceError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 5e-09")
-        return "Total analysis time (seconds) = 1\n", 1.0
+        return "Total analysis time (seconds) = 11\n", 11.0
 
     monkeypatch.setattr(loop, "run", fake_run)
-    text, _, step = loop.run_stepped(lambda step: f"step {step:g}", tmp_path, "deck", 100e-12)
-    assert tried == ["step 1e-10", "step 2e-11"]
-    assert step == loop.SHORT_MAX_STEP and "analysis" in text
+    text, cpu, steps = loop.run_stepped(lambda steps: f"trtol {steps.trtol}", tmp_path, "deck", PLAN)
+    assert tried == ["trtol 2", "trtol 1"]
+    assert steps == PLAN[1] and "analysis" in text
+    # the failed attempt counts too
+    assert cpu == pytest.approx(18)
 
 
 def test_run_stepped_passes_other_errors(monkeypatch, tmp_path):
@@ -331,21 +338,125 @@ def test_run_stepped_passes_other_errors(monkeypatch, tmp_path):
 
     monkeypatch.setattr(loop, "run", fake_run)
     with pytest.raises(loop.SpiceError, match="measure"):
-        loop.run_stepped(lambda step: "deck", tmp_path, "deck", 100e-12)
+        loop.run_stepped(lambda steps: "deck", tmp_path, "deck", PLAN)
 
 
-def test_run_stepped_gives_up_at_the_short_step(monkeypatch, tmp_path):
+def test_run_stepped_gives_up_after_the_last_step_control(monkeypatch, tmp_path):
+    tried = []
+
     def fake_run(deck, folder, name, minutes=30):
+        tried.append(deck)
         raise loop.SpiceError(f"{name}: Timestep too small")
 
     monkeypatch.setattr(loop, "run", fake_run)
     with pytest.raises(loop.SpiceError, match="Timestep"):
-        loop.run_stepped(lambda step: "deck", tmp_path, "deck", 100e-12)
+        loop.run_stepped(lambda steps: f"trtol {steps.trtol}", tmp_path, "deck", PLAN)
+    assert tried == ["trtol 2", "trtol 1"]
+
+
+def test_step_options():
+    assert loop.Steps(2, 1e-16, 300e-12).options() == "method=trap chgtol=1e-16 trtol=2 klu"
+    assert loop.step_plan(["dtc"]) == loop.STAND_IN_STEPS
+    assert loop.step_plan([]) == loop.DTC_STEPS
 
 
 def test_settle_forecast():
-    # 5 s for 17 ns is 11.3 s a reference cycle, 452 s for 40 cycles
-    assert loop.settle_forecast(5.0, 17e-9, 40) == pytest.approx(5.0 / 17e-9 * loop.TREF * 40)
-    assert loop.settle_forecast(170.0, 17e-9, 40) > loop.SETTLE_BUDGET_S
+    # 10 s an edge is 13 s a reference cycle, 520 s for 40 cycles
+    assert loop.settle_forecast(10.0, 40) == pytest.approx(10.0 * loop.SETTLE_COST_RATIO * 40)
+    assert loop.settle_forecast(100.0) > loop.SETTLE_BUDGET_S
     with pytest.raises(ValueError):
-        loop.settle_forecast(1.0, 0.0)
+        loop.settle_forecast(-1.0)
+
+
+# channels
+
+def test_channels_known_answers():
+    try:
+        loop.use_channel("491.52")
+        assert (loop.N, loop.F) == (18, 948558)
+        assert loop.FVCO == pytest.approx(491.52e6, abs=1.0)
+        assert loop.TVCO == pytest.approx(2.0345e-9, rel=1e-4)
+        loop.use_channel("737.28")
+        assert (loop.N, loop.F) == (28, 374261)
+        assert loop.FVCO == pytest.approx(737.28e6, abs=1.0)
+    finally:
+        loop.use_channel("737.28")
+
+
+def test_unknown_channel_fails():
+    with pytest.raises(ValueError, match="no channel"):
+        loop.use_channel("600")
+    assert loop.CHANNEL == "737.28"
+
+
+# trim decks and search
+
+def fake_trim_log(deck, delay_of):
+    """The log that a trim deck would print with delay_of(gain, code) from each source edge."""
+    gain = int(re.search(r"^\* DTC delays at gain (\d+)", deck, re.M).group(1))
+    lines = []
+    for index, code in enumerate(loop.TRIM_CODES):
+        at = loop.TRIM_FIRST + index * loop.TREF + loop.EDGE / 2 + delay_of(gain, code)
+        lines.append(f"dtc_refd{index}            =  {at:.9e}")
+    lines.append(f"dtc_div              =  {loop.TRIM_FIRST + loop.TRIM_DIV + loop.EDGE / 2 + 30 * PS:.9e}")
+    lines.append("Total analysis time (seconds) = 40")
+    return "\n".join(lines) + "\n"
+
+
+def test_dtc_delays_known_answers():
+    deck = "* DTC delays at gain 7\n"
+    delays, div_delay = loop.dtc_delays(fake_trim_log(deck, lambda gain, code: 300 * PS + code * 4 * PS), 3)
+    assert [d / PS for d in delays] == pytest.approx([300, 300, 300 + 511 * 4], abs=1e-3)
+    assert div_delay / PS == pytest.approx(30, abs=1e-3)
+
+
+def test_dtc_delays_fail_on_a_missing_edge():
+    text = "dtc_refd0 = 1e-9\ndtc_refd1 = 4e-8\ndtc_div = 4.5e-9\n"
+    with pytest.raises(loop.SpiceError, match="dtc_refd2"):
+        loop.dtc_delays(text, 3)
+
+
+def test_dtc_deck_codes_reach_the_flops_between_edges(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    deck = loop.dtc_deck(header, tmp_path / "cells.spice", 80, (0, 0, 511), [], loop.DTC_STEPS[0])
+    # code bit 0 goes high (its source low, behind the inverting driver) a quarter period after edge 2
+    source = re.search(r"^Vcode0 code_s0 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    change = loop.TRIM_FIRST + loop.TREF + loop.TREF / 4
+    assert float(source[2]) == pytest.approx(change, rel=1e-5) and source[-1] == "0"
+    assert "drive_ideal" not in deck and "trtol=2" in deck
+    with pytest.raises(ValueError, match="first code"):
+        loop.dtc_deck(header, tmp_path / "cells.spice", 80, (511, 0), [], loop.DTC_STEPS[0])
+
+
+@pytest.mark.parametrize("curve", ["line", "bend"])
+def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
+    # range against gain: a line, or a curve that bends upwards like the starved cells
+    def span(gain):
+        return 1.8e-9 + 2.9e-12 * gain if curve == "line" else 1.8e-9 + 1.2e-12 * gain + 1.1e-14 * gain ** 2
+
+    def delay_of(gain, code):
+        return 0.35e-9 + span(gain) * code / 511
+
+    runs = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        runs.append(name)
+        return fake_trim_log(deck, delay_of), 40.0
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(loop, "run", fake_run)
+    try:
+        loop.use_channel("491.52")
+        target = loop.TVCO * 511 / 512
+        gain, found, high, div_delay, cpu, edge_cpu = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
+        best = min(range(256), key=lambda code: abs(span(code) - target))
+    finally:
+        loop.use_channel("737.28")
+    assert gain == best
+    assert found == pytest.approx(span(best), abs=1e-15)
+    assert high == pytest.approx(delay_of(best, 511), abs=1e-15)
+    assert div_delay == pytest.approx(30 * PS, abs=1e-15)
+    assert len(runs) <= loop.TRIM_PROBES and cpu == pytest.approx(40.0 * len(runs))
+    assert edge_cpu == pytest.approx(40.0 / len(loop.TRIM_CODES))
