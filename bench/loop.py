@@ -43,25 +43,25 @@ MAX_STEP = 100e-12
 FAST_MAX_STEP = 3e-12
 
 
-class Steps(namedtuple("Steps", "trtol chgtol max_step")):
+class Steps(namedtuple("Steps", "method trtol chgtol max_step")):
     def options(self):
-        return f"method=trap chgtol={self.chgtol:g} trtol={self.trtol} klu"
+        return f"method={self.method} chgtol={self.chgtol:g} trtol={self.trtol} klu"
 
 
 # Step control of the decks with the DTC, tried in order until one runs. Each DTC cell ramps quietly
 # and then snaps its output within a few picoseconds. A Newton iteration that meets a snap at a step of
 # 15 ps or more diverges, and ngspice then starts every shorter step from the diverged solution, so
-# the run stops on the time step. Only the truncation check can shorten the step ahead of a snap:
-# trtol 3 with chgtol 1e-16 stopped at the last cell, trtol 2 ran. Decks with d_cosim need the
-# trtol again as xtrtol, because ngspice sets it to 1 for XSPICE devices.
-DTC_STEPS = (Steps(2, 1e-16, 300e-12), Steps(1, 1e-17, 100e-12))
+# the run stops on the time step. Only the truncation check can shorten the step ahead of a snap, and
+# trtol 2 with chgtol 1e-17 is the loosest that ran every deck. Decks with d_cosim need the trtol again
+# as xtrtol, because ngspice sets it to 1 for XSPICE devices.
+DTC_STEPS = (Steps("trap", 2, 1e-17, 200e-12), Steps("trap", 1, 1e-17, 100e-12))
 # The DTC stand-in's comparator also snaps after a quiet ramp, and its decks ran at 20 ps.
-STAND_IN_STEPS = (Steps(1, 1e-17, 20e-12),)
+STAND_IN_STEPS = (Steps("trap", 1, 1e-17, 20e-12),)
 
 # settling run, counted in reference cycles
-RUN_FIRST = 30
+RUN_FIRST = 20
 RUN_CHUNK = 5
-RUN_LIMIT = 80
+RUN_LIMIT = 40
 SETTLED_ERROR = 30e-12
 SETTLED_DRIFT = 5e-12
 # ngspice's measures differ from the bench's own by a few tenths of a picosecond, so the run stops a
@@ -71,12 +71,14 @@ STOP_MARGIN = 0.8
 # this ratio for the charge pump, filter and logic. The bench stops before a settling run that would
 # pass the budget at RUN_FIRST cycles.
 SETTLE_COST_RATIO = 1.3
-SETTLE_BUDGET_S = 1500
+SETTLE_BUDGET_S = 6000
 
-# trim search: codes of the reference edges of a trim deck, the first two gains and the most probes
-TRIM_CODES = (0, 0, 511)
-TRIM_START = (0, 128)
-TRIM_PROBES = 5
+# Trim search: codes of the reference edges of a trim deck, the first two gains and the most probes.
+# The range is taken between the last two edges. The first edge leaves reset at code 0, so two edges
+# are the fewest, and each edge costs as much as a reference cycle of the settling run.
+TRIM_CODES = (0, 511)
+TRIM_START = (48, 112)
+TRIM_PROBES = 4
 
 VCTRL_POINTS = [0.25, 0.30, 0.35, 0.40]
 BAND_VCTRL = 0.32
@@ -615,8 +617,9 @@ def run_stepped(build, folder, name, plan):
             cpu += attempt_seconds(folder / f"{name}.log", time.monotonic() - began)
             if "Timestep too small" not in str(error) or index == len(plan) - 1:
                 raise
-            log(f"{name}: {error}; once more with trtol {plan[index + 1].trtol}, "
-                f"chgtol {plan[index + 1].chgtol:g} and a {plan[index + 1].max_step * 1e12:.0f} ps step")
+            following = plan[index + 1]
+            log(f"{name}: {error}; once more with {following.method}, trtol {following.trtol}, "
+                f"chgtol {following.chgtol:g} and a {following.max_step * 1e12:.0f} ps step")
             continue
         return text, cpu + analysis_seconds(text), steps
     raise SpiceError(f"{name}: no step control to run")
@@ -688,7 +691,7 @@ def trim_dtc(header, netlist, folder, stand_ins):
             cpu += seconds
             edges += len(TRIM_CODES)
             delays, div_delay = dtc_delays(text, len(TRIM_CODES))
-            measured[gain] = (delays[2] - delays[1], delays[2], div_delay)
+            measured[gain] = (delays[-1] - delays[-2], delays[-1], div_delay)
             log(f"dtc: gain {gain} delays {', '.join(f'{delay * 1e12:.1f}' for delay in delays)} ps, "
                 f"range {measured[gain][0] * 1e12:.1f} ps, {seconds:.0f} CPU s")
 
@@ -720,9 +723,9 @@ def settle(header, netlist, folder, fits, stand_ins):
     core_path = folder / "loop_core.sp"
     core_path.write_text(core_netlist([block for block in CORE_BLOCKS if block in stand_ins]))
 
-    # the d_osc, d_cosim and driver delays come in front of the buffer
-    divider_delay = max(1e-12, mmd_delay - div_drive - 2e-12)
-    first_div = (4.5 + N - 1) * TVCO + 2e-12 + divider_delay + div_drive
+    # the d_osc, d_cosim, d_inverter and driver delays come in front of the buffer
+    divider_delay = max(1e-12, mmd_delay - div_drive - 3e-12)
+    first_div = (4.5 + N - 1) * TVCO + 3e-12 + divider_delay + div_drive
     ref_delay = first_div + INITIAL_ERROR - dtc_high - TREF - EDGE / 2
     while ref_delay < 2e-9:
         ref_delay += TREF

@@ -311,7 +311,7 @@ def test_run_errors_fail_on_a_missing_divider_edge():
         loop.run_errors(table, ref_delay, 0.35)
 
 
-PLAN = (loop.Steps(2, 1e-16, 300e-12), loop.Steps(1, 1e-17, 100e-12))
+PLAN = (loop.Steps("trap", 2, 1e-17, 200e-12), loop.Steps("gear", 1, 1e-17, 100e-12))
 
 
 def test_run_stepped_retries_with_the_next_step_control(monkeypatch, tmp_path):
@@ -355,7 +355,8 @@ def test_run_stepped_gives_up_after_the_last_step_control(monkeypatch, tmp_path)
 
 
 def test_step_options():
-    assert loop.Steps(2, 1e-16, 300e-12).options() == "method=trap chgtol=1e-16 trtol=2 klu"
+    assert loop.Steps("trap", 2, 1e-17, 200e-12).options() == "method=trap chgtol=1e-17 trtol=2 klu"
+    assert loop.Steps("gear", 1, 1e-16, 100e-12).options() == "method=gear chgtol=1e-16 trtol=1 klu"
     assert loop.step_plan(["dtc"]) == loop.STAND_IN_STEPS
     assert loop.step_plan([]) == loop.DTC_STEPS
 
@@ -363,7 +364,7 @@ def test_step_options():
 def test_settle_forecast():
     # 10 s an edge is 13 s a reference cycle, 520 s for 40 cycles
     assert loop.settle_forecast(10.0, 40) == pytest.approx(10.0 * loop.SETTLE_COST_RATIO * 40)
-    assert loop.settle_forecast(100.0) > loop.SETTLE_BUDGET_S
+    assert loop.settle_forecast(300.0) > loop.SETTLE_BUDGET_S
     with pytest.raises(ValueError):
         loop.settle_forecast(-1.0)
 
@@ -405,8 +406,9 @@ def fake_trim_log(deck, delay_of):
 
 def test_dtc_delays_known_answers():
     deck = "* DTC delays at gain 7\n"
-    delays, div_delay = loop.dtc_delays(fake_trim_log(deck, lambda gain, code: 300 * PS + code * 4 * PS), 3)
-    assert [d / PS for d in delays] == pytest.approx([300, 300, 300 + 511 * 4], abs=1e-3)
+    delays, div_delay = loop.dtc_delays(fake_trim_log(deck, lambda gain, code: 300 * PS + code * 4 * PS),
+                                        len(loop.TRIM_CODES))
+    assert [d / PS for d in delays] == pytest.approx([300 + code * 4 for code in loop.TRIM_CODES], abs=1e-3)
     assert div_delay / PS == pytest.approx(30, abs=1e-3)
 
 
