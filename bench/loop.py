@@ -78,7 +78,10 @@ SETTLE_BUDGET_S = 6000
 # are the fewest, and each edge costs as much as a reference cycle of the settling run.
 TRIM_CODES = (0, 511)
 TRIM_START = (48, 112)
-TRIM_PROBES = 4
+TRIM_PROBES = 5
+# A range short by 1 % leaves about 14 ps of the fraction's sawtooth in the time error, so the search
+# stops once a probe is this close to the target.
+TRIM_TOLERANCE = 0.005
 
 VCTRL_POINTS = [0.25, 0.30, 0.35, 0.40]
 BAND_VCTRL = 0.32
@@ -675,7 +678,8 @@ def trim_dtc(header, netlist, folder, stand_ins):
     """Gain code whose code 0 to 511 range is nearest 511/512 of a VCO period, with the delays there.
 
     The first two gains run at once. After them the secant through the two probes nearest the target
-    picks the next gain, until it picks one already run or TRIM_PROBES have run.
+    picks the next gain, until a probe lands within TRIM_TOLERANCE, the secant picks a gain already
+    run, or TRIM_PROBES have run.
     """
     target = TVCO * 511 / 512
     cpu = 0.0
@@ -707,6 +711,8 @@ def trim_dtc(header, netlist, folder, stand_ins):
                          f"over the {SETTLE_BUDGET_S} s budget")
     while len(measured) < TRIM_PROBES:
         (first, _), (second, _) = sorted(measured.items(), key=lambda item: abs(item[1][0] - target))[:2]
+        if abs(measured[first][0] - target) < TRIM_TOLERANCE * target:
+            break
         guess = gain_for(measured[first][0], measured[second][0], first, second, target)
         guess = min(255, max(0, round(guess)))
         if guess in measured:

@@ -456,9 +456,33 @@ def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
         best = min(range(256), key=lambda code: abs(span(code) - target))
     finally:
         loop.use_channel("737.28")
-    assert gain == best
-    assert found == pytest.approx(span(best), abs=1e-15)
-    assert high == pytest.approx(delay_of(best, 511), abs=1e-15)
+    # the nearest gain, or one within the tolerance that stopped the search
+    assert gain == best or abs(span(gain) - target) < loop.TRIM_TOLERANCE * target
+    assert abs(span(gain) - target) < 0.01 * target
+    assert found == pytest.approx(span(gain), abs=1e-15)
+    assert high == pytest.approx(delay_of(gain, 511), abs=1e-15)
     assert div_delay == pytest.approx(30 * PS, abs=1e-15)
     assert len(runs) <= loop.TRIM_PROBES and cpu == pytest.approx(40.0 * len(runs))
     assert edge_cpu == pytest.approx(40.0 / len(loop.TRIM_CODES))
+
+
+def test_trim_search_stops_within_the_tolerance(monkeypatch, tmp_path):
+    # the second start gain already lands on the target, so no third probe runs
+    target = loop.TVCO * 511 / 512
+    slope = (target - 1.0e-9) / (loop.TRIM_START[1] - loop.TRIM_START[0])
+
+    def delay_of(gain, code):
+        return 0.3e-9 + (1.0e-9 + slope * (gain - loop.TRIM_START[0])) * code / 511
+
+    runs = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        runs.append(name)
+        return fake_trim_log(deck, delay_of), 40.0
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(loop, "run", fake_run)
+    gain, found, *_ = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
+    assert gain == loop.TRIM_START[1] and len(runs) == 2
+    assert found == pytest.approx(target, rel=1e-9)

@@ -47,5 +47,7 @@ the 700-odd kit devices of the core, whatever the step.
 The decks with the transistor DTC (the trim decks and the settling run) run trap with trtol 2,
 chgtol 1e-17 and a 200 ps largest step, and once more with trtol 1 and a 100 ps step if that stops.
 Decks with d_cosim set the trtol again through `xtrtol`, because ngspice drops it to 1 for XSPICE
-devices. A reference cycle then costs about 10,000 Newton iterations, or 100 CPU seconds, against
-10 s with the DTC stand-in.
+devices. In the closed loop at 737.28 MHz (DTC of the redesign, gain 74) the first 3.5 reference
+cycles took 9,734 steps and 38,842 Newton iterations, 515 CPU seconds on a busy machine: about 2,700
+steps and 145 s a reference cycle, against about 10 s with the DTC stand-in. The DTC edges take 2,300
+of those steps, and the 34 ns between them about 400.

@@ -25,8 +25,11 @@ truncation check does not foresee (the same pattern as the DTC stand-in's compar
 each step was not traced further while the block is still changing.
 
 ## Fix
-None yet. Until the block has its own bench and trims to a VCO period, the settling run has run only
-with the DTC stand-in (`COOT_LOOP_STAND_INS=dtc`), and the bench as CI runs it stops at the trim. The
-loop bench runs a deck that stops on the time step once more with a 20 ps step, starts
-the trim from gains 0 and 64, and stops before a settling run that its trim deck foretells to cost
-more than 1200 CPU seconds.
+The redesigned DTC spans about 0.9 ns at gain 48 and 1.54 ns at gain 163 in the loop bench's trim
+deck, so it trims to 511/512 of the 737.28 MHz period. The settling run now runs it on transistors,
+with the reference, the divider and the code bits through kit drivers. The trim deck carries two
+reference edges a reference period apart (codes 0 and 511), with the codes and the divider from
+sources behind kit drivers and no XSPICE device, so its trtol holds. The search runs two gains at
+once and then follows the secant through the two probes nearest the target. The step control and
+its cost are in the note on the DTC cell snaps, and the bridge fix that the kit drivers needed is in
+the note on swapped bridge levels.
