@@ -70,7 +70,7 @@ STOP_MARGIN = 0.8
 # The trim decks' cost a reference edge foretells the settling run's cost a reference cycle, times
 # this ratio for the charge pump, filter and logic. The bench stops before a settling run that would
 # pass the budget at RUN_FIRST cycles.
-SETTLE_COST_RATIO = 1.3
+SETTLE_COST_RATIO = 1.7
 SETTLE_BUDGET_S = 6000
 
 # Trim search: codes of the reference edges of a trim deck, the first two gains and the most probes.

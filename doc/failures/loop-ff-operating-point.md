@@ -4,8 +4,10 @@
 The loop bench's trim deck (redesigned DTC at gain 139, bias, PFD as load, reference, divider and
 code bits through kit drivers) found no operating point at ff (0.735 V, -40 °C): direct Newton,
 dynamic and true gmin stepping, source stepping and the transient operating point all failed, and
-the transient stopped at its first point. The same deck ran at tt and at ss (range 1044.8 ps at gain
-139, 137 CPU seconds).
+the transient stopped at its first point. The same deck ran at tt, and at ss (0.665 V, 125 °C) it
+gave a range of 1044.8 ps at gain 139 and 1345.7 ps at gain 185, in 137 and 104 CPU seconds.
+The settling-run deck at ff (gain 100, nominal oscillator table) found no operating point either,
+while at ss (gain 186) it ran its first 2.5 reference cycles in 211 CPU seconds.
 
 | deck option | result at ff |
 |---|---|
