@@ -61,7 +61,7 @@ STAND_IN_STEPS = (Steps("trap", 1, 1e-17, 20e-12),)
 # settling run, counted in reference cycles
 RUN_FIRST = 20
 RUN_CHUNK = 5
-RUN_LIMIT = 40
+RUN_LIMIT = 35
 SETTLED_ERROR = 30e-12
 SETTLED_DRIFT = 5e-12
 # ngspice's measures differ from the bench's own by a few tenths of a picosecond, so the run stops a
@@ -72,6 +72,9 @@ STOP_MARGIN = 0.8
 # pass the budget at RUN_FIRST cycles.
 SETTLE_COST_RATIO = 1.7
 SETTLE_BUDGET_S = 6000
+# Wall time for the settling deck. With the transistor DTC it runs about 170 s a reference cycle on a
+# loaded machine, so RUN_LIMIT cycles take about 100 minutes.
+SETTLE_MINUTES = 150
 
 # Trim search: codes of the reference edges of a trim deck, the first two gains and the most probes.
 # The range is taken between the last two edges. The first edge leaves reset at code 0, so two edges
@@ -604,7 +607,7 @@ def settle_forecast(edge_cpu, cycles=RUN_FIRST):
     return SETTLE_COST_RATIO * edge_cpu * cycles
 
 
-def run_stepped(build, folder, name, plan):
+def run_stepped(build, folder, name, plan, minutes=30):
     """Run the deck that build(steps) writes with each step control of plan in turn, until one runs
     without stopping on the time step.
 
@@ -615,7 +618,7 @@ def run_stepped(build, folder, name, plan):
     for index, steps in enumerate(plan):
         began = time.monotonic()
         try:
-            text, _ = run(build(steps), folder, name, minutes=60)
+            text, _ = run(build(steps), folder, name, minutes=minutes)
         except SpiceError as error:
             cpu += attempt_seconds(folder / f"{name}.log", time.monotonic() - began)
             if "Timestep too small" not in str(error) or index == len(plan) - 1:
@@ -740,7 +743,7 @@ def settle(header, netlist, folder, fits, stand_ins):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, ref_delay,
                            gain, stand_ins, RUN_LIMIT, steps)
 
-    text, total, steps = run_stepped(build, folder, "settle", step_plan(stand_ins))
+    text, total, steps = run_stepped(build, folder, "settle", step_plan(stand_ins), SETTLE_MINUTES)
     table = drop_repeats(read_table(folder / "settle.txt", ["refd", "div", "vctrl"]))
     match = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if not match:
