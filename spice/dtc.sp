@@ -4,9 +4,10 @@
 * ramp up again, so a cell delays rising edges by about 150 ps and falling edges by about 70 ps.
 .subckt dtc_cell in out vbn vdd vss
 NPa s in vdd vdd pmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
-NNa s in m vss nmos_lvt nfin=1600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
-* 1600 fins at the trim point (vbn near 0.57 V, gm/Id near 3.5/V) hold a cell current to 0.2 % (1 sigma)
-NNs m g vss vss nmos_lvt nfin=1600 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
+NNa s in m vss nmos_lvt nfin=3200 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(3200)}
+* 3200 fins keep NNs saturated at the fastest gain code (15 uA a fin, vbn near 0.5 V), and at the
+* 2.4 ns trim (4 uA a fin, gm/Id near 14/V) they hold a cell current to 0.5 % (1 sigma)
+NNs m g vss vss nmos_lvt nfin=3200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(3200)}
 
 * local bias filter
 * The drain of NNs jumps by about 0.25 V when the cell fires and kicks its gate through Cgd.
@@ -17,8 +18,8 @@ Cg g vss {4p*cscale}
 * ramp load
 * The load sits behind an always-on copy of the fine-stage switch. The switch lag then cancels
 * against the fine stage, and the load is a MOS gate like the fine loads, so both follow the corner.
-NPs c vss s vdd pmos_lvt nfin=32000 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32000)}
-NNc vss c vss vss nmos_lvt nfin=80000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80000)}
+NPs c vss s vdd pmos_lvt nfin=16000 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16000)}
+NNc vss c vss vss nmos_lvt nfin=40000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40000)}
 
 * output
 NPb out s vdd vdd pmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
@@ -198,12 +199,12 @@ NNm3 fin m2 vss vss nmos_lvt nfin=600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 * fine stage: a copy of the cell
 * three times the cell precharge, so a new code settles within the reference low time
 NPfa fs fin vdd vdd pmos_lvt nfin=2400 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2400)}
-NNfa fs fin fm vss nmos_lvt nfin=1600 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
-NNfs fm fg vss vss nmos_lvt nfin=1600 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1600)}
+NNfa fs fin fm vss nmos_lvt nfin=3200 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(3200)}
+NNfs fm fg vss vss nmos_lvt nfin=3200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(3200)}
 Rfg vbn fg {10k*rscale}
 Cfg fg vss {4p*cscale}
-NPfw fc vss fs vdd pmos_lvt nfin=32000 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32000)}
-NNfc vss fc vss vss nmos_lvt nfin=80000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80000)}
+NPfw fc vss fs vdd pmos_lvt nfin=16000 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16000)}
+NNfc vss fc vss vss nmos_lvt nfin=40000 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40000)}
 NPfb fo fs vdd vdd pmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
 NNfb fo fs vss vss nmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(800)}
 
@@ -214,8 +215,8 @@ NNfb fo fs vss vss nmos_lvt nfin=800 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 * NPh and NNh hold the loads of an open bit at their idle levels.
 NPgd0 gb0 q0 vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NNgd0 gb0 q0 vss vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NPl0 fl0 gb0 fs vdd pmos_lvt nfin=508 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(508)}
-NNl0 vss fl0 vss vss nmos_lvt nfin=2541 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2541)}
+NPl0 fl0 gb0 fs vdd pmos_lvt nfin=254 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(254)}
+NNl0 vss fl0 vss vss nmos_lvt nfin=1270 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1270)}
 NPh0 fl0 q0 vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NNo0 fo0 q0 fo vss nmos_lvt nfin=44 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(44)}
 NPo0 fo0 gb0 fo vdd pmos_lvt nfin=44 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(44)}
@@ -224,8 +225,8 @@ NNp0 vss fo0 vss vss nmos_lvt nfin=140 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPp0 vdd fo0 vdd vdd pmos_lvt nfin=140 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(140)}
 NPgd1 gb1 q1 vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNgd1 gb1 q1 vss vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPl1 fl1 gb1 fs vdd pmos_lvt nfin=1016 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1016)}
-NNl1 vss fl1 vss vss nmos_lvt nfin=5082 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5082)}
+NPl1 fl1 gb1 fs vdd pmos_lvt nfin=508 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(508)}
+NNl1 vss fl1 vss vss nmos_lvt nfin=2541 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2541)}
 NPh1 fl1 q1 vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 NNo1 fo1 q1 fo vss nmos_lvt nfin=88 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(88)}
 NPo1 fo1 gb1 fo vdd pmos_lvt nfin=88 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(88)}
@@ -234,8 +235,8 @@ NNp1 vss fo1 vss vss nmos_lvt nfin=280 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPp1 vdd fo1 vdd vdd pmos_lvt nfin=280 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(280)}
 NPgd2 gb2 q2 vdd vdd pmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NNgd2 gb2 q2 vss vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NPl2 fl2 gb2 fs vdd pmos_lvt nfin=2032 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2032)}
-NNl2 vss fl2 vss vss nmos_lvt nfin=10164 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(10164)}
+NPl2 fl2 gb2 fs vdd pmos_lvt nfin=1016 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1016)}
+NNl2 vss fl2 vss vss nmos_lvt nfin=5082 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5082)}
 NPh2 fl2 q2 vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NNo2 fo2 q2 fo vss nmos_lvt nfin=176 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(176)}
 NPo2 fo2 gb2 fo vdd pmos_lvt nfin=176 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(176)}
@@ -244,8 +245,8 @@ NNp2 vss fo2 vss vss nmos_lvt nfin=560 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPp2 vdd fo2 vdd vdd pmos_lvt nfin=560 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(560)}
 NPgd3 gb3 q3 vdd vdd pmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NNgd3 gb3 q3 vss vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
-NPl3 fl3 gb3 fs vdd pmos_lvt nfin=4064 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4064)}
-NNl3 vss fl3 vss vss nmos_lvt nfin=20328 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20328)}
+NPl3 fl3 gb3 fs vdd pmos_lvt nfin=2032 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2032)}
+NNl3 vss fl3 vss vss nmos_lvt nfin=10164 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(10164)}
 NPh3 fl3 q3 vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNo3 fo3 q3 fo vss nmos_lvt nfin=352 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(352)}
 NPo3 fo3 gb3 fo vdd pmos_lvt nfin=352 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(352)}
@@ -254,8 +255,8 @@ NNp3 vss fo3 vss vss nmos_lvt nfin=1120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sq
 NPp3 vdd fo3 vdd vdd pmos_lvt nfin=1120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1120)}
 NPgd4 gb4 q4 vdd vdd pmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NNgd4 gb4 q4 vss vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NPl4 fl4 gb4 fs vdd pmos_lvt nfin=8128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8128)}
-NNl4 vss fl4 vss vss nmos_lvt nfin=40656 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40656)}
+NPl4 fl4 gb4 fs vdd pmos_lvt nfin=4064 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4064)}
+NNl4 vss fl4 vss vss nmos_lvt nfin=20328 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20328)}
 NPh4 fl4 q4 vdd vdd pmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NNo4 fo4 q4 fo vss nmos_lvt nfin=704 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(704)}
 NPo4 fo4 gb4 fo vdd pmos_lvt nfin=704 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(704)}
@@ -270,29 +271,30 @@ NPu2 out ob vdd vdd pmos_lvt nfin=120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 NNu2 out ob vss vss nmos_lvt nfin=120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(120)}
 
 * gain DAC
-* NNsrc sources 330 uA into vbn through NPd/NPm, and each set gain bit takes 2^i uA back out, so
-* a higher code starves the cells more. NNvb mirrors vbn to the 1600-fin starving devices. NPd and
-* NPm run at 1 uA a fin so that NPm stays saturated with vbn up near 0.6 V.
-NNib ibn ibn vss vss nmos_lvt nfin=50 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(50)}
-NNsrc vp ibn vss vss nmos_lvt nfin=1650 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1650)}
-NPd vp vp vdd vdd pmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
-NPm vbn vp vdd vdd pmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
-NNvb vbn vbn vss vss nmos_lvt nfin=5 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5)}
-NNd0 y0 ibn vss vss nmos_lvt nfin=5 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(5)}
+* NNsrc sources 27 ibn (about 300 uA) into vbn through NPd/NPm, and each set gain bit takes 2^i/10
+* ibn back out, so a higher code starves the cells more, down to about 4 ibn at code 255. The cell
+* current then spans more than 6:1, which covers the 2:1 trim and the spread of ibn and of the
+* ramp load over the corners. NNvb mirrors vbn to the starving devices at 1:160.
+NNib ibn ibn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+NNsrc vp ibn vss vss nmos_lvt nfin=1080 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1080)}
+NPd vp vp vdd vdd pmos_lvt nfin=1200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1200)}
+NPm vbn vp vdd vdd pmos_lvt nfin=1200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1200)}
+NNvb vbn vbn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
+NNd0 y0 ibn vss vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 NNw0 vbn gain0 y0 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNd1 y1 ibn vss vss nmos_lvt nfin=10 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(10)}
+NNd1 y1 ibn vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NNw1 vbn gain1 y1 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNd2 y2 ibn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
+NNd2 y2 ibn vss vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNw2 vbn gain2 y2 vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-NNd3 y3 ibn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+NNd3 y3 ibn vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NNw3 vbn gain3 y3 vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NNd4 y4 ibn vss vss nmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
+NNd4 y4 ibn vss vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NNw4 vbn gain4 y4 vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNd5 y5 ibn vss vss nmos_lvt nfin=160 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(160)}
+NNd5 y5 ibn vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NNw5 vbn gain5 y5 vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NNd6 y6 ibn vss vss nmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
+NNd6 y6 ibn vss vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
 NNw6 vbn gain6 y6 vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
-NNd7 y7 ibn vss vss nmos_lvt nfin=640 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(640)}
+NNd7 y7 ibn vss vss nmos_lvt nfin=512 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(512)}
 NNw7 vbn gain7 y7 vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 
 * wire loads
