@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
@@ -58,10 +59,13 @@ SETTLE = 4e-9
 LOCK_STEP = 0.01
 NOMINAL_KV = 800e6
 
+# The fits run side by side, two ngspice processes at most.
+PROCESSES = 2
+
 # DTC trim
 DTC_PERIOD = 8e-9
 DTC_FIRST = 1e-9
-DTC_GAINS = (0, 64)
+DTC_GAINS = (136, 152)
 DTC_TRIES = 5
 RANGE_TARGET = TVCO * 511 / 512
 # A trim further off leaves a pattern of several picoseconds on the phase error, and the run would not
@@ -173,10 +177,16 @@ def lock_voltage(v_low, f_low, v_high, f_high, target):
 
 
 def gain_for(gain_a, range_a, gain_b, range_b, target):
-    """Gain code where the DTC range reaches target, on the line through two measured codes."""
+    """Gain code where the DTC range reaches target.
+
+    The gain DAC takes current out of the cells in equal steps, so the range goes as one over a line in
+    the code, and its reciprocal is interpolated on the line through two measured codes.
+    """
     if gain_a == gain_b or range_a == range_b:
         raise ValueError(f"gain codes {gain_a} and {gain_b} give no slope")
-    return gain_a + (target - range_a) * (gain_b - gain_a) / (range_b - range_a)
+    if min(range_a, range_b, target) <= 0:
+        raise ValueError("DTC ranges must be positive")
+    return gain_a + (1 / target - 1 / range_a) * (gain_b - gain_a) / (1 / range_b - 1 / range_a)
 
 
 def icp_code(kv, loop_gain=LOOP_GAIN, unit=ICP_UNIT):
@@ -584,18 +594,25 @@ class Bench:
         self.vdd = supply(header)
         self.level = self.vdd / 2
         self.cpu = 0.0
+        self.slots = threading.Semaphore(PROCESSES)
+        self.count = threading.Lock()
+
+    def charge(self, text):
+        with self.count:
+            self.cpu += analysis_seconds(text)
 
     def simulate(self, build, name):
         """Run the deck that build(step) makes, again at FINE_STEP if the kit stops it on the time step."""
         for step in (MAX_STEP, FINE_STEP):
             try:
-                text, _ = run(build(step), self.folder, name)
-                self.cpu += analysis_seconds(text)
+                with self.slots:
+                    text, _ = run(build(step), self.folder, name)
+                self.charge(text)
                 return text
             except SpiceError as error:
                 stopped = self.folder / f"{name}.log"
                 if stopped.exists() and "Total analysis time" in stopped.read_text():
-                    self.cpu += analysis_seconds(stopped.read_text())
+                    self.charge(stopped.read_text())
                 if "Timestep too small" not in str(error) or step == FINE_STEP:
                     raise
                 (self.folder / f"{name}.log").rename(self.folder / f"{name}-coarse.log")
@@ -700,9 +717,12 @@ def main():
     bench = Bench(header, netlist, folder)
     bench.compile_logic()
 
-    gain, (low, high) = bench.trim_dtc()
-    band, f_band = bench.find_band()
-    vctrl, slope = bench.find_lock(band, f_band)
+    # DTC trim beside the band search and lock point
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        trim = pool.submit(bench.trim_dtc)
+        band, f_band = bench.find_band()
+        vctrl, slope = bench.find_lock(band, f_band)
+        gain, (low, high) = trim.result()
     icp = icp_code(slope)
     span = high - low
     refd_delay = delay_at(dtc_code(F, 1), low, high)
@@ -750,6 +770,8 @@ def main():
         "phase_err_last_ps": errors[-1] * 1e12,
         "cpu_s": fit_cpu + loop_cpu,
         "loop_cpu_s": loop_cpu,
+        "loop_steps": steps,
+        "loop_cpu_s_per_cycle": loop_cpu / CYCLES,
         "cpu_s_per_step": loop_cpu / steps,
         "vco_band": band,
         "lock_vctrl_v": vctrl,

@@ -2,6 +2,7 @@ import math
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -117,11 +118,17 @@ def test_lock_voltage_on_the_line():
         cycles.lock_voltage(0.34, 720e6, 0.30, 752e6, 737.28e6)
 
 
-def test_gain_for_on_the_line():
-    assert cycles.gain_for(64, 1.0 * NS, 192, 2.0 * NS, 1.5 * NS) == pytest.approx(128)
-    assert cycles.gain_for(192, 2.0 * NS, 64, 1.0 * NS, 1.5 * NS) == pytest.approx(128)
+def test_gain_for_follows_the_cell_current():
+    # range = 20 ns / (27 - 0.1 code): 1.176 ns at 100 and 2.857 ns at 200, 1.667 ns at 150
+    def span(code):
+        return 20 * NS / (27 - 0.1 * code)
+    assert cycles.gain_for(100, span(100), 200, span(200), span(150)) == pytest.approx(150)
+    assert cycles.gain_for(200, span(200), 100, span(100), span(150)) == pytest.approx(150)
+    assert cycles.gain_for(100, span(100), 200, span(200), span(60)) == pytest.approx(60)
     with pytest.raises(ValueError, match="no slope"):
         cycles.gain_for(64, 1.0 * NS, 192, 1.0 * NS, 1.5 * NS)
+    with pytest.raises(ValueError, match="positive"):
+        cycles.gain_for(64, 1.0 * NS, 192, -1.0 * NS, 1.5 * NS)
 
 
 def test_icp_code_holds_the_loop_gain():
@@ -359,3 +366,57 @@ def test_logic_wrapper_matches_the_pipeline_model(tmp_path):
     # p after edge j is the modulus of the cycle ending at edge j+1
     assert [p for p, _ in edges] == moduli
     assert [code for _, code in edges] == codes
+
+
+# scheduling of the fits
+
+def test_fits_hold_two_processes_at_most(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    bench = cycles.Bench(header, tmp_path / "cells.spice", tmp_path)
+    busy, peak = [0], [0]
+    guard = cycles.threading.Lock()
+
+    def fake_run(deck, folder, name, minutes=30):
+        with guard:
+            busy[0] += 1
+            peak[0] = max(peak[0], busy[0])
+        time.sleep(0.05)
+        with guard:
+            busy[0] -= 1
+        return "Total analysis time (seconds) = 2.5\n", 2.5
+
+    monkeypatch.setattr(cycles, "run", fake_run)
+    jobs = [(lambda step: "deck", f"deck{index}") for index in range(3)]
+    with cycles.ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(bench.run_pair, jobs)
+        bench.run_pair(jobs)
+        other.result()
+    assert peak[0] == cycles.PROCESSES == 2
+    assert bench.cpu == pytest.approx(6 * 2.5)
+
+
+def test_a_fit_that_stops_on_the_time_step_is_run_again_finer(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    bench = cycles.Bench(header, tmp_path / "cells.spice", tmp_path)
+    steps = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        steps.append(deck)
+        (tmp_path / f"{name}.log").write_text("Total analysis time (seconds) = 1.0\n")
+        if len(steps) == 1:
+            raise SpiceError(f"{name}: doAnalyses: TRAN:  Timestep too small")
+        return "Total analysis time (seconds) = 4.0\n", 4.0
+
+    monkeypatch.setattr(cycles, "run", fake_run)
+    bench.simulate(lambda step: step, "band0")
+    assert steps == [cycles.MAX_STEP, cycles.FINE_STEP]
+    assert bench.cpu == pytest.approx(5.0)
+
+    def broken_run(deck, folder, name, minutes=30):
+        raise SpiceError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(cycles, "run", broken_run)
+    with pytest.raises(SpiceError, match="exited 1"):
+        bench.simulate(lambda step: step, "band1")
