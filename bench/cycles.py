@@ -25,6 +25,9 @@ TVCO = 1 / FVCO
 
 # loop settings
 CYCLES = 10
+# The ten cycles run as two runs of five side by side, each started in lock, the second with the
+# accumulator five additions on. A run costs about 20 CPU seconds a nanosecond at tt.
+RUNS = 2
 TRIM_CODE = 16
 EDGE = 25e-12
 # Icp is set from the measured VCO gain to the plan's loop gain (110 uA at 440 MHz/V), as the chip
@@ -45,6 +48,7 @@ PUMP_AFTER = 400e-12
 OPTIONS = "method=trap chgtol=1e-17 trtol=3 rshunt=1e10"
 MAX_STEP = TVCO / 50
 FINE_STEP = 5e-12
+LOOP_MINUTES = 240
 
 # The mmd gives its first edge one VCO period after it leaves reset, and that edge clocks the first
 # addition. The ring has settled by then, so its period is known when the reference is placed.
@@ -497,7 +501,8 @@ def delay_at(code, low, high):
     return low + code * (high - low) / 511
 
 
-def loop_deck(header, netlist, vdd, band, vctrl, gain, icp, refd_delay, first_modulus, stop):
+def loop_deck(header, netlist, vdd, band, vctrl, gain, icp, refd_delay, first_modulus, stop, name="cycles",
+              logic="cycles_logic"):
     """The reference path and filter from coot_top_core, the VCO and mmd as coot_top wires them, and
     the accumulator in d_cosim, started in lock.
 
@@ -527,7 +532,7 @@ adiv [div] [div_d] cycles_in
 alogic [rstb_d div_d] [{moduli} {codes}] cycles_logic
 aout [{moduli} {codes}] [{moduli.replace("_d", "_s")} {codes.replace("_d", "_s")}] cycles_out
 {drives}.model cycles_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12
-.model cycles_logic d_cosim simulation="ivlng" sim_args=["cycles_logic"] delay=1e-12
+.model cycles_logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay=1e-12
 * inverted levels, because the drivers invert
 .model cycles_out dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd}} t_rise={EDGE:.4g} t_fall={EDGE:.4g}
 
@@ -568,7 +573,7 @@ resume
 
 rusage all
 option numdgt=15
-wrdata cycles.txt v(outp) v(div) v(xcore.refd) v(vctrl) v(p0)
+wrdata {name}.txt v(outp) v(div) v(xcore.refd) v(vctrl) v(p0)
 .endc
 .end
 """
@@ -705,17 +710,54 @@ class Bench:
                              f"{span(gain) * 1e12:.1f} ps at gain {gain}")
         return gain, measured[gain]
 
-    def compile_logic(self):
+    def compile_logic(self, skip, name):
         self.folder.mkdir(parents=True, exist_ok=True)
-        subprocess.run(["iverilog", "-g2012", "-o", str(self.folder / "cycles_logic"), f"-Pcycles_logic.N={N}",
-                        f"-Pcycles_logic.F={F}", str(ROOT / "bench" / "cycles_logic.sv"),
+        subprocess.run(["iverilog", "-g2012", "-o", str(self.folder / name), f"-Pcycles_logic.N={N}",
+                        f"-Pcycles_logic.F={F}", f"-Pcycles_logic.SKIP={skip}", str(ROOT / "bench" / "cycles_logic.sv"),
                         str(ROOT / "rtl" / "coot_accum.sv")], check=True)
+
+    def loop(self, part, lock, trim):
+        """One run of CYCLES // RUNS cycles, started in lock after part runs' worth of additions."""
+        band, vctrl, icp = lock
+        gain, low, high = trim
+        length = CYCLES // RUNS
+        skip = part * length
+        name = f"cycles{part}"
+        self.compile_logic(skip, f"{name}_logic")
+        residue = skip * F % (1 << BITS)
+        moduli = accumulator_moduli(N, F, length, residue)
+        refd_delay = delay_at(dtc_code(F, skip + 1), low, high)
+        stop = RELEASE + length * TREF + 4e-9
+        deck = loop_deck(self.header, self.netlist, self.vdd, band, vctrl, gain, icp, refd_delay, moduli[0], stop,
+                         name, f"{name}_logic")
+        text, _ = run(deck, self.folder, name, minutes=LOOP_MINUTES)
+        placement = re.search(r"^placement: .*$", text, re.M)
+        if not placement:
+            raise SpiceError(f"{name}: the run did not reach the reference placement")
+        log(f"{name}: {placement.group(0)}")
+
+        data = self.table(f"{name}.txt", ["vco", "div", "refd", "vctrl", "p0"])
+        vco = crossings(data["time"], data["vco"], self.level)
+        div = [edge for edge in crossings(data["time"], data["div"], self.level) if edge > RELEASE]
+        refd = crossings(data["time"], data["refd"], self.level)
+        if len(div) < length + 1:
+            raise SpiceError(f"{name}: {len(div)} divider edges after the reset, {length + 1} needed")
+        div = div[:length + 1]
+        pairs = pair_edges(refd, div[1:], TREF / 4)
+        return {
+            "counts": periods_between(vco, div),
+            "moduli": moduli,
+            "seen": [N + bit for bit in levels_between(data["time"], data["p0"], div, self.level)],
+            "errors": phase_errors(pairs),
+            "steps": pump_steps(data["time"], data["vctrl"], pairs, PUMP_BEFORE, PUMP_AFTER, TVCO),
+            "cpu": analysis_seconds(text),
+            "points": accepted_steps(text),
+        }
 
 
 def main():
     header, netlist, folder = environment()
     bench = Bench(header, netlist, folder)
-    bench.compile_logic()
 
     # DTC trim beside the band search and lock point
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -724,55 +766,35 @@ def main():
         vctrl, slope = bench.find_lock(band, f_band)
         gain, (low, high) = trim.result()
     icp = icp_code(slope)
-    span = high - low
-    refd_delay = delay_at(dtc_code(F, 1), low, high)
     log(f"lock point: band {band}, {vctrl:.5f} V, {slope / 1e6:.0f} MHz/V, icp code {icp}; dtc gain {gain}, "
-        f"range {span * 1e12:.1f} ps for {RANGE_TARGET * 1e12:.1f} ps")
+        f"range {(high - low) * 1e12:.1f} ps for {RANGE_TARGET * 1e12:.1f} ps")
     fit_cpu = bench.cpu
 
-    moduli = accumulator_moduli(N, F, CYCLES)
-    stop = RELEASE + CYCLES * TREF + 4e-9
-    deck = loop_deck(header, netlist, bench.vdd, band, vctrl, gain, icp, refd_delay, moduli[0], stop)
-    text, _ = run(deck, folder, "cycles", minutes=240)
-    loop_cpu = analysis_seconds(text)
-    steps = accepted_steps(text)
-    placement = re.search(r"^placement: .*$", text, re.M)
-    if not placement:
-        raise SpiceError("cycles: the run did not reach the reference placement")
-    log(placement.group(0))
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
+        parts = list(pool.map(lambda part: bench.loop(part, (band, vctrl, icp), (gain, low, high)), range(RUNS)))
+    joined = {key: [value for part in parts for value in part[key]]
+              for key in ("counts", "moduli", "seen", "errors", "steps")}
+    loop_cpu = sum(part["cpu"] for part in parts)
+    points = sum(part["points"] for part in parts)
 
-    data = bench.table("cycles.txt", ["vco", "div", "refd", "vctrl", "p0"])
-    level = bench.level
-    vco = crossings(data["time"], data["vco"], level)
-    div = [edge for edge in crossings(data["time"], data["div"], level) if edge > RELEASE]
-    refd = crossings(data["time"], data["refd"], level)
-    if len(div) < CYCLES + 1:
-        raise SpiceError(f"{len(div)} divider edges after the reset, {CYCLES + 1} needed")
-    div = div[:CYCLES + 1]
-
-    counts = periods_between(vco, div)
-    seen = [N + bit for bit in levels_between(data["time"], data["p0"], div, level)]
-    pairs = pair_edges(refd, div[1:], TREF / 4)
-    errors = phase_errors(pairs)
-    steps_v = pump_steps(data["time"], data["vctrl"], pairs, PUMP_BEFORE, PUMP_AFTER, TVCO)
-
-    log("counts:  " + " ".join(str(count) for count in counts))
-    log("moduli:  " + " ".join(str(modulus) for modulus in moduli))
-    log("p shows: " + " ".join(str(modulus) for modulus in seen))
-    log("errors (ps):   " + " ".join(f"{error * 1e12:.1f}" for error in errors))
-    log("vctrl (uV):    " + " ".join(f"{step * 1e6:.1f}" for step in steps_v))
+    log("counts:  " + " ".join(str(count) for count in joined["counts"]))
+    log("moduli:  " + " ".join(str(modulus) for modulus in joined["moduli"]))
+    log("p shows: " + " ".join(str(modulus) for modulus in joined["seen"]))
+    log("errors (ps):   " + " ".join(f"{error * 1e12:.1f}" for error in joined["errors"]))
+    log("vctrl (uV):    " + " ".join(f"{step * 1e6:.1f}" for step in joined["steps"]))
 
     figures = {
-        "count_errors": count_errors(counts, moduli),
-        "sign_errors": sign_errors(errors, steps_v),
-        "cycles": len(counts),
-        "phase_err_first_ps": errors[0] * 1e12,
-        "phase_err_last_ps": errors[-1] * 1e12,
+        "count_errors": count_errors(joined["counts"], joined["moduli"]),
+        "sign_errors": sign_errors(joined["errors"], joined["steps"]),
+        "cycles": len(joined["counts"]),
+        "phase_err_first_ps": joined["errors"][0] * 1e12,
+        "phase_err_last_ps": joined["errors"][-1] * 1e12,
         "cpu_s": fit_cpu + loop_cpu,
+        "fit_cpu_s": fit_cpu,
         "loop_cpu_s": loop_cpu,
-        "loop_steps": steps,
+        "loop_steps": points,
         "loop_cpu_s_per_cycle": loop_cpu / CYCLES,
-        "cpu_s_per_step": loop_cpu / steps,
+        "cpu_s_per_step": loop_cpu / points,
         "vco_band": band,
         "lock_vctrl_v": vctrl,
         "dtc_gain": gain,

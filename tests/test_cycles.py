@@ -333,12 +333,12 @@ TESTBENCH = """
 module tb;
   logic [1:0] in;
   logic [13:0] out;
-  cycles_logic dut (.in(in), .out(out));
+  cycles_logic #(.N({number}), .F({word}), .SKIP({skip})) dut (.in(in), .out(out));
   integer edge_index;
   initial begin
     in = 2'b00;
     #10 in[1] = 1'b1;
-    #10 $display("reset %0d %0d", out[13:9], out[8:0]);
+    #100 $display("reset %0d %0d", out[13:9], out[8:0]);
     for (edge_index = 0; edge_index < 12; edge_index = edge_index + 1) begin
       #100 in[0] = 1'b1;
       #10 $display("edge %0d %0d %0d", edge_index, out[13:9], out[8:0]);
@@ -351,18 +351,23 @@ endmodule
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-def test_logic_wrapper_matches_the_pipeline_model(tmp_path):
-    (tmp_path / "tb.sv").write_text(TESTBENCH)
+@pytest.mark.parametrize("skip", [0, 5])
+def test_logic_wrapper_matches_the_pipeline_model(tmp_path, skip):
+    # iverilog's -P reaches only the root module, so the parameters go into the testbench
+    (tmp_path / "tb.sv").write_text(TESTBENCH.format(number=cycles.N, word=cycles.F, skip=skip))
     binary = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-Pdut.N={cycles.N}", f"-Pdut.F={cycles.F}",
-                    str(tmp_path / "tb.sv"), str(ROOT / "bench" / "cycles_logic.sv"),
-                    str(ROOT / "rtl" / "coot_accum.sv")], check=True, capture_output=True, text=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(tmp_path / "tb.sv"),
+                    str(ROOT / "bench" / "cycles_logic.sv"), str(ROOT / "rtl" / "coot_accum.sv")],
+                   check=True, capture_output=True, text=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     lines = [line.split() for line in text.splitlines() if line.startswith(("reset", "edge"))]
-    assert lines[0] == ["reset", str(cycles.N), "511"]
+    residue = skip * cycles.F % (1 << cycles.BITS)
+    start = cycles.dtc_code(cycles.F, skip) if skip else 511
+    assert lines[0] == ["reset", str(cycles.accumulator_moduli(cycles.N, cycles.F, skip)[-1] if skip else cycles.N),
+                        str(start)]
     edges = [(int(p), int(code)) for _, _, p, code in lines[1:]]
-    moduli = cycles.accumulator_moduli(cycles.N, cycles.F, len(edges))
-    codes = [cycles.dtc_code(cycles.F, index + 1) for index in range(len(edges))]
+    moduli = cycles.accumulator_moduli(cycles.N, cycles.F, len(edges), residue=residue)
+    codes = [cycles.dtc_code(cycles.F, skip + index + 1) for index in range(len(edges))]
     # p after edge j is the modulus of the cycle ending at edge j+1
     assert [p for p, _ in edges] == moduli
     assert [code for _, code in edges] == codes
@@ -420,3 +425,36 @@ def test_a_fit_that_stops_on_the_time_step_is_run_again_finer(tmp_path, monkeypa
     monkeypatch.setattr(cycles, "run", broken_run)
     with pytest.raises(SpiceError, match="exited 1"):
         bench.simulate(lambda step: step, "band1")
+
+
+def test_the_runs_join_in_order(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(cycles, "environment", lambda: (header, tmp_path / "cells.spice", tmp_path))
+    monkeypatch.setattr(cycles.Bench, "trim_dtc", lambda self: (143, (250e-12, 1604e-12)))
+    monkeypatch.setattr(cycles.Bench, "find_band", lambda self: (21, 731e6))
+    monkeypatch.setattr(cycles.Bench, "find_lock", lambda self, band, hertz: (0.328, 812e6))
+    length = cycles.CYCLES // cycles.RUNS
+    whole = cycles.accumulator_moduli(cycles.N, cycles.F, cycles.CYCLES)
+
+    def fake_loop(self, part, lock, trim):
+        assert lock == (21, 0.328, cycles.icp_code(812e6)) and trim == (143, 250e-12, 1604e-12)
+        moduli = cycles.accumulator_moduli(cycles.N, cycles.F, length, part * length * cycles.F % (1 << cycles.BITS))
+        counts = list(moduli)
+        if part == 1:
+            counts[0] += 1
+        return {"counts": counts, "moduli": moduli, "seen": moduli, "cpu": 100.0 * (part + 1), "points": 1000,
+                "errors": [(-100 + part * 10 + k) * PS for k in range(length)],
+                "steps": [(50 - 60 * part) * 1e-6] * length}
+
+    monkeypatch.setattr(cycles.Bench, "loop", fake_loop)
+    cycles.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["cycles"] == str(cycles.CYCLES)
+    assert figures["count_errors"] == "1"
+    assert figures["sign_errors"] == str(length)
+    assert float(figures["phase_err_first_ps"]) == pytest.approx(-100)
+    assert float(figures["phase_err_last_ps"]) == pytest.approx(-90 + length - 1)
+    assert float(figures["loop_cpu_s"]) == pytest.approx(300)
+    assert whole == cycles.accumulator_moduli(cycles.N, cycles.F, length) + cycles.accumulator_moduli(
+        cycles.N, cycles.F, length, length * cycles.F % (1 << cycles.BITS))
