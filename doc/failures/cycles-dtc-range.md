@@ -17,6 +17,10 @@ run could not start in lock.
 
 ## Fix
 
-None in the bench. It stops at the trim with the nearest range and its gain code when no code comes
-within 1 % of the target, instead of starting a run of an hour that is not in lock. The count and sign
-checks were proven by hand with the behavioural DTC stand-in until the block trims down to the period.
+The bench stops at the trim with the nearest range and its gain code when no code comes within 1 %
+of the target, instead of starting a run of hours that is not in lock.
+
+The DTC was then redesigned so that its gain DAC spans 27 to 4 times ibn, which trims from 0.80 to
+2.42 ns at tt. The range goes as one over a line in the gain code, so the bench now interpolates the
+reciprocal of the range. From gains 136 (1301.7 ps) and 152 (1429.1 ps) it picked 143, which gave
+1354.1 ps for the 1353.7 ps target (tt, three trim decks of 150 to 200 CPU seconds each).
