@@ -275,26 +275,28 @@ NNu2 out ob vss vss nmos_lvt nfin=120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 * ibn back out, so a higher code starves the cells more, down to about 4 ibn at code 255. The cell
 * current then spans more than 6:1, which covers the 2:1 trim and the spread of ibn and of the
 * ramp load over the corners. NNvb mirrors vbn to the starving devices at 1:160.
-NNib ibn ibn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-NNsrc vp ibn vss vss nmos_lvt nfin=1080 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1080)}
+* The mirror devices run near 17 nA a fin, in weak inversion, so they take 16 fins for every one
+* that the ratios need: bit 7 then matches the lower bits to about 0.8 LSB (1 sigma).
+NNib ibn ibn vss vss nmos_lvt nfin=640 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(640)}
+NNsrc vp ibn vss vss nmos_lvt nfin=17280 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(17280)}
 NPd vp vp vdd vdd pmos_lvt nfin=1200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1200)}
 NPm vbn vp vdd vdd pmos_lvt nfin=1200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1200)}
 NNvb vbn vbn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
-NNd0 y0 ibn vss vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
+NNd0 y0 ibn vss vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NNw0 vbn gain0 y0 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNd1 y1 ibn vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NNd1 y1 ibn vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NNw1 vbn gain1 y1 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNd2 y2 ibn vss vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNd2 y2 ibn vss vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
 NNw2 vbn gain2 y2 vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-NNd3 y3 ibn vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NNd3 y3 ibn vss vss nmos_lvt nfin=512 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(512)}
 NNw3 vbn gain3 y3 vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NNd4 y4 ibn vss vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
+NNd4 y4 ibn vss vss nmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
 NNw4 vbn gain4 y4 vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNd5 y5 ibn vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NNd5 y5 ibn vss vss nmos_lvt nfin=2048 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2048)}
 NNw5 vbn gain5 y5 vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NNd6 y6 ibn vss vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+NNd6 y6 ibn vss vss nmos_lvt nfin=4096 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4096)}
 NNw6 vbn gain6 y6 vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
-NNd7 y7 ibn vss vss nmos_lvt nfin=512 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(512)}
+NNd7 y7 ibn vss vss nmos_lvt nfin=8192 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8192)}
 NNw7 vbn gain7 y7 vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 
 * wire loads
