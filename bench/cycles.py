@@ -48,7 +48,7 @@ PUMP_AFTER = 400e-12
 OPTIONS = "method=trap chgtol=1e-17 trtol=3 rshunt=1e10"
 MAX_STEP = TVCO / 50
 FINE_STEP = 5e-12
-LOOP_MINUTES = 240
+LOOP_MINUTES = 100
 
 # The mmd gives its first edge one VCO period after it leaves reset, and that edge clocks the first
 # addition. The ring has settled by then, so its period is known when the reference is placed.
