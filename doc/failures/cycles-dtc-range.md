@@ -24,3 +24,5 @@ The DTC was then redesigned so that its gain DAC spans 27 to 4 times ibn, which 
 2.42 ns at tt. The range goes as one over a line in the gain code, so the bench now interpolates the
 reciprocal of the range. From gains 136 (1301.7 ps) and 152 (1429.1 ps) it picked 143, which gave
 1354.1 ps for the 1353.7 ps target (tt, three trim decks of 150 to 200 CPU seconds each).
+With the gain DAC's mirrors at 16 times the fins, the same trim picked gain 150 (1250.2 ps at 136,
+1372.0 ps at 152, 1355.3 ps at 150), and at ss gain 195 (1354.4 ps) after five decks.
