@@ -6,7 +6,7 @@ SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
-.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop cycles signoff pending \
+.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop settle cycles signoff pending \
         model logic budget datasheet wire2x crossings plots clean
 
 all: test loop
@@ -29,10 +29,16 @@ build/rtl/coot_accum.vvp: rtl/coot_accum.sv
 
 blocks: $(BLOCK_BENCHES)
 
-$(BLOCK_BENCHES) loop cycles:
+$(BLOCK_BENCHES) loop:
 	$(call need,$(SIGNOFF))
 	$(call need,ngspice)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# long transistor runs, outside CI: each names its own configuration
+settle cycles:
+	$(call need,$(SIGNOFF))
+	$(call need,ngspice)
+	$(SIGNOFF) sim bench/$@.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 signoff:
 	$(call need,$(SIGNOFF))

@@ -316,7 +316,7 @@ def sweep(header, netlist, vdd, folder):
     for attempt, options in enumerate(OPTIONS):
         start = os.times()
         try:
-            run(deck(header, netlist, vdd, points, options), folder, f"vco_bands{attempt}", minutes=55)
+            run(deck(header, netlist, vdd, points, options), folder, f"vco_bands{attempt}", minutes=85)
             stopped = None
         except SpiceError as error:
             if "Timestep too small" not in str(error):
