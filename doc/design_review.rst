@@ -28,7 +28,7 @@ First review of the plan
      - Accumulator test: divider time error against -r·Tvco index by index; ``cycles`` count check;
        settling run.
      - accumulator test runs in CI (F = 0, 1, 4096, 2^16, 2^19, 2^20 - 1); the ``cycles`` count
-       has not finished at any corner
+       gave 0 errors over ten cycles at tt (two runs of five, ``make cycles``)
    * - 2
      - Sign-LMS pairs ``lead`` of edge k with code k+1. The sign correlation is -0.43 at 737.28 MHz,
        so the gain runs to a DAC end.
@@ -64,7 +64,8 @@ First review of the plan
      - Fine stage on a copy of the cell node, full scale one cell plus 1.7 ps, tracking within ±1 ps,
        cell mismatch under 0.5 % by fin count.
      - ``dtc`` rows over mismatch seeds at every corner.
-     - ``dtc`` bench written; not finished at any corner
+     - ``dtc`` bench at tt, ss and ff: monotonic, but boundary steps up to 6.68 ps at tt and
+       7.05 ps at ff, because the fine full scale tracks the cell only within -1.3 to +1.8 ps
    * - 7
      - The PFD's decision offset gives sign-LMS a dead zone of 3.6 ps or more, which leaves a -34 dBc
        sawtooth.
@@ -232,14 +233,16 @@ deck was rerun at tt to time it. Six faults stood between the parts.
        1.2 ns or less to 2.4 ns or more at every corner.
      - ``dtc`` bench, with the project's own row ``dtc_range_min`` (``dtc.range_min_ns`` ≤ 1.2)
        beside the three locked rows.
-     - RUN_18
+     - ``dtc`` bench at tt, ss and ff with seeds 1 to 3: 0.79, 0.75 and 0.96 ns at gain 0, trimmed
+       to 2.41 to 2.43 ns at gains 186 to 247 (transistors)
    * - 19
      - The settling run used a behavioural DTC, where the specification allows only the oscillator and
        dividers to be behavioural.
      - high
      - Transistor DTC in the settling run, with the time step growing between its edges.
      - ``loop`` bench at every corner; the lock figure in the README names that run.
-     - RUN_19
+     - open: the settling run with the transistor DTC (``make settle``) has not finished a corner; a
+       hand run of 10.6 cycles at tt went from 288 to -18 ps. CI keeps the stand-in
    * - 20
      - Benches end at their time limits: ``dtc`` and ``cycles`` finished no corner, ``vco`` stopped at
        -40 °C on the time step and ``loop`` stopped at ff in its fit. A time-out is a failed check.
@@ -248,7 +251,10 @@ deck was rerun at tt to time it. Six faults stood between the parts.
        larger steps where accuracy holds), and Gear integration for the VCO sweep.
      - CI prints each bench's time; a comparison of the cheap and the slow DTC measurement on one
        seed.
-     - RUN_20
+     - ``vco`` ran through at tt, -40 °C with two Gear reruns; ``dtc`` finishes every corner in 48
+       to 74 CPU minutes; ``cycles`` and the transistor-DTC settling run cost 1 to 2.5 CPU hours a
+       corner and are make targets; the cheap and slow DTC readings of seed 1 at tt both gave a
+       2.4270 ns range, with boundary steps 0.55 to 0.83 ps apart
    * - 21
      - The loop was sized on a guessed oscillator gain. The 737.28 MHz band tunes at 790 MHz/V against
        350 to 530 MHz/V, and Icp·R1 moves 0.80 to 1.31 with the PTAT bias, so crossover and margin
@@ -266,7 +272,7 @@ deck was rerun at tt to time it. Six faults stood between the parts.
      - not done
    * - 23
      - The divider bench stays outside CI at 14 to 23 minutes a corner, so its count rows are checked
-       by hand only.
+       outside CI only.
      - medium
      - A cheaper divider bench, or its count check inside the ``cycles`` run.
      - CI log.

@@ -431,15 +431,9 @@ def test_dtc_deck_codes_reach_the_flops_between_edges(tmp_path):
         loop.dtc_deck(header, tmp_path / "cells.spice", 80, (511, 0), [], loop.DTC_STEPS[0])
 
 
-@pytest.mark.parametrize("curve", ["line", "bend"])
-def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
-    # range against gain: a line, or a curve that bends upwards like the starved cells
-    def span(gain):
-        return 1.8e-9 + 2.9e-12 * gain if curve == "line" else 1.8e-9 + 1.2e-12 * gain + 1.1e-14 * gain ** 2
-
-    def delay_of(gain, code):
-        return 0.35e-9 + span(gain) * code / 511
-
+def fake_trim_runs(monkeypatch, tmp_path, delay_of):
+    """Trim decks answered from delay_of(gain, code) at 40 CPU seconds each; the names of the runs and
+    a header."""
     runs = []
 
     def fake_run(deck, folder, name, minutes=30):
@@ -449,6 +443,19 @@ def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     monkeypatch.setattr(loop, "run", fake_run)
+    return runs, header
+
+
+@pytest.mark.parametrize("curve", ["line", "bend"])
+def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
+    # range against gain: a line, or a curve that bends upwards like the starved cells
+    def span(gain):
+        return 1.8e-9 + 2.9e-12 * gain if curve == "line" else 1.8e-9 + 1.2e-12 * gain + 1.1e-14 * gain ** 2
+
+    def delay_of(gain, code):
+        return 0.35e-9 + span(gain) * code / 511
+
+    runs, header = fake_trim_runs(monkeypatch, tmp_path, delay_of)
     try:
         loop.use_channel("491.52")
         target = loop.TVCO * 511 / 512
@@ -474,15 +481,7 @@ def test_trim_search_stops_within_the_tolerance(monkeypatch, tmp_path):
     def delay_of(gain, code):
         return 0.3e-9 + (1.0e-9 + slope * (gain - loop.TRIM_START[0])) * code / 511
 
-    runs = []
-
-    def fake_run(deck, folder, name, minutes=30):
-        runs.append(name)
-        return fake_trim_log(deck, delay_of), 40.0
-
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=0.7\n")
-    monkeypatch.setattr(loop, "run", fake_run)
+    runs, header = fake_trim_runs(monkeypatch, tmp_path, delay_of)
     gain, found, *_ = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
     assert gain == loop.TRIM_START[1] and len(runs) == 2
     assert found == pytest.approx(target, rel=1e-9)

@@ -25,33 +25,32 @@ as a DTC, whose gain is calibrated by sign-LMS. The design targets ASAP7 low-thr
 ## Results
 
 Figures from the runs that made them, pre-layout. "Transistors" is the block's own netlist on the
-ASAP7 models with 0.15 fF on every local net. The settling run is transistors for the bias, PFD,
+ASAP7 models with 0.15 fF on every local net. The settling run in CI is transistors for the bias, PFD,
 charge pump and loop filter, with a behavioural oscillator and dividers fitted at the corner and, for
-now, a behavioural DTC (the transistor DTC costs several CPU minutes a reference cycle).
+now, a behavioural DTC: with the transistor DTC a reference cycle costs 100 to 170 CPU seconds, so
+that run (`make settle`) takes over an hour a corner and has not yet finished one.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: time error over the last ten cycles | ≤ 100 ps | 19.5 ps (initial error 303.7 ps) | tt | `loop` settling run, 35 cycles | transistors and behavioural stand-ins |
-| lock_drift | ≤ 20 ps | 3.2 ps | tt | `loop` settling run | transistors and behavioural stand-ins |
-| vco_fmin | ≤ 450 MHz | 414.8 MHz | tt, 125 °C | `vco` | transistors |
-| vco_fmax | ≥ 800 MHz | 962.7 MHz | tt, 125 °C | `vco` | transistors |
-| vco_overlap | ≥ 25 % | 82.4 % | tt, 125 °C | `vco` | transistors |
-| VCO power at 737.28 MHz | 12 mW budget | 12.57 mW | tt, 125 °C | `vco` | transistors |
+LOOP_ROWS
+VCO_ROWS
+DTC_ROWS
+| cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles, as two runs of five from lock | tt | the loop decks of `make cycles`, each half run on its own; the whole target has not run end to end | transistors |
+| settling run with the transistor DTC | | 288 ps to -18 ps in 10.6 cycles, not run to the end | tt | the `make settle` deck, stopped after 10.6 cycles | transistors with behavioural oscillator and dividers |
 | PFD reset pulse | 60 to 120 ps | 86.0, 110.5, 69.8 ps | tt, ss, ff | `pfdcp` | transistors |
 | arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp` | transistors |
 | charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | -0.67, -2.16, -0.41 % | tt, ss, ff | `pfdcp` | transistors |
 | balance-point move per trim step | ≤ 2 ps | 0.33, 0.42, 0.27 ps | tt, ss, ff | `pfdcp` | transistors |
 | bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp` | transistors |
-| divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `mmd` | transistors |
-| post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `mmd` | transistors |
-| buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `mmd` | transistors |
-| dtc_range, dtc_step, dtc_monotonic | ≥ 2.4 ns, ≤ 6 ps, ≥ 0 | not finished | | `dtc` | transistors |
-| cycles_count, cycles_sign | 0, 0 | not finished | | `cycles` | transistors |
+| divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `make mmd`, outside CI | transistors |
+| post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
+| buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
 | jitter, spur, bandwidth, phase margin, lock time, model agreement | | not built | | model | |
 | power | ≤ 32 mW | not built | | `power` | transistors |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in
+`doc/costs.rst`.
 
 The design is only signed off where `signoff run` ends in SIGNOFF PASS.
 
@@ -72,7 +71,10 @@ make test       # the tests: accumulator, measurement code, bench runner
 ```
 
 `make blocks` runs each block bench at the typical corner (`CORNER=ss` for another), `make signoff`
-runs the whole sign-off, and `make pending` prints the open items. `make wire2x` reruns the benches
+runs the whole sign-off, and `make pending` prints the open items. Two transistor runs are too long
+for CI and have their own configurations beside their scripts: `make settle` is the settling run with
+the transistor DTC (`bench/settle.toml`) and `make cycles` the ten reference cycles on transistors
+alone (`bench/cycles.toml`). `make wire2x` reruns the benches
 with doubled wire loads and `make crossings` runs the block benches at the crossings of the ranges.
 
 ## Layout

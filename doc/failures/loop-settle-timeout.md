@@ -26,6 +26,6 @@ The settling deck has a limit of its own (SETTLE_MINUTES, 150 minutes), and RUN_
 so the deck ends on its cycle count first. The trim search now stops within 0.5 % of the target and
 may run a fifth probe, which here would have been gain 142.
 
-The same settling deck, cut to 10.6 reference cycles and run by hand, took 1,044 CPU seconds (29,003
+The same settling deck, cut to 10.6 reference cycles and run on its own, took 1,044 CPU seconds (29,003
 steps, 114,794 Newton iterations, about 99 s a cycle) and gave these time errors from the PFD release:
 288.1, 260.5, 213.0, 127.4, 84.8, 51.7, -5.2, -19.6 and -18.4 ps.

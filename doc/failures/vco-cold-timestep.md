@@ -1,0 +1,35 @@
+# VCO bench: points stop on the time step at -40 °C
+
+## Seen
+
+The whole sweep at tt, -40 °C, under `method=trap chgtol=1e-17 trtol=3` stopped with `Timestep too
+small` at static bias nodes (`xbias.enb`, `xbias.gp`, `ibn_vco`) and at `xvco.tail`, in bands 1, 4 and
+6 at 0.20 V, after singular-matrix warnings at the internal drains of the VCO's MOS capacitors. Gear
+at the same tolerances ran those points but stopped in bands 3 and 5 at 0.20 V, and with `reltol` at
+2e-3 it stopped in three points of the 64. Gear for the whole sweep also cost 1.3 times trap, and the
+first Gear run (five measured periods) passed the 30-minute deck limit at 52 of 64 points on the
+loaded machine.
+
+| options (tt, -40 °C, bands 1, 3, 5, 6, 20) | stopped points | Newton iterations for 8 points |
+|---|---|---|
+| trap, chgtol 1e-17, trtol 3 | 3-0.20, 5-0.20 (abstol 1e-10), 1-0.20, 6-0.20 | 83,523 |
+| Gear, same | none of 1, 6, 20; 3-0.20 and 5-0.20 in the whole sweep | |
+| Gear, reltol 2e-3 | 3-0.20 | 106,013 |
+| Gear, abstol 1e-10 | none | 118,867 |
+
+The frequencies of the points that ran agreed within 0.01 % across all of these.
+
+## Cause
+
+Not traced to one device. The stops come at quiet nodes, well away from the ring's edges, and only
+at the cold end, where the kit's leakage currents are smallest against the default current
+tolerance.
+
+## Fix
+
+The sweep runs every point under trap, and each point whose transient ends short of its stop time
+(the deck echoes how far each got) or gives no frequency runs again under Gear with `abstol` at
+1e-10. Three measured periods after one settling period replace five, which cuts a point by about a
+quarter. At tt, -40 °C the bench then ran all 64 points with two reruns (bands 4 and 6 at 0.20 V):
+fmin 366.6 MHz, fmax 1015 MHz, least overlap 86.35 %, 23.1 CPU s a point on the loaded machine
+(`signoff sim signoff/coot.toml vco --corner tt --at temp=-40`, transistors).
