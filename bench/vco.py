@@ -282,6 +282,9 @@ def measure(folder, vdd):
     return frequencies, powers
 
 
+REACHED_TOLERANCE = 2e-3
+
+
 def stopped_points(text, points):
     """Points whose transient ended short of its stop time, from the lines that the sweep echoes."""
     reached = {}
@@ -291,7 +294,8 @@ def stopped_points(text, points):
     for point in points:
         if point not in reached:
             raise SpiceError(f"the sweep did not report band {point[0]} at {point[1]:.2f} V")
-        if reached[point] < point_span(*point)[1] * (1 - 1e-6):
+        # echo prints four digits, so a run that got to its end can read up to 0.05 % short
+        if reached[point] < point_span(*point)[1] * (1 - REACHED_TOLERANCE):
             stopped.append(point)
     return stopped
 

@@ -248,10 +248,18 @@ def test_stopped_points_compare_the_end_with_the_stop_time():
         f"point 3 0.20 reached {0.4 * stops[(3, 0.20)]:.6e}",
         "doAnalyses: TRAN:  Timestep too small",
         f"point 3 0.45 reached {stops[(3, 0.45)]:.6e}",
-        f"point 4 0.20 reached {0.999 * stops[(4, 0.20)]:.6e}",
+        f"point 4 0.20 reached {0.99 * stops[(4, 0.20)]:.6e}",
     ])
     assert vco.stopped_points(log, points) == [(3, 0.20), (4, 0.20)]
     assert vco.stopped_points(log, [(3, 0.45)]) == []
+
+
+def test_a_point_echoed_to_four_digits_has_reached_its_end():
+    # ngspice's echo rounds 1.5774e-08 down to 1.577E-08
+    for point in [(0, 0.45), (2, 0.45), (3, 0.45), (0, 0.20)]:
+        stop = vco.point_span(*point)[1]
+        log = f"point {point[0]} {point[1]:.2f} reached {float(f'{stop:.3e}'):.3E}\n"
+        assert vco.stopped_points(log, [point]) == []
 
 
 def test_a_point_that_never_reports_fails():
