@@ -192,13 +192,14 @@ def analysis_seconds(text):
 
 # ---- deck --------------------------------------------------------------------------------------
 
-def deck(header, netlist, seed, wave, gain, stop):
+def deck(header, netlist, seed, wave, gain, stop, klu=True):
     """One run: the testbench at a seed, a gain code and a stop time, and the waves to read."""
     nodes = " ".join(f"v({node})" for node in WAVE_NODES)
     lines = [
         f"* coot-pointer dtc bench, seed {seed}, gain {gain}",
         # ngspice keeps the first seed option it reads and the header sets seed=1, so this goes first
         f".option seed={seed}",
+    ] + ([".option klu"] if klu else []) + [
         f".include {header}",
         f".include {netlist}",
         f".param gain={gain} tstop={stop:.6e}",
@@ -234,6 +235,9 @@ def read_vdd(header):
     return float(match.group(1))
 
 
+OP_FAILED = "operating point could not be simulated"
+
+
 class Seed:
     """One seed: two one-edge trim probes, the measurement run at the trimmed gain, and gain 0."""
 
@@ -243,8 +247,19 @@ class Seed:
         self.cpu, self.probes, self.log = 0.0, {}, []
 
     def simulate(self, name, edges, gain, tail):
-        text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail))
-        log, _ = spicerun.run(text, self.folder, name, minutes=60)
+        # KLU cuts a run by a fifth, but at tt, seed 2, gain 219 the operating point failed with KLU and
+        # converged without it, so a deck whose operating point fails runs once more without KLU.
+        for klu in (True, False):
+            text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail), klu)
+            try:
+                log, _ = spicerun.run(text, self.folder, name, minutes=60)
+                break
+            except spicerun.SpiceError:
+                stopped = self.folder / f"{name}.log"
+                if not klu or not stopped.exists() or OP_FAILED not in stopped.read_text():
+                    raise
+                stopped.rename(self.folder / f"{name}-klu.log")
+                self.log.append(f"{name}: no operating point with KLU, once more without it")
         self.cpu += analysis_seconds(log)
         table = spicerun.read_table(self.folder / f"{name}.txt", WAVE_COLUMNS)
         found = {node: rising_edges(table["time"], table[node], self.vdd / 2) for node in WAVE_COLUMNS}

@@ -4,8 +4,8 @@
 * gain (the gain code) and tstop. The first reference edge runs at code 0 and the second at full code.
 .param mc=1
 * At ff the floating pointer nodes leave no operating point without a shunt. 100 Mohm draws under
-* 10 nA a node.
-.option method=trap chgtol=1e-16 trtol=3 rshunt=1e8 klu
+* 10 nA a node. The including deck adds KLU where the operating point allows it.
+.option method=trap chgtol=1e-16 trtol=3 rshunt=1e8
 
 * supply and bias, with the other two bias outputs loaded like their blocks
 Vdd vdd 0 {vdd}

@@ -218,6 +218,43 @@ def test_deck_sets_the_seed_first_and_the_gain_and_stop():
     assert "v(xdtc.tap15)" in text and "v(tap16)" in text and "wrdata w.txt" in text
 
 
+def test_deck_takes_klu_unless_told_not_to():
+    assert ".option klu" in dtc.deck("h.spice", "c.spice", 1, "w.txt", 0, 7.8e-9)
+    assert "klu" not in dtc.deck("h.spice", "c.spice", 1, "w.txt", 0, 7.8e-9, klu=False)
+    options = [line for line in dtc.TESTBENCH.read_text().splitlines() if line.startswith(".option")]
+    assert options and not any("klu" in line for line in options)
+
+
+def test_a_failed_operating_point_runs_once_more_without_klu(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name, minutes=30):
+        decks.append(text)
+        if ".option klu" in text:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise dtc.spicerun.SpiceError(f"{name}: Error")
+        return "Total analysis time (seconds) = 12.5\n", 12.5
+
+    monkeypatch.setattr(dtc.spicerun, "run", fake_run)
+    monkeypatch.setattr(dtc.spicerun, "read_table", lambda path, columns: (_ for _ in ()).throw(ValueError("stop here")))
+    seed = dtc.Seed("h.spice", "c.spice", tmp_path, 0.7, 2, 219)
+    with pytest.raises(ValueError, match="stop here"):
+        seed.simulate("probe", 1, 219, dtc.PROBE_STOP)
+    assert len(decks) == 2 and "klu" not in decks[1]
+    assert seed.cpu == 12.5 and (tmp_path / "probe-klu.log").exists()
+
+
+def test_another_error_is_not_run_again(monkeypatch, tmp_path):
+    def fake_run(text, folder, name, minutes=30):
+        (tmp_path / f"{name}.log").write_text("Error: no such vector v(ref)\n")
+        raise dtc.spicerun.SpiceError(f"{name}: Error")
+
+    monkeypatch.setattr(dtc.spicerun, "run", fake_run)
+    seed = dtc.Seed("h.spice", "c.spice", tmp_path, 0.7, 2, 219)
+    with pytest.raises(dtc.spicerun.SpiceError):
+        seed.simulate("probe", 1, 219, dtc.PROBE_STOP)
+
+
 def test_stop_after_counts_whole_periods():
     assert dtc.stop_after(1, dtc.PROBE_STOP) == pytest.approx(dtc.T0 + dtc.PROBE_STOP)
     assert dtc.stop_after(32, dtc.HIGH) == pytest.approx(dtc.T0 + 31 * 4.7e-9 + 3.1e-9)
