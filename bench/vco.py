@@ -288,8 +288,9 @@ REACHED_TOLERANCE = 2e-3
 def stopped_points(text, points):
     """Points whose transient ended short of its stop time, from the lines that the sweep echoes."""
     reached = {}
-    for code, vctrl, when in re.findall(r"^point (\d+) ([0-9.]+) reached ([-+0-9.eE]+)\s*$", text, re.M):
-        reached[(int(code), round(float(vctrl), 2))] = float(when)
+    # a transient whose operating point failed leaves no time vector, and echo prints nothing for it
+    for code, vctrl, when in re.findall(r"^point (\d+) ([0-9.]+) reached ?([-+0-9.eE]*)\s*$", text, re.M):
+        reached[(int(code), round(float(vctrl), 2))] = float(when) if when else 0.0
     stopped = []
     for point in points:
         if point not in reached:

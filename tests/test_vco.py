@@ -262,6 +262,12 @@ def test_a_point_echoed_to_four_digits_has_reached_its_end():
         assert vco.stopped_points(log, [point]) == []
 
 
+def test_a_point_without_a_time_vector_has_stopped():
+    points = [(23, 0.45), (24, 0.20)]
+    log = f"point 23 0.45 reached\npoint 24 0.20 reached {vco.point_span(24, 0.20)[1]:.4E}\n"
+    assert vco.stopped_points(log, points) == [(23, 0.45)]
+
+
 def test_a_point_that_never_reports_fails():
     log = f"point 3 0.20 reached {vco.point_span(3, 0.20)[1]:.6e}\n"
     with pytest.raises(vco.SpiceError, match="band 5"):
