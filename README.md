@@ -35,10 +35,10 @@ that run (`make settle`) takes over an hour a corner and has not yet finished on
 | lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 18.6 ps (initial error 292.2 ps, 35 cycles) | tt | `loop` settling run | transistors, behavioural oscillator, dividers and DTC |
 | lock at every corner | ≤ 100 ps | 18.6, 23.9 ps; at ff the run stops in its VCO fit (no operating point) | tt, ss, ff | `loop` settling run | as above |
 | lock_drift | ≤ 20 ps | 3.1, 2.8 ps | tt, ss | `loop` settling run | as above |
-| vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, FFCOLD / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, FFCOLDMAX / 987.1 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, FFCOLDOV / 84.7 % | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, FFCOLDPW / 17.92 mW | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, no operating point in band 23 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, no operating point in band 23 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, no operating point in band 23 / 84.7 % | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, no operating point in band 23 / 17.92 mW | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
 | dtc_range after trim, least of three seeds | ≥ 2.4 ns | 2.409, 2.425, 2.415 ns | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |
 | dtc_step, largest | ≤ 6 ps | 6.19, 5.24, 6.98 ps (missed at tt and ff) | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |
 | dtc_monotonic, smallest step | ≥ 0 | 2.75, 1.67, 3.21 ps | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |

@@ -33,3 +33,9 @@ The sweep runs every point under trap, and each point whose transient ends short
 quarter. At tt, -40 °C the bench then ran all 64 points with two reruns (bands 4 and 6 at 0.20 V):
 fmin 366.6 MHz, fmax 1015 MHz, least overlap 86.35 %, 23.1 CPU s a point on the loaded machine
 (`signoff sim signoff/coot.toml vco --corner tt --at temp=-40`, transistors).
+
+## Still open at ff, -40 °C
+
+At ff, -40 °C 16 of the 64 points stopped under trap, and the Gear rerun ran all but band 23 at
+0.45 V, whose operating point fails under both option sets ("Transient op failed", `signoff sim
+signoff/coot.toml vco --corner ff --at temp=-40`). The VCO rows stay open there.
