@@ -36,6 +36,6 @@ fmin 366.6 MHz, fmax 1015 MHz, least overlap 86.35 %, 23.1 CPU s a point on the 
 
 ## Still open at ff, -40 °C
 
-At ff, -40 °C 16 of the 64 points stopped under trap, and the Gear rerun ran all but band 23 at
+At ff, -40 °C 16 of the 64 points stopped under trap, and the Gear rerun of those points stopped with an error at band 23 at
 0.45 V, whose operating point fails under both option sets ("Transient op failed", `signoff sim
 signoff/coot.toml vco --corner ff --at temp=-40`). The VCO rows stay open there.
