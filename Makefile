@@ -6,7 +6,7 @@ SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
-.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop settle cycles signoff pending \
+.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop cycles signoff pending \
         model logic budget datasheet wire2x crossings plots clean
 
 all: test loop
@@ -34,8 +34,8 @@ $(BLOCK_BENCHES) loop:
 	$(call need,ngspice)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-# long transistor runs, outside CI: each names its own configuration
-settle cycles:
+# the ten-cycle transistor run, outside CI: it names its own configuration
+cycles:
 	$(call need,$(SIGNOFF))
 	$(call need,ngspice)
 	$(SIGNOFF) sim bench/$@.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)

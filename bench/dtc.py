@@ -11,7 +11,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
-SEEDS = (1, 2, 3)
+SEEDS = (1, 2, 3, 4, 5)
+# Seeds run two at a time. The sign-off runs the three corners and the other benches beside this one,
+# and a seed costs about 17 CPU minutes on a machine with a run on every core but over 29 when the
+# machine holds twice as many runs as cores.
+WORKERS = 2
 TARGET_NS = 2.4
 
 # Trim. The DAC's DC current falls linearly with the gain code and would reach zero near code 300
@@ -305,7 +309,7 @@ def main():
     # DTC_SEEDS (for example "1") narrows a hand run, and CI leaves it unset
     chosen = [int(seed) for seed in os.environ.get("DTC_SEEDS", "").split(",") if seed] or SEEDS
     seeds = [Seed(header, netlist, folder, vdd, seed, first_gain) for seed in chosen]
-    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(seeds))) as pool:
         results = list(pool.map(Seed.run, seeds))
 
     for r, s in zip(results, seeds):

@@ -36,16 +36,25 @@ TRIM_FIRST = 1e-9
 TRIM_DIV = 3.5e-9
 # The truncation check lets the step double through the edges of kit transistors until a Newton
 # iteration fails, and no shorter step converges after that. A charge tolerance far below the default
-# lets the 0.15 fF wire loads on every local net hold the step back through each edge.
-OPTIONS = "method=trap chgtol=1e-17 klu"
+# lets the 0.15 fF wire loads on every local net hold the step back through each edge. At ff, -40 C
+# the kit's off currents are too small to fix some static nodes. A 10 Gohm shunt on every node gives
+# them an operating point (band 26 with the divider loads needed it; 100 Gohm left it without one) and
+# draws 35 pA from the loop filter, which moves the balance point by about 0.01 ps.
+SHUNT = "rshunt=1e10"
+OPTIONS = f"method=trap chgtol=1e-17 klu {SHUNT}"
 MAX_STEP = 100e-12
 # the kicked VCO start stops the time step at any longer step, with or without the charge tolerance
 FAST_MAX_STEP = 3e-12
 
 
-class Steps(namedtuple("Steps", "method trtol chgtol max_step")):
+class Steps(namedtuple("Steps", "method trtol chgtol max_step klu", defaults=(True,))):
     def options(self):
-        return f"method={self.method} chgtol={self.chgtol:g} trtol={self.trtol} klu"
+        return f"method={self.method} chgtol={self.chgtol:g} trtol={self.trtol}{' klu' if self.klu else ''} {SHUNT}"
+
+
+# A deck whose operating point fails under KLU runs once more without it, as the trim deck at tt, gain
+# 48 needed (the DTC bench met the same at tt, seed 2, gain 219).
+OP_FAILED = "operating point could not be simulated"
 
 
 # Step control of the decks with the DTC, tried in order until one runs. Each DTC cell ramps quietly
@@ -55,32 +64,42 @@ class Steps(namedtuple("Steps", "method trtol chgtol max_step")):
 # trtol 2 with chgtol 1e-17 is the loosest that ran every deck. Decks with d_cosim need the trtol again
 # as xtrtol, because ngspice sets it to 1 for XSPICE devices.
 DTC_STEPS = (Steps("trap", 2, 1e-17, 200e-12), Steps("trap", 1, 1e-17, 100e-12))
+# The mmd deck ran at a 100 ps largest step at tt and ss, and at ff stopped on the time step at the
+# driver's input (17.8 ns) until the step was held to 20 ps.
+MMD_STEPS = (Steps("trap", 7, 1e-17, 100e-12), Steps("trap", 7, 1e-17, 20e-12))
 # The DTC stand-in's comparator also snaps after a quiet ramp, and its decks ran at 20 ps.
 STAND_IN_STEPS = (Steps("trap", 1, 1e-17, 20e-12),)
 
 # settling run, counted in reference cycles
-RUN_FIRST = 20
+# The run is settled once the loop holds the lock window of the specification's lock rows: every
+# time error of the last ten cycles within 100 ps and the mean of the last five within 20 ps of the
+# five before. The loop's integrating path leaves a slow tail (about -50 ps at cycle 20, then back
+# toward zero over some 25 cycles, in the runs with the DTC stand-in), so a tighter window would only
+# lengthen a run that costs 100 to 170 CPU seconds a cycle with the transistor DTC.
+RUN_FIRST = 15
 RUN_CHUNK = 5
-RUN_LIMIT = 35
-SETTLED_ERROR = 30e-12
-SETTLED_DRIFT = 5e-12
-# ngspice's measures differ from the bench's own by a few tenths of a picosecond, so the run stops a
-# margin inside the limits that the settled figure checks
+RUN_LIMIT = 30
+SETTLED_ERROR = 100e-12
+SETTLED_DRIFT = 20e-12
+# ngspice's measures differ from the bench's own by a few tenths of a picosecond, and the figure must
+# not sit on the window's edge, so the run stops only a margin inside the window
 STOP_MARGIN = 0.8
 # The trim decks' cost a reference edge foretells the settling run's cost a reference cycle, times
 # this ratio for the charge pump, filter and logic. The bench stops before a settling run that would
 # pass the budget at RUN_FIRST cycles.
 SETTLE_COST_RATIO = 1.7
 SETTLE_BUDGET_S = 6000
-# Wall time for the settling deck. With the transistor DTC it runs about 170 s a reference cycle on a
-# loaded machine, so RUN_LIMIT cycles take about 100 minutes.
-SETTLE_MINUTES = 150
+# Wall time for the settling deck, inside the bench's own limit in the sign-off. With the transistor
+# DTC it runs about 170 s a reference cycle on a loaded machine, so RUN_LIMIT cycles take about 85
+# minutes.
+SETTLE_MINUTES = 90
 
 # Trim search: codes of the reference edges of a trim deck, the first two gains and the most probes.
 # The range is taken between the last two edges. The first edge leaves reset at code 0, so two edges
-# are the fewest, and each edge costs as much as a reference cycle of the settling run.
+# are the fewest, and each edge costs as much as a reference cycle of the settling run. The first two
+# gains by process bracket the trims that the runs found (about 128 to 143 at tt, 185 at ss).
 TRIM_CODES = (0, 511)
-TRIM_START = (48, 112)
+TRIM_START = {"tt": (120, 152), "ss": (168, 200), "ff": (96, 128)}
 TRIM_PROBES = 5
 # A range short by 1 % leaves about 14 ps of the fraction's sawtooth in the time error, so the search
 # stops once a probe is this close to the target.
@@ -247,10 +266,16 @@ def delay_after(inputs, outputs):
 
 
 def gain_for(range_low, range_high, code_low, code_high, target):
-    """Gain code where the delay range reaches target, on the line through two measured codes."""
+    """Gain code where the delay range reaches target, through two measured codes.
+
+    The gain DAC takes current out of the cells in equal steps, so the range goes nearly as one over
+    a line in the code, and its reciprocal is interpolated on the line through the two codes.
+    """
     if range_high == range_low:
         raise ValueError(f"gain codes {code_low} and {code_high} give the same range")
-    return code_low + (target - range_low) * (code_high - code_low) / (range_high - range_low)
+    if min(range_low, range_high, target) <= 0:
+        raise ValueError(f"ranges {range_low:.4g} and {range_high:.4g} s and target {target:.4g} s must be positive")
+    return code_low + (1 / target - 1 / range_low) * (code_high - code_low) / (1 / range_high - 1 / range_low)
 
 
 # ---- decks --------------------------------------------------------------------------------------
@@ -315,9 +340,10 @@ def vco_frequencies(text, count, periods):
     return [periods / (found[f"vco_b{index}"] - found[f"vco_a{index}"]) for index in range(count)]
 
 
-def mmd_deck(header, netlist):
+def mmd_deck(header, netlist, steps=None):
     """Transistor mmd at the channel's VCO frequency and modulus N, fed like the VCO feeds it."""
-    deck = head("mmd delay for the divider", header, netlist, [BEHAV / "drive.sp"])
+    steps = steps or MMD_STEPS[0]
+    deck = head("mmd delay for the divider", header, netlist, [BEHAV / "drive.sp"], steps.options())
     deck += bits(N, 5, "p") + "\n"
     deck += f"""Vin src 0 pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {TVCO / 2 - EDGE} {TVCO})
 Xin vdd 0 src in behav_drive
@@ -326,7 +352,7 @@ Xmmd vdd 0 in {bus('p', 5)} rstb out mmd
 Xload vdd 0 out behav_load
 .control
 save v(in) v(out)
-tran 1p {0.5e-9 + 2 * N * TVCO} 0 {MAX_STEP}
+tran 1p {0.5e-9 + 2 * N * TVCO} 0 {steps.max_step:.6g}
 option numdgt=15
 wrdata mmd.txt v(in) v(out)
 rusage
@@ -615,17 +641,27 @@ def run_stepped(build, folder, name, plan, minutes=30):
     seconds are ngspice's own count, because two decks may run at once.
     """
     cpu = 0.0
-    for index, steps in enumerate(plan):
+    plan = list(plan)
+    index = 0
+    while index < len(plan):
+        steps = plan[index]
         began = time.monotonic()
         try:
             text, _ = run(build(steps), folder, name, minutes=minutes)
         except SpiceError as error:
-            cpu += attempt_seconds(folder / f"{name}.log", time.monotonic() - began)
+            stopped = folder / f"{name}.log"
+            cpu += attempt_seconds(stopped, time.monotonic() - began)
+            if steps.klu and stopped.exists() and OP_FAILED in stopped.read_text():
+                stopped.rename(folder / f"{name}-klu.log")
+                log(f"{name}: no operating point with KLU, once more without it")
+                plan[index] = steps._replace(klu=False)
+                continue
             if "Timestep too small" not in str(error) or index == len(plan) - 1:
                 raise
             following = plan[index + 1]
             log(f"{name}: {error}; once more with {following.method}, trtol {following.trtol}, "
                 f"chgtol {following.chgtol:g} and a {following.max_step * 1e12:.0f} ps step")
+            index += 1
             continue
         return text, cpu + analysis_seconds(text), steps
     raise SpiceError(f"{name}: no step control to run")
@@ -667,7 +703,7 @@ def drive_file(stand_ins):
 def fit_mmd(header, netlist, folder, stand_ins):
     if "mmd" in stand_ins:
         return NOMINAL_MMD_DELAY, 0.0
-    _, cpu = run(mmd_deck(header, netlist), folder, "mmd")
+    _, cpu, _ = run_stepped(lambda steps: mmd_deck(header, netlist, steps), folder, "mmd", MMD_STEPS)
     table = read_table(folder / "mmd.txt", ["in", "out"])
     level = 0.5 * supply(header)
     inputs = rising_edges(table["time"], table["in"], level)
@@ -707,7 +743,7 @@ def trim_dtc(header, netlist, folder, stand_ins):
         span, high, div_delay = measured[128]
         return 128, span, high, div_delay, cpu, cpu / edges
 
-    probe(TRIM_START)
+    probe(TRIM_START.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TRIM_START["tt"]))
     forecast = settle_forecast(cpu / edges)
     if forecast > SETTLE_BUDGET_S:
         raise SpiceError(f"the DTC trim decks foretell {forecast:.0f} CPU seconds for the settling run, "

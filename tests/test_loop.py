@@ -133,8 +133,11 @@ def test_too_few_errors_fail():
 
 def test_settled():
     assert loop.is_settled([3 * PS] * 10)
-    assert not loop.is_settled([3 * PS] * 9 + [60 * PS])
-    assert not loop.is_settled([0.0] * 5 + [8 * PS] * 5)
+    assert loop.is_settled([-50 * PS] * 10)
+    assert not loop.is_settled([3 * PS] * 9 + [120 * PS])
+    assert not loop.is_settled([-120 * PS] + [3 * PS] * 9)
+    assert not loop.is_settled([0.0] * 5 + [25 * PS] * 5)
+    assert not loop.is_settled([25 * PS] * 5 + [0.0] * 5)
 
 
 # fits
@@ -175,11 +178,19 @@ def test_delay_after_the_latest_input_edge():
 
 
 def test_gain_for_target_range():
-    # 1.2 ns at code 64 and 2.4 ns at 192: 1.3537 ns is a little above 64
-    assert loop.gain_for(1.2e-9, 2.4e-9, 64, 192, 1.3537e-9) == pytest.approx(64 + 0.1537 / 1.2 * 128)
-    assert loop.gain_for(2.4e-9, 1.2e-9, 192, 64, 1.3537e-9) == pytest.approx(64 + 0.1537 / 1.2 * 128)
+    # range = 300 ns / (300 - code): 1.2 ns at code 50, 2.4 ns at 175, and 1.3537 ns at 78.38
+    def span(code):
+        return 300e-9 / (300 - code)
+
+    target = 300e-9 / (300 - 78.38)
+    assert loop.gain_for(span(50), span(175), 50, 175, target) == pytest.approx(78.38)
+    assert loop.gain_for(span(175), span(50), 175, 50, target) == pytest.approx(78.38)
+    # a target outside the two codes
+    assert loop.gain_for(span(50), span(100), 50, 100, span(200)) == pytest.approx(200)
     with pytest.raises(ValueError, match="same range"):
         loop.gain_for(1e-9, 1e-9, 0, 1, 1e-9)
+    with pytest.raises(ValueError, match="positive"):
+        loop.gain_for(-1e-9, 1e-9, 0, 1, 1e-9)
 
 
 # netlist
@@ -354,9 +365,40 @@ def test_run_stepped_gives_up_after_the_last_step_control(monkeypatch, tmp_path)
     assert tried == ["trtol 2", "trtol 1"]
 
 
+def test_run_stepped_drops_klu_when_the_operating_point_fails(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        tried.append(deck)
+        if " klu " in deck:
+            (folder / f"{name}.log").write_text(
+                "Error: The operating point could not be simulated successfully.\n"
+                "Total analysis time (seconds) = 3\n")
+            raise loop.SpiceError(f"{name}: Error (see log)")
+        return "Total analysis time (seconds) = 11\n", 11.0
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    text, cpu, steps = loop.run_stepped(lambda steps: steps.options(), tmp_path, "deck", PLAN)
+    assert len(tried) == 2 and " klu " in tried[0] and " klu " not in tried[1]
+    assert steps == PLAN[0]._replace(klu=False)
+    assert cpu == pytest.approx(14)
+    assert (tmp_path / "deck-klu.log").exists()
+
+
+def test_run_stepped_fails_when_the_operating_point_fails_without_klu(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name, minutes=30):
+        (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+        raise loop.SpiceError(f"{name}: Error (see log)")
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    with pytest.raises(loop.SpiceError, match="see log"):
+        loop.run_stepped(lambda steps: steps.options(), tmp_path, "deck", PLAN)
+
+
 def test_step_options():
-    assert loop.Steps("trap", 2, 1e-17, 200e-12).options() == "method=trap chgtol=1e-17 trtol=2 klu"
-    assert loop.Steps("gear", 1, 1e-16, 100e-12).options() == "method=gear chgtol=1e-16 trtol=1 klu"
+    assert loop.Steps("trap", 2, 1e-17, 200e-12).options() == "method=trap chgtol=1e-17 trtol=2 klu rshunt=1e10"
+    assert loop.Steps("gear", 1, 1e-16, 100e-12).options() == "method=gear chgtol=1e-16 trtol=1 klu rshunt=1e10"
+    assert loop.Steps("trap", 2, 1e-17, 200e-12, False).options() == "method=trap chgtol=1e-17 trtol=2 rshunt=1e10"
     assert loop.step_plan(["dtc"]) == loop.STAND_IN_STEPS
     assert loop.step_plan([]) == loop.DTC_STEPS
 
@@ -446,10 +488,13 @@ def fake_trim_runs(monkeypatch, tmp_path, delay_of):
     return runs, header
 
 
-@pytest.mark.parametrize("curve", ["line", "bend"])
+@pytest.mark.parametrize("curve", ["line", "bend", "pole"])
 def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
-    # range against gain: a line, or a curve that bends upwards like the starved cells
+    # range against gain: a line, a curve that bends upwards, or a fixed part plus one over a line in
+    # the code, as the gain DAC's current falls in equal steps
     def span(gain):
+        if curve == "pole":
+            return 0.2e-9 + 400e-9 / (300 - gain)
         return 1.8e-9 + 2.9e-12 * gain if curve == "line" else 1.8e-9 + 1.2e-12 * gain + 1.1e-14 * gain ** 2
 
     def delay_of(gain, code):
@@ -476,12 +521,14 @@ def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
 def test_trim_search_stops_within_the_tolerance(monkeypatch, tmp_path):
     # the second start gain already lands on the target, so no third probe runs
     target = loop.TVCO * 511 / 512
-    slope = (target - 1.0e-9) / (loop.TRIM_START[1] - loop.TRIM_START[0])
+    first, second = loop.TRIM_START["tt"]
+    slope = (target - 1.0e-9) / (second - first)
 
     def delay_of(gain, code):
-        return 0.3e-9 + (1.0e-9 + slope * (gain - loop.TRIM_START[0])) * code / 511
+        return 0.3e-9 + (1.0e-9 + slope * (gain - first)) * code / 511
 
     runs, header = fake_trim_runs(monkeypatch, tmp_path, delay_of)
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     gain, found, *_ = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
-    assert gain == loop.TRIM_START[1] and len(runs) == 2
+    assert gain == second and len(runs) == 2
     assert found == pytest.approx(target, rel=1e-9)
