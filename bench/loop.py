@@ -779,13 +779,32 @@ def settle(header, netlist, folder, fits, stand_ins):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, ref_delay,
                            gain, stand_ins, RUN_LIMIT, steps)
 
-    text, total, steps = run_stepped(build, folder, "settle", step_plan(stand_ins), SETTLE_MINUTES)
+    # Only the first step control: a settling deck that stops on the time step has already cost most of
+    # a run (at ff, 16 cycles and 38 minutes), and the next one would start again from zero and pass
+    # the bench's limit. What it ran is logged before the bench fails.
+    try:
+        text, total, steps = run_stepped(build, folder, "settle", step_plan(stand_ins)[:1], SETTLE_MINUTES)
+    except SpiceError:
+        log_partial_run(folder / "settle.txt", ref_delay, 0.5 * supply(header))
+        raise
     table = drop_repeats(read_table(folder / "settle.txt", ["refd", "div", "vctrl"]))
     match = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if not match:
         raise SpiceError("settle: ngspice printed no count of accepted time points")
     points_run = int(match.group(1))
     return table, total, analysis_seconds(text), points_run, lock_vctrl, ref_delay, steps
+
+
+def log_partial_run(path, ref_delay, level):
+    """Log the time errors of a settling run that stopped early, where its waveforms were written."""
+    try:
+        table = drop_repeats(read_table(path, ["refd", "div", "vctrl"]))
+        errors = run_errors(table, ref_delay, level)
+    except (OSError, ValueError, SpiceError) as error:
+        log(f"settle: no time errors from the stopped run ({error})")
+        return
+    log(f"settle: stopped at {table['time'][-1] * 1e9:.1f} ns; time errors so far (ps): "
+        + " ".join(f"{error * 1e12:.1f}" for error in errors))
 
 
 def main():

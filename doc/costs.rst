@@ -3,7 +3,8 @@ Simulation costs
 
 Every bench runs ngspice on one thread, and the sign-off runs the benches side by side on the
 machine's cores. The costs below are CPU seconds measured on this project's machine (8 cores, with
-several benches running at once, so a quiet machine is up to a third faster). They set the run
+several benches running at once; the load changes a run's CPU time by up to a factor of two, as
+below). They set the run
 lengths and seed counts of the benches and the time of a CI run.
 
 Unit costs
@@ -17,21 +18,22 @@ Unit costs
      - Where it was measured
    * - One VCO point (one band at one control voltage, kicked start, one settling and three measured
        periods)
-     - 23.1 s at -40 °C with two Gear reruns; 8.6 to 13.6 s at 125 °C (five measured periods)
-     - ``vco`` bench at tt, 64 points in one session (transistors)
-   * - One reference edge of the DTC bench (whole DTC, PFD input stage, 6 ps largest step)
-     - 26 to 42 s
-     - ``dtc`` bench at tt, ss and ff, seeds 1 to 3 (transistors)
-   * - One 38.46 ns reference cycle of the whole DTC on its own
-     - 49 s at a 10 ps largest step, 81 s at 6 ps (delays within 1.2 ps)
-     - hand deck at tt, seed 1, gain 217 (transistors)
+     - 23.1 s at tt, -40 °C with two Gear reruns; 26.4 s at ff, -40 °C with 13 reruns; 8.6 to
+       13.6 s at 125 °C (five measured periods)
+     - ``vco`` bench, 64 points in one session (transistors)
+   * - One reference edge of the DTC bench (whole DTC, bias, PFD input stage, 6 ps largest step)
+     - about 21 s on a quiet machine; 27 s at ss and 37 to 40 s at ff with about one run a core;
+       47 to 49 s at tt with about 14 runs on the 8 cores
+     - ``dtc`` bench, 32-edge runs of seeds 1 to 5 at tt and of seeds 4 and 5 at ss and ff; a
+       four-edge hand deck at tt, seed 3 (transistors)
    * - One reference cycle of the settling run, transistor DTC, bias, PFD, pump and filter
        (about 700 devices), behavioural oscillator and dividers
-     - 99 s on a quiet machine, 145 to 170 s loaded; about 2700 steps, 2300 of them in the DTC edges
-     - ``settle`` run at tt, 737.28 MHz, trap, trtol 2, chgtol 1e-17 (transistors and behavioural
-       oscillator and dividers)
-   * - One time step of the settling run with the DTC stand-in
-     - 5.4 to 8.7 ms
+     - 106.6 s (3000 accepted and 940 rejected steps, 39 ms a step), most of the steps in the DTC
+       edges
+     - ``loop`` bench at tt, 737.28 MHz, trap, trtol 2, chgtol 1e-17, 200 ps largest step, with
+       five to eight runs on the 8 cores (transistors and behavioural oscillator and dividers)
+   * - The settling run's fits: VCO band search and table, mmd, DTC trim
+     - 1496 s at tt (three trim decks of two edges, 145 to 221 s each)
      - ``loop`` bench at tt
    * - One reference cycle of the whole loop on transistors (about 1220 devices, 16 ms a Newton
        iteration)
@@ -44,6 +46,16 @@ Unit costs
      - 823, 445 and 151 s at tt; 1381, 682 and 297 s at ss
      - ``mmd`` bench, 2 ps largest step (transistors)
 
+A run's CPU time grows with the load on the machine: the same DTC edge costs about 21 s alone and
+about 48 s with some 14 runs on the 8 cores. The benches are sized so that the sign-off holds about
+one run a core.
+
+The step count, not the largest step, sets the DTC's cost: on a four-edge deck at tt a 10 ps or
+8 ps largest step took 7309 and 7467 steps against 7979 at 6 ps, while moving the delays by up to
+1.6 ps more, and ``trtol`` 4 took 6790. Looser settings stopped on the time step (``trtol`` 7 at
+11.4 ns, a 20 ps step at the first edge). About half of a DTC edge's steps fall in the rising edge
+through the 17 cells and about a quarter in the falling edge.
+
 Sizing
 ------
 
@@ -54,27 +66,25 @@ Sizing
      - Runs in CI
      - CPU a corner
      - Sizing
-   * - ``vco``
-     - tt, ss, ff at -40 and 125 °C
-     - about 25 min cold, about 10 min hot
-     - 64 points in one session; points that stop on the time step run again with Gear
+   * - ``loop``
+     - tt, ss, ff; listed first, so that it starts first
+     - about 63 min at tt (25 min of fits, 38 min of settling)
+     - transistor DTC; settled once the last ten errors lie within 80 ps and the last two groups of
+       five within 16 ps of each other (0.8 of the lock rows), checked at 15 cycles and every five
+       after, 30 at most
    * - ``dtc``
      - tt, ss, ff
-     - 48 to 74 min
-     - three fixed seeds in parallel, two one-edge trim probes and a 32-edge run that reads every
-       code
+     - 85 to 150 min
+     - five fixed seeds, two at a time; two to four one-edge trim probes, a 32-edge run that reads
+       every code, and a two-edge run at gain 0, a seed
+   * - ``vco``
+     - tt, ss, ff at -40 and 125 °C
+     - about 28 min cold, about 10 min hot
+     - 64 points in one session; points that stop on the time step run again with Gear
    * - ``pfdcp``
      - tt, ss, ff
      - 4 to 5 min
      - one session
-   * - ``loop``
-     - tt, ss, ff
-     - 15 to 25 min
-     - DTC stand-in, settled by count, 20 to 35 reference cycles
-   * - ``settle`` (``make settle``)
-     - no
-     - 60 to 100 min
-     - the settling run with the transistor DTC; 35 cycles at 100 to 170 s
    * - ``cycles`` (``make cycles``)
      - no
      - about 158 min
@@ -84,14 +94,14 @@ Sizing
      - 14 to 23 min
      - count run at 1.3 times the top band
 
-A CI run comes to about 360 CPU minutes, against the 240 that the project aims at, and takes about
-an hour on 8 cores. The DTC bench and the cold VCO sweeps dominate. The two transistor runs that
-would carry the closed loop on transistors, the settling run with the transistor DTC and the ten
-cycles, cost one to two and a half CPU hours a corner, because the DTC's starved cells snap within a
-few picoseconds after a quiet ramp and the kit needs steps of 1 to 4 ps through every edge. They are
-make targets until their cost comes down, and the rows they feed stand in the pending list.
+A CI run comes to about 500 CPU minutes, against the 240 that the project aims at. The DTC bench
+(five seeds at three corners) and the settling run with the transistor DTC (three corners) are most
+of it: the DTC's starved cells snap within a few picoseconds after a quiet ramp, and the kit needs
+steps of 1 to 4 ps through every edge, in the bench and in every reference cycle of the settling run.
+The ten cycles on transistors alone stay a make target, and the rows they feed stand in the pending
+list.
 
 The kit's device charges are about 1e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so the
 truncation check never shortens the step at an edge and Newton then fails past it. With ``chgtol``
-at 1e-17 the settling run with the DTC stand-in takes a largest step of 100 ps in place of 3 ps.
+at 1e-17 the settling run takes a largest step of 200 ps between edges in place of 3 ps.
 XSPICE devices force ``trtol`` to 1, so the decks with d_cosim set it again through ``xtrtol``.

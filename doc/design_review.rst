@@ -241,8 +241,9 @@ deck was rerun at tt to time it. Six faults stood between the parts.
      - high
      - Transistor DTC in the settling run, with the time step growing between its edges.
      - ``loop`` bench at every corner; the lock figure in the README names that run.
-     - open: the settling run with the transistor DTC (``make settle``) has not finished a corner; a
-       hand run of 10.6 cycles at tt went from 288 to -18 ps. CI keeps the stand-in
+     - ``loop`` bench in CI with the transistor DTC: at tt 41.3 ps over the last ten of 20 cycles
+       from 288.0 ps, drift 14.6 ps; SSTEXT; at ff the run stops on the time step after 16 cycles
+       (open, in the pending list)
    * - 20
      - Benches end at their time limits: ``dtc`` and ``cycles`` finished no corner, ``vco`` stopped at
        -40 °C on the time step and ``loop`` stopped at ff in its fit. A time-out is a failed check.
@@ -251,10 +252,12 @@ deck was rerun at tt to time it. Six faults stood between the parts.
        larger steps where accuracy holds), and Gear integration for the VCO sweep.
      - CI prints each bench's time; a comparison of the cheap and the slow DTC measurement on one
        seed.
-     - ``vco`` ran through at tt, -40 °C with two Gear reruns; ``dtc`` finishes every corner in 48
-       to 74 CPU minutes; ``cycles`` and the transistor-DTC settling run cost 1 to 2.5 CPU hours a
-       corner and are make targets; the cheap and slow DTC readings of seed 1 at tt both gave a
-       2.4270 ns range, with boundary steps 0.55 to 0.83 ps apart
+     - ``vco`` runs through at every corner and both temperatures, with Gear reruns and, at ff,
+       -40 °C, a node shunt; ``dtc`` finishes a corner with five seeds in 85 to 150 CPU minutes;
+       the settling run with the transistor DTC costs about 63 CPU minutes at tt and runs in CI;
+       ``cycles`` costs about 2.5 CPU hours a corner and is a make target; the cheap and slow DTC
+       readings of seed 1 at tt both gave a 2.4270 ns range, with boundary steps 0.55 to 0.83 ps
+       apart
    * - 21
      - The loop was sized on a guessed oscillator gain. The 737.28 MHz band tunes at 790 MHz/V against
        350 to 530 MHz/V, and Icp·R1 moves 0.80 to 1.31 with the PTAT bias, so crossover and margin

@@ -532,3 +532,19 @@ def test_trim_search_stops_within_the_tolerance(monkeypatch, tmp_path):
     gain, found, *_ = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
     assert gain == second and len(runs) == 2
     assert found == pytest.approx(target, rel=1e-9)
+
+
+def test_log_partial_run(tmp_path, capsys):
+    ref_delay = 3 * NS
+    table = run_table(ref_delay, [1.4 * NS] * 5, [300 * PS, -120 * PS, 40 * PS, 0.0], ref_delay + 5.5 * loop.TREF)
+    rows = [f"{t:.15e} {r} {t:.15e} {d} {t:.15e} 0.3" for t, r, d in zip(table["time"], table["refd"], table["div"])]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    loop.log_partial_run(tmp_path / "settle.txt", ref_delay, 0.35)
+    said = capsys.readouterr().err
+    assert "time errors so far (ps): 300.0 -120.0 40.0 0.0" in said
+    # a missing or garbled file is logged, not raised, since the run has already failed
+    loop.log_partial_run(tmp_path / "none.txt", ref_delay, 0.35)
+    (tmp_path / "bad.txt").write_text("1 2 x\n")
+    loop.log_partial_run(tmp_path / "bad.txt", ref_delay, 0.35)
+    said = capsys.readouterr().err
+    assert said.count("no time errors from the stopped run") == 2

@@ -25,26 +25,26 @@ as a DTC, whose gain is calibrated by sign-LMS. The design targets ASAP7 low-thr
 ## Results
 
 Figures from the runs that made them, pre-layout. "Transistors" is the block's own netlist on the
-ASAP7 models with 0.15 fF on every local net. The settling run in CI is transistors for the bias, PFD,
-charge pump and loop filter, with a behavioural oscillator and dividers fitted at the corner and, for
-now, a behavioural DTC: with the transistor DTC a reference cycle costs 100 to 170 CPU seconds, so
-that run (`make settle`) takes over an hour a corner and has not yet finished one.
+ASAP7 models with 0.15 fF on every local net. The settling run in CI is transistors for the bias,
+DTC, PFD, charge pump and loop filter, with a behavioural oscillator and dividers that the same run
+fits to their transistor decks at the corner, as the specification allows: the whole loop on
+transistors costs about 790 CPU seconds a reference cycle against 107 for this run.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 18.6 ps (initial error 292.2 ps, 35 cycles) | tt | `loop` settling run | transistors, behavioural oscillator, dividers and DTC |
-| lock at every corner | ≤ 100 ps | 18.6, 23.9 ps; at ff the run stops in its VCO fit (no operating point) | tt, ss, ff | `loop` settling run | as above |
-| lock_drift | ≤ 20 ps | 3.1, 2.8 ps | tt, ss | `loop` settling run | as above |
-| vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, no operating point in band 23 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, no operating point in band 23 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, no operating point in band 23 / 84.7 % | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, no operating point in band 23 / 17.92 mW | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
-| dtc_range after trim, least of three seeds | ≥ 2.4 ns | 2.409, 2.425, 2.415 ns | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |
-| dtc_step, largest | ≤ 6 ps | 6.19, 5.24, 6.98 ps (missed at tt and ff) | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |
-| dtc_monotonic, smallest step | ≥ 0 | 2.75, 1.67, 3.21 ps | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |
-| dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.791, 0.749, 0.957 ns | tt, ss, ff | `dtc`, seeds 1 to 3 | transistors |
+| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 41.3 ps (initial error 288.0 ps, 20 cycles) | tt | `loop` settling run | transistors, behavioural oscillator and dividers |
+| lock at every corner | ≤ 100 ps | 41.3 ps; ss and ff: LOCKSSFF | tt, ss, ff | `loop` settling run | as above |
+| lock_drift | ≤ 20 ps | 14.6 ps; DRIFTSSFF | tt, ss, ff | `loop` settling run | as above |
+| vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, 1003 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, 17.06 / 17.92 mW | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
+| dtc_range after trim, least of five seeds | ≥ 2.4 ns | 2.409, 2.409, 2.412 ns | tt, ss, ff | `dtc`, seeds 1 to 5 | transistors |
+| dtc_step, largest | ≤ 6 ps | 6.68, 5.24, 7.55 ps (missed at tt and ff) | tt, ss, ff | `dtc`, seeds 1 to 5 | transistors |
+| dtc_monotonic, smallest step | ≥ 0 | 2.65, 1.48, 2.93 ps | tt, ss, ff | `dtc`, seeds 1 to 5 | transistors |
+| dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.809, 0.753, 0.990 ns | tt, ss, ff | `dtc`, seeds 1 to 5 | transistors |
+| DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 235, 245 to 253, 186 to 226 | tt, ss, ff | `dtc`, seeds 1 to 5 | transistors |
 | cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles, as two runs of five from lock | tt | the loop decks of `make cycles`, each half run on its own; the whole target has not run end to end | transistors |
-| settling run with the transistor DTC | | 288 ps to -18 ps in 10.6 cycles, not run to the end | tt | the `make settle` deck, stopped after 10.6 cycles | transistors with behavioural oscillator and dividers |
 | PFD reset pulse | 60 to 120 ps | 86.0, 110.5, 69.8 ps | tt, ss, ff | `pfdcp` | transistors |
 | arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp` | transistors |
 | charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | -0.67, -2.16, -0.41 % | tt, ss, ff | `pfdcp` | transistors |
@@ -79,10 +79,9 @@ make test       # the tests: accumulator, measurement code, bench runner
 ```
 
 `make blocks` runs each block bench at the typical corner (`CORNER=ss` for another), `make signoff`
-runs the whole sign-off, and `make pending` prints the open items. Two transistor runs are too long
-for CI and have their own configurations beside their scripts: `make settle` is the settling run with
-the transistor DTC (`bench/settle.toml`) and `make cycles` the ten reference cycles on transistors
-alone (`bench/cycles.toml`). `make wire2x` reruns the benches
+runs the whole sign-off, and `make pending` prints the open items. The ten reference cycles on
+transistors alone are too long for CI and have their own configuration beside their script:
+`make cycles` (`bench/cycles.toml`). `make wire2x` reruns the benches
 with doubled wire loads and `make crossings` runs the block benches at the crossings of the ranges.
 
 ## Layout
