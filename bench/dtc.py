@@ -12,10 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
-# Seeds run two at a time. The sign-off runs the three corners and the other benches beside this one,
-# and a seed costs about 17 CPU minutes on a machine with a run on every core but over 29 when the
-# machine holds twice as many runs as cores.
-WORKERS = 2
+# Seeds run three at a time, in two rounds. The sign-off runs the three corners and the other benches
+# beside this one, and a seed costs about 17 CPU minutes on a machine with a run on every core but
+# over 29 when the machine holds twice as many runs as cores.
+WORKERS = 3
 TARGET_NS = 2.4
 
 # Trim. The DAC's DC current falls linearly with the gain code and would reach zero near code 300

@@ -28,8 +28,8 @@ Unit costs
        four-edge hand deck at tt, seed 3 (transistors)
    * - One reference cycle of the settling run, transistor DTC, bias, PFD, pump and filter
        (about 700 devices), behavioural oscillator and dividers
-     - 106.6 s (3000 accepted and 940 rejected steps, 39 ms a step), most of the steps in the DTC
-       edges
+     - 106.6 s at tt (3000 accepted and 940 rejected steps, 39 ms a step) and 83.2 s at ss, most
+       of the steps in the DTC edges
      - ``loop`` bench at tt, 737.28 MHz, trap, trtol 2, chgtol 1e-17, 200 ps largest step, with
        five to eight runs on the 8 cores (transistors and behavioural oscillator and dividers)
    * - The settling run's fits: VCO band search and table, mmd, DTC trim
@@ -68,14 +68,15 @@ Sizing
      - Sizing
    * - ``loop``
      - tt, ss, ff; listed first, so that it starts first
-     - about 63 min at tt (25 min of fits, 38 min of settling)
+     - 63 min at tt (25 min of fits, 38 min of settling), 47 min at ss (17 and 30); at ff the
+       settling deck stops on the time step after about 38 min
      - transistor DTC; settled once the last ten errors lie within 80 ps and the last two groups of
        five within 16 ps of each other (0.8 of the lock rows), checked at 15 cycles and every five
        after, 30 at most
    * - ``dtc``
      - tt, ss, ff
      - 85 to 150 min
-     - five fixed seeds, two at a time; two to four one-edge trim probes, a 32-edge run that reads
+     - five fixed seeds, three at a time; two to four one-edge trim probes, a 32-edge run that reads
        every code, and a two-edge run at gain 0, a seed
    * - ``vco``
      - tt, ss, ff at -40 and 125 °C

@@ -242,7 +242,7 @@ deck was rerun at tt to time it. Six faults stood between the parts.
      - Transistor DTC in the settling run, with the time step growing between its edges.
      - ``loop`` bench at every corner; the lock figure in the README names that run.
      - ``loop`` bench in CI with the transistor DTC: at tt 41.3 ps over the last ten of 20 cycles
-       from 288.0 ps, drift 14.6 ps; SSTEXT; at ff the run stops on the time step after 16 cycles
+       from 288.0 ps, drift 14.6 ps; at ss 39.8 ps, drift 4.0 ps; at ff the run stops on the time step after 16 cycles
        (open, in the pending list)
    * - 20
      - Benches end at their time limits: ``dtc`` and ``cycles`` finished no corner, ``vco`` stopped at

@@ -33,8 +33,8 @@ transistors costs about 790 CPU seconds a reference cycle against 107 for this r
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
 | lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 41.3 ps (initial error 288.0 ps, 20 cycles) | tt | `loop` settling run | transistors, behavioural oscillator and dividers |
-| lock at every corner | ≤ 100 ps | 41.3 ps; ss and ff: LOCKSSFF | tt, ss, ff | `loop` settling run | as above |
-| lock_drift | ≤ 20 ps | 14.6 ps; DRIFTSSFF | tt, ss, ff | `loop` settling run | as above |
+| lock at every corner | ≤ 100 ps | 41.3, 39.8 ps; at ff the run stops on the time step after 16 cycles (error -34 ps there) | tt, ss, ff | `loop` settling run | as above |
+| lock_drift | ≤ 20 ps | 14.6, 4.0 ps; not measured at ff | tt, ss, ff | `loop` settling run | as above |
 | vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
 | vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, 1003 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
 | vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | `vco` | transistors |
