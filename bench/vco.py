@@ -19,11 +19,13 @@ STEPS_PER_PERIOD = 50
 # bands at 0.20 V, and Gear at the same tolerances in others. The points that stop run again with
 # Gear and a looser current tolerance, which ran every such point and moved no frequency by more than
 # 0.01 %. At ff, -40 C the kit's off currents are too small to fix some static nodes, and band 23 at
-# 0.45 V had no operating point under either set until a 100 Gohm shunt on every node (7 pA at the
-# supply) gave one; it moved band 22 at 0.45 V by under 0.001 %.
+# 0.45 V had no operating point under either set. A 100 Gohm shunt on every node (7 pA at the supply)
+# gave it one and moved band 22 at 0.45 V by under 0.001 %, but the same shunt in the first set
+# stopped band 31 at 0.45 V at tt, 125 C under both sets, so it comes third, for what still stops.
 OPTIONS = (
+    "method=trap chgtol=1e-17 trtol=3 vntol=1e-5 gmin=1e-15",
+    "method=gear chgtol=1e-17 trtol=3 abstol=1e-10 vntol=1e-5 gmin=1e-15",
     "method=trap chgtol=1e-17 trtol=3 vntol=1e-5 gmin=1e-15 rshunt=1e11",
-    "method=gear chgtol=1e-17 trtol=3 abstol=1e-10 vntol=1e-5 gmin=1e-15 rshunt=1e11",
 )
 
 # Each run lasts SKIP + PERIODS + 1.5 periods of a floor under every corner's frequency:
@@ -326,7 +328,8 @@ def sweep(header, netlist, vdd, folder):
             run(deck(header, netlist, vdd, points, options), folder, f"vco_bands{attempt}", minutes=85)
             stopped = None
         except SpiceError as error:
-            if "Timestep too small" not in str(error):
+            # a point whose operating point fails reports "Transient op failed, timestep too small"
+            if "timestep too small" not in str(error).lower():
                 raise
             stopped = error
         end = os.times()

@@ -233,8 +233,9 @@ deck was rerun at tt to time it. Six faults stood between the parts.
        1.2 ns or less to 2.4 ns or more at every corner.
      - ``dtc`` bench, with the project's own row ``dtc_range_min`` (``dtc.range_min_ns`` ≤ 1.2)
        beside the three locked rows.
-     - ``dtc`` bench at tt, ss and ff with seeds 1 to 3: 0.79, 0.75 and 0.96 ns at gain 0, trimmed
-       to 2.41 to 2.43 ns at gains 186 to 247 (transistors)
+     - ``dtc`` bench at tt, ss and ff with seeds 1 to 5: 0.65 to 0.99 ns at gain 0, trimmed to
+       2.41 to 2.43 ns at gains 186 to 253 (transistors); seed 4 leaves two codes at ss (pending
+       list, dtc-trim-margin)
    * - 19
      - The settling run used a behavioural DTC, where the specification allows only the oscillator and
        dividers to be behavioural.

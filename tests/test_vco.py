@@ -272,3 +272,50 @@ def test_a_point_that_never_reports_fails():
     log = f"point 3 0.20 reached {vco.point_span(3, 0.20)[1]:.6e}\n"
     with pytest.raises(vco.SpiceError, match="band 5"):
         vco.stopped_points(log, [(3, 0.20), (5, 0.45)])
+
+
+def test_sweep_reruns_what_stops_under_the_next_options(monkeypatch, tmp_path):
+    # band 0 at 0.20 V stops under trap, band 1 at 0.45 V loses its operating point under trap and
+    # Gear, and the third options run both
+    monkeypatch.setattr(vco, "BANDS", 2)
+    points = [(code, vctrl) for code in range(2) for vctrl in vco.VCTRL]
+    bad = {0: {(0, 0.20), (1, 0.45)}, 1: {(1, 0.45)}, 2: set()}
+    runs = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        attempt = int(name[-1])
+        ran = [point for point in points if f"* band {point[0]} at {point[1]:.2f} V" in deck]
+        runs.append((attempt, ran))
+        lines = []
+        for point in ran:
+            stop = vco.point_span(*point)[1]
+            if point in bad[attempt]:
+                lines.append(f"point {point[0]} {point[1]:.2f} reached")
+            else:
+                times, volts = square(400e6 * (1 + point[0]), 0.5, stop, 2e-12)
+                Path(folder, f"point-{point[0]}-{point[1]:.2f}.txt").write_text(
+                    "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times, volts)))
+                lines.append(f"point {point[0]} {point[1]:.2f} reached {stop:.4E}")
+        Path(folder, f"{name}.log").write_text("\n".join(lines) + "\n")
+        if bad[attempt] & set(ran):
+            raise vco.SpiceError(f"{name}: Error: Transient op failed, timestep too small (see log)")
+        return "\n".join(lines), 1.0
+
+    monkeypatch.setattr(vco, "run", fake_run)
+    for point in points:
+        Path(tmp_path, f"point-{point[0]}-{point[1]:.2f}.txt").unlink(missing_ok=True)
+    cpu, reruns = vco.sweep("header", "netlist", 0.7, tmp_path)
+    assert [attempt for attempt, _ in runs] == [0, 1, 2]
+    assert reruns == [[(0, 0.20), (1, 0.45)], [(1, 0.45)]]
+    assert runs[2][1] == [(1, 0.45)] and "rshunt" in vco.OPTIONS[2]
+
+
+def test_sweep_passes_other_errors(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "BANDS", 1)
+
+    def fake_run(deck, folder, name, minutes=30):
+        raise vco.SpiceError(f"{name}: Error: unknown subckt vco")
+
+    monkeypatch.setattr(vco, "run", fake_run)
+    with pytest.raises(vco.SpiceError, match="unknown subckt"):
+        vco.sweep("header", "netlist", 0.7, tmp_path)
