@@ -31,5 +31,5 @@ DTC bench had found at tt, seed 2, gain 219.
 Every deck of the loop bench carries `rshunt=1e10`: 70 pA at the supply, 35 pA from the loop
 filter, which moves the PFD balance point by about 0.01 ps at Icp = 110 µA. The mmd fit runs at a
 100 ps largest step and once more at 20 ps if that stops on the time step. A deck whose operating
-point fails under KLU runs once more without it. The VCO bench carries a 100 Gohm shunt, which
-was enough for its own decks (band 23 at 0.45 V at ff, -40 °C; band 22 moved by under 0.001 %).
+point fails under KLU runs once more without it. The VCO bench uses a 100 Gohm shunt only for the
+points that stop under trap and Gear (see the note on the VCO time step at -40 °C).

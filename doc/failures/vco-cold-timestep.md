@@ -34,8 +34,17 @@ quarter. At tt, -40 °C the bench then ran all 64 points with two reruns (bands 
 fmin 366.6 MHz, fmax 1015 MHz, least overlap 86.35 %, 23.1 CPU s a point on the loaded machine
 (`signoff sim signoff/coot.toml vco --corner tt --at temp=-40`, transistors).
 
-## Still open at ff, -40 °C
+## Still open at ff, -40 °C, then fixed
 
 At ff, -40 °C 16 of the 64 points stopped under trap, and the Gear rerun of those points stopped with an error at band 23 at
 0.45 V, whose operating point fails under both option sets ("Transient op failed", `signoff sim
-signoff/coot.toml vco --corner ff --at temp=-40`). The VCO rows stay open there.
+signoff/coot.toml vco --corner ff --at temp=-40`). The sweep read that error as a failed bench,
+because it looked only for "Timestep too small" with a capital T.
+
+A 100 Gohm shunt on every node (`rshunt=1e11`, 7 pA at the supply) gave band 23 at 0.45 V an
+operating point under trap (43 CPU s), and moved band 22 at 0.45 V from 859.401 to 859.405 MHz.
+With the shunt in the first option set the whole sweep passed at ff, -40 °C (fmin 348.6 MHz, fmax
+1003 MHz, least overlap 87.97 %, 13 points rerun), but at tt, 125 °C band 31 at 0.45 V then stopped
+on the time step under trap and under Gear, where it had run without the shunt. The shunt is
+therefore a third option set, for the points that still stop under Gear, and a failed operating
+point counts as a stop.
