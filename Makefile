@@ -1,6 +1,6 @@
 CONFIG  := signoff/coot.toml
 CORNER  ?= tt
-JOBS    ?= $(shell nproc)
+JOBS    ?= $(shell echo $$(( $$(nproc) * 2 )))
 PYTHON  ?= python3
 SIGNOFF := signoff
 

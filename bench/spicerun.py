@@ -1,10 +1,15 @@
 """Run ngspice decks for the block benches and read back what they print."""
 
+import fcntl
 import os
 import re
 import shutil
 import subprocess
+import time
+from contextlib import contextmanager
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -36,9 +41,53 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "unknown")
 
 
+# Core tokens. Every ngspice run of every bench holds one of CORES lock files under TOKENS while it
+# runs, so the benches that the sign-off starts side by side never run more simulations than the
+# machine has cores: a DTC edge costs about 21 CPU seconds with a few runs on the 8 cores and about
+# 48 with fourteen. The settling run sets PRIORITY, and RESERVED tokens are kept for such runs, so the
+# longest run never waits behind the block benches. A process that dies lets its token go.
+TOKENS = Path(os.environ.get("COOT_TOKENS", ROOT / "build" / "tokens"))
+CORES = int(os.environ.get("COOT_CORES", 0)) or os.cpu_count() or 1
+RESERVED = 3
+PRIORITY = False
+
+
+def token_range(cores, priority, reserved=RESERVED):
+    """Token numbers that a run may take: all of them for a priority run, else those above the reserve.
+    At least one token is always open to every run."""
+    if cores < 1:
+        raise ValueError(f"{cores} cores")
+    kept = min(reserved, cores - 1)
+    return range(cores) if priority else range(kept, cores)
+
+
+@contextmanager
+def core_token(folder=None, cores=None, priority=None, poll=0.5):
+    """Hold a core token for the length of the block, waiting for one to come free."""
+    folder = Path(folder or TOKENS)
+    folder.mkdir(parents=True, exist_ok=True)
+    choices = token_range(cores or CORES, PRIORITY if priority is None else priority)
+    while True:
+        for number in choices:
+            handle = open(folder / f"core{number}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
 def run(deck, folder, name, minutes=30):
     """Write the deck, run ngspice in batch mode and return its log and CPU seconds.
 
+    The run waits for a core token first (see TOKENS), and its time limit counts from its start.
     Any error line, an abort or a time-out raises, because ASAP7 runs can stop early with exit code 0.
     """
     if not shutil.which("ngspice"):
@@ -48,12 +97,13 @@ def run(deck, folder, name, minutes=30):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    t0 = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{name}: ngspice ran past {minutes} minutes") from None
+    with core_token():
+        t0 = os.times()
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{name}: ngspice ran past {minutes} minutes") from None
     t1 = os.times()
     cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
     text = done.stdout + done.stderr

@@ -77,3 +77,60 @@ def test_run_reports_ngspice_errors(tmp_path):
     deck = "bad deck\nR1 a 0 {undefined_thing}\n.op\n.end\n"
     with pytest.raises(spicerun.SpiceError):
         spicerun.run(deck, tmp_path, "bad")
+
+
+# core tokens
+
+def test_token_range_keeps_a_reserve_for_priority_runs():
+    assert list(spicerun.token_range(8, True)) == list(range(8))
+    assert list(spicerun.token_range(8, False)) == [3, 4, 5, 6, 7]
+    # a small machine still leaves one token to every run
+    assert list(spicerun.token_range(2, False)) == [1]
+    assert list(spicerun.token_range(1, False)) == [0]
+    assert list(spicerun.token_range(1, True)) == [0]
+    with pytest.raises(ValueError, match="0 cores"):
+        spicerun.token_range(0, False)
+
+
+def test_core_token_holds_runs_to_the_tokens(tmp_path):
+    import threading
+    import time
+
+    order = []
+    held = threading.Event()
+    release = threading.Event()
+
+    def first():
+        with spicerun.core_token(tmp_path, cores=2, priority=False) as number:
+            order.append(("first", number))
+            held.set()
+            release.wait(5)
+        order.append(("first done", number))
+
+    def second():
+        held.wait(5)
+        with spicerun.core_token(tmp_path, cores=2, priority=False, poll=0.01) as number:
+            order.append(("second", number))
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    held.wait(5)
+    time.sleep(0.2)
+    # the second run waits: the only token open to it is held
+    assert order == [("first", 1)]
+    # a priority run takes the reserved token meanwhile
+    with spicerun.core_token(tmp_path, cores=2, priority=True, poll=0.01) as number:
+        assert number == 0
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert order == [("first", 1), ("first done", 1), ("second", 1)]
+
+
+def test_core_token_is_released_when_the_block_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        with spicerun.core_token(tmp_path, cores=1, priority=False):
+            raise RuntimeError("deck failed")
+    with spicerun.core_token(tmp_path, cores=1, priority=False, poll=0.01) as number:
+        assert number == 0
