@@ -5,11 +5,11 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -42,11 +42,11 @@ def corner_name():
 
 
 # Core tokens. Every ngspice run of every bench holds one of CORES lock files under TOKENS while it
-# runs, so the benches that the sign-off starts side by side never run more simulations than the
-# machine has cores: a DTC edge costs about 21 CPU seconds with a few runs on the 8 cores and about
+# runs, so the benches that the sign-off starts side by side (and the copies that its planted faults
+# run in) never run more simulations than the machine has cores: a DTC edge costs about 21 CPU seconds with a few runs on the 8 cores and about
 # 48 with fourteen. The settling run sets PRIORITY, and RESERVED tokens are kept for such runs, so the
 # longest run never waits behind the block benches. A process that dies lets its token go.
-TOKENS = Path(os.environ.get("COOT_TOKENS", ROOT / "build" / "tokens"))
+TOKENS = Path(os.environ.get("COOT_TOKENS", Path(tempfile.gettempdir()) / "coot-pointer-tokens"))
 CORES = int(os.environ.get("COOT_CORES", 0)) or os.cpu_count() or 1
 RESERVED = 3
 PRIORITY = False
