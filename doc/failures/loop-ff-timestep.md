@@ -12,11 +12,14 @@ The bench then started again from zero with trtol 1 and a 100 ps largest step, w
 passed its own limit, and that run was stopped by hand.
 
 ## Cause
-Not traced: the log of the run that stopped was overwritten by the next attempt's, so the node that
-stopped it is not known. At ff every deck of the loop bench has needed more help than at tt (a node
-shunt, a shorter mmd step, no KLU).
+Not traced. A rerun of the same deck stopped at the same time (619.919 ns, 1.5 ns after a reference
+edge, so inside a DTC edge), and ngspice named no node ("Timestep too small; time = 6.19919e-07,
+timestep = 2.5e-22: cause unrecorded"); it cost 4477 CPU seconds on the loaded machine. The sign-off
+run from a clean clone stopped there again. At ff every deck of the loop bench has needed more help
+than at tt (a node shunt, a shorter mmd step, no KLU).
 
 ## Fix
 None yet for the stop. The settling deck now runs under its first step control only, so a stop costs
 one run and not two, and the bench logs the time errors that the stopped run reached. The lock rows
-at ff stay in the pending list. A rerun with the stopping node in its log is the next step.
+at ff stay in the pending list. A shorter time step through the DTC edges at ff
+(trtol 1) is the next thing to try, at about twice the cost.
