@@ -823,8 +823,8 @@ def main():
         parser.error(f"no stand-in for {', '.join(unknown)}")
 
     header, netlist, folder = environment()
-    # the settling run is the sign-off's longest, so its decks take the reserved core tokens
-    spicerun.PRIORITY = True
+    # the settling run is the sign-off's longest, so its decks may take the reserved core tokens
+    spicerun.claim_priority()
     compile_logic(folder)
 
     band, points, freqs, vco_cpu = fit_vco(header, netlist, folder, stand_ins)

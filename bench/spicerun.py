@@ -43,22 +43,62 @@ def corner_name():
 
 # Core tokens. Every ngspice run of every bench holds one of CORES lock files under TOKENS while it
 # runs, so the benches that the sign-off starts side by side (and the copies that its planted faults
-# run in) never run more simulations than the machine has cores: a DTC edge costs about 21 CPU seconds with a few runs on the 8 cores and about
-# 48 with fourteen. The settling run sets PRIORITY, and RESERVED tokens are kept for such runs, so the
-# longest run never waits behind the block benches. A process that dies lets its token go.
+# run in) never run more simulations than the machine has cores: a DTC edge costs about 21 CPU
+# seconds with a few runs on the 8 cores and about 48 with fourteen. A settling run claims one of
+# RESERVED priority slots for the life of its bench, and one token is kept for each claimed slot, so
+# the longest runs never wait behind the block benches, while a slot that no bench holds leaves its
+# token to everyone. A process that dies lets its tokens and its slot go.
 TOKENS = Path(os.environ.get("COOT_TOKENS", Path(tempfile.gettempdir()) / "coot-pointer-tokens"))
 CORES = int(os.environ.get("COOT_CORES", 0)) or os.cpu_count() or 1
 RESERVED = 3
 PRIORITY = False
+_claimed = []
 
 
-def token_range(cores, priority, reserved=RESERVED):
-    """Token numbers that a run may take: all of them for a priority run, else those above the reserve.
-    At least one token is always open to every run."""
+def token_range(cores, priority, reserved):
+    """Token numbers that a run may take: all of them for a priority run, else those above the ones
+    kept for the priority runs alive. At least one token is always open to every run."""
     if cores < 1:
         raise ValueError(f"{cores} cores")
     kept = min(reserved, cores - 1)
     return range(cores) if priority else range(kept, cores)
+
+
+def claim_priority(folder=None, slots=RESERVED):
+    """Mark this process as a priority bench for as long as it lives. Returns the slot it holds, or
+    None when every slot is taken (its runs still take any token)."""
+    global PRIORITY
+    PRIORITY = True
+    folder = Path(folder or TOKENS)
+    folder.mkdir(parents=True, exist_ok=True)
+    for slot in range(slots):
+        handle = open(folder / f"priority{slot}.lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        _claimed.append(handle)
+        return slot
+    return None
+
+
+def live_priority(folder=None, slots=RESERVED):
+    """How many priority slots some process holds now."""
+    folder = Path(folder or TOKENS)
+    live = 0
+    for slot in range(slots):
+        path = folder / f"priority{slot}.lock"
+        if not path.exists():
+            continue
+        with open(path, "w") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                live += 1
+            else:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+    return live
 
 
 @contextmanager
@@ -66,9 +106,10 @@ def core_token(folder=None, cores=None, priority=None, poll=0.5):
     """Hold a core token for the length of the block, waiting for one to come free."""
     folder = Path(folder or TOKENS)
     folder.mkdir(parents=True, exist_ok=True)
-    choices = token_range(cores or CORES, PRIORITY if priority is None else priority)
+    priority = PRIORITY if priority is None else priority
     while True:
-        for number in choices:
+        kept = 0 if priority else live_priority(folder)
+        for number in token_range(cores or CORES, priority, kept):
             handle = open(folder / f"core{number}.lock", "w")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

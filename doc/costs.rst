@@ -50,8 +50,9 @@ A run's CPU time grows with the load on the machine: the same DTC edge costs abo
 about 48 s with some 14 runs on the 8 cores. So every ngspice run of every bench first takes one of
 as many core tokens as the machine has cores (lock files in the temporary folder, in
 ``bench/spicerun.py``), and the sign-off starts every bench and corner at once (``-j`` twice the
-cores). Three tokens are kept for the settling run, which is the longest chain: without them it
-waited behind the VCO and DTC benches, which come before it in the limits.
+cores). One token is kept for each settling run that is still alive, up to three, since the
+settling run is the longest chain: without that it waited behind the VCO and DTC benches, which come
+before it in the limits.
 
 The step count, not the largest step, sets the DTC's cost: on a four-edge deck at tt a 10 ps or
 8 ps largest step took 7309 and 7467 steps against 7979 at 6 ps, while moving the delays by up to

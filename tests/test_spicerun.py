@@ -82,14 +82,60 @@ def test_run_reports_ngspice_errors(tmp_path):
 # core tokens
 
 def test_token_range_keeps_a_reserve_for_priority_runs():
-    assert list(spicerun.token_range(8, True)) == list(range(8))
-    assert list(spicerun.token_range(8, False)) == [3, 4, 5, 6, 7]
+    assert list(spicerun.token_range(8, True, 3)) == list(range(8))
+    assert list(spicerun.token_range(8, False, 3)) == [3, 4, 5, 6, 7]
+    assert list(spicerun.token_range(8, False, 0)) == list(range(8))
     # a small machine still leaves one token to every run
-    assert list(spicerun.token_range(2, False)) == [1]
-    assert list(spicerun.token_range(1, False)) == [0]
-    assert list(spicerun.token_range(1, True)) == [0]
+    assert list(spicerun.token_range(2, False, 3)) == [1]
+    assert list(spicerun.token_range(1, False, 3)) == [0]
+    assert list(spicerun.token_range(1, True, 3)) == [0]
     with pytest.raises(ValueError, match="0 cores"):
-        spicerun.token_range(0, False)
+        spicerun.token_range(0, False, 0)
+
+
+def hold_slot(folder, slot):
+    import fcntl
+
+    handle = open(folder / f"priority{slot}.lock", "w")
+    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    return handle
+
+
+def test_live_priority_counts_the_held_slots(tmp_path):
+    assert spicerun.live_priority(tmp_path) == 0
+    first = hold_slot(tmp_path, 0)
+    second = hold_slot(tmp_path, 2)
+    assert spicerun.live_priority(tmp_path) == 2
+    second.close()
+    assert spicerun.live_priority(tmp_path) == 1
+    first.close()
+    assert spicerun.live_priority(tmp_path) == 0
+
+
+def test_claim_priority_takes_a_free_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "PRIORITY", False)
+    monkeypatch.setattr(spicerun, "_claimed", [])
+    held = hold_slot(tmp_path, 0)
+    assert spicerun.claim_priority(tmp_path, slots=2) == 1
+    assert spicerun.PRIORITY is True
+    assert spicerun.live_priority(tmp_path, slots=2) == 2
+    # with every slot taken the process is still a priority one
+    assert spicerun.claim_priority(tmp_path, slots=2) is None
+    held.close()
+    for handle in spicerun._claimed:
+        handle.close()
+
+
+def test_core_token_keeps_a_token_for_each_live_priority_bench(tmp_path):
+    # no priority bench alive: a block bench may take token 0
+    with spicerun.core_token(tmp_path, cores=3, priority=False) as number:
+        assert number == 0
+    slot = hold_slot(tmp_path, 0)
+    with spicerun.core_token(tmp_path, cores=3, priority=False) as number:
+        assert number == 1
+    with spicerun.core_token(tmp_path, cores=3, priority=True) as number:
+        assert number == 0
+    slot.close()
 
 
 def test_core_token_holds_runs_to_the_tokens(tmp_path):
@@ -99,6 +145,7 @@ def test_core_token_holds_runs_to_the_tokens(tmp_path):
     order = []
     held = threading.Event()
     release = threading.Event()
+    slot = hold_slot(tmp_path, 0)
 
     def first():
         with spicerun.core_token(tmp_path, cores=2, priority=False) as number:
@@ -126,6 +173,7 @@ def test_core_token_holds_runs_to_the_tokens(tmp_path):
     for thread in threads:
         thread.join(5)
     assert order == [("first", 1), ("first done", 1), ("second", 1)]
+    slot.close()
 
 
 def test_core_token_is_released_when_the_block_fails(tmp_path):

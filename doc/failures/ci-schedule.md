@@ -18,6 +18,10 @@ slots went to the VCO and DTC benches, and nothing held the number of simulation
 
 ## Fix
 Every ngspice run takes one of as many core tokens as there are cores (lock files in the temporary
-folder, `bench/spicerun.py`), three of them kept for the settling run, and `.ci/run` starts every
-bench and corner at once with `-j` at twice the core count. Each bench's limit is 110 minutes, since
-it now covers waits for a token.
+folder, `bench/spicerun.py`), and `.ci/run` starts every bench and corner at once with `-j` at twice
+the core count. Each bench's limit is 110 minutes, since it now covers waits for a token.
+
+The first version kept three tokens for the settling runs for the whole sign-off. In the clean-clone
+run the settling runs ended at 55 to 66 minutes, and the DTC benches then ran on five cores while
+three tokens stood idle, with the ff DTC bench only in its first round of seeds. Now each settling
+run holds a priority slot for the life of its bench, and one token is kept for each slot held.
