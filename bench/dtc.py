@@ -12,10 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5)
-# Seeds run three at a time, in two rounds. The sign-off runs the three corners and the other benches
-# beside this one, and a seed costs about 17 CPU minutes on a machine with a run on every core but
-# over 29 when the machine holds twice as many runs as cores.
-WORKERS = 3
+# Every seed runs in its own thread, and the core tokens (spicerun) decide how many simulate at once,
+# so a corner's seeds take up whatever cores the other benches leave. A seed costs about 17 CPU
+# minutes with a run on every core, over 29 with twice as many runs as cores.
+WORKERS = len(SEEDS)
 TARGET_NS = 2.4
 
 # Trim. The DAC's DC current falls linearly with the gain code and would reach zero near code 300
