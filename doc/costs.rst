@@ -80,8 +80,8 @@ Sizing
    * - ``dtc``
      - tt, ss, ff
      - 85 to 150 min
-     - five fixed seeds side by side, as the core tokens allow; two to four one-edge trim probes, a 32-edge run that reads
-       every code, and a two-edge run at gain 0, a seed
+     - five fixed seeds side by side, as the core tokens allow; two to four one-edge trim probes,
+       a 32-edge run that reads every code, and a two-edge run at gain 0, a seed
    * - ``vco``
      - tt, ss, ff at -40 and 125 °C
      - about 28 min cold, about 10 min hot
