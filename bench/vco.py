@@ -328,8 +328,12 @@ def sweep(header, netlist, vdd, folder):
             run(deck(header, netlist, vdd, points, options), folder, f"vco_bands{attempt}", minutes=85)
             stopped = None
         except SpiceError as error:
-            # a point whose operating point fails reports "Transient op failed, timestep too small"
-            if "timestep too small" not in str(error).lower():
+            # The error names only the first error word of the log. A point that stops on the time
+            # step, or whose operating point fails ("Transient op failed, timestep too small"), says
+            # so in the log, and the points that did not reach their end run again.
+            written = Path(folder) / f"vco_bands{attempt}.log"
+            said = str(error) + (written.read_text() if written.exists() else "")
+            if "timestep too small" not in said.lower():
                 raise
             stopped = error
         end = os.times()

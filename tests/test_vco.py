@@ -296,9 +296,12 @@ def test_sweep_reruns_what_stops_under_the_next_options(monkeypatch, tmp_path):
                 Path(folder, f"point-{point[0]}-{point[1]:.2f}.txt").write_text(
                     "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times, volts)))
                 lines.append(f"point {point[0]} {point[1]:.2f} reached {stop:.4E}")
+        if bad[attempt] & set(ran):
+            lines.append("Error: Transient op failed, timestep too small")
         Path(folder, f"{name}.log").write_text("\n".join(lines) + "\n")
         if bad[attempt] & set(ran):
-            raise vco.SpiceError(f"{name}: Error: Transient op failed, timestep too small (see log)")
+            # as spicerun.run words it: the first error word, and the log
+            raise vco.SpiceError(f"{name}: Error (see {name}.log)")
         return "\n".join(lines), 1.0
 
     monkeypatch.setattr(vco, "run", fake_run)
