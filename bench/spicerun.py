@@ -53,6 +53,11 @@ CORES = int(os.environ.get("COOT_CORES", 0)) or os.cpu_count() or 1
 RESERVED = 3
 PRIORITY = False
 _claimed = []
+# The sign-off starts every bench in the same second, and a VCO or DTC run that takes a token before
+# the settling runs have claimed their slots holds it for 20 minutes or more. So a block bench's
+# first runs wait until STARTUP_GRACE seconds after its start.
+STARTUP_GRACE = 10.0
+_STARTED = time.monotonic()
 
 
 def token_range(cores, priority, reserved):
@@ -107,6 +112,8 @@ def core_token(folder=None, cores=None, priority=None, poll=0.5):
     folder = Path(folder or TOKENS)
     folder.mkdir(parents=True, exist_ok=True)
     priority = PRIORITY if priority is None else priority
+    if not priority:
+        time.sleep(max(0.0, STARTUP_GRACE - (time.monotonic() - _STARTED)))
     while True:
         kept = 0 if priority else live_priority(folder)
         for number in token_range(cores or CORES, priority, kept):

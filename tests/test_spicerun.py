@@ -7,6 +7,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import spicerun  # noqa: E402
 
 
+@pytest.fixture(autouse=True)
+def own_tokens(monkeypatch, tmp_path_factory):
+    # the tests' runs take tokens of their own, so a sign-off running beside them can't hold them up
+    monkeypatch.setattr(spicerun, "TOKENS", tmp_path_factory.mktemp("tokens"))
+    monkeypatch.setattr(spicerun, "STARTUP_GRACE", 0.0)
+
+
 LOG = """
 Measurements for Transient Analysis
 period              =  1.356000e-09
@@ -182,3 +189,19 @@ def test_core_token_is_released_when_the_block_fails(tmp_path):
             raise RuntimeError("deck failed")
     with spicerun.core_token(tmp_path, cores=1, priority=False, poll=0.01) as number:
         assert number == 0
+
+
+def test_block_bench_waits_out_the_startup_grace(tmp_path, monkeypatch):
+    import time
+
+    monkeypatch.setattr(spicerun, "STARTUP_GRACE", 0.3)
+    monkeypatch.setattr(spicerun, "_STARTED", time.monotonic())
+    began = time.monotonic()
+    with spicerun.core_token(tmp_path, cores=2, priority=True):
+        assert time.monotonic() - began < 0.2
+    with spicerun.core_token(tmp_path, cores=2, priority=False):
+        assert time.monotonic() - began >= 0.29
+    # after the grace a block bench takes its token at once
+    began = time.monotonic()
+    with spicerun.core_token(tmp_path, cores=2, priority=False):
+        assert time.monotonic() - began < 0.2

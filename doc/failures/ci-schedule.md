@@ -25,3 +25,7 @@ The first version kept three tokens for the settling runs for the whole sign-off
 run the settling runs ended at 55 to 66 minutes, and the DTC benches then ran on five cores while
 three tokens stood idle, with the ff DTC bench only in its first round of seeds. Now each settling
 run holds a priority slot for the life of its bench, and one token is kept for each slot held.
+
+In a second clean-clone run the VCO and DTC benches still took tokens in the first second, before the
+settling runs had claimed their slots, and one settling run then waited for a VCO sweep to end. A
+block bench's first runs now wait ten seconds after its start.
