@@ -77,15 +77,22 @@ def claim_priority(folder=None, slots=RESERVED):
     folder = Path(folder or TOKENS)
     folder.mkdir(parents=True, exist_ok=True)
     for slot in range(slots):
-        handle = open(folder / f"priority{slot}.lock", "w")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
-        _claimed.append(handle)
-        return slot
+        handle = try_lock(folder / f"priority{slot}.lock")
+        if handle:
+            _claimed.append(handle)
+            return slot
     return None
+
+
+def try_lock(path):
+    """An open handle holding an exclusive lock on path, or None where another holds it."""
+    handle = open(path, "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
 
 
 def live_priority(folder=None, slots=RESERVED):
@@ -117,11 +124,8 @@ def core_token(folder=None, cores=None, priority=None, poll=0.5):
     while True:
         kept = 0 if priority else live_priority(folder)
         for number in token_range(cores or CORES, priority, kept):
-            handle = open(folder / f"core{number}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
+            handle = try_lock(folder / f"core{number}.lock")
+            if not handle:
                 continue
             try:
                 yield number
