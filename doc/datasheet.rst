@@ -83,16 +83,21 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
      - Design
    * - bias
      - vdd vss en ibn_cp ibn_dtc ibn_vco vpre ok
-     - Self-biased reference on a resistor, with start-up. Three 10.6 µA outputs at tt, ``vpre``
-       at 0.32 V for the filter preset, ``ok`` after 1.3 µs.
+     - Self-biased reference on a resistor, with start-up. Three outputs of 10.6 µA at tt and ff
+       and 11.6 µA at ss, ``ok`` after 1.28 µs at tt (1.60 at ss, 1.05 at ff), all from the
+       ``pfdcp`` bench in the sign-off (transistors); ``vpre`` is designed for 0.32 V, the filter
+       preset.
    * - pfd
      - vdd vss refd div rstb up upb dn dnb lead wide
-     - Tristate PFD of resettable flops with an RC reset delay (70 to 110 ps over corners), a
-       symmetric arbiter for ``lead``, and a window detector for ``wide`` at about 0.4 ns.
+     - Tristate PFD of resettable flops with an RC reset delay (reset pulse 86.0, 110.5 and
+       69.8 ps at tt, ss and ff, ``pfdcp`` bench in the sign-off, transistors), a symmetric arbiter
+       for ``lead``, and a window detector for ``wide`` designed for about 0.4 ns (the bench checks
+       0.3 ns low and 0.5 ns high).
    * - cp
      - vdd vss up upb dn dnb icp4..icp0 trim4..trim0 ibn preset vpre vctrl
      - Current steering with a dummy branch and a replica that holds the up and down currents
-       equal from 0.20 to 0.45 V. Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of
+       equal from 0.20 to 0.45 V (worst mismatch -0.67, -2.16 and -0.41 % at tt, ss and ff,
+       ``pfdcp`` bench in the sign-off, transistors). Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of
        Icp on the UP source, only while UP flows.
    * - lf
      - vctrl vss
