@@ -6,7 +6,7 @@ SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
-.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop cycles signoff pending \
+.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop cycles dtc-seeds signoff pending \
         model logic budget datasheet wire2x crossings plots clean
 
 all: test loop
@@ -33,6 +33,12 @@ $(BLOCK_BENCHES) loop:
 	$(call need,$(SIGNOFF))
 	$(call need,ngspice)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# twenty mismatch seeds of the DTC bench, outside CI
+dtc-seeds:
+	$(call need,$(SIGNOFF))
+	$(call need,ngspice)
+	DTC_SEEDS=$$(seq -s, 1 20) $(SIGNOFF) sim $(CONFIG) dtc --corner $(CORNER) --out build/signoff/dtc-seeds-$(CORNER)
 
 # the ten-cycle transistor run, outside CI: it names its own configuration
 cycles:

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import SpiceError, environment, read_table, run  # noqa: E402
+from waveform import crossings, level_at, mean_between  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -78,60 +79,6 @@ RANGE_TOLERANCE = 0.01
 
 
 # ---- measurement --------------------------------------------------------------------------------
-
-def crossings(times, volts, level, rising=True):
-    """Times at which a waveform crosses level in one direction, by linear interpolation."""
-    if len(times) != len(volts):
-        raise ValueError(f"{len(times)} times for {len(volts)} values")
-    if len(times) < 2:
-        raise ValueError("a waveform needs at least two points")
-    found = []
-    for index in range(1, len(times)):
-        before, after = volts[index - 1], volts[index]
-        if math.isnan(before) or math.isnan(after):
-            raise ValueError(f"waveform is not a number near t = {times[index]:.4g}")
-        if times[index] <= times[index - 1]:
-            raise ValueError(f"time does not increase at t = {times[index]:.4g}")
-        crossed = before < level <= after if rising else before > level >= after
-        if crossed:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
-def level_at(times, volts, when):
-    """Waveform value at a time, by linear interpolation."""
-    if not times or len(times) != len(volts):
-        raise ValueError("empty or ragged waveform")
-    if not times[0] <= when <= times[-1]:
-        raise ValueError(f"t = {when:.4g} lies outside the waveform ({times[0]:.4g} to {times[-1]:.4g})")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return volts[high]
-    share = (when - times[low]) / (times[high] - times[low])
-    return volts[low] + share * (volts[high] - volts[low])
-
-
-def mean_between(times, volts, start, stop):
-    """Time average of a waveform from start to stop (trapezoids)."""
-    if not stop > start:
-        raise ValueError(f"empty averaging window {start:.4g} to {stop:.4g} s")
-    if not times or start < times[0] or stop > times[-1]:
-        raise ValueError(f"averaging window {start:.4g} to {stop:.4g} s lies outside the waveform")
-    area = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        middle = (left + right) / 2
-        area += (right - left) * level_at(times[index - 1:index + 1], volts[index - 1:index + 1], middle)
-    return area / (stop - start)
 
 
 def frequency(edges, start):

@@ -10,12 +10,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from waveform import rising_edges  # noqa: E402
 
-SEEDS = (1, 2, 3, 4, 5)
+SEEDS = (1, 2, 3)
 # Every seed runs in its own thread, and the core tokens (spicerun) decide how many simulate at once,
 # so a corner's seeds take up whatever cores the other benches leave. A seed costs about 17 CPU
-# minutes with a run on every core, over 29 with twice as many runs as cores.
-WORKERS = len(SEEDS)
+# minutes with a run on every core, over 29 with twice as many runs as cores. CI reads three seeds a
+# corner, and make dtc-seeds reads twenty through DTC_SEEDS.
 TARGET_NS = 2.4
 
 # Trim. The DAC's DC current falls linearly with the gain code and would reach zero near code 300
@@ -44,17 +45,6 @@ SWEEP = (0, 511) + tuple(FINE * (edge % TAPS) + edge for edge in range(1, FINE -
 
 
 # ---- measurement -----------------------------------------------------------------------------
-
-def rising_edges(times, values, level):
-    """Times where values cross level going up, interpolated linearly."""
-    if len(times) != len(values) or len(times) < 2:
-        raise ValueError("rising_edges needs two equal-length series of at least two points")
-    edges = []
-    for i in range(1, len(times)):
-        a, b = values[i - 1], values[i]
-        if a < level <= b:
-            edges.append(times[i - 1] + (level - a) / (b - a) * (times[i] - times[i - 1]))
-    return edges
 
 
 def first_after(edges, start, stop, what):
@@ -309,7 +299,7 @@ def main():
     # DTC_SEEDS (for example "1") narrows a hand run, and CI leaves it unset
     chosen = [int(seed) for seed in os.environ.get("DTC_SEEDS", "").split(",") if seed] or SEEDS
     seeds = [Seed(header, netlist, folder, vdd, seed, first_gain) for seed in chosen]
-    with ThreadPoolExecutor(max_workers=min(WORKERS, len(seeds))) as pool:
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
         results = list(pool.map(Seed.run, seeds))
 
     for r, s in zip(results, seeds):

@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from waveform import rising_edges  # noqa: E402
 from spicerun import SpiceError, environment, read_table, run, values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -131,24 +132,6 @@ def use_channel(name):
 
 
 # ---- measurement --------------------------------------------------------------------------------
-
-def rising_edges(times, volts, level):
-    """Times at which a waveform rises through level, by linear interpolation."""
-    if len(times) != len(volts):
-        raise ValueError(f"{len(times)} times for {len(volts)} values")
-    if len(times) < 2:
-        raise ValueError("a waveform needs at least two points")
-    edges = []
-    for index in range(1, len(times)):
-        before, after = volts[index - 1], volts[index]
-        if math.isnan(before) or math.isnan(after):
-            raise ValueError(f"waveform is not a number near t = {times[index]:.4g}")
-        if times[index] <= times[index - 1]:
-            raise ValueError(f"time does not increase at t = {times[index]:.4g}")
-        if before < level <= after:
-            share = (level - before) / (after - before)
-            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return edges
 
 
 def drop_repeats(table):

@@ -1,6 +1,5 @@
 """Divider bench: multi-modulus divider, post-divider and output buffer on transistors."""
 
-import math
 import os
 import re
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import SpiceError, environment, read_table, run  # noqa: E402
+from waveform import crossings, level_at, mean_between  # noqa: E402
 
 EDGE = 25e-12
 STEPS = ("2p", "1p")
@@ -29,44 +29,6 @@ SEQUENCE = [m for low in range(16, 32, 2) for m in (low, low + 1, low)] + [16]
 
 
 # ---- measurement --------------------------------------------------------------------------------
-
-def crossings(times, volts, level, rising=True):
-    """Times at which a waveform crosses level in one direction, by linear interpolation."""
-    if len(times) != len(volts):
-        raise ValueError(f"{len(times)} times for {len(volts)} values")
-    if len(times) < 2:
-        raise ValueError("a waveform needs at least two points")
-    found = []
-    for index in range(1, len(times)):
-        before, after = volts[index - 1], volts[index]
-        if any(math.isnan(value) for value in (before, after)):
-            raise ValueError(f"waveform is not a number near t = {times[index]:.4g}")
-        if times[index] < times[index - 1]:
-            raise ValueError(f"time goes back at t = {times[index]:.4g}")
-        crossed = before < level <= after if rising else before > level >= after
-        if crossed:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
-def level_at(times, volts, when):
-    """Waveform value at a time, by linear interpolation."""
-    if not times or len(times) != len(volts):
-        raise ValueError("empty or ragged waveform")
-    if not times[0] <= when <= times[-1]:
-        raise ValueError(f"t = {when:.4g} lies outside the waveform ({times[0]:.4g} to {times[-1]:.4g})")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return volts[high]
-    share = (when - times[low]) / (times[high] - times[low])
-    return volts[low] + share * (volts[high] - volts[low])
 
 
 def code_at(times, bits, when, level):
@@ -193,22 +155,6 @@ def worst_edge_pct(edges, period):
     if period <= 0:
         raise ValueError("period must be positive")
     return 100 * max(edges) / period
-
-
-def mean_over(times, volts, start, stop):
-    """Time average of a waveform from start to stop (trapezoids)."""
-    if not stop > start:
-        raise ValueError("empty averaging window")
-    if not times or start < times[0] or stop > times[-1]:
-        raise ValueError("averaging window lies outside the waveform")
-    area = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        mid = (left + right) / 2
-        area += (right - left) * level_at(times[index - 1:index + 1], volts[index - 1:index + 1], mid)
-    return area / (stop - start)
 
 
 def stays_low(times, volts, start, stop, limit):
@@ -451,7 +397,7 @@ def chain_figures(folder, vdd, reset, enable):
     if start < enable:
         raise SpiceError("power window starts before the buffer is enabled")
     for name, column in (("mmd", "i_mmd"), ("postdiv", "i_pd"), ("outbuf", "i_ob")):
-        figures[f"{name}_power_uw"] = -1e6 * vdd * mean_over(times, table[column], start, stop)
+        figures[f"{name}_power_uw"] = -1e6 * vdd * mean_between(times, table[column], start, stop)
     return figures
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from waveform import check, crossings, level_at  # noqa: E402
 
 FREF = 26e6
 ICP_CODE = 10
@@ -32,52 +33,10 @@ class MeasureError(ValueError):
 
 # measurement
 
-def _check_trace(time, values, name):
-    if time is None or values is None:
-        raise MeasureError(f"{name}: missing trace")
-    if len(time) != len(values):
-        raise MeasureError(f"{name}: {len(time)} times for {len(values)} values")
-    if len(time) < 2:
-        raise MeasureError(f"{name}: fewer than two points")
-    for a, b in zip(time, time[1:]):
-        if not b >= a:
-            raise MeasureError(f"{name}: time does not increase")
-    for value in values:
-        if not math.isfinite(value):
-            raise MeasureError(f"{name}: value {value}")
-
-
-def crossings(time, values, level, rising=True, name="trace"):
-    """Times at which a trace crosses a level in one direction, linearly interpolated."""
-    _check_trace(time, values, name)
-    found = []
-    for k in range(1, len(time)):
-        a, b = values[k - 1] - level, values[k] - level
-        if rising and a < 0 <= b or not rising and a > 0 >= b:
-            if b == a:
-                found.append(time[k])
-            else:
-                found.append(time[k - 1] + (time[k] - time[k - 1]) * (-a) / (b - a))
-    return found
-
-
-def value_at(time, values, at, name="trace"):
-    """Linear interpolation of a trace at one time inside its span."""
-    _check_trace(time, values, name)
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{name}: {at:.4g} s is outside the trace")
-    for k in range(1, len(time)):
-        if time[k] >= at:
-            if time[k] == time[k - 1]:
-                return values[k]
-            share = (at - time[k - 1]) / (time[k] - time[k - 1])
-            return values[k - 1] + share * (values[k] - values[k - 1])
-    return values[-1]
-
 
 def settle_time(time, values, final, tolerance, name="trace"):
     """First time after which the trace stays within final +/- tolerance."""
-    _check_trace(time, values, name)
+    check(time, values, name)
     if tolerance <= 0:
         raise MeasureError(f"{name}: tolerance must be positive")
     if abs(values[-1] - final) > tolerance:
@@ -149,7 +108,7 @@ def worst(values, name="worst"):
 
 def energy(time, current, supply, start, stop, name="supply"):
     """Energy drawn between two times from a supply at a fixed voltage, trapezoidal."""
-    _check_trace(time, current, name)
+    check(time, current, name)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"{name}: {start:.4g} to {stop:.4g} s is not inside the trace")
     total = 0.0
@@ -442,7 +401,7 @@ def lead_decisions(table, ref_edges, name="v(lead)"):
     time = table["time"]
     level = table["v(vdd)"][-1] / 2
     ends = [b for b in ref_edges[1:]] + [ref_edges[-1] + (ref_edges[-1] - ref_edges[-2] if len(ref_edges) > 1 else CYCLE)]
-    return [value_at(time, table[name], end - 0.2e-9, name) > level for end in ends]
+    return [level_at(time, table[name], end - 0.2e-9, name) > level for end in ends]
 
 
 # figures
@@ -505,7 +464,7 @@ def dynamic_figures(table, plan):
 
     # a cycle's wide and lead are read just before the next cycle
     def settled(name, k):
-        return value_at(time, table[name], starts[k] + CYCLE - 0.2e-9, name) > level
+        return level_at(time, table[name], starts[k] + CYCLE - 0.2e-9, name) > level
 
     wide_rows = [(entry[3], settled("v(wide)", k)) for k, entry in enumerate(plan) if entry[0] == "wide"]
     passes = sum(1 for error, flag in wide_rows if flag == (abs(error) > 0.4e-9))
@@ -564,7 +523,7 @@ def main():
         figures["power_uw"] = figures["bias_power_uw"] + figures["cp_power_uw"] + figures["pfd_power_uw"]
         for name, seconds in cpu.items():
             figures[f"cpu_{name}_s"] = seconds
-    except (spicerun.SpiceError, MeasureError, KeyError) as error:
+    except (spicerun.SpiceError, ValueError, KeyError) as error:
         print(f"pfdcp: {error}", file=sys.stderr)
         return 1
 

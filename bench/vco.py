@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import SpiceError, environment, read_table, run  # noqa: E402
+from waveform import mean_between, rising_edges  # noqa: E402
 
 BANDS = 32
 VCTRL = (0.20, 0.45)
@@ -38,24 +39,6 @@ FLOOR_TUNE = 0.5
 
 # ---- measurement --------------------------------------------------------------------------------
 
-def rising_crossings(times, volts, level):
-    """Times at which a waveform rises through level, by linear interpolation."""
-    if len(times) != len(volts):
-        raise ValueError(f"{len(times)} times for {len(volts)} values")
-    if len(times) < 2:
-        raise ValueError("a waveform needs at least two points")
-    found = []
-    for index in range(1, len(times)):
-        before, after = volts[index - 1], volts[index]
-        if before != before or after != after:
-            raise ValueError(f"waveform is not a number near t = {times[index]:.4g}")
-        if times[index] <= times[index - 1]:
-            raise ValueError(f"time does not increase at t = {times[index]:.4g}")
-        if before < level <= after:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
 
 def frequency(times, volts, level, skip=SKIP, periods=PERIODS):
     """Frequency over the last whole periods of a run, with the window it used.
@@ -63,7 +46,7 @@ def frequency(times, volts, level, skip=SKIP, periods=PERIODS):
     The first skip rising edges belong to the start-up and are never used. The periods in the window
     must agree within 2 %, or the oscillator has not settled and the run is void.
     """
-    edges = rising_crossings(times, volts, level)
+    edges = rising_edges(times, volts, level)
     if len(edges) < skip + periods + 1:
         raise ValueError(f"{len(edges)} rising edges, {skip + periods + 1} wanted: "
                          "the run is too short or the ring did not start")
@@ -72,26 +55,6 @@ def frequency(times, volts, level, skip=SKIP, periods=PERIODS):
     if max(lengths) > 1.02 * min(lengths):
         raise ValueError(f"periods from {min(lengths):.4g} to {max(lengths):.4g} s: not settled")
     return periods / (window[-1] - window[0]), window[0], window[-1]
-
-
-def mean_over(times, values, start, stop):
-    """Time average of a waveform from start to stop (trapezoids)."""
-    if len(times) != len(values):
-        raise ValueError(f"{len(times)} times for {len(values)} values")
-    if not stop > start:
-        raise ValueError("empty averaging window")
-    if not times or start < times[0] or stop > times[-1]:
-        raise ValueError("averaging window lies outside the waveform")
-    area = 0.0
-    for index in range(1, len(times)):
-        t0, t1 = times[index - 1], times[index]
-        left, right = max(t0, start), min(t1, stop)
-        if right <= left:
-            continue
-        slope = (values[index] - values[index - 1]) / (t1 - t0)
-        middle = values[index - 1] + slope * ((left + right) / 2 - t0)
-        area += (right - left) * middle
-    return area / (stop - start)
 
 
 def overlap_pct(low_start, low_end, high_start):
@@ -278,7 +241,7 @@ def measure(folder, vdd):
                 hertz, start, stop = frequency(data["time"], data["outp"], vdd / 2)
             except ValueError as error:
                 raise SpiceError(f"band {code} at vctrl {vctrl:.2f} V: {error}") from None
-            current = mean_over(data["time"], data["ivco"], start, stop)
+            current = mean_between(data["time"], data["ivco"], start, stop)
             pair_f.append(hertz / 1e6)
             pair_p.append(-current * vdd * 1e3)
         frequencies[code] = tuple(pair_f)

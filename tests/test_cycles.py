@@ -29,43 +29,6 @@ def square(edges, high=0.7, rise=20 * PS, width=5 * NS, stop=None):
 
 # edges and levels
 
-def test_crossings_known_times():
-    times, volts = square([10 * NS, 48.5 * NS, 87 * NS])
-    assert cycles.crossings(times, volts, 0.35) == pytest.approx([10 * NS, 48.5 * NS, 87 * NS], abs=1e-15)
-    assert cycles.crossings(times, volts, 0.35, rising=False) == pytest.approx(
-        [15 * NS, 53.5 * NS, 92 * NS], abs=1e-15)
-
-
-@pytest.mark.parametrize("times, volts, message", [
-    ([0, 1, 2], [0, 1], "3 times for 2"),
-    ([0], [0], "at least two"),
-    ([0, 1, 1, 2], [0, 0, 1, 1], "does not increase"),
-    ([0, 1, 2], [0, float("nan"), 1], "not a number"),
-])
-def test_crossings_reject_garbled_waveforms(times, volts, message):
-    with pytest.raises(ValueError, match=message):
-        cycles.crossings(times, volts, 0.35)
-
-
-def test_level_at_interpolates_and_refuses_outside():
-    assert cycles.level_at([0, 1, 2], [0, 1, 0], 0.25) == pytest.approx(0.25)
-    assert cycles.level_at([0, 1, 2], [0, 1, 0], 1.5) == pytest.approx(0.5)
-    with pytest.raises(ValueError, match="outside"):
-        cycles.level_at([0, 1, 2], [0, 1, 0], 3)
-    with pytest.raises(ValueError, match="empty"):
-        cycles.level_at([], [], 0)
-
-
-def test_mean_between_averages_a_ramp_and_a_sine():
-    assert cycles.mean_between([0, 1, 2], [0, 1, 2], 0.5, 1.5) == pytest.approx(1.0)
-    times = [k * 1e-3 for k in range(2001)]
-    volts = [0.3 + 0.01 * math.sin(2 * math.pi * t) for t in times]
-    assert cycles.mean_between(times, volts, 0.25, 1.25) == pytest.approx(0.3, abs=1e-7)
-    with pytest.raises(ValueError, match="empty"):
-        cycles.mean_between([0, 1], [0, 1], 0.5, 0.5)
-    with pytest.raises(ValueError, match="outside"):
-        cycles.mean_between([0, 1], [0, 1], 0.5, 1.5)
-
 
 # oscillator fit
 

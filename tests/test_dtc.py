@@ -47,23 +47,6 @@ def model_records(codes, pointer=None, fine_scale=FINE_SCALE, swap=None):
 
 # edges
 
-def test_rising_edge_is_interpolated_at_half_supply():
-    times = [i * 1e-12 for i in range(200)]
-    values = ramp(times, 50e-12, 150e-12)
-    assert dtc.rising_edges(times, values, 0.35) == pytest.approx([100e-12], abs=1e-16)
-
-
-def test_falling_edges_are_not_counted():
-    times = [i * 1e-12 for i in range(300)]
-    values = ramp(times, 50e-12, 60e-12)
-    values = [v if t < 200e-12 else 0.0 for t, v in zip(times, values)]
-    assert len(dtc.rising_edges(times, values, 0.35)) == 1
-
-
-def test_rising_edges_rejects_unequal_series():
-    with pytest.raises(ValueError):
-        dtc.rising_edges([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
-
 
 def test_edge_record_takes_each_node_after_its_own_reference_edge():
     refs = [1e-9, 6e-9]

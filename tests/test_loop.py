@@ -26,28 +26,6 @@ def square(edges, high=0.7, rise=20 * PS, stop=None):
 
 # edges
 
-def test_rising_edges_known_times():
-    times, volts = square([10 * NS, 48.5 * NS, 87 * NS])
-    found = loop.rising_edges(times, volts, 0.35)
-    assert found == pytest.approx([10 * NS, 48.5 * NS, 87 * NS], abs=1e-15)
-
-
-def test_rising_edges_skip_falling_edges():
-    times, volts = square([10 * NS])
-    assert len(loop.rising_edges(times, volts, 0.35)) == 1
-    assert loop.rising_edges(times, [-v for v in volts], -0.35) == pytest.approx([15 * NS], abs=1e-15)
-
-
-@pytest.mark.parametrize("times, volts, message", [
-    ([0, 1, 2], [0, 1], "3 times for 2"),
-    ([0], [0], "at least two"),
-    ([0, 1, 1, 2], [0, 0, 1, 1], "does not increase"),
-    ([0, 1, 2], [0, float("nan"), 1], "not a number"),
-])
-def test_rising_edges_reject_garbled_waveforms(times, volts, message):
-    with pytest.raises(ValueError, match=message):
-        loop.rising_edges(times, volts, 0.35)
-
 
 def test_drop_repeats_keeps_one_point_a_time():
     table = {"time": [0.0, 1.0, 1.0, 2.0], "refd": [0, 1, 1, 0]}

@@ -33,28 +33,6 @@ def divider_edges(moduli, period, delay):
 
 # ---- edges -------------------------------------------------------------------------------------
 
-def test_crossings_rising_and_falling():
-    times = [0, 1, 2, 3, 4]
-    volts = [0, 1, 0, 1, 0]
-    assert mmd.crossings(times, volts, 0.25) == pytest.approx([0.25, 2.25])
-    assert mmd.crossings(times, volts, 0.25, rising=False) == pytest.approx([1.75, 3.75])
-
-
-def test_crossings_reject_garbled_input():
-    with pytest.raises(ValueError, match="times for"):
-        mmd.crossings([0, 1, 2], [0, 1], 0.5)
-    with pytest.raises(ValueError, match="two points"):
-        mmd.crossings([0], [0], 0.5)
-    with pytest.raises(ValueError, match="not a number"):
-        mmd.crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
-    with pytest.raises(ValueError, match="goes back"):
-        mmd.crossings([0, 2, 1], [0, 1, 0], 0.5)
-
-
-def test_crossings_accept_repeated_time_points():
-    # ngspice writes a time point again when it retries a step too small to show in the digits
-    assert mmd.crossings([0, 1, 1, 2], [0, 0.2, 0.6, 1], 0.5) == pytest.approx([1.0])
-
 
 def test_code_at_reads_msb_first():
     times = [0, 1]
@@ -198,19 +176,6 @@ def test_worst_edge_pct_in_both_orders():
 
 
 # ---- power and hold ----------------------------------------------------------------------------
-
-def test_mean_over_a_known_window():
-    times = [0, 1, 2, 3, 4]
-    volts = [0, 2, 0, 2, 0]
-    assert mmd.mean_over(times, volts, 0, 4) == pytest.approx(1.0)
-    assert mmd.mean_over(times, volts, 0.5, 1.5) == pytest.approx(1.5)
-
-
-def test_mean_over_rejects_windows_outside_the_data():
-    with pytest.raises(ValueError, match="outside"):
-        mmd.mean_over([0, 1], [1, 1], 0, 2)
-    with pytest.raises(ValueError, match="empty"):
-        mmd.mean_over([0, 1], [1, 1], 0.5, 0.5)
 
 
 def test_stays_low():

@@ -26,41 +26,6 @@ def square(edges, stop, step=1e-12, high=0.7):
 
 # crossings and interpolation
 
-def test_crossings_both_directions():
-    time = [0.0, 1.0, 2.0, 3.0]
-    values = [0.0, 1.0, 0.0, 1.0]
-    assert pfdcp.crossings(time, values, 0.5, True) == pytest.approx([0.5, 2.5])
-    assert pfdcp.crossings(time, values, 0.5, False) == pytest.approx([1.5])
-
-
-def test_crossings_level_matters():
-    time = [0.0, 1.0]
-    values = [0.0, 1.0]
-    assert pfdcp.crossings(time, values, 0.25, True) == pytest.approx([0.25])
-    assert pfdcp.crossings(time, values, 0.75, True) == pytest.approx([0.75])
-
-
-def test_value_at_interpolates():
-    assert pfdcp.value_at([0.0, 2.0], [1.0, 3.0], 0.5) == pytest.approx(1.5)
-
-
-def test_value_at_outside_fails():
-    with pytest.raises(MeasureError, match="outside"):
-        pfdcp.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
-
-
-@pytest.mark.parametrize("time, values, message", [
-    (None, [1.0, 2.0], "missing"),
-    ([0.0, 1.0], None, "missing"),
-    ([0.0, 1.0, 2.0], [0.0, 1.0], "times for"),
-    ([0.0], [0.0], "fewer than two"),
-    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], "does not increase"),
-    ([0.0, 1.0], [0.0, float("nan")], "value nan"),
-])
-def test_garbled_trace_fails(time, values, message):
-    with pytest.raises(MeasureError, match=message):
-        pfdcp.crossings(time, values, 0.5)
-
 
 # settling
 

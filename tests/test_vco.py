@@ -25,20 +25,6 @@ def sine(freq, stop, points, vdd=0.7):
 
 # ---- crossings and frequency ----
 
-def test_rising_crossings_interpolate():
-    times = [0, 1, 2, 3, 4]
-    volts = [0, 1, 0, 0.5, 1]
-    assert vco.rising_crossings(times, volts, 0.5) == pytest.approx([0.5, 3.0])
-
-
-def test_rising_crossings_ignore_falling_edges():
-    times, volts = square(1e9, 0.25, 5e-9, 1e-12, delay=0.1e-9)
-    edges = vco.rising_crossings(times, volts, 0.35)
-    assert len(edges) == 5
-    assert edges[1] - edges[0] == pytest.approx(1e-9, rel=3e-3)
-    # where the clock goes high, not 0.25 ns later where it falls
-    assert edges[0] == pytest.approx(0.1e-9, abs=2e-12)
-
 
 def test_frequency_of_a_clean_clock():
     times, volts = sine(737.28e6, 12e-9, 6000)
@@ -75,36 +61,7 @@ def test_frequency_of_a_stopped_ring():
         vco.frequency([0, 1e-9, 2e-9], [0.7, 0.7, 0.7], 0.35)
 
 
-def test_garbled_waveforms_fail():
-    with pytest.raises(ValueError, match="times for"):
-        vco.rising_crossings([0, 1, 2], [0, 1], 0.5)
-    with pytest.raises(ValueError, match="not a number"):
-        vco.rising_crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
-    with pytest.raises(ValueError, match="does not increase"):
-        vco.rising_crossings([0, 2, 1], [0, 1, 0], 0.5)
-    with pytest.raises(ValueError, match="two points"):
-        vco.rising_crossings([0], [0], 0.5)
-
-
 # ---- averages ----
-
-def test_mean_over_a_ramp():
-    times = [0, 1, 2, 3, 4]
-    values = [0, 1, 2, 3, 4]
-    assert vco.mean_over(times, values, 1, 3) == pytest.approx(2.0)
-    assert vco.mean_over(times, values, 0.5, 1.5) == pytest.approx(1.0)
-
-
-def test_mean_over_a_clock_is_half_the_high_level():
-    times, volts = square(1e9, 0.5, 6e-9, 1e-12)
-    assert vco.mean_over(times, volts, 1e-9, 5e-9) == pytest.approx(0.35, rel=2e-3)
-
-
-def test_mean_over_rejects_a_window_outside():
-    with pytest.raises(ValueError, match="outside"):
-        vco.mean_over([0, 1], [0, 1], 0.5, 2)
-    with pytest.raises(ValueError, match="empty"):
-        vco.mean_over([0, 1], [0, 1], 0.5, 0.5)
 
 
 # ---- band figures ----
