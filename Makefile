@@ -6,8 +6,8 @@ SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
-.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop cycles dtc-seeds signoff pending \
-        model logic budget datasheet wire2x crossings plots clean
+.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop logic cycles dtc-seeds signoff pending \
+        model budget datasheet wire2x crossings plots clean
 
 all: test loop
 
@@ -20,12 +20,17 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found; run 'm
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-rtl: build/rtl/coot_accum.vvp
+rtl: build/rtl/coot_accum.vvp build/rtl/coot_logic.vvp
 
 build/rtl/coot_accum.vvp: rtl/coot_accum.sv
 	$(call need,iverilog)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+build/rtl/coot_logic.vvp: $(wildcard rtl/coot_*.sv)
+	$(call need,iverilog)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s coot_logic -o $@ $^
 
 blocks: $(BLOCK_BENCHES)
 
@@ -65,7 +70,12 @@ crossings:
 	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner ff --at temp=125,vdd=0.665 --out build/signoff/crossing-fast-hot-low
 	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner tt --at rscale=1.2,cscale=0.8 --out build/signoff/crossing-rc-crossed
 
-model logic budget datasheet:
+logic:
+	$(call need,$(SIGNOFF))
+	$(call need,iverilog)
+	$(SIGNOFF) sim $(CONFIG) logic --corner $(CORNER)
+
+model budget datasheet:
 	@echo "error: the $@ target has no sources yet; it stands in signoff/pending" >&2; exit 1
 
 clean:

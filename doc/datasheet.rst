@@ -123,6 +123,137 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
 
 The level above, ``spice/coot_top.sp``, wires the blocks for the benches.
 
+Logic
+-----
+
+The logic runs on the 26 MHz reference, apart from the accumulator and the band-search edge counter,
+which run on the divider output. Once ``enable`` is set, the sequencer powers the bias, searches the
+VCO band with vctrl preset, releases the loop, calibrates the DTC gain by sign-LMS, sets the
+charge-pump trim so that the arbiter decides at the loop's balance point, and then counts 64 clean
+reference cycles before it asserts ``lock``. Lock needs calibration done, ``cal_fail`` low and the
+trim off both rails. A write to N or F while enabled restarts the sequence at the band search.
+
+.. list-table:: Start-up sequence
+   :header-rows: 1
+
+   * - Step
+     - Duration
+     - Action
+   * - bias
+     - until ``ok``
+     - ``en`` high, vctrl preset, dividers held
+   * - band search
+     - 5 x 75 cycles (14.4 µs)
+     - each bit settles for 8 cycles, then divider edges are counted over 64 cycles at modulus N
+   * - release
+     - 236 cycles (9.1 µs)
+     - preset released, dividers and PFD held in reset for 2 cycles, both calibration loops held
+   * - coarse calibration
+     - 128 cycles
+     - LMS at two DAC steps a cycle, then half a step
+   * - offset search
+     - 120 cycles
+     - binary search of the pump trim with LMS held
+   * - fine calibration
+     - 96 cycles
+     - half a step, then the MU step
+   * - second calibration
+     - 52 + 128 cycles
+     - near-integer words only, at N + F - 1/16
+   * - restore
+     - 208 cycles (8 µs)
+     - near-integer words only: F restored, offset tracking from 7 µs
+   * - run
+     - from 64 clean cycles
+     - lock count, offset tracking, LMS tracking unless the word is near-integer
+
+The coarse LMS runs before the offset search because the search needs the PFD error near zero. With
+the gain still 5 % off, the error spreads over ±40 ps, and sixteen ``lead`` decisions a step then
+left the trim 7 to 14 codes off balance in the model.
+
+A near-integer word (min(F, 2^20 - F) < 2^16, F = 0 included) is calibrated at N + F + 1/16 from release
+on and then at N + F - 1/16. The gain freezes at the rounded mean of the two integrators, and ``lock``
+stays low until F is restored. The calibration windows are fixed. A DAC that ends a window at code 0
+or 255 sets ``cal_fail``; F is still restored and ``lock`` stays low. Lost lock (``wide`` in 4 cycles
+of a 16-cycle window) sets ``lock_lost``, and without relock within 1024 cycles the band search starts
+again.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x0
+     - CTRL
+     - 0 / 1 / 2 / 3 / 4
+     - 0 / 1 / 0 / 1 / 1
+     - enable, out_en (buffer on once locked), band_manual, lms_on, offset_on
+   * - 0x1
+     - N
+     - 4:0
+     - 28
+     - integer part, 16 to 30
+   * - 0x2
+     - F
+     - 19:0
+     - 374261
+     - fraction in units of 2^-20
+   * - 0x3
+     - SEL
+     - 2:0
+     - 0
+     - post-divider /1, /2, /4, /8, /16 (0 to 4)
+   * - 0x4
+     - BAND
+     - 4:0
+     - 16
+     - VCO band when band_manual is set
+   * - 0x5
+     - ICP
+     - 4:0
+     - 5
+     - pump current (ICP + 1) x 10 µA
+   * - 0x6
+     - GAIN
+     - 7:0
+     - 150
+     - DTC gain preset, loaded at each calibration start
+   * - 0x7
+     - MU
+     - 3:0
+     - 4
+     - LMS tracking step, 2^MU / 256 of a DAC step
+   * - 0x8
+     - TRIM
+     - 4:0
+     - 16
+     - pump trim when offset_on is clear
+   * - 0xC
+     - STATUS
+     - 0 to 11, 15:12
+     - 0
+     - lock, cal_done, cal_fail, trim_rail, near_integer, n_clamped, f_clamped, band_clamped,
+       sel_clamped, field_clamped, bias_slow, lock_lost, sequencer state
+   * - 0xD
+     - LIVE
+     - 4:0, 12:8, 23:16
+     - 16, 16, 128
+     - band, trim and DTC gain in use
+
+A field written out of range takes the nearest legal value and raises its status bit until the next
+in-range write. N stops at 30 because N + 1 must fit the 5-bit modulus.
+
+The pump code is 5 (60 µA) at all three channels. The 737.28 MHz band tunes at about 790 MHz/V
+(the settling run's fit at tt), so Icp·R1·Kv/(2πN) puts the open-loop crossover near 0.67 MHz. A
+ring's gain grows with its frequency, so Kv/N and with it the bandwidth stay close over the
+channels, and one code serves all three.
+
+In the logic bench (RTL closed around the SV model with its tt parameters), lock came 40.25 µs after
+enable at 491.52, 614.4 and 737.28 MHz, and 55.17 µs after enable at N = 28, F = 4096.
+
 Results
 -------
 

@@ -1,3 +1,4 @@
+`timescale 1ps/1fs
 // First-order accumulator that swings the divider between N and N+1 and points the DTC.
 // The register is clocked by the divider output, and each edge adds F to the 20-bit residue. The carry
 // of the addition at edge j sets the modulus of the cycle that ends at edge j+1, which is early by the

@@ -1,0 +1,524 @@
+`timescale 1ps/1fs
+
+`ifndef COOT_PARAMS
+`define COOT_PARAMS "model/params_tt.svh"
+`endif
+
+// Logic bench: coot_logic with its loops closed around coot_model, one case a run (+case=NAME)
+module tb_logic;
+
+  `include `COOT_PARAMS
+
+  localparam real US = 1e6;
+  localparam int  WORD = 1 << 20;
+  localparam int  TRIM_ZERO = 16;
+
+  // register addresses
+  localparam logic [3:0] CTRL = 4'h0, N = 4'h1, F = 4'h2, SEL = 4'h3, BAND = 4'h4, ICP = 4'h5,
+                         GAIN = 4'h6, MU = 4'h7, TRIM = 4'h8, STATUS = 4'hC, LIVE = 4'hD;
+
+  // CTRL words
+  localparam logic [31:0] RUN = 32'h1B, RUN_MANUAL_TRIM = 32'h0B;
+
+  // sequencer states
+  localparam logic [3:0] RELEASE = 4'd3, COARSE = 4'd4, OFFSET = 4'd5, CAL_A = 4'd6, CAL_B = 4'd8,
+                         RESTORE = 4'd9, RUN_STATE = 4'd10;
+
+  logic        rst_n = 1'b1;
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'h0;
+  logic [31:0] reg_wdata = 32'd0;
+  logic [31:0] reg_rdata;
+  logic        ref_clock, div, ok, lead, wide, clk_out;
+  logic        en, preset, rstb, buf_en, lock, cal_done, cal_fail;
+  logic [4:0]  band, icp, trim, p;
+  logic [7:0]  gain;
+  logic [8:0]  code;
+  logic [2:0]  sel;
+
+  coot_logic dut (
+    .\ref (ref_clock), .div, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .ok, .lead, .wide,
+    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock, .cal_done,
+    .cal_fail
+  );
+
+  coot_model model (
+    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
+    .\ref (ref_clock), .div, .ok, .lead, .wide, .clk_out
+  );
+
+  // Each check prints "check CASE ITEM pass|fail DETAIL" and each run ends with "done CASE ...",
+  // in the form the driver parses.
+  string name;
+  int    checks = 0;
+  int    failures = 0;
+
+  task automatic check(input string item, input bit good, input string detail);
+    checks++;
+    if (!good) failures++;
+    $display("check %s %s %s %s", name, item, good ? "pass" : "fail", detail);
+  endtask
+
+  // register port, driven away from the sampling edge
+  task automatic write(input logic [3:0] address, input logic [31:0] data);
+    @(negedge ref_clock);
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge ref_clock);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [31:0] data);
+    @(negedge ref_clock);
+    reg_addr = address;
+    #1 data = reg_rdata;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clock);
+  endtask
+
+  // expectations from the block figures
+  function automatic real vco_target(input int n, input int f);
+    return (n + f / real'(WORD)) * F_REF;
+  endfunction
+
+  // the gain at which 512 codes span one VCO period
+  function automatic real ideal_gain(input int n, input int f);
+    real cell_delay;
+    cell_delay = 1.0 / vco_target(n, f) / 16.0;
+    return (cell_delay - DTC_CELL_AT_GAIN0) / DTC_CELL_SLOPE;
+  endfunction
+
+  // the trim that balances the pump's charge where the arbiter decides
+  function automatic real ideal_trim(input int icp_code, input real offset);
+    real icp_a, up, down;
+    icp_a = (icp_code + 1) * ICP_STEP;
+    up    = icp_a * (1.0 + 0.5 * CP_MISMATCH);
+    down  = icp_a * (1.0 - 0.5 * CP_MISMATCH);
+    return TRIM_ZERO + (down * PFD_RESET / (PFD_RESET + offset) - up) / TRIM_STEP;
+  endfunction
+
+  function automatic real band_vctrl(input int b, input int n, input int f);
+    return VCTRL_REF + (vco_target(n, f) - BAND_F0[b]) / BAND_KV[b];
+  endfunction
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // VCO frequency from the moduli of a run of divider cycles and the time they took
+  // The modulus of the cycle that ends at divider edge j+1 is read at the falling edge after edge j.
+  task automatic measure_vco(input int span, output real frequency);
+    realtime first;
+    longint  total;
+    total = 0;
+    @(posedge div);
+    first = $realtime;
+    repeat (span) begin
+      @(negedge div);
+      total += p;
+      @(posedge div);
+    end
+    frequency = total / (($realtime - first) / 1e12);
+  endtask
+
+  task automatic check_frequency(input string item, input int n, input int f, input int span = 512,
+                                 input real limit_ppm = 100.0);
+    real measured, expected, error_ppm;
+    measure_vco(span, measured);
+    expected  = vco_target(n, f);
+    error_ppm = (measured - expected) / expected * 1e6;
+    check(item, magnitude(error_ppm) <= limit_ppm,
+          $sformatf("VCO at %.4f MHz over %0d divider cycles, target %.4f MHz (%.1f ppm)",
+                    measured / 1e6, span, expected / 1e6, error_ppm));
+  endtask
+
+  // wait for lock, and return the time from start in us, or -1
+  task automatic wait_lock(input realtime start, input real limit_us, output real taken);
+    if (!lock && limit_us > 0.0) begin
+      fork
+        @(posedge lock);
+        #(limit_us * 1e6);
+      join_any
+      disable fork;
+    end
+    taken = lock ? ($realtime - start) / US : -1.0;
+  endtask
+
+  // lock must stay high for a span, counted in reference cycles
+  task automatic check_held(input string item, input int span, output int highs);
+    int drops;
+    drops = 0;
+    highs = 0;
+    repeat (span) begin
+      @(posedge ref_clock);
+      if (!lock) drops++;
+      if (lead) highs++;
+    end
+    check(item, drops == 0, $sformatf("lock low in %0d of %0d cycles", drops, span));
+  endtask
+
+  // lock may rise only while the accumulator runs the programmed word
+  int shifted_locks = 0;
+  always @(posedge ref_clock) if (lock && dut.accum_word !== dut.word) shifted_locks++;
+
+  // Both loops hold through the wait after release, the trim holds while LMS calibrates and
+  // through the first 7 us after F is restored, and the gain holds during the offset search.
+  int         hold_breaks = 0;
+  logic [4:0] trim_before;
+  logic [7:0] gain_before;
+  logic [3:0] state_before;
+
+  always @(posedge ref_clock) begin
+    if (state_before == dut.state && rst_n) begin
+      if ((dut.state == RELEASE || dut.state == COARSE || dut.state == CAL_A || dut.state == CAL_B ||
+           (dut.state == RESTORE && dut.seq.timer < 11'd182)) && trim !== trim_before)
+        hold_breaks++;
+      if ((dut.state == RELEASE || dut.state == OFFSET) && gain !== gain_before)
+        hold_breaks++;
+    end
+    state_before = dut.state;
+    trim_before  = trim;
+    gain_before  = gain;
+  end
+
+  task automatic setup_channel(input int n, input int f, input int divider, input int preset_gain);
+    write(N, n);
+    write(F, f);
+    write(SEL, divider);
+    write(GAIN, preset_gain);
+  endtask
+
+  task automatic restart_logic();
+    rst_n = 1'b0;
+    #200000 rst_n = 1'b1;
+    cycles(4);
+  endtask
+
+  // start-up from enable, and the state at lock
+  // The lock time runs from the enable write, or from the given start when control is 0.
+  task automatic check_startup(input string label, input int n, input int f, input real offset,
+                               input logic [31:0] control, input realtime since = 0);
+    realtime start;
+    real     taken, want_gain, want_trim, vctrl;
+    int      highs;
+    logic [31:0] status, live;
+
+    start = since;
+    if (control != 0) begin
+      start = $realtime;
+      write(CTRL, control);
+    end
+    wait_lock(start, 60.0 - ($realtime - start) / US, taken);
+    check({label, "_lock_time"}, taken > 0.0, $sformatf("lock %.2f us after enable, limit 60 us", taken));
+    if (taken < 0.0) return;
+
+    read(STATUS, status);
+    check({label, "_status"}, status[2:0] == 3'b011 && !status[3],
+          $sformatf("lock, cal_done, cal_fail, trim_rail = %b %b %b %b",
+                    status[0], status[1], status[2], status[3]));
+
+    vctrl = band_vctrl(band, n, f);
+    check({label, "_band"}, vctrl >= VCTRL_MIN && vctrl <= VCTRL_MAX,
+          $sformatf("band %0d needs %.3f V for %.2f MHz", band, vctrl, vco_target(n, f) / 1e6));
+
+    // one DAC step is 0.5 % of the cell at 737.28 MHz
+    want_gain = ideal_gain(n, f);
+    check({label, "_gain"}, magnitude(gain - want_gain) <= 1.0,
+          $sformatf("gain %0d, ideal %.1f", gain, want_gain));
+
+    read(LIVE, live);
+    check({label, "_live"}, live == {8'd0, gain, 3'd0, trim, 3'd0, band},
+          $sformatf("LIVE reads %h against band %0d, trim %0d, gain %0d", live, band, trim, gain));
+
+    check_frequency({label, "_frequency"}, n, f);
+    check({label, "_buffer"}, buf_en === 1'b1, $sformatf("buf_en %b", buf_en));
+    check_held({label, "_held"}, 512, highs);
+
+    // the offset loop is judged once its tracking has settled
+    want_trim = ideal_trim(icp, offset);
+    check({label, "_trim"}, magnitude(trim - want_trim) <= 3.0,
+          $sformatf("trim %0d after 512 cycles in lock, balance %.1f", trim, want_trim));
+    check({label, "_lead_duty"}, highs >= 179 && highs <= 333,
+          $sformatf("lead high in %0d of the 512 cycles in lock", highs));
+  endtask
+
+  // cases
+  task automatic startup_case(input int n, input int f, input int preset_gain);
+    restart_logic();
+    setup_channel(n, f, 3, preset_gain);
+    check_startup("startup", n, f, ARBITER_OFFSET, RUN);
+  endtask
+
+  // N = 28, F = 4096: calibration at F + 1/16 and F - 1/16, lock only once F is back
+  task automatic near_integer_case();
+    logic [31:0] status;
+    int          frozen;
+    realtime     start;
+
+    restart_logic();
+    setup_channel(28, 4096, 3, 142);
+    start = $realtime;
+    write(CTRL, RUN);
+
+    wait (dut.state == COARSE);
+    cycles(16);
+    check_frequency("shifted_up", 28, 4096 + 65536, 96, 500.0);
+
+    wait (dut.state == CAL_B);
+    cycles(16);
+    check_frequency("shifted_down", 28, 4096 - 65536, 96, 500.0);
+
+    wait (dut.state == RUN_STATE);
+    check_startup("restored", 28, 4096, ARBITER_OFFSET, 32'd0, start);
+    read(STATUS, status);
+    check("near_integer_flag", status[4] === 1'b1, $sformatf("status %h", status));
+
+    frozen = gain;
+    repeat (512) begin
+      @(posedge ref_clock);
+      if (gain != frozen) frozen = -1;
+    end
+    check("frozen", frozen >= 0, $sformatf("gain %0d after 512 more cycles", gain));
+  endtask
+
+  // The DTC gain forced where the line spans 1.2 ns against a 1.356 ns period, where wide stays low
+  // and only cal_fail can hold lock off, or forced to the bottom rail.
+  task automatic gain_rail_case(input int forced, input bit quiet);
+    logic [31:0] status;
+    realtime     start;
+    int          lock_cycles;
+
+    restart_logic();
+    model.gain_force = forced;
+    setup_channel(28, 4096, 3, 150);
+    start = $realtime;
+    write(CTRL, RUN);
+
+    fork
+      wait (cal_done === 1'b1);
+      #60us;
+    join_any
+    disable fork;
+    check("cal_done", cal_done === 1'b1,
+          $sformatf("cal_done %b %.2f us after enable", cal_done, ($realtime - start) / US));
+    check("cal_fail", cal_fail === 1'b1,
+          $sformatf("cal_fail %b with the integrator at gain %0d", cal_fail, gain));
+
+    wait (dut.state == RUN_STATE);
+    cycles(300);
+    read(STATUS, status);
+    check("restored", dut.accum_word === dut.word,
+          $sformatf("accumulator word %h, programmed %h", dut.accum_word, dut.word));
+    check_frequency("restored_frequency", 28, 4096);
+    if (quiet) check("detector_locked", dut.locked === 1'b1, $sformatf("lock detector %b", dut.locked));
+
+    lock_cycles = 0;
+    repeat (1024) begin
+      @(posedge ref_clock);
+      if (lock !== 1'b0) lock_cycles++;
+    end
+    check("lock_low", lock_cycles == 0 && status[0] == 1'b0 && status[2] == 1'b1,
+          $sformatf("lock high in %0d of 1024 cycles, status %h", lock_cycles, status));
+  endtask
+
+  // the offset loop off and the trim pinned at its top code, at a near-integer word
+  task automatic trim_pinned_case();
+    logic [31:0] status;
+    int          lock_cycles;
+
+    restart_logic();
+    setup_channel(28, 4096, 3, 150);
+    write(TRIM, 31);
+    write(CTRL, RUN_MANUAL_TRIM);
+    wait (dut.state == RUN_STATE);
+    cycles(300);
+    check("restored", dut.accum_word === dut.word,
+          $sformatf("accumulator word %h, programmed %h", dut.accum_word, dut.word));
+    check_frequency("restored_frequency", 28, 4096);
+
+    lock_cycles = 0;
+    repeat (1024) begin
+      @(posedge ref_clock);
+      if (lock !== 1'b0) lock_cycles++;
+    end
+    read(STATUS, status);
+    check("cal_done", status[1] == 1'b1 && status[2] == 1'b0, $sformatf("status %h", status));
+    check("trim_rail", status[3] == 1'b1 && trim == 5'd31, $sformatf("trim %0d, status %h", trim, status));
+    check("detector_locked", dut.locked === 1'b1, $sformatf("lock detector %b", dut.locked));
+    check("lock_low", lock_cycles == 0, $sformatf("lock high in %0d of 1024 cycles", lock_cycles));
+  endtask
+
+  // lock at 737.28 MHz, then a move to 614.4 MHz
+  task automatic channel_change_case();
+    int  low_after;
+    real taken;
+
+    restart_logic();
+    setup_channel(28, 374261, 3, 142);
+    check_startup("first", 28, 374261, ARBITER_OFFSET, RUN);
+
+    write(GAIN, 198);
+    write(N, 23);
+    cycles(2);
+    low_after = lock;
+    write(F, 661409);
+    check("lock_dropped", low_after == 0, $sformatf("lock %0d two cycles after the new N", low_after));
+    check_startup("second", 23, 661409, ARBITER_OFFSET, RUN);
+  endtask
+
+  // a 5 ns step of the reference phase in lock: loss, then relock without a restart
+  task automatic phase_step_case();
+    logic [31:0] status;
+    int          lost_after;
+    realtime     start;
+    real         taken;
+
+    restart_logic();
+    setup_channel(28, 374261, 3, 150);
+    check_startup("before", 28, 374261, ARBITER_OFFSET, RUN);
+
+    model.ref_shift = model.ref_shift + 5e-9;
+    start = $realtime;
+    lost_after = -1;
+    for (int k = 0; k < 64 && lost_after < 0; k++) begin
+      @(posedge ref_clock);
+      if (!lock) lost_after = k;
+    end
+    read(STATUS, status);
+    check("lock_dropped", lost_after >= 0 && status[11],
+          $sformatf("lock low %0d cycles after the step, status %h", lost_after, status));
+
+    wait_lock(start, 60.0, taken);
+    check("relock_time", taken > 0.0, $sformatf("lock again %.2f us after the step", taken));
+    check("no_restart", dut.state == RUN_STATE && dut.seq.timer < 11'd1024,
+          $sformatf("state %0d", dut.state));
+    if (taken > 0.0) begin
+      check_frequency("relock_frequency", 28, 374261);
+      check("relock_gain", magnitude(gain - ideal_gain(28, 374261)) <= 1.0,
+            $sformatf("gain %0d, ideal %.1f", gain, ideal_gain(28, 374261)));
+    end
+  endtask
+
+  // a planted arbiter offset that the offset loop must take out
+  task automatic arbiter_offset_case(input real offset);
+    restart_logic();
+    model.arbiter_offset = offset;
+    setup_channel(23, 661409, 3, 178);
+    check_startup("planted", 23, 661409, offset, RUN);
+  endtask
+
+  // reset in lock, then a start at another channel
+  task automatic reset_case();
+    logic [31:0] value;
+
+    restart_logic();
+    setup_channel(28, 374261, 3, 155);
+    check_startup("before", 28, 374261, ARBITER_OFFSET, RUN);
+    cycles(100);
+
+    rst_n = 1'b0;
+    #100000;
+    check("outputs_in_reset", {en, preset, rstb, buf_en, lock, cal_done, cal_fail} === 7'b0100000,
+          $sformatf("en preset rstb buf_en lock cal_done cal_fail = %b",
+                    {en, preset, rstb, buf_en, lock, cal_done, cal_fail}));
+    #100000 rst_n = 1'b1;
+    read(N, value);
+    check("registers_reset", value == 28, $sformatf("N reads %0d", value));
+    cycles(40);
+    check("stays_off", en === 1'b0 && lock === 1'b0, $sformatf("en %b lock %b", en, lock));
+
+    setup_channel(18, 948558, 3, 240);
+    check_startup("after", 18, 948558, ARBITER_OFFSET, RUN);
+  endtask
+
+  // words out of range, then N = 31 and F = 0, which runs integer-N at N = 30
+  task automatic bad_words_case();
+    logic [31:0] value, status;
+
+    restart_logic();
+    write(N, 40);
+    read(N, value);
+    read(STATUS, status);
+    check("n_high", value == 30 && status[5], $sformatf("N reads %0d, status %h", value, status));
+    write(N, 5);
+    read(N, value);
+    read(STATUS, status);
+    check("n_low", value == 16 && status[5], $sformatf("N reads %0d, status %h", value, status));
+    write(F, 32'h0020_0000);
+    read(F, value);
+    read(STATUS, status);
+    check("f_high", value == 32'hFFFFF && status[6], $sformatf("F reads %h, status %h", value, status));
+    write(SEL, 7);
+    read(SEL, value);
+    read(STATUS, status);
+    check("sel_high", value == 4 && status[8], $sformatf("SEL reads %0d, status %h", value, status));
+    write(BAND, 99);
+    read(BAND, value);
+    read(STATUS, status);
+    check("band_high", value == 31 && status[7], $sformatf("BAND reads %0d, status %h", value, status));
+    write(GAIN, 300);
+    read(GAIN, value);
+    read(STATUS, status);
+    check("gain_high", value == 255 && status[9], $sformatf("GAIN reads %0d, status %h", value, status));
+    write(N, 20);
+    write(F, 5);
+    write(SEL, 3);
+    write(BAND, 16);
+    write(GAIN, 150);
+    read(STATUS, status);
+    check("flags_cleared", status[9:5] == 5'b0, $sformatf("status %h", status));
+
+    write(N, 31);
+    write(F, 0);
+    read(N, value);
+    read(STATUS, status);
+    check("integer_word", value == 30 && status[5] && status[4],
+          $sformatf("N reads %0d, status %h", value, status));
+    write(GAIN, 140);
+    check_startup("integer", 30, 0, ARBITER_OFFSET, RUN);
+  endtask
+
+  // stimulus
+  initial begin
+    // The post-divider output costs most of the model's events, and no check reads it.
+    model.clk_out_enable = 0;
+
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "tb_logic: no +case=NAME");
+    $display("case %s", name);
+    #1000 rst_n = 1'b0;
+    #1000 rst_n = 1'b1;
+
+    if (name == "lock_491")            startup_case(18, 948558, 232);
+    else if (name == "lock_614")       startup_case(23, 661409, 200);
+    else if (name == "lock_737")       startup_case(28, 374261, 139);
+    else if (name == "near_integer")   near_integer_case();
+    else if (name == "gain_rail")      gain_rail_case(127, 1);
+    else if (name == "gain_rail_low")  gain_rail_case(0, 0);
+    else if (name == "trim_pinned")    trim_pinned_case();
+    else if (name == "channel_change") channel_change_case();
+    else if (name == "phase_step")     phase_step_case();
+    else if (name == "arbiter_offset") arbiter_offset_case(3e-12);
+    else if (name == "reset")          reset_case();
+    else if (name == "bad_words")      bad_words_case();
+    else $fatal(1, "tb_logic: unknown case %s", name);
+
+    check("no_lock_while_shifted", shifted_locks == 0,
+          $sformatf("lock high in %0d cycles with a shifted word", shifted_locks));
+    check("holds", hold_breaks == 0,
+          $sformatf("trim or gain moved in %0d cycles where it must hold", hold_breaks));
+    $display("done %s checks %0d failed %0d", name, checks, failures);
+    $finish;
+  end
+
+  // no case runs this long
+  initial begin
+    #400us;
+    check("time_limit", 1'b0, "case still running at 400 us");
+    $display("done %s checks %0d failed %0d", name, checks, failures);
+    $finish;
+  end
+
+endmodule

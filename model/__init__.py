@@ -1,0 +1,1 @@
+"""coot-pointer loop model: linear loop, noise budget and spurs."""

@@ -1,0 +1,100 @@
+`timescale 1ps/1fs
+// Offset loop: trims the charge pump's UP current until lead is high half the time, so the arbiter
+// decides at the loop's balance point. More UP current moves the balance point towards a later
+// delayed reference, so lead high in more than half of the cycles calls for a higher trim. The search
+// sets the five bits from the top, each after 8 cycles to settle and 16 to count. Tracking then moves
+// the trim by one code after each 16-cycle window with a clear majority.
+module coot_offset (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       lead_sync,
+  input  logic       manual,
+  input  logic [4:0] trim_set,
+  input  logic       search,
+  input  logic       track,
+  output logic [4:0] trim,
+  output logic       done,
+  output logic       at_rail
+);
+
+  localparam int SETTLE = 8;
+  localparam int WINDOW = 16;
+
+  logic       busy, counting;
+  logic [2:0] bit_index;
+  logic [4:0] timer;
+  logic [4:0] highs, highs_next;
+
+  assign highs_next = highs + {4'd0, lead_sync};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim      <= 5'd16;
+      done      <= 1'b0;
+      busy      <= 1'b0;
+      counting  <= 1'b0;
+      bit_index <= 3'd4;
+      timer     <= '0;
+      highs     <= '0;
+    end else if (manual) begin
+      trim     <= trim_set;
+      done     <= 1'b1;
+      busy     <= 1'b0;
+      counting <= 1'b0;
+      timer    <= '0;
+      highs    <= '0;
+    end else if (search) begin
+      trim      <= 5'd16;
+      done      <= 1'b0;
+      busy      <= 1'b1;
+      counting  <= 1'b0;
+      bit_index <= 3'd4;
+      timer     <= '0;
+      highs     <= '0;
+    end else if (busy) begin
+
+      // binary search
+      timer <= timer + 5'd1;
+      if (!counting) begin
+        if (timer == 5'(SETTLE - 1)) begin
+          counting <= 1'b1;
+          timer    <= '0;
+          highs    <= '0;
+        end
+      end else begin
+        highs <= highs_next;
+        if (timer == 5'(WINDOW - 1)) begin
+          counting <= 1'b0;
+          timer    <= '0;
+          if (highs_next <= 5'(WINDOW / 2)) trim[bit_index] <= 1'b0;
+          if (bit_index == 3'd0) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+          end else begin
+            trim[bit_index - 3'd1] <= 1'b1;
+            bit_index <= bit_index - 3'd1;
+          end
+        end
+      end
+
+    end else if (track) begin
+
+      // majority tracking
+      timer <= timer + 5'd1;
+      highs <= highs_next;
+      if (timer == 5'(WINDOW - 1)) begin
+        timer <= '0;
+        highs <= '0;
+        if (highs_next > 5'(WINDOW / 2) && trim != 5'd31) trim <= trim + 5'd1;
+        if (highs_next < 5'(WINDOW / 2) && trim != 5'd0)  trim <= trim - 5'd1;
+      end
+
+    end else begin
+      timer <= '0;
+      highs <= '0;
+    end
+  end
+
+  assign at_rail = trim == 5'd0 || trim == 5'd31;
+
+endmodule

@@ -1,0 +1,200 @@
+"""The logic: every module in Icarus, the reset test, the logic bench's parser and a Yosys synthesis."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import logic  # noqa: E402
+
+MODULES = ["coot_accum", "coot_band", "coot_lms", "coot_lock", "coot_logic", "coot_offset", "coot_regs",
+           "coot_seq"]
+
+
+def tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not installed")
+
+
+# every module on its own, as top
+
+@pytest.mark.parametrize("module", MODULES)
+def test_module_compiles(tmp_path, module):
+    tool("iverilog")
+    assert (ROOT / "rtl" / f"{module}.sv").exists()
+    logic.compile_bench(logic.rtl_files(), tmp_path / f"{module}.vvp", top=module)
+
+
+def test_every_file_is_listed():
+    assert sorted(path.stem for path in logic.rtl_files()) == sorted(MODULES)
+
+
+# reset test
+
+def test_reset_leaves_nothing_unknown(tmp_path):
+    tool("iverilog")
+    assert logic.reset_test(tmp_path) == (0, [])
+
+
+def test_reset_test_finds_a_register_without_reset(tmp_path):
+    tool("iverilog")
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    offset = rtl / "coot_offset.sv"
+    text = offset.read_text()
+    assert text.count("      trim      <= 5'd16;\n") == 2
+    offset.write_text(text.replace("      trim      <= 5'd16;\n", "", 1))
+    unknown, ports = logic.reset_test(tmp_path, rtl)
+    assert (unknown, ports) == (2, ["reg_rdata_scan", "trim"])
+
+
+# parsers
+
+KNOWN = """case lock_737
+check lock_737 startup_lock_time pass lock 40.25 us after enable, limit 60 us
+check lock_737 startup_gain fail gain 140, ideal 149.2
+check lock_737 startup_held pass lock low in 0 of 512 cycles
+done lock_737 checks 3 failed 1
+"""
+
+
+def test_parse_case_known_answer():
+    checks = logic.parse_case(KNOWN, "lock_737")
+    assert [item for item, _, _ in checks] == ["startup_lock_time", "startup_gain", "startup_held"]
+    assert [passed for _, passed, _ in checks] == [True, False, True]
+    assert checks[1][2] == "gain 140, ideal 149.2"
+
+
+@pytest.mark.parametrize("text, message", [
+    (KNOWN.replace("startup_gain fail", "startup_gain maybe"), "unreadable check"),
+    (KNOWN.replace("check lock_737 startup_held", "check lock_491 startup_held"), "unreadable check"),
+    (KNOWN.replace("done lock_737 checks 3 failed 1\n", ""), "without its done line"),
+    (KNOWN.replace("failed 1", "failed 0"), "counts"),
+    (KNOWN.replace("checks 3", "checks x"), "unreadable end"),
+    (KNOWN.replace("case lock_737\n", ""), "never started"),
+    (KNOWN + "VVP ERROR: %cmp/u operand width mismatch\n", "simulation error"),
+    ("case lock_737\ndone lock_737 checks 0 failed 0\n", "no checks"),
+    ("", "never started"),
+])
+def test_parse_case_rejects_garbled_output(text, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.parse_case(text, "lock_737")
+
+
+def test_parse_reset_known_answer():
+    text = "unknown in_reset trim\nunknown after_reset trim\nunknown after_reset gain\nreset_unknown = 2\n"
+    assert logic.parse_reset(text) == (2, ["gain", "trim"])
+    assert logic.parse_reset("reset_unknown = 0\n") == (0, [])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("reset_unknown = two\n", "unreadable"),
+    ("unknown trim\nreset_unknown = 1\n", "unreadable"),
+    ("reset_unknown = 1\n", "ports were named"),
+    ("reset_unknown = 0\nreset_unknown = 0\n", "found 2"),
+    ("", "found 0"),
+])
+def test_parse_reset_rejects_garbled_output(text, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.parse_reset(text)
+
+
+# one case of the bench, and the same case with the planted pairing fault
+
+def bench_case(tmp_path, rtl, name):
+    tool("iverilog")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    binary = logic.bench_binary(folder, rtl)
+    return logic.run_case(binary, folder, name)
+
+
+def test_bench_case_passes(tmp_path):
+    checks = bench_case(tmp_path, ROOT / "rtl", "lock_737")
+    missed = [(item, detail) for item, passed, detail in checks if not passed]
+    assert len(checks) >= 10 and not missed
+
+
+def test_bench_catches_the_pairing_fault(tmp_path):
+    tool("patch")
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    fault = ROOT / "tests" / "faults" / "lms_lead_pairing.patch"
+    subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, check=True, capture_output=True)
+    checks = bench_case(tmp_path, copy / "rtl", "lock_737")
+    missed = {item for item, passed, _ in checks if not passed}
+    assert "startup_gain" in missed
+
+
+# synthesis
+
+def test_synthesis_has_no_latch_or_unknown_cell(tmp_path):
+    tool("yosys")
+    sources = " ".join(str(path) for path in logic.rtl_files())
+    script = (f"read_slang {sources} --top coot_logic; hierarchy -check -top coot_logic; "
+              "synth -top coot_logic; select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_*; "
+              "stat")
+    done = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],
+                          capture_output=True, text=True, timeout=120)
+    log = (tmp_path / "yosys.log").read_text() if (tmp_path / "yosys.log").exists() else ""
+    assert done.returncode == 0, done.stdout + done.stderr
+    cells = [cell for cell in re.findall(r"^\s+\d+\s+(\S+)$", log, re.MULTILINE)
+             if cell not in ("wires", "ports", "cells", "memories", "processes")]
+    assert cells, "no cell list in the Yosys statistics"
+    unknown = [cell for cell in cells if not cell.startswith("$_")]
+    assert not unknown, f"cells other than Yosys gates: {unknown}"
+
+
+# logic buses against the analog cells
+
+NETLIST = """.subckt vco vdd vss vctrl band4 band3 band2 band1 band0 ibn outp outn
+.ends
+.subckt cp vdd vss up upb dn dnb icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 ibn preset vpre vctrl
+.ends
+.subckt dtc vdd vss ref gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibn rstb out tap16
+.ends
+.subckt mmd vdd vss in p4 p3 p2 p1 p0 rstb out
+.ends
+.subckt postdiv vdd vss in sel2 sel1 sel0 rstb out
+.ends
+"""
+
+
+def test_logic_widths_of_the_top():
+    widths = logic.logic_widths()
+    assert {bus: widths[bus] for bus in logic.BUSES} == {
+        "band": 5, "icp": 5, "trim": 5, "gain": 8, "code": 9, "p": 5, "sel": 3}
+
+
+def test_netlist_widths_and_misses_both_ways(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    analog = logic.netlist_widths(netlist)
+    assert analog["gain"] == 8 and analog["code"] == 9 and analog["sel"] == 3
+    assert logic.interface_misses(logic.logic_widths(), analog) == []
+    narrow = dict(analog, gain=7)
+    assert logic.interface_misses(logic.logic_widths(), narrow) == ["gain: logic 8 bits, dtc 7 bits"]
+    assert logic.interface_misses(narrow, analog) == ["gain: logic 7 bits, dtc 8 bits"]
+
+
+def test_netlist_widths_refuse_a_missing_cell_or_a_gap(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace(".subckt postdiv", ".subckt divider"))
+    with pytest.raises(logic.BenchError, match="no postdiv cell"):
+        logic.netlist_widths(netlist)
+    netlist.write_text(NETLIST.replace(" band2 ", " "))
+    with pytest.raises(logic.BenchError, match="bus band has bits"):
+        logic.netlist_widths(netlist)
+
+
+def test_the_repository_netlists_match_the_logic():
+    text = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+    found = {bus: len(re.findall(rf"\b{bus}\d+\b", line))
+             for bus, cell in logic.BUSES.items()
+             for line in text.splitlines() if line.lower().startswith(f".subckt {cell} ")}
+    assert found == {bus: logic.logic_widths()[bus] for bus in logic.BUSES}
