@@ -128,7 +128,9 @@ def test_bench_catches_the_pairing_fault(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, check=True, capture_output=True)
     checks = bench_case(tmp_path, copy / "rtl", "lock_737")
     missed = {item for item, passed, _ in checks if not passed}
-    assert "startup_gain" in missed
+    # with the pump at code 5 the mispaired LMS keeps the loop from locking at all; at code 10 it
+    # locked with the gain far from its trim
+    assert missed & {"startup_lock_time", "startup_gain"}
 
 
 # synthesis
