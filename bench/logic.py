@@ -18,7 +18,7 @@ PARAMS = ROOT / "model" / "params_tt.svh"
 TESTBENCH = ROOT / "bench" / "tb_logic.sv"
 RESET_TESTBENCH = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 
-CASES = ("lock_491", "lock_614", "lock_737", "near_integer", "gain_rail", "gain_rail_low", "trim_pinned",
+CASES = ("lock_491", "lock_614", "lock_737", "near_integer", "near_integer_low", "near_integer_high", "gain_rail", "gain_rail_low", "trim_pinned",
          "channel_change", "phase_step", "arbiter_offset", "reset", "bad_words")
 CASE_MINUTES = 10
 

@@ -12,6 +12,7 @@ module tb_logic;
   localparam real US = 1e6;
   localparam int  WORD = 1 << 20;
   localparam int  TRIM_ZERO = 16;
+  localparam int  CAL_SHIFT = 1 << 17;
 
   // register addresses
   localparam logic [3:0] CTRL = 4'h0, N = 4'h1, F = 4'h2, SEL = 4'h3, BAND = 4'h4, ICP = 4'h5,
@@ -252,27 +253,27 @@ module tb_logic;
     check_startup("startup", n, f, ARBITER_OFFSET, RUN);
   endtask
 
-  // N = 28, F = 4096: calibration at F + 1/16 and F - 1/16, lock only once F is back
-  task automatic near_integer_case();
+  // Near-integer words: calibration at F + CAL_SHIFT and F - CAL_SHIFT, lock only once F is back
+  task automatic near_integer_case(input int n, input int f, input int preset_gain);
     logic [31:0] status;
     int          frozen;
     realtime     start;
 
     restart_logic();
-    setup_channel(28, 4096, 3, 142);
+    setup_channel(n, f, 3, preset_gain);
     start = $realtime;
     write(CTRL, RUN);
 
     wait (dut.state == COARSE);
     cycles(16);
-    check_frequency("shifted_up", 28, 4096 + 65536, 96, 500.0);
+    check_frequency("shifted_up", n, f + CAL_SHIFT, 96, 500.0);
 
     wait (dut.state == CAL_B);
     cycles(16);
-    check_frequency("shifted_down", 28, 4096 - 65536, 96, 500.0);
+    check_frequency("shifted_down", n, f - CAL_SHIFT, 96, 500.0);
 
     wait (dut.state == RUN_STATE);
-    check_startup("restored", 28, 4096, ARBITER_OFFSET, 32'd0, start);
+    check_startup("restored", n, f, ARBITER_OFFSET, 32'd0, start);
     read(STATUS, status);
     check("near_integer_flag", status[4] === 1'b1, $sformatf("status %h", status));
 
@@ -494,7 +495,10 @@ module tb_logic;
     if (name == "lock_491")            startup_case(18, 948558, 232);
     else if (name == "lock_614")       startup_case(23, 661409, 200);
     else if (name == "lock_737")       startup_case(28, 374261, 139);
-    else if (name == "near_integer")   near_integer_case();
+    else if (name == "near_integer")   near_integer_case(28, 4096, 142);
+    // words just inside the near-integer threshold, with the gain preset 20 steps low
+    else if (name == "near_integer_low")  near_integer_case(28, 63488, $rtoi(ideal_gain(28, 63488)) - 20);
+    else if (name == "near_integer_high") near_integer_case(28, 985088, $rtoi(ideal_gain(28, 985088)) - 20);
     else if (name == "gain_rail")      gain_rail_case(127, 1);
     else if (name == "gain_rail_low")  gain_rail_case(0, 0);
     else if (name == "trim_pinned")    trim_pinned_case();

@@ -159,7 +159,7 @@ trim off both rails. A write to N or F while enabled restarts the sequence at th
      - half a step, then the MU step
    * - second calibration
      - 52 + 128 cycles
-     - near-integer words only, at N + F - 1/16
+     - near-integer words only, at N + F - 1/8
    * - restore
      - 208 cycles (8 µs)
      - near-integer words only: F restored, offset tracking from 7 µs
@@ -171,8 +171,9 @@ The coarse LMS runs before the offset search because the search needs the PFD er
 the gain still 5 % off, the error spreads over ±40 ps, and sixteen ``lead`` decisions a step then
 left the trim 7 to 14 codes off balance in the model.
 
-A near-integer word (min(F, 2^20 - F) < 2^16, F = 0 included) is calibrated at N + F + 1/16 from release
-on and then at N + F - 1/16. The gain freezes at the rounded mean of the two integrators, and ``lock``
+A near-integer word (min(F, 2^20 - F) < 2^16, F = 0 included) is calibrated at N + F + 1/8 from release
+on and then at N + F - 1/8, so that both calibration words stay at least 1/16 from an integer, where
+LMS still sees both signs of the code's offset from mid-scale. The gain freezes at the rounded mean of the two integrators, and ``lock``
 stays low until F is restored. The calibration windows are fixed. A DAC that ends a window at code 0
 or 255 sets ``cal_fail``; F is still restored and ``lock`` stays low. Lost lock (``wide`` in 4 cycles
 of a 16-cycle window) sets ``lock_lost``, and without relock within 1024 cycles the band search starts

@@ -35,7 +35,9 @@ First review of the plan
      - high
      - The applied code travels through the same synchroniser stages as ``lead``.
      - Logic bench at F = 374261 and 661409 with the gain 5 % off, and the logic fault patch.
-     - not built
+     - logic bench in CI (RTL around the SV model at tt): at 614.4 and 737.28 MHz with the gain
+       preset 5 % off, the gain ends within 0.7 of a DAC step of its trim; with the fault patch the
+       bench misses 11 checks (no lock at 614.4 and 737.28 MHz at pump code 5)
    * - 3
      - The DTC code wraps when the residue is zero, so at F = 4096 the reference is 1.356 ns early
        every 256 cycles (a -32 dBc spur).
@@ -74,14 +76,16 @@ First review of the plan
        is high half the time.
      - Model spur row with the arbiter offset fitted from the ``pfdcp`` bench; logic bench case with a
        planted offset.
-     - not built
+     - logic bench case with +3 ps planted: trim 9 against a balance of 8.7, ``lead`` high in
+       253 of 512 cycles; the model spur row is not in CI yet
    * - 8
      - At near-integer words the error transfer cancels the residue's in-band harmonics, so LMS loses
        its gradient and the gain random-walks out of the -35 dBc window in 0.2 ms.
      - high
      - Freeze LMS when min(F, 1 - F) < 1/16, after calibrating at F ± 1/16.
      - Spur sweep at near-integer words; logic bench case at F = 4096.
-     - not built
+     - logic bench case at N = 28, F = 4096: gain frozen at 152 against 151.7, lock only after F
+       is restored; the spur sweep at near-integer words is not in CI yet (see case 24)
    * - 9
      - The benches as first planned came to about 980 core-minutes, over the 120-minute CI limit, and a
        transistor loop at 1 ps steps would take 8 hours.
@@ -124,7 +128,8 @@ by the reviewer.
      - The offset loop and LMS start at release with a large first step, and the lock count begins
        after the gain has converged. The start-up budget grows to about 45 µs.
      - Model lock-time run at 450 MHz with R and C crossed; logic bench.
-     - not built
+     - logic bench at tt: lock 40.25 µs after enable at the three channels; the case with R and
+       C crossed is not run
    * - 12
      - For N = 28 and F = 4096, LMS calibrates at F + 1/16 and lock is asserted while the output is
        1.625 MHz high.
@@ -132,7 +137,7 @@ by the reviewer.
      - Lock stays low through calibration at the shifted fraction; F is restored, the loop settles,
        and only then the 64-cycle lock count runs. Lock time is measured to that assertion.
      - Logic bench case at F = 4096; model lock-time row.
-     - not built
+     - logic bench case at N = 28, F = 4096: lock low through calibration, 55.17 µs after enable
 
 Review of the changed plan
 --------------------------
@@ -166,7 +171,8 @@ sound.
        trim at a rail.
      - Logic bench cases with the gain DAC forced to a rail at F = 4096 and with the trim pinned:
        F restored, lock low, flag set.
-     - not built
+     - logic bench cases with the DAC forced to either rail and with the trim pinned: ``cal_fail``
+       or ``trim_rail`` set, F restored, lock low
    * - 14
      - Starting the offset loop and LMS at release lets the pull-in transient drive them. At
        491.52 MHz, R and C +20 % and 2.25 % initial frequency error, the error stays above the whole
@@ -178,7 +184,8 @@ sound.
        is restored.
      - Model start-up at R and C +20 %, 491.52 MHz, 2.25 % initial error, F = 349525, comparing the
        trim and gain at lock with their static optimum; logic bench checks of the holds.
-     - not built
+     - logic bench: the holds are checked in every case and pass; LMS now runs coarse before the
+       offset search (case 26 below); the model start-up with R and C +20 % is not run
    * - 15
      - The trim range is too small. At the slow supply the pump has about 0.2 V of headroom, so with
        three mirror pairs σ = 0.49/√nfin. At 128 fins 3σ is 13 % of Icp, against ±6 % of trim, which
@@ -197,7 +204,8 @@ sound.
      - Calibrate at F + 1/16 and F - 1/16 and freeze at the rounded mean of the two integrators
        (about 6 µs more).
      - Model near-integer sweep (F = 1, 4096, 2^20 - 1) reporting the final gain error.
-     - not built
+     - logic bench case at N = 28, F = 4096: gain 152 against an ideal 151.7; the model sweep at
+       N = 18 is not run
    * - 17
      - The start-up case named the wrong corner. With R and C crossed, R1·C1 stays near nominal
        because Icp·R1 tracks. The slow case is both +20 % (R1·C1 × 1.44), where release needs 8.8 µs
@@ -206,7 +214,7 @@ sound.
      - The start-up case is N = 18 at a near-integer word with R and C both +20 % and the lowest
        Kv/f. The budget lines become 9 and 8 µs.
      - Model start-up case.
-     - not built
+     - not run
 
 Review of the first loop
 ------------------------
@@ -266,14 +274,15 @@ deck was rerun at tt to time it. Six faults stood between the parts.
      - high
      - Icp sized from the measured gain of each band at each corner, or Icp·R1 made to track 1/Kv.
      - Model rows ``bw_min``, ``bw_max`` and ``phase_margin`` at every corner and band.
-     - not built
+     - pump code 5 (60 µA) at the three channels from the fitted 790 MHz/V; model rows not in CI yet
    * - 22
      - Testbenches were written as Python strings, so a designer can't read or rerun one without the
        script, and five scripts carried their own copy of the edge helpers.
      - medium
      - Plain decks ``bench/tb_*.sp`` and one measurement module with tests.
      - Reading; the duplicate report.
-     - not done
+     - one waveform module (``bench/waveform.py``) with its tests; only the DTC testbench is a plain
+       deck so far
    * - 23
      - The divider bench stays outside CI at 14 to 23 minutes a corner, so its count rows are checked
        outside CI only.
@@ -281,3 +290,90 @@ deck was rerun at tt to time it. Six faults stood between the parts.
      - A cheaper divider bench, or its count check inside the ``cycles`` run.
      - CI log.
      - not done
+
+Review of the logic, the model and the pump code
+------------------------------------------------
+
+The pump code per channel, the calibration order and windows of the logic, the register limits, the
+loop model and the seed count were reviewed by a reviewer given only the requirements and the changed
+plan. The reviewer worked a linear loop model with a half-period sampling delay and ran no circuit
+simulation. It found sound the bandwidth and margin at 790 MHz/V (0.82 to 1.41 MHz and 55.0 to 58.4°
+over Icp·R1 0.80 to 1.31 and C ±20 %), the coarse-first calibration order, the coarse and restore
+windows, the lock time (41.2 µs, 56.1 µs at near-integer words, with the bias at its 2 µs budget) and
+three seeds in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 24
+     - A near-integer word just inside the threshold gives a calibration word that is near-integer too.
+       At N = 28, F = 985088 the first windows run at 29 + 2^-9, so the codes sweep one side of 256
+       and ``lead`` carries no gain information. With the preset 20 steps off, the frozen gain is
+       about 5.6 % off, a -35 to -29 dBc spur, while ``wide`` stays low and lock asserts. At
+       F = 63488 the second window is blind and drifts 6 to 8 steps (-41 to -47 dBc at ss).
+     - high
+     - Calibrate at N + F ± 1/8, so both calibration words are at least 1/16 from an integer, and
+       start the second window's LMS at half a step for 32 cycles.
+     - Model spur sweep and logic bench cases at F = 63488, 65535, 983041 and 985088 at ss and ff,
+       checking the gain within 0.5 % after restore.
+     - fixed: calibration at N + F ± 1/8; logic bench cases at N = 28, F = 63488 and 985088 with the
+       gain preset 20 steps low missed their gain (143 and 82 against 151.3 and 145.3) at ± 1/16 and
+       pass at ± 1/8 (152 and 145), lock 55.17 µs after enable; ss and ff and the spur sweep not run
+   * - 25
+     - One pump code serves every band and corner only while Icp·R1·Kv stays within 0.583 to 1.476 of
+       nominal, so Kv must stay under 890 MHz/V at ss and over 576 MHz/V at ff in every band that
+       band search can select. At ss with 952 MHz/V the bandwidth is 1.64 to 1.72 MHz.
+     - medium
+     - Centre the window (about 0.906 of the present gain) and take the pump code from a band-indexed
+       table made from the VCO bench.
+     - Model rows ``bw_min``, ``bw_max`` and ``phase_margin`` for every band in use with Kv ±20 %.
+     - not run
+   * - 26
+     - The jitter budget was not redone for the lower pump current: the R1 term grows to 2.05 ps at tt
+       and 2.27 ps at ff and the pump term to 1.08 ps, so the total is about 4.4 ps at 125 °C, with
+       0.6 ps of margin and the stretch row lost.
+     - medium
+     - Pump code 10 with R1 1.24 kΩ, C1 790 pF and C2 53 pF gives the same bandwidth and about
+       3.95 ps in all, at the cost of capacitor area.
+     - Model jitter row at every corner.
+     - not run
+   * - 27
+     - A trim that legitimately ends at code 31 at the slow supply leaves ``cal_fail`` low and lock low
+       for ever, because the 1024-cycle watchdog starts only after a lock has been lost; the
+       ``cal_fail`` path has no end state either.
+     - medium
+     - Set ``cal_fail`` with a cause bit when the trim ends on a rail, start the watchdog on entry to
+       the run state, allow one retry, then stop in a fail state.
+     - Logic bench cases with pump mismatch beyond the trim range and with the DAC at a rail,
+       checking a bounded fail state.
+     - not run
+   * - 28
+     - The model's VCO is the chord of each band between 0.20 and 0.45 V, while the bandwidth window
+       leaves +13 %/-27 % of Kv headroom, so a chord-to-tangent difference can change the verdict; the
+       step comparison with the settling run shares the same fit and can't catch it.
+     - medium
+     - Measure the bands in use at the lock vctrl ±10 mV and use the tangent, or a table, in the model
+       and the behavioural oscillator.
+     - Tangent fit against a transistor vctrl-step run.
+     - not run
+   * - 29
+     - With N = 30 and F above 15/16 the calibration at N + F + 1/16 needs modulus 32, and with N = 16
+       and F under 1/16 it needs 15. Only pump codes 4 and 5 meet the bandwidth rows at 737.28 MHz.
+     - low
+     - Clamp N + F to 17.31 to 30.77, and flag pump codes outside the table.
+     - Register writes in the logic bench.
+     - not run
+   * - 30
+     - The spur row takes the DTC transfer of one seed, while the row asks for the worst of the
+       mismatch run (three seeds a corner).
+     - low
+     - Sweep the three seeds and report the worst.
+     - Model spur row.
+     - not run

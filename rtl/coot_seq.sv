@@ -3,10 +3,11 @@
 // gain calibration, offset search, fine calibration and lock count. The offset search waits for the
 // coarse calibration because an uncalibrated DTC spreads the PFD error over tens of picoseconds, and
 // 16 lead decisions can't place its median to a trim step. Near-integer words (min(F, 1 - F) < 1/16)
-// are calibrated at N + F + 1/16 from release on and then at N + F - 1/16, the two integrators are
-// averaged, F is restored and LMS stays frozen. The calibration windows are fixed, so the sequence
-// always reaches the lock count, and lock needs calibration done, cal_fail low and the trim off both
-// rails.
+// are calibrated at N + F + 1/8 from release on and then at N + F - 1/8, the two integrators are
+// averaged, F is restored and LMS stays frozen. A shift of 1/8 keeps both calibration words at least
+// 1/16 from an integer, where LMS still sees both signs of code - 256. The calibration windows are
+// fixed, so the sequence always reaches the lock count, and lock needs calibration done, cal_fail low
+// and the trim off both rails.
 module coot_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -91,8 +92,8 @@ module coot_seq (
 
   assign near_integer = word[19:0] < 20'h10000 || word[19:0] > 20'hF0000;
   assign shifted      = near_integer && lms_on;
-  assign word_up      = {1'b0, word} + 26'h10000;
-  assign word_down    = {1'b0, word} - 26'h10000;
+  assign word_up      = {1'b0, word} + 26'h20000;
+  assign word_down    = {1'b0, word} - 26'h20000;
   assign up_legal     = word_up < 26'(31 << 20);
   assign down_legal   = word_down >= 26'(16 << 20);
   assign first_word   = up_legal ? word_up[24:0] : word_down[24:0];
