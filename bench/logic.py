@@ -19,7 +19,7 @@ TESTBENCH = ROOT / "bench" / "tb_logic.sv"
 RESET_TESTBENCH = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 
 CASES = ("lock_491", "lock_614", "lock_737", "near_integer", "near_integer_low", "near_integer_high", "gain_rail", "gain_rail_low", "trim_pinned",
-         "channel_change", "phase_step", "arbiter_offset", "reset", "bad_words")
+         "channel_change", "phase_step", "arbiter_offset", "trim_beyond", "reset", "bad_words")
 CASE_MINUTES = 10
 
 # logic outputs and the analog ports that take them, by cell and bus name

@@ -404,6 +404,32 @@ module tb_logic;
   endtask
 
   // a planted arbiter offset that the offset loop must take out
+  // An arbiter offset that no trim code can balance: the offset loop ends on a rail, which must
+  // raise cal_fail and hold lock low, with the sequencer still running the loop.
+  task automatic trim_beyond_case(input real offset);
+    logic [31:0] status;
+    int          lock_cycles;
+
+    restart_logic();
+    model.arbiter_offset = offset;
+    setup_channel(23, 661409, 3, 178);
+    write(CTRL, RUN);
+    wait (dut.state == RUN_STATE);
+    cycles(300);
+
+    lock_cycles = 0;
+    repeat (1024) begin
+      @(posedge ref_clock);
+      if (lock !== 1'b0) lock_cycles++;
+    end
+    read(STATUS, status);
+    check("trim_rail", status[3] == 1'b1 && (trim == 5'd31 || trim == 5'd0),
+          $sformatf("trim %0d, status %h", trim, status));
+    check("cal_fail", status[2] == 1'b1, $sformatf("status %h", status));
+    check("lock_low", lock_cycles == 0, $sformatf("lock high in %0d of 1024 cycles", lock_cycles));
+    check("running", dut.state == RUN_STATE, $sformatf("sequencer state %0d", dut.state));
+  endtask
+
   task automatic arbiter_offset_case(input real offset);
     restart_logic();
     model.arbiter_offset = offset;
@@ -505,6 +531,7 @@ module tb_logic;
     else if (name == "channel_change") channel_change_case();
     else if (name == "phase_step")     phase_step_case();
     else if (name == "arbiter_offset") arbiter_offset_case(3e-12);
+    else if (name == "trim_beyond")    trim_beyond_case(-15e-12);
     else if (name == "reset")          reset_case();
     else if (name == "bad_words")      bad_words_case();
     else $fatal(1, "tb_logic: unknown case %s", name);

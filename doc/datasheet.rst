@@ -175,7 +175,9 @@ A near-integer word (min(F, 2^20 - F) < 2^16, F = 0 included) is calibrated at N
 on and then at N + F - 1/8, so that both calibration words stay at least 1/16 from an integer, where
 LMS still sees both signs of the code's offset from mid-scale. The gain freezes at the rounded mean of the two integrators, and ``lock``
 stays low until F is restored. The calibration windows are fixed. A DAC that ends a window at code 0
-or 255 sets ``cal_fail``; F is still restored and ``lock`` stays low. Lost lock (``wide`` in 4 cycles
+or 255 sets ``cal_fail``, as does a pump trim that the offset loop leaves at code 0 or 31, because no
+code then balances the pump. F is still restored, the sequencer keeps the loop running with ``lock``
+low, and software sees the cause in STATUS until it clears ``enable`` or writes a new word. Lost lock (``wide`` in 4 cycles
 of a 16-cycle window) sets ``lock_lost``, and without relock within 1024 cycles the band search starts
 again.
 

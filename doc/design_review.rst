@@ -353,7 +353,10 @@ three seeds in CI.
        the run state, allow one retry, then stop in a fail state.
      - Logic bench cases with pump mismatch beyond the trim range and with the DAC at a rail,
        checking a bounded fail state.
-     - not run
+     - fixed in part: a trim that the offset loop leaves on a rail now sets ``cal_fail`` (logic bench
+       case with -15 ps planted: trim 31, ``cal_fail`` low before the change, high after, lock low,
+       sequencer in its run state). The end state is that run state with ``lock`` low until software
+       clears ``enable`` or writes a word; no retry is made
    * - 28
      - The model's VCO is the chord of each band between 0.20 and 0.45 V, while the bandwidth window
        leaves +13 %/-27 % of Kv headroom, so a chord-to-tangent difference can change the verdict; the

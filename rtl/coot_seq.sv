@@ -166,6 +166,10 @@ module coot_seq (
         cal_done <= 1'b1;
       end
 
+      // A trim that the offset loop leaves on a rail can't balance the pump, so it fails the
+      // calibration as a DAC rail does. A trim set by hand is the user's and fails nothing.
+      if ((state == RUN || state == RESTORE) && offset_on && trim_rail && cal_done) cal_fail <= 1'b1;
+
       if (state == RUN && lost) lock_lost <= 1'b1;
       if (lock && out_en)       delivered <= 1'b1;
       if (next == OFF || next == BIAS) delivered <= 1'b0;
