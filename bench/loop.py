@@ -30,7 +30,9 @@ FVCO = FREF * (N + F / WORD)
 TVCO = 1 / FVCO
 
 INITIAL_ERROR = 300e-12
-ICP_CODE = 10
+# the pump code of the 737.28 MHz channel (60 uA), sized from the band's measured gain of about
+# 790 MHz/V for a bandwidth near 1 MHz
+ICP_CODE = 5
 TRIM_CODE = 16
 EDGE = 25e-12
 # trim decks: the first reference edge, and the divider edge after each reference edge
@@ -42,7 +44,10 @@ TRIM_DIV = 3.5e-9
 # the kit's off currents are too small to fix some static nodes. A 10 Gohm shunt on every node gives
 # them an operating point (band 26 with the divider loads needed it; 100 Gohm left it without one) and
 # draws 35 pA from the loop filter, which moves the balance point by about 0.01 ps.
-SHUNT = "rshunt=1e10"
+# At ff the settling deck with 10 Gohm node shunts stopped on the time step at 619.9 ns, inside a DTC
+# edge, and with 1 Gohm ran past it. A 1 Gohm shunt draws 0.7 nA from the loop filter, under 0.3 ps of
+# phase offset at the 60 uA pump.
+SHUNT = "rshunt=1e9" if os.environ.get("SIGNOFF_PROCESS") == "ff" else "rshunt=1e10"
 OPTIONS = f"method=trap chgtol=1e-17 klu {SHUNT}"
 MAX_STEP = 100e-12
 # the kicked VCO start stops the time step at any longer step, with or without the charge tolerance

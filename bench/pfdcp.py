@@ -9,7 +9,8 @@ import spicerun  # noqa: E402
 from waveform import check, crossings, level_at  # noqa: E402
 
 FREF = 26e6
-ICP_CODE = 10
+# the pump code that the three channels use
+ICP_CODE = 5
 TRIM_ZERO = 16
 CYCLE = 4e-9
 EDGE = 25e-12
