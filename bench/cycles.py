@@ -31,8 +31,9 @@ CYCLES = 10
 RUNS = 2
 TRIM_CODE = 16
 EDGE = 25e-12
-# Icp is set from the measured VCO gain to the plan's loop gain (110 uA at 440 MHz/V), as the chip
-# trims it. At 110 uA and 810 MHz/V the error crossed the pump's balance point within eight cycles.
+# Icp follows the measured VCO gain for a loop gain of 110 uA at 440 MHz/V, which at the fitted
+# 790 MHz/V is the pump code of the channels (code 5, 60 uA). At 110 uA and 810 MHz/V the error
+# crossed the pump's balance point within eight cycles.
 LOOP_GAIN = 110e-6 * 440e6
 ICP_UNIT = 10e-6
 
