@@ -648,7 +648,9 @@ def run_stepped(build, folder, name, plan, minutes=30):
             if "Timestep too small" not in str(error) or index == len(plan) - 1:
                 raise
             following = plan[index + 1]
-            log(f"{name}: {error}; once more with {following.method}, trtol {following.trtol}, "
+            # ngspice's own words stay in the log file: quoted here they would void the whole run
+            log(f"{name}: stopped on the time step (see {stopped.name}); once more with {following.method}, "
+                f"trtol {following.trtol}, "
                 f"chgtol {following.chgtol:g} and a {following.max_step * 1e12:.0f} ps step")
             index += 1
             continue
