@@ -6,8 +6,8 @@ SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
-.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop logic cycles dtc-seeds signoff pending \
-        model budget datasheet wire2x crossings plots clean
+.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop logic model power cycles dtc-seeds signoff pending \
+        budget datasheet wire2x crossings plots clean
 
 all: test loop
 
@@ -75,7 +75,17 @@ logic:
 	$(call need,iverilog)
 	$(SIGNOFF) sim $(CONFIG) logic --corner $(CORNER)
 
-model budget datasheet:
+model power:
+	$(call need,$(SIGNOFF))
+	$(call need,ngspice)
+	$(call need,iverilog)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# noise budget from the last make model at the corner
+budget:
+	$(PYTHON) -m model.budget build/signoff/model-$(CORNER)/spec/model/$(CORNER) --plot doc/phase_noise.png
+
+datasheet:
 	@echo "error: the $@ target has no sources yet; it stands in signoff/pending" >&2; exit 1
 
 clean:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
-from waveform import rising_edges  # noqa: E402
+from waveform import delay_after, rising_edges  # noqa: E402
 from spicerun import SpiceError, environment, read_table, run, values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -239,19 +239,6 @@ def lock_voltage(points, freqs, target):
             share = (target - freqs[index - 1]) / (freqs[index] - freqs[index - 1])
             return points[index - 1] + share * (points[index] - points[index - 1])
     return points[-1]
-
-
-def delay_after(inputs, outputs):
-    """Delay of each output edge from the latest input edge before it."""
-    delays = []
-    for out_time in outputs:
-        before = [in_time for in_time in inputs if in_time < out_time]
-        if not before:
-            raise ValueError(f"output edge at {out_time:.4g} s has no input edge before it")
-        delays.append(out_time - before[-1])
-    if not delays:
-        raise ValueError("no output edges")
-    return delays
 
 
 def gain_for(range_low, range_high, code_low, code_high, target):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
-from waveform import check, crossings, level_at  # noqa: E402
+from waveform import check, crossings, level_at, threshold  # noqa: E402
 
 FREF = 26e6
 # the pump code that the three channels use
@@ -70,23 +70,6 @@ def overlaps(time, up, dn, level, name="pfd"):
     if not widths:
         raise MeasureError(f"{name}: no pulse pair found")
     return widths
-
-
-def threshold(settings, decisions, name="threshold"):
-    """Setting at which a decision flips from False to True, midway between the two neighbours.
-
-    The decisions must be False below the flip and True above it, whatever order they come in.
-    """
-    if len(settings) != len(decisions) or len(settings) < 2:
-        raise MeasureError(f"{name}: need at least two settings with one decision each")
-    pairs = sorted(zip(settings, decisions))
-    flags = [bool(flag) for _, flag in pairs]
-    if all(flags) or not any(flags):
-        raise MeasureError(f"{name}: no flip within {pairs[0][0]:.4g} to {pairs[-1][0]:.4g}")
-    first_true = flags.index(True)
-    if not all(flags[first_true:]):
-        raise MeasureError(f"{name}: decisions are not monotonic: {flags}")
-    return 0.5 * (pairs[first_true - 1][0] + pairs[first_true][0])
 
 
 def mismatch_pct(up, dn):

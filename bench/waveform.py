@@ -74,3 +74,33 @@ def mean_between(times, values, start, stop, name="waveform"):
         middle = values[index - 1] + slope * ((left + right) / 2 - t0)
         area += (right - left) * middle
     return area / (stop - start)
+
+
+def delay_after(inputs, outputs):
+    """Delay of each output edge from the latest input edge before it."""
+    delays = []
+    for out_time in outputs:
+        before = [in_time for in_time in inputs if in_time < out_time]
+        if not before:
+            raise ValueError(f"output edge at {out_time:.4g} s has no input edge before it")
+        delays.append(out_time - before[-1])
+    if not delays:
+        raise ValueError("no output edges")
+    return delays
+
+
+def threshold(settings, decisions, name="threshold"):
+    """Setting at which a decision flips from False to True, midway between the two neighbours.
+
+    The decisions must be False below the flip and True above it, whatever order they come in.
+    """
+    if len(settings) != len(decisions) or len(settings) < 2:
+        raise ValueError(f"{name}: need at least two settings with one decision each")
+    pairs = sorted(zip(settings, decisions))
+    flags = [bool(flag) for _, flag in pairs]
+    if all(flags) or not any(flags):
+        raise ValueError(f"{name}: no flip within {pairs[0][0]:.4g} to {pairs[-1][0]:.4g}")
+    first_true = flags.index(True)
+    if not all(flags[first_true:]):
+        raise ValueError(f"{name}: decisions are not monotonic: {flags}")
+    return 0.5 * (pairs[first_true - 1][0] + pairs[first_true][0])

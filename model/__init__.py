@@ -1,1 +1,1 @@
-"""coot-pointer loop model: linear loop, noise budget and spurs."""
+"""coot-pointer loop model: block figures, SV model runs, linear loop, noise budget and spurs."""

@@ -82,8 +82,11 @@ module coot_model (
     if (!(VCTRL_MAX > VCTRL_MIN)) $fatal(1, "coot_model: VCTRL_MAX must exceed VCTRL_MIN");
     if (!(PFD_RESET > 0 && DIV_DELAY >= 0 && BIAS_SETTLE > 0 && ICP_STEP > 0))
       $fatal(1, "coot_model: PFD_RESET, DIV_DELAY, BIAS_SETTLE and ICP_STEP must be positive");
-    if (!(DTC_CELL_AT_GAIN0 > 0 && DTC_FINE_RATIO > 0.5 && DTC_FINE_RATIO < 2))
-      $fatal(1, "coot_model: DTC cell or fine ratio out of range");
+    // The line is a tangent at the trim and may cross zero at low codes, which a run then must not
+    // reach; only its top and its slope are checked here.
+    if (!(DTC_CELL_SLOPE > 0 && DTC_CELL_AT_GAIN0 + 255 * DTC_CELL_SLOPE > 0 &&
+          DTC_FINE_RATIO > 0.5 && DTC_FINE_RATIO < 2))
+      $fatal(1, "coot_model: DTC cell line or fine ratio out of range");
     for (int b = 0; b < 32; b++)
       if (!(BAND_F0[b] > 1e8 && BAND_F0[b] < 2e9 && BAND_KV[b] >= 0))
         $fatal(1, "coot_model: band %0d has F0 %g Hz and KV %g Hz/V", b, BAND_F0[b], BAND_KV[b]);
@@ -290,6 +293,8 @@ module coot_model (
 `ifdef COOT_DTC_CELL_TABLE
     return DTC_CELL[gain_used];
 `else
+    if (DTC_CELL_AT_GAIN0 + DTC_CELL_SLOPE * gain_used <= 0)
+      $fatal(1, "coot_model: gain %0d lies below the fitted DTC cell line", gain_used);
     return DTC_CELL_AT_GAIN0 + DTC_CELL_SLOPE * gain_used;
 `endif
   endfunction

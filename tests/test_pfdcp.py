@@ -97,7 +97,7 @@ def test_threshold_sign():
     ([], [], "at least two"),
 ])
 def test_threshold_bad_decisions_fail(settings, decisions, message):
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(ValueError, match=message):
         pfdcp.threshold(settings, decisions)
 
 

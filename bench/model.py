@@ -1,0 +1,238 @@
+"""The model bench: block figures at the corner, the SV model's runs, and the loop, spur and noise rows."""
+
+import json
+import math
+import os
+import resource
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+# Python puts this script's folder first on the path, where this file would hide the model package.
+sys.path[0] = str(ROOT)
+
+from model import budget, loop, spur  # noqa: E402
+
+F_REF = 26e6
+WORD = 1 << 20
+# fraction sweep: near-integer words and powers of two at N = 28, then the channels
+SWEEP = [(28, 1), (28, 4096), (28, 1 << 16), (28, 1 << 19), (28, WORD - 1)] + sorted(loop.CHANNELS.values())
+
+SCALARS = ("F_REF", "VCTRL_REF", "VCTRL_MIN", "VCTRL_MAX", "VPRE", "ICP_STEP", "TRIM_STEP", "CP_MISMATCH",
+           "R1", "C1", "C2", "PFD_RESET", "ARBITER_OFFSET", "DIV_DELAY", "BIAS_SETTLE", "DTC_CELL_AT_GAIN0",
+           "DTC_CELL_SLOPE", "DTC_FINE_RATIO", "DTC_OFFSET")
+ARRAYS = {"BAND_F0": 32, "BAND_KV": 32, "DTC_TAP_ERR": 16}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# params file
+
+def _real(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"measured {name} = {value!r} is not a number")
+    return f"{float(value):.6e}"
+
+
+def params_text(measured, corner):
+    """The SV model's include file for the corner, from the measured dict."""
+    missing = [name for name in (*SCALARS, *ARRAYS) if name not in measured]
+    if missing:
+        raise BenchError(f"measured figures lack {', '.join(missing)}")
+    lines = [f"// Block figures at corner {corner}, measured on transistors by model/measure.py in this run"]
+    for name in SCALARS:
+        lines.append(f"localparam real {name} = {_real(measured[name], name)};")
+    for name, size in ARRAYS.items():
+        values = measured[name]
+        if not isinstance(values, list) or len(values) != size:
+            raise BenchError(f"measured {name} must be a list of {size}")
+        body = ", ".join(_real(value, f"{name}[{index}]") for index, value in enumerate(values))
+        lines.append(f"real {name} [0:{size - 1}] = '{{{body}}};")
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run this bench through 'signoff sim signoff/coot.toml model'")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+            os.environ.get("SIGNOFF_CORNER", "unknown"))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def spur_case(measured, n, fraction, run):
+    """Worst output spur of one word from the model's divider edges, its lines against the
+    predicted positions, and the worst line that the PFD error alone would give through the loop."""
+    record = run.get("record")
+    if record is not None:
+        trace = {"time": record["time_s"], "error": record["error_s"], "code": record["code"]}
+    else:
+        trace = spur.read_trace(run["trace"])
+    fvco = F_REF * (n + fraction / WORD)
+    deviation = spur.output_deviation(trace, n, fraction)
+    lines = spur.output_spurs(deviation, fvco)
+    if not lines:
+        raise BenchError(f"no line in the output of N = {n}, F = {fraction}")
+    predicted = spur.predicted_fundamental(n, fraction)
+    bin_hz = F_REF / len(deviation)
+    check = spur.check_positions(lines, predicted["f_spur_hz"], bin_hz)
+
+    # Sign-LMS toggles the gain in a limit cycle of its own, which the accumulator's pattern does not
+    # predict. Lines off the word's grid must sit on the grid of both patterns together.
+    dither = None
+    gains = record.get("gain") if record is not None else trace.get("gain")
+    if check and check["off_grid"] and gains is not None:
+        period = spur.repeat_period(gains)
+        if period:
+            word_period = predicted["Y"] * predicted["R"]
+            common = word_period * period // math.gcd(word_period, period)
+            dither = {"period": period, "elsewhere": spur.check_positions(check["off_grid"], F_REF / common, bin_hz)}
+
+    model = loop.band_loop(measured, int(run["band"]), fvco, int(run["icp"]))
+    linear = spur.worst_spur(trace["error"], fvco, model)
+    return {"n": n, "fraction": fraction, "band": int(run["band"]), "icp": int(run["icp"]),
+            "gain": int(run["gain"]), "lock_us": run["lock_us"], "cycles": len(deviation), "worst": lines[0],
+            "linear": linear, "predicted": predicted, "check": check, "dither": dither, "deviation": deviation}
+
+
+def print_spur_table(cases):
+    print("# spur sweep after LMS: SV model, output wander at the divider edges, lines from 10 kHz")
+    print("# (PFD column: the PFD error alone through the linear loop, which leaves out the pump charge")
+    print("#  of the mismatch and the offset loop, so it reads high below the bandwidth)")
+    print(f"# {'N':>3s} {'F':>8s} {'band':>4s} {'Icp':>3s} {'gain':>4s} {'lock us':>7s} {'cycles':>6s} "
+          f"{'dBc':>7s} {'at Hz':>10s} {'PFD dBc':>7s} {'f_spur Hz':>12s} {'Y':>5s} {'R':>4s}  positions")
+    for case in cases:
+        check = case["check"]
+        if check is None:
+            positions = "f_spur below two bins, not resolved"
+        else:
+            positions = f"{len(check['checked']) - len(check['off_grid'])} of {len(check['checked'])} on the grid"
+        predicted = case["predicted"]
+        print(f"# {case['n']:3d} {case['fraction']:8d} {case['band']:4d} {case['icp']:3d} {case['gain']:4d} "
+              f"{case['lock_us']:7.2f} {case['cycles']:6d} {case['worst']['dbc']:7.2f} "
+              f"{case['worst']['frequency_hz']:10.0f} {case['linear']['dbc']:7.2f} {predicted['f_spur_hz']:12.2f} "
+              f"{predicted['Y']:5d} {predicted['R']:4d}  {positions}")
+        if check and check["off_grid"]:
+            dither = case["dither"]
+            worst = check["off_grid"][0]
+            if dither and dither["elsewhere"] is not None:
+                elsewhere = dither["elsewhere"]["off_grid"]
+                print(f"#     {len(check['off_grid'])} lines off the grid (largest {worst['dbc']:.2f} dBc at "
+                      f"{worst['frequency_hz']:.0f} Hz), all but {len(elsewhere)} on the grid of the LMS gain "
+                      f"cycle of {dither['period']} reference cycles")
+                for line in elsewhere[:5]:
+                    print(f"#       on neither grid: {line['frequency_hz']:.0f} Hz, {line['dbc']:.2f} dBc")
+            else:
+                print(f"#     {len(check['off_grid'])} lines off the grid, largest {worst['dbc']:.2f} dBc at "
+                      f"{worst['frequency_hz']:.0f} Hz; the gain shows no repeating cycle")
+
+
+def print_loop_table(rows):
+    print("# loop: every band that band search can select, linear model with the half-period sampling delay")
+    print(f"# {'channel MHz':>11s} {'band':>4s} {'Icp':>3s} {'fc MHz':>7s} {'bw MHz':>7s} {'PM deg':>7s} {'peak dB':>7s}")
+    for case in rows["cases"]:
+        print(f"# {case['channel_hz'] / 1e6:11.2f} {case['band']:4d} {case['icp_code']:3d} {case['crossover_hz'] / 1e6:7.3f} "
+              f"{case['bandwidth_hz'] / 1e6:7.3f} {case['phase_margin_deg']:7.2f} {case['peaking_db']:7.2f}")
+
+
+def main():
+    started = time.monotonic()
+    header, netlist, folder, corner = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = []
+    figures = {}
+
+    # block figures
+    from model import measure
+    measured = measure.measure(header, netlist, folder, corner)
+    (folder / "measured.json").write_text(json.dumps(measured, indent=1))
+    params = folder / "params.svh"
+    params.write_text(params_text(measured, corner))
+    cpu = measured.get("cpu_s", {}).get("total", float("nan")) if isinstance(measured.get("cpu_s"), dict) else float("nan")
+    print(f"# block figures: schematic (transistors) at {corner} by model/measure.py, {cpu:.0f} CPU s")
+
+    # SV model: lock, then each word of the sweep from enable
+    from model import sim
+    runs = {}
+    try:
+        lock_run = sim.lock(params, folder / "lock")
+        runs[sim.LOCK_WORD] = lock_run
+        print(f"# lock run at N = {sim.LOCK_WORD[0]}, F = {sim.LOCK_WORD[1]}: {lock_run['lock_us']:.2f} us, "
+              f"{lock_run['cpu_s']:.1f} CPU s")
+    except Exception as error:  # noqa: BLE001
+        failures.append(f"lock run: {error}")
+    cases = []
+    for n, fraction in SWEEP:
+        try:
+            run = sim.spur(params, folder / "spur", n, fraction)
+            cases.append(spur_case(measured, n, fraction, run))
+        except Exception as error:  # noqa: BLE001
+            failures.append(f"spur run N = {n}, F = {fraction}: {error}")
+    if cases:
+        print_spur_table(cases)
+    for case in cases:
+        check, dither = case["check"], case["dither"]
+        if check and check["off_grid"]:
+            explained = dither and dither["elsewhere"] is not None and not dither["elsewhere"]["off_grid"]
+            if not explained:
+                failures.append(f"spur positions at N = {case['n']}, F = {case['fraction']}: lines on neither "
+                                "the predicted grid nor the LMS cycle's")
+    if len(cases) == len(SWEEP):
+        figures["spur_dbc"] = max(case["worst"]["dbc"] for case in cases)
+    if runs and len(cases) == len(SWEEP):
+        figures["lock_us"] = max([run["lock_us"] for run in runs.values()] + [case["lock_us"] for case in cases])
+
+    # loop rows, with the pump code that the logic applied at each channel
+    by_word = {(case["n"], case["fraction"]): case for case in cases}
+    codes = {}
+    for channel, word in loop.CHANNELS.items():
+        if word in by_word:
+            codes[channel] = by_word[word]["icp"]
+        else:
+            codes[channel] = loop.ICP_CODES[channel]
+            failures.append(f"no run at {channel / 1e6:.2f} MHz: its loop row takes Icp code {codes[channel]}")
+    (folder / "runs.json").write_text(json.dumps(
+        {f"{channel / 1e6:g}": {"band": by_word[word]["band"], "icp": by_word[word]["icp"]}
+         for channel, word in loop.CHANNELS.items() if word in by_word}, indent=1))
+    rows = loop.corner_rows(measured, codes)
+    print_loop_table(rows)
+    figures["bw_min_mhz"] = rows["bw_min_mhz"]
+    figures["bw_max_mhz"] = rows["bw_max_mhz"]
+    figures["pm_min_deg"] = rows["pm_min_deg"]
+
+    # noise budget at 737.28 MHz
+    channel = by_word.get(loop.CHANNELS[737.28e6])
+    result = budget.budget(measured, codes[737.28e6], channel["deviation"] if channel else None,
+                           band_choice=channel["band"] if channel else None)
+    print(budget.table(result))
+    figures["jitter_ps"] = result["total_s"] * 1e12
+
+    for name in ("jitter_ps", "spur_dbc", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+    print(f"# model bench at {corner}: {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} CPU s")
+
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # noqa: BLE001
+        traceback.print_exc()
+        print(f"error: model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,461 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import power  # noqa: E402
+import spicerun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ---- decks ---------------------------------------------------------------------------------------
+
+def test_fill_swaps_includes_and_params():
+    text = measure.fill(CASES / "measure_deck.sp", {"header.spice": "/x/h.spice", "cells.spice": "/x/c.spice"},
+                        {"band": 7, "vctrl": 0.3125})
+    assert ".include /x/h.spice" in text and ".include /x/c.spice" in text
+    assert ".param band=7 vctrl=0.3125" in text
+    assert "tstop=5n" in text
+
+
+def test_fill_rejects_unknown_and_repeated_names():
+    with pytest.raises(MeasureError, match="no single .param gain"):
+        measure.fill(CASES / "measure_deck.sp", {}, {"gain": 3})
+    with pytest.raises(MeasureError, match="no single .param tstep"):
+        measure.fill(CASES / "measure_deck.sp", {}, {"tstep": 1e-12})
+    with pytest.raises(MeasureError, match="drive.sp"):
+        measure.fill(CASES / "measure_deck.sp", {"drive.sp": "/x/d.sp"}, {})
+
+
+def test_every_testbench_names_its_parameters_once():
+    header, cells = "/h.spice", "/c.spice"
+    for name, params in {
+        "vco": {"band": 3, "vctrl": 0.3, "tstep": 1e-11, "tstop": 5e-9},
+        "pump": {"icp": 10, "trim": 16, "vlow": 0.2, "vhigh": 0.45},
+        "pfd": {"icp": 10, "trim": 16, "vctrl": 0.32},
+        "div": {"fvco": 7e8, "modulus": 16, "trel": 5e-10, "tstop": 2e-8},
+        "bias": {"ten": 2e-7, "tstop": 4e-6},
+        "isf": dict({"band": 22, "vctrl": 0.3, "q": 2e-14}, **{f"kick{k}": 1e-9 * k for k in range(20)}),
+        "vconoise": {"band": 22, "vctrl": 0.3, "vp1": 0.1, "vn4": 0.6},
+        "dtcnoise": {"gain": 150, "vramp": 0.35},
+    }.items():
+        template = ROOT / "bench" / f"tb_model_{name}.sp"
+        includes = {"header.spice": header, "cells.spice": cells}
+        if ".include drive.sp" in template.read_text():
+            includes["drive.sp"] = "/d.sp"
+        text = measure.fill(template, includes, params)
+        assert text.splitlines()[0].startswith("coot-pointer")
+        assert f".include {header}" in text
+
+
+def test_pfd_testbench_sweeps_the_bench_skews():
+    text = (ROOT / "bench" / "tb_model_pfd.sp").read_text()
+    skews = [measure.PFD_SKEWS[k] for k in range(len(measure.PFD_SKEWS))]
+    for k, skew in enumerate(skews, measure.PFD_ALIGNED):
+        value = f"{skew * 1e12:g}p" if skew else "0"
+        assert f"skew{k}={value}" in text
+    assert f"skew{measure.PFD_ALIGNED + len(skews)}=" not in text
+
+
+# ---- waveforms -------------------------------------------------------------------------------------
+
+def square(period, duty, cycles, high=1.0, step=None):
+    """A sampled square wave with straight edges of one step."""
+    step = step or period / 100
+    times, values = [], []
+    t = 0.0
+    while t <= cycles * period + 1e-18:
+        times.append(t)
+        values.append(high if (t % period) < duty * period else 0.0)
+        t = round(t + step, 15)
+    return times, values
+
+
+def test_average_over_one_cycle():
+    # 1 mA for a quarter of a 4 ns cycle: 0.25 mA on average, whatever cycle is taken
+    times, values = square(4e-9, 0.25, 3, high=1e-3, step=1e-12)
+    assert measure.mean_between(times, values, 4e-9, 8e-9) == pytest.approx(0.25e-3, rel=2e-3)
+    assert measure.mean_between(times, values, 5e-9, 9e-9) == pytest.approx(0.25e-3, rel=2e-3)
+    with pytest.raises(ValueError, match="outside"):
+        measure.mean_between(times, values, 10e-9, 14e-9)
+    with pytest.raises(ValueError, match="empty"):
+        measure.mean_between(times, values, 5e-9, 5e-9)
+
+
+def test_frequency_from_edges():
+    edges = [k * 1.25e-9 for k in range(6)]
+    assert measure.frequency(edges) == pytest.approx(800e6)
+    with pytest.raises(MeasureError, match="needed"):
+        measure.frequency(edges[:3])
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.frequency([0, 1e-9, 2e-9, 3.2e-9])
+
+
+def test_line_fit_and_gain_from_two_frequencies():
+    slope, intercept = measure.line_fit([0.20, 0.45], [600e6, 800e6])
+    assert slope == pytest.approx(800e6)
+    assert intercept == pytest.approx(440e6)
+    with pytest.raises(MeasureError):
+        measure.line_fit([0.3, 0.3], [1.0, 2.0])
+
+
+# ---- bands -------------------------------------------------------------------------------------
+
+def ring(band, vctrl=0.32):
+    return 400e6 * (1 + band / 27) * (1 + 0.6 * (vctrl - 0.32))
+
+
+def test_band_search_picks_the_highest_band_below_the_target():
+    target = ring(13.4)
+    band, visited = measure.band_search(ring, target)
+    assert band == 13
+    assert [code for code, _ in visited] == [16, 8, 12, 14, 13]
+    assert ring(band) < target <= ring(band + 1)
+    assert measure.band_search(ring, ring(0) * 0.9)[0] == 0
+    assert measure.band_search(ring, ring(40))[0] == 31
+
+
+def test_band_table_gain_and_interpolation():
+    points = {
+        10: {0.20: 500e6, 0.32: 560e6, 0.45: 625e6},
+        20: {0.32: 760e6, 0.45: 850e6},
+        30: {0.32: 960e6},
+    }
+    f0, kv, f0_measured, kv_measured = measure.band_table(points, 0.32)
+    assert kv[10] == pytest.approx(65e6 / 0.13)
+    assert kv[20] == pytest.approx(90e6 / 0.13)
+    assert f0[15] == pytest.approx(660e6)
+    assert f0[0] == pytest.approx(360e6)
+    # band 15 takes the KV/F0 ratio halfway between bands 10 and 20, band 30 that of band 20
+    assert kv[15] == pytest.approx((kv[10] / 560e6 + kv[20] / 760e6) / 2 * 660e6)
+    assert kv[30] == pytest.approx(kv[20] / 760e6 * 960e6)
+    assert f0_measured[30] and not kv_measured[30] and kv_measured[10]
+    assert len(f0) == len(kv) == 32
+
+
+def test_band_table_needs_enough_points():
+    with pytest.raises(MeasureError, match="two needed"):
+        measure.band_table({4: {0.32: 5e8, 0.45: 6e8}}, 0.32)
+    with pytest.raises(MeasureError, match="and above"):
+        measure.band_table({4: {0.32: 5e8, 0.2: 4e8}, 5: {0.32: 5.1e8}}, 0.32)
+
+
+def test_local_gain_takes_the_segment_of_the_lock_voltage():
+    points = [(0.45, 800e6), (0.20, 650e6), (0.32, 700e6)]
+    assert measure.local_gain(points, 0.25) == pytest.approx(50e6 / 0.12)
+    assert measure.local_gain(points, 0.40) == pytest.approx(100e6 / 0.13)
+    assert measure.local_gain(points, 0.50) == pytest.approx(100e6 / 0.13)
+
+
+def test_lock_vctrl_on_the_band_line():
+    points = [(0.45, 800e6), (0.20, 600e6), (0.32, 700e6)]
+    assert measure.lock_vctrl(points, 650e6) == pytest.approx(0.26)
+    assert measure.lock_vctrl(points, 760e6) == pytest.approx(0.32 + 0.13 * 0.6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.lock_vctrl([(0.2, 700e6), (0.45, 600e6)], 650e6)
+
+
+# ---- pump and PFD ------------------------------------------------------------------------------------
+
+def pump_values(**changes):
+    found = {"vpre_v": 0.32, "vdd_v": 0.7, "r1_ohm": 2500, "c1_f": 390e-12, "c2_f": 26e-12,
+             "idn_code0": 10e-6, "idn_code31": 320e-6, "iup_trim15": 109e-6, "iup_trim17": 111e-6,
+             "iup_low": 110e-6, "idn_low": 110e-6, "iup_mid": 110e-6, "idn_mid": 110e-6,
+             "iup_high": 110e-6, "idn_high": 110e-6}
+    found.update(changes)
+    return found
+
+
+def test_pump_steps():
+    figures = measure.pump_figures(pump_values())
+    assert figures["ICP_STEP"] == pytest.approx(10e-6)
+    assert figures["TRIM_STEP"] == pytest.approx(1e-6)
+    assert figures["CP_MISMATCH"] == 0
+
+
+@pytest.mark.parametrize("low, high", [(1.01, 0.97), (0.97, 1.01)])
+def test_pump_mismatch_worst_keeps_its_sign(low, high):
+    figures = measure.pump_figures(pump_values(iup_low=110e-6 * low, iup_high=110e-6 * high))
+    expected = (0.97 - 1) / ((0.97 + 1) / 2)
+    assert figures["CP_MISMATCH"] == pytest.approx(expected)
+
+
+def test_pump_rejects_dead_or_reversed_currents():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.pump_figures(pump_values(idn_mid=0.0))
+    with pytest.raises(MeasureError, match="positive"):
+        measure.pump_figures(pump_values(idn_code31=5e-6))
+
+
+def test_threshold_in_any_order():
+    settings = [-2, -1, 0, 1, 2]
+    assert measure.threshold(settings, [False, False, False, True, True]) == 0.5
+    assert measure.threshold(settings[::-1], [True, True, False, False, False]) == 0.5
+    with pytest.raises(ValueError, match="no flip"):
+        measure.threshold(settings, [True] * 5)
+    with pytest.raises(ValueError, match="not monotonic"):
+        measure.threshold(settings, [False, True, False, True, True])
+
+
+def test_zero_crossing_between_the_points_either_side():
+    assert measure.zero_crossing([-8, -4, 0, 4], [-2.0, 2.0, 6.0, 10.0]) == pytest.approx(-6)
+    assert measure.zero_crossing([4, 0, -4, -8], [10.0, 6.0, 2.0, -2.0]) == pytest.approx(-6)
+    with pytest.raises(MeasureError, match="no sign change"):
+        measure.zero_crossing([0, 1], [1.0, 2.0])
+
+
+def pfd_trace(reset, lead_flip, balance, vdd=0.7, step=1e-12):
+    """A skew sweep as the PFD deck records it: up, dn and lead, and a pump current whose charge
+    is zero at the balance skew and 0.1 fC a picosecond."""
+    skews = measure.PFD_SKEWS
+    aligned = measure.PFD_ALIGNED
+    start, cycle = measure.PFD_START, measure.PFD_CYCLE
+    plan = [0.0] * aligned + list(skews)
+    stop = start + len(plan) * cycle
+    count = int(round(stop / step)) + 1
+    columns = {name: [0.0] * count for name in ("time", "refd", "div", "up", "dn", "lead", "ic")}
+    pulse = 100e-12
+    lead = vdd
+    for k, skew in enumerate(plan):
+        ref = start + k * cycle
+        div = ref + skew
+        charge = 1e-16 * (skew - balance) / 1e-12
+        if k >= aligned:
+            lead = vdd if skew > lead_flip else 0.0
+        last = count if k == len(plan) - 1 else int(round((ref + cycle - 0.2e-9) / step))
+        for index in range(int(round((ref - 0.2e-9) / step)), last):
+            t = index * step
+            columns["refd"][index] = vdd if ref <= t < ref + cycle / 2 else 0.0
+            columns["div"][index] = vdd if div <= t < div + cycle / 2 else 0.0
+            columns["up"][index] = vdd if ref <= t < max(ref, div) + reset else 0.0
+            columns["dn"][index] = vdd if div <= t < max(ref, div) + reset else 0.0
+            columns["ic"][index] = charge / pulse if ref <= t < ref + pulse else 0.0
+            columns["lead"][index] = lead if t >= ref + 0.3e-9 else columns["lead"][index - 1]
+    columns["time"] = [index * step for index in range(count)]
+    return columns
+
+
+def test_pfd_figures_from_a_known_sweep():
+    table = pfd_trace(reset=90e-12, lead_flip=0.7e-12, balance=-5e-12)
+    figures = measure.pfd_figures(table, 0.7)
+    assert figures["PFD_RESET"] == pytest.approx(90e-12, abs=2e-12)
+    assert figures["ARBITER_OFFSET"] == pytest.approx(0.75e-12)
+    assert figures["BALANCE_OFFSET"] == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_pfd_figures_catch_swapped_pump_outputs():
+    table = pfd_trace(reset=90e-12, lead_flip=0.0, balance=-5e-12)
+    table["ic"] = [-value for value in table["ic"]]
+    with pytest.raises(MeasureError, match="swapped"):
+        measure.pfd_figures(table, 0.7)
+
+
+def test_overlap_widths():
+    times, up = square(2e-9, 0.1, 2.5, high=0.7, step=1e-12)
+    dn = [0.0] * len(times)
+    for index, t in enumerate(times):
+        dn[index] = 0.7 if (t % 2e-9) >= 0.05e-9 and (t % 2e-9) < 0.2e-9 else 0.0
+    assert measure.overlap_widths(times, up, dn, 0.35) == pytest.approx([0.15e-9, 0.15e-9], abs=2e-12)
+
+
+# ---- divider and bias -------------------------------------------------------------------------------------
+
+def test_delay_after_takes_the_latest_input():
+    inputs = [k * 1.35e-9 for k in range(40)]
+    outputs = [1.35e-9 + 0.12e-9, 17 * 1.35e-9 + 0.125e-9]
+    assert measure.delay_after(inputs, outputs) == pytest.approx([0.12e-9, 0.125e-9])
+    with pytest.raises(ValueError, match="no input edge"):
+        measure.delay_after([1e-9], [0.5e-9])
+    with pytest.raises(ValueError, match="no output edges"):
+        measure.delay_after(inputs, [])
+
+
+def test_settle_time():
+    times = [k * 1e-8 for k in range(401)]
+    # a first-order rise with a 0.5 us time constant from 0.2 us: 2 % after 4 time constants
+    values = [0.0 if t < 0.2e-6 else 10e-6 * (1 - math.exp(-(t - 0.2e-6) / 0.5e-6)) for t in times]
+    values[-1] = values[-2]
+    final = values[-1]
+    expected = -0.5e-6 * math.log(1 - (final * 0.98) / 10e-6)
+    assert measure.settle_time(times, values, 0.2e-6, 0.02) == pytest.approx(expected, abs=2e-8)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.settle_time(times, [0.0] * len(times), 0.0, 0.02)
+
+
+# ---- DTC -------------------------------------------------------------------------------------------
+
+def test_trim_from_the_line_model():
+    a, b = 15e-12, 7.5e-9
+
+    def cell(gain):
+        return a + b / (300 - gain)
+
+    points = {120: cell(120), 152: cell(152)}
+    assert measure.line_model(points) == pytest.approx((a, b))
+    assert measure.trim_gain(points, cell(137.3)) == 137
+    table, at_zero, slope = measure.cell_table({**points, 137: cell(137)}, 137)
+    assert table[137] == pytest.approx(cell(137))
+    assert table[0] == pytest.approx(cell(0))
+    assert slope == pytest.approx(b / (300 - 137) ** 2)
+    assert at_zero == pytest.approx(table[137] - 137 * slope)
+    with pytest.raises(MeasureError, match="lengthen"):
+        measure.line_model({120: cell(152), 152: cell(120)})
+    with pytest.raises(MeasureError, match="no gain code"):
+        measure.trim_gain(points, 10e-12)
+
+
+def dtc_record(cell, errors, fine, tap, last=None):
+    """Edge times after a reference edge: taps with errors, the pointer 40 ps behind its tap and the
+    fine stage after it. Cell 16 runs to last."""
+    taps = {f"tap{k}": 0.1e-9 + k * cell + errors[k] for k in range(16)}
+    taps["tap16"] = taps["tap15"] + (last or cell)
+    fin = taps[f"tap{tap}"] + 40e-12
+    return dict(taps, fin=fin, out=fin + fine)
+
+
+def test_dtc_transfer_known_answer():
+    cell = 85e-12
+    errors = [0.0, 0.3e-12, -0.2e-12] + [0.0] * 13
+    first = dtc_record(cell, errors, 20e-12, 0, last=78e-12)
+    fine_full = 1.012 * cell
+    second = dtc_record(cell, errors, 20e-12 + fine_full * 31 / 32, 15, last=78e-12)
+    result = measure.dtc_transfer(first, second)
+    # the short cell 16 stays out of the mean cell
+    assert result["cell"] == pytest.approx(cell)
+    assert result["line"] == pytest.approx(15 * cell + 78e-12)
+    assert result["tap_err"][1] == pytest.approx(0.3e-12)
+    assert result["tap_err"][2] == pytest.approx(-0.2e-12)
+    assert result["tap_err"][15] == pytest.approx(0.0, abs=1e-18)
+    assert result["fine_ratio"] == pytest.approx(1.012)
+    assert result["offset"] == pytest.approx(first["out"])
+    assert result["range"] == pytest.approx(15 * cell + fine_full * 31 / 32)
+
+
+def test_dtc_transfer_rejects_swapped_taps_and_missing_nodes():
+    first = dtc_record(85e-12, [0.0] * 16, 20e-12, 0)
+    second = dtc_record(85e-12, [0.0] * 16, 100e-12, 15)
+    swapped = dict(first, tap3=first["tap4"], tap4=first["tap3"])
+    with pytest.raises(MeasureError, match="taps"):
+        measure.dtc_transfer(swapped, second)
+    with pytest.raises(MeasureError, match="fin"):
+        measure.dtc_transfer({k: v for k, v in first.items() if k != "fin"}, second)
+    with pytest.raises(MeasureError, match="full scale"):
+        measure.dtc_transfer(second, first)
+
+
+# ---- impulse sensitivity --------------------------------------------------------------------------------
+
+def test_kick_shifts_known_answer():
+    period = 1.356e-9
+    kicks = measure.kick_times(period)
+    shifts = [((-1) ** k) * (0.5 + 0.1 * k) * 1e-12 for k in range(len(kicks))]
+    edges = []
+    delay = 0.0
+    for n in range(int(kicks[-1] / period) + 4):
+        t = 0.3e-9 + n * period
+        delay = sum(shift for kick, shift in zip(kicks, shifts) if kick < t - 0.4 * period)
+        edges.append(t + delay)
+    measured, found = measure.kick_shifts([e for e in edges if e > 2 * period], kicks,
+                                          measure.KICK_SETTLE * period)
+    assert measured == pytest.approx(period, rel=1e-9)
+    assert found == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kicks_too_close_fail():
+    with pytest.raises(MeasureError, match="too close"):
+        measure.kick_shifts([k * 1e-9 for k in range(20)], [5.1e-9, 5.2e-9], 1.5e-9)
+    with pytest.raises(MeasureError, match="increase"):
+        measure.kick_shifts([k * 1e-9 for k in range(20)], [6e-9, 5e-9], 1e-9)
+
+
+def test_kick_phases_and_rms():
+    period = 1e-9
+    kicks = measure.kick_times(period, kicks=4, spacing=3, first=5)
+    reference = [0.1e-9 + k * period for k in range(30)]
+    phases = measure.kick_phases(kicks, reference, period)
+    assert phases == pytest.approx([0.9, 0.15, 0.4, 0.65])
+    assert measure.isf_rms([0.0, 0.25, 0.5, 0.75], [2.0, -2.0, 2.0, -2.0]) == pytest.approx(2.0)
+    assert measure.isf_rms([0.0, 0.5], [0.0, 2.0]) == pytest.approx(math.sqrt(2.0))
+
+
+def test_read_noise_squares_the_density(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" 1.0e3 2.0e-10\n 1.0e6 4.0e-11\n")
+    frequencies, densities = measure.read_noise(path)
+    assert frequencies == [1e3, 1e6]
+    assert densities == pytest.approx([4e-20, 1.6e-21])
+    path.write_text(" 1.0e3 garbled\n")
+    with pytest.raises(spicerun.SpiceError, match="unreadable"):
+        measure.read_noise(path)
+    with pytest.raises(spicerun.SpiceError, match="not written"):
+        measure.read_noise(tmp_path / "missing.txt")
+
+
+# ---- power bench -------------------------------------------------------------------------------------
+
+def test_accumulator_carries():
+    steps = power.accumulate(3 << 18, 4)
+    assert steps == [(3 << 18, 0), (2 << 18, 1), (1 << 18, 1), (0, 1)]
+    with pytest.raises(ValueError):
+        power.accumulate(1 << 20, 1)
+
+
+def test_schedule_orders_the_edges():
+    period = 1.3563e-9
+    plan = power.schedule(4.18e-9, period)
+    assert plan["trel"] == pytest.approx(4.18e-9 - power.RELEASE_LEAD)
+    assert plan["code_first"] == 511 - (power.F >> 11)
+    assert plan["code_next"] == 511 - ((2 * power.F) >> 11)
+    assert plan["modulus_first"] == power.N
+    assert plan["div_next"] == pytest.approx(4.18e-9 + power.DIV_DELAY + power.N * period)
+    assert plan["trel"] < plan["tfall"] < plan["ref_next"] < plan["tcode"]
+    assert plan["div_next"] < plan["tmodulus"]
+    start, stop = plan["window"]
+    assert stop - start == pytest.approx(power.T_REF)
+    assert start < plan["ref_next"] < stop
+    # the delayed reference meets the divider edge
+    delay = power.DTC_OFFSET + plan["code_first"] * power.T_VCO / 512
+    assert plan["ref_next"] + delay == pytest.approx(plan["div_next"])
+    assert plan["ref_next"] - plan["tfall"] == pytest.approx(power.T_REF / 2)
+    with pytest.raises(ValueError, match="before the first divider edge"):
+        power.schedule(30e-9, period, n=10)
+
+
+def test_start_figures():
+    times = [k * 1e-12 for k in range(6001)]
+    outp = [0.7 if (t % 1.35e-9) < 0.675e-9 else 0.0 for t in times]
+    last, period = power.start_figures({"time": times, "outp": outp}, 0.7)
+    assert last == pytest.approx(4 * 1.35e-9, abs=1e-12)
+    assert period == pytest.approx(1.35e-9, abs=1e-12)
+    with pytest.raises(MeasureError, match="3 needed"):
+        power.start_figures({"time": times[:3000], "outp": outp[:3000]}, 0.7)
+
+
+def test_lock_voltage():
+    assert power.lock_voltage([(0.28, 700e6), (0.34, 760e6)], 737.28e6) == pytest.approx(0.31728)
+    with pytest.raises(MeasureError, match="outside"):
+        power.lock_voltage([(0.28, 700e6), (0.34, 760e6)], 900e6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        power.lock_voltage([(0.28, 760e6), (0.34, 700e6)], 737.28e6)
+
+
+def test_block_power_over_one_cycle():
+    times, pulses = square(38.46e-9, 0.1, 3, high=2e-3, step=10e-12)
+    table = {"time": times}
+    for block in power.BLOCKS:
+        table[f"i_{block}"] = [1e-3] * len(times)
+    table["i_vco"] = [12e-3 + value for value in pulses]
+    found = power.block_power(table, (38.46e-9, 2 * 38.46e-9), 0.7)
+    assert found["vco"] == pytest.approx(0.7 * 12.2e-3, rel=1e-3)
+    assert found["bias"] == pytest.approx(0.7e-3)
+    del table["i_dtc"]
+    with pytest.raises(MeasureError, match="dtc"):
+        power.block_power(table, (38.46e-9, 2 * 38.46e-9), 0.7)

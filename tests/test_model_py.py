@@ -1,0 +1,491 @@
+import importlib.util
+import json
+import math
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+# Other tests put bench/ first on the path, where the model bench's script would shadow the package.
+sys.path.insert(0, str(ROOT))
+if "model" in sys.modules and not hasattr(sys.modules["model"], "__path__"):
+    del sys.modules["model"]
+
+from model import budget, loop, spur  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MEASURED = CASES / "model_py_measured.json"
+
+
+def measured():
+    return json.loads(MEASURED.read_text())
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+# loop: second order, closed forms
+
+def second_order(icp=100e-6, kv=500e6, n=28.0, r1=2.5e3, c1=390e-12):
+    # C2 a million times below C1 leaves the pole far above the reference
+    return loop.Loop(icp=icp, r1=r1, c1=c1, c2=c1 * 1e-6, kv=kv, n=n, sampling="none")
+
+
+def test_second_order_crossover_margin_and_bandwidth():
+    model = second_order()
+    k = model.icp * model.kv / (model.n * model.c1)
+    tau = model.r1 * model.c1
+    wc = math.sqrt((k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * k**2)) / 2)
+    assert model.crossover() == pytest.approx(wc / (2 * math.pi), rel=1e-4)
+    assert model.phase_margin() == pytest.approx(math.degrees(math.atan(wc * tau)), abs=0.01)
+
+    wn = math.sqrt(k)
+    zeta = tau * wn / 2
+    a = 1 + 2 * zeta**2
+    w3db = wn * math.sqrt(a + math.sqrt(a**2 + 1))
+    assert model.bandwidth() == pytest.approx(w3db / (2 * math.pi), rel=1e-3)
+
+
+def test_pump_current_doubles_crossover_term():
+    low, high = second_order(icp=50e-6), second_order(icp=100e-6)
+    assert high.crossover() > 1.5 * low.crossover()
+
+
+def test_third_order_peak_margin():
+    c1, c2, r1, kv, n = 390e-12, 26e-12, 2.5e3, 790e6, 28.357
+    tau_zero, tau_pole = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    w = 1 / math.sqrt(tau_zero * tau_pole)
+    b = 1 + c1 / c2
+    # |Z(jw)| = sqrt(b) / (w (C1 + C2)) at the geometric mean of zero and pole
+    icp = w**2 * n * (c1 + c2) / (kv * math.sqrt(b))
+    model = loop.Loop(icp=icp, r1=r1, c1=c1, c2=c2, kv=kv, n=n, sampling="none")
+    assert model.crossover() == pytest.approx(w / (2 * math.pi), rel=1e-6)
+    expected = math.degrees(math.atan(math.sqrt(b)) - math.atan(1 / math.sqrt(b)))
+    assert model.phase_margin() == pytest.approx(expected, abs=1e-6)
+
+    # half a reference period of delay takes w T / 2 off the margin and leaves the crossover
+    delayed = loop.Loop(icp=icp, r1=r1, c1=c1, c2=c2, kv=kv, n=n, sampling="delay")
+    assert delayed.crossover() == pytest.approx(model.crossover(), rel=1e-9)
+    assert delayed.phase_margin() == pytest.approx(expected - math.degrees(w / (2 * 26e6)), abs=1e-6)
+
+    # the hold has the same phase and a sinc magnitude below one
+    held = loop.Loop(icp=icp, r1=r1, c1=c1, c2=c2, kv=kv, n=n, sampling="zoh")
+    assert held.crossover() < model.crossover()
+    assert abs(held.sampling_factor(1e6)) == pytest.approx(abs(np.sinc(1e6 / 26e6)), rel=1e-9)
+
+
+def test_loop_rejects_bad_values():
+    with pytest.raises(ValueError, match="r1"):
+        loop.Loop(icp=1e-4, r1=-1, c1=1e-10, c2=1e-11, kv=5e8, n=28)
+    with pytest.raises(ValueError, match="kv"):
+        loop.Loop(icp=1e-4, r1=1e3, c1=1e-10, c2=1e-11, kv=float("nan"), n=28)
+    with pytest.raises(ValueError, match="sampling"):
+        loop.Loop(icp=1e-4, r1=1e3, c1=1e-10, c2=1e-11, kv=5e8, n=28, sampling="hold")
+
+
+# loop: bands and the worst over them
+
+def two_band_params(kv_low, kv_high):
+    params = measured()
+    params["BAND_F0"] = [None] * 32
+    params["BAND_KV"] = [None] * 32
+    # bands 3 and 4 both cover 737.28 MHz, and nothing else covers any channel
+    params["BAND_F0"][3], params["BAND_KV"][3] = 730e6, kv_low
+    params["BAND_F0"][4], params["BAND_KV"][4] = 745e6, kv_high
+    return params
+
+
+def test_selectable_bands_and_edges():
+    params = two_band_params(600e6, 900e6)
+    # 730 and 745 MHz at 0.32 V bracket the channel
+    assert loop.selectable_bands(params, 737.28e6) == [3, 4]
+    # above both, only the upper one is a candidate, and it must reach: 745 + 900 * 0.13 = 862 MHz
+    assert loop.selectable_bands(params, 861.9e6) == [4]
+    assert loop.selectable_bands(params, 862.1e6) == []
+    # below both, the lower one reaches down to 730 - 600 * 0.12 = 658 MHz
+    assert loop.selectable_bands(params, 658.1e6) == [3]
+    assert loop.selectable_bands(params, 491.52e6) == []
+    # band 3 locks at 0.332 V, band 4 at 0.312 V: band 4 is nearer 0.32 V
+    assert loop.search_band(params, 737.28e6) == 4
+    # a third band between them takes the bracket's place
+    params["BAND_F0"][5], params["BAND_KV"][5] = 736e6, 700e6
+    assert loop.selectable_bands(params, 737.28e6) == [4, 5]
+
+
+@pytest.mark.parametrize("order", ["gain in the lower band", "gain in the upper band"])
+def test_worst_over_bands_in_both_orders(order):
+    kv_low, kv_high = (500e6, 900e6) if order == "gain in the lower band" else (900e6, 500e6)
+    params = two_band_params(kv_low, kv_high)
+    rows = loop.corner_rows(params, 5, channels={737.28e6: (28, 374261)})
+    by_band = {case["band"]: case for case in rows["cases"]}
+    fast_band = 3 if kv_low > kv_high else 4
+    slow_band = 4 if fast_band == 3 else 3
+    assert rows["bw_max_case"]["band"] == fast_band
+    assert rows["bw_min_case"]["band"] == slow_band
+    assert rows["bw_max_mhz"] == pytest.approx(by_band[fast_band]["bandwidth_hz"] / 1e6)
+    assert rows["bw_min_mhz"] == pytest.approx(by_band[slow_band]["bandwidth_hz"] / 1e6)
+    assert rows["bw_min_mhz"] < rows["bw_max_mhz"]
+    assert rows["pm_min_deg"] == pytest.approx(min(case["phase_margin_deg"] for case in rows["cases"]))
+
+
+def test_corner_rows_from_the_case():
+    rows = loop.corner_rows(measured(), loop.ICP_CODES)
+    assert 0.6 < rows["bw_min_mhz"] <= rows["bw_max_mhz"] < 1.6
+    assert rows["pm_min_deg"] > 45
+    # pump current is (code + 1) steps
+    assert loop.pump_current(measured(), 5) == pytest.approx(60e-6)
+
+
+def test_garbled_or_missing_loop_figures_fail():
+    params = measured()
+    del params["R1"]
+    with pytest.raises(ValueError, match="R1 is missing"):
+        loop.corner_rows(params, 5)
+    params = measured()
+    params["BAND_KV"][21] = "fast"
+    with pytest.raises(ValueError):
+        loop.corner_rows(params, 5)
+    params = measured()
+    params["C1"] = "390p"
+    with pytest.raises(ValueError, match="C1"):
+        loop.corner_rows(params, 5)
+    with pytest.raises(ValueError, match="no measured band covers"):
+        loop.corner_rows(two_band_params(600e6, 900e6), 5)
+    with pytest.raises(ValueError, match="Icp code"):
+        loop.pump_current(measured(), 32)
+
+
+# budget: the cell-noise accumulation law
+
+def test_accumulation_law_hand_case():
+    # F = fc / (j f + fc) at f = fc is (1 - j) / 2: |F|^2 = 1/2, Re F = 1/2, so cell 8 of 16
+    # carries 8 (16 + 8 (1/2 - 1)) / 16 = 6 cells' noise
+    correction = budget.first_order_correction(1e6, 1e6)
+    assert correction == pytest.approx(0.5 - 0.5j)
+    assert budget.cell_noise_factor(8, 16, correction) == pytest.approx(6.0)
+    assert budget.tap_density(8, 16, 2.0, 3.0, correction) == pytest.approx(2.0 + 18.0)
+
+
+@pytest.mark.parametrize("tap", [1, 5, 16])
+def test_accumulation_law_in_and_out_of_band(tap):
+    # in band the loop removes (Nc - i) / Nc of it, out of band none
+    assert budget.cell_noise_factor(tap, 16, 1.0) == pytest.approx(tap * (16 - tap) / 16)
+    assert budget.cell_noise_factor(tap, 16, 0.0) == pytest.approx(tap)
+
+
+def test_accumulation_law_against_its_sum():
+    # the law is the sum over independent cells of |1[k <= i] - i F / Nc|^2
+    cells = 16
+    for f in (1e4, 3e5, 2e6):
+        correction = complex(budget.first_order_correction(f, 5e5))
+        for tap in range(cells + 1):
+            direct = sum(abs((1 if k <= tap else 0) - tap * correction / cells) ** 2 for k in range(1, cells + 1))
+            assert budget.cell_noise_factor(tap, cells, correction) == pytest.approx(direct, rel=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        budget.cell_noise_factor(17, 16)
+
+
+def test_open_line_mean_over_taps():
+    # open line: taps 1 to 16 weigh 8.5 cells on average, and the fine stage one more
+    assert budget.dtc_line_density(1.0) == pytest.approx(9.5)
+
+
+# budget: sources
+
+def test_vco_density_known_answer():
+    noise = measured()["noise"]
+    count = 16
+    noise["isf_phase"] = [k / count for k in range(count)]
+    noise["isf"] = [2e3] * count
+    noise["vco_node"] = [[1e-23] * len(noise["frequencies"]) for _ in range(count)]
+    f = np.array([1e5, 1e6])
+    f0 = 1 / noise["vco_period"]
+    # eight nodes, each (f0 / f)^2 isf^2 S_i
+    expected = 8 * (f0 / f) ** 2 * 4e6 * 1e-23
+    assert budget.vco_density(noise, f) == pytest.approx(expected, rel=1e-9)
+
+
+def test_white_time_noise_known_answer():
+    # 1 ps rms a cycle spread over 13 MHz, all of it passed: (2 pi f0 1 ps)^2 in phase
+    density = budget.white_time_density(1e-12, 26e6)
+    f = np.linspace(1.0, 13e6, 10001)
+    assert budget.jitter_from_density(f, np.full_like(f, density) * (2 * math.pi * 737.28e6) ** 2, 737.28e6) == \
+        pytest.approx(1e-12, rel=1e-6)
+
+
+def test_budget_rows_and_total():
+    result = budget.budget(measured(), 5)
+    names = [name for name, _, _ in result["rows"]]
+    for name in ("VCO (ring devices, impulse sensitivity)", "loop filter resistor", "PFD and pump",
+                 "DTC cells and fine stage", "DTC quantisation, mismatch and LMS dither", "reference crystal",
+                 "DTC bias current", "divider, retime and bias", "post-divider and buffer"):
+        assert name in names
+    total = math.sqrt(sum(sigma**2 for _, sigma, _ in result["rows"]))
+    assert result["total_s"] == pytest.approx(total)
+    allocated = dict((name, sigma) for name, sigma, _ in result["rows"])
+    assert allocated["post-divider and buffer"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert "estimate" in budget.table(result)
+
+
+def test_budget_missing_or_garbled_noise_fails():
+    params = measured()
+    del params["noise"]["isf"]
+    with pytest.raises(ValueError, match="noise isf is missing"):
+        budget.budget(params, 5)
+    params = measured()
+    params["noise"]["cp_on"][2] = -1e-24
+    with pytest.raises(ValueError, match="cp_on"):
+        budget.budget(params, 5)
+    params = measured()
+    params["noise"]["vco_node"] = params["noise"]["vco_node"][:3]
+    with pytest.raises(ValueError, match="vco_node"):
+        budget.budget(params, 5)
+    with pytest.raises(FileNotFoundError):
+        budget.load_measured(CASES / "model_py_absent.json")
+
+
+def test_budget_command_prints_jitter(capsys):
+    assert budget.main([str(MEASURED)]) == 0
+    out = capsys.readouterr().out
+    assert "jitter_ps = " in out and "estimate" in out
+
+
+# spurs
+
+N_CYCLES = 65536
+F_VCO = 737.28e6
+
+
+def sine(frequency, amplitude, phase=0.0, cycles=N_CYCLES):
+    n = np.arange(cycles)
+    return amplitude * np.sin(2 * math.pi * frequency * n / 26e6 + phase)
+
+
+@pytest.mark.parametrize("frequency", [1.2345e6, 26e6 * 2000 / N_CYCLES])
+def test_sine_gives_its_dbc_and_bin(frequency):
+    worst = spur.worst_spur(sine(frequency, 1e-12), F_VCO)
+    # 1 ps of time error at 737.28 MHz is beta = 4.63 mrad, a sideband of -52.70 dBc
+    assert worst["dbc"] == pytest.approx(20 * math.log10(math.pi * F_VCO * 1e-12), abs=0.01)
+    assert worst["dbc"] == pytest.approx(-52.70, abs=0.01)
+    assert worst["bin"] == round(frequency / (26e6 / N_CYCLES))
+    assert worst["frequency_hz"] == pytest.approx(frequency, abs=26e6 / N_CYCLES / 10)
+
+
+def test_sine_through_the_loop():
+    model = loop.Loop(icp=60e-6, r1=2.5e3, c1=390e-12, c2=26e-12, kv=790e6, n=28.357)
+    worst = spur.worst_spur(sine(3e6, 1e-12), F_VCO, model)
+    expected = 20 * math.log10(math.pi * F_VCO * abs(model.open_loop(3e6)) * 1e-12)
+    assert worst["dbc"] == pytest.approx(expected, abs=0.02)
+    as_input = spur.worst_spur(sine(3e6, 1e-12), F_VCO, model, referred="input")
+    assert as_input["dbc"] == pytest.approx(20 * math.log10(math.pi * F_VCO * abs(model.closed_loop(3e6)) * 1e-12),
+                                            abs=0.02)
+
+
+def test_line_at_half_the_reference():
+    worst = spur.worst_spur(0.5e-12 * (-1.0) ** np.arange(N_CYCLES), F_VCO)
+    assert worst["frequency_hz"] == pytest.approx(13e6)
+    assert worst["dbc"] == pytest.approx(20 * math.log10(math.pi * F_VCO * 0.5e-12), abs=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_of_two_lines_in_both_orders(swap):
+    big, small = 1e-12, 0.25e-12
+    first, second = (small, big) if swap else (big, small)
+    trace = sine(2e6, first) + sine(5e6, second, 1.0)
+    worst = spur.worst_spur(trace, F_VCO)
+    assert worst["frequency_hz"] == pytest.approx(5e6 if swap else 2e6, rel=1e-3)
+    assert worst["trace_amplitude"] == pytest.approx(big, rel=1e-3)
+
+
+def test_salomon_examples():
+    # Ph = 9 + 1/4 over 16 cells at 250 MHz: R = 16, a 148 ns period, 6.76 MHz
+    example = spur.salomon_fundamental(250e6, 4, Fraction(37, 4))
+    assert (example["Y"], example["R"]) == (4, 16)
+    assert example["f_spur_hz"] == pytest.approx(6.7568e6, rel=1e-4)
+    # Ph = 13 + 1/3: gcd(16, 40) = 8 groups, R = 2
+    assert spur.salomon_fundamental(250e6, 4, Fraction(40, 3))["R"] == 2
+
+
+@pytest.mark.parametrize("fraction, expected", [(4096, 26e6 / 256), (1 << 16, 26e6 / 16), (1 << 19, 13e6),
+                                                (1, 26e6 / (1 << 20)), (374261, 26e6 / (1 << 20))])
+def test_predicted_positions(fraction, expected):
+    # the code pattern of the 20-bit word repeats after 2^20 / gcd(F, 2^20) reference cycles
+    assert spur.predicted_fundamental(28, fraction)["f_spur_hz"] == pytest.approx(expected, rel=1e-12)
+    assert 26e6 / (1 << 20) * math.gcd(fraction, 1 << 20) == pytest.approx(expected)
+
+
+def test_position_check():
+    bin_hz = 26e6 / N_CYCLES
+    on_grid = spur.output_spurs(sine(101562.5, 1e-12) + sine(2 * 101562.5, 0.3e-12), F_VCO)
+    assert spur.check_positions(on_grid, 101562.5, bin_hz)["off_grid"] == []
+    off_grid = spur.output_spurs(sine(101562.5, 1e-12) + sine(150e3, 0.3e-12), F_VCO)
+    result = spur.check_positions(off_grid, 101562.5, bin_hz)
+    assert [round(line["frequency_hz"] / 1e3) for line in result["off_grid"]] == [150]
+    assert spur.check_positions(on_grid, 24.8, bin_hz) is None
+
+
+def test_trace_reading(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("# time_s error_s code gain vctrl_v\n1e-6 1.5e-12 100 150 0.33\n1.04e-6 -2e-12 90 150 0.331\n")
+    trace = spur.read_trace(path)
+    assert list(trace["error"]) == [1.5e-12, -2e-12]
+    assert list(trace["code"]) == [100, 90]
+    with pytest.raises(ValueError, match="not a number"):
+        spur.read_trace(CASES / "model_py_trace_garbled.txt")
+    with pytest.raises(ValueError, match="4 fields, expected 5"):
+        spur.read_trace(CASES / "model_py_trace_short_row.txt")
+    with pytest.raises(FileNotFoundError):
+        spur.read_trace(tmp_path / "absent.txt")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# time_s error_s code gain vctrl_v\n")
+    with pytest.raises(ValueError, match="no cycle"):
+        spur.read_trace(empty)
+    with pytest.raises(ValueError, match="too short"):
+        spur.worst_spur(np.zeros(10), F_VCO)
+
+
+# output wander from the divider edges
+
+def synthetic_run(n, fraction, wander, first_residue=123457, cycles=N_CYCLES, seed=1):
+    """Rows as the SV model writes them, for a VCO whose edges wander by the given sequence."""
+    word = 1 << 20
+    period = 1 / 26e6
+    vco_period = period / (n + fraction / word)
+    k = np.arange(cycles)
+    residue = (first_residue + k * fraction) % word
+    divider = 1e-6 + k * period - (residue - residue[0]) * vco_period / word + wander
+    error = np.random.default_rng(seed).normal(0, 3e-12, cycles)
+    return {"time": divider + error, "error": error, "code": 511 - (residue >> 11)}
+
+
+@pytest.mark.parametrize("fraction", [374261, 4096, 1 << 19])
+def test_output_deviation_recovers_the_wander(fraction):
+    wander = sine(200e3, 1e-12)
+    trace = synthetic_run(28, fraction, wander)
+    deviation = spur.output_deviation(trace, 28, fraction)
+    assert deviation == pytest.approx(wander - wander.mean(), abs=1e-18)
+    worst = spur.worst_spur(deviation, 26e6 * (28 + fraction / (1 << 20)))
+    assert worst["frequency_hz"] == pytest.approx(200e3, rel=1e-3)
+    assert worst["trace_amplitude"] == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_output_deviation_rejects_a_wrong_word_or_a_gap():
+    trace = synthetic_run(28, 374261, np.zeros(N_CYCLES))
+    with pytest.raises(ValueError, match="do not follow"):
+        spur.output_deviation(trace, 28, 374262)
+    garbled = dict(trace, code=trace["code"].copy())
+    garbled["code"][100] = (garbled["code"][100] + 7) % 512
+    with pytest.raises(ValueError, match="do not follow"):
+        spur.output_deviation(garbled, 28, 374261)
+    gap = {name: np.delete(values, 50) for name, values in trace.items()}
+    with pytest.raises(ValueError, match="skips or repeats"):
+        spur.output_deviation(gap, 28, 374261)
+    with pytest.raises(ValueError, match="no time column"):
+        spur.output_deviation({"error": trace["error"], "code": trace["code"]}, 28, 374261)
+
+
+# the model bench, with the block measurement and the SV model stood in for
+
+class StandIn:
+    """measure() and the SV model's lock() and spur() with fixed answers."""
+
+    LOCK_WORD = (28, 374261)
+
+    def __init__(self, fail_word=None, stray_word=None):
+        self.fail_word = fail_word
+        self.stray_word = stray_word
+
+    def measure(self, header, netlist, folder, corner):
+        return measured()
+
+    def lock(self, params, folder):
+        assert Path(params).is_file()
+        return {"lock_us": 41.0, "cpu_s": 1.0}
+
+    def spur(self, params, folder, n, fraction):
+        if (n, fraction) == self.fail_word:
+            raise RuntimeError("no lock within 150 us")
+        # each word wanders at its own predicted spur frequency where a 4096-cycle trace resolves it
+        line = spur.predicted_fundamental(n, fraction)["f_spur_hz"]
+        line = line if line >= 2 * 26e6 / 4096 and (n, fraction) != self.stray_word else 200e3
+        wander = sine(line, 1e-12 if (n, fraction) == (28, 4096) else 0.1e-12, cycles=4096)
+        trace = synthetic_run(n, fraction, wander, cycles=4096)
+        record = {"time_s": trace["time"], "error_s": trace["error"], "code": trace["code"]}
+        return {"record": record, "trace": None, "lock_us": 45.0 if fraction == 1 else 40.0, "band": 21,
+                "icp": 5, "gain": 150}
+
+
+def run_bench(monkeypatch, tmp_path, stand_in):
+    import model
+    bench = load_bench()
+    monkeypatch.setitem(sys.modules, "model.measure", stand_in)
+    monkeypatch.setitem(sys.modules, "model.sim", stand_in)
+    monkeypatch.setattr(model, "measure", stand_in, raising=False)
+    monkeypatch.setattr(model, "sim", stand_in, raising=False)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "none"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return bench.main()
+
+
+def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
+    assert run_bench(monkeypatch, tmp_path, StandIn()) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert set(figures) == {"jitter_ps", "spur_dbc", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us"}
+    # the 1 ps wander at F = 4096 is the worst line, and the slowest lock is the one at F = 1
+    assert float(figures["spur_dbc"]) == pytest.approx(20 * math.log10(math.pi * 26e6 * (28 + 4096 / (1 << 20)) * 1e-12),
+                                                       abs=0.01)
+    assert "30 of 30 on the grid" not in out and "1 of 1 on the grid" in out
+    assert float(figures["lock_us"]) == pytest.approx(45.0)
+    params = (tmp_path / "run" / "params.svh").read_text()
+    assert "localparam real R1 = 2.500000e+03;" in params
+    assert "real BAND_F0 [0:31] = '{" in params
+
+
+def test_bench_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
+    assert run_bench(monkeypatch, tmp_path, StandIn(fail_word=(28, 4096))) == 1
+    captured = capsys.readouterr()
+    assert "spur_dbc" not in captured.out and "lock_us" not in captured.out
+    assert "N = 28, F = 4096" in captured.err
+
+
+def test_bench_fails_on_a_line_off_the_predicted_grid(monkeypatch, tmp_path, capsys):
+    # 200 kHz is no multiple of the 1.625 MHz grid of F = 2^16, and the stand-in has no gain cycle
+    assert run_bench(monkeypatch, tmp_path, StandIn(stray_word=(28, 1 << 16))) == 1
+    assert "spur positions at N = 28, F = 65536" in capsys.readouterr().err
+
+
+def test_params_file_needs_every_figure():
+    bench = load_bench()
+    figures = measured()
+    del figures["DTC_OFFSET"]
+    with pytest.raises(bench.BenchError, match="DTC_OFFSET"):
+        bench.params_text(figures, "tt")
+    figures = measured()
+    figures["DTC_TAP_ERR"] = [0.0] * 15
+    with pytest.raises(bench.BenchError, match="DTC_TAP_ERR"):
+        bench.params_text(figures, "tt")
+
+
+def test_budget_from_a_run_folder(tmp_path, capsys):
+    (tmp_path / "measured.json").write_text(MEASURED.read_text())
+    (tmp_path / "runs.json").write_text(json.dumps({"737.28": {"band": 22, "icp": 7}}))
+    (tmp_path / "spur").mkdir()
+    trace = synthetic_run(28, 374261, sine(500e3, 1e-12, cycles=4096), cycles=4096)
+    rows = np.column_stack([trace["time"], trace["error"], trace["code"], np.full(4096, 150), np.full(4096, 0.33)])
+    np.savetxt(tmp_path / "spur" / "spur_28_374261.txt", rows, header="time_s error_s code gain vctrl_v")
+    assert budget.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "band 22, Icp code 7" in out
+    # a 1 ps sine at the output is 0.707 ps rms, all of it inside the band
+    line = next(line for line in out.splitlines() if "DTC quantisation" in line)
+    assert float(line.split()[7]) == pytest.approx(0.707, abs=0.01)
