@@ -28,8 +28,9 @@ Unit costs
        four-edge hand deck at tt, seed 3 (transistors)
    * - One reference cycle of the settling run, transistor DTC, bias, PFD, pump and filter
        (about 700 devices), behavioural oscillator and dividers
-     - 106.6 s at tt (3000 accepted and 940 rejected steps, 39 ms a step) and 83.2 s at ss, most
-       of the steps in the DTC edges
+     - 93.8 s at tt (34 ms a step), 80.1 s at ss and 121.6 s at ff at pump code 5; 106.6 s at tt
+       (3000 accepted and 940 rejected steps, 39 ms a step) and 83.2 s at ss at code 10; most of
+       the steps in the DTC edges
      - ``loop`` bench at tt, 737.28 MHz, trap, trtol 2, chgtol 1e-17, 200 ps largest step, with
        five to eight runs on the 8 cores (transistors and behavioural oscillator and dividers)
    * - The settling run's fits: VCO band search and table, mmd, DTC trim
@@ -71,17 +72,23 @@ Sizing
      - CPU a corner
      - Sizing
    * - ``loop``
-     - tt, ss, ff; listed first, so that it starts first
-     - 63 min at tt (25 min of fits, 38 min of settling), 47 min at ss (17 and 30); at ff the
-       settling deck stops on the time step after about 38 min
+     - tt, ss, ff
+     - at pump code 5: 77 min at tt (36 min of fits, 42 min of settling over 25 cycles), 74 min at
+       ff (20 and 54, 25 cycles), and 30 cycles at ss at 80 s a cycle; these runs shared the machine
+       with the model and logic work
      - transistor DTC; settled once the last ten errors lie within 80 ps and the last two groups of
        five within 16 ps of each other (0.8 of the lock rows), checked at 15 cycles and every five
        after, 30 at most
    * - ``dtc``
      - tt, ss, ff
-     - 85 to 150 min
-     - five fixed seeds side by side, as the core tokens allow; two to four one-edge trim probes,
-       a 32-edge run that reads every code, and a two-edge run at gain 0, a seed
+     - 50 to 90 min
+     - three fixed seeds side by side, as the core tokens allow; two to four one-edge trim probes,
+       a 32-edge run that reads every code, and a two-edge run at gain 0, a seed; ``make dtc-seeds``
+       reads seeds 1 to 20 at one corner outside CI
+   * - ``logic``
+     - once
+     - under 1 min
+     - fifteen cases of the logic bench around the SV model, and the reset test
    * - ``vco``
      - tt, ss, ff at -40 and 125 °C
      - about 28 min cold, about 10 min hot
@@ -98,13 +105,23 @@ Sizing
      - no
      - 14 to 23 min
      - count run at 1.3 times the top band
+   * - ``model`` (``make model``)
+     - no
+     - 13 to 27 min (the block measurements 13 to 27, of which the band points about half; the SV
+       model's lock and fraction sweep about 4)
+     - one mismatch seed of the DTC from one edge, 20 charge kicks for the ring's sensitivity
+   * - ``power`` (``make power``)
+     - no
+     - about 30 min
+     - two reference cycles of the whole chip on transistors, the second one averaged
 
-A CI run comes to about 500 CPU minutes, against the 240 that the project aims at. The DTC bench
-(five seeds at three corners) and the settling run with the transistor DTC (three corners) are most
-of it: the DTC's starved cells snap within a few picoseconds after a quiet ramp, and the kit needs
-steps of 1 to 4 ps through every edge, in the bench and in every reference cycle of the settling run.
-The ten cycles on transistors alone stay a make target, and the rows they feed stand in the pending
-list.
+A CI run comes to about 500 CPU minutes with three DTC seeds a corner, against the 240 that the
+project aims at. The DTC bench and the settling run with the transistor DTC (three corners each) are
+most of it: the DTC's starved cells snap within a few picoseconds after a quiet ramp, and the kit
+needs steps of 1 to 4 ps through every edge, in the bench and in every reference cycle of the
+settling run. The ten cycles on transistors alone, the model bench and the power bench stay make
+targets until CI can hold them, and the rows they feed stand in the pending list with the figures of
+their last runs.
 
 The kit's device charges are about 1e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so the
 truncation check never shortens the step at an edge and Newton then fails past it. With ``chgtol``

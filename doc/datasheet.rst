@@ -257,6 +257,40 @@ channels, and one code serves all three.
 In the logic bench (RTL closed around the SV model with its tt parameters), lock came 40.25 µs after
 enable at 491.52, 614.4 and 737.28 MHz, and 55.17 µs after enable at N = 28, F = 4096.
 
+Loop model
+----------
+
+The loop model is event-driven real-number SystemVerilog (``model/coot_model.sv``) with the logic of
+``coot_logic`` in the same simulation. Each block is one equation:
+
+* the reference edges fall at k/fref, and the DTC delays each one by its offset plus the cell delay
+  of the gain code times (tap + fine/32 × the fine ratio), plus the mismatch of the cells passed;
+  the code is taken on the falling edge of tap 16, so reference edge j+1 uses code j;
+* the PFD raises UP at the delayed reference and DN at the divider edge and resets both a reset
+  pulse after the later one; ``lead`` compares the two edges with the arbiter's offset, and ``wide``
+  is set when one output is still high 0.4 ns after the first edge;
+* the pump drives (code + 1) times its step, with the up/down mismatch and the UP trim, into the
+  filter, which is solved exactly between events;
+* the VCO frequency is linear in vctrl within each band, clamped to the control range, and the
+  dividers find the time at which the phase reaches their count by Newton's method, to 1 fs.
+
+``bench/model.py`` measures the blocks at the corner on transistors (the bands in use, the pump
+current and mismatch, the PFD reset and arbiter offset, the DTC transfer of one mismatch seed, the
+divider delay, ``.noise`` at the loop's bias points and the ring's impulse sensitivity from 20 charge
+kicks), writes the model's parameters, runs the lock and the fraction sweep in the model, and
+evaluates the linear loop and the noise budget. Jitter is an estimate from simulated device noise,
+because ngspice's devices are silent in transient. The noise budget follows the cell-noise
+accumulation law of *Applications of delay-locked loops to frequency synthesis in circuits for mobile
+communications* (section 3.2.2 and appendix A), and the spur positions are checked against
+f_spur = fref·2^M/(Y·Ph·R) of *Characterisation of the jitter and spectral spreading of the DDPS
+circuit* (sections 4.1 and 4.2).
+
+At tt (``make model``), the linear loop gives 1.060 to 1.146 MHz of closed-loop bandwidth and 57.2°
+of margin over every band that band search can select, the worst spur over the sweep is -44.4 dBc,
+and lock comes 53.9 µs after enable at near-integer words. The jitter estimate is 8.0 ps, over the
+5 ps row, and 7.5 ps of it comes from the ring's device noise (about -98 dBc/Hz at 1 MHz), so the
+oscillator's noise must come down by about 5 dB.
+
 Results
 -------
 

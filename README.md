@@ -28,13 +28,13 @@ Figures from the runs that made them, pre-layout. "Transistors" is the block's o
 ASAP7 models with 0.15 fF on every local net. The settling run in CI is transistors for the bias,
 DTC, PFD, charge pump and loop filter, with a behavioural oscillator and dividers that the same run
 fits to their transistor decks at the corner, as the specification allows: the whole loop on
-transistors costs about 790 CPU seconds a reference cycle against 107 for this run.
+transistors costs about 790 CPU seconds a reference cycle against 94 for this run at tt.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 41.3 ps (initial error 288.0 ps, 20 cycles) | tt | `loop` settling run, in a whole sign-off from a clean clone and in `make loop` | transistors, behavioural oscillator and dividers |
-| lock at every corner | ≤ 100 ps | 41.3, 39.8 ps; at ff the run stops on the time step at 619.9 ns, after 15 whole cycles (error -34.6 ps there) | tt, ss, ff | `loop` settling run, whole sign-off | as above |
-| lock_drift | ≤ 20 ps | 14.6, 4.0 ps; not measured at ff | tt, ss, ff | `loop` settling run, whole sign-off | as above |
+| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 25 cycles, pump code 5) | tt | `loop` settling run by `signoff sim` | transistors, behavioural oscillator and dividers |
+| lock at every corner | ≤ 100 ps | 44.3, 35.9, 59.7 ps (25, 30 and 25 cycles) | tt, ss, ff | `loop` settling run by `signoff sim` at each corner | as above |
+| lock_drift | ≤ 20 ps | 1.8, 5.7, 4.7 ps | tt, ss, ff | `loop` settling run by `signoff sim` at each corner | as above |
 | vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off; ff at -40 °C from `signoff sim` with the node shunt on every point | transistors |
 | vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, 1003 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
@@ -45,16 +45,22 @@ transistors costs about 790 CPU seconds a reference cycle against 107 for this r
 | dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.809, 0.753, 0.990 ns | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
 | DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 235, 245 to 253, 186 to 226 | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
 | cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles, as two runs of five from lock | tt | the loop decks of `make cycles`, each half run on its own; the whole target has not run end to end | transistors |
-| PFD reset pulse | 60 to 120 ps | 86.0, 110.5, 69.8 ps | tt, ss, ff | `pfdcp` | transistors |
-| arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp` | transistors |
-| charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | -0.67, -2.16, -0.41 % | tt, ss, ff | `pfdcp` | transistors |
-| balance-point move per trim step | ≤ 2 ps | 0.33, 0.42, 0.27 ps | tt, ss, ff | `pfdcp` | transistors |
-| bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp` | transistors |
+| PFD reset pulse | 60 to 120 ps | 86.0, 110.4, 69.8 ps | tt, ss, ff | `pfdcp` by `signoff sim`, pump code 5 | transistors |
+| arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp` by `signoff sim`, pump code 5 | transistors |
+| charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.59, 2.14, 0.82 % at pump code 5 | tt, ss, ff | `pfdcp` by `signoff sim` | transistors |
+| balance-point move per trim step | ≤ 2 ps | 0.34, 0.43, 0.28 ps at pump code 5 | tt, ss, ff | `pfdcp` by `signoff sim` | transistors |
+| bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp` by `signoff sim` | transistors |
 | divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `make mmd`, outside CI | transistors |
 | post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
 | buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
-| jitter, spur, bandwidth, phase margin, lock time, model agreement | | not built | | model | |
-| power | ≤ 32 mW | not built | | `power` | transistors |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 15 cases, 0 outputs unknown after reset | tt | `logic` bench by `signoff sim` (RTL closed around the SV model with its tt figures; reset test in Icarus) | model and RTL |
+| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.01, 8.41, 7.34 ps (missed: the ring's device noise gives 7.3 to 8.0 ps) | tt, ss, ff | `make model` (`model` bench by `signoff sim`, outside CI) | model, an estimate from simulated device noise and the ring's impulse sensitivity |
+| spur, worst over the fraction sweep | ≤ -35 dBc | -44.40 dBc, none at ss, -43.87 dBc | tt, ss, ff | `make model`; at ss the model does not lock at 491.52 MHz within 150 µs | model fitted to transistor block figures of the same run |
+| bandwidth, every selectable band | 0.6 to 1.6 MHz | 1.060 to 1.146, 0.649 to 0.721, 1.264 to 1.343 MHz | tt, ss, ff | `make model` (the ss figures from the run's linear rows, before it stopped) | model |
+| phase margin, every selectable band | ≥ 45° | 57.2, 58.9, 55.6° | tt, ss, ff | as above | model |
+| lock time from enable | ≤ 60 µs | 53.9 µs, none at ss, 53.9 µs (near-integer words; 39.0 µs at the channels) | tt, ss, ff | `make model` | model and RTL |
+| model agreement on the phase step | ≤ 20 % | not in the settling run yet; the SV model's step against the tt settling run at pump code 10 differed by 14.7 ps, 5.1 % of the peak | tt | SV model `step` run by hand | model against transistors |
+| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.74 mW (VCO 11.93, DTC 1.48 mW; logic not simulated) at pump code 10 | tt | power bench run by hand (`make power`, outside CI) | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in
@@ -75,14 +81,17 @@ NumPy, and GNU make.
 ```
 make setup      # installs what the project uses, checks the EDA tools
 make loop       # the main job: the settling run at the typical corner
-make test       # the tests: accumulator, measurement code, bench runner
+make test       # the tests: logic, model, measurement code, bench runner
 ```
 
-`make blocks` runs each block bench at the typical corner (`CORNER=ss` for another), `make signoff`
-runs the whole sign-off, and `make pending` prints the open items. The ten reference cycles on
-transistors alone are too long for CI and have their own configuration beside their script:
-`make cycles` (`bench/cycles.toml`). `make wire2x` reruns the benches
-with doubled wire loads and `make crossings` runs the block benches at the crossings of the ranges.
+`make blocks` runs each block bench at the typical corner (`CORNER=ss` for another), `make logic`
+the logic bench, `make signoff` the whole sign-off, and `make pending` prints the open items. Three
+benches are too long for CI for now and have their own configurations beside their scripts:
+`make cycles` (ten reference cycles on transistors alone, `bench/cycles.toml`), `make model` (block
+figures, the SV model and the noise budget, `bench/model.toml`) and `make power` (`bench/power.toml`).
+`make budget` prints the noise budget of the last `make model` run, and `make dtc-seeds` reads twenty
+DTC mismatch seeds at one corner. `make wire2x` reruns the benches with doubled wire loads and
+`make crossings` runs the block benches at the crossings of the ranges.
 
 ## Layout
 
@@ -90,7 +99,8 @@ with doubled wire loads and `make crossings` runs the block benches at the cross
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits, and `coot_top.sp` above them |
 | `bench/` | bench scripts and decks, the d_cosim wrappers, behavioural stand-ins in `bench/behav/` |
-| `rtl/` | synthesisable SystemVerilog |
+| `rtl/` | synthesisable SystemVerilog: the logic under `coot_logic` |
+| `model/` | the real-number SystemVerilog loop model, its runner, the block measurements that fit it, the linear loop, the noise budget and the spur analysis |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, cost record, failure notes and plots |
