@@ -44,7 +44,8 @@ First review of the plan
      - high
      - code = 511 - r[19:11], so r = 0 gives the longest delay.
      - Accumulator test with F = 0, 1, 4096, 2^16, 2^19 and 2^20 - 1; spur sweep of the model.
-     - accumulator test runs in CI; spur sweep not built
+     - accumulator test runs in CI; the model's fraction sweep (``make model``) gives -44.4 dBc at
+       tt and -43.9 dBc at ff
    * - 4
      - The loop was sized on crossover, but the row limits the closed-loop bandwidth, which reached
        1.75 to 2.03 MHz in the band with the highest Kv/f.
@@ -52,13 +53,15 @@ First review of the plan
      - Crossover 0.65 MHz, zero 0.16 MHz, pole 2.6 MHz, Icp in 10 µA steps. The model reports the
        -3 dB point with the PFD's sampling delay.
      - Model rows bw_min, bw_max and phase_margin at every corner and band.
-     - not built
+     - ``make model`` (outside CI): 1.060 to 1.146 MHz and 57.2° at tt, 1.264 to 1.343 MHz and
+       55.6° at ff, 0.649 to 0.721 MHz and 58.9° in the linear rows at ss, pump code 5
    * - 5
      - With R1 = 10 kΩ and a 6 mW VCO the jitter came to 5.0 to 5.5 ps at 125 °C.
      - high
      - R1 2.5 kΩ, C1 390 pF, C2 26 pF, Icp about 110 µA, VCO 12 mW.
      - Model jitter row at every corner.
-     - not built
+     - ``make model``: 8.01, 8.41 and 7.34 ps at tt, ss and ff, missed; the ring's device noise
+       gives 7.3 to 8.0 ps of it
    * - 6
      - A fine full scale 3 % off one cell makes every tap boundary 9.1 ps or 0.3 ps, and 0.6 % cell
        mismatch gives negative steps.
@@ -334,7 +337,8 @@ three seeds in CI.
      - Centre the window (about 0.906 of the present gain) and take the pump code from a band-indexed
        table made from the VCO bench.
      - Model rows ``bw_min``, ``bw_max`` and ``phase_margin`` for every band in use with Kv ±20 %.
-     - not run
+     - ``make model``: the rows hold at tt and ff; at ss the model does not lock at 491.52 MHz
+       (band 4, 283 MHz/V), so the sweep stops there
    * - 26
      - The jitter budget was not redone for the lower pump current: the R1 term grows to 2.05 ps at tt
        and 2.27 ps at ff and the pump term to 1.08 ps, so the total is about 4.4 ps at 125 °C, with
@@ -343,7 +347,8 @@ three seeds in CI.
      - Pump code 10 with R1 1.24 kΩ, C1 790 pF and C2 53 pF gives the same bandwidth and about
        3.95 ps in all, at the cost of capacitor area.
      - Model jitter row at every corner.
-     - not run
+     - ``make model``: 8.0 ps at tt, over the row, 7.5 ps of it from the ring, so the pump
+       current is not what sets it
    * - 27
      - A trim that legitimately ends at code 31 at the slow supply leaves ``cal_fail`` low and lock low
        for ever, because the 1024-cycle watchdog starts only after a lock has been lost; the
