@@ -60,7 +60,7 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | phase margin, every selectable band | ≥ 45° | 57.2, 58.9, 55.6° | tt, ss, ff | as above | model |
 | lock time from enable | ≤ 60 µs | 53.9 µs, none at ss, 53.9 µs (near-integer words; 39.0 µs at the channels) | tt, ss, ff | `make model` | model and RTL |
 | model agreement on the phase step | ≤ 20 % | not in the settling run yet; the SV model's step against the tt settling run at pump code 10 differed by 14.7 ps, 5.1 % of the peak | tt | SV model `step` run by hand | model against transistors |
-| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.74 mW (VCO 11.93, DTC 1.48 mW; logic not simulated) at pump code 10 | tt | power bench run by hand (`make power`, outside CI) | transistors, every block |
+| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.48, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power` bench by `signoff sim` (`make power`, outside CI) | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in
