@@ -32,18 +32,18 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 25 cycles, pump code 5) | tt | `loop` settling run by `signoff sim` | transistors, behavioural oscillator and dividers |
-| lock at every corner | ≤ 100 ps | 44.3, 35.9, 59.7 ps (25, 30 and 25 cycles) | tt, ss, ff | `loop` settling run by `signoff sim` at each corner | as above |
-| lock_drift | ≤ 20 ps | 1.8, 5.7, 4.7 ps | tt, ss, ff | `loop` settling run by `signoff sim` at each corner | as above |
+| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 25 cycles, pump code 5) | tt | `loop` settling run, in the whole sign-off from a clean clone and by `signoff sim` | transistors, behavioural oscillator and dividers |
+| lock at every corner | ≤ 100 ps | 44.3, 35.9, 59.7 ps (25, 30 and 25 cycles) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| lock_drift | ≤ 20 ps | 1.8, 5.7, 4.7 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
 | vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off; ff at -40 °C from `signoff sim` with the node shunt on every point | transistors |
 | vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, 1003 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, 17.06 / 17.92 mW | tt, ss, ff at -40 / 125 °C | as above | transistors |
-| dtc_range after trim, least of five seeds | ≥ 2.4 ns | 2.409, 2.409, 2.412 ns | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
-| dtc_step, largest | ≤ 6 ps | 6.68, 5.24, 7.55 ps (missed at tt and ff) | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
-| dtc_monotonic, smallest step | ≥ 0 | 2.65, 1.48, 2.93 ps | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
-| dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.809, 0.753, 0.990 ns | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
-| DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 235, 245 to 253, 186 to 226 | tt, ss, ff | `dtc` by `signoff sim`: seeds 1 to 5 in one run at tt; at ss and ff seeds 1 to 3 from an earlier run and seeds 4 and 5 (`DTC_SEEDS=4,5`) | transistors |
+| dtc_range after trim, least of three seeds | ≥ 2.4 ns | 2.409, 2.425, 2.415 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
+| dtc_step, largest | ≤ 6 ps | 6.19, 5.24, 6.98 ps (missed at tt and ff) | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
+| dtc_monotonic, smallest step | ≥ 0 | 2.75, 1.67, 3.21 ps | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
+| dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.791, 0.749, 0.957 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
+| DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 218, 245 to 247, 186 to 198 | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles, as two runs of five from lock | tt | the loop decks of `make cycles`, each half run on its own; the whole target has not run end to end | transistors |
 | PFD reset pulse | 60 to 120 ps | 86.0, 110.4, 69.8 ps | tt, ss, ff | `pfdcp` by `signoff sim`, pump code 5 | transistors |
 | arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp` by `signoff sim`, pump code 5 | transistors |
