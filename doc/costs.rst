@@ -115,13 +115,18 @@ Sizing
      - about 30 min
      - two reference cycles of the whole chip on transistors, the second one averaged
 
-A CI run comes to about 500 CPU minutes with three DTC seeds a corner, against the 240 that the
-project aims at. The DTC bench and the settling run with the transistor DTC (three corners each) are
-most of it: the DTC's starved cells snap within a few picoseconds after a quiet ramp, and the kit
-needs steps of 1 to 4 ps through every edge, in the bench and in every reference cycle of the
-settling run. The ten cycles on transistors alone, the model bench and the power bench stay make
-targets until CI can hold them, and the rows they feed stand in the pending list with the figures of
-their last runs.
+A whole sign-off from a clean clone took 5720 s (95 minutes) on the 8 cores and about 585 CPU
+minutes: the settling runs 4350, 3994 and 5103 CPU s at tt, ss and ff (115, 94 and 144 s a cycle on
+the loaded machine), the DTC bench 3974, 3181 and 4511 s with three seeds, the VCO sweeps 64 points
+at 17 to 30 s a point in each of the six corner and temperature runs, and the pump bench about nine
+minutes a corner. That is against the 240 CPU minutes that the project aims at. The DTC bench and the
+settling run with the transistor DTC are most of it: the DTC's starved cells snap within a few
+picoseconds after a quiet ramp, and the kit needs steps of 1 to 4 ps through every edge, in the bench
+and in every reference cycle of the settling run. The ten cycles on transistors alone, the model
+bench and the power bench stay make targets until CI can hold them, and the rows they feed stand in
+the pending list with the figures of their last runs. In that run the logic bench's cases queued
+for core tokens behind the settling runs and the DTC seeds and passed its 30 minutes; its cases now
+run outside the tokens (about 40 CPU seconds in all).
 
 The kit's device charges are about 1e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so the
 truncation check never shortens the step at an edge and Newton then fails past it. With ``chgtol``
