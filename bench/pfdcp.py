@@ -500,7 +500,7 @@ def main():
         offsets = []
         for k, name in enumerate(names, 1):
             decisions = lead_decisions(table, ref_edges, name)
-            offsets.append(threshold(MISMATCH_SKEWS, decisions, f"lead of sample {k}") * 1e12)
+            offsets.append(threshold(MISMATCH_SKEWS, decisions, f"arbiter decision of sample {k}") * 1e12)
             figures[f"lead_offset_mc{k}_ps"] = offsets[-1]
         figures["lead_offset_mc_ps"] = worst(offsets, "lead offset")
 

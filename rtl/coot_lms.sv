@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 // Sign-LMS calibration of the DTC gain: gain += step * sign(lead) * sign(code - 256) every reference
-// cycle, in a 16-bit integrator whose 8 MSBs drive the bias DAC. The lead of reference edge j+1 is
-// decided by the delay that code_j set, so code_j is taken on the falling reference edge, away from
-// the divider edges in lock, and carried through the same two synchroniser stages as lead. For
-// near-integer words the sequencer stores the integrator after one calibration and averages it with
-// the second.
+// cycle, in a 16-bit integrator whose 8 MSBs drive the bias DAC. The arbiter's decision at reference
+// edge j+1 comes from the delay that code_j set, so code_j is taken on the falling reference edge,
+// away from the divider edges in lock, and carried through the same two synchroniser stages as the
+// decision. For near-integer words the sequencer stores the integrator after one calibration and
+// averages it with the second.
 module coot_lms (
   input  logic       clk,
   input  logic       rst_n,
