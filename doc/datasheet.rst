@@ -89,15 +89,15 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
        preset.
    * - pfd
      - vdd vss refd div rstb up upb dn dnb lead wide
-     - Tristate PFD of resettable flops with an RC reset delay (reset pulse 86.0, 110.5 and
-       69.8 ps at tt, ss and ff, ``pfdcp`` bench in the sign-off, transistors), a symmetric arbiter
+     - Tristate PFD of resettable flops with an RC reset delay (reset pulse 86.0, 110.4 and
+       69.8 ps at tt, ss and ff, ``pfdcp`` bench in the whole sign-off, transistors), a symmetric arbiter
        for ``lead``, and a window detector for ``wide`` designed for about 0.4 ns (the bench checks
        0.3 ns low and 0.5 ns high).
    * - cp
      - vdd vss up upb dn dnb icp4..icp0 trim4..trim0 ibn preset vpre vctrl
      - Current steering with a dummy branch and a replica that holds the up and down currents
-       equal from 0.20 to 0.45 V (worst mismatch -0.67, -2.16 and -0.41 % at tt, ss and ff,
-       ``pfdcp`` bench in the sign-off, transistors). Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of
+       equal from 0.20 to 0.45 V (worst mismatch 0.59, 2.14 and 0.82 % at tt, ss and ff at pump
+       code 5, ``pfdcp`` bench in the whole sign-off, transistors). Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of
        Icp on the UP source, only while UP flows.
    * - lf
      - vctrl vss
@@ -169,7 +169,7 @@ trim off both rails. A write to N or F while enabled restarts the sequence at th
 
 The coarse LMS runs before the offset search because the search needs the PFD error near zero. With
 the gain still 5 % off, the error spreads over ±40 ps, and sixteen ``lead`` decisions a step then
-left the trim 7 to 14 codes off balance in the model.
+left the trim 7 to 14 codes off balance in the logic bench (RTL around the SV model at tt).
 
 A near-integer word (min(F, 2^20 - F) < 2^16, F = 0 included) is calibrated at N + F + 1/8 from release
 on and then at N + F - 1/8, so that both calibration words stay at least 1/16 from an integer, where
