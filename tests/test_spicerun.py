@@ -159,7 +159,8 @@ def test_core_token_holds_runs_to_the_tokens(tmp_path):
             order.append(("first", number))
             held.set()
             release.wait(5)
-        order.append(("first done", number))
+            # logged before the token is let go, so the second run cannot log first
+            order.append(("first done", number))
 
     def second():
         held.wait(5)
