@@ -75,12 +75,11 @@ logic:
 	$(call need,iverilog)
 	$(SIGNOFF) sim $(CONFIG) logic --corner $(CORNER)
 
-# the loop model and the power bench, outside CI: each names its own configuration
 model power:
 	$(call need,$(SIGNOFF))
 	$(call need,ngspice)
 	$(call need,iverilog)
-	$(SIGNOFF) sim bench/$@.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # noise budget from the last make model at the corner
 budget:

@@ -85,10 +85,10 @@ make test       # the tests: logic, model, measurement code, bench runner
 ```
 
 `make blocks` runs each block bench at the typical corner (`CORNER=ss` for another), `make logic`
-the logic bench, `make signoff` the whole sign-off, and `make pending` prints the open items. Three
-benches are too long for CI for now and have their own configurations beside their scripts:
-`make cycles` (ten reference cycles on transistors alone, `bench/cycles.toml`), `make model` (block
-figures, the SV model and the noise budget, `bench/model.toml`) and `make power` (`bench/power.toml`).
+the logic bench, `make model` the loop model bench (block figures, the SV model and the noise budget),
+`make power` the power bench, `make signoff` the whole sign-off, and `make pending` prints the open
+items. The ten reference cycles on transistors alone are too long for CI and have their own
+configuration, `bench/cycles.toml` (`make cycles`).
 `make budget` prints the noise budget of the last `make model` run, and `make dtc-seeds` reads twenty
 DTC mismatch seeds at one corner. `make wire2x` reruns the benches with doubled wire loads and
 `make crossings` runs the block benches at the crossings of the ranges.
