@@ -9,11 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(ROOT / "model"))
+from measure import fill  # noqa: E402
+from mmd import check_source, spice_number  # noqa: E402
 from spicerun import SpiceError, environment, read_table, run  # noqa: E402
 from waveform import crossings, level_at, mean_between  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # frequency plan
 FREF = 26e6
@@ -45,9 +48,6 @@ START_ERROR = 100e-12
 PUMP_BEFORE = 100e-12
 PUMP_AFTER = 400e-12
 
-# The kit's device charges are far below the default chgtol, so the step would grow through each edge
-# until Newton fails. rshunt gives the divider's dynamic nodes an operating point.
-OPTIONS = "method=trap chgtol=1e-17 trtol=3 rshunt=1e10"
 MAX_STEP = TVCO / 50
 FINE_STEP = 5e-12
 LOOP_MINUTES = 100
@@ -55,7 +55,6 @@ LOOP_MINUTES = 100
 # The mmd gives its first edge one VCO period after it leaves reset, and that edge clocks the first
 # addition. The ring has settled by then, so its period is known when the reference is placed.
 RELEASE = 15e-9
-KICK = "pwl(0 0 10p 20m 60p 20m 70p 0)"
 
 # band search at the preset voltage, as the chip does it
 BAND_VCTRL = 0.32
@@ -72,6 +71,7 @@ PROCESSES = 2
 DTC_PERIOD = 8e-9
 DTC_FIRST = 1e-9
 DTC_GAINS = (136, 152)
+DTC_CODES = (0, 511)
 DTC_TRIES = 5
 RANGE_TARGET = TVCO * 511 / 512
 # A trim further off leaves a pattern of several picoseconds on the phase error, and the run would not
@@ -277,115 +277,40 @@ def accepted_steps(text):
 
 # ---- decks --------------------------------------------------------------------------------------
 
-HELPERS = """
-.subckt cycles_drive vdd vss a y
-Rsrc a ain 500
-NP1 y ain vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-NM1 y ain vss vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-Cw_ain ain vss {cwire}
-.ends cycles_drive
-
-.subckt cycles_load vdd vss a
-NP1 y a vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NM1 y a vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-Cw_y y vss {cwire}
-.ends cycles_load
-"""
+def testbench(name, header, netlist, params=None):
+    """A testbench of this bench with the corner's header, netlist and shared parts in place."""
+    includes = {"header.spice": header, "cells.spice": netlist, "tb_cycles_parts.sp": BENCH / "tb_cycles_parts.sp"}
+    if name == "loop":
+        includes["coot_top.sp"] = ROOT / "spice" / "coot_top.sp"
+    return fill(BENCH / f"tb_cycles_{name}.sp", includes, params or {})
 
 
-def head(title, header, netlist, extra=()):
-    lines = [f"* {title}", f".include {header}", ".param mc=0", f".include {netlist}"]
-    lines += [f".include {path}" for path in extra]
-    lines += [f".option {OPTIONS}", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
-    return "\n".join(lines) + "\n" + HELPERS + "\n"
+def insert_before(deck, line, lines):
+    """The deck with lines put in ahead of its one control line equal to line."""
+    if deck.count(f"\n{line}\n") != 1:
+        raise SpiceError(f"the testbench needs exactly one '{line}' line")
+    return deck.replace(f"\n{line}\n", "\n" + "".join(lines) + f"{line}\n")
 
 
-def bus(name, width):
-    return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
-
-
-def bits(value, width, name):
-    """DC sources for a static code, MSB first."""
-    lines = []
-    for bit in range(width - 1, -1, -1):
-        level = "{vdd}" if value >> bit & 1 else "0"
-        lines.append(f"V{name}{bit} {name}{bit} 0 {level}")
-    return "\n".join(lines) + "\n"
+def rename_output(deck, default, name):
+    if deck.count(f"wrdata {default} ") != 1:
+        raise SpiceError(f"the testbench needs exactly one 'wrdata {default}' line")
+    return deck.replace(f"wrdata {default} ", f"wrdata {name} ")
 
 
 def alter_bits(value, width, name, vdd):
     return "".join(f"alter V{name}{bit} dc = {vdd if value >> bit & 1 else 0}\n" for bit in range(width - 1, -1, -1))
 
 
-def wires(*nets):
-    return "".join(f"Cw_{net} {net} 0 {{cwire}}\n" for net in nets)
-
-
-def diode(net, fins):
-    return (f"NM{net} {net} {net} 0 0 nmos_lvt nfin={fins} l=42n "
-            f"delvtrand={{mc*agauss(0,sigvt,1)/sqrt({fins})}}\n")
-
-
-
-def inverter(name, net, fins_n, fins_p):
-    """Clock input of a cell as an inverter of the same size. A bare gate pair (drain, source and body
-    on one rail) sits at zero drain voltage, where the kit card stalls the time step."""
-    return (f"NP{name} {name}_y {net} vdd vdd pmos_lvt nfin={fins_p} l=21n "
-            f"delvtrand={{mc*agauss(0,sigvt,1)/sqrt({fins_p})}}\n"
-            f"NN{name} {name}_y {net} 0 0 nmos_lvt nfin={fins_n} l=21n "
-            f"delvtrand={{mc*agauss(0,sigvt,1)/sqrt({fins_n})}}\n" + wires(f"{name}_y"))
-
-
-def ring(divider):
-    """VCO and what hangs on it: the mmd (or its input stages alone) and the post-divider's input stages.
-
-    The post-divider and buffer are left out of every deck, because their 160 devices would switch at
-    the VCO rate in every time step. The clock inputs behind the input stages are inverters of the
-    same gate size, as in the VCO bench.
-    """
-    text = f"Xvco vdd 0 vctrl {bus('band', 5)} ibn_vco outp outn vco\n"
-    if divider:
-        text += f"Xmmd vdd 0 outp {bus('p', 5)} rstb div mmd\n"
-    else:
-        text += "Xmmd_in1 vdd 0 outp mmd_inb mmd_inv2\nXmmd_in2 vdd 0 mmd_inb mmd_ck mmd_inv4\n"
-        text += inverter("mmd_ck", "mmd_ck", 9, 9) + wires("mmd_inb", "mmd_ck")
-    text += "Xpd_in1 vdd 0 outn pd_inb postdiv_inv2\nXpd_in2 vdd 0 pd_inb pd_ck postdiv_inv2\n"
-    text += inverter("pd_ck", "pd_ck", 5, 6) + wires("pd_inb", "pd_ck", "ibn_vco", "vctrl", "outp", "outn")
-    text += f"Ikick xvco.p1 xvco.n1 {KICK}\n"
-    return text
-
-
 def oscillator_deck(header, netlist, vdd, points, stop, name, step=MAX_STEP):
     """The VCO with its loads at DC control voltages, one run a (band, vctrl) point."""
-    deck = head("coot-pointer VCO at fixed control voltages", header, netlist)
-    deck += f"""Xbias vdd 0 en ibn_cp ibn_dtc ibn_vco vpre ok bias
-{diode("ibn_cp", 8)}{diode("ibn_dtc", 4)}Vctrl vctrl 0 {BAND_VCTRL}
-{bits(0, 5, "band")}{ring(False)}Xok vdd 0 ok cycles_load
-{wires("ibn_cp", "ibn_dtc", "vpre", "ok")}
-.control
-save v(outp)
-option numdgt=15
-"""
+    runs = []
     for index, (band, vctrl) in enumerate(points):
-        deck += alter_bits(band, 5, "band", vdd)
-        deck += f"alter Vctrl dc = {vctrl:.6f}\n"
-        deck += f"tran 1p {stop:.6g} 0 {step:.4g}\n"
-        deck += f"wrdata {name}-{index}.txt v(outp)\n"
-    deck += "rusage all\n.endc\n.end\n"
-    return deck
-
-
-def code_sources(codes, changes, vdd):
-    """PWL sources for the code bits, through drivers, stepping through codes at the change times."""
-    text = ""
-    for bit in range(8, -1, -1):
-        # inverted levels, because the drivers invert
-        levels = [0 if code >> bit & 1 else vdd for code in codes]
-        points = [f"0 {levels[0]}"]
-        for when, before, after in zip(changes, levels, levels[1:]):
-            points.append(f"{when:.6g} {before} {when + EDGE:.6g} {after}")
-        text += f"Vc{bit} c{bit}_s 0 pwl({' '.join(points)})\nXc{bit} vdd 0 c{bit}_s code{bit} cycles_drive\n"
-    return text
+        runs.append(alter_bits(band, 5, "band", vdd))
+        runs.append(f"alter Vctrl dc = {vctrl:.6f}\n")
+        runs.append(f"tran 1p {stop:.6g} 0 {step:.4g}\n")
+        runs.append(f"wrdata {name}-{index}.txt v(outp)\n")
+    return insert_before(testbench("vco", header, netlist), "rusage all", runs)
 
 
 def dtc_plan(count):
@@ -399,33 +324,16 @@ def dtc_plan(count):
     return rises, changes
 
 
-def dtc_deck(header, netlist, vdd, gain, codes, name, step=MAX_STEP):
-    """Transistor DTC fed by the reference driver and loaded by the PFD, at one gain and a list of codes."""
-    rises, changes = dtc_plan(len(codes))
+def dtc_deck(header, netlist, gain, name, step=MAX_STEP):
+    """Transistor DTC fed by the reference driver and loaded by the PFD, at one gain, codes 0 and 511."""
+    rises, (change,) = dtc_plan(len(DTC_CODES))
     stop = rises[-1] + 3.5e-9
-    deck = head("coot-pointer DTC delay at one gain", header, netlist)
-    deck += f"""Xbias vdd 0 en ibn_cp ibn_dtc ibn_vco vpre ok bias
-{diode("ibn_cp", 8)}{diode("ibn_vco", 4)}{bits(gain, 8, "gain")}{code_sources(codes, changes, vdd)}Vrst rstb 0 pwl(0 0 0.5n 0 0.525n {{vdd}})
-Vref src 0 pulse({{vdd}} 0 {DTC_FIRST:.6g} {EDGE:.4g} {EDGE:.4g} {DTC_PERIOD / 2 - EDGE:.6g} {DTC_PERIOD:.6g})
-Xref vdd 0 src ref cycles_drive
-Xdtc vdd 0 ref {bus("gain", 8)} {bus("code", 9)} ibn_dtc rstb refd tap16 dtc
-Vdiv div 0 0
-Vprst prstb 0 0
-Xpfd vdd 0 refd div prstb up upb dn dnb lead wide pfd
-Xtap vdd 0 tap16 cycles_load
-Xok vdd 0 ok cycles_load
-{wires("ibn_cp", "ibn_dtc", "ibn_vco", "vpre", "ok", "ref", "refd", "tap16", "up", "upb", "dn", "dnb",
-       "lead", "wide")}{wires(*bus("code", 9).split())}
-.control
-save v(refd)
-tran 1p {stop:.6g} 0 {step:.4g}
-rusage all
-option numdgt=15
-wrdata {name}.txt v(refd)
-.endc
-.end
-"""
-    return deck
+    deck = testbench("dtc", header, netlist, {"gain": gain, "tstep": f"{step:.4g}", "tstop": f"{stop:.6g}"})
+    # levels inverted, because the drivers invert
+    for bit in range(8, -1, -1):
+        levels = ["0" if code >> bit & 1 else "{vdd}" for code in DTC_CODES]
+        check_source(deck, f"Vc{bit}", [(0, levels[0]), (change, levels[0]), (change + EDGE, levels[1])], 1e-15)
+    return rename_output(deck, "dtc.txt", f"{name}.txt")
 
 
 def dtc_delays(times, refd, level, codes):
@@ -458,44 +366,21 @@ def loop_deck(header, netlist, vdd, band, vctrl, gain, icp, refd_delay, first_mo
     there and that edge place the reference, whose first falling edge makes the DTC latch the code
     of the first addition and whose next rising edge is the first one counted.
     """
-    codes = " ".join(f"c{bit}_d" for bit in range(8, -1, -1))
-    moduli = " ".join(f"p{bit}_d" for bit in range(4, -1, -1))
-    drives = "".join(f"Xp{bit} vdd 0 p{bit}_s p{bit} cycles_drive\n" for bit in range(4, -1, -1))
-    drives += "".join(f"Xc{bit} vdd 0 c{bit}_s code{bit} cycles_drive\n" for bit in range(8, -1, -1))
     pause = RELEASE + 3 * TVCO
     first, last = math.ceil(SETTLE / TVCO), math.floor((pause - 0.3e-9) / TVCO)
     width = TREF / 2 - EDGE
-    deck = head("coot-pointer ten reference cycles from lock", header, netlist, [ROOT / "spice" / "coot_top.sp"])
-    deck += f"""{bits(band, 5, "band")}{bits(gain, 8, "gain")}{bits(icp, 5, "icp")}{bits(TRIM_CODE, 5, "trim")}Vpreset preset 0 0
-Vrst rstb 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {{vdd}})
-Vprst prstb 0 pwl(0 0 {pause:.6g} 0 {pause + EDGE:.6g} {{vdd}})
-Vref src 0 pulse(0 {{vdd}} {2 * stop:.6g} {EDGE:.4g} {EDGE:.4g} {width:.6g} {TREF:.9g})
-Xref vdd 0 src ref cycles_drive
-Xcore vdd 0 en ref rstb prstb preset {bus("gain", 8)} {bus("code", 9)} {bus("icp", 5)} {bus("trim", 5)}
-+ div ibn_vco vctrl ok lead wide tap16 coot_top_core
-{ring(True)}
-* accumulator
-arst [rstb] [rstb_d] cycles_in
-adiv [div] [div_d] cycles_in
-alogic [rstb_d div_d] [{moduli} {codes}] cycles_logic
-aout [{moduli} {codes}] [{moduli.replace("_d", "_s")} {codes.replace("_d", "_s")}] cycles_out
-{drives}.model cycles_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12
-.model cycles_logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay=1e-12
-* inverted levels, because the drivers invert
-.model cycles_out dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd}} t_rise={EDGE:.4g} t_fall={EDGE:.4g}
-
-* loads
-Xok vdd 0 ok cycles_load
-Xlead vdd 0 lead cycles_load
-Xwide vdd 0 wide cycles_load
-Xtap vdd 0 tap16 cycles_load
-{wires("ref", "rstb", "prstb", "div", "ok", "lead", "wide", "tap16")}{wires(*bus("code", 9).split())}{wires(*bus("p", 5).split())}
-.ic v(vctrl)={vctrl:.6f} v(xcore.xlf.nz)={vctrl:.6f}
-
-.control
-save v(outp) v(div) v(xcore.refd) v(vctrl) v(p0)
-set xtrtol=3
-stop when time > {pause:.6g}
+    deck = testbench("loop", header, netlist, {"band": band, "vctrl": f"{vctrl:.6f}", "gain": gain, "icp": icp,
+                                               "trim": TRIM_CODE})
+    check_source(deck, "Vrst", [(0, "0"), (RELEASE, "0"), (RELEASE + EDGE, "{vdd}")], 1e-15)
+    # the pause is written to six digits
+    check_source(deck, "Vprst", [(0, "0"), (pause, "0"), (pause + EDGE, "{vdd}")], 1e-13)
+    held = re.search(r"^Vref src 0 pulse\(0 \{vdd\} (\S+) ", deck, re.M)
+    if not held or not spice_number(held.group(1)) > stop:
+        raise SpiceError("the loop testbench must hold the reference high beyond the end of the run")
+    if deck.count('sim_args=["cycles_logic"]') != 1:
+        raise SpiceError("the loop testbench names no cycles_logic library")
+    deck = deck.replace('sim_args=["cycles_logic"]', f'sim_args=["{logic}"]')
+    procedure = f"""stop when time > {pause:.6g}
 tran 1p {stop:.6g} 0 {MAX_STEP:.4g}
 
 * placement
@@ -519,13 +404,8 @@ alter @vref[pulse] = [ 0 {vdd} $&delay {EDGE:.4g} {EDGE:.4g} {width:.6g} {TREF:.
 delete all
 resume
 
-rusage all
-option numdgt=15
-wrdata {name}.txt v(outp) v(div) v(xcore.refd) v(vctrl) v(p0)
-.endc
-.end
 """
-    return deck
+    return rename_output(insert_before(deck, "rusage all", [procedure]), "cycles.txt", f"{name}.txt")
 
 
 # ---- runs ---------------------------------------------------------------------------------------
@@ -622,18 +502,16 @@ class Bench:
     def trim_dtc(self):
         """Gain code whose code 0 to 511 range is nearest 511/512 of a VCO period, with the delays
         from the reference source to refd at both ends."""
-        codes = [0, 511]
         measured = {}
 
         def measure(gains):
             gains = [gain for gain in gains if gain not in measured]
-            jobs = [(partial(dtc_deck, self.header, self.netlist, self.vdd, gain, codes, f"dtc{gain}"), f"dtc{gain}")
-                    for gain in gains]
+            jobs = [(partial(dtc_deck, self.header, self.netlist, gain, f"dtc{gain}"), f"dtc{gain}") for gain in gains]
             self.run_pair(jobs)
             for gain in gains:
                 data = self.table(f"dtc{gain}.txt", ["refd"])
                 try:
-                    measured[gain] = dtc_delays(data["time"], data["refd"], self.level, codes)
+                    measured[gain] = dtc_delays(data["time"], data["refd"], self.level, DTC_CODES)
                 except ValueError as error:
                     raise SpiceError(f"DTC at gain {gain}: {error}") from None
                 low, high = measured[gain]

@@ -4,23 +4,27 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from decimal import Decimal
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(BENCH.parent / "model"))
+from measure import fill  # noqa: E402
 from spicerun import SpiceError, environment, read_table, run  # noqa: E402
 from waveform import crossings, level_at, mean_between  # noqa: E402
 
 EDGE = 25e-12
 STEPS = ("2p", "1p")
-PMOD_DELAY = 300e-12
 PERIOD_737 = 1 / 737.28e6
 POSTDIV_FREQ = 800e6
 SETTLE_CYCLES = 1
 
-# Supplies and static inputs ramp up from zero and the transient starts from zero (uic), because at
-# ff (-40 C) ngspice finds no operating point for these decks.
-RAMP = "pwl(0 0 0.5n {vdd})"
+# The testbenches ramp the supplies up from zero by 0.5 ns, release rstb at RESET and enable the
+# buffer of the chain 20 periods later.
 POWERED = 1e-9
+RESET = 3e-9
+ENABLE = RESET + 20 * PERIOD_737
 
 # Every modulus, each pair switched cycle by cycle as the accumulator does, then a wrap from 30 to 16
 # that drops p3, p2 and p1 together.
@@ -180,33 +184,43 @@ def fmax(process):
     return 1.1e9 if process == "ss" else 1.3e9
 
 
-def head(title, header, netlist):
-    # A source that feeds only gates carries nothing but gate current, which chatters by more than
-    # the default 1 pA between iterations, and ngspice then stops on that branch.
-    return f"""{title}
-.include {header}
-.include {netlist}
-.param mc=0
-.option abstol=1e-10
-"""
+def testbench(name, header, netlist, params):
+    """A divider testbench with the corner's header and netlist in place of its includes."""
+    return fill(BENCH / f"tb_mmd_{name}.sp", {"header.spice": header, "cells.spice": netlist}, params)
 
 
-def inverter(name, source, drain, fins):
-    """Kit-transistor inverter of the bench, on the bench supply vdd."""
-    offset = f"delvtrand={{mc*agauss(0,sigvt,1)/sqrt({fins})}}"
-    return (f"NP{name} {drain} {source} vdd vdd pmos_lvt nfin={fins} l=21n {offset}\n"
-            f"NM{name} {drain} {source} 0 0 nmos_lvt nfin={fins} l=21n {offset}\n")
+def pwl_points(deck, source):
+    """(time, level) pairs of a PWL source, as written in the deck."""
+    text = re.sub(r"\n\+", " ", deck)
+    match = re.search(rf"^{source}\s+\S+\s+\S+\s+pwl\(([^)]*)\)", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"the testbench has no PWL source {source}")
+    words = match.group(1).split()
+    if len(words) % 2:
+        raise ValueError(f"{source}: odd number of PWL values")
+    return [(spice_number(time), level) for time, level in zip(words[0::2], words[1::2])]
 
 
-def clock(name, node, freq, start):
-    """Pulse source with real edges behind 200 ohm into a kit inverter, as the VCO output."""
-    period = 1 / freq
-    high = period / 2 - EDGE
-    return f"""V{name} {name}_src 0 pulse(0 {{vdd}} {start:.4g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})
-R{name} {name}_src {name}_g 200
-Cw_{name}_g {name}_g 0 {{cwire}}
-{inverter(name, f"{name}_g", node, 4)}Cw_{node} {node} 0 {{cwire}}
-"""
+def spice_number(word):
+    """A number with an optional scale letter (12.025n), rounded once from its decimal value."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([munpf]?)", word)
+    if not match:
+        raise ValueError(f"{word!r} is not a number")
+    exponent = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}[match.group(2)]
+    return float(Decimal(match.group(1)).scaleb(exponent))
+
+
+def check_source(deck, source, expected, tolerance):
+    """A source of the testbench must switch where the figures expect it to."""
+    found = pwl_points(deck, source)
+    if len(found) != len(expected) or any(abs(a - b) > tolerance or level != want
+                                          for (a, level), (b, want) in zip(found, expected)):
+        raise ValueError(f"{source} of the testbench does not match the bench: {found}")
+
+
+def release(time):
+    """Points of a signal held low and released at time."""
+    return [(0, "0"), (time, "0"), (time + 30e-12, "{vdd}")]
 
 
 def state_file(sequence):
@@ -223,92 +237,24 @@ def state_file(sequence):
     return "\n".join(lines) + "\n"
 
 
-def modulus_driver(state_name):
-    """p3..p0 from a state machine clocked by out, as the accumulator: each bit through 200 ohm
-    into a kit inverter. p4 is a static 1."""
-    text = f"""Vp4 p4 0 {RAMP}
-Aout [out] [out_d] mmd_adc
-.model mmd_adc adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1p fall_delay=1p)
-Aone one mmd_one
-.model mmd_one d_pullup(load=1f)
-Azero zero mmd_zero
-.model mmd_zero d_pulldown(load=1f)
-Aseq [one] out_d zero [pd3 pd2 pd1 pd0] mmd_seq
-.model mmd_seq d_state(clk_delay={PMOD_DELAY:.3g} reset_delay=1p state_file="{state_name}" reset_state=0)
-.model mmd_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=30p t_fall=30p)
-"""
-    for bit in (3, 2, 1, 0):
-        text += f"""Adac{bit} [pd{bit}] [pa{bit}] mmd_dac
-Rp{bit} pa{bit} pg{bit} 200
-Cw_pg{bit} pg{bit} 0 {{cwire}}
-{inverter(f"p{bit}", f"pg{bit}", f"p{bit}", 2)}"""
-    return text
-
-
-def mmd_load():
-    """Next stages on out: the PFD input and the logic clock, as a kit inverter and wire."""
-    return inverter("lo", "out", "out_b", 4) + """Cw_out_b out_b 0 {cwire}
-Cw_out out 0 {cwire}
-Cl_out out 0 1f
-"""
-
-
-def count_deck(header, netlist, freq, sequence, reset, step):
+def count_deck(header, netlist, freq, sequence, step):
     """The divider alone at freq with p stepping through sequence."""
     period = 1 / freq
     cycles = (SETTLE_CYCLES + 1) * max(sequence) + sum(sequence) + 4
-    stop = reset + cycles * period
-    deck = head("coot-pointer divider count run", header, netlist)
-    deck += f"""Vdd vdd 0 {RAMP}
-Vrst rstb 0 pwl(0 0 {reset:.4g} 0 {reset + 30e-12:.4g} {{vdd}})
-Cw_rstb rstb 0 {{cwire}}
-{clock("vco", "vco", freq, 0.2e-9)}Xmmd vdd 0 vco p4 p3 p2 p1 p0 rstb out mmd
-{mmd_load()}{modulus_driver("sequence.in")}Cw_p4 p4 0 {{cwire}}
-Cw_p3 p3 0 {{cwire}}
-Cw_p2 p2 0 {{cwire}}
-Cw_p1 p1 0 {{cwire}}
-Cw_p0 p0 0 {{cwire}}
-.control
-save v(vco) v(out) v(p3) v(p2) v(p1) v(p0)
-tran {step} {stop:.6g} uic
-rusage time
-wrdata count.dat v(vco) v(out) v(p3) v(p2) v(p1) v(p0)
-.endc
-.end
-"""
+    stop = RESET + cycles * period
+    deck = testbench("count", header, netlist, {"period": f"{period:.6g}", "high": f"{period / 2 - EDGE:.6g}",
+                                                 "tstep": step, "tstop": f"{stop:.6g}"})
+    check_source(deck, "Vrst", release(RESET), 1e-15)
     return deck
 
 
-def chain_deck(header, netlist, reset, enable, step):
+def chain_deck(header, netlist, step):
     """Divider, post-divider by 1 and loaded buffer together at 737.28 MHz, each on its own supply."""
-    stop = reset + ((SETTLE_CYCLES + 1) * max(PAIR) + sum(PAIR) + 4) * PERIOD_737
-    deck = head("coot-pointer divider chain at 737.28 MHz", header, netlist)
-    deck += f"""Vdd vdd 0 {RAMP}
-Vdd_mmd vdd_mmd 0 {RAMP}
-Vdd_pd vdd_pd 0 {RAMP}
-Vdd_ob vdd_ob 0 {RAMP}
-Vrst rstb 0 pwl(0 0 {reset:.4g} 0 {reset + 30e-12:.4g} {{vdd}})
-Ven en 0 pwl(0 0 {enable:.4g} 0 {enable + 30e-12:.4g} {{vdd}})
-Cw_rstb rstb 0 {{cwire}}
-Cw_en en 0 {{cwire}}
-{clock("vco", "vco", 737.28e6, 0.2e-9)}Xmmd vdd_mmd 0 vco p4 p3 p2 p1 p0 rstb out mmd
-{mmd_load()}{modulus_driver("pair.in")}Cw_p4 p4 0 {{cwire}}
-Cw_p3 p3 0 {{cwire}}
-Cw_p2 p2 0 {{cwire}}
-Cw_p1 p1 0 {{cwire}}
-Cw_p0 p0 0 {{cwire}}
-Xpd vdd_pd 0 vco 0 0 0 rstb pd_out postdiv
-Cw_pd_out pd_out 0 {{cwire}}
-Xob vdd_ob 0 pd_out en pin outbuf
-Cpin pin 0 250f
-.control
-save v(vco) v(out) v(p3) v(p2) v(p1) v(p0) v(pin) i(Vdd_mmd) i(Vdd_pd) i(Vdd_ob)
-tran {step} {stop:.6g} uic
-rusage time
-wrdata chain.dat v(vco) v(out) v(p3) v(p2) v(p1) v(p0) v(pin) i(Vdd_mmd) i(Vdd_pd) i(Vdd_ob)
-.endc
-.end
-"""
+    stop = RESET + ((SETTLE_CYCLES + 1) * max(PAIR) + sum(PAIR) + 4) * PERIOD_737
+    deck = testbench("chain", header, netlist, {"tstep": step, "tstop": f"{stop:.6g}"})
+    check_source(deck, "Vrst", release(RESET), 1e-15)
+    # the enable time is written to four digits
+    check_source(deck, "Ven", release(ENABLE), 5e-12)
     return deck
 
 
@@ -324,38 +270,32 @@ def postdiv_plan(reset):
     return plan
 
 
-def postdiv_deck(header, netlist, reset, step):
-    """The post-divider at 800 MHz, its select stepped through every ratio, each step in reset."""
+def postdiv_sources(reset):
+    """PWL points of the reset and of each select bit for the plan: the select changes 1 ns ahead of
+    each window and reset is asserted 2 ns ahead of it."""
     plan = postdiv_plan(reset)
-    sources = []
+    sources = {}
     for bit in (2, 1, 0):
-        points, level = ["0 0"], 0
+        points, level = [(0, "0")], 0
         for ratio, sel, start, stop in plan:
             new = (sel >> bit) & 1
             if new != level:
-                points += [f"{start - 1e-9:.6g} {{{level}*vdd}}", f"{start - 1e-9 + EDGE:.6g} {{{new}*vdd}}"]
+                points += [(start - 1e-9, "{vdd}" if level else "0"), (start - 1e-9 + EDGE, "{vdd}" if new else "0")]
                 level = new
-        sources.append(f"Vsel{bit} sel{bit} 0 pwl({' '.join(points)})\nCw_sel{bit} sel{bit} 0 {{cwire}}\n")
-    resets = ["0 0", f"{reset:.6g} 0", f"{reset + EDGE:.6g} {{vdd}}"]
+        sources[f"Vsel{bit}"] = points
+    resets = [(0, "0"), (reset, "0"), (reset + EDGE, "{vdd}")]
     for ratio, sel, start, stop in plan[1:]:
-        resets += [f"{start - 2e-9:.6g} {{vdd}}", f"{start - 2e-9 + EDGE:.6g} 0",
-                   f"{start - EDGE:.6g} 0", f"{start:.6g} {{vdd}}"]
-    stop = plan[-1][3]
-    deck = head("coot-pointer post-divider select sweep", header, netlist)
-    deck += f"""Vdd vdd 0 {RAMP}
-Vrst rstb 0 pwl({' '.join(resets)})
-Cw_rstb rstb 0 {{cwire}}
-{clock("vco", "vco", POSTDIV_FREQ, 0.2e-9)}{"".join(sources)}Xpd vdd 0 vco sel2 sel1 sel0 rstb pd_out postdiv
-{inverter("lo", "pd_out", "pd_b", 2)}Cw_pd_out pd_out 0 {{cwire}}
-Cw_pd_b pd_b 0 {{cwire}}
-.control
-save v(vco) v(pd_out)
-tran {step} {stop:.6g} uic
-rusage time
-wrdata postdiv.dat v(vco) v(pd_out)
-.endc
-.end
-"""
+        resets += [(start - 2e-9, "{vdd}"), (start - 2e-9 + EDGE, "0"), (start - EDGE, "0"), (start, "{vdd}")]
+    sources["Vrst"] = resets
+    return sources
+
+
+def postdiv_deck(header, netlist, step):
+    """The post-divider at 800 MHz, its select stepped through every ratio, each step in reset."""
+    stop = postdiv_plan(RESET)[-1][3]
+    deck = testbench("postdiv", header, netlist, {"tstep": step, "tstop": f"{stop:.6g}"})
+    for source, points in postdiv_sources(RESET).items():
+        check_source(deck, source, points, 1e-15)
     return deck
 
 
@@ -445,12 +385,10 @@ def main():
     (folder / "sequence.in").write_text(state_file(SEQUENCE))
     (folder / "pair.in").write_text(state_file(PAIR))
 
-    reset = 3e-9
-    enable = reset + 20 * PERIOD_737
     jobs = {
-        "count": lambda step: count_deck(header, netlist, freq, SEQUENCE, reset, step),
-        "chain": lambda step: chain_deck(header, netlist, reset, enable, step),
-        "postdiv": lambda step: postdiv_deck(header, netlist, reset, step),
+        "count": lambda step: count_deck(header, netlist, freq, SEQUENCE, step),
+        "chain": lambda step: chain_deck(header, netlist, step),
+        "postdiv": lambda step: postdiv_deck(header, netlist, step),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(simulate, build, folder, name) for name, build in jobs.items()}
@@ -458,9 +396,9 @@ def main():
             step, cpu = future.result()
             print(f"{name}: {cpu:.0f} CPU seconds at a {step} step", file=sys.stderr)
 
-    fast_errors = count_figures(folder, vdd, freq, reset)
-    chain = chain_figures(folder, vdd, reset, enable)
-    postdiv = postdiv_figures(folder, vdd, reset)
+    fast_errors = count_figures(folder, vdd, freq, RESET)
+    chain = chain_figures(folder, vdd, RESET, ENABLE)
+    postdiv = postdiv_figures(folder, vdd, RESET)
     figures = {
         "mmd_count_errors": fast_errors + chain.pop("chain_count_errors"),
         "mmd_delay_ps": chain["mmd_delay_ps"],

@@ -1,11 +1,16 @@
 """Bias, PFD and charge pump on transistors, with the loop filter as the pump's load."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(BENCH.parent / "model"))
 import spicerun  # noqa: E402
+from measure import fill  # noqa: E402
+from mmd import pwl_points, spice_number  # noqa: E402
 from waveform import check, crossings, level_at, threshold  # noqa: E402
 
 FREF = 26e6
@@ -13,19 +18,13 @@ FREF = 26e6
 ICP_CODE = 5
 TRIM_ZERO = 16
 CYCLE = 4e-9
-EDGE = 25e-12
 VCTRL_POINTS = (0.20, 0.32, 0.45)
 WIDE_ERRORS = (-0.5e-9, -0.3e-9, 0.3e-9, 0.5e-9)
 LEAD_SKEWS = (-2e-12, -1e-12, -0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12, 1e-12, 2e-12)
 ALIGNED = 3
 MISMATCH_SKEWS = tuple(k * 1e-12 for k in range(-4, 5))
-MISMATCH_SEED = 7
+MISMATCH_SEED = 1
 SAMPLES = 2
-
-
-# The 10 Gohm shunts let the operating point of the flops converge at the fast corner, and the
-# tight charge tolerance keeps the transient clear of the step failures met there.
-OPTIONS = ".option method=trap rshunt=1e10 chgtol=1e-18"
 
 
 class MeasureError(ValueError):
@@ -115,130 +114,40 @@ def _bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def _code_sources(prefix, value, width, supply):
-    lines = []
-    for position, bit in zip(reversed(range(width)), _bits(value, width)):
-        level = supply if bit else "vss"
-        lines.append(f"V{prefix}{position} {prefix}{position} {level} 0")
-    return lines
+def testbench(name, header, netlist, params=None):
+    """A pump testbench with the corner's header and netlist in place of its includes."""
+    return fill(BENCH / f"tb_pfdcp_{name}.sp", {"header.spice": header, "cells.spice": netlist}, params or {})
 
 
-def _nets(prefix, width):
-    return " ".join(f"{prefix}{k}" for k in reversed(range(width)))
+def add_control(deck, lines):
+    """The deck with lines added at the end of its .control block."""
+    if deck.count("\n.endc\n") != 1:
+        raise MeasureError("the testbench needs exactly one .endc line")
+    return deck.replace("\n.endc\n", "\n" + "\n".join(lines) + "\n.endc\n")
 
 
-def _device(name, drain, gate, source, kind, nfin, length="42n"):
-    body = "vss" if kind == "n" else "vdd"
-    model = "nmos_lvt" if kind == "n" else "pmos_lvt"
-    return (f"{name} {drain} {gate} {source} {body} {model} nfin={nfin} l={length} "
-            f"delvtrand={{mc*agauss(0,sigvt,1)/sqrt({nfin})}}")
+def falling_edges(deck, source):
+    """Times where a PWL source starts to fall from {vdd}, read from the deck text."""
+    points = pwl_points(deck, source)
+    return [time for (time, level), (_, after) in zip(points, points[1:])
+            if level == "{vdd}" and after != "{vdd}" and spice_number(after) == 0]
 
 
-def _driver(name, source_net, out, supply="vdd"):
-    """Bench clock driver: the pulse source behind 500 ohm into a kit inverter.
-
-    The drivers carry no mismatch, so a mismatch run measures the PFD alone.
-    """
-    return [
-        f"R{name} {source_net} {name}_in 500",
-        f"N{name}P {out} {name}_in {supply} {supply} pmos_lvt nfin=2 l=21n delvtrand=0",
-        f"N{name}N {out} {name}_in vss vss nmos_lvt nfin=2 l=21n delvtrand=0",
-    ]
-
-
-def _gate_load(name, net):
-    """A kit inverter standing for the synchroniser input that reads a logic output."""
-    return [_device(f"N{name}P", f"{name}_out", net, "vdd", "p", 1, "21n"),
-            _device(f"N{name}N", f"{name}_out", net, "vss", "n", 1, "21n")]
-
-
-def _pwl(edges, high, width):
-    """A source that falls at each given time and rises again after width, so the driver output rises there."""
-    points = [(0.0, high)]
-    for t in edges:
-        points += [(t, high), (t + EDGE, 0.0), (t + width, 0.0), (t + width + EDGE, high)]
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+def check_edges(deck, source, edges):
+    """The clock edges of the testbench must be those that the figures assume."""
+    found = falling_edges(deck, source)
+    if len(found) != len(edges) or any(abs(a - b) > 1e-15 for a, b in zip(found, edges)):
+        raise MeasureError(f"{source} of the testbench does not follow the bench's edge plan")
 
 
 def bias_deck(header, netlist):
-    lines = [
-        "* pfdcp bias start-up from a cold supply",
-        f".include {header}",
-        f".include {netlist}",
-        ".param mc=0",
-        OPTIONS,
-        "Vramp vdd 0 pwl(0 0 1u {vdd})",
-        "Vbias vddb vdd 0",
-        "Vcp vddc vdd 0",
-        "Vss vss 0 0",
-        "Ven en vddb 0",
-        "XB vddb vss en ibcp ibdtc ibvco vpre ok bias",
-        "Vmcp ibcp ibcpx 0",
-        "Vmdtc ibdtc ldtc 0",
-        "Vmvco ibvco lvco 0",
-        _device("NLDTC", "ldtc", "ldtc", "vss", "n", 8),
-        _device("NLVCO", "lvco", "lvco", "vss", "n", 8),
-        "Vup up vss 0",
-        "Vupb upb vddc 0",
-        "Vdn dn vss 0",
-        "Vdnb dnb vddc 0",
-        "Vpreset preset vddc 0",
-        *_code_sources("icp", ICP_CODE, 5, "vddc"),
-        *_code_sources("trim", TRIM_ZERO, 5, "vddc"),
-        f"XC vddc vss up upb dn dnb {_nets('icp', 5)} {_nets('trim', 5)} ibcpx preset vpre vctrl cp",
-        "XL vctrl vss lf",
-        "* a second reference held off",
-        "XB2 vddb vss vss ofcp ofdtc ofvco ofpre okoff bias",
-        "Vmof ofcp ofcpl 0",
-        _device("NOF1", "ofcpl", "ofcpl", "vss", "n", 8),
-        _device("NOF2", "ofdtc", "ofdtc", "vss", "n", 8),
-        _device("NOF3", "ofvco", "ofvco", "vss", "n", 8),
-        ".tran 1n 6u 0 2n",
-        ".control",
-        "run",
-        "wrdata bias.txt v(vdd) i(Vmcp) i(Vmdtc) i(Vmvco) v(vpre) v(vctrl) v(ok) i(Vbias) v(okoff) i(Vcp)",
-        "meas tran ibn_off_a find i(Vmof) at=5.9u",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return testbench("bias", header, netlist)
 
 
 def static_deck(header, netlist):
     """Pump currents with vctrl held, from the bias block at its operating point."""
-    lines = [
-        "* pfdcp pump currents",
-        f".include {header}",
-        f".include {netlist}",
-        ".param mc=0",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vbias vddb vdd 0",
-        "Vcp vddc vdd 0",
-        "Vss vss 0 0",
-        "Ven en vddb 0",
-        "XB vddb vss en ibcp ibdtc ibvco vpre ok bias",
-        _device("NLDTC", "ibdtc", "ibdtc", "vss", "n", 8),
-        _device("NLVCO", "ibvco", "ibvco", "vss", "n", 8),
-        "Vup up 0 0",
-        "Vupb upb 0 0",
-        "Vdn dn 0 0",
-        "Vdnb dnb 0 0",
-        "Vpreset preset vss 0",
-    ]
-    lines += [f"Vicp{k} icp{k} 0 0" for k in reversed(range(5))]
-    lines += [f"Vtrim{k} trim{k} 0 0" for k in reversed(range(5))]
-    lines += [
-        "Vc vctrl 0 0.32",
-        f"XC vddc vss up upb dn dnb {_nets('icp', 5)} {_nets('trim', 5)} ibcp preset vpre vctrl cp",
-        ".control",
-        "op",
-        "let vh = v(vdd)",
-        "echo vdd_v = $&vh",
-        "set vhigh = \"$&vh\"",
-    ]
 
-    # One op a point, with the pump switched by hand to UP alone or DN alone.
+    # one op a point, with the pump switched by hand to UP alone or DN alone
     def point(tag, vctrl, up, trim=TRIM_ZERO, icp=ICP_CODE):
         out = [f"alter Vc dc = {vctrl}"]
         for name, high in (("Vup", up), ("Vupb", not up), ("Vdn", not up), ("Vdnb", up)):
@@ -251,6 +160,7 @@ def static_deck(header, netlist):
                 "let supply = -i(Vcp)", f"echo {tag}_supply = $&supply"]
         return out
 
+    lines = []
     for vctrl in VCTRL_POINTS:
         tag = f"{int(round(vctrl * 100)):03d}"
         lines += point(f"iup_{tag}", vctrl, True)
@@ -263,8 +173,7 @@ def static_deck(header, netlist):
     lines += point("idn_code_max", 0.32, False, icp=31)
     lines += point("iup_code_min", 0.32, True, icp=0)
     lines += point("iup_code_max", 0.32, True, icp=31)
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return add_control(testbench("static", header, netlist), lines)
 
 
 STATIC_POINTS = ([f"{kind}_{int(round(v * 100)):03d}" for v in VCTRL_POINTS for kind in ("iup", "idn")]
@@ -291,93 +200,35 @@ def dynamic_plan():
 
 def dynamic_deck(header, netlist, vctrl=0.32):
     plan, stop = dynamic_plan()
-    ref_edges = [r for _, r, _, _ in plan]
-    div_edges = [d for _, _, d, _ in plan]
-    lines = [
-        "* pfdcp PFD and pump into the loop filter",
-        f".include {header}",
-        f".include {netlist}",
-        ".param mc=0",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vbias vddb vdd 0",
-        "Vpfd vddp vdd 0",
-        "Vcp vddc vdd 0",
-        "Vss vss 0 0",
-        "Ven en vddb 0",
-        "XB vddb vss en ibcp ibdtc ibvco vpre ok bias",
-        _device("NLDTC", "ibdtc", "ibdtc", "vss", "n", 8),
-        _device("NLVCO", "ibvco", "ibvco", "vss", "n", 8),
-        f"Vrefsrc refsrc 0 {_pwl(ref_edges, '{vdd}', CYCLE / 2)}",
-        f"Vdivsrc divsrc 0 {_pwl(div_edges, '{vdd}', CYCLE / 2)}",
-        "Vrstsrc rstsrc 0 pwl(0 {vdd} 2n {vdd} 2.025n 0)",
-        *_driver("DR", "refsrc", "refd"),
-        *_driver("DD", "divsrc", "div"),
-        *_driver("DS", "rstsrc", "rstb"),
-        "XP vddp vss refd div rstb up upb dn dnb lead wide pfd",
-        *_gate_load("LL", "lead"),
-        *_gate_load("LW", "wide"),
-        "Vpreset preset vss 0",
-        *_code_sources("icp", ICP_CODE, 5, "vddc"),
-        *_code_sources("trim", TRIM_ZERO, 5, "vddc"),
-        f"XC vddc vss up upb dn dnb {_nets('icp', 5)} {_nets('trim', 5)} ibcp preset vpre vctrl cp",
-        "XL vctrl vss lf",
-        f".ic v(vctrl)={vctrl} v(XL.nz)={vctrl}",
-        f".tran 1p {stop:.6e} 0 5p",
-        ".control",
-        "run",
-        "wrdata pfd.txt v(refd) v(div) v(up) v(dn) v(lead) v(wide) v(vctrl) i(Vpfd) v(vdd)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", plan
+    deck = testbench("dynamic", header, netlist, {"vctrl": vctrl, "tstop": f"{stop:.6e}"})
+    check_edges(deck, "Vrefsrc", [ref for _, ref, _, _ in plan])
+    check_edges(deck, "Vdivsrc", [div for _, _, div, _ in plan])
+    return deck, plan
 
 
-def mismatch_deck(header, netlist, seed=MISMATCH_SEED, samples=SAMPLES):
-    """Several PFDs with mismatch drawn, on the same clocks, each loaded by copies of the pump switches."""
+def mismatch_plan():
+    """Edge times of refd and div in the mismatch run, half a cycle apart, and its stop time."""
     ref_edges, div_edges = [], []
     t = 3 * CYCLE
     for skew in MISMATCH_SKEWS:
         ref_edges.append(t)
         div_edges.append(t + skew)
         t += CYCLE / 2
-    lines = [
-        "* pfdcp arbiter offset with mismatch",
-        f".include {header}",
-        f".include {netlist}",
-        f".option seed={seed}",
-        ".param mc=1",
-        OPTIONS,
-        "* The supply ramps up because the flops with mismatch have no reliable operating point.",
-        "Vdd vdd 0 pwl(0 0 1n {vdd})",
-        "Vss vss 0 0",
-        f"Vrefsrc refsrc 0 {_pwl(ref_edges, '{vdd}', CYCLE / 4)}",
-        f"Vdivsrc divsrc 0 {_pwl(div_edges, '{vdd}', CYCLE / 4)}",
-        "Vrstsrc rstsrc 0 pwl(0 {vdd} 2n {vdd} 2.025n 0)",
-        *_driver("DR", "refsrc", "refd"),
-        *_driver("DD", "divsrc", "div"),
-        *_driver("DS", "rstsrc", "rstb"),
-    ]
-    for k in range(1, samples + 1):
-        lines += [
-            f"XP{k} vdd vss refd div rstb up{k} upb{k} dn{k} dnb{k} lead{k} wide{k} pfd",
-            *_gate_load(f"LL{k}", f"lead{k}"),
-            *_gate_load(f"LW{k}", f"wide{k}"),
-            _device(f"NLUP{k}", "vdd", f"up{k}", "vdd", "p", 32, "21n"),
-            _device(f"NLUPB{k}", "vdd", f"upb{k}", "vdd", "p", 32, "21n"),
-            _device(f"NLDN{k}", "vss", f"dn{k}", "vss", "n", 32, "21n"),
-            _device(f"NLDNB{k}", "vss", f"dnb{k}", "vss", "n", 32, "21n"),
-        ]
-    leads = " ".join(f"v(lead{k})" for k in range(1, samples + 1))
-    lines += [
-        f".tran 1p {t + CYCLE:.6e} 0 5p",
-        ".control",
-        "run",
-        f"wrdata lead.txt v(vdd) {leads}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", ref_edges
+    return ref_edges, div_edges, t + CYCLE
+
+
+def mismatch_deck(header, netlist):
+    """Several PFDs with mismatch drawn, on the same clocks, each loaded by copies of the pump switches."""
+    ref_edges, div_edges, stop = mismatch_plan()
+    deck = testbench("mismatch", header, netlist, {"tstop": f"{stop:.6e}"})
+    check_edges(deck, "Vrefsrc", ref_edges)
+    check_edges(deck, "Vdivsrc", div_edges)
+    if f"\n.option seed={MISMATCH_SEED}\n" not in deck:
+        raise MeasureError(f"the mismatch testbench does not draw seed {MISMATCH_SEED}")
+    found = len(re.findall(r"^XP\d+ ", deck, re.M))
+    if found != SAMPLES:
+        raise MeasureError(f"the mismatch testbench holds {found} PFDs, {SAMPLES} expected")
+    return deck, ref_edges
 
 
 def lead_decisions(table, ref_edges, name="v(lead)"):

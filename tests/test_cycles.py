@@ -264,16 +264,10 @@ def test_delay_at_interpolates_between_the_ends():
         cycles.delay_at(329, 1.65 * NS, 0.3 * NS)
 
 
-def test_code_sources_drive_inverted_levels_msb_first():
-    text = cycles.code_sources([0, 511], [12 * NS], 0.7)
-    lines = [line for line in text.splitlines() if line.startswith("Vc")]
-    assert [line.split()[0] for line in lines] == [f"Vc{bit}" for bit in range(8, -1, -1)]
-    assert all("pwl(0 0.7 1.2e-08 0.7 1.2025e-08 0)" in line for line in lines)
-
-
-def test_bits_are_msb_first():
-    assert cycles.bits(28, 5, "p").splitlines() == [
-        "Vp4 p4 0 {vdd}", "Vp3 p3 0 {vdd}", "Vp2 p2 0 {vdd}", "Vp1 p1 0 0", "Vp0 p0 0 0"]
+def test_alter_bits_are_msb_first():
+    assert cycles.alter_bits(20, 5, "band", 0.7).splitlines() == [
+        "alter Vband4 dc = 0.7", "alter Vband3 dc = 0", "alter Vband2 dc = 0.7", "alter Vband1 dc = 0",
+        "alter Vband0 dc = 0"]
 
 
 # logs

@@ -170,8 +170,6 @@ def test_static_figures_missing_point_fails():
 def test_code_bits_msb_first():
     assert pfdcp._bits(10, 5) == [0, 1, 0, 1, 0]
     assert pfdcp._bits(16, 5) == [1, 0, 0, 0, 0]
-    assert pfdcp._code_sources("icp", 10, 5, "vdd") == [
-        "Vicp4 icp4 vss 0", "Vicp3 icp3 vdd 0", "Vicp2 icp2 vss 0", "Vicp1 icp1 vdd 0", "Vicp0 icp0 vss 0"]
 
 
 def test_plan_orders_edges():
