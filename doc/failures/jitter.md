@@ -1,0 +1,119 @@
+# Jitter: the ring VCO's bias noise
+
+The jitter row (5 ps rms from 10 kHz to 13 MHz at 737.28 MHz) is an estimate. The model bench holds
+the ring at eight points of its cycle and runs `.noise` into node p1 there (the held-point deck),
+kicks p1 with small charges in a transient for the impulse sensitivity (ISF), and the Python budget
+turns both into phase noise through the loop's error transfer. Everything below is at tt, 25 C,
+band 21, Icp code 5, with the ring locked at vctrl 0.328 V.
+
+## Seen (attempt 1)
+The model bench at tt (`signoff sim signoff/coot.toml model --corner tt`) gave 8.01 ps. The ring's
+row, "VCO (ring devices, impulse sensitivity)", was 7.49 ps (87 %), against a budget of about 3.1 ps.
+The loop filter resistor gave 1.70 ps, PFD and pump 1.55 ps and the DTC's deterministic error
+1.39 ps. A 12 mW ring with 7.5 ps behind a 1.1 MHz loop implies a figure of merit near 145 dB, so
+we looked for a few devices rather than the ring's own switching.
+
+## Cause
+We reran the eight held-point decks with a per-device summary (`noise ... 1`), which gives every
+device's share of the noise into p1, and put each group's share through the budget's own VCO
+arithmetic (`vco_density`, loop and band unchanged). The group rows add in squares to within 5 % of
+the full row.
+
+| group | budget row, ps | share of row | 1/f part alone, ps | through Kv, ps |
+|---|---|---|---|---|
+| fixed current (OTA NNa/NNb/NPa/NPb, NNibn, NPfix, Rfix, NPfm) | 4.20 | 35 % | 0.25 | 9.6 |
+| bias block (its noise on `ibn_vco`) | 4.05 | 32 % | 0.24 | 9.2 |
+| band switch pass devices | 2.91 | 17 % | 0.00 | 4.5 to 6.6 |
+| vbn/vbp diodes (NNdio, NNmir, NPdio) | 2.46 | 12 % | 0.35 | 6.9 to 12.8 |
+| vctrl V-to-I (NNvi, Rdeg, NPvq, NPvm) | 1.40 | 4 % | 0.06 | 3.0 |
+| starving legs | 0.67 | 1 % | 0.12 | 1.4 to 1.5 |
+| ring inverters, latches, load capacitors | 0.18 | 0 % | 0.02 | 0.1 |
+
+The ring's own devices give under 1 ps in the budget's arithmetic. The noise comes from the bias chain, whose current is
+multiplied 134 times from the 20-fin vbn diode into the band-21 legs, and from the 2-fin band
+switches, whose resistance sits in series with the legs' gate lines. The largest single devices are
+the bias block's `np2` and `rref` (2.4 and 2.2 ps) and the switches of band bit 4 (1.9 and 1.7 ps).
+In the budget's arithmetic nearly all of it is thermal noise. The 1/f corner is near 200 kHz for
+the fixed current and the bias block and near 1.5 MHz for the diodes, and half of the row accrues
+from 0.3 to 1 MHz, just below the loop's 1.1 MHz bandwidth.
+
+The ibn diode carries 10 uA and sits at 20 nV/rtHz. The fixed current copies that voltage across
+Rfix, so the reference's noise reaches the ring as a relative current noise of about 7e-8 /rtHz.
+
+### The budget's arithmetic understates the bias chain
+Every source in the bias chain and in the switches reaches all four stages at once. The injections
+into the eight nodes are then copies of one another shifted by an eighth of a period, and their sum
+reaches the phase through the cycle mean of isf times the signed gain alone. The budget instead
+treats each node's noise as independent, weighs the flat part as white noise folded from every
+harmonic, and takes the low-frequency excess through the mean of isf times the root of the density,
+which drops the gain's sign.
+
+The ISF passes a check on this. An AC run of the eight held-point decks gives the gain from vctrl
+into p1 at each phase (+10.1 mA/V near p1's rising crossing, -12.6 mA/V half a period later), and
+-8 f0 mean(isf g) gives Kv = 745 MHz/V, where the band-21 points give 774 MHz/V. The budget's way of
+weighing slow noise (unsigned, eight independent nodes) gives 48 MHz/V for the same gain.
+
+The last column of the table refers each group to an equivalent noise at vctrl (its density into p1
+over the vctrl gain squared, at the two phases of largest gain) and takes it through the measured
+Kv, the error transfer and the same band. For the sources behind vbn the two phases agree exactly,
+as they should. The ranges show the groups that feed only one of vbn and vbp. On this reading the
+ring's row is 16 to 20 ps, and the 1/f part is a quarter of the fixed current's and most of the
+diodes'. Both readings name the same devices. The budget's VCO row is therefore not an upper
+estimate for noise in the bias lines, and its arithmetic for common sources needs the signed,
+coherent sum.
+
+## Attempt 2
+We changed a copy of the VCO netlist only in its bias chain and band switches, and reran the model
+bench's VCO point, kick and held-point decks (`measure_isf`) on the model run's tt cells netlist with
+the VCO subcircuits replaced.
+
+| device | product | attempt 2 | reason |
+|---|---|---|---|
+| NPfix, NPfm / Rfix | 100 fins / 1.3 kohm | 800 fins / 162.5 ohm | 2 mA fixed current, relative thermal noise down 8 times |
+| NNa, NNb / NPa, NPb / Rtail | 8 / 4 fins / 4 kohm | 64 / 32 fins / 500 ohm | OTA noise is referred to the 0.33 V across Rfix |
+| Ccc | 100 fF | 800 fF | eight times the OTA and NPfix conductance |
+| NNvi, NPvq, NPvm / Rdeg | 40 fins / 800 ohm | 320 fins / 100 ohm | V-to-I scaled with the fixed current, Kv kept |
+| NNdio, NNmir / NPdio | 20 / 40 fins | 160 / 320 fins | mirror ratio into band 21 from 134 to 17 |
+| NNpass, NPpass | 2 fins | 32 fins | gate-line resistance |
+| Rflt, Cflt (new) | none | 100 kohm, 5 pF | RC on the OTA's ibn input, pole 320 kHz |
+
+Every ratio stays, so the bands do not move. The filter is outside the vctrl path, so the loop sees
+no phase from it. The vctrl path's own nodes carry eight times the conductance, which moves their
+poles up (not measured).
+
+| figure | product | attempt 2 |
+|---|---|---|
+| band 21 at vctrl 0.20 / 0.3198 / 0.45 V | 666.52 / 730.92 / 831.71 MHz | 666.58 / 730.95 / 831.81 MHz |
+| Kv, 0.20 to 0.3198 V / 0.3198 to 0.45 V | 537.5 / 774.2 MHz/V | 537.3 / 774.7 MHz/V |
+| ring supply at vctrl 0.3198 V | 16.94 mA (11.9 mW) | 22.82 mA (16.0 mW) |
+| budget VCO row / jitter total | 7.49 / 8.01 ps | 2.53 / 3.81 ps |
+| VCO row through Kv, all groups | 16 to 20 ps | 10.5 to 11.2 ps |
+| vfix within 0.3 mV of final, after enable | within 20 ns | 3.7 us (`ok` at 0.7 us) |
+| VCO bench, tt 125 C: range, least overlap, least tuning | 414.8 to 962.6 MHz, 82.35 %, 18.17 % | 414.7 to 962.7 MHz, 82.33 %, 18.19 % |
+| VCO bench, tt 125 C: power at 737.28 MHz | 12.57 mW | 17.01 mW |
+| VCO bench, ss 125 C: range, least overlap, least tuning | 403.9 to 897.8 MHz, 76.95 %, 13.72 % | 403.8 to 897.7 MHz, 76.93 %, 13.72 % |
+| VCO bench, ss 125 C: power at 737.28 MHz | 9.14 mW | 12.49 mW |
+
+The chip total at tt rises by about 4.1 mW to near 17.8 mW, inside the 32 mW row (the power bench was
+not run). The budget's total falls to 3.81 ps, inside the 5 ps row and the 4 ps stretch row. Through
+Kv the row is still about 11 ps, and the filter's own resistor is now its largest part (8 ps).
+Below its 320 kHz pole the resistor's own 41 nV/rtHz reaches the OTA input whole, and at 1 MHz
+12 nV/rtHz remains, against the 20 nV/rtHz on ibn that it removes. Attempt 2 therefore passes the
+jitter row only in the budget's current arithmetic. The other corners of the VCO bench, the loop bench and the lock time with the filter were not run.
+
+## Third attempt
+The held-point decks (product ISF and held levels, Kv 774.7 MHz/V) rate these variants through Kv:
+
+| variant | budget VCO row | through Kv |
+|---|---|---|
+| attempt 2 with Rflt 1 Mohm, Cflt 20 pF (pole 8 kHz) | 2.47 ps | 4.7 to 6.1 ps |
+| attempt 2 with Rflt 10 kohm, Cflt 100 pF (pole 160 kHz) | 2.47 ps | 5.4 to 6.7 ps |
+| bias chain 16 times, 64-fin switches, 1 Mohm and 20 pF | 1.90 ps | 3.6 to 4.5 ps |
+
+A third attempt would take the reference filter to a pole of a few kilohertz, with a switch that
+shorts Rflt from enable until `ok` (a new VCO input, since the 20 us time constant would otherwise
+move the bands during band search). In the first variant the vbn/vbp diodes (2.4 to 4.5 ps, mostly
+1/f noise) and the fixed current's OTA and PMOS mirrors (3.1 ps, a fifth of it 1/f) are then the
+largest parts. So the diodes and the legs would move to 84 nm together, and the OTA pair and the
+mirrors would grow again or take source degeneration. The budget's VCO row should sum the sources common to
+all stages coherently with the signed gain before any of these figures is taken as the jitter row.
