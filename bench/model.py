@@ -23,7 +23,7 @@ SWEEP = [(28, 1), (28, 4096), (28, 1 << 16), (28, 1 << 19), (28, WORD - 1)] + so
 SCALARS = ("F_REF", "VCTRL_REF", "VCTRL_MIN", "VCTRL_MAX", "VPRE", "ICP_STEP", "TRIM_STEP", "CP_MISMATCH",
            "R1", "C1", "C2", "PFD_RESET", "ARBITER_OFFSET", "DIV_DELAY", "BIAS_SETTLE", "DTC_CELL_AT_GAIN0",
            "DTC_CELL_SLOPE", "DTC_FINE_RATIO", "DTC_OFFSET")
-ARRAYS = {"BAND_F0": 32, "BAND_KV": 32, "DTC_TAP_ERR": 16}
+ARRAYS = {"BAND_F0": 32, "BAND_KV": 32, "DTC_TAP_ERR": 16, "DTC_CELL": 256}
 
 
 class BenchError(RuntimeError):
@@ -44,6 +44,9 @@ def params_text(measured, corner):
     if missing:
         raise BenchError(f"measured figures lack {', '.join(missing)}")
     lines = [f"// Block figures at corner {corner}, measured on transistors by model/measure.py in this run"]
+    # The model then reads the cell of every gain code from the table. The tangent at the trim stays
+    # for the noise budget, but it falls short of the slowest channel's cell at ss.
+    lines.append("`define COOT_DTC_CELL_TABLE")
     for name in SCALARS:
         lines.append(f"localparam real {name} = {_real(measured[name], name)};")
     for name, size in ARRAYS.items():
@@ -64,6 +67,24 @@ def environment():
         raise BenchError(f"{', '.join(missing)} not set: run this bench through 'signoff sim signoff/coot.toml model'")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
             os.environ.get("SIGNOFF_CORNER", "unknown"))
+
+
+# parts of the block figures, by run name
+PARTS = (("bands", "vco_b"), ("vco noise", "vconoise"), ("kicks", "isf"), ("dtc", "dtc"), ("pfd", "pfd"),
+         ("pump", "pump"), ("bias", "bias"), ("divider", "div"))
+
+
+def cpu_parts(runs):
+    """CPU seconds of the block runs {name: s} summed by part; a run of no known part fails."""
+    parts = {name: 0.0 for name, _ in PARTS}
+    for run, seconds in runs.items():
+        if run == "total":
+            continue
+        part = next((name for name, prefix in PARTS if run.startswith(prefix)), None)
+        if part is None:
+            raise BenchError(f"block run {run} belongs to no part")
+        parts[part] += seconds
+    return parts
 
 
 def cpu_seconds():
@@ -90,7 +111,8 @@ def spur_case(measured, n, fraction, run):
     check = spur.check_positions(lines, predicted["f_spur_hz"], bin_hz)
 
     # Sign-LMS toggles the gain in a limit cycle of its own, which the accumulator's pattern does not
-    # predict. Lines off the word's grid must sit on the grid of both patterns together.
+    # predict. Lines off the word's grid must sit on the grid of both patterns together. A gain that
+    # toggles without a repeating cycle leaves lines that must sit on those of its own dither.
     dither = None
     gains = record.get("gain") if record is not None else trace.get("gain")
     if check and check["off_grid"] and gains is not None:
@@ -99,6 +121,10 @@ def spur_case(measured, n, fraction, run):
             word_period = predicted["Y"] * predicted["R"]
             common = word_period * period // math.gcd(word_period, period)
             dither = {"period": period, "elsewhere": spur.check_positions(check["off_grid"], F_REF / common, bin_hz)}
+        else:
+            dither_lines = spur.dither_lines(gains, trace["code"])
+            dither = {"period": None, "lines": len(dither_lines),
+                      "unexplained": spur.off_lines(check["off_grid"], dither_lines, bin_hz)}
 
     model = loop.band_loop(measured, int(run["band"]), fvco, int(run["icp"]))
     linear = spur.worst_spur(trace["error"], fvco, model)
@@ -127,7 +153,14 @@ def print_spur_table(cases):
         if check and check["off_grid"]:
             dither = case["dither"]
             worst = check["off_grid"][0]
-            if dither and dither["elsewhere"] is not None:
+            if dither and dither["period"] is None:
+                unexplained = dither["unexplained"]
+                print(f"#     {len(check['off_grid'])} lines off the grid (largest {worst['dbc']:.2f} dBc at "
+                      f"{worst['frequency_hz']:.0f} Hz); the gain shows no repeating cycle, and all but "
+                      f"{len(unexplained)} lie on the {dither['lines']} lines of its dither times the code")
+                for line in unexplained[:5]:
+                    print(f"#       on neither: {line['frequency_hz']:.0f} Hz, {line['dbc']:.2f} dBc")
+            elif dither and dither["elsewhere"] is not None:
                 elsewhere = dither["elsewhere"]["off_grid"]
                 print(f"#     {len(check['off_grid'])} lines off the grid (largest {worst['dbc']:.2f} dBc at "
                       f"{worst['frequency_hz']:.0f} Hz), all but {len(elsewhere)} on the grid of the LMS gain "
@@ -156,19 +189,33 @@ def main():
 
     # block figures
     from model import measure
+    before = cpu_seconds()
     measured = measure.measure(header, netlist, folder, corner)
+    block_cpu = cpu_seconds() - before
     (folder / "measured.json").write_text(json.dumps(measured, indent=1))
     params = folder / "params.svh"
     params.write_text(params_text(measured, corner))
-    cpu = measured.get("cpu_s", {}).get("total", float("nan")) if isinstance(measured.get("cpu_s"), dict) else float("nan")
-    print(f"# block figures: schematic (transistors) at {corner} by model/measure.py, {cpu:.0f} CPU s")
+    if not isinstance(measured.get("cpu_s"), dict):
+        raise BenchError("measured figures lack their CPU seconds")
+    # A run's CPU is that of the children reaped while it ran, so two runs that overlap count each
+    # other and the parts can add up to more than the whole. Retried attempts count in the whole only.
+    parts = cpu_parts(measured["cpu_s"])
+    print(f"# block figures: schematic (transistors) at {corner} by model/measure.py, {block_cpu:.0f} CPU s")
+    print("# block runs by part, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in parts.items()))
+    cells = measured.get("DTC_CELLS", {})
+    if "DTC_FIT_ERROR" in measured:
+        print(f"# dtc cells at gains {', '.join(sorted(cells, key=int))}: line model within "
+              f"{measured['DTC_FIT_ERROR'] * 100:.2f} %, trim {measured.get('DTC_TRIM_GAIN')} at 737.28 MHz, "
+              f"{measured.get('DTC_WIDE_GAIN')} at 491.52 MHz")
 
     # SV model: lock, then each word of the sweep from enable
     from model import sim
     runs = {}
+    model_cpu = {"lock": 0.0, "spur": 0.0}
     try:
         lock_run = sim.lock(params, folder / "lock")
         runs[sim.LOCK_WORD] = lock_run
+        model_cpu["lock"] += lock_run["cpu_s"]
         print(f"# lock run at N = {sim.LOCK_WORD[0]}, F = {sim.LOCK_WORD[1]}: {lock_run['lock_us']:.2f} us, "
               f"{lock_run['cpu_s']:.1f} CPU s")
     except Exception as error:  # noqa: BLE001
@@ -177,18 +224,23 @@ def main():
     for n, fraction in SWEEP:
         try:
             run = sim.spur(params, folder / "spur", n, fraction)
+            model_cpu["spur"] += run["cpu_s"]
             cases.append(spur_case(measured, n, fraction, run))
         except Exception as error:  # noqa: BLE001
             failures.append(f"spur run N = {n}, F = {fraction}: {error}")
+    print(f"# SV model runs: lock {model_cpu['lock']:.1f} CPU s, spur sweep {model_cpu['spur']:.1f} CPU s")
     if cases:
         print_spur_table(cases)
     for case in cases:
         check, dither = case["check"], case["dither"]
         if check and check["off_grid"]:
-            explained = dither and dither["elsewhere"] is not None and not dither["elsewhere"]["off_grid"]
+            if dither and dither["period"] is None:
+                explained = not dither["unexplained"]
+            else:
+                explained = dither and dither["elsewhere"] is not None and not dither["elsewhere"]["off_grid"]
             if not explained:
                 failures.append(f"spur positions at N = {case['n']}, F = {case['fraction']}: lines on neither "
-                                "the predicted grid nor the LMS cycle's")
+                                "the predicted grid nor the LMS gain's")
     if len(cases) == len(SWEEP):
         figures["spur_dbc"] = max(case["worst"]["dbc"] for case in cases)
     if runs and len(cases) == len(SWEEP):
@@ -222,7 +274,8 @@ def main():
     for name in ("jitter_ps", "spur_dbc", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
-    print(f"# model bench at {corner}: {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} CPU s")
+    print(f"# model bench at {corner}: {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} CPU s "
+          f"(block figures {block_cpu:.0f}, SV runs {sum(model_cpu.values()):.0f})")
 
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)

@@ -356,6 +356,23 @@ def trim_gain(points, aim, pole=DTC_POLE):
     return gain
 
 
+def reach_gain(points, aim, pole=DTC_POLE):
+    """Gain code for aim on the line model, held at the top code where the line needs more."""
+    a, b = line_model(points, pole)
+    if not aim > a:
+        raise MeasureError(f"no gain code reaches {aim:.4g} s (fixed part {a:.4g} s)")
+    gain = round(pole - b / (aim - a))
+    if gain < 0:
+        raise MeasureError(f"{aim:.4g} s needs gain code {gain}")
+    return min(gain, 255)
+
+
+def fit_error(points, pole=DTC_POLE):
+    """Largest departure of the measured cells from the line model, as a share of the cell."""
+    a, b = line_model(points, pole)
+    return max(abs(a + b / (pole - gain) - cell) / cell for gain, cell in points.items())
+
+
 def code_cell(record):
     """Mean cell between tap 0 and tap 15, the cells that the codes use. Cell 16 drives only the
     retime clock and runs about 7 ps short at tt, so it is left out."""
@@ -638,10 +655,10 @@ def measure_div(session):
 PROBE_TAIL = 2.6e-9
 
 
-def dtc_records(session, name, gain, edges):
+def dtc_records(session, name, gain, edges, full_tail=False):
     """Edge records of a DTC run at one gain over its first edges (codes 0, then 511)."""
     dtc = dtc_bench()
-    stop = dtc.stop_after(edges, PROBE_TAIL if gain <= 200 else dtc.PROBE_STOP)
+    stop = dtc.stop_after(edges, PROBE_TAIL if gain <= 200 and not full_tail else dtc.PROBE_STOP)
     for klu in (True, False):
         text = dtc.deck(session.header, session.netlist, DTC_SEED, f"{name}.txt", gain, stop, klu)
         try:
@@ -658,25 +675,40 @@ def dtc_records(session, name, gain, edges):
     return dtc.edge_record(found.pop("ref"), found, dtc.SWEEP[:edges])
 
 
+def channel_aim(name):
+    """Cell that puts sixteen cells at the channel's period less one code step."""
+    n, word = CHANNELS[name]
+    return 1 / (F_REF * (n + word / WORD)) * 511 / 512 / TAPS
+
+
 def measure_dtc(session):
-    """Cells at two probe gains, the trim for one 737.28 MHz period, the transfer there, and the noise
-    at the trim.
+    """Cells at two probe gains, the trim for one 737.28 MHz period, the transfer there, the cell at
+    the gain that one 491.52 MHz period needs, and the noise at the trim.
 
     The aim is sixteen cells to the period less one code step, which the range from code 0 to 511
     spans when the fine full scale equals a cell.
     """
     process = session.corner if session.corner in DTC_GAINS else "tt"
-    n, word = CHANNELS["737.28"]
-    period = 1 / (F_REF * (n + word / WORD))
-    aim = period * 511 / 512 / TAPS
+    aim = channel_aim("737.28")
     probes = list(session.runs.map(lambda gain: (gain, dtc_records(session, f"dtc_probe{gain}", gain, 1)[0]),
                                    DTC_GAINS[process]))
     cells = {gain: code_cell(record) for gain, record in probes}
     lines = {gain: record[f"tap{TAPS}"] - record["tap0"] for gain, record in probes}
     trim = trim_gain(cells, aim)
-    first, second = session.runs.submit(dtc_records, session, f"dtc_gain{trim}", trim, 2).result()
+
+    # The slowest channel needs 1.5 times the trim's cell, far up the curve from the probes, so the
+    # curve is probed there as well rather than extrapolated.
+    wide = reach_gain(cells, channel_aim("491.52"))
+    transfer_job = session.runs.submit(dtc_records, session, f"dtc_gain{trim}", trim, 2)
+    wide_job = None
+    if wide not in cells and wide != trim:
+        wide_job = session.runs.submit(dtc_records, session, f"dtc_probe{wide}", wide, 1, True)
+    first, second = transfer_job.result()
     transfer = dtc_transfer(first, second)
     cells[trim], lines[trim] = transfer["cell"], transfer["line"]
+    if wide_job is not None:
+        record = wide_job.result()[0]
+        cells[wide], lines[wide] = code_cell(record), record[f"tap{TAPS}"] - record["tap0"]
     table, at_zero, slope = cell_table(cells, trim)
     figures = {
         "DTC_CELL": table,
@@ -687,6 +719,8 @@ def measure_dtc(session):
         "DTC_OFFSET": transfer["offset"],
         "DTC_TRIM_GAIN": trim,
         "DTC_TRIM_AIM": aim,
+        "DTC_WIDE_GAIN": wide,
+        "DTC_FIT_ERROR": fit_error(cells),
         "DTC_RANGE": transfer["range"],
         "DTC_CELLS": {str(gain): cell for gain, cell in sorted(cells.items())},
         "DTC_LINE": {str(gain): line for gain, line in sorted(lines.items())},
@@ -703,8 +737,23 @@ def measure_dtc(session):
     return figures, noise
 
 
+def band_plan(searches, vpre):
+    """Points beyond the search: the band that each search picks and the one above it, at vpre and
+    at the top of the control range.
+
+    The loop locks above vpre in the band picked, or below vpre in the band above where the divider
+    count of band search rounds a band just over the target down to it, so these are the two bands
+    whose gains the model and the loop rows read. Other bands take KV by interpolation."""
+    wanted = set()
+    for band, _ in searches.values():
+        for member in (band, band + 1):
+            if 0 <= member < BANDS:
+                wanted |= {(member, vpre), (member, VCTRL_MAX)}
+    return wanted
+
+
 def measure_bands(session, vpre):
-    """Band search at vpre for each channel, then the bands in use at two or three control voltages."""
+    """Band search at vpre for each channel, then the bands in use at two control voltages."""
     searches = {}
     with ThreadPoolExecutor(max_workers=len(CHANNELS)) as chains:
         jobs = {name: chains.submit(band_search, lambda band: session.point(band, vpre)[0],
@@ -713,13 +762,7 @@ def measure_bands(session, vpre):
         for name, job in jobs.items():
             searches[name] = job.result()
 
-    wanted = set()
-    for name, (band, _) in searches.items():
-        wanted |= {(band, VCTRL_MIN), (band, vpre), (band, VCTRL_MAX)}
-        for neighbour in (band - 1, band + 1):
-            if 0 <= neighbour < BANDS:
-                wanted |= {(neighbour, vpre), (neighbour, VCTRL_MAX)}
-    for point in sorted(wanted):
+    for point in sorted(band_plan(searches, vpre)):
         session.request(*point)
     with session.guard:
         done = dict(session.points)
@@ -811,9 +854,9 @@ def measure(header, netlist, folder, corner):
     | F_REF | Hz | 26e6 |
     | VPRE | V | preset voltage from the bias block (operating point) |
     | VCTRL_REF | V | control voltage at which BAND_F0 is given (VPRE) |
-    | VCTRL_MIN, VCTRL_MAX | V | ends of the control range of the band points (0.20, 0.45) |
+    | VCTRL_MIN, VCTRL_MAX | V | ends of the control range (0.20, 0.45) |
     | BAND_F0 | Hz, 32 | band frequency at VCTRL_REF |
-    | BAND_KV | Hz/V, 32 | band gain, slope from VCTRL_REF to the next point above (VCTRL_MAX) |
+    | BAND_KV | Hz/V, 32 | band gain, slope from VCTRL_REF to VCTRL_MAX |
     | ICP_STEP | A per code | pump current step, Icp = (code + 1) ICP_STEP |
     | TRIM_STEP | A per code | UP trim step at Icp code 10 |
     | CP_MISMATCH | fraction | (Iup - Idn) over their mean, worst of vctrl 0.20, VPRE, 0.45, sign kept |
@@ -822,7 +865,7 @@ def measure(header, netlist, folder, corner):
     | ARBITER_OFFSET | s | skew (div edge less refd edge) at which lead flips, no mismatch |
     | DIV_DELAY | s | mmd input rising edge to div rising edge, modulus 16 at 737.28 MHz |
     | BIAS_SETTLE | s | en rising to ibn_cp within 2 % of its final value |
-    | DTC_CELL | s, 256 | mean cell of taps 0 to 15 at each gain code, from a + b / (300 - code) |
+    | DTC_CELL | s, 256 | mean cell of taps 0 to 15 at each gain code, from a + b / (300 - code) through every probed gain |
     | DTC_CELL_AT_GAIN0, DTC_CELL_SLOPE | s, s per code | tangent of DTC_CELL at the trim code |
     | DTC_FINE_RATIO | fraction | fine full scale (32/31 of fine codes 0 to 31) over the mean cell |
     | DTC_TAP_ERR | s, 16 | tap k less k mean cells from tap 0, at the trim |
@@ -844,6 +887,8 @@ def measure(header, netlist, folder, corner):
     | pfd_skews, pfd_charge | s, C | the sweep behind BALANCE_OFFSET |
     | DTC_SEED | | mismatch seed of the DTC runs |
     | DTC_TRIM_GAIN, DTC_TRIM_AIM | code, s | gain whose cell is nearest the aim, 511/512 of a 737.28 MHz period over 16 |
+    | DTC_WIDE_GAIN | code | gain for 511/512 of a 491.52 MHz period over 16 on the probes' line (255 at most), also probed |
+    | DTC_FIT_ERROR | fraction | largest departure of a probed cell from a + b / (300 - code) |
     | DTC_CELLS, DTC_LINE | s | gain: mean cell and line (tap0 to tap16) of each run |
     | DTC_RANGE, DTC_POINTER_SPREAD | s | code 0 to 511, pointer delay of tap 15 less tap 0, at the trim |
     | noise | | below |

@@ -19,6 +19,9 @@ LOBE = 4
 # lines this far below the worst are not checked against the predicted positions
 CHECK_RANGE_DB = 40.0
 CHECK_FLOOR_DBC = -100.0
+# The loop shapes a dither line by up to this much against the largest one, so the dither's lines
+# are taken this much further down than the output's.
+DITHER_MARGIN_DB = 10.0
 # lines kept from a spectrum, largest first
 MOST_LINES = 4000
 
@@ -280,3 +283,27 @@ def check_positions(spurs, f_spur, bin_hz, range_db=CHECK_RANGE_DB, floor_dbc=CH
         if abs(spur["frequency_hz"] - harmonic * f_spur) > bin_hz:
             off_grid.append(spur)
     return {"checked": checked, "off_grid": off_grid}
+
+
+def dither_lines(gain, code, range_db=CHECK_RANGE_DB + DITHER_MARGIN_DB, fref=F_REF, f_min=F_MIN):
+    """Frequencies of the lines that a gain dither without a repeating cycle puts on the time error.
+
+    A gain off by dg delays the code's edge by dg times the code, so the lines are those of the
+    product (gain - mean) * code, within range_db of its largest."""
+    gain = np.asarray(gain, dtype=float)
+    code = np.asarray(code, dtype=float)
+    if gain.shape != code.shape:
+        raise ValueError(f"gain and code differ in length ({gain.size} and {code.size})")
+    if not np.any(gain != gain[0]):
+        return []
+    found = lines((gain - gain.mean()) * code, fref, f_min)
+    largest = max(amplitude for _, amplitude, _ in found)
+    return sorted(frequency for frequency, amplitude, _ in found if amplitude >= largest * 10 ** (-range_db / 20))
+
+
+def off_lines(spurs, frequencies, bin_hz):
+    """The spurs that lie more than a bin from every given frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not frequencies.size:
+        return list(spurs)
+    return [spur for spur in spurs if np.min(np.abs(frequencies - spur["frequency_hz"])) > bin_hz]

@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -139,6 +140,12 @@ def test_band_table_gain_and_interpolation():
     assert kv[30] == pytest.approx(kv[20] / 760e6 * 960e6)
     assert f0_measured[30] and not kv_measured[30] and kv_measured[10]
     assert len(f0) == len(kv) == 32
+
+
+def test_band_plan_takes_the_picked_band_and_the_one_above():
+    searches = {"491.52": (4, []), "737.28": (31, [])}
+    assert measure.band_plan(searches, 0.32) == {(4, 0.32), (4, 0.45), (5, 0.32), (5, 0.45), (31, 0.32), (31, 0.45)}
+    assert measure.band_plan({}, 0.32) == set()
 
 
 def test_band_table_needs_enough_points():
@@ -310,6 +317,47 @@ def test_trim_from_the_line_model():
         measure.line_model({120: cell(152), 152: cell(120)})
     with pytest.raises(MeasureError, match="no gain code"):
         measure.trim_gain(points, 10e-12)
+
+
+def test_gain_for_the_slowest_channel():
+    a, b = 15e-12, 7.5e-9
+
+    def cell(gain):
+        return a + b / (300 - gain)
+
+    points = {168: cell(168), 200: cell(200)}
+    assert measure.reach_gain(points, cell(233.6)) == 234
+    # beyond the DAC the top code stands in, and a cell below the fixed part can't be reached at all
+    assert measure.reach_gain(points, cell(270)) == 255
+    with pytest.raises(MeasureError, match="no gain code"):
+        measure.reach_gain(points, 10e-12)
+    with pytest.raises(MeasureError, match="needs gain code"):
+        measure.reach_gain(points, cell(-20))
+
+
+def test_cell_aims_of_the_channels():
+    # sixteen cells span 511/512 of the period: 84.61 ps at 737.28 MHz, 126.91 ps at 491.52 MHz
+    assert measure.channel_aim("737.28") == pytest.approx(84.605e-12, abs=0.01e-12)
+    assert measure.channel_aim("491.52") == pytest.approx(126.909e-12, abs=0.01e-12)
+    with pytest.raises(KeyError):
+        measure.channel_aim("500")
+
+
+def test_fit_error_of_the_line_model():
+    a, b = 15e-12, 7.5e-9
+    exact = {gain: a + b / (300 - gain) for gain in (168, 192, 200, 234)}
+    assert measure.fit_error(exact) == pytest.approx(0.0, abs=1e-12)
+    # one cell 3 % long, at either end, against a least-squares line of numpy's
+    for gain in (168, 234):
+        bent = dict(exact)
+        bent[gain] *= 1.03
+        xs = [1 / (300 - code) for code in bent]
+        slope, intercept = np.polyfit(xs, list(bent.values()), 1)
+        expected = max(abs(intercept + slope * x - y) / y for x, y in zip(xs, bent.values()))
+        assert expected > 0.005
+        assert measure.fit_error(bent) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.fit_error({200: 1e-10})
 
 
 def dtc_record(cell, errors, fine, tap, last=None):

@@ -331,6 +331,51 @@ def test_position_check():
     assert spur.check_positions(on_grid, 24.8, bin_hz) is None
 
 
+def test_dither_lines_of_a_gain_toggle():
+    cycles = np.arange(4096)
+    bin_hz = 26e6 / len(cycles)
+    # one tone of gain, codes alternating as at F = 2^19
+    gain = 100 + np.sin(2 * np.pi * 700e3 * cycles / 26e6)
+    code = np.where(cycles % 2, 511, 255)
+    found = spur.dither_lines(gain, code, range_db=20)
+    assert len(found) == 2
+    assert abs(found[0] - 700e3) < bin_hz
+    assert abs(found[1] - (13e6 - 700e3)) < bin_hz
+    # a fixed code leaves the gain's own line alone
+    only = spur.dither_lines(gain, np.full(len(cycles), 511), range_db=20)
+    assert len(only) == 1 and abs(only[0] - 700e3) < bin_hz
+    assert spur.dither_lines(np.full(len(cycles), 100), code) == []
+
+
+def test_dither_lines_keep_the_range_from_the_largest():
+    cycles = np.arange(4096)
+    code = np.full(len(cycles), 400)
+    for big, small in ((26e6 / 32, 26e6 / 128), (26e6 / 128, 26e6 / 32)):
+        gain = 100 + np.sin(2 * np.pi * big * cycles / 26e6) + 1e-4 * np.sin(2 * np.pi * small * cycles / 26e6)
+        bin_hz = 26e6 / len(cycles)
+        wide = spur.dither_lines(gain, code, range_db=100)
+        narrow = spur.dither_lines(gain, code, range_db=40)
+        assert min(abs(f - small) for f in wide) < bin_hz
+        assert min(abs(f - big) for f in narrow) < bin_hz
+        assert all(abs(f - small) > bin_hz for f in narrow)
+
+
+def test_dither_lines_reject_bad_input():
+    with pytest.raises(ValueError, match="differ in length"):
+        spur.dither_lines(np.ones(100), np.ones(99))
+    gain = 100 + (np.arange(256) % 8 < 3).astype(float)
+    gain[5] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        spur.dither_lines(gain, np.ones(256))
+
+
+def test_off_lines():
+    spurs = [{"frequency_hz": 812500.0, "dbc": -44}, {"frequency_hz": 400000.0, "dbc": -80}]
+    assert spur.off_lines(spurs, [812480.0], 6347.0) == [spurs[1]]
+    assert spur.off_lines(spurs, [400003.0, 812500.0], 6347.0) == []
+    assert spur.off_lines(spurs, [], 6347.0) == spurs
+
+
 def test_trace_reading(tmp_path):
     path = tmp_path / "trace.txt"
     path.write_text("# time_s error_s code gain vctrl_v\n1e-6 1.5e-12 100 150 0.33\n1.04e-6 -2e-12 90 150 0.331\n")
@@ -419,7 +464,7 @@ class StandIn:
         trace = synthetic_run(n, fraction, wander, cycles=4096)
         record = {"time_s": trace["time"], "error_s": trace["error"], "code": trace["code"]}
         return {"record": record, "trace": None, "lock_us": 45.0 if fraction == 1 else 40.0, "band": 21,
-                "icp": 5, "gain": 150}
+                "icp": 5, "gain": 150, "cpu_s": 2.0}
 
 
 def run_bench(monkeypatch, tmp_path, stand_in):
@@ -449,6 +494,11 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     params = (tmp_path / "run" / "params.svh").read_text()
     assert "localparam real R1 = 2.500000e+03;" in params
     assert "real BAND_F0 [0:31] = '{" in params
+    assert "`define COOT_DTC_CELL_TABLE" in params
+    assert "real DTC_CELL [0:255] = '{5.000000e-11, 5.040000e-11," in params
+    # the block parts add up to the measured total, and the SV runs are counted
+    assert "by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, divider 30" in out
+    assert f"spur sweep {2.0 * len(load_bench().SWEEP):.1f} CPU s" in out
 
 
 def test_bench_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
@@ -474,6 +524,38 @@ def test_params_file_needs_every_figure():
     figures["DTC_TAP_ERR"] = [0.0] * 15
     with pytest.raises(bench.BenchError, match="DTC_TAP_ERR"):
         bench.params_text(figures, "tt")
+
+
+def test_params_file_needs_the_whole_cell_table():
+    bench = load_bench()
+    figures = measured()
+    figures["DTC_CELL"] = figures["DTC_CELL"][:255]
+    with pytest.raises(bench.BenchError, match="DTC_CELL"):
+        bench.params_text(figures, "tt")
+    figures["DTC_CELL"] = None
+    with pytest.raises(bench.BenchError, match="DTC_CELL"):
+        bench.params_text(figures, "tt")
+
+
+def test_cpu_parts_by_run_name():
+    bench = load_bench()
+    parts = bench.cpu_parts({"vco_b4_v0.3198": 10.0, "vco_b5_v0.4500": 5.0, "vconoise3": 2.0, "dtc_gain146": 40.0,
+                             "dtc_probe120": 1.0, "isf": 3.0, "div": 7.0, "total": 68.0})
+    assert parts["bands"] == 15.0 and parts["vco noise"] == 2.0 and parts["dtc"] == 41.0
+    assert parts["kicks"] == 3.0 and parts["divider"] == 7.0 and parts["pfd"] == 0.0
+    with pytest.raises(bench.BenchError, match="mystery"):
+        bench.cpu_parts({"mystery": 1.0})
+
+
+def test_bench_fails_without_block_cpu_seconds(monkeypatch, tmp_path, capsys):
+    class NoSeconds(StandIn):
+        def measure(self, header, netlist, folder, corner):
+            figures = measured()
+            del figures["cpu_s"]
+            return figures
+
+    with pytest.raises(Exception, match="CPU seconds"):
+        run_bench(monkeypatch, tmp_path, NoSeconds())
 
 
 def test_budget_from_a_run_folder(tmp_path, capsys):

@@ -172,3 +172,34 @@ def test_per_cycle_run_matches_the_event_run(tmp_path):
     assert len(cycle_errors) == 1000
     assert cycle_errors.mean() == pytest.approx(event_errors.mean(), abs=1e-12)
     assert cycle_errors.std() == pytest.approx(event_errors.std(), rel=0.2)
+
+
+# slowest channel
+
+def short_line_params(tmp_path, table):
+    """tt figures with a DTC line that ends at 124 ps, short of the 126.9 ps cell of 491.52 MHz,
+    and optionally a table along 1 / (300 - gain) through the same cell at gain 150."""
+    text = sim.DEFAULT_PARAMS.read_text().replace("DTC_CELL_SLOPE = 0.4332e-12", "DTC_CELL_SLOPE = 0.4073e-12")
+    assert "0.4073e-12" in text
+    if table:
+        at_trim = 20.14e-12 + 0.4073e-12 * 150
+        b = (at_trim - 15e-12) * 150
+        cells = ", ".join(f"{15e-12 + b / (300 - gain):.6e}" for gain in range(256))
+        text += f"`define COOT_DTC_CELL_TABLE\nreal DTC_CELL [0:255] = '{{{cells}}};\n"
+    path = tmp_path / ("table.svh" if table else "line.svh")
+    path.write_text(text)
+    return path
+
+
+def test_slowest_channel_locks_on_the_cell_table(tmp_path):
+    result = sim.lock(short_line_params(tmp_path, True), tmp_path / "table", 18, 948558)
+    assert result["cal_fail"] == 0 and result["lock_us"] < 60
+    # 126.9 ps on the table is gain 211, well off the rail
+    assert 195 <= result["gain"] <= 220
+
+
+def test_slowest_channel_rails_on_a_short_line(tmp_path):
+    with pytest.raises(sim.SimError, match="no lock"):
+        sim.lock(short_line_params(tmp_path, False), tmp_path / "line", 18, 948558, limit_us=80)
+    text = (tmp_path / "line" / "lock_18_948558.log").read_text()
+    assert "gain = 255" in text and "cal_fail = 1" in text
