@@ -1,23 +1,29 @@
 """Ring VCO bench: every band at both ends of the control range, in one ngspice session."""
 
+import bisect
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import SpiceError, environment, read_table, run  # noqa: E402
-from waveform import mean_between, rising_edges  # noqa: E402
+from waveform import crossings, mean_between, rising_edges  # noqa: E402
 
 BANDS = 32
 VCTRL = (0.20, 0.45)
 TARGETS_MHZ = (737.28, 614.4, 491.52)
-SKIP = 1
-PERIODS = 3
+PERIODS = 1
 STEPS_PER_PERIOD = 50
 
+# One transient walks the bands down at 0.20 V and up at 0.45 V, so each point starts from the
+# oscillation of the one before and needs no operating point or start-up of its own. Only the first
+# point of a sweep starts from the kick, in the top band, because at -40 C the kicked starts of the
+# low bands at 0.20 V stop on the time step (four of eight in bands 0 to 7 at tt).
+SWEEP = [(code, VCTRL[0]) for code in reversed(range(BANDS))] + [(code, VCTRL[1]) for code in range(BANDS)]
+EDGE = 10e-12
+
 # At -40 C trap stops on the time step at static bias nodes (xbias.enb, xbias.gp, ibn_vco) in a few
-# bands at 0.20 V, and Gear at the same tolerances in others. The points that stop run again with
+# bands at 0.20 V, and Gear at the same tolerances in others. A point that stops runs again alone with
 # Gear and a looser current tolerance, which ran every such point and moved no frequency by more than
 # 0.01 %. At ff, -40 C the kit's off currents are too small to fix some static nodes, and band 23 at
 # 0.45 V had no operating point under either set. A 100 Gohm shunt on every node (7 pA at the supply)
@@ -29,32 +35,48 @@ OPTIONS = (
     "method=trap chgtol=1e-17 trtol=3 vntol=1e-5 gmin=1e-15 rshunt=1e11",
 )
 
-# Each run lasts SKIP + PERIODS + 1.5 periods of a floor under every corner's frequency:
+# Each point lasts a number of periods of a floor under every corner's frequency:
 # FLOOR_MHZ * (1 + code / FLOOR_SPAN) * (1 + FLOOR_TUNE * (vctrl - 0.2)). A band slower than its
 # floor shows too few edges, and the bench fails rather than report it.
 FLOOR_MHZ = 310.0
 FLOOR_SPAN = 27.0
 FLOOR_TUNE = 0.5
 
+# Floor periods of a point that starts from the kick, and settling floor periods after a switch whose
+# highest band bit is 0 or 1, is 2, or is 3 or 4, or after a switch of vctrl. The larger legs move
+# the starving lines further: at -40 C the first periods after band 15 to 16 were 6 %, 0.7 % and
+# 0.1 % long, and at 125 C band 24 read 0.06 % low after two settling periods. The upper bands
+# settle more slowly and get UPPER_SETTLE more: with one settling period band 29 at 0.20 V, 125 C
+# read 0.08 % under the point run on its own.
+START_PERIODS = 5.5
+SETTLE_PERIODS = (1, 2, 3)
+UPPER_SETTLE = 0.5
+
+# stops on the time step after which the sweeps go on under the next options
+ESCALATE = 2
+
 
 # ---- measurement --------------------------------------------------------------------------------
 
 
-def frequency(times, volts, level, skip=SKIP, periods=PERIODS):
-    """Frequency over the last whole periods of a run, with the window it used.
+def frequency(times, volts, level, periods=PERIODS):
+    """Frequency over the last whole periods between rising edges, with the window it used.
 
-    The first skip rising edges belong to the start-up and are never used. The periods in the window
-    must agree within 2 %, or the oscillator has not settled and the run is void.
+    As many periods between the last falling edges, half a period away, must agree within 2 %, or
+    the oscillator has not settled and the run is void.
     """
-    edges = rising_edges(times, volts, level)
-    if len(edges) < skip + periods + 1:
-        raise ValueError(f"{len(edges)} rising edges, {skip + periods + 1} wanted: "
-                         "the run is too short or the ring did not start")
-    window = edges[-(periods + 1):]
-    lengths = [later - earlier for earlier, later in zip(window, window[1:])]
-    if max(lengths) > 1.02 * min(lengths):
-        raise ValueError(f"periods from {min(lengths):.4g} to {max(lengths):.4g} s: not settled")
-    return periods / (window[-1] - window[0]), window[0], window[-1]
+    rising = rising_edges(times, volts, level)
+    falling = crossings(times, volts, level, rising=False)
+    if min(len(rising), len(falling)) < periods + 1:
+        raise ValueError(f"{len(rising)} rising and {len(falling)} falling edges, {periods + 1} of each "
+                         "wanted: the run is too short or the ring did not start")
+    window = rising[-(periods + 1):]
+    measured = window[-1] - window[0]
+    checked = falling[-1] - falling[-(periods + 1)]
+    if max(measured, checked) > 1.02 * min(measured, checked):
+        raise ValueError(f"{periods} periods of {measured:.4g} s between rising edges and {checked:.4g} s "
+                         "between falling edges: not settled")
+    return periods / measured, window[0], window[-1]
 
 
 def overlap_pct(low_start, low_end, high_start):
@@ -133,30 +155,59 @@ def interpolate(x0, y0, x1, y1, x):
 
 # ---- deck ---------------------------------------------------------------------------------------
 
-def point_span(code, vctrl):
-    """Largest step and stop time of one point's transient."""
-    period = 1 / (FLOOR_MHZ * 1e6 * (1 + code / FLOOR_SPAN) * (1 + FLOOR_TUNE * (vctrl - VCTRL[0])))
-    return period / STEPS_PER_PERIOD, (SKIP + PERIODS + 1.5) * period
+def floor_period(code, vctrl):
+    return 1 / (FLOOR_MHZ * 1e6 * (1 + code / FLOOR_SPAN) * (1 + FLOOR_TUNE * (vctrl - VCTRL[0])))
 
 
-def point_lines(code, vctrl, vdd):
-    """Control lines that run one band at one control voltage, write its waveform and say how far the
-    transient got."""
-    step, stop = point_span(code, vctrl)
-    lines = [f"* band {code} at {vctrl:.2f} V"]
-    lines += [f"alter Vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
-    lines += [
-        f"alter Vctrl dc = {vctrl:.2f}",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        f"wrdata point-{code}-{vctrl:.2f}.txt v(outp) i(Vvco)",
-        "let reached = time[length(time) - 1]",
-        f"echo point {code} {vctrl:.2f} reached $&reached",
-    ]
-    return lines
+def segment_periods(previous, point):
+    """Floor periods that a point lasts after the point before it, or from the kick for None."""
+    if previous is None:
+        return START_PERIODS
+    flipped = previous[0] ^ point[0]
+    if point[1] != previous[1] or flipped >> 3:
+        settle = SETTLE_PERIODS[2]
+    elif flipped >> 2:
+        settle = SETTLE_PERIODS[1]
+    else:
+        settle = SETTLE_PERIODS[0]
+    if point[0] >= BANDS // 2:
+        settle += UPPER_SETTLE
+    # the window, and half a period for the falling edges of the check
+    return settle + PERIODS + 0.5
 
 
-def deck(header, netlist, vdd, points, options=OPTIONS[0]):
-    control = "\n".join(line for code, vctrl in points for line in point_lines(code, vctrl, vdd) + [""])
+def schedule(points):
+    """Start and end time of each point of one continuous sweep."""
+    spans, time, previous = [], 0.0, None
+    for point in points:
+        length = segment_periods(previous, point) * floor_period(*point)
+        spans.append((time, time + length))
+        time += length
+        previous = point
+    return spans
+
+
+def stepped_source(name, node, values, spans):
+    """A source that holds each point's value over its span, with EDGE-long steps between them."""
+    if all(value == values[0] for value in values):
+        return f"{name} {node} 0 {values[0]}"
+    pairs = [(0.0, values[0])]
+    for (start, _), value, before in zip(spans[1:], values[1:], values):
+        if value != before:
+            pairs += [(start, before), (start + EDGE, value)]
+    rows = [" ".join(f"{time:.6e} {value:g}" for time, value in pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    return f"{name} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def deck(header, netlist, vdd, points, options=OPTIONS[0], name="sweep"):
+    spans = schedule(points)
+    sources = [stepped_source("Vctrl", "vctrl", [vctrl for _, vctrl in points], spans)]
+    sources += [stepped_source(f"Vb{bit}", f"band{bit}", [vdd if code >> bit & 1 else 0 for code, _ in points], spans)
+                for bit in range(4, -1, -1)]
+    step = min(floor_period(*point) for point in points) / STEPS_PER_PERIOD
+    order = "\n".join(f"* {start * 1e9:8.3f} ns: band {code} at {vctrl:.2f} V"
+                      for (code, vctrl), (start, _) in zip(points, spans))
+    sources = "\n".join(sources)
     return f"""coot-pointer ring VCO band sweep
 .include {header}
 .include {netlist}
@@ -181,13 +232,9 @@ Cw_ibn_vco ibn_vco 0 {{cwire}}
 Cw_vpre vpre 0 {{cwire}}
 Cw_ok ok 0 {{cwire}}
 
-* control and band code
-Vctrl vctrl 0 {VCTRL[0]}
-Vb4 band4 0 0
-Vb3 band3 0 0
-Vb2 band2 0 0
-Vb1 band1 0 0
-Vb0 band0 0 0
+* control and band code, stepped from point to point
+{order}
+{sources}
 
 Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
 Cw_outp outp 0 {{cwire}}
@@ -220,7 +267,8 @@ Cw_pd_ckb pd_ckb 0 {{cwire}}
 .save v(outp) i(Vvco)
 
 .control
-{control}
+tran {step:.4g} {spans[-1][1]:.9g} 0 {step:.4g}
+wrdata {name}.txt v(outp) i(Vvco)
 rusage
 .endc
 .end
@@ -229,90 +277,102 @@ rusage
 
 # ---- run ----------------------------------------------------------------------------------------
 
-def measure(folder, vdd):
-    """Frequency and VCO supply power of every point, from the files that the deck wrote."""
-    frequencies, powers = {}, {}
-    for code in range(BANDS):
-        pair_f, pair_p = [], []
-        for vctrl in VCTRL:
-            path = Path(folder) / f"point-{code}-{vctrl:.2f}.txt"
-            data = read_table(path, ["outp", "ivco"])
-            try:
-                hertz, start, stop = frequency(data["time"], data["outp"], vdd / 2)
-            except ValueError as error:
-                raise SpiceError(f"band {code} at vctrl {vctrl:.2f} V: {error}") from None
-            current = mean_between(data["time"], data["ivco"], start, stop)
-            pair_f.append(hertz / 1e6)
-            pair_p.append(-current * vdd * 1e3)
-        frequencies[code] = tuple(pair_f)
-        powers[code] = tuple(pair_p)
-    return frequencies, powers
-
-
-REACHED_TOLERANCE = 2e-3
-
-
-def stopped_points(text, points):
-    """Points whose transient ended short of its stop time, from the lines that the sweep echoes."""
-    reached = {}
-    # a transient whose operating point failed leaves no time vector, and echo prints nothing for it
-    for code, vctrl, when in re.findall(r"^point (\d+) ([0-9.]+) reached ?([-+0-9.eE]*)\s*$", text, re.M):
-        reached[(int(code), round(float(vctrl), 2))] = float(when) if when else 0.0
-    stopped = []
-    for point in points:
-        if point not in reached:
-            raise SpiceError(f"the sweep did not report band {point[0]} at {point[1]:.2f} V")
-        # echo prints four digits, so a run that got to its end can read up to 0.05 % short
-        if reached[point] < point_span(*point)[1] * (1 - REACHED_TOLERANCE):
-            stopped.append(point)
-    return stopped
-
-
-def unsettled(folder, points, vdd):
-    """Points whose waveform is missing or too short for a frequency, as a run that stopped leaves them."""
-    left = []
-    for code, vctrl in points:
+def measure(data, points, vdd):
+    """Frequency and VCO supply power of each point whose span the waveform covers, and the points
+    that it leaves without a frequency."""
+    times = data["time"]
+    frequencies, powers, left = {}, {}, []
+    for point, (start, end) in zip(points, schedule(points)):
+        if times[-1] < end - 1e-4 * (end - start):
+            left.append(point)
+            continue
+        first = bisect.bisect_left(times, start)
+        last = bisect.bisect_right(times, end)
+        span = times[first:last]
         try:
-            data = read_table(Path(folder) / f"point-{code}-{vctrl:.2f}.txt", ["outp", "ivco"])
-            frequency(data["time"], data["outp"], vdd / 2)
-        except (SpiceError, ValueError):
-            left.append((code, vctrl))
-    return left
+            hertz, window_start, window_end = frequency(span, data["outp"][first:last], vdd / 2)
+            current = mean_between(span, data["ivco"][first:last], window_start, window_end)
+        except ValueError as error:
+            left.append(point)
+            frequencies[point] = error
+            continue
+        frequencies[point] = hertz / 1e6
+        powers[point] = -current * vdd * 1e3
+    return frequencies, powers, left
+
+
+def run_sweep(header, netlist, vdd, folder, points, options, name):
+    """One continuous sweep. Returns frequencies, powers, the points left without a frequency, whether
+    the run stopped short, and its CPU seconds."""
+    wave = Path(folder) / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    start = os.times()
+    try:
+        run(deck(header, netlist, vdd, points, options, name), folder, name, minutes=85)
+        stopped = False
+    except SpiceError as error:
+        # The error names only the first error word of the log. A run that stops on the time step, or
+        # whose operating point fails ("Transient op failed, timestep too small"), says so in the log.
+        written = Path(folder) / f"{name}.log"
+        said = str(error) + (written.read_text() if written.exists() else "")
+        if "timestep too small" not in said.lower():
+            raise
+        stopped = True
+    end = os.times()
+    cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
+    try:
+        data = read_table(wave, ["outp", "ivco"])
+    except SpiceError:
+        # a run whose operating point failed writes no waveform, or an empty one
+        if not stopped:
+            raise
+        return {}, {}, list(points), True, cpu
+    frequencies, powers, left = measure(data, points, vdd)
+    if left and not stopped:
+        code, vctrl = left[0]
+        raise SpiceError(f"band {code} at vctrl {vctrl:.2f} V: {frequencies.get(left[0], 'no waveform')}")
+    return frequencies, powers, left, stopped, cpu
+
+
+def resumed(points):
+    """Order of a new sweep over the points that a stop left: down the bands at one control voltage and
+    up at the other, starting from the highest band, so that its kicked start is in a high band."""
+    low = [point for point in points if point[1] != VCTRL[1]]
+    high = [point for point in points if point[1] == VCTRL[1]]
+    orders = [sorted(low, reverse=True) + sorted(high), sorted(high, reverse=True) + sorted(low)]
+    return max(orders, key=lambda order: order[0][0]) if points else []
 
 
 def sweep(header, netlist, vdd, folder):
-    """Every point under the first options, then the points that stopped on the time step under the
-    next. Returns the CPU seconds and the points that needed each later pass."""
-    points = [(code, vctrl) for code in range(BANDS) for vctrl in VCTRL]
-    cpu, reruns = 0.0, []
-    for attempt, options in enumerate(OPTIONS):
-        start = os.times()
-        try:
-            run(deck(header, netlist, vdd, points, options), folder, f"vco_bands{attempt}", minutes=85)
-            stopped = None
-        except SpiceError as error:
-            # The error names only the first error word of the log. A point that stops on the time
-            # step, or whose operating point fails ("Transient op failed, timestep too small"), says
-            # so in the log, and the points that did not reach their end run again.
-            written = Path(folder) / f"vco_bands{attempt}.log"
-            said = str(error) + (written.read_text() if written.exists() else "")
-            if "timestep too small" not in said.lower():
-                raise
-            stopped = error
-        end = os.times()
-        cpu += (end.children_user - start.children_user) + (end.children_system - start.children_system)
-        log = (Path(folder) / f"vco_bands{attempt}.log").read_text()
-        left = unsettled(folder, points, vdd)
-        left += [point for point in stopped_points(log, points) if point not in left]
+    """Every point in continuous sweeps under the first options. Where a sweep stops on the time step, its
+    first point without a frequency runs alone under the later options and a new sweep takes the
+    rest. Returns frequencies and powers by point, the CPU seconds and the points that ran again."""
+    pending, frequencies, powers, cpu, reruns, level = list(SWEEP), {}, {}, 0.0, [], 0
+    while pending:
+        name = f"vco_sweep{len(reruns)}"
+        found, power, left, stopped, seconds = run_sweep(header, netlist, vdd, folder, pending, OPTIONS[level], name)
+        cpu += seconds
+        frequencies.update({point: found[point] for point in power})
+        powers.update(power)
         if not left:
-            return cpu, reruns
-        if stopped is None:
-            raise SpiceError(f"no frequency at {left[:4]} although the run did not stop")
-        if attempt + 1 == len(OPTIONS):
-            raise SpiceError(f"{len(left)} points still stop on the time step: {left[:4]} ({stopped})")
-        reruns.append(left)
-        points = left
-    raise SpiceError("no integration options to run")
+            break
+        stuck, pending = left[0], resumed(left[1:])
+        for attempt, options in enumerate(OPTIONS[level + 1:], level + 1):
+            found, power, still, stopped, seconds = run_sweep(header, netlist, vdd, folder, [stuck], options,
+                                                              f"{name}_{attempt}")
+            cpu += seconds
+            if not still:
+                break
+        else:
+            raise SpiceError(f"band {stuck[0]} at {stuck[1]:.2f} V stops on the time step under every option set")
+        frequencies.update(found)
+        powers.update(power)
+        reruns.append(stuck)
+        # Each stop costs a point alone and a new kicked start, and at ff, -40 C trap stopped in eight
+        # of the first 41 points, so after ESCALATE stops the rest sweeps under Gear.
+        if len(reruns) >= ESCALATE and level + 2 < len(OPTIONS):
+            level += 1
+    return frequencies, powers, cpu, reruns
 
 
 def main():
@@ -321,14 +381,13 @@ def main():
     if not vdd > 0:
         raise SpiceError("SIGNOFF_VDD is not set to a supply voltage")
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("point-*.txt"):
-        old.unlink()
 
-    cpu, reruns = sweep(header, netlist, vdd, folder)
-    for points in reruns:
-        print(f"vco bench: {len(points)} points stopped on the time step and ran again with Gear: "
-              + ", ".join(f"band {code} at {vctrl:.2f} V" for code, vctrl in points), file=sys.stderr)
-    frequencies, powers = measure(folder, vdd)
+    found, power, cpu, reruns = sweep(header, netlist, vdd, folder)
+    if reruns:
+        print(f"vco bench: {len(reruns)} points stopped on the time step and ran again alone: "
+              + ", ".join(f"band {code} at {vctrl:.2f} V" for code, vctrl in reruns), file=sys.stderr)
+    frequencies = {code: tuple(found[(code, vctrl)] for vctrl in VCTRL) for code in range(BANDS)}
+    powers = {code: tuple(power[(code, vctrl)] for vctrl in VCTRL) for code in range(BANDS)}
     figures = summary(frequencies)
 
     low, high = VCTRL
@@ -340,8 +399,8 @@ def main():
         band, vctrl = locate(frequencies, target)
         figures[f"band_{int(target)}"] = band
         figures[f"vctrl_{int(target)}"] = vctrl
-    figures["cpu_s_per_point"] = cpu / (BANDS * len(VCTRL))
-    figures["rerun_points"] = sum(len(points) for points in reruns)
+    figures["cpu_s_per_point"] = cpu / len(SWEEP)
+    figures["rerun_points"] = len(reruns)
 
     for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "overlap_min_band", "band_step_max_pct",
                  "band_step_max_band", "band_step_min_pct", "tune_min_pct", "kv_mhz_per_v", "power_mw"):
@@ -352,7 +411,7 @@ def main():
     print(f"cpu_s_per_point = {figures['cpu_s_per_point']:.3g}")
     print(f"rerun_points = {figures['rerun_points']}")
     for code in range(BANDS):
-        print(f"band {code:2d}: {frequencies[code][0]:7.1f} {frequencies[code][1]:7.1f} MHz, "
+        print(f"band {code:2d}: {frequencies[code][0]:9.3f} {frequencies[code][1]:9.3f} MHz, "
               f"{powers[code][0]:5.2f} {powers[code][1]:5.2f} mW", file=sys.stderr)
 
 

@@ -43,6 +43,20 @@ def test_frequency_uses_the_settled_periods():
     assert start > 5e-9
 
 
+def test_frequency_checks_the_falling_edges_half_a_period_away():
+    # the last period 5 % shorter than those before it
+    slow_t, slow_v = square(760e6, 0.5, 6 / 760e6 - 1e-12, 1e-12)
+    fast_t, fast_v = square(800e6, 0.5, 1.2 / 800e6, 1e-12)
+    times = slow_t + [6 / 760e6 + t for t in fast_t]
+    with pytest.raises(ValueError, match="not settled"):
+        vco.frequency(times, slow_v + fast_v, 0.35)
+    # two settled periods at the new frequency pass
+    fast_t, fast_v = square(800e6, 0.5, 2.2 / 800e6, 1e-12)
+    times = slow_t + [6 / 760e6 + t for t in fast_t]
+    hertz, start, stop = vco.frequency(times, slow_v + fast_v, 0.35)
+    assert hertz == pytest.approx(800e6, rel=2e-3)
+
+
 def test_frequency_rejects_a_drifting_clock():
     times = [k * 1e-12 for k in range(14001)]
     volts = [0.35 + 0.35 * math.sin(2 * math.pi * (400e6 * t + 20e15 * t * t)) for t in times]
@@ -51,8 +65,9 @@ def test_frequency_rejects_a_drifting_clock():
 
 
 def test_frequency_needs_enough_edges():
-    times, volts = square(500e6, 0.5, 8e-9, 1e-12)
-    with pytest.raises(ValueError, match="rising edges"):
+    # falling edges at 1 and 3 ns, a rising edge at 2 ns only
+    times, volts = square(500e6, 0.5, 3.5e-9, 1e-12)
+    with pytest.raises(ValueError, match="1 rising and 2 falling edges"):
         vco.frequency(times, volts, 0.35)
 
 
@@ -163,115 +178,195 @@ def test_interpolate():
         vco.interpolate(500, 10, 500, 12, 550)
 
 
-# ---- deck ----
+# ---- sweep schedule and deck ----
+
+def test_segments_follow_the_switch_before_them():
+    base = vco.PERIODS + 0.5
+    assert vco.segment_periods(None, (0, 0.20)) == vco.START_PERIODS
+    # bit 0 alone, bits 0 and 1, bits 0 to 2, bits 0 to 3, bits 0 to 4, and vctrl alone
+    assert vco.segment_periods((4, 0.20), (5, 0.20)) == base + vco.SETTLE_PERIODS[0]
+    assert vco.segment_periods((6, 0.45), (5, 0.45)) == base + vco.SETTLE_PERIODS[0]
+    assert vco.segment_periods((3, 0.20), (4, 0.20)) == base + vco.SETTLE_PERIODS[1]
+    assert vco.segment_periods((8, 0.20), (7, 0.20)) == base + vco.SETTLE_PERIODS[2]
+    assert vco.segment_periods((16, 0.45), (15, 0.45)) == base + vco.SETTLE_PERIODS[2]
+    assert vco.segment_periods((0, 0.20), (0, 0.45)) == base + vco.SETTLE_PERIODS[2]
+    # the upper half of the bands settles longer
+    assert vco.segment_periods((30, 0.20), (29, 0.20)) == base + vco.SETTLE_PERIODS[0] + vco.UPPER_SETTLE
+    assert vco.segment_periods((24, 0.20), (23, 0.20)) == base + vco.SETTLE_PERIODS[2] + vco.UPPER_SETTLE
+    assert vco.segment_periods((15, 0.45), (16, 0.45)) == base + vco.SETTLE_PERIODS[2] + vco.UPPER_SETTLE
 
 
+def test_schedule_is_contiguous_and_sized_by_the_floor():
+    points = [(0, 0.20), (1, 0.20), (1, 0.45)]
+    spans = vco.schedule(points)
+    assert spans[0][0] == 0
+    assert spans[0][1] == pytest.approx(vco.START_PERIODS / (vco.FLOOR_MHZ * 1e6))
+    assert spans[1][0] == spans[0][1] and spans[2][0] == spans[1][1]
+    floor = 1 / (vco.FLOOR_MHZ * 1e6 * (1 + 1 / vco.FLOOR_SPAN) * (1 + vco.FLOOR_TUNE * 0.25))
+    assert spans[2][1] - spans[2][0] == pytest.approx(vco.segment_periods(points[1], points[2]) * floor)
 
-# ---- deck and reruns ----
 
-def test_deck_runs_the_points_it_is_given_under_its_options():
-    text = vco.deck("header.spice", "cells.spice", 0.7, [(3, 0.20), (17, 0.45)], "method=gear abstol=1e-10")
+def test_sweep_covers_every_band_at_both_ends_once():
+    assert sorted(vco.SWEEP) == [(code, vctrl) for code in range(vco.BANDS) for vctrl in vco.VCTRL]
+    # neighbours differ by one band or by vctrl alone
+    for before, after in zip(vco.SWEEP, vco.SWEEP[1:]):
+        assert abs(after[0] - before[0]) + (after[1] != before[1]) == 1
+
+
+def pwl_pairs(text, source):
+    line = text[text.index(f"\n{source} "):]
+    body = line[line.index("pwl(") + 4:line.index(")")].replace("\n+", " ")
+    words = [float(word) for word in body.split()]
+    return list(zip(words[::2], words[1::2]))
+
+
+def level_at(pairs, when):
+    level = pairs[0][1]
+    for time, value in pairs:
+        if time <= when:
+            level = value
+    return level
+
+
+def test_deck_steps_the_band_code_and_vctrl_at_each_span():
+    points = [(15, 0.20), (16, 0.20), (17, 0.20), (17, 0.45)]
+    text = vco.deck("header.spice", "cells.spice", 0.7, points, "method=gear abstol=1e-10")
     assert ".option method=gear abstol=1e-10" in text
-    assert text.count("tran ") == 2
-    assert "wrdata point-3-0.20.txt" in text and "wrdata point-17-0.45.txt" in text
-    # band 17 is 10001 in binary
-    block = text[text.index("* band 17"):]
-    assert "alter Vb4 dc = 0.7" in block and "alter Vb3 dc = 0" in block and "alter Vb0 dc = 0.7" in block
+    assert text.count("tran ") == 1
+    spans = vco.schedule(points)
+    stop = float(text[text.index("tran "):].split()[2])
+    assert stop == pytest.approx(spans[-1][1], rel=1e-8)
+    for (code, vctrl), (start, end) in zip(points, spans):
+        middle = (start + end) / 2
+        for bit in range(5):
+            assert level_at(pwl_pairs(text, f"Vb{bit}"), middle) == (0.7 if code >> bit & 1 else 0)
+        assert level_at(pwl_pairs(text, "Vctrl"), middle) == vctrl
 
 
-def test_point_runs_long_enough_for_the_measured_periods():
-    lines = vco.point_lines(0, 0.20, 0.7)
-    words = [line for line in lines if line.startswith("tran ")][0].split()
-    step, stop = float(words[1]), float(words[2])
-    period = 1 / (vco.FLOOR_MHZ * 1e6)
-    assert stop == pytest.approx((vco.SKIP + vco.PERIODS + 1.5) * period, rel=1e-3)
-    assert step == pytest.approx(period / vco.STEPS_PER_PERIOD, rel=1e-3)
+def test_deck_of_one_point_holds_its_sources():
+    text = vco.deck("header.spice", "cells.spice", 0.7, [(17, 0.45)])
+    assert "Vctrl vctrl 0 0.45\n" in text
+    assert "Vb4 band4 0 0.7\n" in text and "Vb3 band3 0 0\n" in text and "Vb0 band0 0 0.7\n" in text
 
 
-def test_unsettled_finds_short_and_missing_points(tmp_path):
-    times, volts = square(500e6, 0.5, 12e-9, 1e-12, delay=0.2e-9)
-    good = "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times, volts))
-    short = "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times[:2500], volts[:2500]))
-    (tmp_path / "point-0-0.20.txt").write_text(good)
-    (tmp_path / "point-0-0.45.txt").write_text(short)
-    points = [(0, 0.20), (0, 0.45), (1, 0.20)]
-    assert vco.unsettled(tmp_path, points, 0.7) == [(0, 0.45), (1, 0.20)]
+# ---- measuring a sweep ----
+
+def sweep_waveform(points, megahertz, stop=None, step=2e-12):
+    """outp and supply current of a sweep whose points run at the given frequencies."""
+    spans = vco.schedule(points)
+    end = spans[-1][1] if stop is None else stop
+    times, volts, currents = [], [], []
+    count = int(end / step)
+    for t in [k * step for k in range(count + 1)] + [end]:
+        index = max(k for k, (start, _) in enumerate(spans) if start <= t)
+        start = spans[index][0]
+        phase = ((t - start) * megahertz[index] * 1e6 + 0.25) % 1
+        times.append(t)
+        volts.append(0.7 * (phase < 0.5))
+        currents.append(-1e-3 * (index + 1))
+    return {"time": times, "outp": volts, "ivco": currents}
 
 
-def test_stopped_points_compare_the_end_with_the_stop_time():
-    points = [(3, 0.20), (3, 0.45), (4, 0.20)]
-    stops = {point: vco.point_span(*point)[1] for point in points}
-    log = "\n".join([
-        f"point 3 0.20 reached {0.4 * stops[(3, 0.20)]:.6e}",
-        "doAnalyses: TRAN:  Timestep too small",
-        f"point 3 0.45 reached {stops[(3, 0.45)]:.6e}",
-        f"point 4 0.20 reached {0.99 * stops[(4, 0.20)]:.6e}",
-    ])
-    assert vco.stopped_points(log, points) == [(3, 0.20), (4, 0.20)]
-    assert vco.stopped_points(log, [(3, 0.45)]) == []
+def test_measure_reads_each_point_from_its_own_span():
+    points = [(3, 0.20), (4, 0.20), (4, 0.45)]
+    data = sweep_waveform(points, [420.0, 435.0, 560.0])
+    frequencies, powers, left = vco.measure(data, points, 0.7)
+    assert left == []
+    assert frequencies[(3, 0.20)] == pytest.approx(420, rel=2e-3)
+    assert frequencies[(4, 0.20)] == pytest.approx(435, rel=2e-3)
+    assert frequencies[(4, 0.45)] == pytest.approx(560, rel=2e-3)
+    assert powers[(4, 0.20)] == pytest.approx(2 * 0.7, rel=1e-6)
+    assert powers[(4, 0.45)] == pytest.approx(3 * 0.7, rel=1e-6)
 
 
-def test_a_point_echoed_to_four_digits_has_reached_its_end():
-    # ngspice's echo rounds 1.5774e-08 down to 1.577E-08
-    for point in [(0, 0.45), (2, 0.45), (3, 0.45), (0, 0.20)]:
-        stop = vco.point_span(*point)[1]
-        log = f"point {point[0]} {point[1]:.2f} reached {float(f'{stop:.3e}'):.3E}\n"
-        assert vco.stopped_points(log, [point]) == []
+def test_measure_leaves_points_past_a_stop():
+    points = [(3, 0.20), (4, 0.20), (5, 0.20)]
+    spans = vco.schedule(points)
+    data = sweep_waveform(points, [420.0, 435.0, 450.0], stop=(spans[1][0] + spans[1][1]) / 2)
+    frequencies, _, left = vco.measure(data, points, 0.7)
+    assert left == [(4, 0.20), (5, 0.20)]
+    assert list(frequencies) == [(3, 0.20)]
 
 
-def test_a_point_without_a_time_vector_has_stopped():
-    points = [(23, 0.45), (24, 0.20)]
-    log = f"point 23 0.45 reached\npoint 24 0.20 reached {vco.point_span(24, 0.20)[1]:.4E}\n"
-    assert vco.stopped_points(log, points) == [(23, 0.45)]
+def test_measure_leaves_a_point_slower_than_its_floor():
+    points = [(3, 0.20), (4, 0.20)]
+    frequencies, _, left = vco.measure(sweep_waveform(points, [420.0, 120.0]), points, 0.7)
+    assert left == [(4, 0.20)]
+    assert "edges" in str(frequencies[(4, 0.20)])
 
 
-def test_a_point_that_never_reports_fails():
-    log = f"point 3 0.20 reached {vco.point_span(3, 0.20)[1]:.6e}\n"
-    with pytest.raises(vco.SpiceError, match="band 5"):
-        vco.stopped_points(log, [(3, 0.20), (5, 0.45)])
+# ---- reruns ----
+
+def test_a_resumed_sweep_starts_in_the_highest_band_left():
+    # a stop in band 6 at 0.20 V on the way down
+    left = [(5, 0.20), (4, 0.20)] + [(code, 0.45) for code in range(8)]
+    assert vco.resumed(left) == [(code, 0.45) for code in range(7, -1, -1)] + [(4, 0.20), (5, 0.20)]
+    # a stop in band 11 at 0.45 V in a resumed sweep on the way down
+    left = [(code, 0.45) for code in range(10, -1, -1)] + [(code, 0.20) for code in range(23)]
+    assert vco.resumed(left) == [(code, 0.20) for code in range(22, -1, -1)] + [(code, 0.45) for code in range(11)]
+    assert vco.resumed([(30, 0.45), (31, 0.45)]) == [(31, 0.45), (30, 0.45)]
+    assert vco.resumed([(3, 0.20)]) == [(3, 0.20)]
+    assert vco.resumed([]) == []
 
 
-def test_sweep_reruns_what_stops_under_the_next_options(monkeypatch, tmp_path):
-    # band 0 at 0.20 V stops under trap, band 1 at 0.45 V loses its operating point under trap and
-    # Gear, and the third options run both
-    monkeypatch.setattr(vco, "BANDS", 2)
-    points = [(code, vctrl) for code in range(2) for vctrl in vco.VCTRL]
-    bad = {0: {(0, 0.20), (1, 0.45)}, 1: {(1, 0.45)}, 2: set()}
-    runs = []
+def fake_runner(bad, runs):
+    """A run that writes a sweep waveform and stops at the first point listed in bad[options]."""
 
     def fake_run(deck, folder, name, minutes=30):
-        attempt = int(name[-1])
-        ran = [point for point in points if f"* band {point[0]} at {point[1]:.2f} V" in deck]
-        runs.append((attempt, ran))
-        lines = []
-        for point in ran:
-            stop = vco.point_span(*point)[1]
-            if point in bad[attempt]:
-                lines.append(f"point {point[0]} {point[1]:.2f} reached")
-            else:
-                times, volts = square(400e6 * (1 + point[0]), 0.5, stop, 2e-12)
-                Path(folder, f"point-{point[0]}-{point[1]:.2f}.txt").write_text(
-                    "\n".join(f"{t:.6e} {v:.4f} {t:.6e} -1e-3" for t, v in zip(times, volts)))
-                lines.append(f"point {point[0]} {point[1]:.2f} reached {stop:.4E}")
-        if bad[attempt] & set(ran):
-            lines.append("Error: Transient op failed, timestep too small")
-        Path(folder, f"{name}.log").write_text("\n".join(lines) + "\n")
-        if bad[attempt] & set(ran):
-            # as spicerun.run words it: the first error word, and the log
-            raise vco.SpiceError(f"{name}: Error (see {name}.log)")
-        return "\n".join(lines), 1.0
+        options = deck[deck.index(".option ") + 8:].split("\n")[0]
+        ran = [point for point in vco.SWEEP if f"band {point[0]} at {point[1]:.2f} V" in deck]
+        ran.sort(key=lambda point: deck.index(f"band {point[0]} at {point[1]:.2f} V"))
+        runs.append((options, ran))
+        spans = vco.schedule(ran)
+        stuck = [k for k, point in enumerate(ran) if point in bad.get(options, ())]
+        stop = (spans[stuck[0]][0] + spans[stuck[0]][1]) / 2 if stuck else None
+        data = sweep_waveform(ran, [400.0 + 10 * code for code, _ in ran], stop=stop, step=5e-12)
+        Path(folder, f"{name}.txt").write_text("\n".join(
+            f"{t:.9e} {v:.3f} {t:.9e} {i:.4e}" for t, v, i in zip(data["time"], data["outp"], data["ivco"])))
+        if stuck:
+            Path(folder, f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise vco.SpiceError(f"{name}: Timestep too small (see {name}.log)")
+        return "", 1.0
 
-    monkeypatch.setattr(vco, "run", fake_run)
-    for point in points:
-        Path(tmp_path, f"point-{point[0]}-{point[1]:.2f}.txt").unlink(missing_ok=True)
-    cpu, reruns = vco.sweep("header", "netlist", 0.7, tmp_path)
-    assert [attempt for attempt, _ in runs] == [0, 1, 2]
-    assert reruns == [[(0, 0.20), (1, 0.45)], [(1, 0.45)]]
-    assert runs[2][1] == [(1, 0.45)] and "rshunt" in vco.OPTIONS[2]
+    return fake_run
+
+
+def test_sweep_runs_a_stopped_point_alone_and_the_rest_anew(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "SWEEP", [(0, 0.20), (1, 0.20), (2, 0.20), (2, 0.45)])
+    first, gear, shunt = vco.OPTIONS
+    runs = []
+    monkeypatch.setattr(vco, "run", fake_runner({first: {(1, 0.20)}, gear: {(1, 0.20)}}, runs))
+    frequencies, powers, _, reruns = vco.sweep("header", "netlist", 0.7, tmp_path)
+    assert runs == [(first, vco.SWEEP), (gear, [(1, 0.20)]), (shunt, [(1, 0.20)]), (first, [(2, 0.20), (2, 0.45)])]
+    assert reruns == [(1, 0.20)]
+    assert sorted(frequencies) == sorted(vco.SWEEP) == sorted(powers)
+    assert frequencies[(1, 0.20)] == pytest.approx(410, rel=2e-3)
+    assert frequencies[(2, 0.45)] == pytest.approx(420, rel=2e-3)
+
+
+def test_sweep_fails_where_every_option_set_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "SWEEP", [(0, 0.20), (1, 0.20)])
+    monkeypatch.setattr(vco, "run", fake_runner({options: {(1, 0.20)} for options in vco.OPTIONS}, []))
+    with pytest.raises(vco.SpiceError, match="band 1 at 0.20 V"):
+        vco.sweep("header", "netlist", 0.7, tmp_path)
+
+
+def test_sweep_fails_on_a_point_without_frequency_in_a_whole_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "SWEEP", [(0, 0.20), (1, 0.20)])
+
+    def slow_run(deck, folder, name, minutes=30):
+        data = sweep_waveform(vco.SWEEP, [400.0, 150.0])
+        Path(folder, f"{name}.txt").write_text("\n".join(
+            f"{t:.9e} {v:.3f} {t:.9e} {i:.4e}" for t, v, i in zip(data["time"], data["outp"], data["ivco"])))
+        return "", 1.0
+
+    monkeypatch.setattr(vco, "run", slow_run)
+    with pytest.raises(vco.SpiceError, match="band 1 at vctrl 0.20 V: .*falling edges"):
+        vco.sweep("header", "netlist", 0.7, tmp_path)
 
 
 def test_sweep_passes_other_errors(monkeypatch, tmp_path):
-    monkeypatch.setattr(vco, "BANDS", 1)
+    monkeypatch.setattr(vco, "SWEEP", [(0, 0.20)])
 
     def fake_run(deck, folder, name, minutes=30):
         raise vco.SpiceError(f"{name}: Error: unknown subckt vco")
@@ -279,3 +374,38 @@ def test_sweep_passes_other_errors(monkeypatch, tmp_path):
     monkeypatch.setattr(vco, "run", fake_run)
     with pytest.raises(vco.SpiceError, match="unknown subckt"):
         vco.sweep("header", "netlist", 0.7, tmp_path)
+
+
+def test_sweep_without_an_operating_point_runs_its_first_point_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "SWEEP", [(1, 0.20), (0, 0.20)])
+    first, gear, _ = vco.OPTIONS
+    runs = []
+    working = fake_runner({}, runs)
+
+    def fake_run(deck, folder, name, minutes=30):
+        if len(runs) == 0:
+            runs.append((first, "no operating point"))
+            Path(folder, f"{name}.txt").write_text("")
+            Path(folder, f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise vco.SpiceError(f"{name}: Error (see {name}.log)")
+        return working(deck, folder, name, minutes)
+
+    monkeypatch.setattr(vco, "run", fake_run)
+    frequencies, _, _, reruns = vco.sweep("header", "netlist", 0.7, tmp_path)
+    assert runs[1:] == [(gear, [(1, 0.20)]), (first, [(0, 0.20)])]
+    assert reruns == [(1, 0.20)]
+    assert frequencies[(0, 0.20)] == pytest.approx(400, rel=2e-3)
+
+
+def test_sweeps_go_on_under_gear_after_repeated_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "SWEEP", [(3, 0.20), (2, 0.20), (1, 0.20), (0, 0.20)])
+    first, gear, shunt = vco.OPTIONS
+    runs = []
+    monkeypatch.setattr(vco, "run", fake_runner({first: {(3, 0.20), (2, 0.20)}, gear: {(1, 0.20)}}, runs))
+    frequencies, _, _, reruns = vco.sweep("header", "netlist", 0.7, tmp_path)
+    assert runs == [(first, vco.SWEEP), (gear, [(3, 0.20)]),
+                    (first, [(2, 0.20), (1, 0.20), (0, 0.20)]), (gear, [(2, 0.20)]),
+                    (gear, [(1, 0.20), (0, 0.20)]), (shunt, [(1, 0.20)]),
+                    (gear, [(0, 0.20)])]
+    assert reruns == [(3, 0.20), (2, 0.20), (1, 0.20)]
+    assert sorted(frequencies) == sorted(vco.SWEEP)
