@@ -33,9 +33,11 @@ RETRIM = 1
 # Timing of the testbench, which sets the same values as parameters. A probe stops once the edge has
 # passed tap16 and the gain-0 run once full code has reached out.
 TESTBENCH = Path(__file__).resolve().parent / "tb_dtc.sp"
-T0, HIGH, LOW = 1.5e-9, 3.1e-9, 1.6e-9
+T0, HIGH, LOW = 0.5e-9, 3.1e-9, 1.6e-9
 PROBE_STOP = 3.4e-9
 FAST_STOP = 1.6e-9
+# a run that checks its first edge pauses this long after the probe's tap16
+CHECK_TAIL = 0.15e-9
 
 TAPS = 16
 FINE = 32
@@ -184,11 +186,24 @@ def analysis_seconds(text):
     return float(found[-1])
 
 
+# what a run that ends after its first edge on a short line prints
+SHORT = "line short of the aim"
+
+
 # ---- deck --------------------------------------------------------------------------------------
 
-def deck(header, netlist, seed, wave, gain, stop, klu=True):
-    """One run: the testbench at a seed, a gain code and a stop time, and the waves to read."""
+def deck(header, netlist, seed, wave, gain, stop, klu=True, until=None, check=None):
+    """One run: the testbench at a seed, a gain code and a stop time, and the waves to read.
+
+    until (node, level) ends the run once that node has risen past the level. check (aim in s,
+    level, pause in s) pauses the run at pause and ends it there where the first edge's line (tap0
+    to tap16) falls short of the aim.
+    """
     nodes = " ".join(f"v({node})" for node in WAVE_NODES)
+    if check:
+        running = control(*check)
+    else:
+        running = ([f"stop when v({until[0]}) > {until[1]:.4g}"] if until else []) + ["run"]
     lines = [
         f"* coot-pointer dtc bench, seed {seed}, gain {gain}",
         # ngspice keeps the first seed option it reads and the header sets seed=1, so this goes first
@@ -200,13 +215,38 @@ def deck(header, netlist, seed, wave, gain, stop, klu=True):
         f".include {TESTBENCH}",
         "",
         ".control",
-        "run",
+    ] + running + [
         f"wrdata {wave} {nodes}",
         "rusage time",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def control(aim, level, pause):
+    """Control lines that pause after the first edge and go on only where its line reaches the aim.
+
+    A resume after a run that stopped on an error starts it again from zero, so the run goes on only
+    once it has reached the pause. ngspice writes $&-expanded numbers with six digits, so the pause
+    carries no more.
+    """
+    pause = float(f"{pause:.5e}")
+    return [
+        f"stop when time > {pause:.5e}",
+        "run",
+        "let reached = time[length(time) - 1]",
+        f"if reached > {pause - 1e-12:.6e}",
+        f"  meas tran linestart when v(xdtc.tap0)={level:.4g} rise=1",
+        f"  meas tran lineend when v(tap16)={level:.4g} rise=1",
+        f"  if lineend - linestart < {aim:.6e}",
+        f"    echo {SHORT}",
+        "  else",
+        "    delete all",
+        "    resume",
+        "  end",
+        "end",
+    ]
 
 
 def stop_after(edges, tail):
@@ -232,19 +272,29 @@ def read_vdd(header):
 OP_FAILED = "operating point could not be simulated"
 
 
+def spent(path):
+    """Analysis seconds in the log of a run that stopped, where ngspice still reported them."""
+    try:
+        return analysis_seconds(Path(path).read_text())
+    except (OSError, ValueError):
+        return 0.0
+
+
 class Seed:
-    """One seed: two one-edge trim probes, the measurement run at the trimmed gain, and gain 0."""
+    """One seed: one-edge trim probes, the measurement run at the trimmed gain, and gain 0."""
 
     def __init__(self, header, netlist, folder, vdd, seed, first_gain):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
         self.seed, self.first_gain = seed, first_gain
-        self.cpu, self.probes, self.log = 0.0, {}, []
+        self.cpu, self.probes, self.records, self.log = 0.0, {}, {}, []
 
-    def simulate(self, name, edges, gain, tail):
+    def simulate(self, name, edges, gain, tail, until=None, check=None):
+        """Edge records of one run; a run that check ends after its first edge gives that one only."""
         # KLU cuts a run by a fifth, but at tt, seed 2, gain 219 the operating point failed with KLU and
         # converged without it, so a deck whose operating point fails runs once more without KLU.
         for klu in (True, False):
-            text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail), klu)
+            text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail), klu,
+                        until, check)
             try:
                 log, _ = spicerun.run(text, self.folder, name, minutes=60)
                 break
@@ -253,32 +303,62 @@ class Seed:
                 if not klu or not stopped.exists() or OP_FAILED not in stopped.read_text():
                     raise
                 stopped.rename(self.folder / f"{name}-klu.log")
+                self.cpu += spent(self.folder / f"{name}-klu.log")
                 self.log.append(f"{name}: no operating point with KLU, once more without it")
         self.cpu += analysis_seconds(log)
+        if check and re.search(rf"^{SHORT}\s*$", log, re.M):
+            edges = 1
         table = spicerun.read_table(self.folder / f"{name}.txt", WAVE_COLUMNS)
         found = {node: rising_edges(table["time"], table[node], self.vdd / 2) for node in WAVE_COLUMNS}
         return edge_record(found.pop("ref"), found, SWEEP[:edges])
 
     def probe(self, gain):
-        record = self.simulate(f"dtc_seed{self.seed}_probe{gain}", 1, gain, PROBE_STOP)[0]
+        # the probe reads the line only, so it ends once tap16 has risen
+        records = self.simulate(f"dtc_seed{self.seed}_probe{gain}", 1, gain, PROBE_STOP,
+                                until=("tap16", 0.8 * self.vdd))
+        self.note(gain, records[0])
+
+    def note(self, gain, record):
+        self.records[gain] = record
         self.probes[gain] = (record[f"tap{TAPS}"] - record["tap0"]) * 1e9
-        return self.probes[gain]
+
+    def sweep(self, gain, check=False):
+        """Read every code at a gain, or with check only the first edge where that line falls short
+        of the aim. True where every code was read."""
+        pause = T0 + self.records[min(self.records, key=lambda probed: abs(probed - gain))][f"tap{TAPS}"] + CHECK_TAIL
+        records = self.simulate(f"dtc_seed{self.seed}_gain{gain}", len(SWEEP), gain, HIGH,
+                                check=(LINE_AIM_NS * 1e-9, self.vdd / 2, pause) if check else None)
+        if check:
+            self.note(gain, records[0])
+            if len(records) == 1:
+                self.log.append(f"gain {gain}: line {self.probes[gain]:.4f} ns, short of the aim after the first edge")
+                return False
+        self.gain = gain
+        self.result = transfer(SWEEP, records)
+        return True
 
     def run(self):
-        code = self.first_gain
+        # The search probes one edge at a time. A code whose next lower code is known to fall short
+        # is the likely trim, so it runs as the whole measurement at once, which stops after its first
+        # edge if the line falls short there too.
+        code, done = self.first_gain, False
         while code is not None:
             if len(self.probes) == PROBES:
                 raise ValueError(f"seed {self.seed}: no bracket after {PROBES} probes: {sorted(self.probes.items())}")
-            self.probe(code)
+            if self.probes.get(code - 1, math.inf) < LINE_AIM_NS:
+                done = self.sweep(code, check=True)
+                if done:
+                    break
+            else:
+                self.probe(code)
             code = next_probe(self.probes)
-        low, self.gain = bracket(self.probes)
-        for attempt in range(RETRIM + 1):
-            name = f"dtc_seed{self.seed}_gain{self.gain}"
-            self.result = transfer(SWEEP, self.simulate(name, len(SWEEP), self.gain, HIGH))
-            if self.result["range_ns"] >= TARGET_NS or attempt == RETRIM or self.gain == 255:
+        if not done:
+            self.sweep(bracket(self.probes)[1])
+        for attempt in range(RETRIM):
+            if self.result["range_ns"] >= TARGET_NS or self.gain == 255:
                 break
             self.log.append(f"gain {self.gain} gave {self.result['range_ns']:.4f} ns, one code up")
-            self.gain += 1
+            self.sweep(self.gain + 1)
         fast = self.simulate(f"dtc_seed{self.seed}_gain0", 2, 0, FAST_STOP)
         self.result.update(seed=self.seed, gain=self.gain, cpu_s=self.cpu, probes=dict(self.probes),
                            range_fast_ns=(fast[1]["out"] - fast[0]["out"]) * 1e9,

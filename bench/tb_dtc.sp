@@ -17,65 +17,63 @@ NNlvco ibn_vco ibn_vco 0 0 nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)
 * reference through 200 ohm and a kit inverter
 * 3.1 ns high lets the rising edge pass tap16 at the longest code, and 1.6 ns low lets the falling
 * edge reach tap16, the flops load the next code and the fine stage settle.
-.param t0=1.5n high=3.1n low=1.6n edge=25p
+.param t0=0.5n high=3.1n low=1.6n edge=25p
 Vref refs 0 pulse({vdd} 0 {t0-edge} {edge} {edge} {high-edge} {high+low})
 Rref refs refi 200
 NPref ref refi vdd vdd pmos_lvt nfin=20 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
 NNref ref refi 0 0 nmos_lvt nfin=20 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
 
 * reset
-Vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})
+Vrst rstb 0 pwl(0 0 0.02n {vdd})
 
 * codes, each set 50 ps after the edge before its own
 * 0, 511, then 32 * (k mod 16) + k for k = 1 to 30: every fine code once and every tap twice
-Vcode0 code0 0 pwl(0 0 1.55n 0 1.57n {vdd} 10.95n {vdd} 10.97n 0 15.65n 0
-+ 15.67n {vdd} 20.35n {vdd} 20.37n 0 25.05n 0 25.07n {vdd} 29.75n {vdd}
-+ 29.77n 0 34.45n 0 34.47n {vdd} 39.15n {vdd} 39.17n 0 43.85n 0
-+ 43.87n {vdd} 48.55n {vdd} 48.57n 0 53.25n 0 53.27n {vdd} 57.95n {vdd}
-+ 57.97n 0 62.65n 0 62.67n {vdd} 67.35n {vdd} 67.37n 0 72.05n 0
-+ 72.07n {vdd} 76.75n {vdd} 76.77n 0 81.45n 0 81.47n {vdd} 86.15n {vdd}
-+ 86.17n 0 90.85n 0 90.87n {vdd} 95.55n {vdd} 95.57n 0 100.25n 0
-+ 100.27n {vdd} 104.95n {vdd} 104.97n 0 109.65n 0 109.67n {vdd} 114.35n {vdd}
-+ 114.37n 0 119.05n 0 119.07n {vdd} 123.75n {vdd} 123.77n 0 128.45n 0
-+ 128.47n {vdd} 133.15n {vdd} 133.17n 0 137.85n 0 137.87n {vdd} 142.55n {vdd}
-+ 142.57n 0)
-Vcode1 code1 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 10.95n 0
-+ 10.97n {vdd} 20.35n {vdd} 20.37n 0 29.75n 0 29.77n {vdd} 39.15n {vdd}
-+ 39.17n 0 48.55n 0 48.57n {vdd} 57.95n {vdd} 57.97n 0 67.35n 0
-+ 67.37n {vdd} 76.75n {vdd} 76.77n 0 86.15n 0 86.17n {vdd} 95.55n {vdd}
-+ 95.57n 0 104.95n 0 104.97n {vdd} 114.35n {vdd} 114.37n 0 123.75n 0
-+ 123.77n {vdd} 133.15n {vdd} 133.17n 0 142.55n 0 142.57n {vdd})
-Vcode2 code2 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 20.35n 0
-+ 20.37n {vdd} 39.15n {vdd} 39.17n 0 57.95n 0 57.97n {vdd} 76.75n {vdd}
-+ 76.77n 0 95.55n 0 95.57n {vdd} 114.35n {vdd} 114.37n 0 133.15n 0
-+ 133.17n {vdd})
-Vcode3 code3 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 39.15n 0
-+ 39.17n {vdd} 76.75n {vdd} 76.77n 0 114.35n 0 114.37n {vdd})
-Vcode4 code4 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 76.75n 0
-+ 76.77n {vdd})
-Vcode5 code5 0 pwl(0 0 1.55n 0 1.57n {vdd} 10.95n {vdd} 10.97n 0 15.65n 0
-+ 15.67n {vdd} 20.35n {vdd} 20.37n 0 25.05n 0 25.07n {vdd} 29.75n {vdd}
-+ 29.77n 0 34.45n 0 34.47n {vdd} 39.15n {vdd} 39.17n 0 43.85n 0
-+ 43.87n {vdd} 48.55n {vdd} 48.57n 0 53.25n 0 53.27n {vdd} 57.95n {vdd}
-+ 57.97n 0 62.65n 0 62.67n {vdd} 67.35n {vdd} 67.37n 0 72.05n 0
-+ 72.07n {vdd} 76.75n {vdd} 76.77n 0 81.45n 0 81.47n {vdd} 86.15n {vdd}
-+ 86.17n 0 90.85n 0 90.87n {vdd} 95.55n {vdd} 95.57n 0 100.25n 0
-+ 100.27n {vdd} 104.95n {vdd} 104.97n 0 109.65n 0 109.67n {vdd} 114.35n {vdd}
-+ 114.37n 0 119.05n 0 119.07n {vdd} 123.75n {vdd} 123.77n 0 128.45n 0
-+ 128.47n {vdd} 133.15n {vdd} 133.17n 0 137.85n 0 137.87n {vdd} 142.55n {vdd}
-+ 142.57n 0)
-Vcode6 code6 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 10.95n 0
-+ 10.97n {vdd} 20.35n {vdd} 20.37n 0 29.75n 0 29.77n {vdd} 39.15n {vdd}
-+ 39.17n 0 48.55n 0 48.57n {vdd} 57.95n {vdd} 57.97n 0 67.35n 0
-+ 67.37n {vdd} 76.75n {vdd} 76.77n 0 86.15n 0 86.17n {vdd} 95.55n {vdd}
-+ 95.57n 0 104.95n 0 104.97n {vdd} 114.35n {vdd} 114.37n 0 123.75n 0
-+ 123.77n {vdd} 133.15n {vdd} 133.17n 0 142.55n 0 142.57n {vdd})
-Vcode7 code7 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 20.35n 0
-+ 20.37n {vdd} 39.15n {vdd} 39.17n 0 57.95n 0 57.97n {vdd} 76.75n {vdd}
-+ 76.77n 0 95.55n 0 95.57n {vdd} 114.35n {vdd} 114.37n 0 133.15n 0
-+ 133.17n {vdd})
-Vcode8 code8 0 pwl(0 0 1.55n 0 1.57n {vdd} 6.25n {vdd} 6.27n 0 39.15n 0
-+ 39.17n {vdd} 76.75n {vdd} 76.77n 0 114.35n 0 114.37n {vdd})
+Vcode0 code0 0 pwl(0 0 0.55n 0 0.57n {vdd} 9.95n {vdd} 9.97n 0 14.65n 0
++ 14.67n {vdd} 19.35n {vdd} 19.37n 0 24.05n 0 24.07n {vdd} 28.75n {vdd}
++ 28.77n 0 33.45n 0 33.47n {vdd} 38.15n {vdd} 38.17n 0 42.85n 0 42.87n {vdd}
++ 47.55n {vdd} 47.57n 0 52.25n 0 52.27n {vdd} 56.95n {vdd} 56.97n 0 61.65n 0
++ 61.67n {vdd} 66.35n {vdd} 66.37n 0 71.05n 0 71.07n {vdd} 75.75n {vdd}
++ 75.77n 0 80.45n 0 80.47n {vdd} 85.15n {vdd} 85.17n 0 89.85n 0 89.87n {vdd}
++ 94.55n {vdd} 94.57n 0 99.25n 0 99.27n {vdd} 103.95n {vdd} 103.97n 0
++ 108.65n 0 108.67n {vdd} 113.35n {vdd} 113.37n 0 118.05n 0 118.07n {vdd}
++ 122.75n {vdd} 122.77n 0 127.45n 0 127.47n {vdd} 132.15n {vdd} 132.17n 0
++ 136.85n 0 136.87n {vdd} 141.55n {vdd} 141.57n 0)
+Vcode1 code1 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 9.95n 0
++ 9.97n {vdd} 19.35n {vdd} 19.37n 0 28.75n 0 28.77n {vdd} 38.15n {vdd}
++ 38.17n 0 47.55n 0 47.57n {vdd} 56.95n {vdd} 56.97n 0 66.35n 0 66.37n {vdd}
++ 75.75n {vdd} 75.77n 0 85.15n 0 85.17n {vdd} 94.55n {vdd} 94.57n 0 103.95n 0
++ 103.97n {vdd} 113.35n {vdd} 113.37n 0 122.75n 0 122.77n {vdd} 132.15n {vdd}
++ 132.17n 0 141.55n 0 141.57n {vdd})
+Vcode2 code2 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 19.35n 0
++ 19.37n {vdd} 38.15n {vdd} 38.17n 0 56.95n 0 56.97n {vdd} 75.75n {vdd}
++ 75.77n 0 94.55n 0 94.57n {vdd} 113.35n {vdd} 113.37n 0 132.15n 0
++ 132.17n {vdd})
+Vcode3 code3 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 38.15n 0
++ 38.17n {vdd} 75.75n {vdd} 75.77n 0 113.35n 0 113.37n {vdd})
+Vcode4 code4 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 75.75n 0
++ 75.77n {vdd})
+Vcode5 code5 0 pwl(0 0 0.55n 0 0.57n {vdd} 9.95n {vdd} 9.97n 0 14.65n 0
++ 14.67n {vdd} 19.35n {vdd} 19.37n 0 24.05n 0 24.07n {vdd} 28.75n {vdd}
++ 28.77n 0 33.45n 0 33.47n {vdd} 38.15n {vdd} 38.17n 0 42.85n 0 42.87n {vdd}
++ 47.55n {vdd} 47.57n 0 52.25n 0 52.27n {vdd} 56.95n {vdd} 56.97n 0 61.65n 0
++ 61.67n {vdd} 66.35n {vdd} 66.37n 0 71.05n 0 71.07n {vdd} 75.75n {vdd}
++ 75.77n 0 80.45n 0 80.47n {vdd} 85.15n {vdd} 85.17n 0 89.85n 0 89.87n {vdd}
++ 94.55n {vdd} 94.57n 0 99.25n 0 99.27n {vdd} 103.95n {vdd} 103.97n 0
++ 108.65n 0 108.67n {vdd} 113.35n {vdd} 113.37n 0 118.05n 0 118.07n {vdd}
++ 122.75n {vdd} 122.77n 0 127.45n 0 127.47n {vdd} 132.15n {vdd} 132.17n 0
++ 136.85n 0 136.87n {vdd} 141.55n {vdd} 141.57n 0)
+Vcode6 code6 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 9.95n 0
++ 9.97n {vdd} 19.35n {vdd} 19.37n 0 28.75n 0 28.77n {vdd} 38.15n {vdd}
++ 38.17n 0 47.55n 0 47.57n {vdd} 56.95n {vdd} 56.97n 0 66.35n 0 66.37n {vdd}
++ 75.75n {vdd} 75.77n 0 85.15n 0 85.17n {vdd} 94.55n {vdd} 94.57n 0 103.95n 0
++ 103.97n {vdd} 113.35n {vdd} 113.37n 0 122.75n 0 122.77n {vdd} 132.15n {vdd}
++ 132.17n 0 141.55n 0 141.57n {vdd})
+Vcode7 code7 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 19.35n 0
++ 19.37n {vdd} 38.15n {vdd} 38.17n 0 56.95n 0 56.97n {vdd} 75.75n {vdd}
++ 75.77n 0 94.55n 0 94.57n {vdd} 113.35n {vdd} 113.37n 0 132.15n 0
++ 132.17n {vdd})
+Vcode8 code8 0 pwl(0 0 0.55n 0 0.57n {vdd} 5.25n {vdd} 5.27n 0 38.15n 0
++ 38.17n {vdd} 75.75n {vdd} 75.77n 0 113.35n 0 113.37n {vdd})
 
 * gain code, one bit a source
 Vgain0 gain0 0 {vdd*(floor(gain/1)-2*floor(gain/2))}

@@ -270,3 +270,94 @@ def test_analysis_seconds_takes_the_last_total():
     assert dtc.analysis_seconds(log) == 30.25
     with pytest.raises(ValueError):
         dtc.analysis_seconds("no time here")
+
+
+# runs that end early
+
+def test_deck_ends_a_probe_once_its_node_has_risen():
+    text = dtc.deck("h.spice", "c.spice", 1, "w.txt", 217, 3.9e-9, until=("tap16", 0.56))
+    assert text.index("stop when v(tap16) > 0.56") < text.index("\nrun\n") < text.index("wrdata")
+    plain = dtc.deck("h.spice", "c.spice", 1, "w.txt", 217, 3.9e-9)
+    assert "stop when" not in plain and "\nrun\n" in plain
+
+
+def test_a_checked_run_pauses_after_its_first_edge_and_goes_on_only_past_the_aim():
+    lines = dtc.control(2.4e-9, 0.35, 3.2424e-9)
+    text = "\n".join(lines)
+    assert lines[:2] == ["stop when time > 3.24240e-09", "run"]
+    assert "meas tran linestart when v(xdtc.tap0)=0.35 rise=1" in text
+    assert "meas tran lineend when v(tap16)=0.35 rise=1" in text
+    assert "if lineend - linestart < 2.400000e-09" in text
+    # short: say so and stop there; long enough: clear the pause and run on
+    assert text.index(dtc.SHORT) < text.index("else") < text.index("delete all") < text.index("resume")
+    deck = dtc.deck("h.spice", "c.spice", 1, "w.txt", 217, 149.3e-9, check=(2.4e-9, 0.35, 3.2424e-9))
+    assert "\n".join(lines) in deck and deck.count("\nrun\n") == 1
+
+
+def test_the_pause_fits_the_six_digits_that_ngspice_expands():
+    # ngspice expanded 1.150023e-07 as 1.15002e-07 and paused short of it
+    text = "\n".join(dtc.control(2.4e-9, 0.35, 1.150023e-07))
+    assert "stop when time > 1.15002e-07" in text and "if reached > 1.150010e-07" in text
+
+
+def records_of_line(codes, line_ns):
+    """Ideal edge records (s) whose line from tap0 to tap16 is line_ns."""
+    cell = line_ns * 1000 / 16
+    records = []
+    for code in codes:
+        tap, bit = divmod(code, 32)
+        record = {f"tap{k}": (FIRST + k * cell) * 1e-12 for k in range(17)}
+        record["fin"] = record[f"tap{tap}"] + POINTER * 1e-12
+        record["out"] = record["fin"] + (155.0 + bit * cell / 32) * 1e-12
+        records.append(record)
+    return records
+
+
+def searched(monkeypatch, tmp_path, first, **shape):
+    runs = []
+
+    def fake_simulate(self, name, edges, gain, tail, until=None, check=None):
+        length = line(gain, **shape)
+        short = check is not None and length < check[0] * 1e9
+        runs.append((gain, edges, bool(check), short))
+        return records_of_line(dtc.SWEEP[:1 if short else edges], length)
+
+    monkeypatch.setattr(dtc.Seed, "simulate", fake_simulate)
+    seed = dtc.Seed("h.spice", "c.spice", tmp_path, 0.7, 1, first)
+    return seed, seed.run(), runs
+
+
+def test_the_likely_trim_runs_as_the_whole_measurement(monkeypatch, tmp_path):
+    # line(214) = 2.383 ns and line(215) = 2.408 ns, so the trim is 215
+    seed, result, runs = searched(monkeypatch, tmp_path, 214)
+    assert result["gain"] == 215
+    assert [run[:3] for run in runs[:2]] == [(214, 1, False), (215, len(dtc.SWEEP), True)]
+    assert len(runs) == 3 and runs[2][0] == 0
+    # from above the search ends on a probe below, and the trim then runs unchecked
+    seed, result, runs = searched(monkeypatch, tmp_path, 216)
+    assert result["gain"] == 215
+    assert [run[0] for run in runs if run[1] == len(dtc.SWEEP)] == [215]
+    assert seed.probes[214] < dtc.LINE_AIM_NS <= seed.probes[215]
+
+
+def test_a_short_first_edge_ends_the_measurement_and_the_search_goes_on(monkeypatch, tmp_path):
+    seed, result, runs = searched(monkeypatch, tmp_path, 213)
+    assert result["gain"] == 215
+    assert [run[0] for run in runs if run[1] == len(dtc.SWEEP) and not run[3]] == [215]
+    assert any(run[0] == 214 and run[2] and run[3] for run in runs)
+    assert seed.probes[214] < dtc.LINE_AIM_NS <= seed.probes[215]
+
+
+def test_a_checked_run_reads_one_edge_where_ngspice_says_the_line_is_short(monkeypatch, tmp_path):
+    def fake_run(text, folder, name, minutes=30):
+        return f"{dtc.SHORT}\nTotal analysis time (seconds) = 20.5\n", 20.5
+
+    edges = []
+    monkeypatch.setattr(dtc.spicerun, "run", fake_run)
+    monkeypatch.setattr(dtc.spicerun, "read_table", lambda path, columns: {"time": []} | {c: [] for c in columns})
+    monkeypatch.setattr(dtc, "rising_edges", lambda times, values, level: [])
+    monkeypatch.setattr(dtc, "edge_record", lambda refs, found, codes: edges.append(len(codes)) or [])
+    seed = dtc.Seed("h.spice", "c.spice", tmp_path, 0.7, 1, 216)
+    seed.simulate("sweep", 32, 216, dtc.HIGH, check=(2.4e-9, 0.35, 3.2e-9))
+    seed.simulate("sweep", 32, 216, dtc.HIGH)
+    assert edges == [1, 32] and seed.cpu == 41.0
