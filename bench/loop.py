@@ -1,6 +1,8 @@
-"""Settling run of the closed loop, with a behavioural oscillator and divider fitted here."""
+"""Settling run of the closed loop, with a behavioural oscillator and divider fitted here, and the loop
+model's phase step against it."""
 
 import argparse
+import importlib.util
 import math
 import os
 import re
@@ -74,6 +76,9 @@ DTC_STEPS = (Steps("trap", 2, 1e-17, 200e-12), Steps("trap", 1, 1e-17, 100e-12))
 # The mmd deck ran at a 100 ps largest step at tt and ss, and at ff stopped on the time step at the
 # driver's input (17.8 ns) until the step was held to 20 ps.
 MMD_STEPS = (Steps("trap", 7, 1e-17, 100e-12), Steps("trap", 7, 1e-17, 20e-12))
+# The first output edge leaves reset early (0.5 ns after the release at tt), so the delay is read on the
+# second, N input periods later, and the mmd deck ends this many periods after that.
+MMD_TAIL = 3
 # The DTC stand-in's comparator also snaps after a quiet ramp, and its decks ran at 20 ps.
 STAND_IN_STEPS = (Steps("trap", 1, 1e-17, 20e-12),)
 
@@ -83,9 +88,15 @@ STAND_IN_STEPS = (Steps("trap", 1, 1e-17, 20e-12),)
 # five before. The loop's integrating path leaves a slow tail (about -50 ps at cycle 20, then back
 # toward zero over some 25 cycles, in the runs with the DTC stand-in), so a tighter window would only
 # lengthen a run that costs 100 to 170 CPU seconds a cycle with the transistor DTC.
+# Judged every five cycles: with a check every cycle, stopping 0.3 of a period after each source edge,
+# the ff run stopped on the time step inside the DTC edges of cycle 20, where the five-cycle run passed.
 RUN_FIRST = 15
 RUN_CHUNK = 5
 RUN_LIMIT = 30
+# A check stops the run this many reference periods after the source edge of its last cycle, and the
+# last whole cycle of a table is the one whose source edge lies a period before that stop.
+CHECK_AFTER = 1.5
+LAST_EDGE_SHARE = 1.0
 SETTLED_ERROR = 100e-12
 SETTLED_DRIFT = 20e-12
 # ngspice's measures differ from the bench's own by a few tenths of a picosecond, and the figure must
@@ -101,22 +112,42 @@ SETTLE_BUDGET_S = 6000
 # minutes.
 SETTLE_MINUTES = 90
 
-# Trim search: codes of the reference edges of a trim deck, the first two gains and the most probes.
-# The range is taken between the last two edges. The first edge leaves reset at code 0, so two edges
-# are the fewest, and each edge costs as much as a reference cycle of the settling run. The first two
-# gains by process bracket the trims that the runs found (about 128 to 143 at tt, 185 at ss).
+# Trim search: codes of the reference edges of a trim deck, the first gain by process and the most
+# probes. The range is taken between the last two edges. The first edge leaves reset at code 0, so two
+# edges are the fewest, and each edge costs as much as a reference cycle of the settling run. The first
+# gains are the trims that the runs at 737.28 MHz found (150, 195 and 107, within 0.2 % of the target).
 TRIM_CODES = (0, 511)
-TRIM_START = {"tt": (120, 152), "ss": (168, 200), "ff": (96, 128)}
+TRIM_START = {"tt": 150, "ss": 195, "ff": 107}
 TRIM_PROBES = 5
+# Share by which the reciprocal of the range falls a gain code, for the second probe when the first
+# misses: 0.59, 0.73 and 0.48 % at tt, ss and ff between the probes of the earlier two-probe start.
+TRIM_SLOPE = 0.006
 # A range short by 1 % leaves about 14 ps of the fraction's sawtooth in the time error, so the search
 # stops once a probe is this close to the target.
 TRIM_TOLERANCE = 0.005
 
-VCTRL_POINTS = [0.25, 0.30, 0.35, 0.40]
+# The table is the chord through two points either side of the lock voltage. Band search leaves the
+# lock voltage within half a band step of BAND_VCTRL (0.311, 0.326 and 0.313 V at tt, ss and ff), and
+# vctrl moves about 1.5 mV in a settling run, so the run stays on this one segment, as it did on the
+# four-point table of 0.25 to 0.40 V.
+VCTRL_POINTS = [0.30, 0.35]
 BAND_VCTRL = 0.32
+# Band search starts from the pair of bands that bracketed the channel at 0.32 V in the runs by process
+# (band 22 at tt and ss, 24 at ff) and widens from there.
+BAND_START = {"tt": (21, 22), "ss": (22, 23), "ff": (23, 24)}
 NOMINAL_KVCO = 450e6
 NOMINAL_MMD_DELAY = 40e-12
 NOMINAL_DTC_OFFSET = 100e-12
+
+# Figures of the loop model that the step run needs and this bench does not measure. The reset pulse
+# (the pfdcp bench's at tt) and the pump mismatch set only the static offset, which the step response
+# leaves out, the arbiter drives nothing at fixed codes, and the bias needs only to start before the
+# model's release at 4 us. The settling run draws no mismatch, so the DTC taps carry no error.
+MODEL_PFD_RESET = 86e-12
+MODEL_ARBITER_OFFSET = 0.0
+MODEL_BIAS_SETTLE = 1e-6
+MODEL_FINE_RATIO = 1.0
+DTC_CELLS_IN_RANGE = 15 + 31 / 32
 
 STAND_IN_BLOCKS = ("bias", "pfd", "cp", "dtc", "vco", "mmd")
 CORE_BLOCKS = ("bias", "dtc", "pfd", "cp")
@@ -205,7 +236,7 @@ def run_errors(table, ref_delay, level):
     """
     refd = rising_edges(table["time"], table["refd"], level)
     div = rising_edges(table["time"], table["div"], level)
-    last = math.floor((table["time"][-1] - ref_delay) / TREF) - 1
+    last = math.floor((table["time"][-1] - ref_delay) / TREF - LAST_EDGE_SHARE)
     refd = edges_between(refd, ref_delay + TREF / 3, ref_delay + (last + 1) * TREF - TREF / 4)
     return time_errors(pair_edges(refd, div, TREF / 4))
 
@@ -252,6 +283,97 @@ def gain_for(range_low, range_high, code_low, code_high, target):
     if min(range_low, range_high, target) <= 0:
         raise ValueError(f"ranges {range_low:.4g} and {range_high:.4g} s and target {target:.4g} s must be positive")
     return code_low + (1 / target - 1 / range_low) * (code_high - code_low) / (1 / range_high - 1 / range_low)
+
+
+def step_disagreement(run, model):
+    """Largest cycle-by-cycle difference of the model's time errors from the settling run's, in percent
+    of the settling run's peak, with the cycle where it falls.
+
+    The model must cover every cycle of the run, and both must be finite numbers.
+    """
+    try:
+        run = [float(value) for value in run]
+        model = [float(value) for value in model]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"time errors are not numbers ({error})") from None
+    if not run:
+        raise ValueError("the settling run gives no time errors to compare")
+    if len(model) < len(run):
+        raise ValueError(f"the model gives {len(model)} cycles, the settling run {len(run)}")
+    if not all(math.isfinite(value) for value in run + model):
+        raise ValueError("a time error is not finite")
+    peak = max(abs(value) for value in run)
+    if peak == 0:
+        raise ValueError("the settling run's time errors are all zero")
+    differences = [abs(ours - theirs) for theirs, ours in zip(run, model)]
+    worst = max(range(len(differences)), key=differences.__getitem__)
+    return 100 * differences[worst] / peak, worst
+
+
+def segment_gain(points, freqs, vctrl):
+    """Slope of the table's segment that holds vctrl."""
+    for index in range(1, len(points)):
+        if points[index - 1] <= vctrl <= points[index]:
+            return (freqs[index] - freqs[index - 1]) / (points[index] - points[index - 1])
+    raise ValueError(f"{vctrl:.4g} V lies outside the table's {points[0]} to {points[-1]} V")
+
+
+def pump_figures(found, code=None):
+    """Pump step and mismatch at one code, as the model takes them: Icp = (code + 1) x step."""
+    code = ICP_CODE if code is None else code
+    up, down = found["iup"], found["idn"]
+    if not (up > 0 and down > 0):
+        raise ValueError(f"pump currents must be positive (up {up:.4g} A, down {down:.4g} A)")
+    mean = 0.5 * (up + down)
+    for name in ("r1_ohm", "c1_f", "c2_f"):
+        if not found[name] > 0:
+            raise ValueError(f"filter value {name} = {found[name]:.4g} is not positive")
+    return {"ICP_STEP": mean / (code + 1), "CP_MISMATCH": (up - down) / mean,
+            "R1": found["r1_ohm"], "C1": found["c1_f"], "C2": found["c2_f"]}
+
+
+def model_params(corner, band, points, freqs, lock_vctrl, pump, mmd_delay, gain, span, dtc_low):
+    """The loop model's include file from this bench's fits.
+
+    The step run holds the band, so every band carries the one in use, which reaches the channel at
+    the lock voltage. The DTC line passes through the trimmed gain's cell, and its slope only keeps
+    the line positive, because the gain is held as well.
+    """
+    if not (span > 0 and dtc_low > 0 and mmd_delay > 0):
+        raise ValueError(f"DTC range {span:.4g} s, code 0 delay {dtc_low:.4g} s and mmd delay "
+                         f"{mmd_delay:.4g} s must be positive")
+    cell = span / DTC_CELLS_IN_RANGE
+    slope = cell * TRIM_SLOPE
+    scalars = {
+        "F_REF": FREF, "VCTRL_REF": lock_vctrl, "VCTRL_MIN": points[0], "VCTRL_MAX": points[-1],
+        "VPRE": lock_vctrl, "ICP_STEP": pump["ICP_STEP"], "TRIM_STEP": 0.0, "CP_MISMATCH": pump["CP_MISMATCH"],
+        "R1": pump["R1"], "C1": pump["C1"], "C2": pump["C2"], "PFD_RESET": MODEL_PFD_RESET,
+        "ARBITER_OFFSET": MODEL_ARBITER_OFFSET, "DIV_DELAY": mmd_delay, "BIAS_SETTLE": MODEL_BIAS_SETTLE,
+        "DTC_CELL_AT_GAIN0": cell - slope * gain, "DTC_CELL_SLOPE": slope, "DTC_FINE_RATIO": MODEL_FINE_RATIO,
+        "DTC_OFFSET": dtc_low,
+    }
+    arrays = {"BAND_F0": [FVCO] * 32,
+              "BAND_KV": [segment_gain(points, freqs, lock_vctrl)] * 32, "DTC_TAP_ERR": [0.0] * 16}
+    source = f"band {band}" if band is not None else "oscillator stand-in"
+    lines = [f"// Block figures of the settling run at {corner} ({source}, gain {gain}, pump code {ICP_CODE})"]
+    for name, value in scalars.items():
+        if not math.isfinite(value):
+            raise ValueError(f"model figure {name} = {value}")
+        lines.append(f"localparam real {name} = {value:.9e};")
+    for name, row in arrays.items():
+        lines.append(f"real {name} [0:{len(row) - 1}] = '{{{', '.join(f'{value:.9e}' for value in row)}}};")
+    return "\n".join(lines) + "\n"
+
+
+def model_sim():
+    """The model's run script, loaded by path because bench/model.py takes the package's name here."""
+    path = ROOT / "model" / "sim.py"
+    spec = importlib.util.spec_from_file_location("coot_model_sim", path)
+    if spec is None or not path.is_file():
+        raise ValueError(f"{path} not found")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ---- decks --------------------------------------------------------------------------------------
@@ -328,7 +450,7 @@ Xmmd vdd 0 in {bus('p', 5)} rstb out mmd
 Xload vdd 0 out behav_load
 .control
 save v(in) v(out)
-tran 1p {0.5e-9 + 2 * N * TVCO} 0 {steps.max_step:.6g}
+tran 1p {0.5e-9 + (N + MMD_TAIL) * TVCO:.6g} 0 {steps.max_step:.6g}
 option numdgt=15
 wrdata mmd.txt v(in) v(out)
 rusage
@@ -401,6 +523,52 @@ rusage
     return deck
 
 
+def pump_deck(header, netlist, vctrl, stand_ins):
+    """Pump currents at the settling run's codes into a held vctrl, and the filter's elements."""
+    vdd = supply(header)
+    bias = "behav_bias" if "bias" in stand_ins else "bias"
+    pump = "behav_cp" if "cp" in stand_ins else "cp"
+    extra = [BEHAV / f"{block}.sp" for block in ("bias", "cp") if block in stand_ins]
+    deck = head(f"pump currents at code {ICP_CODE} and the filter", header, netlist, extra,
+                f"method=trap {SHUNT}")
+    deck += bits(ICP_CODE, 5, "icp") + "\n" + bits(TRIM_CODE, 5, "trim") + "\n"
+    deck += f"""Xbias vdd 0 vdd ibn_cp ibn_dtc ibn_vco vpre ok {bias}
+NMdtc ibn_dtc ibn_dtc 0 0 nmos_lvt nfin=4 l=42n delvtrand={{mc*agauss(0,sigvt,1)/sqrt(4)}}
+NMvco ibn_vco ibn_vco 0 0 nmos_lvt nfin=4 l=42n delvtrand={{mc*agauss(0,sigvt,1)/sqrt(4)}}
+Cvpre vpre 0 1p
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vpreset preset 0 0
+Vc vctrl 0 {vctrl:.6g}
+Xcp vdd 0 up upb dn dnb {bus('icp', 5)} {bus('trim', 5)} ibn_cp preset vpre vctrl {pump}
+Vlf lfin 0 0
+Xlf lfin 0 lf
+.control
+op
+let value = i(vc)
+echo iup = $&value
+let value = @r.xlf.r1[resistance]
+echo r1_ohm = $&value
+let value = @c.xlf.c1[capacitance]
+echo c1_f = $&value
+let value = @c.xlf.c2[capacitance]
+echo c2_f = $&value
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = {vdd}
+alter vdnb dc = 0
+op
+let value = -i(vc)
+echo idn = $&value
+rusage
+.endc
+.end
+"""
+    return deck
+
+
 def dtc_delays(text, count):
     """Delay of each reference edge through the driver and DTC, and of the divider driver, from the
     middle of their source edges."""
@@ -433,7 +601,7 @@ def core_netlist(stand_ins):
 
 def settle_deck(header, netlist, core_path, table, lock_vctrl, divider_delay, ref_delay, gain,
                 stand_ins, cycles, steps):
-    """The settling run, in chunks of RUN_CHUNK reference cycles until settled or RUN_LIMIT."""
+    """The settling run, checked every RUN_CHUNK reference cycles from RUN_FIRST until settled or RUN_LIMIT."""
     level = 0.5 * supply(header)
     extra = [core_path, drive_file(stand_ins), BEHAV / "oscdiv.sp"]
     extra += [BEHAV / f"{block}.sp" for block in CORE_BLOCKS if block in stand_ins]
@@ -448,7 +616,7 @@ def settle_deck(header, netlist, core_path, table, lock_vctrl, divider_delay, re
 
     release = 4 * TVCO
     pfd_release = ref_delay + TREF / 3
-    stop = ref_delay + TREF * (cycles + 1.5)
+    stop = ref_delay + TREF * (cycles + CHECK_AFTER)
     deck += f"""Ven en 0 {{vdd}}
 Vpreset preset 0 0
 Vrst rstb 0 pwl(0 0 0.5n 0 0.525n {{vdd}})
@@ -475,14 +643,14 @@ Cw_ibn_vco ibn_vco 0 {{cwire}}
 set xtrtol={steps.trtol}
 save v(xcore.refd) v(div) v(vctrl)
 """
-    first = ref_delay + TREF * (RUN_FIRST + 1.5)
+    first = ref_delay + TREF * (RUN_FIRST + CHECK_AFTER)
     deck += f"""stop when time > {first:.6g}
 tran 1p {stop:.6g} 0 {steps.max_step:.6g}
 let chunk = 0
 """
     # Settled when the last ten errors are small and the last two groups of five agree. Each pair is
     # found from a quarter period before its edge on the reference source's own grid.
-    checks = [f"  let last = floor((tnow - {ref_delay:.6g}) / {TREF:.9g}) - 1"]
+    checks = [f"  let last = floor((tnow - {ref_delay:.6g}) / {TREF:.9g} - {LAST_EDGE_SHARE})"]
     for index in range(10):
         checks.append(f"""  let from = {ref_delay:.6g} + (last - {9 - index}) * {TREF:.9g} - {TREF / 4:.6g}
   meas tran er{index} when v(xcore.refd)={level} rise=1 td=$&from
@@ -557,13 +725,19 @@ def fit_vco(header, netlist, folder, stand_ins):
             cpu += seconds
             found[band] = vco_frequencies(text, 1, 1)[0]
 
-    measure([0, 31], 7e-9)
-    rising = found[31] > found[0]
+    start = BAND_START.get(os.environ.get("SIGNOFF_PROCESS", "tt"), BAND_START["tt"])
+    measure(start, 5e-9)
+    rising = found[start[1]] > found[start[0]]
     while True:
         below = [band for band in found if (found[band] < FVCO) == rising]
         above = [band for band in found if (found[band] < FVCO) != rising]
         if not below or not above:
-            raise ValueError(f"no band reaches {FVCO / 1e6:.2f} MHz at {BAND_VCTRL} V")
+            wider = widen(found, FVCO)
+            if not wider:
+                raise ValueError(f"no band reaches {FVCO / 1e6:.2f} MHz at {BAND_VCTRL} V")
+            # the longer run serves the slow bands
+            measure(wider, 7e-9)
+            continue
         low, high = max(below), min(above)
         if high - low <= 1:
             break
@@ -572,15 +746,38 @@ def fit_vco(header, netlist, folder, stand_ins):
         measure([guess, guess + 1 if guess + 1 < high else guess - 1], 5e-9)
     band = min((low, high), key=lambda code: abs(found[code] - FVCO))
 
-    halves = [VCTRL_POINTS[:2], VCTRL_POINTS[2:]]
-    jobs = [(vco_deck(header, netlist, band, points, stand_ins, 7e-9, 2, 5), f"vco_table{index}")
-            for index, points in enumerate(halves)]
+    jobs = [(vco_deck(header, netlist, band, [point], stand_ins, 7e-9, 2, 5), f"vco_table{index}")
+            for index, point in enumerate(VCTRL_POINTS)]
     freqs = []
-    for (text, seconds), points in zip(run_pair(jobs, folder), halves):
+    for text, seconds in run_pair(jobs, folder):
         cpu += seconds
-        freqs += vco_frequencies(text, len(points), 3)
+        freqs += vco_frequencies(text, 1, 3)
     log(f"vco: band {band}, " + ", ".join(f"{p:.2f} V {f / 1e6:.1f} MHz" for p, f in zip(VCTRL_POINTS, freqs)))
     return band, VCTRL_POINTS, freqs, cpu
+
+
+def widen(found, target, bands=32):
+    """Next two bands to run where every band run so far lies on one side of target: the pair around
+    the band where the line through the two outermost bands reaches it, or else the two next bands
+    outward, leaving out bands already run and bands that do not exist."""
+    codes = sorted(found)
+    frequencies = [found[code] for code in codes]
+    # outward is up when the target lies beyond the top band's frequency
+    upward = (target - frequencies[-1]) * (frequencies[-1] - frequencies[0]) > 0
+    edge, inner = (codes[-1], codes[-2]) if upward else (codes[0], codes[1])
+    step = (found[edge] - found[inner]) / (edge - inner)
+    direction = 1 if upward else -1
+    pairs = []
+    if step:
+        reach = edge + (target - found[edge]) / step
+        near = math.floor(reach) if upward else math.ceil(reach)
+        pairs.append([near, near + direction])
+    pairs.append([edge + direction, edge + 2 * direction])
+    for pair in pairs:
+        pair = [code for code in pair if 0 <= code < bands and code not in found]
+        if pair:
+            return pair
+    return []
 
 
 def band_guess(f_low, f_high, target, bands=32):
@@ -686,6 +883,8 @@ def fit_mmd(header, netlist, folder, stand_ins):
     level = 0.5 * supply(header)
     inputs = rising_edges(table["time"], table["in"], level)
     outputs = rising_edges(table["time"], table["out"], level)
+    if len(outputs) < 2:
+        raise ValueError(f"the mmd deck gives {len(outputs)} output edges, 2 needed")
     delays = delay_after(inputs, outputs[1:])
     log(f"mmd: in to out {', '.join(f'{d * 1e12:.1f}' for d in delays)} ps")
     return sum(delays) / len(delays), cpu
@@ -694,9 +893,9 @@ def fit_mmd(header, netlist, folder, stand_ins):
 def trim_dtc(header, netlist, folder, stand_ins):
     """Gain code whose code 0 to 511 range is nearest 511/512 of a VCO period, with the delays there.
 
-    The first two gains run at once. After them the secant through the two probes nearest the target
-    picks the next gain, until a probe lands within TRIM_TOLERANCE, the secant picks a gain already
-    run, or TRIM_PROBES have run.
+    The first gain is the corner's earlier trim, and the second, where the first misses, comes from
+    TRIM_SLOPE. After them the secant through the two probes nearest the target picks the next gain,
+    until a probe lands within TRIM_TOLERANCE, a guess is a gain already run, or TRIM_PROBES have run.
     """
     target = TVCO * 511 / 512
     cpu = 0.0
@@ -721,16 +920,21 @@ def trim_dtc(header, netlist, folder, stand_ins):
         span, high, div_delay = measured[128]
         return 128, span, high, div_delay, cpu, cpu / edges
 
-    probe(TRIM_START.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TRIM_START["tt"]))
+    probe([TRIM_START.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TRIM_START["tt"])])
     forecast = settle_forecast(cpu / edges)
     if forecast > SETTLE_BUDGET_S:
         raise SpiceError(f"the DTC trim decks foretell {forecast:.0f} CPU seconds for the settling run, "
                          f"over the {SETTLE_BUDGET_S} s budget")
     while len(measured) < TRIM_PROBES:
-        (first, _), (second, _) = sorted(measured.items(), key=lambda item: abs(item[1][0] - target))[:2]
+        nearest = sorted(measured.items(), key=lambda item: abs(item[1][0] - target))
+        first = nearest[0][0]
         if abs(measured[first][0] - target) < TRIM_TOLERANCE * target:
             break
-        guess = gain_for(measured[first][0], measured[second][0], first, second, target)
+        if len(nearest) == 1:
+            guess = first + (1 - measured[first][0] / target) / TRIM_SLOPE
+        else:
+            second = nearest[1][0]
+            guess = gain_for(measured[first][0], measured[second][0], first, second, target)
         guess = min(255, max(0, round(guess)))
         if guess in measured:
             break
@@ -738,6 +942,38 @@ def trim_dtc(header, netlist, folder, stand_ins):
     best = min(measured, key=lambda gain: abs(measured[gain][0] - target))
     span, high, div_delay = measured[best]
     return best, span, high, div_delay, cpu, cpu / edges
+
+
+def fit_pump(header, netlist, folder, vctrl, stand_ins):
+    text, cpu = run(pump_deck(header, netlist, vctrl, stand_ins), folder, "pump")
+    figures = pump_figures(values(text, ["iup", "idn", "r1_ohm", "c1_f", "c2_f"]))
+    log(f"pump: code {ICP_CODE} at {vctrl:.3f} V, {figures['ICP_STEP'] * (ICP_CODE + 1) * 1e6:.2f} uA, "
+        f"mismatch {figures['CP_MISMATCH'] * 100:.2f} %, filter {figures['R1']:.4g} ohm, "
+        f"{figures['C1'] * 1e12:.4g} pF, {figures['C2'] * 1e12:.4g} pF")
+    return figures, cpu
+
+
+def model_step(folder, fits, pump, errors):
+    """The loop model's response to the settling run's first time error as a phase step in lock, at the
+    same codes, against the settling run: the disagreement in percent, its cycle, the model's errors
+    and the model's CPU seconds."""
+    band, points, freqs, mmd_delay, gain, span, dtc_high = fits
+    sim = model_sim()
+    if (N, F) != tuple(sim.LOCK_WORD):
+        raise ValueError(f"the model's step run holds N = {sim.LOCK_WORD[0]}, F = {sim.LOCK_WORD[1]}, "
+                         f"not the channel's {N}, {F}")
+    run_folder = folder / "model_step"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    params = run_folder / "params.svh"
+    corner = os.environ.get("SIGNOFF_PROCESS") or os.environ.get("SIGNOFF_CORNER", "unknown")
+    lock_vctrl = lock_voltage(points, freqs, FVCO)
+    params.write_text(model_params(corner, band, points, freqs, lock_vctrl, pump, mmd_delay, gain, span,
+                                   dtc_high - span))
+    result = sim.step(params, run_folder, size=errors[0], cycles=len(errors), band=band or 0, gain=gain,
+                      icp=ICP_CODE, trim=TRIM_CODE)
+    model = [float(value) for value in result["response_s"]]
+    share, worst = step_disagreement(errors, model)
+    return share, worst, model, result["cpu_s"]
 
 
 def settle(header, netlist, folder, fits, stand_ins):
@@ -807,6 +1043,7 @@ def main():
     band, points, freqs, vco_cpu = fit_vco(header, netlist, folder, stand_ins)
     mmd_delay, mmd_cpu = fit_mmd(header, netlist, folder, stand_ins)
     gain, span, dtc_high, div_drive, dtc_cpu, edge_cpu = trim_dtc(header, netlist, folder, stand_ins)
+    pump, pump_cpu = fit_pump(header, netlist, folder, lock_voltage(points, freqs, FVCO), stand_ins)
     fits = (band, points, freqs, mmd_delay, gain, dtc_high, div_drive)
     table, settle_cpu, last_cpu, points_run, lock_vctrl, ref_delay, steps = settle(header, netlist, folder,
                                                                                   fits, stand_ins)
@@ -832,22 +1069,38 @@ def main():
         "settle_cpu_s": settle_cpu,
         "trim_cpu_s": dtc_cpu,
         "trim_cpu_s_per_edge": edge_cpu,
-        "fit_cpu_s": vco_cpu + mmd_cpu + dtc_cpu,
-        "bench_cpu_s": settle_cpu + vco_cpu + mmd_cpu + dtc_cpu,
+        "vco_cpu_s": vco_cpu,
+        "mmd_cpu_s": mmd_cpu,
+        "pump_cpu_s": pump_cpu,
+        "fit_cpu_s": vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
+        "bench_cpu_s": settle_cpu + vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
         "lock_vctrl_v": lock_vctrl,
         "vco_band": band if band is not None else -1,
         "mmd_delay_ps": mmd_delay * 1e12,
         "dtc_gain": gain,
         "dtc_range_ps": span * 1e12,
+        "icp_ua": pump["ICP_STEP"] * (ICP_CODE + 1) * 1e6,
+        "cp_mismatch_pct": pump["CP_MISMATCH"] * 100,
     }
     log("time errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in errors))
+    show(figures)
+
+    # the settling run's figures stand before the model runs, and a model that fails still fails the bench
+    share, worst, model, model_cpu = model_step(folder, (band, points, freqs, mmd_delay, gain, span, dtc_high),
+                                                pump, errors)
+    log("model time errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in model[:len(errors)]))
+    show({"step_err_pct": share, "step_err_ps": share / 100 * max(abs(error) for error in errors) * 1e12,
+          "step_err_cycle": worst, "model_cpu_s": model_cpu})
+
+
+def show(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, ValueError, subprocess.CalledProcessError) as error:
+    except (SpiceError, ValueError, RuntimeError, OSError, subprocess.CalledProcessError) as error:
         log(f"loop: {error}")
         sys.exit(1)

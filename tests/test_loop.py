@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -497,19 +498,36 @@ def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
 
 
 def test_trim_search_stops_within_the_tolerance(monkeypatch, tmp_path):
-    # the second start gain already lands on the target, so no third probe runs
+    # the first gain already lands on the target, so no second probe runs
     target = loop.TVCO * 511 / 512
-    first, second = loop.TRIM_START["tt"]
-    slope = (target - 1.0e-9) / (second - first)
+    first = loop.TRIM_START["tt"]
 
     def delay_of(gain, code):
-        return 0.3e-9 + (1.0e-9 + slope * (gain - first)) * code / 511
+        return 0.3e-9 + target * (1 + 0.003 * (gain - first)) * code / 511
 
     runs, header = fake_trim_runs(monkeypatch, tmp_path, delay_of)
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     gain, found, *_ = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
-    assert gain == second and len(runs) == 2
+    assert gain == first and runs == [f"dtc_g{first}"]
     assert found == pytest.approx(target, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-12, 9])
+def test_trim_search_second_probe_from_the_slope(monkeypatch, tmp_path, offset):
+    # The trim lies offset codes from the first gain, on a reciprocal line of TRIM_SLOPE at the trim,
+    # so the second probe lands within a code of it from either side and the secant finishes.
+    target = loop.TVCO * 511 / 512
+    trim = loop.TRIM_START["ss"] + offset
+
+    def delay_of(gain, code):
+        return 0.3e-9 + target / (1 - loop.TRIM_SLOPE * (gain - trim)) * code / 511
+
+    runs, header = fake_trim_runs(monkeypatch, tmp_path, delay_of)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    gain, found, *_ = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
+    assert runs[0] == f"dtc_g{loop.TRIM_START['ss']}" and len(runs) <= 3
+    assert abs(int(runs[1][5:]) - trim) <= 1
+    assert gain == trim and found == pytest.approx(target, rel=1e-9)
 
 
 def test_log_partial_run(tmp_path, capsys):
@@ -526,3 +544,77 @@ def test_log_partial_run(tmp_path, capsys):
     loop.log_partial_run(tmp_path / "bad.txt", ref_delay, 0.35)
     said = capsys.readouterr().err
     assert said.count("no time errors from the stopped run") == 2
+
+
+# band search and oscillator table
+
+def fake_vco_runs(monkeypatch, frequency):
+    """VCO decks answered from frequency(band, vctrl); the bands and points of the runs."""
+    runs = []
+
+    def fake_run_pair(jobs, folder):
+        answers = []
+        for deck, name in jobs:
+            band = sum(1 << bit for bit in range(5) if re.search(rf"^Vband{bit} \S+ 0 {{vdd}}$", deck, re.M))
+            points = [float(value) for value in re.findall(r"^alter vc dc=(\S+)$", deck, re.M)]
+            periods = 1 if name.startswith("vco_band") else 3
+            lines = []
+            for index, point in enumerate(points):
+                lines.append(f"vco_a{index} = 2e-9")
+                lines.append(f"vco_b{index} = {2e-9 + periods / frequency(band, point):.12e}")
+                runs.append((band, point))
+            answers.append(("\n".join(lines) + "\n", 10.0))
+        return answers
+
+    monkeypatch.setattr(loop, "run_pair", fake_run_pair)
+    return runs
+
+
+@pytest.mark.parametrize("process, shift, searched", [("tt", 0, 2), ("ss", 0, 3), ("tt", 9, 4), ("ff", -8, 4)])
+def test_band_search_from_the_start_pair(monkeypatch, tmp_path, process, shift, searched):
+    # 14 MHz a band, 800 MHz/V; the channel sits between bands 21 + shift and 22 + shift at 0.32 V
+    def frequency(band, vctrl):
+        return loop.FVCO + 14e6 * (band - shift - 21.4) + 800e6 * (vctrl - 0.32)
+
+    runs = fake_vco_runs(monkeypatch, frequency)
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    band, points, freqs, cpu = loop.fit_vco(header, tmp_path / "n", tmp_path, [])
+    assert band == 21 + shift
+    searches = [run for run in runs if run[1] == loop.BAND_VCTRL]
+    assert len(searches) == searched and len(runs) == searched + 2
+    assert points == [0.30, 0.35]
+    assert freqs == pytest.approx([frequency(band, 0.30), frequency(band, 0.35)], rel=1e-9)
+    assert cpu == pytest.approx(10.0 * (searched + 2))
+
+
+def test_band_search_fails_when_no_band_reaches_the_channel(monkeypatch, tmp_path):
+    fake_vco_runs(monkeypatch, lambda band, vctrl: 400e6 + 5e6 * band)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    with pytest.raises(ValueError, match="no band reaches"):
+        loop.fit_vco(header, tmp_path / "n", tmp_path, [])
+
+
+# settling deck
+
+def test_settle_deck_checks_every_five_cycles_after_their_last_edge(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    ref_delay = 2.5e-9
+    deck = loop.settle_deck(header, tmp_path / "cells", tmp_path / "core", ([0.3, 0.35], [7e8, 7.6e8]), 0.31,
+                            50e-12, ref_delay, 150, [], loop.RUN_LIMIT, loop.DTC_STEPS[0])
+    first = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
+    stop = float(re.search(r"^tran 1p (\S+) ", deck, re.M).group(1))
+    # the first check falls 1.5 periods after the source edge of cycle RUN_FIRST, the end after RUN_LIMIT
+    assert (first - ref_delay) / loop.TREF == pytest.approx(loop.RUN_FIRST + 1.5, abs=2e-3)
+    assert (stop - ref_delay) / loop.TREF == pytest.approx(loop.RUN_LIMIT + 1.5, abs=2e-3)
+    assert re.search(r"^let chunks = 3$", deck, re.M)
+    next_step = float(re.search(r"let next = tnow \+ (\S+)$", deck, re.M).group(1))
+    assert next_step / loop.TREF == pytest.approx(5, abs=1e-4)
+    # the deck's last cycle at a check is the one that run_errors reads from a table ending there
+    for end in (first, stop):
+        table = {"time": [0.0, end]}
+        assert math.floor((table["time"][-1] - ref_delay) / loop.TREF - loop.LAST_EDGE_SHARE) == \
+            round((end - ref_delay) / loop.TREF - 1.5)
