@@ -16,10 +16,11 @@ Unit costs
    * - Unit of work
      - CPU time
      - Where it was measured
-   * - One VCO point (one band at one control voltage, kicked start, one settling and three measured
-       periods)
-     - 23.1 s at tt, -40 °C with two Gear reruns; 26.4 s at ff, -40 °C with 13 reruns; 8.6 to
-       13.6 s at 125 °C (five measured periods)
+   * - One VCO point (one band at one control voltage, reached from the point before it in one
+       transient, its settling and one measured period)
+     - 11.9 s at tt, -40 °C with two points rerun under Gear; 8.6 s at tt, 125 °C; 8.3 s at ff,
+       125 °C; 12.8 s at ff, -40 °C (before the sweep, each point from its own operating point and
+       kicked start: 20.1, 13.5 and 13.3 s)
      - ``vco`` bench, 64 points in one session (transistors)
    * - One reference edge of the DTC bench (whole DTC, bias, PFD input stage, 6 ps largest step)
      - about 21 s on a quiet machine; 27 s at ss and 37 to 40 s at ff with about one run a core;
@@ -91,8 +92,9 @@ Sizing
      - fifteen cases of the logic bench around the SV model, and the reset test
    * - ``vco``
      - tt, ss, ff at -40 and 125 °C
-     - about 28 min cold, about 10 min hot
-     - 64 points in one session; points that stop on the time step run again with Gear
+     - about 13 min cold, about 9 min hot
+     - 64 points in one transient, down the bands at 0.20 V and up at 0.45 V; a point that stops
+       on the time step runs alone under Gear and the sweep goes on from the next
    * - ``pfdcp``
      - tt, ss, ff
      - 4 to 5 min
@@ -105,13 +107,14 @@ Sizing
      - no
      - 14 to 23 min
      - count run at 1.3 times the top band
-   * - ``model`` (``make model``)
-     - no
-     - 13 to 27 min (the block measurements 13 to 27, of which the band points about half; the SV
-       model's lock and fraction sweep about 4)
-     - one mismatch seed of the DTC from one edge, 20 charge kicks for the ring's sensitivity
-   * - ``power`` (``make power``)
-     - no
+   * - ``model``
+     - tt, ss, ff
+     - 14 to 24 min (block measurements 9 to 20, of which the band points 4 to 7; the SV model's lock
+       and fraction sweep 3 to 5)
+     - 18 band points, one mismatch seed of the DTC from four probes, 20 charge kicks for the
+       ring's sensitivity
+   * - ``power``
+     - tt
      - about 30 min
      - two reference cycles of the whole chip on transistors, the second one averaged
 
