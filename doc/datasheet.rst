@@ -285,11 +285,17 @@ communications* (section 3.2.2 and appendix A), and the spur positions are check
 f_spur = fref·2^M/(Y·Ph·R) of *Characterisation of the jitter and spectral spreading of the DDPS
 circuit* (sections 4.1 and 4.2).
 
-At tt (``make model``), the linear loop gives 1.060 to 1.146 MHz of closed-loop bandwidth and 57.2°
-of margin over every band that band search can select, the worst spur over the sweep is -44.4 dBc,
-and lock comes 53.9 µs after enable at near-integer words. The jitter estimate is 8.0 ps, over the
-5 ps row, and 7.5 ps of it comes from the ring's device noise (about -98 dBc/Hz at 1 MHz), so the
-oscillator's noise must come down by about 5 dB.
+In the whole sign-off from a clean clone, the model bench gives at tt 1.060 to 1.146 MHz of
+closed-loop bandwidth and 57.2° of margin over every band that band search can select, a worst spur
+of -43.4 dBc over the sweep, and lock 53.9 µs after enable at near-integer words (ss 0.649 to
+0.721 MHz, 58.9°, -42.7 dBc; ff 1.264 to 1.343 MHz, 55.6°, -44.1 dBc; 53.9 µs at both). The jitter
+estimate is 8.0 ps at tt, over the 5 ps row. Most of it comes from the ring's bias chain and band
+switches, whose noise reaches all four stages at once. The budget adds it into the ring's nodes as
+independent noise, which understates it: taken through the measured Kv, the ring's part is 16 to
+20 ps. The oscillator's bias must be rebuilt (see the jitter failure notes).
+
+The settling run fills the same model from its own fits and runs its response to the same 300 ps
+phase step. The two agree within 3.0 % of the peak error at tt and 5.5 % at ss.
 
 Results
 -------

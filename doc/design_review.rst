@@ -44,8 +44,8 @@ First review of the plan
      - high
      - code = 511 - r[19:11], so r = 0 gives the longest delay.
      - Accumulator test with F = 0, 1, 4096, 2^16, 2^19 and 2^20 - 1; spur sweep of the model.
-     - accumulator test runs in CI; the model's fraction sweep (``make model``) gives -44.4 dBc at
-       tt and -43.9 dBc at ff
+     - accumulator test runs in CI; the model's fraction sweep (the ``model`` bench in the whole sign-off from a clean clone) gives -43.38, -42.74
+       and -44.06 dBc at tt, ss and ff
    * - 4
      - The loop was sized on crossover, but the row limits the closed-loop bandwidth, which reached
        1.75 to 2.03 MHz in the band with the highest Kv/f.
@@ -53,15 +53,15 @@ First review of the plan
      - Crossover 0.65 MHz, zero 0.16 MHz, pole 2.6 MHz, Icp in 10 µA steps. The model reports the
        -3 dB point with the PFD's sampling delay.
      - Model rows bw_min, bw_max and phase_margin at every corner and band.
-     - ``make model`` (outside CI): 1.060 to 1.146 MHz and 57.2° at tt, 1.264 to 1.343 MHz and
-       55.6° at ff, 0.649 to 0.721 MHz and 58.9° in the linear rows at ss, pump code 5
+     - the ``model`` bench in the whole sign-off from a clean clone: 1.060 to 1.146 MHz and 57.2° at tt, 0.649 to 0.721 MHz and 58.9° at ss,
+       1.264 to 1.343 MHz and 55.6° at ff, pump code 5
    * - 5
      - With R1 = 10 kΩ and a 6 mW VCO the jitter came to 5.0 to 5.5 ps at 125 °C.
      - high
      - R1 2.5 kΩ, C1 390 pF, C2 26 pF, Icp about 110 µA, VCO 12 mW.
      - Model jitter row at every corner.
-     - ``make model``: 8.01, 8.41 and 7.34 ps at tt, ss and ff, missed; the ring's device noise
-       gives 7.3 to 8.0 ps of it
+     - the ``model`` bench in the whole sign-off from a clean clone: 8.04, 8.42 and 7.30 ps at tt, ss and ff, missed; the ring's bias chain and band
+       switches give 7.5 ps of it at tt, and more through the measured Kv (jitter failure notes)
    * - 6
      - A fine full scale 3 % off one cell makes every tap boundary 9.1 ps or 0.3 ps, and 0.6 % cell
        mismatch gives negative steps.
@@ -80,7 +80,8 @@ First review of the plan
      - Model spur row with the arbiter offset fitted from the ``pfdcp`` bench; logic bench case with a
        planted offset.
      - logic bench case with +3 ps planted: trim 9 against a balance of 8.7, ``lead`` high in
-       253 of 512 cycles; the model spur row is not in CI yet
+       253 of 512 cycles; the model spur row, with the offset fitted at each corner, holds in the
+       whole sign-off
    * - 8
      - At near-integer words the error transfer cancels the residue's in-band harmonics, so LMS loses
        its gradient and the gain random-walks out of the -35 dBc window in 0.2 ms.
@@ -88,7 +89,7 @@ First review of the plan
      - Freeze LMS when min(F, 1 - F) < 1/16, after calibrating at F ± 1/16.
      - Spur sweep at near-integer words; logic bench case at F = 4096.
      - logic bench case at N = 28, F = 4096: gain frozen at 152 against 151.7, lock only after F
-       is restored; the spur sweep at near-integer words is not in CI yet (see case 24)
+       is restored; the spur sweep at near-integer words runs in the whole sign-off (see case 24)
    * - 9
      - The benches as first planned came to about 980 core-minutes, over the 120-minute CI limit, and a
        transistor loop at 1 ps steps would take 8 hours.
@@ -277,22 +278,27 @@ deck was rerun at tt to time it. Six faults stood between the parts.
      - high
      - Icp sized from the measured gain of each band at each corner, or Icp·R1 made to track 1/Kv.
      - Model rows ``bw_min``, ``bw_max`` and ``phase_margin`` at every corner and band.
-     - pump code 5 (60 µA) at the three channels from the fitted 790 MHz/V; model rows not in CI yet
+     - pump code 5 (60 µA) at the three channels from the fitted 790 MHz/V; the model rows hold at
+       tt, ss and ff in the whole sign-off
    * - 22
      - Testbenches were written as Python strings, so a designer can't read or rerun one without the
        script, and five scripts carried their own copy of the edge helpers.
      - medium
      - Plain decks ``bench/tb_*.sp`` and one measurement module with tests.
      - Reading; the duplicate report.
-     - one waveform module (``bench/waveform.py``) with its tests; only the DTC testbench is a plain
-       deck so far
+     - one waveform module (``bench/waveform.py``) with its tests; the DTC, pump, divider,
+       ten-cycle, power and model testbenches are plain decks, each checked against the netlists the
+       earlier scripts wrote (the pump bench rerun at tt with every figure equal); the VCO sweep and
+       the settling run still build their decks in Python
    * - 23
      - The divider bench stays outside CI at 14 to 23 minutes a corner, so its count rows are checked
        outside CI only.
      - medium
      - A cheaper divider bench, or its count check inside the ``cycles`` run.
      - CI log.
-     - not done
+     - the ``cycles`` run counts the VCO periods between divider edges against the modulus
+       (``cycles.count_errors``), but it runs outside CI too; the divider bench took 2272 CPU s at tt
+       and stays outside CI
 
 Review of the logic, the model and the pump code
 ------------------------------------------------
@@ -337,8 +343,9 @@ three seeds in CI.
      - Centre the window (about 0.906 of the present gain) and take the pump code from a band-indexed
        table made from the VCO bench.
      - Model rows ``bw_min``, ``bw_max`` and ``phase_margin`` for every band in use with Kv ±20 %.
-     - ``make model``: the rows hold at tt and ff; at ss the model does not lock at 491.52 MHz
-       (band 4, 283 MHz/V), so the sweep stops there
+     - ``model`` bench by ``signoff sim`` at tt, ss and ff: the rows hold at every corner (0.649 to
+       1.343 MHz, 55.6 to 58.9°); the ss stop at 491.52 MHz came from the model's straight-line DTC
+       cell, not from the loop, and the model now reads the cell of every gain code
    * - 26
      - The jitter budget was not redone for the lower pump current: the R1 term grows to 2.05 ps at tt
        and 2.27 ps at ff and the pump term to 1.08 ps, so the total is about 4.4 ps at 125 °C, with
@@ -347,8 +354,10 @@ three seeds in CI.
      - Pump code 10 with R1 1.24 kΩ, C1 790 pF and C2 53 pF gives the same bandwidth and about
        3.95 ps in all, at the cost of capacitor area.
      - Model jitter row at every corner.
-     - ``make model``: 8.0 ps at tt, over the row, 7.5 ps of it from the ring, so the pump
-       current is not what sets it
+     - ``model`` bench: 8.04, 8.42 and 7.30 ps at tt, ss and ff, over the row, 7.5 ps of it at tt
+       from the ring's bias chain and band switches, so the pump current is not what sets it; the
+       budget adds the bias noise into the ring's nodes as independent, which understates it (16 to
+       20 ps through the measured Kv, see the jitter failure notes)
    * - 27
      - A trim that legitimately ends at code 31 at the slow supply leaves ``cal_fail`` low and lock low
        for ever, because the 1024-cycle watchdog starts only after a lock has been lost; the

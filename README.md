@@ -32,12 +32,12 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 25 cycles, pump code 5) | tt | `loop` settling run, in the whole sign-off from a clean clone and by `signoff sim` | transistors, behavioural oscillator and dividers |
+| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 25 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
 | lock at every corner | ≤ 100 ps | 44.3, 35.9, 59.7 ps (25, 30 and 25 cycles) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
 | lock_drift | ≤ 20 ps | 1.8, 5.7, 4.7 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| vco_fmin | ≤ 450 MHz | 366.6 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off; ff at -40 °C from `signoff sim` with the node shunt on every point | transistors |
-| vco_fmax | ≥ 800 MHz | 1015 / 962.6, 984.3 / 897.8, 1003 / 987.1 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
-| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 77.0, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
+| vco_fmin | ≤ 450 MHz | 366.7 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off from a clean clone | transistors |
+| vco_fmax | ≥ 800 MHz | 1015 / 962.3, 984.1 / 897.3, 1003 / 986.8 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
+| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 76.9, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, 17.06 / 17.92 mW | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | dtc_range after trim, least of three seeds | ≥ 2.4 ns | 2.409, 2.425, 2.415 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | dtc_step, largest | ≤ 6 ps | 6.19, 5.24, 6.98 ps (missed at tt and ff) | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
@@ -45,22 +45,22 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.791, 0.749, 0.957 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 218, 245 to 247, 186 to 198 | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles, as two runs of five from lock | tt | the loop decks of `make cycles`, each half run on its own; the whole target has not run end to end | transistors |
-| PFD reset pulse | 60 to 120 ps | 86.0, 110.4, 69.8 ps | tt, ss, ff | `pfdcp` by `signoff sim`, pump code 5 | transistors |
-| arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp` by `signoff sim`, pump code 5 | transistors |
-| charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.59, 2.14, 0.82 % at pump code 5 | tt, ss, ff | `pfdcp` by `signoff sim` | transistors |
-| balance-point move per trim step | ≤ 2 ps | 0.34, 0.43, 0.28 ps at pump code 5 | tt, ss, ff | `pfdcp` by `signoff sim` | transistors |
-| bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp` by `signoff sim` | transistors |
+| PFD reset pulse | 60 to 120 ps | 86.0, 110.4, 69.8 ps | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
+| arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
+| charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.59, 2.14, 0.82 % at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
+| balance-point move per trim step | ≤ 2 ps | 0.34, 0.43, 0.28 ps at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
+| bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
 | divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `make mmd`, outside CI | transistors |
 | post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
 | buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 15 cases, 0 outputs unknown after reset | tt | `logic` bench by `signoff sim` (RTL closed around the SV model with its tt figures; reset test in Icarus) | model and RTL |
-| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.01, 8.41, 7.34 ps (missed: the ring's device noise gives 7.3 to 8.0 ps) | tt, ss, ff | `make model` (`model` bench by `signoff sim`, outside CI) | model, an estimate from simulated device noise and the ring's impulse sensitivity |
-| spur, worst over the fraction sweep | ≤ -35 dBc | -44.40 dBc, none at ss, -43.87 dBc | tt, ss, ff | `make model`; at ss the model does not lock at 491.52 MHz within 150 µs | model fitted to transistor block figures of the same run |
-| bandwidth, every selectable band | 0.6 to 1.6 MHz | 1.060 to 1.146, 0.649 to 0.721, 1.264 to 1.343 MHz | tt, ss, ff | `make model` (the ss figures from the run's linear rows, before it stopped) | model |
+| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.04, 8.42, 7.30 ps (missed; the ring's bias chain and band switches set it, and the budget understates their noise, which through the measured Kv gives 16 to 20 ps for the ring at tt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
+| spur, worst over the fraction sweep | ≤ -35 dBc | -43.38, -42.74, -44.06 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
+| bandwidth, every selectable band | 0.6 to 1.6 MHz | 1.060 to 1.146, 0.649 to 0.721, 1.264 to 1.343 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
 | phase margin, every selectable band | ≥ 45° | 57.2, 58.9, 55.6° | tt, ss, ff | as above | model |
-| lock time from enable | ≤ 60 µs | 53.9 µs, none at ss, 53.9 µs (near-integer words; 39.0 µs at the channels) | tt, ss, ff | `make model` | model and RTL |
-| model agreement on the phase step | ≤ 20 % | not in the settling run yet; the SV model's step against the tt settling run at pump code 10 differed by 14.7 ps, 5.1 % of the peak | tt | SV model `step` run by hand | model against transistors |
-| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.48, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power` bench by `signoff sim` (`make power`, outside CI) | transistors, every block |
+| lock time from enable | ≤ 60 µs | 53.9, 53.9, 53.9 µs (near-integer words; 39.0 µs at the channels) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
+| model agreement on the phase step | ≤ 20 % | 3.0, 5.5 % (8.7 and 15.7 ps at worst) | tt, ss | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
+| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.48, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in
