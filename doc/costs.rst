@@ -74,16 +74,18 @@ Sizing
      - Sizing
    * - ``loop``
      - tt, ss, ff
-     - at pump code 5: 77 min at tt (36 min of fits, 42 min of settling over 25 cycles), 74 min at
-       ff (20 and 54, 25 cycles), and 30 cycles at ss at 80 s a cycle; these runs shared the machine
-       with the model and logic work
+     - 52, 51 and 67 min at tt, ss and ff (fits 6 to 8 min, then 25, 30 and 25 cycles), and the
+       model's step response under 2 CPU s
      - transistor DTC; settled once the last ten errors lie within 80 ps and the last two groups of
        five within 16 ps of each other (0.8 of the lock rows), checked at 15 cycles and every five
-       after, 30 at most
+       after, 30 at most; band search starts next to the band of the corner's earlier runs, the VCO
+       table is two points about the lock voltage and the trim search starts at the corner's
+       earlier trim
    * - ``dtc``
      - tt, ss, ff
-     - 50 to 90 min
-     - three fixed seeds side by side, as the core tokens allow; two to four one-edge trim probes,
+     - 45 to 63 min
+     - three fixed seeds side by side, as the core tokens allow; one to three one-edge trim probes
+       that stop once tap16 has risen,
        a 32-edge run that reads every code, and a two-edge run at gain 0, a seed; ``make dtc-seeds``
        reads seeds 1 to 20 at one corner outside CI
    * - ``logic``
@@ -118,18 +120,19 @@ Sizing
      - about 30 min
      - two reference cycles of the whole chip on transistors, the second one averaged
 
-A whole sign-off from a clean clone took 5720 s (95 minutes) on the 8 cores and about 585 CPU
-minutes: the settling runs 4350, 3994 and 5103 CPU s at tt, ss and ff (115, 94 and 144 s a cycle on
-the loaded machine), the DTC bench 3974, 3181 and 4511 s with three seeds, the VCO sweeps 64 points
-at 17 to 30 s a point in each of the six corner and temperature runs, and the pump bench about nine
-minutes a corner. That is against the 240 CPU minutes that the project aims at. The DTC bench and the
-settling run with the transistor DTC are most of it: the DTC's starved cells snap within a few
-picoseconds after a quiet ramp, and the kit needs steps of 1 to 4 ps through every edge, in the bench
-and in every reference cycle of the settling run. The ten cycles on transistors alone, the model
-bench and the power bench stay make targets until CI can hold them, and the rows they feed stand in
-the pending list with the figures of their last runs. In that run the logic bench's cases queued
-for core tokens behind the settling runs and the DTC seeds and passed its 30 minutes; its cases now
-run outside the tokens (about 40 CPU seconds in all).
+A whole sign-off from a clean clone took 4895 s (82 minutes) on the 8 cores and about 520 CPU
+minutes: the settling runs 3146, 3045 and 4035 CPU s at tt, ss and ff (102, 85 and 133 s a cycle,
+fits 427, 372 and 492 s), the DTC bench 3431, 2673 and 3798 s with three seeds, the VCO sweeps 8.7
+to 15.8 s a point in the six corner and temperature runs, the model bench 1116, 937 and 1343 s, the
+power bench about 1770 s and the pump bench about eight minutes a corner. The sign-off before the
+model and power benches joined it took 95 minutes and 585 CPU minutes. That is still against the
+240 CPU minutes that the project aims at. The DTC bench and the settling run with the transistor
+DTC are most of it: the DTC's starved cells snap within a few picoseconds after a quiet ramp, and
+the kit needs steps of 1 to 4 ps through every edge, in the bench and in every reference cycle of
+the settling run. The ten cycles on transistors alone and the divider bench stay make targets, and
+the rows they feed stand in the pending list with the figures of their last runs. The logic bench's
+cases run outside the core tokens (about 40 CPU seconds in all), because in an earlier sign-off
+they queued behind the settling runs and the DTC seeds and passed the bench's 30 minutes.
 
 The kit's device charges are about 1e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so the
 truncation check never shortens the step at an edge and Newton then fails past it. With ``chgtol``

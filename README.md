@@ -40,7 +40,7 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 76.9, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, 17.06 / 17.92 mW | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | dtc_range after trim, least of three seeds | ≥ 2.4 ns | 2.409, 2.425, 2.415 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
-| dtc_step, largest | ≤ 6 ps | 6.19, 5.24, 6.98 ps (missed at tt and ff) | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
+| dtc_step, largest | ≤ 6 ps | 6.20, 5.24, 7.01 ps (missed at tt and ff) | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | dtc_monotonic, smallest step | ≥ 0 | 2.75, 1.67, 3.21 ps | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.791, 0.749, 0.957 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 218, 245 to 247, 186 to 198 | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
@@ -59,7 +59,7 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | bandwidth, every selectable band | 0.6 to 1.6 MHz | 1.060 to 1.146, 0.649 to 0.721, 1.264 to 1.343 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
 | phase margin, every selectable band | ≥ 45° | 57.2, 58.9, 55.6° | tt, ss, ff | as above | model |
 | lock time from enable | ≤ 60 µs | 53.9, 53.9, 53.9 µs (near-integer words; 39.0 µs at the channels) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
-| model agreement on the phase step | ≤ 20 % | 3.0, 5.5 % (8.7 and 15.7 ps at worst) | tt, ss | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
+| model agreement on the phase step | ≤ 20 % | 3.0, 5.5, 1.8 % | tt, ss, ff | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
 | power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.48, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
