@@ -50,9 +50,9 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.59, 2.14, 0.82 % at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
 | balance-point move per trim step | ≤ 2 ps | 0.34, 0.43, 0.28 ps at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
 | bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
-| divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `make mmd`, outside CI | transistors |
-| post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
-| buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `make mmd`, outside CI | transistors |
+| divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
+| post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
+| buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 15 cases, 0 outputs unknown after reset | tt | `logic` bench by `signoff sim` (RTL closed around the SV model with its tt figures; reset test in Icarus) | model and RTL |
 | jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.04, 8.42, 7.30 ps (missed; the ring's bias chain and band switches set it, and the budget understates their noise, which through the measured Kv gives 16 to 20 ps for the ring at tt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
 | spur, worst over the fraction sweep | ≤ -35 dBc | -43.38, -42.74, -44.06 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
