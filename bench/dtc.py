@@ -413,6 +413,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicerun.print_cost()
 
 
 if __name__ == "__main__":

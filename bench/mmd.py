@@ -11,7 +11,7 @@ BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent / "model"))
 from measure import fill  # noqa: E402
-from spicerun import SpiceError, environment, read_table, run  # noqa: E402
+from spicerun import SpiceError, environment, print_cost, read_table, run  # noqa: E402
 from waveform import crossings, level_at, mean_between  # noqa: E402
 
 EDGE = 25e-12
@@ -412,6 +412,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -364,6 +364,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicerun.print_cost()
     return 0
 
 

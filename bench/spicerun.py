@@ -3,8 +3,10 @@
 import fcntl
 import os
 import re
+import resource
 import shutil
 import subprocess
+import sys
 import tempfile
 import time
 from contextlib import contextmanager
@@ -134,6 +136,29 @@ def core_token(folder=None, cores=None, priority=None, poll=0.5):
                 handle.close()
             return
         time.sleep(poll)
+
+
+def cost(started=None):
+    """CPU seconds of this process and of its children that have been waited for, and wall seconds
+    since started (by default since this module was imported, at the start of every bench)."""
+    started = _STARTED if started is None else started
+    wall = time.monotonic() - started
+    if not 0 <= wall < float("inf"):
+        raise ValueError(f"start time {started} is not a time before now")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return {"bench_cpu_s": cpu, "bench_wall_s": wall}
+
+
+def print_cost(stream=None, started=None):
+    """Print the bench's own CPU and wall time as figures, after its last ngspice run has ended.
+
+    A run still going in another thread is not counted, because the kernel adds a child's CPU time
+    only once it has been waited for.
+    """
+    for name, value in cost(started).items():
+        print(f"{name} = {value:.6g}", file=stream or sys.stdout)
 
 
 def run(deck, folder, name, minutes=30):

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import SpiceError, environment, read_table, run  # noqa: E402
+from spicerun import SpiceError, environment, print_cost, read_table, run  # noqa: E402
 from waveform import crossings, mean_between, rising_edges  # noqa: E402
 
 BANDS = 32
@@ -413,6 +413,7 @@ def main():
     for code in range(BANDS):
         print(f"band {code:2d}: {frequencies[code][0]:9.3f} {frequencies[code][1]:9.3f} MHz, "
               f"{powers[code][0]:5.2f} {powers[code][1]:5.2f} mW", file=sys.stderr)
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
+import ast
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -206,3 +209,62 @@ def test_block_bench_waits_out_the_startup_grace(tmp_path, monkeypatch):
     began = time.monotonic()
     with spicerun.core_token(tmp_path, cores=2, priority=False):
         assert time.monotonic() - began < 0.2
+
+
+BURN = "import time\nwhile time.process_time() < {seconds}:\n    pass\n"
+
+
+def burn(seconds):
+    end = time.process_time() + seconds
+    while time.process_time() < end:
+        pass
+
+
+def test_cost_counts_the_process_and_its_children():
+    before = spicerun.cost()
+    subprocess.run([sys.executable, "-c", BURN.format(seconds=0.4)], check=True)
+    after_child = spicerun.cost()
+    assert 0.38 <= after_child["bench_cpu_s"] - before["bench_cpu_s"] <= 0.6
+    burn(0.3)
+    after_own = spicerun.cost()
+    assert 0.28 <= after_own["bench_cpu_s"] - after_child["bench_cpu_s"] <= 0.45
+
+
+def test_cost_keeps_wall_and_cpu_apart():
+    before = spicerun.cost()
+    time.sleep(0.3)
+    after = spicerun.cost()
+    assert after["bench_cpu_s"] - before["bench_cpu_s"] < 0.05
+    assert 0.3 <= after["bench_wall_s"] - before["bench_wall_s"] < 0.6
+
+
+def test_cost_wall_time_from_a_given_start():
+    found = spicerun.cost(started=time.monotonic() - 5.0)
+    assert 5.0 <= found["bench_wall_s"] < 5.5
+
+
+@pytest.mark.parametrize("started", [float("nan"), float("inf")])
+def test_cost_rejects_a_start_that_is_no_time_before_now(started):
+    with pytest.raises(ValueError, match="before now"):
+        spicerun.cost(started=started)
+
+
+def test_cost_rejects_a_start_in_the_future():
+    with pytest.raises(ValueError, match="before now"):
+        spicerun.cost(started=time.monotonic() + 60)
+
+
+def test_print_cost_writes_figures(capsys):
+    spicerun.print_cost(started=time.monotonic() - 2.0)
+    found = spicerun.values(capsys.readouterr().out, ["bench_cpu_s", "bench_wall_s"])
+    assert found["bench_cpu_s"] > 0
+    assert 2.0 <= found["bench_wall_s"] < 2.5
+
+
+@pytest.mark.parametrize("bench", ["dtc", "vco", "pfdcp", "mmd", "power"])
+def test_bench_main_prints_its_cost(bench):
+    tree = ast.parse((Path(spicerun.__file__).parent / f"{bench}.py").read_text())
+    main = next(node for node in tree.body if isinstance(node, ast.FunctionDef) and node.name == "main")
+    called = {getattr(node.func, "attr", getattr(node.func, "id", None))
+              for node in ast.walk(main) if isinstance(node, ast.Call)}
+    assert "print_cost" in called
