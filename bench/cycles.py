@@ -1,10 +1,13 @@
 """Ten reference cycles of the whole loop on transistors, started in lock at 737.28 MHz."""
 
 import math
+import os
 import re
+import resource
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
@@ -32,6 +35,8 @@ CYCLES = 10
 # The ten cycles run as two runs of five side by side, each started in lock, the second with the
 # accumulator five additions on. A run costs about 20 CPU seconds a nanosecond at tt.
 RUNS = 2
+# COOT_CYCLES sets fewer cycles for a cost run, for example 2 as two runs of one.
+CYCLES_VARIABLE = "COOT_CYCLES"
 TRIM_CODE = 16
 EDGE = 25e-12
 # Icp follows the measured VCO gain for a loop gain of 110 uA at 440 MHz/V, which at the fitted
@@ -51,6 +56,18 @@ PUMP_AFTER = 400e-12
 MAX_STEP = TVCO / 50
 FINE_STEP = 5e-12
 LOOP_MINUTES = 100
+
+# solver
+# The testbenches run under KLU, which cost a fifth less than the default solver on the loop deck at
+# tt and moved no edge by more than 0.01 ps. chgtol stays at 1e-17, because 5e-17 moved tap16 by
+# 0.88 ps at 491.52 MHz and stopped four of five decks on the time step.
+OPTIONS = ".option method=trap chgtol=1e-17 trtol=3 rshunt=1e10 klu"
+OP_FAILED = "operating point could not be simulated"
+# At ff (-40 C) the off currents leave the ring, the bias block and the divider's dynamic nodes
+# without a DC state at 10 Gohm shunts. The settling run holds them with 1 Gohm and the DTC bench with
+# 100 Mohm. A 1 Gohm shunt draws 0.7 nA from the loop filter, under 0.3 ps of phase at the 60 uA pump.
+SHUNTS = {"ff": (1e9, 1e8)}
+DEFAULT_SHUNTS = (1e10,)
 
 # The mmd gives its first edge one VCO period after it leaves reset, and that edge clocks the first
 # addition. The ring has settled by then, so its period is known when the reference is placed.
@@ -261,11 +278,28 @@ def sign_errors(errors, steps):
     return sum(1 for error, step in zip(errors, steps) if error * step >= 0)
 
 
-def analysis_seconds(text):
-    match = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not match:
-        raise SpiceError("ngspice printed no analysis time")
-    return float(match[-1])
+# CPU time of the ngspice process at the placement of the reference, read from /proc by a shell that
+# ngspice starts. ngspice's own rusage gives elapsed time, and ngspice reads a dollar sign in a shell
+# line as one of its own variables, so the reading sits in a script beside the deck.
+CPU_SCRIPT_NAME = "cycles_cpu.sh"
+CPU_SCRIPT = """pid=$$
+while [ "$pid" -gt 1 ]; do
+  if [ "$(cat /proc/$pid/comm)" = ngspice ]; then
+    awk -v ticks="$(getconf CLK_TCK)" '{ printf "process_cpu_s = %.2f\\n", ($14 + $15) / ticks }' /proc/$pid/stat
+    exit 0
+  fi
+  pid=$(awk '{ print $4 }' /proc/$pid/stat)
+done
+echo "no ngspice process above this shell"
+"""
+
+
+def process_cpu(text):
+    """The one CPU reading that the loop deck prints at the placement."""
+    found = re.findall(r"process_cpu_s = ([0-9.]+)", text)
+    if len(found) != 1:
+        raise SpiceError(f"{len(found)} CPU readings of the ngspice process, 1 expected")
+    return float(found[0])
 
 
 def accepted_steps(text):
@@ -296,6 +330,34 @@ def rename_output(deck, default, name):
     if deck.count(f"wrdata {default} ") != 1:
         raise SpiceError(f"the testbench needs exactly one 'wrdata {default}' line")
     return deck.replace(f"wrdata {default} ", f"wrdata {name} ")
+
+
+def solver(deck, klu=True, shunt=1e10):
+    """The deck with its option line set to the given solver and node shunt."""
+    if deck.count(f"\n{OPTIONS}\n") != 1:
+        raise SpiceError(f"the testbench needs exactly one '{OPTIONS}' line")
+    shunt = re.sub(r"e\+?0*(\d)", r"e\1", f"{shunt:.3g}")
+    line = f".option method=trap chgtol=1e-17 trtol=3 rshunt={shunt}" + (" klu" if klu else "")
+    return deck.replace(f"\n{OPTIONS}\n", f"\n{line}\n")
+
+
+def solver_plan(corner):
+    """Solver settings to try in order while the operating point fails: KLU, then the default
+    solver, at each node shunt of the corner."""
+    return [(klu, shunt) for shunt in SHUNTS.get(corner, DEFAULT_SHUNTS) for klu in (True, False)]
+
+
+def cycle_plan(text):
+    """Cycles and runs from the COOT_CYCLES setting, or ten as two runs of five."""
+    if text is None or text == "":
+        return CYCLES, RUNS
+    try:
+        cycles = int(text)
+    except ValueError:
+        raise ValueError(f"{CYCLES_VARIABLE}={text!r} is not a whole number") from None
+    if not 1 <= cycles <= CYCLES:
+        raise ValueError(f"{CYCLES_VARIABLE}={cycles} is outside 1 to {CYCLES}")
+    return cycles, RUNS if cycles % RUNS == 0 else 1
 
 
 def alter_bits(value, width, name, vdd):
@@ -400,6 +462,7 @@ if period > {TVCO:.9g}
 end
 let delay = div_first + {first_modulus} * period + error - {refd_delay + TREF / 2 + EDGE / 2:.9g}
 echo "placement: divider edge $&div_first s, VCO period $&period s, start error $&error s"
+shell sh {CPU_SCRIPT_NAME}
 alter @vref[pulse] = [ 0 {vdd} $&delay {EDGE:.4g} {EDGE:.4g} {width:.6g} {TREF:.9g} ]
 delete all
 resume
@@ -422,34 +485,49 @@ def supply(header):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, corner="tt"):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.vdd = supply(header)
         self.level = self.vdd / 2
+        self.solvers = solver_plan(corner)
         self.cpu = 0.0
         self.slots = threading.Semaphore(PROCESSES)
         self.count = threading.Lock()
 
-    def charge(self, text):
+    def charge(self, seconds):
         with self.count:
-            self.cpu += analysis_seconds(text)
+            self.cpu += seconds
+
+    def attempt(self, deck, name, minutes=30):
+        """Run a deck under each solver setting in turn while its operating point fails. Each failed
+        attempt keeps its log under a name of its own."""
+        for index, (klu, shunt) in enumerate(self.solvers):
+            try:
+                text, cpu = run(solver(deck, klu, shunt), self.folder, name, minutes=minutes)
+                self.charge(cpu)
+                return text, cpu
+            except SpiceError:
+                stopped = self.folder / f"{name}.log"
+                if index == len(self.solvers) - 1 or not stopped.exists() or OP_FAILED not in stopped.read_text():
+                    raise
+                stopped.rename(self.folder / f"{name}-op{index}.log")
+                klu, shunt = self.solvers[index + 1]
+                log(f"{name}: no operating point, once more {'with' if klu else 'without'} KLU and "
+                    f"{shunt:g} ohm node shunts")
 
     def simulate(self, build, name):
         """Run the deck that build(step) makes, again at FINE_STEP if the kit stops it on the time step."""
         for step in (MAX_STEP, FINE_STEP):
             try:
                 with self.slots:
-                    text, _ = run(build(step), self.folder, name)
-                self.charge(text)
+                    text, _ = self.attempt(build(step), name)
                 return text
             except SpiceError as error:
-                stopped = self.folder / f"{name}.log"
-                if stopped.exists() and "Total analysis time" in stopped.read_text():
-                    self.charge(stopped.read_text())
                 if "Timestep too small" not in str(error) or step == FINE_STEP:
                     raise
                 (self.folder / f"{name}.log").rename(self.folder / f"{name}-coarse.log")
-                log(f"{name}: time step too small at {step * 1e12:.3g} ps, run again at {FINE_STEP * 1e12:.3g} ps")
+                log(f"{name}: stopped on the time step at {step * 1e12:.3g} ps (see {name}-coarse.log), "
+                    f"run again at {FINE_STEP * 1e12:.3g} ps")
 
     def run_pair(self, jobs):
         """Decks (build, name), two at a time at most."""
@@ -542,25 +620,31 @@ class Bench:
                         f"-Pcycles_logic.F={F}", f"-Pcycles_logic.SKIP={skip}", str(ROOT / "bench" / "cycles_logic.sv"),
                         str(ROOT / "rtl" / "coot_accum.sv")], check=True)
 
-    def loop(self, part, lock, trim):
-        """One run of CYCLES // RUNS cycles, started in lock after part runs' worth of additions."""
+    def loop(self, part, lock, trim, length=CYCLES // RUNS):
+        """One run of length cycles, started in lock after part runs' worth of additions."""
         band, vctrl, icp = lock
         gain, low, high = trim
-        length = CYCLES // RUNS
         skip = part * length
         name = f"cycles{part}"
         self.compile_logic(skip, f"{name}_logic")
+        (self.folder / CPU_SCRIPT_NAME).write_text(CPU_SCRIPT)
         residue = skip * F % (1 << BITS)
         moduli = accumulator_moduli(N, F, length, residue)
         refd_delay = delay_at(dtc_code(F, skip + 1), low, high)
         stop = RELEASE + length * TREF + 4e-9
         deck = loop_deck(self.header, self.netlist, self.vdd, band, vctrl, gain, icp, refd_delay, moduli[0], stop,
                          name, f"{name}_logic")
-        text, _ = run(deck, self.folder, name, minutes=LOOP_MINUTES)
+        began = time.monotonic()
+        text, cpu = self.attempt(deck, name, minutes=LOOP_MINUTES)
+        wall = time.monotonic() - began
         placement = re.search(r"^placement: .*$", text, re.M)
         if not placement:
             raise SpiceError(f"{name}: the run did not reach the reference placement")
         log(f"{name}: {placement.group(0)}")
+        placed = process_cpu(text)
+        if not 0 < placed < cpu:
+            raise SpiceError(f"{name}: {placed:.1f} CPU s at the placement of a run of {cpu:.1f} CPU s")
+        log(f"{name}: {cpu:.0f} CPU s, {placed:.0f} of them up to the placement, {wall:.0f} s of wall time")
 
         data = self.table(f"{name}.txt", ["vco", "div", "refd", "vctrl", "p0"])
         vco = crossings(data["time"], data["vco"], self.level)
@@ -576,14 +660,26 @@ class Bench:
             "seen": [N + bit for bit in levels_between(data["time"], data["p0"], div, self.level)],
             "errors": phase_errors(pairs),
             "steps": pump_steps(data["time"], data["vctrl"], pairs, PUMP_BEFORE, PUMP_AFTER, TVCO),
-            "cpu": analysis_seconds(text),
+            "cpu": cpu,
+            "start_cpu": placed,
+            "wall": wall,
             "points": accepted_steps(text),
         }
 
 
+def process_seconds():
+    """CPU seconds of this process and of its children that have ended."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
+    began, spent = time.monotonic(), process_seconds()
+    cycles, runs = cycle_plan(os.environ.get(CYCLES_VARIABLE))
+    length = cycles // runs
     header, netlist, folder = environment()
-    bench = Bench(header, netlist, folder)
+    corner = os.environ.get("SIGNOFF_PROCESS") or os.environ.get("SIGNOFF_CORNER", "tt")
+    bench = Bench(header, netlist, folder, corner)
 
     # DTC trim beside the band search and lock point
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -594,13 +690,17 @@ def main():
     icp = icp_code(slope)
     log(f"lock point: band {band}, {vctrl:.5f} V, {slope / 1e6:.0f} MHz/V, icp code {icp}; dtc gain {gain}, "
         f"range {(high - low) * 1e12:.1f} ps for {RANGE_TARGET * 1e12:.1f} ps")
-    fit_cpu = bench.cpu
+    # every fit has ended here, failed attempts included
+    fit_cpu = process_seconds() - spent
+    fit_wall = time.monotonic() - began
 
-    with ThreadPoolExecutor(max_workers=RUNS) as pool:
-        parts = list(pool.map(lambda part: bench.loop(part, (band, vctrl, icp), (gain, low, high)), range(RUNS)))
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        parts = list(pool.map(lambda part: bench.loop(part, (band, vctrl, icp), (gain, low, high), length),
+                              range(runs)))
     joined = {key: [value for part in parts for value in part[key]]
               for key in ("counts", "moduli", "seen", "errors", "steps")}
     loop_cpu = sum(part["cpu"] for part in parts)
+    start_cpu = sum(part["start_cpu"] for part in parts)
     points = sum(part["points"] for part in parts)
 
     log("counts:  " + " ".join(str(count) for count in joined["counts"]))
@@ -613,18 +713,23 @@ def main():
         "count_errors": count_errors(joined["counts"], joined["moduli"]),
         "sign_errors": sign_errors(joined["errors"], joined["steps"]),
         "cycles": len(joined["counts"]),
+        "runs": runs,
         "phase_err_first_ps": joined["errors"][0] * 1e12,
         "phase_err_last_ps": joined["errors"][-1] * 1e12,
-        "cpu_s": fit_cpu + loop_cpu,
         "fit_cpu_s": fit_cpu,
+        "fit_wall_s": fit_wall,
         "loop_cpu_s": loop_cpu,
+        "loop_start_cpu_s": start_cpu / runs,
+        "loop_cpu_s_per_cycle": (loop_cpu - start_cpu) / cycles,
+        "loop_wall_s": max(part["wall"] for part in parts),
         "loop_steps": points,
-        "loop_cpu_s_per_cycle": loop_cpu / CYCLES,
         "cpu_s_per_step": loop_cpu / points,
         "vco_band": band,
         "lock_vctrl_v": vctrl,
         "dtc_gain": gain,
         "icp_code": icp,
+        "bench_cpu_s": process_seconds() - spent,
+        "bench_wall_s": time.monotonic() - began,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -6,7 +6,7 @@
 .include cells.spice
 * The kit's device charges are far below the default chgtol, so the step would grow through each
 * edge until Newton fails.
-.option method=trap chgtol=1e-17 trtol=3 rshunt=1e10
+.option method=trap chgtol=1e-17 trtol=3 rshunt=1e10 klu
 
 * gain code, largest time step and end of the run
 .param gain=150 tstep=2.713e-11 tstop=20.5125n

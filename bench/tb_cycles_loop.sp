@@ -7,7 +7,7 @@
 .include coot_top.sp
 * The kit's device charges are far below the default chgtol, so the step would grow through each
 * edge until Newton fails. rshunt gives the divider's dynamic nodes an operating point.
-.option method=trap chgtol=1e-17 trtol=3 rshunt=1e10
+.option method=trap chgtol=1e-17 trtol=3 rshunt=1e10 klu
 
 * lock point: VCO band, filter voltage, DTC gain, pump and trim codes
 .param band=21 vctrl=0.327770 gain=150 icp=5 trim=16

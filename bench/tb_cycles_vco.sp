@@ -6,7 +6,7 @@
 .include cells.spice
 * The kit's device charges are far below the default chgtol, so the step would grow through each
 * edge until Newton fails.
-.option method=trap chgtol=1e-17 trtol=3 rshunt=1e10
+.option method=trap chgtol=1e-17 trtol=3 rshunt=1e10 klu
 
 * supply
 Vdd vdd 0 {vdd}

@@ -276,11 +276,75 @@ def test_log_figures_and_their_absence():
     text = "Accepted timepoints = 120\nTotal analysis time (seconds) = 1.5\n" \
            "Accepted timepoints = 4521\nTotal analysis time (seconds) = 33.25\n"
     assert cycles.accepted_steps(text) == 4521
-    assert cycles.analysis_seconds(text) == pytest.approx(33.25)
-    with pytest.raises(SpiceError, match="analysis time"):
-        cycles.analysis_seconds("no figures")
     with pytest.raises(SpiceError, match="time points"):
         cycles.accepted_steps("no figures")
+
+
+def test_process_cpu_takes_the_one_reading():
+    # ngspice's progress lines end in a carriage return, so the reading can follow one on its line
+    text = "placement: divider edge 1.5e-08 s\n Reference value :  1.9e-08\rprocess_cpu_s = 412.37\n"
+    assert cycles.process_cpu(text) == pytest.approx(412.37)
+    with pytest.raises(SpiceError, match="0 CPU readings"):
+        cycles.process_cpu("no ngspice process above this shell\n")
+    with pytest.raises(SpiceError, match="2 CPU readings"):
+        cycles.process_cpu("process_cpu_s = 1.00\nprocess_cpu_s = 2.00\n")
+
+
+BURN = """
+import os, subprocess, sys, time
+end = time.process_time() + 0.6
+while time.process_time() < end:
+    pass
+before = sum(os.times()[:2])
+text = subprocess.run(["sh", sys.argv[1]], capture_output=True, text=True).stdout
+print(before, text)
+"""
+
+
+@pytest.mark.parametrize("name, found", [("ngspice", True), ("python3", False)])
+def test_cpu_script_reads_the_ngspice_process_above_it(tmp_path, name, found):
+    # a Python process whose name is ngspice stands in for ngspice
+    (tmp_path / name).symlink_to(sys.executable)
+    (tmp_path / cycles.CPU_SCRIPT_NAME).write_text(cycles.CPU_SCRIPT)
+    (tmp_path / "burn.py").write_text(BURN)
+    text = subprocess.run([str(tmp_path / name), str(tmp_path / "burn.py"), str(tmp_path / cycles.CPU_SCRIPT_NAME)],
+                          capture_output=True, text=True, check=True).stdout
+    before, reading = text.split(" ", 1)
+    if not found:
+        with pytest.raises(SpiceError, match="0 CPU readings"):
+            cycles.process_cpu(reading)
+        return
+    assert 0.6 <= cycles.process_cpu(reading) == pytest.approx(float(before), abs=0.03)
+
+
+# solver settings and the cost run
+
+def test_solver_sets_klu_and_the_shunt():
+    deck = f"* t\n{cycles.OPTIONS}\nR1 a 0 1\n"
+    assert ".option method=trap chgtol=1e-17 trtol=3 rshunt=1e9 klu\n" in cycles.solver(deck, True, 1e9)
+    assert ".option method=trap chgtol=1e-17 trtol=3 rshunt=1e10\n" in cycles.solver(deck, False, 1e10)
+    with pytest.raises(SpiceError, match="exactly one"):
+        cycles.solver("* t\n.option method=trap\n", True, 1e10)
+    with pytest.raises(SpiceError, match="exactly one"):
+        cycles.solver(deck + cycles.OPTIONS + "\n", True, 1e10)
+
+
+def test_solver_plan_tries_klu_first_and_the_lower_shunt_last():
+    assert cycles.solver_plan("tt") == [(True, 1e10), (False, 1e10)]
+    assert cycles.solver_plan("ss") == cycles.solver_plan("tt")
+    assert cycles.solver_plan("ff") == [(True, 1e9), (False, 1e9), (True, 1e8), (False, 1e8)]
+
+
+@pytest.mark.parametrize("text, plan", [(None, (10, 2)), ("", (10, 2)), ("2", (2, 2)), ("1", (1, 1)),
+                                        ("3", (3, 1)), ("10", (10, 2))])
+def test_cycle_plan(text, plan):
+    assert cycles.cycle_plan(text) == plan
+
+
+@pytest.mark.parametrize("text", ["0", "11", "-2", "two", "2.5"])
+def test_cycle_plan_refuses(text):
+    with pytest.raises(ValueError, match="COOT_CYCLES"):
+        cycles.cycle_plan(text)
 
 
 # the d_cosim wrapper against the bench's own pipeline model
@@ -346,10 +410,10 @@ def test_fits_hold_two_processes_at_most(tmp_path, monkeypatch):
         time.sleep(0.05)
         with guard:
             busy[0] -= 1
-        return "Total analysis time (seconds) = 2.5\n", 2.5
+        return "Total analysis time (seconds) = 9.0\n", 2.5
 
     monkeypatch.setattr(cycles, "run", fake_run)
-    jobs = [(lambda step: "deck", f"deck{index}") for index in range(3)]
+    jobs = [(lambda step: f"* deck\n{cycles.OPTIONS}\n", f"deck{index}") for index in range(3)]
     with cycles.ThreadPoolExecutor(max_workers=1) as pool:
         other = pool.submit(bench.run_pair, jobs)
         bench.run_pair(jobs)
@@ -365,23 +429,74 @@ def test_a_fit_that_stops_on_the_time_step_is_run_again_finer(tmp_path, monkeypa
     steps = []
 
     def fake_run(deck, folder, name, minutes=30):
-        steps.append(deck)
+        steps.append(float(deck.split()[1]))
         (tmp_path / f"{name}.log").write_text("Total analysis time (seconds) = 1.0\n")
         if len(steps) == 1:
             raise SpiceError(f"{name}: doAnalyses: TRAN:  Timestep too small")
-        return "Total analysis time (seconds) = 4.0\n", 4.0
+        return "Total analysis time (seconds) = 9.0\n", 4.0
+
+    def build(step):
+        return f"* {step}\n{cycles.OPTIONS}\n"
 
     monkeypatch.setattr(cycles, "run", fake_run)
-    bench.simulate(lambda step: step, "band0")
+    bench.simulate(build, "band0")
     assert steps == [cycles.MAX_STEP, cycles.FINE_STEP]
-    assert bench.cpu == pytest.approx(5.0)
+    assert (tmp_path / "band0-coarse.log").exists()
+    # CPU of the successful run, from the process
+    assert bench.cpu == pytest.approx(4.0)
 
     def broken_run(deck, folder, name, minutes=30):
         raise SpiceError(f"{name}: ngspice exited 1")
 
     monkeypatch.setattr(cycles, "run", broken_run)
     with pytest.raises(SpiceError, match="exited 1"):
-        bench.simulate(lambda step: step, "band1")
+        bench.simulate(build, "band1")
+
+
+def operating_point_bench(tmp_path, monkeypatch, corner, failures, message=cycles.OP_FAILED):
+    """A bench whose first runs fail with message, and the option lines that it ran."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    bench = cycles.Bench(header, tmp_path / "cells.spice", tmp_path, corner)
+    options = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        options.append(next(line for line in deck.splitlines() if line.startswith(".option")))
+        if len(options) <= failures:
+            (tmp_path / f"{name}.log").write_text(f"Error: The {message}.\n")
+            raise SpiceError(f"{name}: Error: the {message}")
+        return "done\n", 3.0
+
+    monkeypatch.setattr(cycles, "run", fake_run)
+    return bench, options
+
+
+def test_a_failed_operating_point_runs_again_without_klu(tmp_path, monkeypatch):
+    bench, options = operating_point_bench(tmp_path, monkeypatch, "tt", 1)
+    assert bench.attempt(f"* t\n{cycles.OPTIONS}\n", "band0") == ("done\n", 3.0)
+    assert options == [".option method=trap chgtol=1e-17 trtol=3 rshunt=1e10 klu",
+                       ".option method=trap chgtol=1e-17 trtol=3 rshunt=1e10"]
+    assert (tmp_path / "band0-op0.log").exists()
+
+
+def test_ff_takes_the_lower_shunt_last(tmp_path, monkeypatch):
+    bench, options = operating_point_bench(tmp_path, monkeypatch, "ff", 3)
+    bench.attempt(f"* t\n{cycles.OPTIONS}\n", "band0")
+    assert [line.split("rshunt=")[1] for line in options] == ["1e9 klu", "1e9", "1e8 klu", "1e8"]
+
+
+def test_operating_point_attempts_end(tmp_path, monkeypatch):
+    bench, options = operating_point_bench(tmp_path, monkeypatch, "tt", 2)
+    with pytest.raises(SpiceError, match="operating point"):
+        bench.attempt(f"* t\n{cycles.OPTIONS}\n", "band0")
+    assert len(options) == 2
+
+
+def test_other_failures_are_not_retried_under_another_solver(tmp_path, monkeypatch):
+    bench, options = operating_point_bench(tmp_path, monkeypatch, "ff", 1, "Timestep too small")
+    with pytest.raises(SpiceError, match="Timestep"):
+        bench.attempt(f"* t\n{cycles.OPTIONS}\n", "band0")
+    assert len(options) == 1
 
 
 def test_the_runs_join_in_order(tmp_path, monkeypatch, capsys):
@@ -394,13 +509,15 @@ def test_the_runs_join_in_order(tmp_path, monkeypatch, capsys):
     length = cycles.CYCLES // cycles.RUNS
     whole = cycles.accumulator_moduli(cycles.N, cycles.F, cycles.CYCLES)
 
-    def fake_loop(self, part, lock, trim):
+    def fake_loop(self, part, lock, trim, run_length):
         assert lock == (21, 0.328, cycles.icp_code(812e6)) and trim == (143, 250e-12, 1604e-12)
+        assert run_length == length
         moduli = cycles.accumulator_moduli(cycles.N, cycles.F, length, part * length * cycles.F % (1 << cycles.BITS))
         counts = list(moduli)
         if part == 1:
             counts[0] += 1
-        return {"counts": counts, "moduli": moduli, "seen": moduli, "cpu": 100.0 * (part + 1), "points": 1000,
+        return {"counts": counts, "moduli": moduli, "seen": moduli, "cpu": 1000.0 * (part + 1),
+                "start_cpu": 100.0 * (part + 1), "wall": 50.0 * (part + 1), "points": 1000,
                 "errors": [(-100 + part * 10 + k) * PS for k in range(length)],
                 "steps": [(50 - 60 * part) * 1e-6] * length}
 
@@ -412,6 +529,42 @@ def test_the_runs_join_in_order(tmp_path, monkeypatch, capsys):
     assert figures["sign_errors"] == str(length)
     assert float(figures["phase_err_first_ps"]) == pytest.approx(-100)
     assert float(figures["phase_err_last_ps"]) == pytest.approx(-90 + length - 1)
-    assert float(figures["loop_cpu_s"]) == pytest.approx(300)
+    assert float(figures["loop_cpu_s"]) == pytest.approx(3000)
+    assert float(figures["loop_start_cpu_s"]) == pytest.approx(150)
+    assert float(figures["loop_cpu_s_per_cycle"]) == pytest.approx(2700 / cycles.CYCLES)
+    assert float(figures["loop_wall_s"]) == pytest.approx(100)
+    assert 0 <= float(figures["bench_cpu_s"]) < 60 and 0 < float(figures["bench_wall_s"]) < 60
     assert whole == cycles.accumulator_moduli(cycles.N, cycles.F, length) + cycles.accumulator_moduli(
         cycles.N, cycles.F, length, length * cycles.F % (1 << cycles.BITS))
+
+
+@pytest.mark.parametrize("setting, runs, length", [("2", 2, 1), ("3", 1, 3)])
+def test_a_cost_run_takes_fewer_cycles(tmp_path, monkeypatch, capsys, setting, runs, length):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setenv(cycles.CYCLES_VARIABLE, setting)
+    monkeypatch.setattr(cycles, "environment", lambda: (header, tmp_path / "cells.spice", tmp_path))
+    monkeypatch.setattr(cycles.Bench, "trim_dtc", lambda self: (143, (250e-12, 1604e-12)))
+    monkeypatch.setattr(cycles.Bench, "find_band", lambda self: (21, 731e6))
+    monkeypatch.setattr(cycles.Bench, "find_lock", lambda self, band, hertz: (0.328, 812e6))
+    seen = []
+
+    def fake_loop(self, part, lock, trim, run_length):
+        seen.append((part, run_length))
+        moduli = cycles.accumulator_moduli(cycles.N, cycles.F, run_length)
+        return {"counts": moduli, "moduli": moduli, "seen": moduli, "cpu": 900.0, "start_cpu": 300.0, "wall": 10.0,
+                "points": 100, "errors": [-90 * PS] * run_length, "steps": [1e-4] * run_length}
+
+    monkeypatch.setattr(cycles.Bench, "loop", fake_loop)
+    cycles.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(seen) == [(part, length) for part in range(runs)]
+    assert figures["cycles"] == setting and figures["runs"] == str(runs)
+    assert float(figures["loop_cpu_s_per_cycle"]) == pytest.approx(600 * runs / int(setting))
+
+
+def test_a_garbled_cycle_setting_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv(cycles.CYCLES_VARIABLE, "ten")
+    monkeypatch.setattr(cycles.Bench, "trim_dtc", lambda self: pytest.fail("the fits ran"))
+    with pytest.raises(ValueError, match="not a whole number"):
+        cycles.main()

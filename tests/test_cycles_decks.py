@@ -14,7 +14,9 @@ HEADER, NETLIST = "header.spice", "cells.spice"
 # Digests of the decks that the bench built in Python before its testbenches moved into files, at
 # the lock point below. The DTC decks ran their transient with a 'tran' command in .control and now
 # hold it as a .tran card that 'run' starts, and their code sources gave the supply as a number
-# where the testbench writes {vdd}, so the old decks were read with those two changes.
+# where the testbench writes {vdd}, so the old decks were read with those two changes. The old decks
+# ran without KLU and without the CPU reading at the placement, so the testbenches are compared under
+# the default solver and with that line taken out.
 BEFORE = {
     "vco_band1": "eb5bd0071adcb0a7",
     "dtc150": "57dc25461558d327",
@@ -46,7 +48,13 @@ def decks():
 
 @pytest.mark.parametrize("name", sorted(BEFORE))
 def test_testbench_renders_the_deck_of_the_python_bench(name):
-    assert digest(decks()[name]) == BEFORE[name]
+    deck = cycles.solver(decks()[name], klu=False, shunt=1e10).replace(f"shell sh {cycles.CPU_SCRIPT_NAME}\n", "")
+    assert digest(deck) == BEFORE[name]
+
+
+@pytest.mark.parametrize("name", sorted(BEFORE))
+def test_testbenches_run_under_klu(name):
+    assert decks()[name].count(f"\n{cycles.OPTIONS}\n") == 1
 
 
 def test_loop_deck_fills_the_lock_point():
@@ -57,6 +65,8 @@ def test_loop_deck_fills_the_lock_point():
     control = deck[deck.index(".control\n"):]
     assert control.index("stop when time > 1.9069e-08") < control.index("resume") < control.index("rusage all")
     assert "let delay = div_first + 29 * period + error - 2.0603054e-08" in control
+    assert control.index('echo "placement:') < control.index(f"shell sh {cycles.CPU_SCRIPT_NAME}") < \
+        control.index("resume")
 
 
 def test_oscillator_deck_runs_every_point_before_rusage():
