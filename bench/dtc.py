@@ -287,8 +287,14 @@ class Seed:
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
         self.seed, self.first_gain = seed, first_gain
         self.cpu, self.probes, self.records, self.log = 0.0, {}, {}, []
+        self.spent = {}
 
-    def simulate(self, name, edges, gain, tail, until=None, check=None):
+    def charge(self, kind, seconds):
+        self.cpu += seconds
+        total, runs = self.spent.get(kind, (0.0, 0))
+        self.spent[kind] = (total + seconds, runs + 1)
+
+    def simulate(self, name, edges, gain, tail, until=None, check=None, kind="run"):
         """Edge records of one run; a run that check ends after its first edge gives that one only."""
         # KLU cuts a run by a fifth, but at tt, seed 2, gain 219 the operating point failed with KLU and
         # converged without it, so a deck whose operating point fails runs once more without KLU.
@@ -296,16 +302,17 @@ class Seed:
             text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail), klu,
                         until, check)
             try:
-                log, _ = spicerun.run(text, self.folder, name, minutes=60)
+                log, cpu = spicerun.run(text, self.folder, name, minutes=60)
                 break
             except spicerun.SpiceError:
                 stopped = self.folder / f"{name}.log"
                 if not klu or not stopped.exists() or OP_FAILED not in stopped.read_text():
                     raise
                 stopped.rename(self.folder / f"{name}-klu.log")
-                self.cpu += spent(self.folder / f"{name}-klu.log")
+                # a run that stopped returns no CPU time, so its reported analysis time stands in
+                self.charge(kind, spent(self.folder / f"{name}-klu.log"))
                 self.log.append(f"{name}: no operating point with KLU, once more without it")
-        self.cpu += analysis_seconds(log)
+        self.charge(kind, cpu)
         if check and re.search(rf"^{SHORT}\s*$", log, re.M):
             edges = 1
         table = spicerun.read_table(self.folder / f"{name}.txt", WAVE_COLUMNS)
@@ -315,7 +322,7 @@ class Seed:
     def probe(self, gain):
         # the probe reads the line only, so it ends once tap16 has risen
         records = self.simulate(f"dtc_seed{self.seed}_probe{gain}", 1, gain, PROBE_STOP,
-                                until=("tap16", 0.8 * self.vdd))
+                                until=("tap16", 0.8 * self.vdd), kind="probe")
         self.note(gain, records[0])
 
     def note(self, gain, record):
@@ -326,7 +333,7 @@ class Seed:
         """Read every code at a gain, or with check only the first edge where that line falls short
         of the aim. True where every code was read."""
         pause = T0 + self.records[min(self.records, key=lambda probed: abs(probed - gain))][f"tap{TAPS}"] + CHECK_TAIL
-        records = self.simulate(f"dtc_seed{self.seed}_gain{gain}", len(SWEEP), gain, HIGH,
+        records = self.simulate(f"dtc_seed{self.seed}_gain{gain}", len(SWEEP), gain, HIGH, kind="code run",
                                 check=(LINE_AIM_NS * 1e-9, self.vdd / 2, pause) if check else None)
         if check:
             self.note(gain, records[0])
@@ -359,7 +366,7 @@ class Seed:
                 break
             self.log.append(f"gain {self.gain} gave {self.result['range_ns']:.4f} ns, one code up")
             self.sweep(self.gain + 1)
-        fast = self.simulate(f"dtc_seed{self.seed}_gain0", 2, 0, FAST_STOP)
+        fast = self.simulate(f"dtc_seed{self.seed}_gain0", 2, 0, FAST_STOP, kind="gain 0")
         self.result.update(seed=self.seed, gain=self.gain, cpu_s=self.cpu, probes=dict(self.probes),
                            range_fast_ns=(fast[1]["out"] - fast[0]["out"]) * 1e9,
                            trim_check_ps=(self.probes.get(self.gain, math.nan) - self.result["line_ns"]) * 1000)
@@ -390,6 +397,8 @@ def main():
               f"boundaries {min(r['boundaries']):.2f} to {max(r['boundaries']):.2f} ps, "
               f"range at gain 0 {r['range_fast_ns']:.4f} ns, cpu {r['cpu_s']:.0f} s",
               file=sys.stderr)
+        runs = ", ".join(f"{kind} {seconds:.0f} s in {count}" for kind, (seconds, count) in s.spent.items())
+        print(f"seed {r['seed']}: CPU by run kind: {runs}", file=sys.stderr)
     by_seed = {r["seed"]: r for r in results}
     figures = {
         "range_ns": worst({k: r["range_ns"] for k, r in by_seed.items()}, min)[0],

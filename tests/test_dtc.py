@@ -316,7 +316,7 @@ def records_of_line(codes, line_ns):
 def searched(monkeypatch, tmp_path, first, **shape):
     runs = []
 
-    def fake_simulate(self, name, edges, gain, tail, until=None, check=None):
+    def fake_simulate(self, name, edges, gain, tail, until=None, check=None, kind="run"):
         length = line(gain, **shape)
         short = check is not None and length < check[0] * 1e9
         runs.append((gain, edges, bool(check), short))
@@ -361,3 +361,20 @@ def test_a_checked_run_reads_one_edge_where_ngspice_says_the_line_is_short(monke
     seed.simulate("sweep", 32, 216, dtc.HIGH, check=(2.4e-9, 0.35, 3.2e-9))
     seed.simulate("sweep", 32, 216, dtc.HIGH)
     assert edges == [1, 32] and seed.cpu == 41.0
+
+
+def test_cpu_comes_from_the_process_by_run_kind(monkeypatch, tmp_path):
+    # the log's analysis time counts the wait for a core, so the CPU time of the run itself is kept
+    def fake_run(text, folder, name, minutes=30):
+        return "Total analysis time (seconds) = 99.0\n", 20.5 if "probe" in name else 30.0
+
+    monkeypatch.setattr(dtc.spicerun, "run", fake_run)
+    monkeypatch.setattr(dtc.spicerun, "read_table", lambda path, columns: {"time": []} | {c: [] for c in columns})
+    monkeypatch.setattr(dtc, "rising_edges", lambda times, values, level: [])
+    monkeypatch.setattr(dtc, "edge_record", lambda refs, found, codes: [])
+    seed = dtc.Seed("h.spice", "c.spice", tmp_path, 0.7, 1, 216)
+    seed.simulate("dtc_seed1_probe216", 1, 216, dtc.PROBE_STOP, kind="probe")
+    seed.simulate("dtc_seed1_probe217", 1, 217, dtc.PROBE_STOP, kind="probe")
+    seed.simulate("dtc_seed1_gain217", 32, 217, dtc.HIGH, kind="code run")
+    assert seed.cpu == pytest.approx(71.0)
+    assert seed.spent == {"probe": (41.0, 2), "code run": (30.0, 1)}
