@@ -165,8 +165,8 @@ module tb_logic;
   int shifted_locks = 0;
   always @(posedge ref_clock) if (lock && dut.accum_word !== dut.word) shifted_locks++;
 
-  // Both loops hold through the wait after release, the trim holds while LMS calibrates and
-  // through the first 7 us after F is restored, and the gain holds during the offset search.
+  // Both loops hold through the wait after release, the trim holds while LMS calibrates and after
+  // F is restored until the offset loop tracks again, and the gain holds during the offset search.
   int         hold_breaks = 0;
   logic [4:0] trim_before;
   logic [7:0] gain_before;
@@ -175,7 +175,7 @@ module tb_logic;
   always @(posedge ref_clock) begin
     if (state_before == dut.state && rst_n) begin
       if ((dut.state == RELEASE || dut.state == COARSE || dut.state == CAL_A || dut.state == CAL_B ||
-           (dut.state == RESTORE && dut.seq.timer < 11'd182)) && trim !== trim_before)
+           (dut.state == RESTORE && dut.seq.timer < 11'(dut.seq.RESTORE_OFFSET))) && trim !== trim_before)
         hold_breaks++;
       if ((dut.state == RELEASE || dut.state == OFFSET) && gain !== gain_before)
         hold_breaks++;

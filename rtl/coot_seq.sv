@@ -58,16 +58,21 @@ module coot_seq (
                          RUN = 4'd10;
 
   // durations in reference cycles (38.46 ns)
+  // The loop's slow tail after release or a word step shrinks about fivefold a microsecond, so 6 us
+  // after release the mean phase error is near 1 ps, and 4 us after F is restored it is within a few
+  // ps. The lock count then starts at 5 us and ends about 7.5 us after the step. Lock from a cold
+  // start is near 47 us at near-integer words, so two restarts of the lock count still fit in 60 us.
   localparam int BIAS_LIMIT     = 208;   // 8 us
   localparam int BAND_SETTLE    = 8;
   localparam int RESET_PULSE    = 2;
-  localparam int RELEASE_WAIT   = 234;   // 9 us
-  localparam int COARSE_CYCLES  = 128;
+  localparam int RELEASE_WAIT   = 156;   // 6 us
+  localparam int COARSE_CYCLES  = 96;
+  localparam int COARSE_FAST    = 80;
   localparam int CAL_A_CYCLES   = 96;
-  localparam int SHIFT_WAIT     = 52;    // 2 us
+  localparam int SHIFT_WAIT     = 39;    // 1.5 us
   localparam int CAL_B_CYCLES   = 128;
-  localparam int RESTORE_WAIT   = 208;   // 8 us
-  localparam int RESTORE_OFFSET = 182;   // 7 us
+  localparam int RESTORE_WAIT   = 130;   // 5 us
+  localparam int RESTORE_OFFSET = 104;   // 4 us
   localparam int RELOCK_LIMIT   = 1024;
 
   // bias ok synchroniser
@@ -201,9 +206,11 @@ module coot_seq (
 
   // gear shift: two DAC steps a cycle, so that a DAC that can't cancel reaches a rail within the
   // window, then half a step, then the register step
+  // The 80 fast cycles can carry the gain 160 codes, and the trim at 491.52 MHz can lie about 120
+  // codes above the reset preset.
   always_comb begin
     lms_step = mu;
-    if (state == COARSE)                        lms_step = timer < 11'd96 ? 4'd9 : 4'd7;
+    if (state == COARSE)                        lms_step = timer < 11'(COARSE_FAST) ? 4'd9 : 4'd7;
     else if (state == CAL_A && timer < 11'd32)  lms_step = 4'd7;
     else if (state == CAL_B && timer < 11'd32)  lms_step = 4'd7;
   end
