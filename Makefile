@@ -7,7 +7,7 @@ SIGNOFF := signoff
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
 .PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop logic model power cycles dtc-seeds signoff pending \
-        budget datasheet wire2x crossings plots clean
+        budget datasheet wire2x crossings plots clean loop-gain-off
 
 all: test loop
 
@@ -80,6 +80,18 @@ model power:
 	$(call need,ngspice)
 	$(call need,iverilog)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# The settling run at tt with the DTC gain three codes off its trim, on a patched copy of the tree,
+# which the range-error row must fail. It costs a whole settling run, so it is no fault entry.
+GAIN_OFF := build/loop-gain-off
+loop-gain-off:
+	$(call need,$(SIGNOFF))
+	$(call need,ngspice)
+	rm -rf $(GAIN_OFF)
+	mkdir -p $(GAIN_OFF)
+	cp -r bench model rtl signoff spice $(GAIN_OFF)/
+	patch -s -d $(GAIN_OFF) -p1 < tests/faults/loop_gain_off.patch
+	cd $(GAIN_OFF) && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(CURDIR)/build/signoff/loop-gain-off
 
 # noise budget from the last make model at the corner
 budget:

@@ -83,15 +83,17 @@ MMD_TAIL = 3
 STAND_IN_STEPS = (Steps("trap", 1, 1e-17, 20e-12),)
 
 # settling run, counted in reference cycles
-# The run is settled once the loop holds the lock window of the specification's lock rows: every
-# time error of the last ten cycles within 100 ps and the mean of the last five within 20 ps of the
-# five before. The loop's integrating path leaves a slow tail (about -50 ps at cycle 20, then back
-# toward zero over some 25 cycles, in the runs with the DTC stand-in), so a tighter window would only
-# lengthen a run that costs 100 to 170 CPU seconds a cycle with the transistor DTC.
-# Judged every five cycles: with a check every cycle, stopping 0.3 of a period after each source edge,
-# the ff run stopped on the time step inside the DTC edges of cycle 20, where the five-cycle run passed.
+# The run stops once the loop holds the lock window of the specification's lock rows: every time error
+# of the last ten cycles within 100 ps and the mean of the last five within 20 ps of the five before.
+# Lock itself is shown by the DTC fit against the ideal loop model, so the run needs no more cycles than
+# these rows and the fit take. The loop's slow tail (about -50 ps near cycle 20) sets the drift, and
+# the loop model foretells the first cycle at which both rows hold; the deck checks there first and then
+# every cycle.
+# With a check every cycle stopping 0.3 of a period after each source edge, the ff run stopped on the
+# time step inside the DTC edges of cycle 20. Every check now stops at the source's own breakpoint half
+# a period after the edge, ahead of the falling reference edge, where the DTC and PFD are idle.
 RUN_FIRST = 15
-RUN_CHUNK = 5
+RUN_CHUNK = 1
 RUN_LIMIT = 30
 # A check stops the run this many reference periods after the source edge of its last cycle, and the
 # last whole cycle of a table is the one whose source edge lies a period before that stop.
@@ -100,8 +102,13 @@ LAST_EDGE_SHARE = 1.0
 SETTLED_ERROR = 100e-12
 SETTLED_DRIFT = 20e-12
 # ngspice's measures differ from the bench's own by a few tenths of a picosecond, and the figure must
-# not sit on the window's edge, so the run stops only a margin inside the window
-STOP_MARGIN = 0.8
+# not sit on the window's edge, so the run stops a margin inside the window (2 ps of the drift)
+STOP_MARGIN = 0.9
+
+# DTC fit. The first cycles after the PFD release are left out, and the fit needs this many after them.
+FIT_FROM = 3
+FIT_CYCLES = 12
+DTC_CODES = 512
 # The trim decks' cost a reference edge foretells the settling run's cost a reference cycle, times
 # this ratio for the charge pump, filter and logic. The bench stops before a settling run that would
 # pass the budget at RUN_FIRST cycles.
@@ -228,8 +235,9 @@ def drift(errors, group=5):
     return sum(last) / group - sum(before) / group
 
 
-def run_errors(table, ref_delay, level):
-    """Time error of every reference cycle from the PFD release to the last whole cycle of the run.
+def run_pairs(table, ref_delay, level):
+    """refd and div edge pairs of every reference cycle from the PFD release to the last whole cycle
+    of the run, and every div edge of the run.
 
     Reference source edges fall at ref_delay plus whole periods, the first of them before the release.
     The last whole cycle is the one that the run's own settled check reads last.
@@ -238,7 +246,29 @@ def run_errors(table, ref_delay, level):
     div = rising_edges(table["time"], table["div"], level)
     last = math.floor((table["time"][-1] - ref_delay) / TREF - LAST_EDGE_SHARE)
     refd = edges_between(refd, ref_delay + TREF / 3, ref_delay + (last + 1) * TREF - TREF / 4)
-    return time_errors(pair_edges(refd, div, TREF / 4))
+    return pair_edges(refd, div, TREF / 4), div
+
+
+def run_errors(table, ref_delay, level):
+    """Time error of every reference cycle from the PFD release to the last whole cycle of the run."""
+    return time_errors(run_pairs(table, ref_delay, level)[0])
+
+
+def run_codes(pairs, div, fraction=None):
+    """DTC code behind the refd edge of each pair, from the accumulator.
+
+    The accumulator starts from a zero residue and adds the fraction at every div edge, and the DTC's
+    flops take its code on the falling reference edge half a period ahead of their own edge. So the
+    code of a pair follows from the div edges before that half period. Worked out here from the edge
+    times, which costs nothing, where saving the nine code nodes would add to every time point.
+    """
+    fraction = F if fraction is None else fraction
+    codes = []
+    for ref_time, _ in pairs:
+        count = sum(1 for edge in div if edge < ref_time - TREF / 2)
+        residue = count * fraction % WORD
+        codes.append(DTC_CODES - 1 - (residue >> 11))
+    return codes
 
 
 def is_settled(errors, error_limit=SETTLED_ERROR, drift_limit=SETTLED_DRIFT):
@@ -308,6 +338,72 @@ def step_disagreement(run, model):
     differences = [abs(ours - theirs) for theirs, ours in zip(run, model)]
     worst = max(range(len(differences)), key=differences.__getitem__)
     return 100 * differences[worst] / peak, worst
+
+
+def numbers(values, name):
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} are not numbers ({error})") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"one of the {name} is not finite")
+    return values
+
+
+def dtc_fit(errors, response, codes, first=FIT_FROM, least=FIT_CYCLES):
+    """DTC range error and static offset from the settling run less the ideal loop's step response.
+
+    response is the loop model's answer, with an ideal DTC, to a step of errors[0]. With a range error
+    g, every code k adds g times its ideal delay to the reference edge, and the loop answers that as it
+    answers the step. The balance point b holds from the release on. So the run less the response is
+
+        g * (sum over i <= k of d_i (u[k-i] - u[k-i-1]) - d_0 u_k) + b (1 - u_k)
+
+    with u the response over its step and d the ideal delays, and any delay common to every code drops
+    out. A least-squares fit over cycles first on gives g, b and the rms of what is left.
+    """
+    errors = numbers(errors, "time errors")
+    response = numbers(response, "model time errors")
+    codes = numbers(codes, "DTC codes")
+    count = len(errors)
+    if len(response) < count or len(codes) < count:
+        raise ValueError(f"{count} time errors, but {len(response)} model cycles and {len(codes)} codes")
+    if any(code < 0 or code >= DTC_CODES or code != int(code) for code in codes):
+        raise ValueError("a DTC code lies outside 0 to 511")
+    if count - first < least:
+        raise ValueError(f"{count} time errors leave {count - first} after cycle {first}, {least} needed")
+    size = errors[0]
+    if abs(size) < 1e-12:
+        raise ValueError("the settling run starts without a time error")
+    unit = [value / size for value in response[:count]]
+    delays = [code * TVCO / DTC_CODES for code in codes[:count]]
+
+    rows = []
+    for k in range(first, count):
+        swept = sum(delays[i] * (unit[k - i] - (unit[k - i - 1] if k - i > 0 else 0.0)) for i in range(k + 1))
+        rows.append((swept - delays[0] * unit[k], 1 - unit[k], errors[k] - size * unit[k]))
+    sxx = sum(x * x for x, _, _ in rows)
+    sxw = sum(x * w for x, w, _ in rows)
+    sww = sum(w * w for _, w, _ in rows)
+    sxy = sum(x * y for x, _, y in rows)
+    swy = sum(w * y for _, w, y in rows)
+    determinant = sxx * sww - sxw * sxw
+    if sxx < len(rows) * (TVCO / DTC_CODES) ** 2 or determinant <= 1e-6 * sxx * sww:
+        raise ValueError("the codes move too little to tell the range error apart from the offset")
+    gain_error = (sxy * sww - swy * sxw) / determinant
+    offset = (swy * sxx - sxy * sxw) / determinant
+    left = [y - gain_error * x - offset * w for x, w, y in rows]
+    rms = math.sqrt(sum(value * value for value in left) / len(left))
+    return gain_error, offset, rms
+
+
+def first_settled(errors, margin=STOP_MARGIN, error_limit=SETTLED_ERROR, drift_limit=SETTLED_DRIFT):
+    """Fewest cycles after which the errors hold both lock rows a margin inside their limits."""
+    errors = numbers(errors, "time errors")
+    for count in range(10, len(errors) + 1):
+        if is_settled(errors[:count], margin * error_limit, margin * drift_limit):
+            return count
+    raise ValueError(f"the errors do not settle within {len(errors)} cycles")
 
 
 def segment_gain(points, freqs, vctrl):
@@ -600,8 +696,8 @@ def core_netlist(stand_ins):
 
 
 def settle_deck(header, netlist, core_path, table, lock_vctrl, divider_delay, ref_delay, gain,
-                stand_ins, cycles, steps):
-    """The settling run, checked every RUN_CHUNK reference cycles from RUN_FIRST until settled or RUN_LIMIT."""
+                stand_ins, cycles, steps, first=RUN_FIRST):
+    """The settling run, checked every RUN_CHUNK reference cycles from the first until settled or cycles."""
     level = 0.5 * supply(header)
     extra = [core_path, drive_file(stand_ins), BEHAV / "oscdiv.sp"]
     extra += [BEHAV / f"{block}.sp" for block in CORE_BLOCKS if block in stand_ins]
@@ -643,7 +739,10 @@ Cw_ibn_vco ibn_vco 0 {{cwire}}
 set xtrtol={steps.trtol}
 save v(xcore.refd) v(div) v(vctrl)
 """
-    first = ref_delay + TREF * (RUN_FIRST + CHECK_AFTER)
+    if not 10 <= first <= cycles:
+        raise ValueError(f"first check at cycle {first}, outside 10 to {cycles}")
+    chunks = (cycles - first) // RUN_CHUNK
+    first = ref_delay + TREF * (first + CHECK_AFTER)
     deck += f"""stop when time > {first:.6g}
 tran 1p {stop:.6g} 0 {steps.max_step:.6g}
 let chunk = 0
@@ -657,7 +756,7 @@ let chunk = 0
   meas tran ed{index} when v(div)={level} rise=1 td=$&from
   let e{index} = er{index} - ed{index}""")
     deck += f"""let tnow = time[length(time) - 1]
-let chunks = {(cycles - RUN_FIRST) // RUN_CHUNK}
+let chunks = {chunks}
 while chunk < chunks
 {chr(10).join(checks)}
   let errs = vector(10) * 0
@@ -953,30 +1052,55 @@ def fit_pump(header, netlist, folder, vctrl, stand_ins):
     return figures, cpu
 
 
-def model_step(folder, fits, pump, errors):
-    """The loop model's response to the settling run's first time error as a phase step in lock, at the
-    same codes, against the settling run: the disagreement in percent, its cycle, the model's errors
-    and the model's CPU seconds."""
+def model_response(folder, fits, pump, size, cycles, ideal=False, name="model_step"):
+    """The loop model's time errors after a phase step of size in lock, at the settling run's codes,
+    and its CPU seconds.
+
+    With ideal set the DTC spans exactly 511/512 of a VCO period and the pump has no mismatch, so the
+    model holds no range error and no static offset of its own.
+    """
     band, points, freqs, mmd_delay, gain, span, dtc_high = fits
     sim = model_sim()
     if (N, F) != tuple(sim.LOCK_WORD):
         raise ValueError(f"the model's step run holds N = {sim.LOCK_WORD[0]}, F = {sim.LOCK_WORD[1]}, "
                          f"not the channel's {N}, {F}")
-    run_folder = folder / "model_step"
+    run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     params = run_folder / "params.svh"
     corner = os.environ.get("SIGNOFF_PROCESS") or os.environ.get("SIGNOFF_CORNER", "unknown")
     lock_vctrl = lock_voltage(points, freqs, FVCO)
-    params.write_text(model_params(corner, band, points, freqs, lock_vctrl, pump, mmd_delay, gain, span,
-                                   dtc_high - span))
-    result = sim.step(params, run_folder, size=errors[0], cycles=len(errors), band=band or 0, gain=gain,
+    dtc_low = dtc_high - span
+    if ideal:
+        span = TVCO * (DTC_CODES - 1) / DTC_CODES
+        pump = dict(pump, CP_MISMATCH=0.0)
+    params.write_text(model_params(corner, band, points, freqs, lock_vctrl, pump, mmd_delay, gain, span, dtc_low))
+    result = sim.step(params, run_folder, size=size, cycles=cycles, band=band or 0, gain=gain,
                       icp=ICP_CODE, trim=TRIM_CODE)
-    model = [float(value) for value in result["response_s"]]
+    return [float(value) for value in result["response_s"]], result["cpu_s"]
+
+
+def model_step(folder, fits, pump, errors):
+    """The loop model's response to the settling run's first time error as a phase step in lock, at the
+    same codes, against the settling run: the disagreement in percent, its cycle, the model's errors
+    and the model's CPU seconds."""
+    model, cpu = model_response(folder, fits, pump, errors[0], len(errors))
     share, worst = step_disagreement(errors, model)
-    return share, worst, model, result["cpu_s"]
+    return share, worst, model, cpu
 
 
-def settle(header, netlist, folder, fits, stand_ins):
+def run_schedule(folder, fits, pump):
+    """First check of the settling deck: the cycle at which the ideal loop model, stepped by the run's
+    nominal initial error, holds both lock rows inside the stop margin, and no earlier than the fit
+    needs. The model's CPU seconds come with it."""
+    response, cpu = model_response(folder, fits, pump, INITIAL_ERROR, RUN_LIMIT, ideal=True, name="model_schedule")
+    try:
+        first = first_settled(response)
+    except ValueError:
+        first = RUN_LIMIT
+    return max(first, FIT_FROM + FIT_CYCLES, 10), cpu
+
+
+def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
     band, points, freqs, mmd_delay, gain, dtc_high, div_drive = fits
     lock_vctrl = lock_voltage(points, freqs, FVCO)
     core_path = folder / "loop_core.sp"
@@ -991,7 +1115,7 @@ def settle(header, netlist, folder, fits, stand_ins):
 
     def build(steps):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, ref_delay,
-                           gain, stand_ins, RUN_LIMIT, steps)
+                           gain, stand_ins, RUN_LIMIT, steps, first)
 
     # Only the first step control: a settling deck that stops on the time step has already cost most of
     # a run (at ff, 16 cycles and 38 minutes), and the next one would start again from zero and pass
@@ -1044,12 +1168,17 @@ def main():
     mmd_delay, mmd_cpu = fit_mmd(header, netlist, folder, stand_ins)
     gain, span, dtc_high, div_drive, dtc_cpu, edge_cpu = trim_dtc(header, netlist, folder, stand_ins)
     pump, pump_cpu = fit_pump(header, netlist, folder, lock_voltage(points, freqs, FVCO), stand_ins)
+    model_fits = (band, points, freqs, mmd_delay, gain, span, dtc_high)
+    first, schedule_cpu = run_schedule(folder, model_fits, pump)
+    log(f"settle: first check at cycle {first}, from the ideal loop model")
     fits = (band, points, freqs, mmd_delay, gain, dtc_high, div_drive)
     table, settle_cpu, last_cpu, points_run, lock_vctrl, ref_delay, steps = settle(header, netlist, folder,
-                                                                                  fits, stand_ins)
+                                                                                  fits, stand_ins, first)
     cycles_run = table["time"][-1] / TREF
 
-    errors = run_errors(table, ref_delay, 0.5 * supply(header))
+    pairs, div = run_pairs(table, ref_delay, 0.5 * supply(header))
+    errors = time_errors(pairs)
+    codes = run_codes(pairs, div)
 
     figures = {
         "phase_err_ps": worst_error(errors) * 1e12,
@@ -1058,6 +1187,7 @@ def main():
         "initial_err_ps": errors[0] * 1e12,
         "run_cycles": len(errors),
         "settled": int(is_settled(errors)),
+        "first_check": first,
         "behavioural_osc_div": 1,
         "behavioural_blocks": len([block for block in CORE_BLOCKS if block in stand_ins]),
         "vco_mhz": FVCO / 1e6,
@@ -1086,11 +1216,19 @@ def main():
     show(figures)
 
     # the settling run's figures stand before the model runs, and a model that fails still fails the bench
-    share, worst, model, model_cpu = model_step(folder, (band, points, freqs, mmd_delay, gain, span, dtc_high),
-                                                pump, errors)
+    share, worst, model, model_cpu = model_step(folder, model_fits, pump, errors)
     log("model time errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in model[:len(errors)]))
     show({"step_err_pct": share, "step_err_ps": share / 100 * max(abs(error) for error in errors) * 1e12,
-          "step_err_cycle": worst, "model_cpu_s": model_cpu})
+          "step_err_cycle": worst})
+
+    ideal, ideal_cpu = model_response(folder, model_fits, pump, errors[0], len(errors), ideal=True,
+                                      name="model_ideal")
+    log("DTC codes: " + " ".join(str(code) for code in codes))
+    log("run less the ideal model (ps): " + " ".join(f"{(ours - theirs) * 1e12:.1f}"
+                                                    for ours, theirs in zip(errors, ideal)))
+    gain_error, offset, rms = dtc_fit(errors, ideal, codes)
+    show({"dtc_range_err_pct": 100 * gain_error, "offset_ps": offset * 1e12, "fit_rms_ps": rms * 1e12,
+          "fit_cycles": len(errors) - FIT_FROM, "model_cpu_s": model_cpu + ideal_cpu + schedule_cpu})
 
 
 def show(figures):

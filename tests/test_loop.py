@@ -599,22 +599,82 @@ def test_band_search_fails_when_no_band_reaches_the_channel(monkeypatch, tmp_pat
 
 # settling deck
 
-def test_settle_deck_checks_every_five_cycles_after_their_last_edge(tmp_path):
+def test_settle_deck_checks_every_cycle_from_the_first_check(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     ref_delay = 2.5e-9
     deck = loop.settle_deck(header, tmp_path / "cells", tmp_path / "core", ([0.3, 0.35], [7e8, 7.6e8]), 0.31,
-                            50e-12, ref_delay, 150, [], loop.RUN_LIMIT, loop.DTC_STEPS[0])
+                            50e-12, ref_delay, 150, [], loop.RUN_LIMIT, loop.DTC_STEPS[0], 23)
     first = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
     stop = float(re.search(r"^tran 1p (\S+) ", deck, re.M).group(1))
-    # the first check falls 1.5 periods after the source edge of cycle RUN_FIRST, the end after RUN_LIMIT
-    assert (first - ref_delay) / loop.TREF == pytest.approx(loop.RUN_FIRST + 1.5, abs=2e-3)
+    # the first check falls 1.5 periods after the source edge of cycle 23, the end after RUN_LIMIT
+    assert (first - ref_delay) / loop.TREF == pytest.approx(23 + 1.5, abs=2e-3)
     assert (stop - ref_delay) / loop.TREF == pytest.approx(loop.RUN_LIMIT + 1.5, abs=2e-3)
-    assert re.search(r"^let chunks = 3$", deck, re.M)
+    assert re.search(rf"^let chunks = {loop.RUN_LIMIT - 23}$", deck, re.M)
     next_step = float(re.search(r"let next = tnow \+ (\S+)$", deck, re.M).group(1))
-    assert next_step / loop.TREF == pytest.approx(5, abs=1e-4)
+    assert next_step / loop.TREF == pytest.approx(1, abs=1e-4)
     # the deck's last cycle at a check is the one that run_errors reads from a table ending there
     for end in (first, stop):
         table = {"time": [0.0, end]}
         assert math.floor((table["time"][-1] - ref_delay) / loop.TREF - loop.LAST_EDGE_SHARE) == \
             round((end - ref_delay) / loop.TREF - 1.5)
+
+
+@pytest.mark.parametrize("first", [9, loop.RUN_LIMIT + 1])
+def test_settle_deck_rejects_a_first_check_out_of_reach(tmp_path, first):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    with pytest.raises(ValueError, match="first check"):
+        loop.settle_deck(header, tmp_path / "cells", tmp_path / "core", ([0.3, 0.35], [7e8, 7.6e8]), 0.31,
+                         50e-12, 2.5e-9, 150, [], loop.RUN_LIMIT, loop.DTC_STEPS[0], first)
+
+
+# DTC codes of the run
+
+def test_accumulator_codes_known_answers():
+    # residues 0, F, 2F and 3F less 2^20 give 511 less 0, 182, 365 and 36
+    div = [10 * NS + index * loop.TREF for index in range(4)]
+    pairs = [(edge + 300 * PS, edge) for edge in div]
+    assert loop.run_codes(pairs, div) == [511, 329, 146, 475]
+    assert loop.run_codes(pairs, div, fraction=1 << 19) == [511, 255, 511, 255]
+
+
+def test_codes_count_only_div_edges_half_a_period_ahead():
+    # a div edge just after its refd edge, or just before it, belongs to the cycle and is not counted
+    div = [10 * NS, 10 * NS + loop.TREF + 200 * PS, 10 * NS + 2 * loop.TREF - 200 * PS]
+    pairs = [(10 * NS, div[0]), (10 * NS + loop.TREF, div[1]), (10 * NS + 2 * loop.TREF, div[2])]
+    assert loop.run_codes(pairs, div) == [511, 329, 146]
+    # an edge missing ahead of the run moves every code
+    assert loop.run_codes(pairs[1:], div[1:]) == [511, 329]
+
+
+def test_run_codes_match_the_accumulator_rtl(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog not found")
+    root = Path(__file__).resolve().parents[1]
+    bench = tmp_path / "accum_codes.sv"
+    bench.write_text("""`timescale 1ps/1fs
+module accum_codes;
+  logic clk = 0, rstb = 1;
+  logic [4:0] p;
+  logic [8:0] code;
+  coot_accum accum (.clk(clk), .rstb(rstb), .N(5'd28), .F(20'd374261), .p(p), .code(code));
+  initial begin
+    #10 rstb = 0;
+    #10 rstb = 1;
+    repeat (12) begin
+      #10 $display("code %0d", code);
+      #10 clk = 1;
+      #10 clk = 0;
+    end
+    $finish;
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "accum"), str(bench), str(root / "rtl" / "coot_accum.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "accum")], capture_output=True, text=True, check=True).stdout
+    rtl = [int(line.split()[1]) for line in out.splitlines() if line.startswith("code ")]
+    assert len(rtl) == 12
+    div = [index * loop.TREF for index in range(12)]
+    assert loop.run_codes([(edge, edge) for edge in div], div, fraction=374261) == rtl

@@ -151,3 +151,161 @@ def test_model_step_against_itself_and_a_damped_copy(tmp_path, monkeypatch):
     assert loop.step_disagreement(model[:25], model)[0] == 0
     damped = [error * math.exp(-index / 40) for index, error in enumerate(model[:25])]
     assert loop.step_disagreement(damped, model)[0] > 1
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_ideal_model_holds_the_exact_range_and_no_mismatch(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    figures = model_figures()
+    fits = (22, figures["points"], figures["freqs"], figures["mmd_delay"], 150, figures["span"],
+            figures["span"] + figures["dtc_low"])
+    response, cpu = loop.model_response(tmp_path, fits, figures["pump"], 288 * PS, 25, ideal=True, name="ideal")
+    text = (tmp_path / "ideal" / "params.svh").read_text()
+    scalars = {name: float(value) for name, value in re.findall(r"^localparam real (\w+) = (\S+);$", text, re.M)}
+    cell = scalars["DTC_CELL_AT_GAIN0"] + 150 * scalars["DTC_CELL_SLOPE"]
+    assert cell * loop.DTC_CELLS_IN_RANGE == pytest.approx(loop.TVCO * 511 / 512, rel=1e-6)
+    assert scalars["CP_MISMATCH"] == 0.0
+    assert len(response) == 25 and response[0] == pytest.approx(288 * PS, abs=2 * PS) and cpu > 0
+    # the ideal DTC leaves no sawtooth, so the tail is smooth from cycle to cycle
+    assert max(abs(b - a) for a, b in zip(response[15:], response[16:])) < 10 * PS
+
+
+# DTC fit against the ideal loop
+
+def sampled_loop(cycles, first_error, gain_error, offset, codes, proportional=0.3, integral=0.04):
+    """Time errors of a sampled type II loop whose reference edges carry a DTC with a range error, and
+    whose pump balances at offset."""
+    errors, phase, path = [], 0.0, 0.0
+    for index in range(cycles):
+        error = first_error + gain_error * codes[index] * loop.TVCO / 512 - phase
+        errors.append(error)
+        path += integral * (error - offset)
+        phase += proportional * (error - offset) + path
+    return errors
+
+
+def accumulator(cycles):
+    return [511 - ((index * loop.F % loop.WORD) >> 11) for index in range(cycles)]
+
+
+def fit_case(gain_error, offset, cycles=25, first_error=288 * PS, **loop_figures):
+    codes = accumulator(cycles)
+    run = sampled_loop(cycles, first_error, gain_error, offset, codes, **loop_figures)
+    # the ideal model answers a step of the run's first error
+    ideal = sampled_loop(cycles, run[0], 0.0, 0.0, codes, **loop_figures)
+    return loop.dtc_fit(run, ideal, codes)
+
+
+def test_sampled_loop_settles_with_an_undershoot():
+    errors = sampled_loop(60, 288 * PS, 0.0, 0.0, accumulator(60))
+    assert errors[0] == 288 * PS and min(errors) < -20 * PS and abs(errors[-1]) < 10 * PS
+
+
+@pytest.mark.parametrize("gain_error, offset", [(0.01, 3 * PS), (-0.01, -3 * PS), (0.01, -3 * PS),
+                                                (-0.004, 12 * PS), (0.0, 0.0)])
+def test_dtc_fit_gives_back_range_error_and_offset(gain_error, offset):
+    found_gain, found_offset, rms = fit_case(gain_error, offset)
+    assert found_gain == pytest.approx(gain_error, abs=1e-6)
+    assert found_offset == pytest.approx(offset, abs=0.01 * PS)
+    assert rms < 0.01 * PS
+
+
+def test_dtc_fit_holds_for_another_loop_and_step():
+    found_gain, found_offset, _ = fit_case(0.02, 5 * PS, cycles=20, first_error=-150 * PS, proportional=0.2,
+                                           integral=0.02)
+    assert found_gain == pytest.approx(0.02, abs=1e-6) and found_offset == pytest.approx(5 * PS, abs=0.01 * PS)
+
+
+def test_dtc_fit_against_the_bare_delays_would_miss():
+    # without the loop's answer to the code pattern and to the offset, the 1 % and 3 ps come back wrong
+    codes = accumulator(25)
+    run = sampled_loop(25, 288 * PS, 0.01, 3 * PS, codes)
+    ideal = sampled_loop(25, run[0], 0.0, 0.0, codes)
+    rows = [(code * loop.TVCO / 512, 1.0, r - m) for code, r, m in zip(codes[3:], run[3:], ideal[3:])]
+    mean_x = sum(x for x, _, _ in rows) / len(rows)
+    mean_y = sum(y for _, _, y in rows) / len(rows)
+    slope = sum((x - mean_x) * (y - mean_y) for x, _, y in rows) / sum((x - mean_x) ** 2 for x, _, _ in rows)
+    assert abs(mean_y - slope * mean_x - 3 * PS) > 1 * PS
+    assert loop.dtc_fit(run, ideal, codes)[1] == pytest.approx(3 * PS, abs=0.01 * PS)
+
+
+def test_dtc_fit_rms_shows_what_the_fit_leaves():
+    codes = accumulator(25)
+    run = sampled_loop(25, 288 * PS, 0.01, 3 * PS, codes)
+    ideal = sampled_loop(25, run[0], 0.0, 0.0, codes)
+    run = [error + (2 * PS if index % 2 else -2 * PS) for index, error in enumerate(run)]
+    _, _, rms = loop.dtc_fit(run, ideal, codes)
+    assert 1 * PS < rms < 2.1 * PS
+
+
+def clean_fit_input():
+    codes = accumulator(25)
+    run = sampled_loop(25, 288 * PS, 0.01, 3 * PS, codes)
+    return run, sampled_loop(25, run[0], 0.0, 0.0, codes), codes
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run, ideal, codes: (run[:14], ideal, codes), "leave 11 after cycle 3, 12 needed"),
+    (lambda run, ideal, codes: (run, ideal[:20], codes), "20 model cycles"),
+    (lambda run, ideal, codes: (run, ideal, codes[:20]), "20 codes"),
+    (lambda run, ideal, codes: (run[:5] + [float("nan")] + run[6:], ideal, codes), "not finite"),
+    (lambda run, ideal, codes: (run, ideal[:3] + ["x"] + ideal[4:], codes), "not numbers"),
+    (lambda run, ideal, codes: (run, ideal, codes[:4] + [512] + codes[5:]), "outside 0 to 511"),
+    (lambda run, ideal, codes: (run, ideal, codes[:4] + [3.5] + codes[5:]), "outside 0 to 511"),
+    (lambda run, ideal, codes: ([0.0] + run[1:], ideal, codes), "without a time error"),
+    (lambda run, ideal, codes: (run, ideal, [300] * 25), "move too little"),
+])
+def test_dtc_fit_fails_on_missing_or_garbled_input(change, message):
+    with pytest.raises(ValueError, match=message):
+        loop.dtc_fit(*change(*clean_fit_input()))
+
+
+# run schedule
+
+def test_first_settled_known_answer():
+    # the drift sets the stop here: the last ten lie within 80 ps from 12 cycles on, but the drift is
+    # -17 ps at 16 cycles, inside 20 ps and outside 16, and -5 ps at 17
+    errors = [200 * PS, 150 * PS] + [60 * PS] * 5 + [-5 * PS] * 5 + [-10 * PS] * 10
+    assert loop.first_settled(errors, margin=0.8) == 17
+    assert loop.first_settled(errors, margin=1.0) == 16
+    assert loop.first_settled(errors) == loop.first_settled(errors, margin=loop.STOP_MARGIN)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_first_settled_waits_for_both_rows(late):
+    # one case is held back by a large error at cycle 5 until 16 cycles, the other by a drift of 20 and
+    # 25 ps until 12 cycles
+    errors = [0.0] * 30
+    if late:
+        errors[5] = 95 * PS
+    else:
+        errors[6:11] = [-25 * PS] * 5
+    assert loop.first_settled(errors) == (16 if late else 12)
+
+
+def test_first_settled_fails_when_never_settled():
+    with pytest.raises(ValueError, match="do not settle"):
+        loop.first_settled([300 * PS - index * PS for index in range(30)])
+    with pytest.raises(ValueError, match="not numbers"):
+        loop.first_settled([0.0] * 10 + [None])
+
+
+def test_run_schedule_from_the_ideal_model(tmp_path, monkeypatch):
+    asked = {}
+
+    def response(folder, fits, pump, size, cycles, ideal=False, name="model_step"):
+        asked.update(size=size, cycles=cycles, ideal=ideal)
+        return [size * 0.9 ** index for index in range(cycles)], 0.5
+
+    monkeypatch.setattr(loop, "model_response", response)
+    first, cpu = loop.run_schedule(tmp_path, None, None)
+    # 300 ps x 0.9^k falls inside 90 ps from k = 12 (22 cycles), but the drift holds 18 ps only from 27
+    assert loop.STOP_MARGIN == 0.9
+    assert (first, cpu) == (27, 0.5)
+    assert asked == {"size": loop.INITIAL_ERROR, "cycles": loop.RUN_LIMIT, "ideal": True}
+
+    monkeypatch.setattr(loop, "model_response", lambda *args, **kwargs: ([0.0] * loop.RUN_LIMIT, 0.1))
+    assert loop.run_schedule(tmp_path, None, None)[0] == loop.FIT_FROM + loop.FIT_CYCLES
+
+    monkeypatch.setattr(loop, "model_response", lambda *args, **kwargs: ([300 * PS] * loop.RUN_LIMIT, 0.1))
+    assert loop.run_schedule(tmp_path, None, None)[0] == loop.RUN_LIMIT
