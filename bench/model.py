@@ -172,12 +172,29 @@ def print_spur_table(cases):
                       f"{worst['frequency_hz']:.0f} Hz; the gain shows no repeating cycle")
 
 
-def print_loop_table(rows):
-    print("# loop: every band that band search can select, linear model with the half-period sampling delay")
-    print(f"# {'channel MHz':>11s} {'band':>4s} {'Icp':>3s} {'fc MHz':>7s} {'bw MHz':>7s} {'PM deg':>7s} {'peak dB':>7s}")
-    for case in rows["cases"]:
-        print(f"# {case['channel_hz'] / 1e6:11.2f} {case['band']:4d} {case['icp_code']:3d} {case['crossover_hz'] / 1e6:7.3f} "
-              f"{case['bandwidth_hz'] / 1e6:7.3f} {case['phase_margin_deg']:7.2f} {case['peaking_db']:7.2f}")
+def print_loop_table(rows, measured):
+    print("# loop: every band that band search can select, at the gain measured 10 mV either side of its lock")
+    print("# voltage on transistors, linear model with the half-period sampling delay")
+    print(f"# {'channel MHz':>11s} {'band':>4s} {'at vpre':>8s} {'vctrl V':>7s} {'MHz/V':>6s} {'Icp':>3s} "
+          f"{'fc MHz':>7s} {'bw MHz':>7s} {'PM deg':>7s} {'peak dB':>7s}")
+    entries = [(case["channel_hz"], case["band"], case) for case in rows["cases"]]
+    entries += [(case["channel_hz"], case["band"], case) for case in rows["left_out"]]
+    for channel_hz, band, case in sorted(entries, key=lambda item: (item[0], item[1])):
+        channel = measured["channels"][f"{channel_hz / 1e6:g}"]
+        entry = next(item for item in channel["bands"] if item["band"] == band)
+        offset = f"{100 * (entry['f_vpre_hz'] / channel['target_hz'] - 1):+7.2f}%"
+        if "bandwidth_hz" in case:
+            print(f"# {channel_hz / 1e6:11.2f} {band:4d} {offset:>8s} {case['vctrl']:7.3f} {case['kv'] / 1e6:6.0f} "
+                  f"{case['icp_code']:3d} {case['crossover_hz'] / 1e6:7.3f} {case['bandwidth_hz'] / 1e6:7.3f} "
+                  f"{case['phase_margin_deg']:7.2f} {case['peaking_db']:7.2f}")
+        else:
+            print(f"# {channel_hz / 1e6:11.2f} {band:4d} {offset:>8s}  left out: {case['reason']}")
+    windows = ", ".join(f"{name} MHz {100 * (low - 1):+.2f} to {100 * (high - 1):+.2f} %"
+                        for name, (low, high) in ((name, channel["count_window"])
+                                                  for name, channel in measured["channels"].items()))
+    print(f"# count threshold reads either way between: {windows}")
+    for name, case in (("bw_min", rows["bw_min_case"]), ("bw_max", rows["bw_max_case"]), ("pm_min", rows["pm_min_case"])):
+        print(f"# {name} set by band {case['band']} at {case['channel_hz'] / 1e6:.2f} MHz")
 
 
 def main():
@@ -207,6 +224,10 @@ def main():
         print(f"# dtc cells at gains {', '.join(sorted(cells, key=int))}: line model within "
               f"{measured['DTC_FIT_ERROR'] * 100:.2f} %, trim {measured.get('DTC_TRIM_GAIN')} at 737.28 MHz, "
               f"{measured.get('DTC_WIDE_GAIN')} at 491.52 MHz")
+
+    if "BIAS_OK" in measured:
+        print(f"# bias from a cold supply ramp: BIAS_SETTLE {measured['BIAS_SETTLE'] * 1e6:.3f} us (ok "
+              f"{measured['BIAS_OK'] * 1e6:.3f} us, ibn_cp within 2 % {measured.get('BIAS_CURRENT_SETTLE', 0) * 1e6:.3f} us)")
 
     # SV model: lock, then each word of the sweep from enable
     from model import sim
@@ -258,8 +279,11 @@ def main():
     (folder / "runs.json").write_text(json.dumps(
         {f"{channel / 1e6:g}": {"band": by_word[word]["band"], "icp": by_word[word]["icp"]}
          for channel, word in loop.CHANNELS.items() if word in by_word}, indent=1))
-    rows = loop.corner_rows(measured, codes)
-    print_loop_table(rows)
+    rows = loop.measured_rows(measured, codes)
+    print_loop_table(rows, measured)
+    band_cpu = sum(seconds for run, seconds in measured["cpu_s"].items() if run.startswith("vco_b"))
+    band_runs = sum(1 for run in measured["cpu_s"] if run.startswith("vco_b"))
+    print(f"# band points: {band_runs} VCO runs, {band_cpu:.0f} CPU s")
     figures["bw_min_mhz"] = rows["bw_min_mhz"]
     figures["bw_max_mhz"] = rows["bw_max_mhz"]
     figures["pm_min_deg"] = rows["pm_min_deg"]

@@ -1,4 +1,4 @@
-coot-pointer bias start on enable, for the loop model
+coot-pointer bias start from a cold supply ramp, for the loop model
 
 * corner and cells
 .include header.spice
@@ -6,18 +6,19 @@ coot-pointer bias start on enable, for the loop model
 .include drive.sp
 .param mc=0
 
-* enable time and run length
-.param ten=0.2u tstop=4u
+* supply ramp and run length
+.param tramp=1u tstop=4u
 
 * The kit's charges are far below the default chgtol, so the step control would pass over the
-* enable edge and Newton then fails. Steps of 2 ns stopped on the time step when ok switched, and
-* trap rang by 5 % on the bias currents from one step to the next, so this deck uses Gear.
+* ok edge and Newton then fails. Steps of 2 ns stopped on the time step when ok switched, and trap
+* rang by 5 % on the bias currents from one step to the next, so this deck uses Gear.
 .option method=gear chgtol=1e-18 rshunt=1e10
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
-* enable from the logic through a driver, inverted at the source
-Vensrc ens 0 pwl(0 {vdd} {ten} {vdd} {ten+25p} 0)
+* Enable is held asserted through a logic driver from the start, so it follows the supply up as at a
+* cold start, and the settling counts the ramp.
+Vensrc ens 0 0
 Xden vdd 0 ens en behav_drive
 
 * bias, each current output into a receiver's diode through an ammeter

@@ -225,17 +225,20 @@ def search_band(params, frequency):
     return min(bands, key=lambda band: (abs(lock_voltage(params, band, frequency) - reference), band))
 
 
-def band_loop(params, band, frequency, icp_code, sampling="delay"):
-    kv = _per_band(params.get("BAND_KV"), "BAND_KV")
-    if band not in kv:
-        raise ValueError(f"band {band} has no measured gain")
+def band_loop(params, band, frequency, icp_code, sampling="delay", gain=None):
+    """Loop at one band, with the band's gain from BAND_KV unless a measured gain is given."""
+    if gain is None:
+        kv = _per_band(params.get("BAND_KV"), "BAND_KV")
+        if band not in kv:
+            raise ValueError(f"band {band} has no measured gain")
+        gain = kv[band]
     fref = _number(params, "F_REF") if "F_REF" in params else F_REF
     return Loop(
         icp=pump_current(params, icp_code),
         r1=_number(params, "R1"),
         c1=_number(params, "C1"),
         c2=_number(params, "C2"),
-        kv=kv[band],
+        kv=gain,
         n=frequency / fref,
         fref=fref,
         sampling=sampling,
@@ -274,6 +277,12 @@ def corner_rows(params, icp_codes, channels=CHANNELS, sampling="delay"):
             figures = band_loop(params, band, frequency, code, sampling).figures()
             cases.append({"channel_hz": frequency, "band": band, "icp_code": code, **figures})
 
+    return _worst(cases)
+
+
+def _worst(cases, left_out=()):
+    if not cases:
+        raise ValueError("no band locks at any channel")
     narrowest = min(cases, key=lambda case: case["bandwidth_hz"])
     widest = max(cases, key=lambda case: case["bandwidth_hz"])
     least = min(cases, key=lambda case: case["phase_margin_deg"])
@@ -285,4 +294,49 @@ def corner_rows(params, icp_codes, channels=CHANNELS, sampling="delay"):
         "bw_max_case": widest,
         "pm_min_case": least,
         "cases": cases,
+        "left_out": list(left_out),
     }
+
+
+def measured_rows(params, icp_codes, channels=CHANNELS, sampling="delay"):
+    """The rows over every band that band search can select at every channel, each band at the gain
+    measured around its own lock voltage.
+
+    params["channels"] holds, per channel name ("491.52", ...), the bands examined (see
+    model/measure.py). A selectable band that cannot lock inside the control range goes to
+    left_out with its reason, as does a band the search cannot select. A channel with no band that
+    locks fails."""
+    table = params.get("channels")
+    if not isinstance(table, dict):
+        raise ValueError("channels is missing")
+    low, high = _number(params, "VCTRL_MIN"), _number(params, "VCTRL_MAX")
+    cases, left_out = [], []
+    for frequency in channels:
+        name = f"{frequency / 1e6:g}"
+        entries = table.get(name, {}).get("bands") if isinstance(table.get(name), dict) else None
+        if not isinstance(entries, list) or not entries:
+            raise ValueError(f"channel {name} has no bands")
+        locked = 0
+        for entry in entries:
+            if not isinstance(entry, dict) or "band" not in entry or not isinstance(entry.get("selectable"), bool):
+                raise ValueError(f"channel {name}: garbled band entry {entry!r}")
+            band = int(entry["band"])
+            if not entry["selectable"] or "reason" in entry:
+                if not isinstance(entry.get("reason"), str) or not entry["reason"]:
+                    raise ValueError(f"channel {name}: band {band} is left out without a reason")
+                left_out.append({"channel_hz": frequency, "band": band, "selectable": entry["selectable"],
+                                 "vctrl": entry.get("vctrl"), "kv": entry.get("kv"), "reason": entry["reason"]})
+                continue
+            vctrl, gain = _number(entry, "vctrl"), _number(entry, "kv")
+            if not gain > 0:
+                raise ValueError(f"channel {name}, band {band}: gain {gain!r} is not positive")
+            if not low <= vctrl <= high:
+                raise ValueError(f"channel {name}, band {band}: lock voltage {vctrl:.3f} V outside the control range")
+            code = icp_code_for(icp_codes, frequency, band)
+            figures = band_loop(params, band, frequency, code, sampling, gain).figures()
+            cases.append({"channel_hz": frequency, "band": band, "icp_code": code, "vctrl": vctrl, "kv": gain,
+                          **figures})
+            locked += 1
+        if not locked:
+            raise ValueError(f"no band that band search can select locks at {name} MHz")
+    return _worst(cases, left_out)

@@ -194,6 +194,99 @@ def band_table(points, vctrl_ref):
     return table_f0, table_kv, [band in f0 for band in range(BANDS)], [band in kv for band in range(BANDS)]
 
 
+# ---- bands that band search can select ----------------------------------------------------------------
+
+COUNT_CYCLES = 64
+GAIN_STEP = 0.010
+LOCK_TOLERANCE = 0.003
+LOCK_ROUNDS = 4
+
+
+def count_window(n, fraction):
+    """Frequency ratios to the target between which band search's count can read either way.
+
+    The search counts divider edges at modulus n over 64 reference cycles and calls a band fast above
+    T = 64 (n + F) / n edges. A ring at f counts floor or ceil of 64 f / (n fref), depending on its
+    phase against the window, so a band can read fast above floor(T) / T of the target and slow
+    below (floor(T) + 1) / T."""
+    if not isinstance(n, int) or not isinstance(fraction, int) or n < 1 or not 0 <= fraction < WORD:
+        raise MeasureError(f"no channel word N = {n}, F = {fraction}")
+    threshold = COUNT_CYCLES * (n * WORD + fraction) / (n * WORD)
+    whole = math.floor(threshold)
+    return whole / threshold, (whole + 1) / threshold
+
+
+def search_outcome(band, frequency_at, target, window):
+    """Whether band search can end on a band, and the reason in words.
+
+    The search ends on band b after reading b slow and b + 1 fast. Band 0 needs only band 1 fast,
+    because band 0 itself is never tried, and band 31 needs only itself slow."""
+    low, high = window
+    if band > 0:
+        ratio = frequency_at(band) / target
+        if not ratio < high:
+            return False, f"always reads fast, {100 * (ratio - 1):+.2f} % at vpre against {100 * (high - 1):+.2f} %"
+    if band < BANDS - 1:
+        ratio = frequency_at(band + 1) / target
+        if not ratio > low:
+            return False, (f"band {band + 1} always reads slow, {100 * (ratio - 1):+.2f} % at vpre against "
+                           f"{100 * (low - 1):+.2f} %")
+    return True, "selectable"
+
+
+def selectable_bands(frequency_at, target, window, start):
+    """Every band that band search can end on, walking out from the band that an exact comparison
+    picks (start), and the first band either side that it cannot end on, with the reason.
+
+    frequency_at(band) gives the band's frequency at vpre and must rise with the band. Returns
+    ([band, ...], {band: reason}) for the bands examined."""
+    if not 0 <= start < BANDS:
+        raise MeasureError(f"band {start} outside 0 to {BANDS - 1}")
+    seen = {}
+    ok, reason = search_outcome(start, frequency_at, target, window)
+    if not ok:
+        raise MeasureError(f"band {start} from the search cannot be selected: {reason}")
+    chosen = [start]
+    for direction in (-1, 1):
+        band = start + direction
+        while 0 <= band < BANDS:
+            ok, reason = search_outcome(band, frequency_at, target, window)
+            if not ok:
+                seen[band] = reason
+                break
+            chosen.append(band)
+            band += direction
+    return sorted(chosen), seen
+
+
+def lock_point(frequencies_at, target, estimate, step=GAIN_STEP, tolerance=LOCK_TOLERANCE, rounds=LOCK_ROUNDS,
+               low=VCTRL_MIN, high=VCTRL_MAX):
+    """Lock voltage of a band and its gain over a pair of points step either side of it.
+
+    frequencies_at([v1, v2]) gives the band's frequencies there. Each round centres the pair, on a
+    1 mV grid held inside the control range, on the lock voltage that the last pair gave, until that
+    lies within tolerance of the centre. A band that needs a control voltage outside the range shows
+    it from the pair at the range's end. Returns (vctrl, gain, centre, [[v, Hz], ...])."""
+    centre, measured = None, []
+    for _ in range(rounds):
+        wanted = round(min(max(estimate, low), high), 3)
+        if wanted == centre:
+            break
+        centre = wanted
+        below, above = frequencies_at([centre - step, centre + step])
+        measured += [[centre - step, below], [centre + step, above]]
+        gain = (above - below) / (2 * step)
+        if not gain > 0:
+            raise MeasureError(f"frequency does not rise over {centre - step:.3f} to {centre + step:.3f} V")
+        estimate = centre - step + (target - below) / gain
+        if abs(estimate - centre) <= tolerance:
+            return estimate, gain, centre, measured
+    if centre in (round(low, 3), round(high, 3)) and not low <= estimate <= high:
+        return estimate, gain, centre, measured
+    raise MeasureError(f"no lock voltage within {tolerance * 1e3:.0f} mV of a pair's centre in {rounds} rounds "
+                       f"(last {estimate:.4f} V against {centre:.3f} V)")
+
+
 # ---- pump, PFD, divider, bias -------------------------------------------------------------------------
 
 PUMP_POINTS = ("low", "mid", "high")
@@ -605,14 +698,24 @@ def measure_pump(session):
 
 
 def measure_bias(session):
-    start = 0.2e-6
-    session.run("bias", "bias", {"ten": start, "tstop": 4e-6})
+    """Bias start from a cold supply ramp, times counted from the start of the ramp.
+
+    The SV model raises ok BIAS_SETTLE after enable, so it takes the later of the pump bias within
+    2 % and the bias block's own ok."""
+    ramp = 1e-6
+    session.run("bias", "bias", {"tramp": ramp, "tstop": 4e-6})
     table = spicerun.read_table(session.folder / "bias.txt", ["en", "ok", "vpre", "icp", "idtc", "ivco"])
-    ok = crossings(table["time"], table["ok"], session.vdd / 2, True, "ok")
+    return bias_figures(table, session.vdd)
+
+
+def bias_figures(table, vdd):
+    times = table["time"]
+    ok = crossings(times, table["ok"], vdd / 2, True, "ok")
     if not ok:
-        raise MeasureError("ok never rises after enable")
-    return {"BIAS_SETTLE": settle_time(table["time"], table["icp"], start, 0.02), "BIAS_OK": ok[0] - start,
-            "VPRE_SETTLE": settle_time(table["time"], table["vpre"], start, 0.015)}
+        raise MeasureError("ok never rises on the supply ramp")
+    current = settle_time(times, table["icp"], 0.0, 0.02)
+    return {"BIAS_SETTLE": max(current, ok[0]), "BIAS_CURRENT_SETTLE": current, "BIAS_OK": ok[0],
+            "VPRE_SETTLE": settle_time(times, table["vpre"], 0.0, 0.015)}
 
 
 # Step control of the PFD deck, tried in order while a run stops on the time step. At ff, -40 C the
@@ -752,8 +855,40 @@ def band_plan(searches, vpre):
     return wanted
 
 
+def band_lock(session, band, target, estimate):
+    """Lock point of one band, or the reason it cannot lock inside the control range."""
+    def frequencies_at(levels):
+        jobs = [session.request(band, level) for level in levels]
+        return [job.result()[0] for job in jobs]
+
+    vctrl, gain, centre, points = lock_point(frequencies_at, target, estimate)
+    entry = {"vctrl": vctrl, "kv": gain, "centre": centre, "points": points}
+    if not VCTRL_MIN <= vctrl <= VCTRL_MAX:
+        entry["reason"] = f"needs {vctrl:.3f} V, outside {VCTRL_MIN:.2f} to {VCTRL_MAX:.2f} V"
+    return entry
+
+
+def channel_bands(session, vpre, name, start, table_kv):
+    """Every band that band search can select for a channel, each with its lock point."""
+    n, word = CHANNELS[name]
+    target = F_REF * (n + word / WORD)
+    window = count_window(n, word)
+    at_vpre = lambda band: session.point(band, vpre)[0]  # noqa: E731
+    chosen, others = selectable_bands(at_vpre, target, window, start)
+    bands = []
+    for band in chosen:
+        f_vpre = at_vpre(band)
+        entry = {"band": band, "f_vpre_hz": f_vpre, "selectable": True}
+        entry.update(band_lock(session, band, target, vpre + (target - f_vpre) / table_kv[band]))
+        bands.append(entry)
+    for band, reason in others.items():
+        bands.append({"band": band, "f_vpre_hz": at_vpre(band), "selectable": False, "reason": reason})
+    return {"window": list(window), "bands": sorted(bands, key=lambda entry: entry["band"])}
+
+
 def measure_bands(session, vpre):
-    """Band search at vpre for each channel, then the bands in use at two control voltages."""
+    """Band search at vpre for each channel, the bands in use at two control voltages for the SV
+    model's table, then the lock point of every band that band search can select."""
     searches = {}
     with ThreadPoolExecutor(max_workers=len(CHANNELS)) as chains:
         jobs = {name: chains.submit(band_search, lambda band: session.point(band, vpre)[0],
@@ -773,23 +908,31 @@ def measure_bands(session, vpre):
         points.setdefault(band, {})[level] = future.result()[0]
     table_f0, table_kv, f0_measured, kv_measured = band_table(points, vpre)
 
+    with ThreadPoolExecutor(max_workers=len(CHANNELS)) as chains:
+        jobs = {name: chains.submit(channel_bands, session, vpre, name, band, table_kv)
+                for name, (band, _) in searches.items()}
+        found = {name: job.result() for name, job in jobs.items()}
+
     channels = {}
     for name, (band, visited) in searches.items():
         n, word = CHANNELS[name]
-        target = F_REF * (n + word / WORD)
-        vctrl = lock_vctrl(list(points[band].items()), target)
+        searched = next(entry for entry in found[name]["bands"] if entry["band"] == band)
         channels[name] = {
-            "N": n, "F": word, "target_hz": target, "band": band,
+            "N": n, "F": word, "target_hz": F_REF * (n + word / WORD), "band": band,
             "search": [[code, hertz] for code, hertz in visited],
-            "vctrl": vctrl, "kv": local_gain(list(points[band].items()), vctrl),
+            "vctrl": searched["vctrl"], "kv": searched["kv"],
+            "count_window": found[name]["window"], "bands": found[name]["bands"],
         }
+    with session.guard:
+        done = dict(session.points)
     figures = {
         "BAND_F0": table_f0, "BAND_KV": table_kv,
         "BAND_F0_MEASURED": f0_measured, "BAND_KV_MEASURED": kv_measured,
-        "band_points": {str(band): [[vctrl, hertz] for vctrl, hertz in sorted(pairs.items())]
-                        for band, pairs in sorted(points.items())},
+        "band_points": {},
         "channels": channels,
     }
+    for (band, vctrl), future in sorted(done.items()):
+        figures["band_points"].setdefault(str(band), []).append([vctrl, future.result()[0]])
     return figures
 
 
@@ -864,7 +1007,7 @@ def measure(header, netlist, folder, corner):
     | PFD_RESET | s | both pump inputs high, mean of two aligned cycles |
     | ARBITER_OFFSET | s | skew (div edge less refd edge) at which lead flips, no mismatch |
     | DIV_DELAY | s | mmd input rising edge to div rising edge, modulus 16 at 737.28 MHz |
-    | BIAS_SETTLE | s | en rising to ibn_cp within 2 % of its final value |
+    | BIAS_SETTLE | s | from the start of a cold 1 us supply ramp (enable held high) to the later of ok rising and ibn_cp within 2 % of its final value |
     | DTC_CELL | s, 256 | mean cell of taps 0 to 15 at each gain code, from a + b / (300 - code) through every probed gain |
     | DTC_CELL_AT_GAIN0, DTC_CELL_SLOPE | s, s per code | tangent of DTC_CELL at the trim code |
     | DTC_FINE_RATIO | fraction | fine full scale (32/31 of fine codes 0 to 31) over the mean cell |
@@ -877,11 +1020,16 @@ def measure(header, netlist, folder, corner):
     |---|---|---|
     | corner, source | | corner name, and "schematic (transistors), ngspice" |
     | BAND_F0_MEASURED, BAND_KV_MEASURED | bool, 32 | False where the value is interpolated |
-    | band_points | Hz | band: [[vctrl, Hz], ...] as measured |
-    | channels | | per "491.52", "614.4", "737.28": N, F, target_hz, band (picked by the search), search ([band, Hz at VPRE] in visiting order), vctrl (lock voltage on the band's points), kv (Hz/V, slope there) |
+    | band_points | V, Hz | band: [[vctrl, Hz], ...] as measured, vctrl rounded to 0.1 mV |
+    | channels | | per "491.52", "614.4", "737.28": N, F, target_hz, band (picked by an exact comparison at VPRE), search ([band, Hz at VPRE] in visiting order), vctrl and kv (lock point of that band), count_window (ratios to the target between which the count can read either way), bands (below) |
+
+    Each entry of a channel's bands holds band, f_vpre_hz and selectable. A band that band search
+    can select also holds vctrl (lock voltage), kv (Hz/V over the points GAIN_STEP either side of
+    centre, the 1 mV point nearest the lock voltage) and points ([[vctrl, Hz], ...] of every round);
+    reason says why a band cannot be selected, or why a selectable band cannot lock.
     | ICP_NOMINAL | A | DN current at code 10, vctrl = VPRE |
-    | BIAS_OK | s | en rising to ok rising |
-    | VPRE_SETTLE | s | en rising to vpre within 1.5 % of its final value (1 pF load) |
+    | BIAS_OK, BIAS_CURRENT_SETTLE | s | the two parts of BIAS_SETTLE, ok rising and ibn_cp within 2 % |
+    | VPRE_SETTLE | s | ramp start to vpre within 1.5 % of its final value (1 pF load) |
     | BALANCE_OFFSET | s | skew (div less refd) at which PFD and pump give no net charge, trim 16 |
     | LEAD_SIGN | | 1: lead is high when refd comes first (the arbiter figure fails otherwise) |
     | pfd_skews, pfd_charge | s, C | the sweep behind BALANCE_OFFSET |

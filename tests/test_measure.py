@@ -43,7 +43,7 @@ def test_every_testbench_names_its_parameters_once():
         "pump": {"icp": 10, "trim": 16, "vlow": 0.2, "vhigh": 0.45},
         "pfd": {"icp": 10, "trim": 16, "vctrl": 0.32},
         "div": {"fvco": 7e8, "modulus": 16, "trel": 5e-10, "tstop": 2e-8},
-        "bias": {"ten": 2e-7, "tstop": 4e-6},
+        "bias": {"tramp": 1e-6, "tstop": 4e-6},
         "isf": dict({"band": 22, "vctrl": 0.3, "q": 2e-14}, **{f"kick{k}": 1e-9 * k for k in range(20)}),
         "vconoise": {"band": 22, "vctrl": 0.3, "vp1": 0.1, "vn4": 0.6},
         "dtcnoise": {"gain": 150, "vramp": 0.35},
@@ -507,3 +507,149 @@ def test_block_power_over_one_cycle():
     del table["i_dtc"]
     with pytest.raises(MeasureError, match="dtc"):
         power.block_power(table, (38.46e-9, 2 * 38.46e-9), 0.7)
+
+
+# ---- bands that band search can select -------------------------------------------------------------
+
+def test_count_window_of_the_channels():
+    # T = 64 (N + F) / N: 67.216 at 491.52 MHz and 64.816 at 737.28 MHz
+    low, high = measure.count_window(18, 948558)
+    assert low == pytest.approx(67 / 67.2164, rel=1e-5)
+    assert high == pytest.approx(1.01166, abs=1e-5)
+    low, high = measure.count_window(28, 374261)
+    assert low == pytest.approx(0.98742, abs=1e-5)
+    assert high == pytest.approx(65 / 64.8157, rel=1e-4)
+    # an integer word counts exactly 64 at the target
+    assert measure.count_window(28, 0) == (1.0, 65 / 64)
+    for n, fraction in ((0, 5), (28, -1), (28, 1 << 20), (28.0, 5), (28, "5")):
+        with pytest.raises(MeasureError, match="channel word"):
+            measure.count_window(n, fraction)
+
+
+def spaced(ratios, target=737.28e6):
+    """Band frequencies at vpre from ratios to the target, and the calls made."""
+    calls = []
+
+    def frequency_at(band):
+        calls.append(band)
+        if band not in ratios:
+            raise MeasureError(f"band {band} not measured")
+        return ratios[band] * target
+    return frequency_at, calls
+
+
+WINDOW_737 = (0.98742, 1.00284)
+
+
+def test_selectable_bands_take_the_band_below_when_the_search_band_reads_fast():
+    # band 21 is 1 % below the target, inside the 1.26 % window, so the search can drop to band 20
+    frequency_at, _ = spaced({19: 0.94, 20: 0.965, 21: 0.99, 22: 1.02, 23: 1.05})
+    chosen, others = measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 21)
+    assert chosen == [20, 21]
+    assert set(others) == {19, 22}
+    assert "band 20 always reads slow" in others[19]
+    assert "always reads fast" in others[22]
+
+
+def test_selectable_bands_take_the_band_above_when_it_reads_slow():
+    # band 22 is 0.2 % above, inside the +0.28 % window; band 23 at +3 % always reads fast
+    frequency_at, calls = spaced({20: 0.95, 21: 0.98, 22: 1.002, 23: 1.03})
+    chosen, others = measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 21)
+    assert chosen == [21, 22]
+    assert set(others) == {20, 23}
+    # band 23 reads fast, so band 24 is never asked for
+    assert 24 not in calls
+
+
+def test_selectable_bands_at_the_ends_of_the_code():
+    # band 0 is never tried, so it ends the search whenever band 1 can read fast
+    frequency_at, calls = spaced({1: 1.05, 2: 1.10})
+    chosen, others = measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 0)
+    assert chosen == [0] and list(others) == [1]
+    assert 0 not in calls
+    frequency_at, _ = spaced({29: 0.90, 30: 0.93, 31: 0.96})
+    chosen, others = measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 31)
+    assert chosen == [31] and list(others) == [30]
+
+
+def test_selectable_bands_fail_on_a_missing_band_or_a_bad_start():
+    frequency_at, _ = spaced({21: 0.99, 22: 1.02})
+    with pytest.raises(MeasureError, match="band 20 not measured"):
+        measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 21)
+    frequency_at, _ = spaced({20: 0.95, 21: 1.01, 22: 1.02})
+    with pytest.raises(MeasureError, match="cannot be selected"):
+        measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 21)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 32)
+
+
+def segmented(gains=(537e6, 774e6, 812e6), knees=(0.30, 0.40), at=0.30, hertz=700e6):
+    """A band that tunes on three straight segments, and the voltages asked for."""
+    asked = []
+
+    def frequency(vctrl):
+        low, mid, high = gains
+        if vctrl <= knees[0]:
+            return hertz + low * (vctrl - at)
+        if vctrl <= knees[1]:
+            return hertz + mid * (vctrl - at)
+        return hertz + mid * (knees[1] - at) + high * (vctrl - knees[1])
+
+    def frequencies_at(levels):
+        asked.extend(levels)
+        return [frequency(level) for level in levels]
+    return frequencies_at, asked, frequency
+
+
+def test_lock_point_takes_the_gain_of_its_own_segment():
+    frequencies_at, asked, frequency = segmented()
+    target = frequency(0.348)
+    # a chord of 812 MHz/V from far away puts the first pair off the lock voltage
+    vctrl, gain, centre, points = measure.lock_point(frequencies_at, target, 0.33)
+    assert vctrl == pytest.approx(0.348, abs=1e-6)
+    assert gain == pytest.approx(774e6)
+    assert abs(centre - vctrl) <= 0.003
+    assert len(points) == len(asked) == 4
+    # below the first knee the gain is that of the lower segment
+    vctrl, gain, _, _ = measure.lock_point(frequencies_at, frequency(0.26), 0.262)
+    assert gain == pytest.approx(537e6) and vctrl == pytest.approx(0.26)
+
+
+def test_lock_point_outside_the_range_shows_it_at_the_end():
+    frequencies_at, asked, frequency = segmented()
+    vctrl, gain, centre, _ = measure.lock_point(frequencies_at, frequency(0.50), 0.55)
+    assert centre == 0.45 and vctrl == pytest.approx(0.50)
+    assert min(asked) == pytest.approx(0.44) and max(asked) == pytest.approx(0.46)
+    vctrl, _, centre, _ = measure.lock_point(frequencies_at, frequency(0.15), 0.10)
+    assert centre == 0.20 and vctrl == pytest.approx(0.15)
+
+
+def test_lock_point_fails_on_a_falling_band_or_no_convergence():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.lock_point(lambda levels: [800e6 - 100e6 * level for level in levels], 770e6, 0.3)
+    # a gain that swings with the voltage keeps the pair from settling
+    wobble = lambda levels: [700e6 + 1e9 * level + 3e7 * math.sin(level * 900) for level in levels]  # noqa: E731
+    with pytest.raises(MeasureError, match="rounds"):
+        measure.lock_point(wobble, 700e6 + 1e9 * 0.33, 0.30, rounds=1)
+
+
+def test_bias_settle_from_the_cold_ramp_takes_the_later_of_ok_and_the_current():
+    times = [k * 1e-8 for k in range(401)]
+    # the pump bias comes within 2 % at 0.98 us, ok rises at 1.6 us
+    current = [10e-6 * min(t / 1e-6, 1.0) for t in times]
+    table = {"time": times, "icp": current, "vpre": [min(t / 1.2e-6, 1.0) * 0.32 for t in times],
+             "ok": [0.7 if t >= 1.6e-6 else 0.0 for t in times]}
+    found = measure.bias_figures(table, 0.7)
+    assert found["BIAS_CURRENT_SETTLE"] == pytest.approx(0.98e-6, abs=1e-8)
+    assert found["BIAS_OK"] == pytest.approx(1.6e-6, abs=2e-8)
+    assert found["BIAS_SETTLE"] == found["BIAS_OK"]
+    # ok first, the current later
+    table["ok"] = [0.7 if t >= 0.5e-6 else 0.0 for t in times]
+    assert measure.bias_figures(table, 0.7)["BIAS_SETTLE"] == pytest.approx(0.98e-6, abs=1e-8)
+    table["ok"] = [0.0] * len(times)
+    with pytest.raises(MeasureError, match="ok never rises"):
+        measure.bias_figures(table, 0.7)
+    table["ok"] = [0.7 if t >= 0.5e-6 else 0.0 for t in times]
+    del table["vpre"]
+    with pytest.raises(KeyError):
+        measure.bias_figures(table, 0.7)

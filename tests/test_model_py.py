@@ -162,6 +162,74 @@ def test_garbled_or_missing_loop_figures_fail():
         loop.pump_current(measured(), 32)
 
 
+# loop rows over the bands that band search can select, each at its own measured gain
+
+def band_entry(band, kv, vctrl=0.33, **extra):
+    return {"band": band, "f_vpre_hz": 737e6, "selectable": True, "vctrl": vctrl, "kv": kv, **extra}
+
+
+def searched_params(entries, channel="737.28"):
+    params = measured()
+    params["channels"] = {channel: {"N": 28, "F": 374261, "target_hz": 737.28e6, "band": 21,
+                                    "count_window": [0.98742, 1.00284], "bands": entries}}
+    return params
+
+
+ONE_CHANNEL = {737.28e6: (28, 374261)}
+
+
+@pytest.mark.parametrize("order", ["higher gain in the lower band", "higher gain in the upper band"])
+def test_measured_rows_pick_the_worst_band_in_both_orders(order):
+    low, high = (900e6, 500e6) if order == "higher gain in the lower band" else (500e6, 900e6)
+    params = searched_params([band_entry(20, low, 0.348), band_entry(21, high, 0.31)])
+    rows = loop.measured_rows(params, 5, channels=ONE_CHANNEL)
+    fast_band = 20 if low > high else 21
+    slow_band = 41 - fast_band
+    assert rows["bw_max_case"]["band"] == fast_band
+    assert rows["bw_min_case"]["band"] == slow_band
+    # the rows take the measured gain, not BAND_KV
+    by_band = {case["band"]: case for case in rows["cases"]}
+    expected = loop.band_loop(params, slow_band, 737.28e6, 5, gain=min(low, high)).bandwidth()
+    assert rows["bw_min_mhz"] == pytest.approx(expected / 1e6)
+    assert by_band[fast_band]["kv"] == max(low, high)
+    # a gain 1.8 times higher widens the loop by far more than a tenth
+    assert rows["bw_max_mhz"] > 1.3 * rows["bw_min_mhz"]
+    assert rows["pm_min_deg"] == pytest.approx(min(case["phase_margin_deg"] for case in rows["cases"]))
+    assert rows["left_out"] == []
+
+
+def test_measured_rows_leave_out_bands_that_cannot_lock_or_be_selected():
+    entries = [band_entry(20, 600e6, 0.47, reason="needs 0.470 V, outside 0.20 to 0.45 V"),
+               band_entry(21, 700e6),
+               {"band": 22, "f_vpre_hz": 760e6, "selectable": False, "reason": "always reads fast"}]
+    rows = loop.measured_rows(searched_params(entries), {737.28e6: 7}, channels=ONE_CHANNEL)
+    assert [case["band"] for case in rows["cases"]] == [21]
+    assert rows["cases"][0]["icp_code"] == 7
+    assert [(case["band"], case["selectable"]) for case in rows["left_out"]] == [(20, True), (22, False)]
+    assert "outside" in rows["left_out"][0]["reason"]
+    with pytest.raises(ValueError, match="no band that band search can select locks"):
+        loop.measured_rows(searched_params([entries[0], entries[2]]), 5, channels=ONE_CHANNEL)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda params: params.pop("channels"), "channels is missing"),
+    (lambda params: params["channels"].pop("737.28"), "has no bands"),
+    (lambda params: params["channels"]["737.28"]["bands"].clear(), "has no bands"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].pop("kv"), "kv is missing"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].update(kv="fast"), "kv"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].update(kv=-5e8), "not positive"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].pop("selectable"), "garbled"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].update(vctrl=None), "vctrl"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].update(vctrl=0.47), "outside the control range"),
+    (lambda params: params["channels"]["737.28"]["bands"][0].update(selectable=False), "without a reason"),
+])
+def test_measured_rows_fail_on_missing_or_garbled_bands(change, message):
+    params = searched_params([band_entry(21, 700e6)])
+    change(params)
+    with pytest.raises(ValueError, match=message):
+        loop.measured_rows(params, 5, channels=ONE_CHANNEL)
+
+
 # budget: the cell-noise accumulation law
 
 def test_accumulation_law_hand_case():
