@@ -491,6 +491,7 @@ class Bench:
         self.level = self.vdd / 2
         self.solvers = solver_plan(corner)
         self.cpu = 0.0
+        self.found = {}
         self.slots = threading.Semaphore(PROCESSES)
         self.count = threading.Lock()
 
@@ -498,11 +499,13 @@ class Bench:
         with self.count:
             self.cpu += seconds
 
-    def attempt(self, deck, name, minutes=30):
-        """Run a deck under each solver setting in turn while its operating point fails. Each failed
-        attempt keeps its log under a name of its own."""
-        for index, (klu, shunt) in enumerate(self.solvers):
+    def attempt(self, deck, name, minutes=30, first=0):
+        """Run a deck under each solver setting in turn, from the first given, while its operating
+        point fails. Each failed attempt keeps its log under a name of its own. The solver that found
+        the operating point is noted in self.found[name]."""
+        for index, (klu, shunt) in enumerate(self.solvers[first:], first):
             try:
+                self.found[name] = index
                 text, cpu = run(solver(deck, klu, shunt), self.folder, name, minutes=minutes)
                 self.charge(cpu)
                 return text, cpu
@@ -516,11 +519,12 @@ class Bench:
                     f"{shunt:g} ohm node shunts")
 
     def simulate(self, build, name):
-        """Run the deck that build(step) makes, again at FINE_STEP if the kit stops it on the time step."""
+        """Run the deck that build(step) makes, again at FINE_STEP if the kit stops it on the time step.
+        The finer run starts from the solver that found the operating point of the coarse one."""
         for step in (MAX_STEP, FINE_STEP):
             try:
                 with self.slots:
-                    text, _ = self.attempt(build(step), name)
+                    text, _ = self.attempt(build(step), name, first=self.found.get(name, 0))
                 return text
             except SpiceError as error:
                 if "Timestep too small" not in str(error) or step == FINE_STEP:

@@ -492,6 +492,22 @@ def test_operating_point_attempts_end(tmp_path, monkeypatch):
     assert len(options) == 2
 
 
+def test_a_finer_run_keeps_the_solver_that_found_the_operating_point(tmp_path, monkeypatch):
+    bench, options = operating_point_bench(tmp_path, monkeypatch, "ff", 1)
+    fake = cycles.run
+
+    def stopped_once(deck, folder, name, minutes=30):
+        text = fake(deck, folder, name, minutes)
+        if len(options) == 2:
+            (tmp_path / f"{name}.log").write_text("Timestep too small\n")
+            raise SpiceError(f"{name}: Timestep too small")
+        return text
+
+    monkeypatch.setattr(cycles, "run", stopped_once)
+    bench.simulate(lambda step: f"* {step}\n{cycles.OPTIONS}\n", "band1")
+    assert [line.split("rshunt=")[1] for line in options] == ["1e9 klu", "1e9", "1e9"]
+
+
 def test_other_failures_are_not_retried_under_another_solver(tmp_path, monkeypatch):
     bench, options = operating_point_bench(tmp_path, monkeypatch, "ff", 1, "Timestep too small")
     with pytest.raises(SpiceError, match="Timestep"):
