@@ -6,6 +6,7 @@ import importlib.util
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -1120,8 +1121,10 @@ def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
     # Only the first step control: a settling deck that stops on the time step has already cost most of
     # a run (at ff, 16 cycles and 38 minutes), and the next one would start again from zero and pass
     # the bench's limit. What it ran is logged before the bench fails.
+    # The deck runs alone, so the CPU time of the children reaped meanwhile is its own.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        text, total, steps = run_stepped(build, folder, "settle", step_plan(stand_ins)[:1], SETTLE_MINUTES)
+        text, _, steps = run_stepped(build, folder, "settle", step_plan(stand_ins)[:1], SETTLE_MINUTES)
     except SpiceError:
         log_partial_run(folder / "settle.txt", ref_delay, 0.5 * supply(header))
         raise
@@ -1130,7 +1133,9 @@ def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
     if not match:
         raise SpiceError("settle: ngspice printed no count of accepted time points")
     points_run = int(match.group(1))
-    return table, total, analysis_seconds(text), points_run, lock_vctrl, ref_delay, steps
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return table, cpu, cpu, points_run, lock_vctrl, ref_delay, steps
 
 
 def log_partial_run(path, ref_delay, level):

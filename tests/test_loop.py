@@ -678,3 +678,17 @@ endmodule
     assert len(rtl) == 12
     div = [index * loop.TREF for index in range(12)]
     assert loop.run_codes([(edge, edge) for edge in div], div, fraction=374261) == rtl
+
+
+def test_settle_cpu_comes_from_the_process_not_the_log(monkeypatch, tmp_path):
+    def busy_run(build, folder, name, plan, minutes):
+        subprocess.run([sys.executable, "-c",
+                        "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass"],
+                       check=True)
+        return "Accepted timepoints = 10\nTotal analysis time (seconds) = 99\n", 99.0, plan[0]
+
+    monkeypatch.setattr(loop, "run_stepped", busy_run)
+    monkeypatch.setattr(loop, "read_table", lambda path, columns: {name: [0.0, 1e-6] for name in ["time"] + columns})
+    fits = (22, [0.30, 0.35], [728.6e6, 769.4e6], 124.1e-12, 150, 1606.9e-12, 50e-12)
+    _, total, last, points, _, _, _ = loop.settle(tmp_path / "header", tmp_path / "cells", tmp_path, fits, [], 22)
+    assert 0.25 < total == last < 5 and points == 10
