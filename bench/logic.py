@@ -18,7 +18,7 @@ TESTBENCH = ROOT / "bench" / "tb_logic.sv"
 RESET_TESTBENCH = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 
 CASES = ("lock_491", "lock_614", "lock_737", "near_integer", "near_integer_low", "near_integer_high", "gain_rail", "gain_rail_low", "trim_pinned",
-         "channel_change", "phase_step", "arbiter_offset", "trim_beyond", "reset", "bad_words")
+         "channel_change", "phase_step", "arbiter_offset", "trim_beyond", "reset", "bad_words", "wide_restart")
 CASE_MINUTES = 10
 # The cases take about 40 CPU seconds in all, so they run two at a time without the benches' core
 # tokens: in a whole sign-off the tokens stay with the settling runs and the DTC seeds for an hour,
@@ -188,7 +188,7 @@ def run_case(binary, folder, name):
     return parse_case(simulate(binary, folder, name, [f"+case={name}"]), name)
 
 
-def run_cases(binary, folder, names=CASES):
+def run_each(binary, folder, names=CASES):
     """Each case's checks, or the error that stopped it."""
     def one(name):
         try:
@@ -198,6 +198,28 @@ def run_cases(binary, folder, names=CASES):
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(one, names))
+
+
+def run_cases(params, folder, cases=None):
+    """The cases on the model of one params file, as (cases_run, failures), each failure naming its
+    case and check. A case that can't compile, run or be read raises BenchError."""
+    params = Path(params)
+    if not params.is_file():
+        raise BenchError(f"model params file {params} not found")
+    names = CASES if cases is None else tuple(cases)
+    unknown = [name for name in names if name not in CASES]
+    if unknown or not names:
+        raise BenchError(f"no such logic case: {', '.join(unknown)}" if unknown else "no logic case asked for")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results = run_each(bench_binary(folder, params=params), folder, names)
+    broken = [error for _, _, error in results if error]
+    if broken:
+        raise BenchError("; ".join(broken))
+    failures = [f"{name} {item}: {detail}" for name, checks, _ in results
+                for item, passed, detail in checks if not passed]
+    return len(results), failures
 
 
 def main():
@@ -221,7 +243,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    results = run_cases(binary, folder)
+    results = run_each(binary, folder)
 
     # A case that could not finish counts as one failure and is not a case run.
     failures, cases, broken = len(interface), 0, []

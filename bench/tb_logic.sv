@@ -86,10 +86,19 @@ module tb_logic;
   endfunction
 
   // the gain at which 512 codes span one VCO period
+  // A fitted params file gives the cell of every gain code, read here between neighbouring codes and
+  // beyond the ends along the last pair.
   function automatic real ideal_gain(input int n, input int f);
     real cell_delay;
+    int  low;
     cell_delay = 1.0 / vco_target(n, f) / 16.0;
+`ifdef COOT_DTC_CELL_TABLE
+    low = 0;
+    while (low < 254 && DTC_CELL[low + 1] < cell_delay) low++;
+    return low + (cell_delay - DTC_CELL[low]) / (DTC_CELL[low + 1] - DTC_CELL[low]);
+`else
     return (cell_delay - DTC_CELL_AT_GAIN0) / DTC_CELL_SLOPE;
+`endif
   endfunction
 
   // the trim that balances the pump's charge where the arbiter decides
@@ -403,6 +412,50 @@ module tb_logic;
     end
   endtask
 
+  // Two reference phase steps, each past the wide window, halfway through the lock count at a
+  // near-integer word. Each must clear the count, and lock must still come within 60 us of enable
+  // and never within 64 cycles of a wide cycle.
+  int since_wide = 0;
+  int early_locks = 0;
+
+  always @(posedge ref_clock) since_wide = wide === 1'b0 ? since_wide + 1 : 0;
+  always @(posedge lock) if (since_wide < 64) early_locks++;
+
+  task automatic wide_restart_case(input int n, input int f, input int preset_gain, input real step);
+    realtime start;
+    int      restarts;
+
+    restart_logic();
+    setup_channel(n, f, 3, preset_gain);
+    start = $realtime;
+    write(CTRL, RUN);
+
+    // A count that a wide cycle fails to clear never comes back to 32, so each wait is limited.
+    restarts = 0;
+    for (int k = 0; k == restarts && k < 2; k++) begin
+      fork
+        wait (dut.state == RUN_STATE && dut.lock_detect.clean == 6'd32);
+        #60us;
+      join_any
+      disable fork;
+      if (dut.lock_detect.clean == 6'd32 && !lock) begin
+        @(negedge ref_clock);
+        model.ref_shift = model.ref_shift + step;
+        fork
+          wait (dut.lock_detect.clean == 6'd0);
+          #2us;
+        join_any
+        disable fork;
+        if (dut.lock_detect.clean == 6'd0 && !lock) restarts++;
+      end
+    end
+    check("count_restarts", restarts == 2,
+          $sformatf("lock count cleared after %0d of 2 steps of %.1f ns", restarts, step * 1e9));
+    check_startup("restarted", n, f, ARBITER_OFFSET, 32'd0, start);
+    check("no_early_lock", early_locks == 0,
+          $sformatf("lock rose %0d times less than 64 cycles after a wide cycle", early_locks));
+  endtask
+
   // a planted arbiter offset that the offset loop must take out
   // An arbiter offset that no trim code can balance: the offset loop ends on a rail, which must
   // raise cal_fail and hold lock low, with the sequencer still running the loop.
@@ -530,6 +583,7 @@ module tb_logic;
     else if (name == "trim_pinned")    trim_pinned_case();
     else if (name == "channel_change") channel_change_case();
     else if (name == "phase_step")     phase_step_case();
+    else if (name == "wide_restart")   wide_restart_case(28, 4096, 142, 0.8e-9);
     else if (name == "arbiter_offset") arbiter_offset_case(3e-12);
     else if (name == "trim_beyond")    trim_beyond_case(-15e-12);
     else if (name == "reset")          reset_case();

@@ -200,3 +200,69 @@ def test_the_repository_netlists_match_the_logic():
              for bus, cell in logic.BUSES.items()
              for line in text.splitlines() if line.lower().startswith(f".subckt {cell} ")}
     assert found == {bus: logic.logic_widths()[bus] for bus in logic.BUSES}
+
+
+# the cases on any params file
+
+def test_run_cases_on_the_typed_params(tmp_path):
+    tool("iverilog")
+    assert logic.run_cases(logic.PARAMS, tmp_path, ["lock_737"]) == (1, [])
+
+
+def test_run_cases_names_case_and_check(tmp_path):
+    tool("iverilog")
+    params = tmp_path / "offset.svh"
+    text = logic.PARAMS.read_text()
+    assert text.count("localparam real ARBITER_OFFSET = -0.5e-12;") == 1
+    params.write_text(text.replace("ARBITER_OFFSET = -0.5e-12", "ARBITER_OFFSET = -15e-12"))
+    cases, failures = logic.run_cases(params, tmp_path / "run", ["lock_737"])
+    assert cases == 1 and failures
+    assert all(failure.startswith("lock_737 startup_") for failure in failures)
+
+
+def test_run_cases_refuses_a_missing_params_file(tmp_path):
+    with pytest.raises(logic.BenchError, match="params file .* not found"):
+        logic.run_cases(tmp_path / "nothing.svh", tmp_path)
+
+
+@pytest.mark.parametrize("cases, message", [(["lock_999"], "no such logic case: lock_999"), ([], "no logic case")])
+def test_run_cases_refuses_unknown_cases(tmp_path, cases, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.run_cases(logic.PARAMS, tmp_path, cases)
+
+
+@pytest.mark.parametrize("log", [
+    KNOWN.replace("lock_737", "lock_614").replace("startup_gain fail", "startup_gain maybe"),
+    "case lock_614\ncheck lock_614 startup_lock_time pass lock 40.25 us after enable\n",
+    "",
+])
+def test_run_cases_fails_on_a_garbled_log(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(logic, "bench_binary", lambda folder, params: tmp_path / "tb_logic.vvp")
+    monkeypatch.setattr(logic, "simulate", lambda binary, folder, name, plusargs: log)
+    with pytest.raises(logic.BenchError, match="lock_614"):
+        logic.run_cases(logic.PARAMS, tmp_path, ["lock_614"])
+
+
+def test_run_cases_fails_when_a_run_breaks(tmp_path, monkeypatch):
+    def crash(binary, folder, name, plusargs):
+        raise logic.BenchError(f"{name}: vvp exited 255")
+
+    monkeypatch.setattr(logic, "bench_binary", lambda folder, params: tmp_path / "tb_logic.vvp")
+    monkeypatch.setattr(logic, "simulate", crash)
+    with pytest.raises(logic.BenchError, match="lock_491: vvp exited 255"):
+        logic.run_cases(logic.PARAMS, tmp_path, ["lock_491", "lock_614"])
+
+
+# a wide cycle in the lock count
+
+def test_wide_restart_catches_a_count_that_ignores_wide(tmp_path):
+    # Deliberate test bug on a copy: the lock count no longer clears on a wide cycle.
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    detector = copy / "coot_lock.sv"
+    text = detector.read_text()
+    assert text.count("if (wide_sync)          clean <= '0;") == 1
+    detector.write_text(text.replace("if (wide_sync)          clean <= '0;", "if (1'b0)               clean <= '0;"))
+    checks = bench_case(tmp_path, copy, "wide_restart")
+    missed = {item for item, passed, _ in checks if not passed}
+    assert "count_restarts" in missed
