@@ -692,3 +692,17 @@ def test_settle_cpu_comes_from_the_process_not_the_log(monkeypatch, tmp_path):
     fits = (22, [0.30, 0.35], [728.6e6, 769.4e6], 124.1e-12, 150, 1606.9e-12, 50e-12)
     _, total, last, points, _, _, _ = loop.settle(tmp_path / "header", tmp_path / "cells", tmp_path, fits, [], 22)
     assert 0.25 < total == last < 5 and points == 10
+
+
+def test_gain_off_patch_applies_to_a_copy(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    patch_file = root / "tests" / "faults" / "loop_gain_off.patch"
+    assert patch_file.read_text().startswith("Deliberate test bug:")
+    (tmp_path / "bench").mkdir()
+    shutil.copy(root / "bench" / "loop.py", tmp_path / "bench" / "loop.py")
+    if shutil.which("patch") is None:
+        pytest.fail("patch not found")
+    subprocess.run(["patch", "-s", "-d", str(tmp_path), "-p1", "-i", str(patch_file)], check=True)
+    patched = (tmp_path / "bench" / "loop.py").read_text()
+    assert patched.count("gain + 3, stand_ins, RUN_LIMIT, steps, first)") == 1
+    assert "gain + 3" not in (root / "bench" / "loop.py").read_text()
