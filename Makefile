@@ -91,7 +91,7 @@ loop-gain-off:
 	mkdir -p $(GAIN_OFF)
 	cp -r bench model rtl signoff spice $(GAIN_OFF)/
 	patch -s -d $(GAIN_OFF) -p1 < tests/faults/loop_gain_off.patch
-	cd $(GAIN_OFF) && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(CURDIR)/build/signoff/loop-gain-off
+	cd $(GAIN_OFF) && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(CURDIR)/build/signoff/$(notdir $(GAIN_OFF))
 
 # noise budget from the last make model at the corner
 budget:
