@@ -186,7 +186,8 @@ def fixed_sources():
 def work_folder(folder):
     if folder is None:
         return Path(tempfile.mkdtemp(prefix="coot_model_"))
-    return Path(folder)
+    # vvp runs inside the folder, so a relative name would be taken twice
+    return Path(folder).resolve()
 
 
 def lock(params=None, folder=None, n=LOCK_WORD[0], fraction=LOCK_WORD[1], limit_us=LOCK_LIMIT_US):

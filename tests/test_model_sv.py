@@ -203,3 +203,26 @@ def test_slowest_channel_rails_on_a_short_line(tmp_path):
         sim.lock(short_line_params(tmp_path, False), tmp_path / "line", 18, 948558, limit_us=80)
     text = (tmp_path / "line" / "lock_18_948558.log").read_text()
     assert "gain = 255" in text and "cal_fail = 1" in text
+
+
+# lock time from a cold bias
+
+def cold_params(tmp_path):
+    text = sim.DEFAULT_PARAMS.read_text()
+    assert text.count("localparam real BIAS_SETTLE = 1.28e-6;") == 1
+    path = tmp_path / "cold.svh"
+    path.write_text(text.replace("BIAS_SETTLE = 1.28e-6", "BIAS_SETTLE = 1e-6"))
+    return path
+
+
+@pytest.mark.parametrize("n, fraction, low, high", [(28, 4096, 45.0, 50.0), (28, 374261, 33.0, 38.0)])
+def test_lock_from_a_cold_bias_leaves_room_for_two_restarts(tmp_path, n, fraction, low, high):
+    result = sim.lock(cold_params(tmp_path), tmp_path / "run", n, fraction)
+    assert low < result["lock_us"] < high
+    assert result["cal_done"] == 1 and result["cal_fail"] == 0
+
+
+def test_lock_runs_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    result = sim.lock(cold_params(tmp_path), "run", 28, 374261)
+    assert (tmp_path / "run" / "lock_28_374261.log").is_file() and result["lock_us"] > 0
