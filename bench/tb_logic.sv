@@ -561,6 +561,54 @@ module tb_logic;
     check_startup("integer", 30, 0, ARBITER_OFFSET, RUN);
   endtask
 
+  // Words for a VCO above 800 or below 450 MHz: the status bit, and no start while enabled. The
+  // edges of the range sit between 18148430 and 18148431 and between 32263876 and 32263877 in units
+  // of 2^-20. A word back in range then starts the sequence and locks.
+  task automatic out_of_range_case();
+    logic [31:0] status;
+    int          started;
+    realtime     start;
+
+    restart_logic();
+    setup_channel(30, WORD - 4096, 3, 150);
+    write(CTRL, RUN);
+    started = 0;
+    repeat (520) begin
+      @(posedge ref_clock);
+      if (en !== 1'b0 || lock !== 1'b0 || dut.state != 4'd0) started++;
+    end
+    read(STATUS, status);
+    check("above_800", status[16] === 1'b1 && started == 0,
+          $sformatf("status %h, enabled or not off in %0d of 520 cycles at 805.9 MHz", status, started));
+
+    write(N, 17);
+    write(F, 322638);
+    read(STATUS, status);
+    check("below_450", status[16] === 1'b1 && en === 1'b0, $sformatf("status %h, en %b", status, en));
+
+    write(F, 322639);
+    read(STATUS, status);
+    check("low_edge", status[16] === 1'b0, $sformatf("status %h at 450.000006 MHz", status));
+    cycles(8);
+    check("started", en === 1'b1, $sformatf("en %b in range", en));
+
+    write(N, 30);
+    write(F, 806597);
+    read(STATUS, status);
+    cycles(4);
+    check("stopped", status[16] === 1'b1 && en === 1'b0 && dut.state == 4'd0,
+          $sformatf("status %h, en %b, state %0d at 800.000002 MHz", status, en, dut.state));
+
+    write(F, 806596);
+    read(STATUS, status);
+    check("high_edge", status[16] === 1'b0, $sformatf("status %h at 799.999977 MHz", status));
+
+    start = $realtime;
+    write(N, 28);
+    write(F, 374261);
+    check_startup("in_range", 28, 374261, ARBITER_OFFSET, 32'd0, start);
+  endtask
+
   // stimulus
   initial begin
     // The post-divider output costs most of the model's events, and no check reads it.
@@ -584,6 +632,7 @@ module tb_logic;
     else if (name == "channel_change") channel_change_case();
     else if (name == "phase_step")     phase_step_case();
     else if (name == "wide_restart")   wide_restart_case(28, 4096, 142, 0.8e-9);
+    else if (name == "out_of_range")   out_of_range_case();
     else if (name == "arbiter_offset") arbiter_offset_case(3e-12);
     else if (name == "trim_beyond")    trim_beyond_case(-15e-12);
     else if (name == "reset")          reset_case();

@@ -30,6 +30,7 @@ module coot_logic (
 
   logic        enable, out_en, band_manual, lms_on, offset_on, retune;
   logic [24:0] word, accum_word;
+  logic        out_of_range;
   logic [4:0]  band_set, trim_set, band_found;
   logic [7:0]  gain_preset;
   logic [3:0]  mu, state, lms_step;
@@ -42,14 +43,15 @@ module coot_logic (
 
   coot_regs regs (
     .clk(\ref ), .rst_n, .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
-    .enable, .out_en, .band_manual, .lms_on, .offset_on, .word, .sel, .band_set, .icp,
+    .enable, .out_en, .band_manual, .lms_on, .offset_on, .word, .out_of_range, .sel, .band_set, .icp,
     .gain_preset, .mu, .trim_set, .retune,
     .lock, .cal_done, .cal_fail, .trim_rail, .near_integer, .bias_slow, .lock_lost, .state,
     .band, .trim, .gain
   );
 
   coot_seq seq (
-    .clk(\ref ), .rst_n, .ok, .enable, .out_en, .band_manual, .lms_on, .offset_on, .word, .retune,
+    .clk(\ref ), .rst_n, .ok, .enable, .out_en, .band_manual, .lms_on, .offset_on, .word, .out_of_range,
+    .retune,
     .band_done, .offset_done, .gain_rail, .trim_rail, .locked, .lost, .mu,
     .en, .preset, .rstb, .buf_en, .lock, .cal_done, .cal_fail, .near_integer, .bias_slow, .lock_lost,
     .state, .accum_word, .band_start, .band_hold, .offset_search, .offset_track, .lms_load, .lms_run,

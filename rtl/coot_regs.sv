@@ -32,6 +32,7 @@
 // |      |        | 10    | 0      | ro     | bias_slow: ok took over 8 us, cleared by a restart        |
 // |      |        | 11    | 0      | ro     | lock_lost: lock dropped since the last start              |
 // |      |        | 15:12 | 0      | ro     | sequencer state                                           |
+// |      |        | 16    | 0      | ro     | out_of_range: N + F asks for a VCO outside 450 to 800 MHz |
 // | 0xD  | LIVE   | 4:0   | 16     | ro     | band in use                                               |
 // |      |        | 12:8  | 16     | ro     | trim in use                                               |
 // |      |        | 23:16 | 128    | ro     | DTC gain in use                                           |
@@ -39,7 +40,9 @@
 // The state field counts 0 off, 1 bias, 2 band search, 3 release, 4 coarse calibration, 5 offset
 // search, 6 fine calibration, 7 shift, 8 second calibration, 9 restore and 10 run.
 // Unlisted addresses read 0 and ignore writes. A write to N or F, or to BAND and CTRL.band_manual in
-// manual band mode, while enabled restarts the sequence at the band search.
+// manual band mode, while enabled restarts the sequence at the band search. While out_of_range is set
+// the sequencer stays off, whatever CTRL.enable says, and it starts from the bias once the word is
+// back in range. A change of channel that passes through such a word therefore restarts the bias.
 module coot_regs (
   input  logic        clk,
   input  logic        rst_n,
@@ -54,6 +57,7 @@ module coot_regs (
   output logic        lms_on,
   output logic        offset_on,
   output logic [24:0] word,
+  output logic        out_of_range,
   output logic [2:0]  sel,
   output logic [4:0]  band_set,
   output logic [4:0]  icp,
@@ -77,6 +81,9 @@ module coot_regs (
 
   localparam logic [3:0] CTRL = 4'h0, N = 4'h1, F = 4'h2, SEL = 4'h3, BAND = 4'h4, ICP = 4'h5,
                          GAIN = 4'h6, MU = 4'h7, TRIM = 4'h8, STATUS = 4'hC, LIVE = 4'hD;
+
+  // 450 and 800 MHz at the 26 MHz reference, in units of 2^-20
+  localparam logic [24:0] WORD_LOW = 25'd18148431, WORD_HIGH = 25'd32263876;
 
   logic [4:0]  n;
   logic [19:0] f;
@@ -157,7 +164,8 @@ module coot_regs (
     end
   end
 
-  assign word = {n, f};
+  assign word         = {n, f};
+  assign out_of_range = word < WORD_LOW || word > WORD_HIGH;
 
   // reads
   always_comb begin
@@ -171,8 +179,9 @@ module coot_regs (
       GAIN:    rdata = {24'd0, gain_preset};
       MU:      rdata = {28'd0, mu};
       TRIM:    rdata = {27'd0, trim_set};
-      STATUS:  rdata = {16'd0, state, lock_lost, bias_slow, field_clamped, sel_clamped, band_clamped,
-                        f_clamped, n_clamped, near_integer, trim_rail, cal_fail, cal_done, lock};
+      STATUS:  rdata = {15'd0, out_of_range, state, lock_lost, bias_slow, field_clamped, sel_clamped,
+                        band_clamped, f_clamped, n_clamped, near_integer, trim_rail, cal_fail, cal_done,
+                        lock};
       LIVE:    rdata = {8'd0, gain, 3'd0, trim, 3'd0, band};
       default: rdata = 32'd0;
     endcase

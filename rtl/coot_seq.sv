@@ -18,6 +18,7 @@ module coot_seq (
   input  logic        lms_on,
   input  logic        offset_on,
   input  logic [24:0] word,
+  input  logic        out_of_range,
   input  logic        retune,
 
   input  logic        band_done,
@@ -112,7 +113,7 @@ module coot_seq (
   always_comb begin
     next = state;
     case (state)
-      OFF:     if (enable) next = BIAS;
+      OFF:     if (enable && !out_of_range) next = BIAS;
       BIAS:    if (ok_sync) next = BAND;
       BAND:    if (band_manual ? timer == 11'(BAND_SETTLE) : band_done && timer > 11'd1) next = RELEASE;
       RELEASE: if (timer == 11'(RESET_PULSE + RELEASE_WAIT - 1)) next = lms_on ? COARSE : OFFSET;
@@ -125,7 +126,7 @@ module coot_seq (
       RUN:     if (lock_lost && !locked && timer == 11'(RELOCK_LIMIT - 1)) next = BAND;
       default: next = OFF;
     endcase
-    if (!enable)                         next = OFF;
+    if (!enable || out_of_range)         next = OFF;
     else if (!ok_sync && state > BIAS)   next = BIAS;
     else if (retune && state > BIAS)     next = BAND;
   end

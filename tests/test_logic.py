@@ -266,3 +266,19 @@ def test_wide_restart_catches_a_count_that_ignores_wide(tmp_path):
     checks = bench_case(tmp_path, copy, "wide_restart")
     missed = {item for item, passed, _ in checks if not passed}
     assert "count_restarts" in missed
+
+
+# words outside 450 to 800 MHz
+
+def test_out_of_range_catches_a_sequencer_that_starts_anyway(tmp_path):
+    # Deliberate test bug on a copy: the sequencer ignores the range flag.
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    sequencer = copy / "coot_seq.sv"
+    text = sequencer.read_text()
+    assert text.count("enable && !out_of_range") == 1 and text.count("!enable || out_of_range") == 1
+    text = text.replace("enable && !out_of_range", "enable").replace("!enable || out_of_range", "!enable")
+    sequencer.write_text(text)
+    checks = bench_case(tmp_path, copy, "out_of_range")
+    missed = {item for item, passed, _ in checks if not passed}
+    assert {"above_800", "below_450", "stopped"} <= missed
