@@ -412,8 +412,8 @@ module tb_logic;
     end
   endtask
 
-  // Two reference phase steps, each past the wide window, halfway through the lock count at a
-  // near-integer word. Each must clear the count, and lock must still come within 60 us of enable
+  // Two reference phase steps, each past the wide window, late in the lock count at a near-integer
+  // word, where a restart costs the most. Each must clear the count, and lock must still come within 60 us of enable
   // and never within 64 cycles of a wide cycle.
   int since_wide = 0;
   int early_locks = 0;
@@ -430,15 +430,15 @@ module tb_logic;
     start = $realtime;
     write(CTRL, RUN);
 
-    // A count that a wide cycle fails to clear never comes back to 32, so each wait is limited.
+    // A count that a wide cycle fails to clear never comes back to 56, so each wait is limited.
     restarts = 0;
     for (int k = 0; k == restarts && k < 2; k++) begin
       fork
-        wait (dut.state == RUN_STATE && dut.lock_detect.clean == 6'd32);
+        wait (dut.state == RUN_STATE && dut.lock_detect.clean == 6'd56);
         #60us;
       join_any
       disable fork;
-      if (dut.lock_detect.clean == 6'd32 && !lock) begin
+      if (dut.lock_detect.clean == 6'd56 && !lock) begin
         @(negedge ref_clock);
         model.ref_shift = model.ref_shift + step;
         fork
