@@ -76,6 +76,9 @@ RELEASE = 15e-9
 # band search at the preset voltage, as the chip does it
 BAND_VCTRL = 0.32
 SEARCH_STOP = 15e-9
+# Band 0 runs at 387 MHz at ff, -40 C, so the first pair of the search runs long enough for four
+# whole periods after the settling.
+FIRST_SEARCH_STOP = 20e-9
 LOCK_STOP = 20e-9
 SETTLE = 4e-9
 LOCK_STEP = 0.01
@@ -106,7 +109,8 @@ def frequency(edges, start):
     """
     used = [edge for edge in edges if edge > start]
     if len(used) < 5:
-        raise ValueError(f"{len(used)} rising edges after {start:.3g} s, 5 needed: the ring did not start")
+        raise ValueError(f"{len(used)} rising edges after {start:.3g} s, 5 needed: the run is too short or the "
+                         "ring did not start")
     periods = [later - earlier for earlier, later in zip(used, used[1:])]
     if max(periods) > 1.02 * min(periods):
         raise ValueError(f"periods from {min(periods):.4g} to {max(periods):.4g} s: not settled")
@@ -557,7 +561,7 @@ class Bench:
 
     def find_band(self):
         found = {band: hertz for (band, _), hertz in
-                 self.oscillator([(0, BAND_VCTRL), (31, BAND_VCTRL)], SEARCH_STOP, "band").items()}
+                 self.oscillator([(0, BAND_VCTRL), (31, BAND_VCTRL)], FIRST_SEARCH_STOP, "band").items()}
         while True:
             band, (low, high) = nearest_band(found, FVCO)
             if band is not None:

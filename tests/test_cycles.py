@@ -45,6 +45,17 @@ def test_frequency_refuses_short_or_unsettled_runs():
         cycles.frequency(edges, -1)
 
 
+def test_the_first_band_pair_runs_long_enough_for_band_0_at_ff():
+    # band 0 at 0.32 V ran at 387.3 MHz at ff, -40 C, and gave 4 edges after the settling in 15 ns
+    period = 1 / 387.3e6
+    edges = [0.091e-9 + k * period for k in range(20)]
+    with pytest.raises(ValueError, match="too short"):
+        cycles.frequency([edge for edge in edges if edge < cycles.SEARCH_STOP], cycles.SETTLE)
+    used = [edge for edge in edges if edge < cycles.FIRST_SEARCH_STOP]
+    assert cycles.frequency(used, cycles.SETTLE) == pytest.approx(387.3e6)
+    assert cycles.FIRST_SEARCH_STOP >= cycles.SETTLE + 5 * period
+
+
 def test_band_guess_is_linear_in_the_code():
     assert cycles.band_guess(0, 400e6, 31, 865e6, 632.5e6) == pytest.approx(15.5)
     with pytest.raises(ValueError, match="no slope"):
