@@ -282,8 +282,9 @@ def sign_errors(errors, steps):
     return sum(1 for error, step in zip(errors, steps) if error * step >= 0)
 
 
-# CPU time of the ngspice process at the placement of the reference, read from /proc by a shell that
-# ngspice starts. ngspice's own rusage gives elapsed time, and ngspice reads a dollar sign in a shell
+# CPU time of the ngspice process at the placement of the reference and at the end of the transient,
+# read from /proc by a shell that ngspice starts. The children's time that spicerun reads counts every
+# run that ends meanwhile, so it overstates a run beside another one. ngspice's own rusage gives elapsed time, and ngspice reads a dollar sign in a shell
 # line as one of its own variables, so the reading sits in a script beside the deck.
 CPU_SCRIPT_NAME = "cycles_cpu.sh"
 CPU_SCRIPT = """pid=$$
@@ -299,11 +300,13 @@ echo "no ngspice process above this shell"
 
 
 def process_cpu(text):
-    """The one CPU reading that the loop deck prints at the placement."""
-    found = re.findall(r"process_cpu_s = ([0-9.]+)", text)
-    if len(found) != 1:
-        raise SpiceError(f"{len(found)} CPU readings of the ngspice process, 1 expected")
-    return float(found[0])
+    """The CPU readings that the loop deck prints at the placement and at the end, which must rise."""
+    found = [float(value) for value in re.findall(r"process_cpu_s = ([0-9.]+)", text)]
+    if len(found) != 2:
+        raise SpiceError(f"{len(found)} CPU readings of the ngspice process, 2 expected")
+    if not 0 < found[0] < found[1]:
+        raise SpiceError(f"CPU readings {found[0]} and {found[1]} s do not rise")
+    return found
 
 
 def accepted_steps(text):
@@ -470,6 +473,7 @@ shell sh {CPU_SCRIPT_NAME}
 alter @vref[pulse] = [ 0 {vdd} $&delay {EDGE:.4g} {EDGE:.4g} {width:.6g} {TREF:.9g} ]
 delete all
 resume
+shell sh {CPU_SCRIPT_NAME}
 
 """
     return rename_output(insert_before(deck, "rusage all", [procedure]), "cycles.txt", f"{name}.txt")
@@ -643,15 +647,13 @@ class Bench:
         deck = loop_deck(self.header, self.netlist, self.vdd, band, vctrl, gain, icp, refd_delay, moduli[0], stop,
                          name, f"{name}_logic")
         began = time.monotonic()
-        text, cpu = self.attempt(deck, name, minutes=LOOP_MINUTES)
+        text, _ = self.attempt(deck, name, minutes=LOOP_MINUTES)
         wall = time.monotonic() - began
         placement = re.search(r"^placement: .*$", text, re.M)
         if not placement:
             raise SpiceError(f"{name}: the run did not reach the reference placement")
         log(f"{name}: {placement.group(0)}")
-        placed = process_cpu(text)
-        if not 0 < placed < cpu:
-            raise SpiceError(f"{name}: {placed:.1f} CPU s at the placement of a run of {cpu:.1f} CPU s")
+        placed, cpu = process_cpu(text)
         log(f"{name}: {cpu:.0f} CPU s, {placed:.0f} of them up to the placement, {wall:.0f} s of wall time")
 
         data = self.table(f"{name}.txt", ["vco", "div", "refd", "vctrl", "p0"])

@@ -291,14 +291,17 @@ def test_log_figures_and_their_absence():
         cycles.accepted_steps("no figures")
 
 
-def test_process_cpu_takes_the_one_reading():
-    # ngspice's progress lines end in a carriage return, so the reading can follow one on its line
-    text = "placement: divider edge 1.5e-08 s\n Reference value :  1.9e-08\rprocess_cpu_s = 412.37\n"
-    assert cycles.process_cpu(text) == pytest.approx(412.37)
+def test_process_cpu_takes_the_two_readings():
+    # ngspice's progress lines end in a carriage return, so a reading can follow one on its line
+    text = "placement: divider edge 1.5e-08 s\n Reference value :  1.9e-08\rprocess_cpu_s = 412.37\n" \
+           " Reference value :  5.7e-08\rprocess_cpu_s = 1103.50\n"
+    assert cycles.process_cpu(text) == [pytest.approx(412.37), pytest.approx(1103.5)]
     with pytest.raises(SpiceError, match="0 CPU readings"):
         cycles.process_cpu("no ngspice process above this shell\n")
-    with pytest.raises(SpiceError, match="2 CPU readings"):
-        cycles.process_cpu("process_cpu_s = 1.00\nprocess_cpu_s = 2.00\n")
+    with pytest.raises(SpiceError, match="1 CPU readings"):
+        cycles.process_cpu("process_cpu_s = 1.00\n")
+    with pytest.raises(SpiceError, match="do not rise"):
+        cycles.process_cpu("process_cpu_s = 2.00\nprocess_cpu_s = 1.00\n")
 
 
 BURN = """
@@ -322,10 +325,9 @@ def test_cpu_script_reads_the_ngspice_process_above_it(tmp_path, name, found):
                           capture_output=True, text=True, check=True).stdout
     before, reading = text.split(" ", 1)
     if not found:
-        with pytest.raises(SpiceError, match="0 CPU readings"):
-            cycles.process_cpu(reading)
+        assert "process_cpu_s" not in reading
         return
-    assert 0.6 <= cycles.process_cpu(reading) == pytest.approx(float(before), abs=0.03)
+    assert 0.6 <= cycles.process_cpu(reading + "process_cpu_s = 99999.0\n")[0] == pytest.approx(float(before), abs=0.03)
 
 
 # solver settings and the cost run

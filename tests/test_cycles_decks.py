@@ -65,8 +65,10 @@ def test_loop_deck_fills_the_lock_point():
     control = deck[deck.index(".control\n"):]
     assert control.index("stop when time > 1.9069e-08") < control.index("resume") < control.index("rusage all")
     assert "let delay = div_first + 29 * period + error - 2.0603054e-08" in control
-    assert control.index('echo "placement:') < control.index(f"shell sh {cycles.CPU_SCRIPT_NAME}") < \
-        control.index("resume")
+    reading = f"shell sh {cycles.CPU_SCRIPT_NAME}\n"
+    assert control.count(reading) == 2
+    assert control.index('echo "placement:') < control.index(reading) < control.index("resume\n" + reading) < \
+        control.index("rusage all")
 
 
 def test_oscillator_deck_runs_every_point_before_rusage():
