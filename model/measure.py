@@ -228,6 +228,8 @@ def search_outcome(band, frequency_at, target, window):
             return False, f"always reads fast, {100 * (ratio - 1):+.2f} % at vpre against {100 * (high - 1):+.2f} %"
     if band < BANDS - 1:
         ratio = frequency_at(band + 1) / target
+        if band > 0 and not frequency_at(band + 1) > frequency_at(band):
+            raise MeasureError(f"band {band + 1} does not run faster than band {band} at vpre")
         if not ratio > low:
             return False, (f"band {band + 1} always reads slow, {100 * (ratio - 1):+.2f} % at vpre against "
                            f"{100 * (low - 1):+.2f} %")

@@ -581,6 +581,10 @@ def test_selectable_bands_fail_on_a_missing_band_or_a_bad_start():
         measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 21)
     with pytest.raises(MeasureError, match="outside"):
         measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 32)
+    # band 21 inside both margins, so its neighbours are read, and band 22 runs slower than band 21
+    frequency_at, _ = spaced({20: 0.97, 21: 1.0, 22: 0.999})
+    with pytest.raises(MeasureError, match="does not run faster"):
+        measure.selectable_bands(frequency_at, 737.28e6, WINDOW_737, 21)
 
 
 def segmented(gains=(537e6, 774e6, 812e6), knees=(0.30, 0.40), at=0.30, hertz=700e6):
