@@ -1,0 +1,28 @@
+# Cycles: the fits at ff under KLU, and band 0 too slow for the first deck
+
+## Seen
+
+With KLU and 1 Gohm node shunts at ff (0.735 V, -40 C), the ten-cycle bench's fits ran further than
+with 10 Gohm shunts (`signoff sim bench/cycles.toml cycles --corner ff`, first run of the cost study).
+Under KLU the operating point failed in three of the seven decks that ran: band 31 at 0.32 V, and the
+DTC trim at gains 136 and 108. Gmin and source stepping failed with singular matrices at the ring's
+stage nodes (`xvco.n3`, `xvco.xst3.npcn#di`) and at the DTC's ramp loads (`xdtc.xc10.nnc#di`), and the
+transient operating point stopped at `xbias.na` or `xbias.enb`. The default solver found each of them by
+dynamic gmin stepping, and the trim reached gain 107 (1351.4 ps for 1353.7 ps).
+
+The band search then stopped with "4 rising edges after 4e-09 s, 5 needed: the ring did not start".
+The ring had started. Band 0 at 0.32 V runs at 387.3 MHz at ff, -40 C (2.58 ns a period), so the 15 ns
+deck held only four rising edges after the 4 ns of settling.
+
+## Cause
+
+At -40 C the off currents leave the ring, the bias block and the DTC's unselected nodes without a
+defined DC state. A 1 Gohm shunt on every node is enough for the default solver's gmin stepping, and
+KLU still fails on some of these decks. The band search was sized at tt, where band 0 runs at 415 MHz.
+
+## Fix
+
+At ff every deck takes 1 Gohm node shunts, then 100 Mohm (as in the DTC bench), each tried under KLU
+first and then without it whenever the operating point fails. A fit that runs again at the finer step
+starts from the solver that found its operating point. The first pair of the band search (bands 0
+and 31) runs for 20 ns, and the error names a short run as well as a ring that did not start.
