@@ -55,3 +55,23 @@ clear of the 8.4 to 8.8 us pull-in of a 2.25 % initial frequency error with R an
 same trace run with that start (vctrl moved 20.5 mV off the preset at release, both signs, fitted tt
 params with R1, C1 and C2 scaled by 1.2, N = 18 with F = 948558 and 349525) locked at 35.71 us with
 gain 200 to 203 and trim 16 to 17, as the old schedule did at 39.94 us.
+
+## Runs with the new schedule
+The model bench, whose bias figure now comes from the cold ramp, was run at tt and ss (`signoff sim
+signoff/coot.toml model --corner tt --out build/signoff/h3-model-tt-new`, and ss likewise):
+
+| corner | bias settle | lock, near-integer | lock, channels | spur | bench |
+|---|---|---|---|---|---|
+| tt | 1.28 us | 47.44 us | 36.02 us | -43.38 dBc | 2395 s wall |
+| ss | 1.60 us | 47.75 us | 36.33 us | -42.61 dBc | 2403 s wall, 1331 CPU s |
+
+The ss run printed every figure but exited 1 on the spur position check at F = 2^19: one of its 16
+lines lies on neither the word's grid nor that of the LMS gain cycle (160 reference cycles). The
+same kind of miss met the ff run in the note on the model's ss lock.
+
+On the params fitted in the ss run, 15 of the 17 logic cases pass. The gain of `near_integer_high`
+ends at 188 against 189.9, and in `trim_beyond` the trim stands at 29 with cal_fail set (the planted
+offset needs 33.7 there, just past the rail). The old schedule passed both, but the sign-LMS result
+at ss moves by about two codes with small changes of the schedule. A trial with the old 9 us wait
+after release and the new waits elsewhere passed `near_integer_high` and left `near_integer_low` at
+192 against 194.0. These two misses stay listed until the calibration at ss is tightened.
