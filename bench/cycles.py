@@ -703,6 +703,7 @@ def main():
     # every fit has ended here, failed attempts included
     fit_cpu = process_seconds() - spent
     fit_wall = time.monotonic() - began
+    log(f"fits: {fit_cpu:.0f} CPU s, {fit_wall:.0f} s of wall time")
 
     with ThreadPoolExecutor(max_workers=runs) as pool:
         parts = list(pool.map(lambda part: bench.loop(part, (band, vctrl, icp), (gain, low, high), length),
