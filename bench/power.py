@@ -41,10 +41,12 @@ RELEASE_LEAD = 0.18e-9
 DIV_DELAY = 125e-12
 # DTC delay at code 0 and the trim near one VCO period (the model measurements at tt: 0.23 ns)
 DTC_OFFSET = 230e-12
-CODE_SETTLE = 5e-9
-# The averaging window opens this long before the first counted reference edge and lasts one
-# reference period, after one reference cycle has passed.
-LEAD_IN = 2e-9
+CODE_SETTLE = 3e-9
+# The averaging window lasts one reference period and closes this long after the code and modulus
+# changes that follow the counted edges. It then holds one of every event of a reference cycle, and
+# it opens a few VCO periods after the first divider edge, so no lead-in cycle is simulated.
+CHANGE_SETTLE = 1e-9
+RELEASE_SETTLE = 2
 MAX_STEP = T_VCO / 50
 
 BLOCKS = ("bias", "dtc", "pfd", "cp", "vco", "mmd", "postdiv", "outbuf")
@@ -82,19 +84,25 @@ def schedule(vco_edge, period, n=N, word=F):
     fall = ref_next - T_REF / 2
     if fall <= div_first:
         raise ValueError(f"the reference would fall at {fall:.4g} s, before the first divider edge")
-    start = ref_next - LEAD_IN
+    tcode, tmodulus = ref_next + CODE_SETTLE, div_next + CODE_SETTLE
+    stop = max(tcode, tmodulus) + CHANGE_SETTLE
+    start = stop - T_REF
+    if start < div_first + RELEASE_SETTLE * period:
+        raise ValueError(f"the window would open {(start - div_first) * 1e9:.3g} ns after the first "
+                         f"divider edge, {RELEASE_SETTLE} VCO periods needed")
     return {
         "trel": vco_edge - RELEASE_LEAD,
         "tfall": fall,
         "tpfd": fall,
         "code_first": code_first,
         "code_next": code_next,
-        "tcode": ref_next + CODE_SETTLE,
+        "tcode": tcode,
         "modulus_first": n + carry0,
         "modulus_next": n + carry1,
-        "tmodulus": div_next + CODE_SETTLE,
-        "window": (start, start + T_REF),
+        "tmodulus": tmodulus,
+        "window": (start, stop),
         "ref_next": ref_next,
+        "div_first": div_first,
         "div_next": div_next,
     }
 
@@ -210,12 +218,14 @@ def main():
     figures.update({f"{block}_mw": 1e3 * value for block, value in powers.items()})
     figures.update(vco_mhz=vco_hz / 1e6, pfd_error_ps=(refd[0] - div[0]) * 1e12, vctrl_v=vctrl, band=band,
                    dtc_gain=gain, fit_cpu_s=fit_cpu, start_cpu_s=start_cpu, run_cpu_s=run_cpu)
-    print("power bench: transistor run (schematic) over one reference cycle after one has passed; "
+    print("power bench: transistor run (schematic) over one reference cycle that opens "
+          f"{(start - plan['div_first']) * 1e9:.2f} ns after the first divider edge; "
           "the logic's power (0.3 mW budget) is not simulated and is not in total_mw; "
           f"band and DTC gain from the settling run at {corner}, lock voltage from a two-point fit",
           file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicerun.print_cost()
 
 
 if __name__ == "__main__":
