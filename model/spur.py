@@ -276,7 +276,10 @@ def check_positions(spurs, f_spur, bin_hz, range_db=CHECK_RANGE_DB, floor_dbc=CH
     if not spurs:
         return {"checked": [], "off_grid": []}
     level = max(spurs[0]["dbc"] - range_db, floor_dbc)
-    checked = [spur for spur in spurs if spur["dbc"] >= level]
+    # A peak whose lobe power centres more than a bin away from it is the skirt of stronger content
+    # nearby (a drift below f_min, say). It still counts in the level, but it has no position of its own.
+    checked = [spur for spur in spurs if spur["dbc"] >= level
+               and ("bin" not in spur or abs(spur["frequency_hz"] - spur["bin"] * bin_hz) <= bin_hz)]
     off_grid = []
     for spur in checked:
         harmonic = round(spur["frequency_hz"] / f_spur)

@@ -372,6 +372,26 @@ def test_worst_of_two_lines_in_both_orders(swap):
     assert worst["trace_amplitude"] == pytest.approx(big, rel=1e-3)
 
 
+def test_drift_skirt_counts_but_has_no_position():
+    # 4096 cycles, as the model's spur runs: a drift at 0.8 of a bin leaves a skirt peak at bin 7
+    # whose lobe power centres near bin 3
+    cycles = 4096
+    bin_hz = 26e6 / cycles
+    drift = 50e-12 * np.sin(2 * np.pi * 0.8 * bin_hz * np.arange(cycles) / 26e6 + 0.3)
+    grid = 26e6 / 128
+    spurs = spur.output_spurs(drift + sine(grid, 1e-12, cycles=cycles), F_VCO)
+    skirt = [line for line in spurs if line["bin"] < 10]
+    assert len(skirt) == 1 and abs(skirt[0]["frequency_hz"] - skirt[0]["bin"] * bin_hz) > bin_hz
+    assert skirt[0]["trace_amplitude"] > 1e-12
+    result = spur.check_positions(spurs, grid, bin_hz, range_db=80)
+    assert result["off_grid"] == []
+    assert [round(line["frequency_hz"]) for line in result["checked"]] == [round(grid)]
+    # a real line off the grid is still caught beside the skirt
+    off = spur.output_spurs(drift + sine(grid, 1e-12, cycles=cycles) + sine(300e3, 0.5e-12, cycles=cycles), F_VCO)
+    result = spur.check_positions(off, grid, bin_hz, range_db=80)
+    assert [round(line["frequency_hz"] / 1e3) for line in result["off_grid"]] == [300]
+
+
 def test_salomon_examples():
     # Ph = 9 + 1/4 over 16 cells at 250 MHz: R = 16, a 148 ns period, 6.76 MHz
     example = spur.salomon_fundamental(250e6, 4, Fraction(37, 4))

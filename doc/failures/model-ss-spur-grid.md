@@ -8,11 +8,13 @@ of the LMS gain cycle of 160 reference cycles, and one at 6844 Hz (-82.35 dBc) s
 worst line of that word is -42.74 dBc, inside the -35 dBc row.
 
 ## Cause
-Not looked into. The line lies about one bin (6348 Hz at 4096 cycles) above zero and 40 dB below the
-worst line, at the edge of the range that the position check takes. Spur lines are taken from
-10 kHz, so a line reported at 6844 Hz suggests that the lower edge and the printed frequency are not
-the same estimate. An earlier ff run failed the same check at F = 2^19 on a gain that toggled
-without repeating (see the note on the ss lock at 491.52 MHz).
+The line is no line. Its peak is bin 5, the lowest the search takes, and its lobe's power centres
+near bin 1, where the loop's slow wander over the 4096 cycles lies. The line's frequency is that
+centre, so it sits a bin below its own peak and on no grid.
 
 ## Fix
-None yet. The bench still exits 1 at ss on this line.
+The position check skips a peak whose lobe power centres more than a bin from the peak, since such a
+skirt has no position of its own. It still counts in the spur level, so the figure does not get
+better. Recomputed from the traces of the tt and ss runs above, every word's worst line is unchanged,
+and at ss, F = 2^19 the 15 lines left off the word's grid all sit on the LMS gain cycle's grid. A
+model test plants a drift at 0.8 of a bin beside a line on the grid and a line off it.
