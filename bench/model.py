@@ -1,5 +1,6 @@
 """The model bench: block figures at the corner, the SV model's runs, and the loop, spur and noise rows."""
 
+import importlib.util
 import json
 import math
 import os
@@ -85,6 +86,21 @@ def cpu_parts(runs):
             raise BenchError(f"block run {run} belongs to no part")
         parts[part] += seconds
     return parts
+
+
+def logic_bench():
+    """bench/logic.py, loaded by path because this folder on the path would hide the model package."""
+    path = ROOT / "bench" / "logic.py"
+    spec = importlib.util.spec_from_file_location("coot_logic_bench", path)
+    if spec is None or not path.is_file():
+        raise BenchError(f"{path} not found")
+    module = importlib.util.module_from_spec(spec)
+    path_before = list(sys.path)
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        sys.path[:] = path_before
+    return module
 
 
 def cpu_seconds():
@@ -295,11 +311,27 @@ def main():
     print(budget.table(result))
     figures["jitter_ps"] = result["total_s"] * 1e12
 
+    # the logic bench's cases on the parameters fitted here
+    before = cpu_seconds()
+    try:
+        cases_run, misses = logic_bench().run_cases(params, folder / "logic")
+        figures["logic_failures"] = len(misses)
+        print(f"# logic cases on the fitted model: {cases_run} cases, {len(misses)} failed checks, "
+              f"{cpu_seconds() - before:.0f} CPU s")
+        for miss in misses:
+            print(f"#   miss {miss}")
+    except Exception as error:  # noqa: BLE001
+        failures.append(f"logic cases: {error}")
+
     for name in ("jitter_ps", "spur_dbc", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
+    if "logic_failures" in figures:
+        print(f"logic_failures = {figures['logic_failures']}")
     print(f"# model bench at {corner}: {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} CPU s "
           f"(block figures {block_cpu:.0f}, SV runs {sum(model_cpu.values()):.0f})")
+    print(f"bench_cpu_s = {cpu_seconds():.6g}")
+    print(f"bench_wall_s = {time.monotonic() - started:.6g}")
 
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)

@@ -555,9 +555,24 @@ class StandIn:
                 "icp": 5, "gain": 150, "cpu_s": 2.0}
 
 
-def run_bench(monkeypatch, tmp_path, stand_in):
+class LogicStandIn:
+    """run_cases with fixed answers, or a run that can't be read."""
+
+    def __init__(self, misses=(), broken=False):
+        self.misses = list(misses)
+        self.broken = broken
+
+    def run_cases(self, params, folder, cases=None):
+        assert Path(params).is_file()
+        if self.broken:
+            raise RuntimeError("lock_737: the run ended without its done line")
+        return 17, self.misses
+
+
+def run_bench(monkeypatch, tmp_path, stand_in, logic=None):
     import model
     bench = load_bench()
+    monkeypatch.setattr(bench, "logic_bench", lambda: logic or LogicStandIn())
     monkeypatch.setitem(sys.modules, "model.measure", stand_in)
     monkeypatch.setitem(sys.modules, "model.sim", stand_in)
     monkeypatch.setattr(model, "measure", stand_in, raising=False)
@@ -569,11 +584,28 @@ def run_bench(monkeypatch, tmp_path, stand_in):
     return bench.main()
 
 
+def test_bench_counts_logic_misses(monkeypatch, tmp_path, capsys):
+    misses = ["near_integer_high restored_gain: gain 188, ideal 189.9", "trim_beyond trim_rail: trim 29"]
+    assert run_bench(monkeypatch, tmp_path, StandIn(), LogicStandIn(misses)) == 0
+    out = capsys.readouterr().out
+    assert "logic_failures = 2" in out.splitlines()
+    assert "#   miss trim_beyond trim_rail: trim 29" in out
+
+
+def test_bench_fails_when_logic_cases_cannot_run(monkeypatch, tmp_path, capsys):
+    assert run_bench(monkeypatch, tmp_path, StandIn(), LogicStandIn(broken=True)) == 1
+    captured = capsys.readouterr()
+    assert "logic_failures" not in captured.out
+    assert "logic cases: lock_737" in captured.err
+
+
 def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert run_bench(monkeypatch, tmp_path, StandIn()) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
-    assert set(figures) == {"jitter_ps", "spur_dbc", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us"}
+    assert set(figures) == {"jitter_ps", "spur_dbc", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us",
+                            "logic_failures", "bench_cpu_s", "bench_wall_s"}
+    assert figures["logic_failures"] == "0"
     # the 1 ps wander at F = 4096 is the worst line, and the slowest lock is the one at F = 1
     assert float(figures["spur_dbc"]) == pytest.approx(20 * math.log10(math.pi * 26e6 * (28 + 4096 / (1 << 20)) * 1e-12),
                                                        abs=0.01)
