@@ -26,3 +26,19 @@ At ff every deck takes 1 Gohm node shunts, then 100 Mohm (as in the DTC bench), 
 first and then without it whenever the operating point fails. A fit that runs again at the finer step
 starts from the solver that found its operating point. The first pair of the band search (bands 0
 and 31) runs for 20 ns, and the error names a short run as well as a ring that did not start.
+
+## The loop deck at ff
+
+With these fits the ff run found its lock point (bands at 0.32 V: 0 at 387.2, 22 at 716.6, 23 at
+730.6, 24 at 744.5 and 31 at 840.0 MHz; band 23 at 0.32619 V, 1075 MHz/V, pump code 4, DTC gain 107
+for a range of 1351.4 ps), but the deck of the whole loop found no operating point under any of the
+four settings. Every attempt reported singular matrices at the pump (`xcore.xcp.nprn#t`), at the DTC's
+ramp loads (`xcore.xdtc.xc5.nnc#di`, `xcore.xdtc.nnfc#di`) or at the ring's stages, and the transient
+operating point stopped at `xcore.xbias.enb` or `xcore.xbias.na`.
+
+A hand copy of that deck started from zero (`uic`), with the supply and the enable ramped over 0.5 ns,
+the kick moved to 0.6 ns and 1 Gohm shunts without KLU, ran its first 15 ns in 244 CPU seconds (3413
+points). The ring started late (rising edges at 1.36, 4.61 and 6.02 ns) and then ran at 737.02 MHz
+(1.3568 ns, the fit gave 1.3563 ns at this point), with vctrl held at 0.32621 V by its initial
+condition. This is not in the bench yet. It also needs the placement to measure the VCO period on
+edges after a time instead of by edge count, because the late start moves the count.
