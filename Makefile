@@ -2,6 +2,11 @@ CONFIG  := signoff/coot.toml
 CORNER  ?= tt
 JOBS    ?= $(shell echo $$(( $$(nproc) * 2 )))
 PYTHON  ?= python3
+
+# the virtual environment that make setup builds, first on the PATH once it is there
+VENV    := $(CURDIR)/build/venv/bin
+export PATH := $(if $(wildcard $(VENV)/python3),$(VENV):)$(PATH)
+
 SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
