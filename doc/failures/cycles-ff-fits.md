@@ -42,3 +42,9 @@ points). The ring started late (rising edges at 1.36, 4.61 and 6.02 ns) and then
 (1.3568 ns, the fit gave 1.3563 ns at this point), with vctrl held at 0.32621 V by its initial
 condition. This is not in the bench yet. It also needs the placement to measure the VCO period on
 edges after a time instead of by edge count, because the late start moves the count.
+
+A second hand copy ran the whole one-cycle deck that way, with the period read on the five periods
+after 8 ns. It placed the reference (divider edge 15.634 ns, period 1.3568 ns, 332 CPU seconds up to
+the pause) and then stopped with "Timestep too small; time = 2.8395e-08, timestep = 3.39125e-23: cause
+unrecorded" at 551.5 CPU seconds, before the first counted edge. The settling run's stop at ff in
+its own note ended with the same words. So the ff loop on transistors has still not run a cycle.
