@@ -39,19 +39,22 @@ than 0.002 % and the VCO edges by 0.3 ps, but in the whole long run it stopped o
 15.0 ns (`xvco.tail`) after about 270 CPU s. On the slice `trtol` 7 stopped at 1.4 ns (`xvco.vbn`)
 and `trtol` 5 with `chgtol` 5e-17 at 0.76 ns, on the input of a modulus-bit driver.
 
-| run, tt, transistors | two cycles, second averaged | one cycle, changes 5 ns after the edges | one cycle, changes 3 ns after the edges |
-|---|---|---|---|
-| total, mW | 13.693 | 13.674 | 13.675 |
-| VCO, mW | 11.933 | 11.934 | 11.934 |
-| DTC, mW | 1.4788 | 1.4588 | 1.4588 |
-| pump, mW | 0.11976 | 0.11976 | 0.11976 |
-| output buffer, mW | 0.094847 | 0.094747 | 0.094832 |
-| bias, mW | 0.059411 | 0.059411 | 0.059411 |
-| VCO in the window, MHz | 736.11 | 736.14 | 736.14 |
-| long run, ns | 79.3 | 49.9 | 47.9 |
-| CPU s: fit, start, long run | 32, 81, 1674 | 50, 104, 1133 | 40, 92, 1233 |
+| run, tt, transistors | two cycles, second averaged | one cycle, changes 5 ns after the edges | one cycle, changes 3 ns after the edges | the same, as the bench stands |
+|---|---|---|---|---|
+| total, mW | 13.693 | 13.674 | 13.675 | 13.675 |
+| VCO, mW | 11.933 | 11.934 | 11.934 | 11.934 |
+| DTC, mW | 1.4788 | 1.4588 | 1.4588 | 1.4588 |
+| pump, mW | 0.11976 | 0.11976 | 0.11976 | 0.11977 |
+| output buffer, mW | 0.094847 | 0.094747 | 0.094832 | 0.094831 |
+| bias, mW | 0.059411 | 0.059411 | 0.059411 | 0.059411 |
+| VCO in the window, MHz | 736.11 | 736.14 | 736.14 | 736.15 |
+| long run, ns | 79.3 | 49.9 | 47.9 | 47.9 |
+| CPU s: fit, start, long run | 32, 81, 1674 | 50, 104, 1133 | 40, 92, 1233 | 47, 116, 1216 |
 
 Each column is one `signoff sim signoff/coot.toml power --corner tt` on the schematic, run beside
 the other benches of a loaded machine, so the CPU times compare only roughly (the fit and start decks
-are the same in all three). In the last one the start ran at `trtol` 5 and the long run at 3, after
-the stop above, which cost about 270 CPU s more (1640 CPU s for the bench).
+are the same in all of them). In the third the start ran at `trtol` 5 and the long run at 3, after
+the stop above, which cost about 270 CPU s more (1640 CPU s for the bench). The last column is the
+bench as it stands: 1380 CPU s and 1430 s of wall time (`bench_cpu_s`, `bench_wall_s`) against 1786
+CPU s before, so it still costs about 23 CPU minutes against its budget of 5, and the total stays
+within 0.14 % of the old figure.
