@@ -39,8 +39,10 @@ Unit costs
      - ``loop`` bench at tt
    * - One reference cycle of the whole loop on transistors (about 1220 devices, 16 ms a Newton
        iteration)
-     - about 790 s
-     - ``cycles`` run at tt, two runs of five cycles (transistors)
+     - about 790 s without KLU; with KLU 675 to 711 s at tt and 527 s at ss, on a machine loaded
+       with 10 to 14 runs on its 8 cores
+     - ``cycles`` run at tt, two runs of five cycles; with KLU, one- and two-cycle cost runs of
+       ``make cycles`` at tt and ss (``COOT_CYCLES``) (transistors)
    * - PFD, charge pump and bias bench
      - 4 to 5 min a corner
      - ``pfdcp`` bench at tt, ss and ff (transistors)
@@ -74,13 +76,13 @@ Sizing
      - Sizing
    * - ``loop``
      - tt, ss, ff
-     - 52, 51 and 67 min at tt, ss and ff (fits 6 to 8 min, then 25, 30 and 25 cycles), and the
-       model's step response under 2 CPU s
-     - transistor DTC; settled once the last ten errors lie within 80 ps and the last two groups of
-       five within 16 ps of each other (0.8 of the lock rows), checked at 15 cycles and every five
-       after, 30 at most; band search starts next to the band of the corner's earlier runs, the VCO
-       table is two points about the lock voltage and the trim search starts at the corner's
-       earlier trim
+     - about 45 min at tt (22 cycles, 2720 CPU s for the settling deck, fits 6 to 8 min); 25 to 30
+       cycles before the first check was foretold
+     - transistor DTC; the ideal-DTC loop model foretells the first cycle at which the last ten
+       errors lie within 90 ps and the last two groups of five within 18 ps of each other (0.9 of
+       the lock rows), 22 at tt and 26 at ss, and the deck checks there and then every cycle, 30 at
+       most; band search starts next to the band of the corner's earlier runs, the VCO table is two
+       points about the lock voltage and the trim search starts at the corner's earlier trim
    * - ``dtc``
      - tt, ss, ff
      - 45 to 63 min
@@ -103,36 +105,43 @@ Sizing
      - one session
    * - ``cycles`` (``make cycles``)
      - no
-     - about 158 min
-     - ten cycles as two runs of five side by side, 80 minutes of wall time
+     - about 137 min at tt and 109 at ss with KLU (fits 12 and 14 min); ff not run
+     - ten cycles as two runs of five side by side, about 80 and 65 minutes of wall time
    * - ``mmd`` (``make mmd``)
      - no
      - 14 to 23 min
      - count run at 1.3 times the top band
    * - ``model``
      - tt, ss, ff
-     - 14 to 24 min (block measurements 9 to 20, of which the band points 4 to 7; the SV model's lock
-       and fraction sweep 3 to 5)
-     - 18 band points, one mismatch seed of the DTC from four probes, 20 charge kicks for the
-       ring's sensitivity
+     - 24 min at tt and 20 at ss (1431 and 1225 CPU s; band points 686 and 494 s; the logic cases on
+       the fitted model under 1 min)
+     - 33 band points (every band that band search can select, two points 20 mV apart about its own
+       lock voltage), one mismatch seed of the DTC from four probes, 20 charge kicks for the ring's
+       sensitivity, the logic bench's 17 cases
    * - ``power``
      - tt
-     - about 30 min
-     - two reference cycles of the whole chip on transistors, the second one averaged
+     - 23 min (1380 CPU s; 1786 s with a lead-in cycle)
+     - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
+       edge, averaged over a window that holds one of each event of a cycle
 
-A whole sign-off from a clean clone took 4895 s (82 minutes) on the 8 cores and about 520 CPU
-minutes: the settling runs 3146, 3045 and 4035 CPU s at tt, ss and ff (102, 85 and 133 s a cycle,
-fits 427, 372 and 492 s), the DTC bench 3431, 2673 and 3798 s with three seeds, the VCO sweeps 8.7
-to 15.8 s a point in the six corner and temperature runs, the model bench 1116, 937 and 1343 s, the
-power bench about 1770 s and the pump bench about eight minutes a corner. The sign-off before the
-model and power benches joined it took 95 minutes and 585 CPU minutes. That is still against the
-240 CPU minutes that the project aims at. The DTC bench and the settling run with the transistor
-DTC are most of it: the DTC's starved cells snap within a few picoseconds after a quiet ramp, and
-the kit needs steps of 1 to 4 ps through every edge, in the bench and in every reference cycle of
-the settling run. The ten cycles on transistors alone and the divider bench stay make targets, and
-the rows they feed stand in the pending list with the figures of their last runs. The logic bench's
-cases run outside the core tokens (about 40 CPU seconds in all), because in an earlier sign-off
-they queued behind the settling runs and the DTC seeds and passed the bench's 30 minutes.
+A whole sign-off from a clean clone (commit f25827a) took 5215 s (87 minutes) on the 8 cores:
+setup and tests 108 s, the benches 4582 s and the faults' reruns 523 s. By each bench's own
+``bench_cpu_s`` (CPU of the process and its reaped children), the settling runs took 3009, 2861
+and 3713 s at tt, ss and ff (the settling decks 2539, 2455 and 3173 s for 22, 26 and 21 cycles),
+the DTC bench 3717, 3041 and 4073 s with three seeds, the six VCO sweeps 587 to 1026 s (4604 s in
+all), the model bench 1533, 1236 and 2033 s, the power bench 1276 s, the pump bench 508 to 590 s a
+corner and the logic bench 27 s, about 546 CPU minutes before the faults' reruns. The sign-off
+before the settling run's first check was foretold took 4895 s and about 520 CPU minutes, with 25
+to 30 settling cycles a corner in place of 21 to 26, but with fewer band points in the model bench
+and the CPU read from ngspice's own count. Both are far from the 240 CPU minutes that the project
+aims at. The DTC bench and the settling run with the transistor DTC are most of it: the DTC's
+starved cells snap within a few picoseconds after a quiet ramp, and the kit needs steps of 1 to 4 ps
+through every edge, in the bench and in every reference cycle of the settling run. The ten cycles on
+transistors alone (about 137 CPU minutes at tt and 109 at ss with KLU) would not fit beside them in
+100 minutes, so they stay a make target with the divider bench, and the rows they feed stand in the
+pending list. The logic bench's cases run outside the core tokens (about 30 CPU seconds in all),
+because in an earlier sign-off they queued behind the settling runs and the DTC seeds and passed the
+bench's 30 minutes.
 
 The kit's device charges are about 1e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so the
 truncation check never shortens the step at an edge and Newton then fails past it. With ``chgtol``

@@ -146,11 +146,11 @@ trim off both rails. A write to N or F while enabled restarts the sequence at th
      - 5 x 75 cycles (14.4 µs)
      - each bit settles for 8 cycles, then divider edges are counted over 64 cycles at modulus N
    * - release
-     - 236 cycles (9.1 µs)
+     - 158 cycles (6.1 µs)
      - preset released, dividers and PFD held in reset for 2 cycles, both calibration loops held
    * - coarse calibration
-     - 128 cycles
-     - LMS at two DAC steps a cycle, then half a step
+     - 96 cycles
+     - LMS at a coarse step for 80 cycles, then a finer one
    * - offset search
      - 120 cycles
      - binary search of the pump trim with LMS held
@@ -158,11 +158,11 @@ trim off both rails. A write to N or F while enabled restarts the sequence at th
      - 96 cycles
      - half a step, then the MU step
    * - second calibration
-     - 52 + 128 cycles
+     - 39 + 128 cycles
      - near-integer words only, at N + F - 1/8
    * - restore
-     - 208 cycles (8 µs)
-     - near-integer words only: F restored, offset tracking from 7 µs
+     - 130 cycles (5 µs)
+     - near-integer words only: F restored, offset tracking from 4 µs
    * - run
      - from 64 clean cycles
      - lock count, offset tracking, LMS tracking unless the word is near-integer
@@ -236,10 +236,10 @@ again.
      - pump trim when offset_on is clear
    * - 0xC
      - STATUS
-     - 0 to 11, 15:12
+     - 0 to 11, 15:12, 16
      - 0
      - lock, cal_done, cal_fail, trim_rail, near_integer, n_clamped, f_clamped, band_clamped,
-       sel_clamped, field_clamped, bias_slow, lock_lost, sequencer state
+       sel_clamped, field_clamped, bias_slow, lock_lost, sequencer state, out_of_range
    * - 0xD
      - LIVE
      - 4:0, 12:8, 23:16
@@ -247,15 +247,23 @@ again.
      - band, trim and DTC gain in use
 
 A field written out of range takes the nearest legal value and raises its status bit until the next
-in-range write. N stops at 30 because N + 1 must fit the 5-bit modulus.
+in-range write. N stops at 30 because N + 1 must fit the 5-bit modulus. A word whose N + F asks for
+a VCO outside 450 to 800 MHz (for example N = 30, F = 2^20 - 4096, 805.9 MHz) raises
+``out_of_range``, and the sequencer then starts nothing until a word inside the range is written.
 
 The pump code is 5 (60 µA) at all three channels. The 737.28 MHz band tunes at about 790 MHz/V
 (the settling run's fit at tt), so Icp·R1·Kv/(2πN) puts the open-loop crossover near 0.67 MHz. A
 ring's gain grows with its frequency, so Kv/N and with it the bandwidth stay close over the
 channels, and one code serves all three.
 
-In the logic bench (RTL closed around the SV model with its tt parameters), lock came 40.25 µs after
-enable at 491.52, 614.4 and 737.28 MHz, and 55.17 µs after enable at N = 28, F = 4096.
+The schedule is counted from a cold supply ramp. The loop's slow tail after release, or after F is
+restored, shrinks about fivefold a microsecond, so the mean phase error is near 1 ps 6 µs after
+release and within a few picoseconds 4 µs after the restore. In the model bench (SV model fitted on
+transistors at the corner, with the RTL) lock comes 47.44 µs after enable at near-integer words and
+36.02 µs at the channels at tt, and 47.75 and 36.33 µs at ss, with the bias settle taken from a cold
+ramp (1.28 µs at tt, 1.60 µs at ss, set by ``ok``). Each restart of the 64-cycle lock count costs
+about 2.5 µs. The logic case with two ``wide`` cycles late in the count locked after 52.14 µs on
+the model fitted at tt with a 1 µs bias settle, so two restarts still fit in the 60 µs row.
 
 Loop model
 ----------
@@ -285,17 +293,25 @@ communications* (section 3.2.2 and appendix A), and the spur positions are check
 f_spur = fref·2^M/(Y·Ph·R) of *Characterisation of the jitter and spectral spreading of the DDPS
 circuit* (sections 4.1 and 4.2).
 
-In the whole sign-off from a clean clone, the model bench gives at tt 1.060 to 1.146 MHz of
-closed-loop bandwidth and 57.2° of margin over every band that band search can select, a worst spur
-of -43.4 dBc over the sweep, and lock 53.9 µs after enable at near-integer words (ss 0.649 to
-0.721 MHz, 58.9°, -42.7 dBc; ff 1.264 to 1.343 MHz, 55.6°, -44.1 dBc; 53.9 µs at both). The jitter
-estimate is 8.0 ps at tt, over the 5 ps row. Most of it comes from the ring's bias chain and band
-switches, whose noise reaches all four stages at once. The budget adds it into the ring's nodes as
-independent noise, which understates it: taken through the measured Kv, the ring's part is 16 to
-20 ps. The oscillator's bias must be rebuilt (see the jitter failure notes).
+In the whole sign-off from a clean clone, the model bench takes the bandwidth and margin over every
+band that the count threshold of band search can select at each channel (bands 4, 5, 12, 13, 20 and
+21 at tt), each at the gain measured 10 mV either side of its own lock voltage. It gives at tt 1.113
+to 1.176 MHz of closed-loop bandwidth and 57.1° of margin, a worst spur of -43.4 dBc over the sweep,
+and lock 47.4 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -42.6 dBc,
+47.8 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.1 dBc, 47.2 µs). The jitter estimate is 8.3 ps at tt, over
+the 5 ps row. Most of it comes from the ring's bias chain and band switches, whose noise reaches all
+four stages at once. The budget adds it into the ring's nodes as independent noise, which
+understates it: taken through the measured Kv, the ring's part is 16 to 20 ps. The oscillator's bias
+must be rebuilt (see the jitter failure notes). The same bench runs the logic bench's 17 cases on the
+model it fitted: none fails at tt, two at ss and three at ff (listed in the pending list).
 
 The settling run fills the same model from its own fits and runs its response to the same 300 ps
-phase step. The two agree within 3.0 % of the peak error at tt and 5.5 % at ss.
+phase step. The two agree within 3.0 % of the peak error at tt, 5.5 % at ss and 1.8 % at ff. The run
+less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's range
+error (-0.085, -0.173 and -0.391 % at tt, ss and ff, against ±0.5 %) and the loop's static offset at
+the middle pump trim (+6.56, +13.63 and +2.42 ps against ±2 ps, which the offset loop can't yet trim
+out at tt and ss). With the DTC gain three codes off its trim at tt, the range error reads +1.785 %
+while the lock rows still pass, so the range row is what shows a mistrimmed DTC.
 
 Results
 -------

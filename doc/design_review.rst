@@ -183,9 +183,10 @@ sound.
        trim range for 8.4 to 8.8 µs and the trim runs to a rail. With the 300 ps preset error
        ``lead`` holds one sign for 10 to 14 cycles and then the other for 40 to 89.
      - medium
-     - Both loops wait 9 µs after release. The offset search then runs with LMS held, then LMS,
-       then slow offset tracking with 16-cycle majority windows. The offset loop waits 7 µs after F
-       is restored.
+     - Both loops wait after release (9 µs at first, 6 µs since the cold-start schedule, with the
+       offset search starting 9.8 µs after release). The offset search then runs with LMS held, then
+       LMS, then slow offset tracking with 16-cycle majority windows. The offset loop waits 4 µs
+       after F is restored (7 µs at first).
      - Model start-up at R and C +20 %, 491.52 MHz, 2.25 % initial error, F = 349525, comparing the
        trim and gain at lock with their static optimum; logic bench checks of the holds.
      - logic bench: the holds are checked in every case and pass; LMS now runs coarse before the
@@ -394,3 +395,129 @@ three seeds in CI.
      - Sweep the three seeds and report the worst.
      - Model spur row.
      - not run
+
+Review of the corners
+---------------------
+
+The logic, the model and the corner runs were read from the netlists, the decks, the model and the
+failure notes, with short runs on copies: per-device ``.noise`` of the VCO's bias network at tt,
+operating points of the DTC's bias and gain DAC over eight mismatch seeds, the linear loop and the
+SV model closed around the RTL, and the two theses' figures against the model's own functions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 31
+     - Every source of the VCO's bias chain reaches all four stages at once, but the budget adds it
+       into the ring's nodes as independent noise. Referred to vctrl through the gain measured by a
+       voltage step (816 MHz/V at tt, band 21) it gives -91.2 dBc/Hz at 1 MHz and 17.8 ps through
+       the loop, against the model's 8.04 ps.
+     - high
+     - Take every source outside a stage coherently through its measured sensitivity, and split
+       each leg into a fixed part on a filtered, buffered line and a tuning part with its own diodes.
+     - Model jitter row at every corner from the coherent sum; a budget test where one source feeds
+       every stage.
+     - open: the budget still sums the bias noise as independent (8.33 ps at tt and 8.67 ps at ss in
+       the model bench), and the VCO bias is not rebuilt
+   * - 32
+     - The bias block's 4-fin mirrors move ``ibn_dtc`` from -49 % to +57 % over eight seeds, and
+       seed 4 trims at gain 253 of 255 at ss. Icp and the VCO bias come from the same mirrors.
+     - high
+     - Output mirrors of at least 64 fins, for about 8 % σ.
+     - Pump bench Icp over its draws; DTC trim codes over seeds.
+     - open
+   * - 33
+     - At ss the DTC trims at 245 to 253 of 255 with 15 % of its current left, and one code moves
+       the current by 1.66 % against a 0.5 % gain budget.
+     - high
+     - A gain DAC that adds current, with headroom at both ends and a step of 0.5 % or less.
+     - Own row on the trim's distance from the rails, from the ``dtc`` bench.
+     - open
+   * - 34
+     - Boundary steps reach 6.20 and 7.01 ps at tt and ff because the fine full scale does not
+       track the cell.
+     - high
+     - A fine-gain trim set on each die by a second sign-LMS on the fine code's sign.
+     - ``dtc_step`` over seeds at every corner.
+     - open
+   * - 35
+     - The lock rows read the loop's slow tail. A linear loop with an ideal DTC stops where the
+       settling runs stopped, and with a 4 % DTC range error it still passes.
+     - high
+     - The settling run subtracts the loop model's response with an ideal DTC and fits what is left
+       against each cycle's code. The range error and the static offset are rows of the design
+       (``loop_dtc_range`` within ±0.5 %, ``loop_offset`` within ±2 ps), and the first check comes
+       at the cycle where the model foretells that the lock rows hold.
+     - ``loop`` bench at every corner; ``make loop-gain-off`` (the settling deck at tt with the gain
+       three codes off its trim, a test patch on a copy of the tree) must fail the range row.
+     - ``loop`` in the whole sign-off from a clean clone: -0.085, -0.173 and -0.391 % and +6.56,
+       +13.63 and +2.42 ps at tt, ss and ff, after 22, 26 and 21 cycles. ``make loop-gain-off`` at
+       tt: +1.785 %, the row fails while the lock rows pass (52.5 ps, drift 9.2 ps). The offset row
+       misses at every corner (see the static-offset failure note)
+   * - 36
+     - The bandwidth rows took one slope per band from vpre to 0.45 V and missed the bands that
+       the count threshold of band search can select below or above the target.
+     - high
+     - The gain at the lock voltage ±10 mV for every band that the count threshold can select, at
+       every corner.
+     - Model ``bw_min``, ``bw_max`` and ``phase_margin``.
+     - ``model`` bench in the whole sign-off: 1.113 to 1.176 MHz and 57.1° at tt over bands 4, 5,
+       12, 13, 20 and 21; 0.761 to 0.829 MHz and 58.4° at ss over bands 4, 12, 13 and 22; 1.247 to
+       1.306 MHz and 55.6° at ff
+   * - 37
+     - At near-integer words the gain is frozen after calibration, while the starved cells follow
+       the PTAT bias at about 0.38 %/K, so about 4 K of warming after lock fails the spur row.
+     - high
+     - The gain keeps tracking after F is restored.
+     - Model case with a 0.4 %/K drift over 10 K after lock.
+     - open
+   * - 38
+     - The spur figure is optimistic: tap errors enter the model summed twice, lines below 10 kHz
+       are dropped, near-integer words run at N = 28 alone, and one seed with a linear fine stage
+       stands for the mismatch run.
+     - high
+     - One tap-error convention with a known-answer test, every word's fundamental resolved, more
+       words, and the worst of three seeds with the measured fine codes and DAC steps.
+     - ``spur`` row; model test with a known tap-error vector.
+     - open
+   * - 39
+     - The 53.9 µs lock time assumed a bias settled in 0.03 µs. A cold ramp adds about 1 µs, and
+       two restarts of the lock count would pass the 60 µs row.
+     - medium
+     - Bias settle from the cold ramp, a case with ``wide`` during the lock count, and a shorter
+       schedule with at least 10 µs of margin.
+     - ``lock_time`` row and a logic case.
+     - ``model`` bench in the whole sign-off: 47.44, 47.75 and 47.21 µs at tt, ss and ff with the
+       cold-ramp bias (1.28 µs at tt, 1.60 µs at ss); logic case ``wide_restart`` on the model
+       fitted at tt: 52.14 µs
+   * - 40
+     - The logic's cases run on a hand-typed model whose DTC cell is a straight line, where
+       491.52 MHz trims to gain 247 against 200 on the model fitted at tt.
+     - medium
+     - The same cases also run on the model fitted at each corner.
+     - ``model_logic`` row of the ``model`` bench.
+     - whole sign-off, 17 cases: 0 failed checks at tt, 2 at ss and 3 at ff (listed in the pending
+       list)
+   * - 41
+     - N = 30, F = 2^20 - 4096 asks for 805.9 MHz and the register block takes it.
+     - medium
+     - A status bit, and no lock attempt outside 450 to 800 MHz.
+     - Logic case.
+     - logic bench case ``out_of_range`` at both edges of the range passes
+   * - 42
+     - The ten-cycle rows run outside CI at about 790 CPU s a reference cycle.
+     - high
+     - KLU and cheaper settling runs; if the whole CI still passes 100 minutes, the rows stay a
+       make target with their measured cost.
+     - CI log with each bench's CPU and wall time.
+     - with KLU the ten cycles would cost about 137 CPU minutes at tt and 109 at ss (one- and
+       two-cycle runs, 0 count and sign errors); they stay ``make cycles``, and ff's whole-loop deck
+       still finds no operating point
+

@@ -32,9 +32,11 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 25 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
-| lock at every corner | ≤ 100 ps | 44.3, 35.9, 59.7 ps (25, 30 and 25 cycles) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| lock_drift | ≤ 20 ps | 1.8, 5.7, 4.7 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 44.3 ps (initial error 288.0 ps, 22 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
+| lock at every corner | ≤ 100 ps | 44.3, 33.9, 59.7 ps (22, 26 and 21 cycles, the first check foretold by the ideal-DTC loop model) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| lock_drift | ≤ 20 ps | 14.4, 17.3, 14.5 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | -0.085, -0.173, -0.391 % (fit rms 1.59, 1.75, 1.50 ps); +1.785 % with the gain three codes off its trim at tt, which fails the row as it must | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
+| loop_offset: static offset at the middle pump trim, from the same fit (own row) | ±2 ps | +6.56, +13.63, +2.42 ps (missed; more than the offset loop trims out at tt and ss) | tt, ss, ff | as above | transistors and model |
 | vco_fmin | ≤ 450 MHz | 366.7 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off from a clean clone | transistors |
 | vco_fmax | ≥ 800 MHz | 1015 / 962.3, 984.1 / 897.3, 1003 / 986.8 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 76.9, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
@@ -44,7 +46,7 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | dtc_monotonic, smallest step | ≥ 0 | 2.75, 1.67, 3.21 ps | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | dtc_range_min, range at the fastest gain code (own row) | ≤ 1.2 ns | 0.791, 0.749, 0.957 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | DTC gain code at the 2.4 ns trim | 0 to 255 | 213 to 218, 245 to 247, 186 to 198 | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
-| cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles, as two runs of five from lock | tt | the loop decks of `make cycles`, each half run on its own; the whole target has not run end to end | transistors |
+| cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles as two runs of five from lock (tt, without KLU); 0 and 0 in the cost runs with KLU over two cycles at tt and one at ss | tt, ss | `make cycles`, outside CI (about 137 CPU minutes at tt and 109 at ss for ten cycles); ff has no operating point in its whole-loop deck | transistors |
 | PFD reset pulse | 60 to 120 ps | 86.0, 110.4, 69.8 ps | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
 | arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
 | charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.59, 2.14, 0.82 % at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
@@ -53,14 +55,15 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 15 cases, 0 outputs unknown after reset | tt | `logic` bench by `signoff sim` (RTL closed around the SV model with its tt figures; reset test in Icarus) | model and RTL |
-| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.04, 8.42, 7.30 ps (missed; the ring's bias chain and band switches set it, and the budget understates their noise, which through the measured Kv gives 16 to 20 ps for the ring at tt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
-| spur, worst over the fraction sweep | ≤ -35 dBc | -43.38, -42.74, -44.06 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
-| bandwidth, every selectable band | 0.6 to 1.6 MHz | 1.060 to 1.146, 0.649 to 0.721, 1.264 to 1.343 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
-| phase margin, every selectable band | ≥ 45° | 57.2, 58.9, 55.6° | tt, ss, ff | as above | model |
-| lock time from enable | ≤ 60 µs | 53.9, 53.9, 53.9 µs (near-integer words; 39.0 µs at the channels) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 17 cases, 0 outputs unknown after reset | tt | `logic` bench, whole sign-off from a clean clone (RTL closed around the SV model with its typed tt figures; reset test in Icarus) | model and RTL |
+| model_logic: the same 17 cases on the model fitted at the corner (own row) | 0 failed checks | 0, 2, 3 (missed at ss and ff, listed in `signoff/pending`) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
+| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.33, 8.67, 7.34 ps (missed; the ring's bias chain and band switches set it, and the budget understates their noise, which through the measured Kv gives 16 to 20 ps for the ring at tt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
+| spur, worst over the fraction sweep | ≤ -35 dBc | -43.38, -42.61, -44.07 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
+| bandwidth, every band that band search can select, at its own lock voltage ±10 mV | 0.6 to 1.6 MHz | 1.113 to 1.176, 0.761 to 0.829, 1.247 to 1.306 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
+| phase margin, every band that band search can select | ≥ 45° | 57.1, 58.4, 55.6° | tt, ss, ff | as above | model |
+| lock time from enable, bias from a cold supply ramp | ≤ 60 µs | 47.44, 47.75, 47.21 µs (near-integer words; 36.0 to 36.3 µs at the channels) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
 | model agreement on the phase step | ≤ 20 % | 3.0, 5.5, 1.8 % | tt, ss, ff | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
-| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.48, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
+| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.67 mW (VCO 11.93, DTC 1.46, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in
@@ -79,7 +82,7 @@ NumPy, and GNU make.
 ## Use
 
 ```
-make setup      # installs what the project uses, checks the EDA tools
+make setup      # installs pytest and NumPy into build/venv, checks the EDA tools
 make loop       # the main job: the settling run at the typical corner
 make test       # the tests: logic, model, measurement code, bench runner
 ```
@@ -88,7 +91,10 @@ make test       # the tests: logic, model, measurement code, bench runner
 the logic bench, `make model` the loop model bench (block figures, the SV model and the noise budget),
 `make power` the power bench, `make signoff` the whole sign-off, and `make pending` prints the open
 items. The ten reference cycles on transistors alone are too long for CI and have their own
-configuration, `bench/cycles.toml` (`make cycles`).
+configuration, `bench/cycles.toml` (`make cycles`; `COOT_CYCLES=2` runs a shorter cost run).
+`make loop-gain-off` runs the settling deck at tt with the DTC gain three codes off its trim, on a
+patched copy of the tree, which the `loop_dtc_range` row must fail. The Makefile and `.ci/run` put
+`build/venv/bin` first on the PATH, because a distribution's own Python refuses pip.
 `make budget` prints the noise budget of the last `make model` run, and `make dtc-seeds` reads twenty
 DTC mismatch seeds at one corner. `make wire2x` reruns the benches with doubled wire loads and
 `make crossings` runs the block benches at the crossings of the ranges.
