@@ -21,6 +21,7 @@ A ring has no stable DC point in any case, so the solver can only find its metas
 
 ## Fix
 
-Not yet in the bench. Every deck of the bench (VCO fits, DTC trim and the loop) should start from
-zero with the supplies ramped, as the divider bench does, and the fits at tt and ss should then be
-run again to show that the lock point does not move.
+The fits now run at ff with node shunts and a fallback without KLU (see the note on the ten-cycle
+fits at ff). The whole-loop deck still finds no operating point there, and a ramped start by hand
+stopped on the time step after the placement, so the ramped start of every deck, as the divider
+bench has it, is still open.
