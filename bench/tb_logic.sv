@@ -110,6 +110,15 @@ module tb_logic;
     return TRIM_ZERO + (down * PFD_RESET / (PFD_RESET + offset) - up) / TRIM_STEP;
   endfunction
 
+  // the arbiter offset whose balance lies at a given trim, the inverse of ideal_trim
+  function automatic real offset_at_trim(input int icp_code, input real at_trim);
+    real icp_a, up, down;
+    icp_a = (icp_code + 1) * ICP_STEP;
+    up    = icp_a * (1.0 + 0.5 * CP_MISMATCH);
+    down  = icp_a * (1.0 - 0.5 * CP_MISMATCH);
+    return down * PFD_RESET / (up + (at_trim - TRIM_ZERO) * TRIM_STEP) - PFD_RESET;
+  endfunction
+
   function automatic real band_vctrl(input int b, input int n, input int f);
     return VCTRL_REF + (vco_target(n, f) - BAND_F0[b]) / BAND_KV[b];
   endfunction
@@ -158,15 +167,29 @@ module tb_logic;
   endtask
 
   // lock must stay high for a span, counted in reference cycles
+  // The DAC code and the trim are summed over the span, since both dither in lock.
+  int  held_gain_low, held_gain_high;
+  real held_gain_mean, held_trim_mean;
+
   task automatic check_held(input string item, input int span, output int highs);
-    int drops;
+    int drops, gain_sum, trim_sum;
     drops = 0;
     highs = 0;
+    gain_sum = 0;
+    trim_sum = 0;
+    held_gain_low = 255;
+    held_gain_high = 0;
     repeat (span) begin
       @(posedge ref_clock);
       if (!lock) drops++;
       if (lead) highs++;
+      gain_sum += gain;
+      trim_sum += trim;
+      if (gain < held_gain_low) held_gain_low = gain;
+      if (gain > held_gain_high) held_gain_high = gain;
     end
+    held_gain_mean = gain_sum / real'(span);
+    held_trim_mean = trim_sum / real'(span);
     check(item, drops == 0, $sformatf("lock low in %0d of %0d cycles", drops, span));
   endtask
 
@@ -234,11 +257,6 @@ module tb_logic;
     check({label, "_band"}, vctrl >= VCTRL_MIN && vctrl <= VCTRL_MAX,
           $sformatf("band %0d needs %.3f V for %.2f MHz", band, vctrl, vco_target(n, f) / 1e6));
 
-    // one DAC step is 0.5 % of the cell at 737.28 MHz
-    want_gain = ideal_gain(n, f);
-    check({label, "_gain"}, magnitude(gain - want_gain) <= 1.0,
-          $sformatf("gain %0d, ideal %.1f", gain, want_gain));
-
     read(LIVE, live);
     check({label, "_live"}, live == {8'd0, gain, 3'd0, trim, 3'd0, band},
           $sformatf("LIVE reads %h against band %0d, trim %0d, gain %0d", live, band, trim, gain));
@@ -247,12 +265,33 @@ module tb_logic;
     check({label, "_buffer"}, buf_en === 1'b1, $sformatf("buf_en %b", buf_en));
     check_held({label, "_held"}, 512, highs);
 
+    // The gain is judged on its mean in lock, within one DAC step. LMS keeps tracking at fractional
+    // words, 1/16 step a cycle, and the sign of code - 256 holds for at most 8 cycles at words 1/16 or
+    // more from an integer, so the integrator stays within about a step of its balance and the DAC,
+    // its integer part, reads at most three adjacent codes.
+    want_gain = ideal_gain(n, f);
+    check({label, "_gain"}, magnitude(held_gain_mean - want_gain) <= 1.0,
+          $sformatf("gain %.2f mean over 512 cycles in lock, ideal %.2f", held_gain_mean, want_gain));
+    check({label, "_gain_spread"}, held_gain_high - held_gain_low <= 2,
+          $sformatf("gain %0d to %0d over 512 cycles in lock", held_gain_low, held_gain_high));
+
     // the offset loop is judged once its tracking has settled
     want_trim = ideal_trim(icp, offset);
     check({label, "_trim"}, magnitude(trim - want_trim) <= 3.0,
           $sformatf("trim %0d after 512 cycles in lock, balance %.1f", trim, want_trim));
-    check({label, "_lead_duty"}, highs >= 179 && highs <= 333,
-          $sformatf("lead high in %0d of the 512 cycles in lock", highs));
+
+    // Where the code moves less than one step over the span (an integer word), nothing but the trim
+    // moves lead, so tracking settles into a cycle over the codes next to the balance, 16 cycles on
+    // each. Lead is then high for about a quarter or three quarters of the time, as the balance lies
+    // below or above the middle code, and the trim's mean is the measure of the loop.
+    if ((f < WORD - f ? f : WORD - f) * 512.0 * 512.0 < WORD) begin
+      check({label, "_lead_duty"}, highs >= 128 && highs <= 384,
+            $sformatf("lead high in %0d of the 512 cycles in lock at a constant code", highs));
+      check({label, "_trim_mean"}, magnitude(held_trim_mean - want_trim) <= 0.5,
+            $sformatf("trim %.2f mean over 512 cycles in lock, balance %.2f", held_trim_mean, want_trim));
+    end else
+      check({label, "_lead_duty"}, highs >= 179 && highs <= 333,
+            $sformatf("lead high in %0d of the 512 cycles in lock", highs));
   endtask
 
   // cases
@@ -458,13 +497,20 @@ module tb_logic;
 
   // a planted arbiter offset that the offset loop must take out
   // An arbiter offset that no trim code can balance: the offset loop ends on a rail, which must
-  // raise cal_fail and hold lock low, with the sequencer still running the loop.
-  task automatic trim_beyond_case(input real offset);
+  // raise cal_fail and hold lock low, with the sequencer still running the loop. The offset is
+  // planted where the balance needs trim 39, 8 codes past the top rail, from the corner's own pump
+  // figures. A fixed offset is not enough, because the step of one trim code moves with the corner
+  // and the trim wanders about 3 codes around its balance in lock.
+  task automatic trim_beyond_case(input real past_rail);
     logic [31:0] status;
     int          lock_cycles;
+    real         offset;
 
     restart_logic();
+    offset = offset_at_trim(icp, 31.0 + past_rail);
     model.arbiter_offset = offset;
+    check("planted", ideal_trim(icp, offset) >= 31.0 + past_rail - 0.01,
+          $sformatf("arbiter offset %.2f ps needs trim %.1f", offset * 1e12, ideal_trim(icp, offset)));
     setup_channel(23, 661409, 3, 178);
     write(CTRL, RUN);
     wait (dut.state == RUN_STATE);
@@ -634,7 +680,7 @@ module tb_logic;
     else if (name == "wide_restart")   wide_restart_case(28, 4096, 142, 0.8e-9);
     else if (name == "out_of_range")   out_of_range_case();
     else if (name == "arbiter_offset") arbiter_offset_case(3e-12);
-    else if (name == "trim_beyond")    trim_beyond_case(-15e-12);
+    else if (name == "trim_beyond")    trim_beyond_case(8.0);
     else if (name == "reset")          reset_case();
     else if (name == "bad_words")      bad_words_case();
     else $fatal(1, "tb_logic: unknown case %s", name);

@@ -3,8 +3,8 @@
 // cycle, in a 16-bit integrator whose 8 MSBs drive the bias DAC. The arbiter's decision at reference
 // edge j+1 comes from the delay that code_j set, so code_j is taken on the falling reference edge,
 // away from the divider edges in lock, and carried through the same two synchroniser stages as the
-// decision. For near-integer words the sequencer stores the integrator after one calibration and
-// averages it with the second.
+// decision. For near-integer words the sequencer stores the integrator's mean over the last cycles of
+// one calibration and averages it with the same mean of the second.
 module coot_lms (
   input  logic       clk,
   input  logic       rst_n,
@@ -16,6 +16,7 @@ module coot_lms (
   input  logic [3:0] step,
   input  logic       store,
   input  logic       average,
+  input  logic       collect,
   output logic [7:0] gain,
   output logic       lead_sync,
   output logic       at_rail
@@ -60,11 +61,25 @@ module coot_lms (
   assign increment = 17'd1 << step;
   assign sum       = upward ? {1'b0, integrator} + increment : {1'b0, integrator} - increment;
 
-  // rounded mean, and its nearest DAC code
-  logic [8:0] mean_code;
+  // integrator mean over the 32 collected cycles
+  logic [20:0] window;
+  logic [15:0] window_mean;
 
-  assign total     = ({2'b0, integrator} + {2'b0, stored} + 18'd256) >> 1;
-  assign mean_code = total[16:8];
+  assign window_mean = window[20:5];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                        window <= '0;
+    else if (load || store || average) window <= '0;
+    else if (collect)                  window <= window + {5'd0, integrator};
+  end
+
+  // mean of the two calibrations, truncated to its DAC code
+  // The DAC reads the integrator's integer part, so a calibrated integrator sits half a step above
+  // the code it balances on average. Truncating the mean, not rounding it, gives the nearest code.
+  logic [7:0] mean_code;
+
+  assign total     = ({2'b0, window_mean} + {2'b0, stored}) >> 1;
+  assign mean_code = total[15:8];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,9 +88,9 @@ module coot_lms (
     end else if (load) begin
       integrator <= {preset, 8'h00};
     end else if (store) begin
-      stored <= integrator;
+      stored <= window_mean;
     end else if (average) begin
-      integrator <= mean_code[8] ? 16'hFF00 : {mean_code[7:0], 8'h00};
+      integrator <= {mean_code, 8'h00};
     end else if (run && !still) begin
       if (sum[16]) integrator <= upward ? 16'hFFFF : 16'h0000;
       else         integrator <= sum[15:0];

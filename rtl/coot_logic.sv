@@ -37,7 +37,7 @@ module coot_logic (
   logic        near_integer, bias_slow, lock_lost;
   logic        band_start, band_hold, band_done;
   logic        offset_search, offset_track, offset_done, trim_rail;
-  logic        lms_load, lms_run, lms_store, lms_average, gain_rail, lead_sync;
+  logic        lms_load, lms_run, lms_store, lms_average, lms_collect, gain_rail, lead_sync;
   logic        lock_run, locked, lost;
   logic        accum_rstb;
 
@@ -55,7 +55,7 @@ module coot_logic (
     .band_done, .offset_done, .gain_rail, .trim_rail, .locked, .lost, .mu,
     .en, .preset, .rstb, .buf_en, .lock, .cal_done, .cal_fail, .near_integer, .bias_slow, .lock_lost,
     .state, .accum_word, .band_start, .band_hold, .offset_search, .offset_track, .lms_load, .lms_run,
-    .lms_step, .lms_store, .lms_average, .lock_run
+    .lms_step, .lms_store, .lms_average, .lms_collect, .lock_run
   );
 
   coot_band band_search (
@@ -70,7 +70,8 @@ module coot_logic (
 
   coot_lms lms (
     .clk(\ref ), .rst_n, .lead, .code, .load(lms_load), .preset(gain_preset), .run(lms_run),
-    .step(lms_step), .store(lms_store), .average(lms_average), .gain, .lead_sync, .at_rail(gain_rail)
+    .step(lms_step), .store(lms_store), .average(lms_average), .collect(lms_collect), .gain, .lead_sync,
+    .at_rail(gain_rail)
   );
 
   coot_offset offset (

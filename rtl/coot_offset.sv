@@ -2,8 +2,9 @@
 // Offset loop: trims the charge pump's UP current until lead is high half the time, so the arbiter
 // decides at the loop's balance point. More UP current moves the balance point towards a later
 // delayed reference, so lead high in more than half of the cycles calls for a higher trim. The search
-// sets the five bits from the top, each after 8 cycles to settle and 16 to count. Tracking then moves
-// the trim by one code after each 16-cycle window with a clear majority.
+// sets the five bits from the top, each after 8 cycles to settle and 16 to count, and stops early
+// at a window with exactly half its leads high. Tracking then moves the trim by one code after each
+// 16-cycle window with a clear majority.
 module coot_offset (
   input  logic       clk,
   input  logic       rst_n,
@@ -66,8 +67,11 @@ module coot_offset (
         if (timer == 5'(WINDOW - 1)) begin
           counting <= 1'b0;
           timer    <= '0;
-          if (highs_next <= 5'(WINDOW / 2)) trim[bit_index] <= 1'b0;
-          if (bit_index == 3'd0) begin
+          // A tie puts the balance at the trial code, so the search ends there. Clearing the bit
+          // on a tie pulled every tied window one way, and a lead that follows the code pattern
+          // (a DTC gain still off) ties every window and drove the trim to 0.
+          if (highs_next < 5'(WINDOW / 2)) trim[bit_index] <= 1'b0;
+          if (bit_index == 3'd0 || highs_next == 5'(WINDOW / 2)) begin
             busy <= 1'b0;
             done <= 1'b1;
           end else begin

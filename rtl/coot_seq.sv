@@ -3,11 +3,11 @@
 // gain calibration, offset search, fine calibration and lock count. The offset search waits for the
 // coarse calibration because an uncalibrated DTC spreads the PFD error over tens of picoseconds, and
 // 16 lead decisions can't place its median to a trim step. Near-integer words (min(F, 1 - F) < 1/16)
-// are calibrated at N + F + 1/8 from release on and then at N + F - 1/8, the two integrators are
-// averaged, F is restored and LMS stays frozen. A shift of 1/8 keeps both calibration words at least
-// 1/16 from an integer, where LMS still sees both signs of code - 256. The calibration windows are
-// fixed, so the sequence always reaches the lock count, and lock needs calibration done, cal_fail low
-// and the trim off both rails.
+// are calibrated at N + F + 1/8 from release on and then at N + F - 1/8, the integrator's means
+// over the ends of the two calibrations are averaged, F is restored and LMS stays frozen. A shift of
+// 1/8 keeps both calibration words at least 1/16 from an integer, where LMS still sees both signs of
+// code - 256. The calibration windows are fixed, so the sequence always reaches the lock count, and
+// lock needs calibration done, cal_fail low and the trim off both rails.
 module coot_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -51,6 +51,7 @@ module coot_seq (
   output logic [3:0]  lms_step,
   output logic        lms_store,
   output logic        lms_average,
+  output logic        lms_collect,
   output logic        lock_run
 );
 
@@ -61,8 +62,10 @@ module coot_seq (
   // durations in reference cycles (38.46 ns)
   // The loop's slow tail after release or a word step shrinks about fivefold a microsecond, so 6 us
   // after release the mean phase error is near 1 ps, and 4 us after F is restored it is within a few
-  // ps. The lock count then starts at 5 us and ends about 7.5 us after the step. Lock from a cold
-  // start is near 47 us at near-integer words, so two restarts of the lock count still fit in 60 us.
+  // ps. The lock count then starts at 5 us and ends about 7.5 us after the step. The quarter-word step
+  // into the second calibration takes longer, and at ss lead stays low for about 6 us after it, so the
+  // second calibration is 6.8 us long and only its end does the work. Lock from a cold start is near
+  // 49.6 us at near-integer words, so two restarts of the lock count still fit in 60 us.
   localparam int BIAS_LIMIT     = 208;   // 8 us
   localparam int BAND_SETTLE    = 8;
   localparam int RESET_PULSE    = 2;
@@ -71,10 +74,11 @@ module coot_seq (
   localparam int COARSE_FAST    = 80;
   localparam int CAL_A_CYCLES   = 96;
   localparam int SHIFT_WAIT     = 39;    // 1.5 us
-  localparam int CAL_B_CYCLES   = 128;
+  localparam int CAL_B_CYCLES   = 176;
   localparam int RESTORE_WAIT   = 130;   // 5 us
   localparam int RESTORE_OFFSET = 104;   // 4 us
   localparam int RELOCK_LIMIT   = 1024;
+  localparam int CAL_MEAN       = 32;
 
   // bias ok synchroniser
   logic ok_meta, ok_sync;
@@ -202,18 +206,25 @@ module coot_seq (
   assign lms_load      = state == BAND && timer == 11'd0;
   assign lms_store     = state == CAL_A && timer == 11'(CAL_A_CYCLES - 1);
   assign lms_average   = state == CAL_B && timer == 11'(CAL_B_CYCLES - 1);
+  assign lms_collect   = (state == CAL_A && timer >= 11'(CAL_A_CYCLES - CAL_MEAN - 1) &&
+                          timer < 11'(CAL_A_CYCLES - 1)) ||
+                         (state == CAL_B && timer >= 11'(CAL_B_CYCLES - CAL_MEAN - 1) &&
+                          timer < 11'(CAL_B_CYCLES - 1));
   assign lms_run       = lms_on && (state == COARSE || state == CAL_A || state == CAL_B ||
                                     (state == RUN && !shifted));
 
   // gear shift: two DAC steps a cycle, so that a DAC that can't cancel reaches a rail within the
   // window, then half a step, then the register step
   // The 80 fast cycles can carry the gain 160 codes, and the trim at 491.52 MHz can lie about 120
-  // codes above the reset preset.
+  // codes above the reset preset. Near an integer the sign of code - 256 holds for up to 8 cycles, so
+  // a gear leaves the gain up to 8 of its steps off, and each gear is given the cycles to take out the
+  // last one's excursion: half a step for 16 cycles, an eighth for 32, then the register step. The
+  // second calibration runs at an eighth of a step while the loop pulls in after the word shift.
   always_comb begin
     lms_step = mu;
-    if (state == COARSE)                        lms_step = timer < 11'(COARSE_FAST) ? 4'd9 : 4'd7;
-    else if (state == CAL_A && timer < 11'd32)  lms_step = 4'd7;
-    else if (state == CAL_B && timer < 11'd32)  lms_step = 4'd7;
+    if (state == COARSE)     lms_step = timer < 11'(COARSE_FAST) ? 4'd9 : 4'd7;
+    else if (state == CAL_A) lms_step = timer < 11'd16 ? 4'd7 : timer < 11'd48 ? 4'd5 : mu;
+    else if (state == CAL_B) lms_step = timer < 11'(CAL_B_CYCLES - CAL_MEAN) ? 4'd5 : mu;
   end
 
 endmodule

@@ -282,3 +282,46 @@ def test_out_of_range_catches_a_sequencer_that_starts_anyway(tmp_path):
     checks = bench_case(tmp_path, copy, "out_of_range")
     missed = {item for item, passed, _ in checks if not passed}
     assert {"above_800", "below_450", "stopped"} <= missed
+
+
+# the offset that trim_beyond plants, from the params' own pump figures
+
+def typed_param(name):
+    match = re.search(rf"localparam real {name} = ([-0-9.e+]+);", logic.PARAMS.read_text())
+    assert match, f"{name} not in the typed params"
+    return float(match.group(1))
+
+
+def test_trim_beyond_plants_an_offset_past_the_rail(tmp_path):
+    tool("iverilog")
+    checks = bench_case(tmp_path, ROOT / "rtl", "trim_beyond")
+    details = {item: detail for item, _, detail in checks}
+    assert all(passed for _, passed, _ in checks), checks
+    planted = re.match(r"arbiter offset (-?[\d.]+) ps needs trim ([\d.]+)$", details["planted"])
+    assert planted, details["planted"]
+
+    # balance 8 codes past the top rail with the register's pump code 5
+    icp = 6 * typed_param("ICP_STEP")
+    up = icp * (1 + 0.5 * typed_param("CP_MISMATCH"))
+    down = icp * (1 - 0.5 * typed_param("CP_MISMATCH"))
+    reset = typed_param("PFD_RESET")
+    want = down * reset / (up + 23 * typed_param("TRIM_STEP")) - reset
+    assert float(planted.group(1)) == pytest.approx(want * 1e12, abs=0.01)
+    assert float(planted.group(1)) == pytest.approx(-11.22, abs=0.01)
+    assert float(planted.group(2)) == pytest.approx(39.0, abs=0.05)
+
+
+# the near-integer average, with a planted offset
+
+def test_near_integer_gain_catches_an_average_two_codes_high(tmp_path):
+    # Deliberate test bug on a copy: the averaged gain is loaded two codes high.
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    lms = copy / "coot_lms.sv"
+    text = lms.read_text()
+    assert text.count("integrator <= {mean_code, 8'h00};") == 1
+    lms.write_text(text.replace("integrator <= {mean_code, 8'h00};",
+                                "integrator <= {mean_code + 8'd2, 8'h00};"))
+    checks = bench_case(tmp_path, copy, "near_integer")
+    missed = {item for item, passed, _ in checks if not passed}
+    assert "restored_gain" in missed
