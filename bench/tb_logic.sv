@@ -424,6 +424,7 @@ module tb_logic;
     int          lost_after;
     realtime     start;
     real         taken;
+    int          highs;
 
     restart_logic();
     setup_channel(28, 374261, 3, 150);
@@ -446,8 +447,12 @@ module tb_logic;
           $sformatf("state %0d", dut.state));
     if (taken > 0.0) begin
       check_frequency("relock_frequency", 28, 374261);
-      check("relock_gain", magnitude(gain - ideal_gain(28, 374261)) <= 1.0,
-            $sformatf("gain %0d, ideal %.1f", gain, ideal_gain(28, 374261)));
+      check_held("relock_held", 512, highs);
+      check("relock_gain", magnitude(held_gain_mean - ideal_gain(28, 374261)) <= 1.0,
+            $sformatf("gain %.2f mean over 512 cycles in lock, ideal %.2f", held_gain_mean,
+                      ideal_gain(28, 374261)));
+      check("relock_gain_spread", held_gain_high - held_gain_low <= 2,
+            $sformatf("gain %0d to %0d over 512 cycles in lock", held_gain_low, held_gain_high));
     end
   endtask
 

@@ -15,6 +15,7 @@ deviation at 0.23 code. The calibration is right; the check caught one end of it
 The testbench sums the DAC code over the 512 cycles it already holds in lock. `_gain` now takes the
 mean within one code of the ideal, and a new `_gain_spread` check allows at most three adjacent codes,
 which follows from the tracking step (1/16 code a cycle) and the sign of code - 256 holding for at
-most 8 cycles at a fractional word. On the fitted tt, ss and ff params and the typed tt params, every
+most 8 cycles at a fractional word. `phase_step` reads its relocked gain the same way, after 512 cycles
+held in lock (`relock_held`). On the fitted tt, ss and ff params and the typed tt params, every
 mean at the channel words lies within 0.25 code of its ideal (ff at 491.52 MHz: 172.04 against 172.00,
 codes 171 to 173).

@@ -35,8 +35,12 @@ All 17 cases pass on the typed tt params and on the fitted tt, ss and ff params.
 152, 145 and 151 (typed), 148, 142 and 148 (tt), 194, 189 and 194 (ss), 105, 98 and 104 (ff) for
 `near_integer`, `near_integer_high` and `near_integer_low`, each within 0.9 code of its ideal. The
 wider sweep now misses by at most 0.9 code at ss, but by up to 1.4 (tt), 1.5 (ff) and 1.7 codes (typed
-params, N = 29, F = 1015808) on single words, so the near-integer calibration still has a spread of
-about one code that these windows do not remove. The sweep at N = 18, F = 20000 never locks on the
+params, N = 29, F = 1015808) on single words. Those misses follow a coarse stage that ended far off:
+at that word with the preset 20 low the coarse gain ended 10.9 codes below balance, the offset search
+then stopped at trim 7, and the first calibration ended 1.7 codes low. At two DAC steps a cycle near an
+integer the coarse LMS runs a limit cycle of about 18 codes each way (traced at tt, N = 28, F = 985088),
+and its last 16 cycles at half a step can't always take that out. A longer coarse gear costs lock time
+that the 10 us margin does not leave, so this spread stays. The sweep at N = 18, F = 20000 never locks on the
 typed params, with or without this change.
 
 The longer second calibration moves lock at near-integer words to 49.29 us (tt), 49.60 us (ss) and
