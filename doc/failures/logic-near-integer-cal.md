@@ -40,7 +40,13 @@ at that word with the preset 20 low the coarse gain ended 10.9 codes below balan
 then stopped at trim 7, and the first calibration ended 1.7 codes low. At two DAC steps a cycle near an
 integer the coarse LMS runs a limit cycle of about 18 codes each way (traced at tt, N = 28, F = 985088),
 and its last 16 cycles at half a step can't always take that out. A longer coarse gear costs lock time
-that the 10 us margin does not leave, so this spread stays. The sweep at N = 18, F = 20000 never locks on the
+that the 10 us margin does not leave, so this spread stays.
+
+A trial that loaded the integrator with its mean over the last 32 fast cycles before the half-step
+gear cut the sweep's worst miss to 0.7, 0.6, 0.9 and 0.6 code (typed, tt, ss, ff). It was not taken,
+because in that run `reset` at tt read the trim at 18 against a balance of 14.8. The trim wanders in
+lock at that channel with either logic (11 to 18, mean 15.8, in the logic as committed), and the
+`_trim` check reads one sample of it, so the check would have to be settled first. The sweep at N = 18, F = 20000 never locks on the
 typed params, with or without this change.
 
 The longer second calibration moves lock at near-integer words to 49.29 us (tt), 49.60 us (ss) and
