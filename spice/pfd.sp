@@ -102,21 +102,32 @@ XFU vdd rclk rst rsb qu qub vdd vss pfd_flop
 XFD vdd dclk rst rsb qd qdb vdd vss pfd_flop
 
 * outputs to the pump switches
-XOU1 qu ou1 vdd vss pfd_inv2
+* The pump's steering pairs dump about Icp times any skew between up and upb (or dn and dnb),
+* and qb lags q by the flop's output inverter. A pass gate on q stands in for that inverter,
+* and weak cross-coupled inverters pull each pair together at its middle node.
+NTGUN qut vdd qu vss nmos_lvt nfin=1 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1)}
+NTGUP qut vss qu vdd pmos_lvt nfin=1 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1)}
+NTGDN qdt vdd qd vss nmos_lvt nfin=1 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1)}
+NTGDP qdt vss qd vdd pmos_lvt nfin=1 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1)}
+XOU1 qut ou1 vdd vss pfd_inv2
 XOU2 ou1 up vdd vss pfd_inv8
 XOUB1 qub oub1 vdd vss pfd_inv2
 XOUB2 oub1 upb vdd vss pfd_inv8
-XOD1 qd od1 vdd vss pfd_inv2
+XOD1 qdt od1 vdd vss pfd_inv2
 XOD2 od1 dn vdd vss pfd_inv8
 XODB1 qdb odb1 vdd vss pfd_inv2
 XODB2 odb1 dnb vdd vss pfd_inv8
+XKU1 ou1 oub1 vdd vss pfd_inv
+XKU2 oub1 ou1 vdd vss pfd_inv
+XKD1 od1 odb1 vdd vss pfd_inv
+XKD2 odb1 od1 vdd vss pfd_inv
 
 * reset path and its delay
-* Most of the delay is an RC on a PMOS held in inversion. It spreads less over the corners than
-* a chain of gates, which would leave the 60 to 120 ps window at ss or ff.
+* An RC on a PMOS held in inversion adds about 5 ps to the gates' own delay. With the pass gates
+* in the outputs the pulse runs 67 to 112 ps from ff to ss, inside the 60 to 120 ps window.
 XRA up dn nboth vdd vss pfd_nand2
 XRD1 nboth rd1 vdd vss pfd_inv4
-RRD rd1 rdc {15k*rscale}
+RRD rd1 rdc {5k*rscale}
 NCRD vdd rdc vdd vdd pmos_lvt nfin=18 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(18)}
 XRD2 rdc rd2 vdd vss pfd_inv
 XRD3 rd2 rd3 vdd vss pfd_inv
@@ -169,6 +180,8 @@ Cw_qu qu vss {cwire}
 Cw_qub qub vss {cwire}
 Cw_qd qd vss {cwire}
 Cw_qdb qdb vss {cwire}
+Cw_qut qut vss {cwire}
+Cw_qdt qdt vss {cwire}
 Cw_ou1 ou1 vss {cwire}
 Cw_oub1 oub1 vss {cwire}
 Cw_od1 od1 vss {cwire}
