@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
@@ -25,6 +26,8 @@ ALIGNED = 3
 MISMATCH_SKEWS = tuple(k * 1e-12 for k in range(-4, 5))
 MISMATCH_SEED = 1
 SAMPLES = 2
+BALANCE_SKEWS = (-8e-12, -4e-12, 0.0, 4e-12, 8e-12)
+BALANCE_FIRST = 20e-9
 
 
 class MeasureError(ValueError):
@@ -99,6 +102,33 @@ def energy(time, current, supply, start, stop, name="supply"):
         if start <= time[k - 1] and time[k] <= stop:
             total += 0.5 * (current[k] + current[k - 1]) * supply * (time[k] - time[k - 1])
     return total
+
+
+def balance_skew(skews, charges, name="balance"):
+    """Skew (div minus refd) at which a cycle's pump charge crosses zero, by linear interpolation.
+
+    The charge must grow with the skew, since a later div lengthens UP. Where every charge has one
+    sign, the nearest pair is extended, and the answer lies outside the skews run.
+    """
+    skews, charges = list(skews), list(charges)
+    if len(skews) != len(charges) or len(skews) < 2:
+        raise MeasureError(f"{name}: {len(skews)} skews for {len(charges)} charges, two or more of each needed")
+    for value in skews + charges:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}: value {value}")
+    if any(b <= a for a, b in zip(skews, skews[1:])):
+        raise MeasureError(f"{name}: skews must rise")
+    if charges[-1] <= charges[0]:
+        raise MeasureError(f"{name}: the charge does not grow with the skew")
+    crossings_found = [k for k in range(len(skews) - 1) if charges[k] <= 0 < charges[k + 1]]
+    if crossings_found:
+        k = min(crossings_found, key=lambda k: abs(skews[k] + skews[k + 1]))
+    else:
+        k = 0 if charges[0] > 0 else len(skews) - 2
+    slope = (charges[k + 1] - charges[k]) / (skews[k + 1] - skews[k])
+    if slope <= 0:
+        raise MeasureError(f"{name}: the charge falls between {skews[k]:.3g} and {skews[k + 1]:.3g} s")
+    return skews[k] - charges[k] / slope
 
 
 def trim_step_ps(i_low, i_high, icp, reset_ps, steps=1):
@@ -231,6 +261,19 @@ def mismatch_deck(header, netlist):
     return deck, ref_edges
 
 
+def balance_deck(header, netlist, vctrl):
+    """PFD and pump into a held vctrl, div following refd by each of BALANCE_SKEWS in turn."""
+    deck = testbench("balance", header, netlist, {"vctrl": vctrl})
+    aligned = [BALANCE_FIRST - 2 * CYCLE, BALANCE_FIRST - CYCLE]
+    ref_edges = aligned + [BALANCE_FIRST + k * CYCLE for k in range(len(BALANCE_SKEWS))]
+    check_edges(deck, "Vrefsrc", ref_edges)
+    check_edges(deck, "Vdivsrc", aligned + [BALANCE_FIRST + k * CYCLE + skew for k, skew in enumerate(BALANCE_SKEWS)])
+    return deck
+
+
+BALANCE_NAMES = ("charge_m8", "charge_m4", "charge_0", "charge_p4", "charge_p8")
+
+
 def lead_decisions(table, ref_edges, name="v(lead)"):
     """Level of lead just before each next pair of edges."""
     time = table["time"]
@@ -354,6 +397,20 @@ def main():
             offsets.append(threshold(MISMATCH_SKEWS, decisions, f"arbiter decision of sample {k}") * 1e12)
             figures[f"lead_offset_mc{k}_ps"] = offsets[-1]
         figures["lead_offset_mc_ps"] = worst(offsets, "lead offset")
+
+        # balance point, the divider's lead at zero net charge, at each vctrl
+        decks = {vctrl: balance_deck(header, netlist, vctrl) for vctrl in VCTRL_POINTS}
+        with ThreadPoolExecutor(len(decks)) as pool:
+            runs = {vctrl: pool.submit(spicerun.run, deck, folder, f"balance_{int(round(vctrl * 100)):03d}")
+                    for vctrl, deck in decks.items()}
+            balances = []
+            for vctrl, job in runs.items():
+                text, cpu[f"balance_{int(round(vctrl * 100)):03d}"] = job.result()
+                found = spicerun.values(text, BALANCE_NAMES)
+                skew = balance_skew(BALANCE_SKEWS, [found[name] for name in BALANCE_NAMES], f"balance at {vctrl} V")
+                balances.append(-skew * 1e12)
+                figures[f"balance_{int(round(vctrl * 100)):03d}_ps"] = balances[-1]
+        figures["balance_ps"] = worst(balances, "balance")
 
         figures["power_uw"] = figures["bias_power_uw"] + figures["cp_power_uw"] + figures["pfd_power_uw"]
         for name, seconds in cpu.items():

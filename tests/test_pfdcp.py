@@ -216,3 +216,45 @@ def test_energy_of_constant_current():
 def test_energy_outside_trace_fails():
     with pytest.raises(MeasureError, match="not inside"):
         pfdcp.energy([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.0, 2e-9)
+
+
+# balance point
+
+def test_balance_skew_known_answer():
+    # 60 uA a ps of skew, zero charge 1.5 ps before the aligned edges
+    skews = [-8e-12, -4e-12, 0.0, 4e-12, 8e-12]
+    charges = [60e-6 * (s + 1.5e-12) for s in skews]
+    assert pfdcp.balance_skew(skews, charges) == pytest.approx(-1.5e-12, abs=1e-16)
+
+
+def test_balance_skew_sign_follows_the_charge():
+    skews = [-4e-12, 0.0, 4e-12]
+    assert pfdcp.balance_skew(skews, [-3e-16, -1e-16, 1e-16]) == pytest.approx(2e-12)
+    assert pfdcp.balance_skew(skews, [-1e-16, 1e-16, 3e-16]) == pytest.approx(-2e-12)
+
+
+def test_balance_skew_bends_at_the_crossing():
+    # a slope that halves near zero moves the answer, and the pair around the crossing gives it
+    skews = [-8e-12, -4e-12, 0.0, 4e-12, 8e-12]
+    charges = [-4e-16, -1e-16, 1e-16, 2e-16, 5e-16]
+    assert pfdcp.balance_skew(skews, charges) == pytest.approx(-2e-12)
+
+
+def test_balance_skew_outside_the_run_extends_the_nearest_pair():
+    skews = [-8e-12, -4e-12, 0.0, 4e-12, 8e-12]
+    high = [60e-6 * (s + 11e-12) for s in skews]
+    low = [60e-6 * (s - 11e-12) for s in skews]
+    assert pfdcp.balance_skew(skews, high) == pytest.approx(-11e-12)
+    assert pfdcp.balance_skew(skews, low) == pytest.approx(11e-12)
+
+
+@pytest.mark.parametrize("skews, charges, message", [
+    ([-4e-12, 0.0, 4e-12], [1e-16, 0.0, -1e-16], "does not grow"),
+    ([-4e-12, 0.0, 4e-12], [-1e-16, 1e-16], "skews for"),
+    ([0.0], [1e-16], "two or more"),
+    ([-4e-12, 4e-12, 0.0], [-1e-16, 1e-16, 2e-16], "rise"),
+    ([-4e-12, 0.0, 4e-12], [-1e-16, float("nan"), 1e-16], "value"),
+])
+def test_balance_skew_bad_input_fails(skews, charges, message):
+    with pytest.raises(MeasureError, match=message):
+        pfdcp.balance_skew(skews, charges)

@@ -125,3 +125,23 @@ def test_static_deck_adds_every_point_inside_control():
         assert f"echo {tag} = $&value" in control
     with pytest.raises(MeasureError, match="endc"):
         pfdcp.add_control("* t\n.control\nop\n.endc\n.control\n.endc\n", ["op"])
+
+
+def test_balance_deck_follows_the_skews_and_codes():
+    deck = pfdcp.balance_deck(HEADER, NETLIST, 0.25)
+    assert re.search(r"^\.param vctrl=0\.25$", deck, re.M)
+    assert len(re.findall(r"^meas tran charge_\w+ integ i\(Vc\)", deck, re.M)) == len(pfdcp.BALANCE_SKEWS)
+    for prefix, code in (("icp", pfdcp.ICP_CODE), ("trim", pfdcp.TRIM_ZERO)):
+        levels = {int(bit): net for bit, net in re.findall(rf"^V{prefix}(\d) {prefix}\d (\w+) 0$", deck, re.M)}
+        assert sorted(levels) == [0, 1, 2, 3, 4]
+        assert sum(1 << bit for bit, net in levels.items() if net == "vdd") == code
+    windows = [(float(a), float(b)) for a, b in re.findall(r"from=([\d.]+)n to=([\d.]+)n", deck)]
+    for (start, stop), k in zip(windows, range(len(pfdcp.BALANCE_SKEWS))):
+        edge = (pfdcp.BALANCE_FIRST + k * pfdcp.CYCLE) * 1e9
+        assert start < edge < stop
+
+
+def test_balance_deck_off_the_plan_fails(monkeypatch):
+    monkeypatch.setattr(pfdcp, "BALANCE_SKEWS", (-8e-12, -4e-12, 0.0, 4e-12, 9e-12))
+    with pytest.raises(MeasureError, match="Vdivsrc"):
+        pfdcp.balance_deck(HEADER, NETLIST, 0.32)

@@ -2,17 +2,61 @@
 
 ## Seen
 The DTC fit of the settling runs (transistor bias, DTC, PFD, pump and filter, pump code 5, trim
-code 16, no mismatch) puts the loop's balance point at +6.35 ps at tt and +13.12 ps at ss, with the
-divider edge ahead of refd. The offset loop trims from code 16 with at least 15 steps either way,
-and the `pfdcp` bench measures 0.34 ps a step at tt and 0.43 ps at ss, so it reaches 5.1 ps at tt
-and 6.5 ps at ss. The `loop_offset` row (within 2 ps, which leaves room for the arbiter's 2 ps)
-fails at both corners. Runs: `loop` bench at tt and ss with the stop rule of commit 60c7662, 25 and
-30 cycles, fitted afterwards with the fit of commit 7f68c98.
+code 16, no mismatch) put the loop's balance point at +6.56 ps at tt, +13.63 ps at ss and +2.42 ps
+at ff in the whole sign-off of commit f25827a, with the divider edge ahead of refd. The offset loop
+trims from code 16 with at least 15 steps either way, 0.34 ps a step at tt and 0.43 ps at ss, so it
+reaches 5.1 ps at tt and 6.5 ps at ss. The `loop_offset` row (within 2 ps, which leaves room for the
+arbiter's 2 ps) failed at tt and ss.
 
 ## Cause
-Not traced yet. The pump mismatch measured by the same runs (0.33 % at tt, 1.25 % at ss) moves the
-balance point by under 1.5 ps at a reset pulse near 86 ps, so most of the offset comes from elsewhere,
-such as the skew between the PFD's up and down paths or the pump's switch charge.
+The pump's steering pairs. Each branch switches its current between vctrl and the dummy with a pair
+of switches driven by complementary PFD outputs, and qb lagged q by the flop's output inverter, so
+upb and dnb lagged up and dn by 5.4 to 8.4 ps. Both switches of a pair are then off for a moment at
+one edge, the source's drain node stores that current, and the stored charge goes into vctrl when the
+UP switch turns on but into the dummy when the DN switch turns off. With ideal, aligned gate drives a
+copy of the pump balances within -1.2 to +2.0 ps from 0.25 to 0.40 V at all three corners, and
+each picosecond of skew between the pairs moves the balance by about 1.1 ps.
 
-## Fix
-Open. Either the offset shrinks in the PFD and pump, or the trim gets a larger step or more codes.
+We measured the balance point directly, with the PFD and pump driving a held vctrl at the settling
+run's lock voltage, refd and div from kit inverters, div 20 ps either side of refd, and the net
+charge of one cycle interpolated to zero. As built it was +5.1, +11.0 and +2.5 ps at tt, ss and ff.
+The pump's DC mismatch at the middle trim (0.33, 1.25 and 0.62 % in the same runs) accounts for
+0.3, 1.4 and 0.4 ps of it, and the idle leakage into vctrl (0.18 nA) for 0.1 ps.
+
+## Attempt 2: aligned steering drives
+Variants of the PFD's output stage were run in the same testbench at the three corners, at 0.25 V,
+the lock voltage and 0.40 V:
+
+| output stage | tt | ss | ff |
+|---|---|---|---|
+| as built | 5.1 | 11.0 | 2.5 |
+| cross-coupled inverters on the middle nodes | 1.7 | 5.4 | 1.6 |
+| 16-fin final drivers as well | 2.3 | 5.5 | 0.4 and 0.9 at 0.25 and 0.40 V |
+| slower first inverter on q, with the cross-coupled inverters | -2.0 | -2.2 | 0.6 |
+| dummy switch driven by a local inverter of its partner, in the pump | -0.9 | 1.7 | -1.5 |
+| odd stages on the DN path, so both pairs break at turn-on | 1.8 | 2.2 | 3.1 |
+| pass gate on q (l = 42 nm) and the cross-coupled inverters | 0.5 | 2.5 | 0.7 and -0.4 at 0.25 and 0.40 V |
+
+(ps at the lock voltage, divider ahead positive, 15 kohm reset RC; the ff runs at the lock voltage
+that stopped on the time step in the bias block are given at the other two voltages.) The local-inverter and odd-stage variants moved
+by 3 to 6 ps between 0.25 and 0.40 V, because the moment a switch turns on then depends on the
+threshold against a source that follows vctrl. The pass gate stands in for the flop's output
+inverter and keeps the spread over vctrl to about 2 ps, so it was kept (commit be6eb06). It made the
+reset pulse 11 ps longer (121 ps at ss against the 120 ps row), and the reset RC went from 15 to
+5 kohm, which gives 84.3 ps at tt and 111.6 ps at ss in the `pfdcp` bench.
+
+With that output stage the balance is -0.5, +0.7 and +0.9 ps at the lock voltages. The `pfdcp`
+bench now measures it at 0.20, 0.32 and 0.45 V (row `cp_balance`). At ss it reaches +4.6 ps at
+0.20 V, where the pump's DC mismatch is 2.1 % against 0.6 % at 0.45 V.
+
+Closed-loop runs of the settling deck started in lock at ss, read cycle by cycle without the fit,
+rose to 13.6 ps over 14 cycles as built and to 5.6 ps with the pass gates (still with the 15 kohm
+reset RC). At tt the same start rose to 2.7 ps. So the loop's offset sits 2 to 3 ps above the
+testbench's balance at tt and ss. The cause of that difference was not found. A bias current from
+an ideal source in place of the bias block left the ss run unchanged to 0.1 ps. The DTC's delay
+at the run's codes, which the fit can't tell from an offset over so few cycles, is being checked.
+
+## Still open
+The pump's mismatch over vctrl at ss, and the difference between the loop and the testbench. The
+replica holds one NMOS unit against the 17-fin PMOS, but the trim legs and the off legs of the
+code DAC are not replicated, and at 125 C the off legs leak.
