@@ -52,11 +52,23 @@ bench now measures it at 0.20, 0.32 and 0.45 V (row `cp_balance`). At ss it reac
 Closed-loop runs of the settling deck started in lock at ss, read cycle by cycle without the fit,
 rose to 13.6 ps over 14 cycles as built and to 5.6 ps with the pass gates (still with the 15 kohm
 reset RC). At tt the same start rose to 2.7 ps. So the loop's offset sits 2 to 3 ps above the
-testbench's balance at tt and ss. The cause of that difference was not found. A bias current from
-an ideal source in place of the bias block left the ss run unchanged to 0.1 ps. The DTC's delay
-at the run's codes, which the fit can't tell from an offset over so few cycles, is being checked.
+testbench's balance at tt and ss. Two causes were ruled out. A bias current from an ideal source in
+place of the bias block left the ss run unchanged to 0.1 ps. The DTC's delays along the run's own
+code sequence, run on transistors at ss (gain 195, each code after its predecessor), carry up to
+2.9 ps of nonlinearity, but taken through the loop's response and the same fit they account for
+0.1 ps of the offset and 1.25 ps of the fit's rms.
+
+The settling deck's step control is too coarse for this row. The testbench above, rerun at ss with the
+settling deck's options (trap, trtol 2, 200 ps largest step, KLU), gave 7.8 ps against 10.9 ps
+with 1 ps steps, trtol 1 and reltol 1e-4, and its charge slope came out 17 % high. With 5 ps steps
+and the default trtol it gave 10.95 ps, so the `pfdcp` bench keeps those. A cycle's pump charge
+is the difference of two currents of 70 uA over about 0.1 ns, and 0.1 fC of integration error
+moves the balance by 1.5 ps. In this testbench the settling deck's options moved the balance down,
+while the loop reads above the testbench, so the error depends on what else sets the step and its
+sign there is not known. Either way the settling run can't resolve the 2 ps row without a finer step
+around every PFD event, and the balance is judged in the `pfdcp` bench.
 
 ## Still open
-The pump's mismatch over vctrl at ss, and the difference between the loop and the testbench. The
+The pump's mismatch over vctrl at ss, and the settling run's step control at the PFD events. The
 replica holds one NMOS unit against the 17-fin PMOS, but the trim legs and the off legs of the
 code DAC are not replicated, and at 125 C the off legs leak.
