@@ -46,8 +46,9 @@ reset pulse 11 ps longer (121 ps at ss against the 120 ps row), and the reset RC
 5 kohm, which gives 84.3 ps at tt and 111.6 ps at ss in the `pfdcp` bench.
 
 With that output stage the balance is -0.5, +0.7 and +0.9 ps at the lock voltages. The `pfdcp`
-bench now measures it at 0.20, 0.32 and 0.45 V (row `cp_balance`). At ss it reaches +4.6 ps at
-0.20 V, where the pump's DC mismatch is 2.1 % against 0.6 % at 0.45 V.
+bench now measures it at 0.20, 0.32 and 0.45 V (row `cp_balance`): +1.4, -0.3 and -2.5 ps at tt,
++4.6, +0.9 and -1.95 ps at ss, +1.8, +0.4 and -1.4 ps at ff. At ss the pump's DC mismatch runs from
+2.1 % at 0.20 V to 0.6 % at 0.45 V.
 
 Closed-loop runs of the settling deck started in lock at ss, read cycle by cycle without the fit,
 rose to 13.6 ps over 14 cycles as built and to 5.6 ps with the pass gates (still with the 15 kohm
