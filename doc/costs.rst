@@ -44,7 +44,8 @@ Unit costs
      - ``cycles`` run at tt, two runs of five cycles; with KLU, one- and two-cycle cost runs of
        ``make cycles`` at tt and ss (``COOT_CYCLES``) (transistors)
    * - PFD, charge pump and bias bench
-     - 4 to 5 min a corner
+     - 14 to 16 min a corner (911, 822 and 969 s at tt, ss and ff), of which the three balance decks
+       take about 6 min
      - ``pfdcp`` bench at tt, ss and ff (transistors)
    * - Divider bench: count run, 737.28 MHz chain, post-divider sweep
      - 823, 445 and 151 s at tt; 1381, 682 and 297 s at ss
@@ -101,8 +102,9 @@ Sizing
        on the time step runs alone under Gear and the sweep goes on from the next
    * - ``pfdcp``
      - tt, ss, ff
-     - 4 to 5 min
-     - one session
+     - 14 to 16 min
+     - bias, static and dynamic decks, the mismatch deck, then the three balance decks side by side
+       (5 ps largest step, which gave the balance within 0.05 ps of a 1 ps, trtol 1, reltol 1e-4 run)
    * - ``cycles`` (``make cycles``)
      - no
      - about 137 min at tt and 109 at ss with KLU (fits 12 and 14 min); ff not run
@@ -124,7 +126,19 @@ Sizing
      - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
        edge, averaged over a window that holds one of each event of a cycle
 
-A whole sign-off from a clean clone (commit f25827a) took 5215 s (87 minutes) on the 8 cores:
+A whole sign-off from a clean clone (commit 9261af6) took 6021 s (100.4 minutes) on the 8 cores:
+setup and tests 98 s, the benches about 5076 s and the faults' reruns 846 s. By each bench's own
+``bench_cpu_s``, the settling runs took 2879, 2858 and 3512 s at tt, ss and ff (the settling decks
+2426, 2465 and 2748 s for 22, 26 and 21 cycles), the DTC bench 3743, 2785 and 4011 s, the six VCO
+sweeps 567 to 1090 s (4579 s in all), the model bench 1390, 1214 and 1859 s, the power bench
+1222 s, the pump bench 911, 822 and 969 s and the logic bench 27 s, about 546 CPU minutes before
+the faults' reruns. The pump bench grew by its three balance decks (about 6 CPU minutes a corner),
+which run after its dynamic and mismatch decks, and the planted reset fault reruns the whole pump
+bench at every corner, so the faults took 846 s against 523 s and the run passed the 100-minute aim
+by 0.4 minutes. Running the pump bench's decks side by side, as the core tokens allow, is the next
+cut.
+
+The sign-off before it, from a clean clone of commit f25827a, took 5215 s (87 minutes) on the 8 cores:
 setup and tests 108 s, the benches 4582 s and the faults' reruns 523 s. By each bench's own
 ``bench_cpu_s`` (CPU of the process and its reaped children), the settling runs took 3009, 2861
 and 3713 s at tt, ss and ff (the settling decks 2539, 2455 and 3173 s for 22, 26 and 21 cycles),

@@ -89,10 +89,12 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
        preset.
    * - pfd
      - vdd vss refd div rstb up upb dn dnb lead wide
-     - Tristate PFD of resettable flops with an RC reset delay (reset pulse 86.0, 110.4 and
-       69.8 ps at tt, ss and ff, ``pfdcp`` bench in the whole sign-off, transistors), a symmetric arbiter
+     - Tristate PFD of resettable flops with an RC reset delay (reset pulse 84.3, 111.6 and
+       66.4 ps at tt, ss and ff, ``pfdcp`` bench in the whole sign-off, transistors), a symmetric arbiter
        for ``lead``, and a window detector for ``wide`` designed for about 0.4 ns (the bench checks
-       0.3 ns low and 0.5 ns high).
+       0.3 ns low and 0.5 ns high). A pass gate on each true output matches the flop's output
+       inverter, and weak cross-coupled inverters hold up with upb and dn with dnb, because any skew
+       within a pair moves the pump's balance by about as much.
    * - cp
      - vdd vss up upb dn dnb icp4..icp0 trim4..trim0 ibn preset vpre vctrl
      - Current steering with a dummy branch and a replica that holds the up and down currents
@@ -259,11 +261,14 @@ channels, and one code serves all three.
 The schedule is counted from a cold supply ramp. The loop's slow tail after release, or after F is
 restored, shrinks about fivefold a microsecond, so the mean phase error is near 1 ps 6 µs after
 release and within a few picoseconds 4 µs after the restore. In the model bench (SV model fitted on
-transistors at the corner, with the RTL) lock comes 47.44 µs after enable at near-integer words and
-36.02 µs at the channels at tt, and 47.75 and 36.33 µs at ss, with the bias settle taken from a cold
-ramp (1.28 µs at tt, 1.60 µs at ss, set by ``ok``). Each restart of the 64-cycle lock count costs
-about 2.5 µs. The logic case with two ``wide`` cycles late in the count locked after 52.14 µs on
-the model fitted at tt with a 1 µs bias settle, so two restarts still fit in the 60 µs row.
+transistors at the corner, with the RTL) lock comes 49.29 µs after enable at near-integer words and
+36.02 µs at the channels at tt, and 49.60 and 36.33 µs at ss, with the bias settle taken from a cold
+ramp (1.28 µs at tt, 1.60 µs at ss, set by ``ok``). The near-integer calibration takes longer than
+before because its first window now steps in three gears (half a step, an eighth, then the register's
+step) and its second window runs 176 cycles. Each restart of the 64-cycle lock count costs about
+2.5 µs. The logic case with two ``wide`` cycles late in the count locked after 54.29, 54.79 and
+53.06 µs on the models fitted at tt, ss and ff in the previous whole sign-off, so two restarts still
+fit in the 60 µs row.
 
 Loop model
 ----------
@@ -297,21 +302,25 @@ In the whole sign-off from a clean clone, the model bench takes the bandwidth an
 band that the count threshold of band search can select at each channel (bands 4, 5, 12, 13, 20 and
 21 at tt), each at the gain measured 10 mV either side of its own lock voltage. It gives at tt 1.113
 to 1.176 MHz of closed-loop bandwidth and 57.1° of margin, a worst spur of -43.4 dBc over the sweep,
-and lock 47.4 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -42.6 dBc,
-47.8 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.1 dBc, 47.2 µs). The jitter estimate is 8.3 ps at tt, over
+and lock 49.3 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -42.7 dBc,
+49.6 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.7 dBc, 49.1 µs). The jitter estimate is 8.3 ps at tt, over
 the 5 ps row. Most of it comes from the ring's bias chain and band switches, whose noise reaches all
 four stages at once. The budget adds it into the ring's nodes as independent noise, which
 understates it: taken through the measured Kv, the ring's part is 16 to 20 ps. The oscillator's bias
 must be rebuilt (see the jitter failure notes). The same bench runs the logic bench's 17 cases on the
-model it fitted: none fails at tt, two at ss and three at ff (listed in the pending list).
+model it fitted: none fails at any corner.
 
 The settling run fills the same model from its own fits and runs its response to the same 300 ps
 phase step. The two agree within 3.0 % of the peak error at tt, 5.5 % at ss and 1.8 % at ff. The run
 less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's range
-error (-0.085, -0.173 and -0.391 % at tt, ss and ff, against ±0.5 %) and the loop's static offset at
-the middle pump trim (+6.56, +13.63 and +2.42 ps against ±2 ps, which the offset loop can't yet trim
-out at tt and ss). With the DTC gain three codes off its trim at tt, the range error reads +1.785 %
-while the lock rows still pass, so the range row is what shows a mistrimmed DTC.
+error (-0.094, -0.185 and -0.397 % at tt, ss and ff, against ±0.5 %) and the loop's static offset at
+the middle pump trim (+1.41, +3.68 and +0.91 ps against ±2 ps). The settling deck's step control
+moves a cycle's pump charge by about 1.5 ps of balance, so the ``pfdcp`` bench also measures the
+balance directly, with a finer step, at 0.20, 0.32 and 0.45 V: +1.39, -0.27 and -2.48 ps at tt,
++4.63, +0.93 and -1.95 ps at ss, +1.77, +0.42 and -1.36 ps at ff. The pump's up and down currents
+drift apart over vctrl, so tt and ss miss the ±2 ps row at the ends of that range. With the DTC gain
+three codes off its trim at tt, the range error read +1.785 % while the lock rows still passed, so
+the range row is what shows a mistrimmed DTC.
 
 Results
 -------

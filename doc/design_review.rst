@@ -460,7 +460,10 @@ SV model closed around the RTL, and the two theses' figures against the model's 
      - ``loop`` in the whole sign-off from a clean clone: -0.085, -0.173 and -0.391 % and +6.56,
        +13.63 and +2.42 ps at tt, ss and ff, after 22, 26 and 21 cycles. ``make loop-gain-off`` at
        tt: +1.785 %, the row fails while the lock rows pass (52.5 ps, drift 9.2 ps). The offset row
-       misses at every corner (see the static-offset failure note)
+       missed at every corner. Its cause was traced to skew within the pump's steering pairs, and
+       with the PFD's outputs aligned the whole sign-off gives -0.094, -0.185 and -0.397 % and
+       +1.41, +3.68 and +0.91 ps; the ``pfdcp`` bench's own balance row (``cp_balance``, 0.20 to
+       0.45 V) still misses at tt and ss (see the static-offset failure note)
    * - 36
      - The bandwidth rows took one slope per band from vpre to 0.45 V and missed the bands that
        the count threshold of band search can select below or above the target.
@@ -496,15 +499,17 @@ SV model closed around the RTL, and the two theses' figures against the model's 
      - ``lock_time`` row and a logic case.
      - ``model`` bench in the whole sign-off: 47.44, 47.75 and 47.21 µs at tt, ss and ff with the
        cold-ramp bias (1.28 µs at tt, 1.60 µs at ss); logic case ``wide_restart`` on the model
-       fitted at tt: 52.14 µs
+       fitted at tt: 52.14 µs. After the near-integer calibration was reworked: 49.29, 49.60 and
+       49.06 µs in the next whole sign-off, and ``wide_restart`` 54.29, 54.79 and 53.06 µs
    * - 40
      - The logic's cases run on a hand-typed model whose DTC cell is a straight line, where
        491.52 MHz trims to gain 247 against 200 on the model fitted at tt.
      - medium
      - The same cases also run on the model fitted at each corner.
      - ``model_logic`` row of the ``model`` bench.
-     - whole sign-off, 17 cases: 0 failed checks at tt, 2 at ss and 3 at ff (listed in the pending
-       list)
+     - whole sign-off, 17 cases: 0 failed checks at tt, 2 at ss and 3 at ff; after the calibration
+       windows and the testbench's readings were mended (logic failure notes), 0 at every corner in
+       the next whole sign-off
    * - 41
      - N = 30, F = 2^20 - 4096 asks for 805.9 MHz and the register block takes it.
      - medium
