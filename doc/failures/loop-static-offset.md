@@ -69,6 +69,11 @@ while the loop reads above the testbench, so the error depends on what else sets
 sign there is not known. Either way the settling run can't resolve the 2 ps row without a finer step
 around every PFD event, and the balance is judged in the `pfdcp` bench.
 
+In the whole sign-off of commit 9261af6 the settling run's fit gives +1.41, +3.68 and +0.91 ps at
+tt, ss and ff, so the `loop_offset` row still misses at ss, and `cp_balance` gives +1.39, -0.27 and
+-2.48 ps at tt, +4.63, +0.93 and -1.95 ps at ss, +1.77, +0.42 and -1.36 ps at ff at 0.20, 0.32 and
+0.45 V, missing at tt and ss.
+
 ## Still open
 The pump's mismatch over vctrl at ss, and the settling run's step control at the PFD events. The
 replica holds one NMOS unit against the 17-fin PMOS, but the trim legs and the off legs of the
