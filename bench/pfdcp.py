@@ -364,57 +364,59 @@ def main():
     try:
         header, netlist, folder = spicerun.environment()
         figures = {}
-        cpu = {}
 
-        text, cpu["bias"] = spicerun.run(bias_deck(header, netlist), folder, "bias")
-        table = spicerun.read_table(Path(folder) / "bias.txt",
-                                    ["v(vdd)", "i(vmcp)", "i(vmdtc)", "i(vmvco)", "v(vpre)", "v(vctrl)",
-                                     "v(ok)", "i(vbias)", "v(okoff)", "i(vcp)"])
-        found = spicerun.values(text, ["ibn_off_a"])
-        figures.update(bias_figures(table))
-        figures["ibn_off_na"] = found["ibn_off_a"] * 1e9
+        # The mismatch and balance decks need nothing from the others, so they run beside the bias,
+        # static and dynamic chain. Runs that overlap share the children's CPU count, so the bench
+        # prints its CPU as a whole only.
+        mismatch, ref_edges = mismatch_deck(header, netlist)
+        balance = {vctrl: balance_deck(header, netlist, vctrl) for vctrl in VCTRL_POINTS}
+        with ThreadPoolExecutor(1 + len(balance)) as pool:
+            mismatch_job = pool.submit(spicerun.run, mismatch, folder, "mismatch")
+            balance_jobs = {vctrl: pool.submit(spicerun.run, deck, folder, f"balance_{int(round(vctrl * 100)):03d}")
+                            for vctrl, deck in balance.items()}
 
-        text, cpu["static"] = spicerun.run(static_deck(header, netlist), folder, "static")
-        found = spicerun.values(text, STATIC_POINTS + [n + "_supply" for n in STATIC_POINTS] + ["vdd_v"])
-        figures.update(static_figures(found))
+            text, _ = spicerun.run(bias_deck(header, netlist), folder, "bias")
+            table = spicerun.read_table(Path(folder) / "bias.txt",
+                                        ["v(vdd)", "i(vmcp)", "i(vmdtc)", "i(vmvco)", "v(vpre)", "v(vctrl)",
+                                         "v(ok)", "i(vbias)", "v(okoff)", "i(vcp)"])
+            found = spicerun.values(text, ["ibn_off_a"])
+            figures.update(bias_figures(table))
+            figures["ibn_off_na"] = found["ibn_off_a"] * 1e9
 
-        deck, plan = dynamic_deck(header, netlist)
-        text, cpu["dynamic"] = spicerun.run(deck, folder, "dynamic")
-        table = spicerun.read_table(Path(folder) / "pfd.txt",
-                                    ["v(refd)", "v(div)", "v(up)", "v(dn)", "v(lead)", "v(wide)", "v(vctrl)",
-                                     "i(vpfd)", "v(vdd)"])
-        figures.update(dynamic_figures(table, plan))
-        figures["trim_step_ps"] = trim_step_ps(found["iup_trim_low"], found["iup_trim_high"],
-                                               found["iup_032"], figures["pfd_reset_ps"], steps=2)
+            text, _ = spicerun.run(static_deck(header, netlist), folder, "static")
+            found = spicerun.values(text, STATIC_POINTS + [n + "_supply" for n in STATIC_POINTS] + ["vdd_v"])
+            figures.update(static_figures(found))
 
-        deck, ref_edges = mismatch_deck(header, netlist)
-        text, cpu["mismatch"] = spicerun.run(deck, folder, "mismatch")
-        names = [f"v(lead{k})" for k in range(1, SAMPLES + 1)]
-        table = spicerun.read_table(Path(folder) / "lead.txt", ["v(vdd)"] + names)
-        offsets = []
-        for k, name in enumerate(names, 1):
-            decisions = lead_decisions(table, ref_edges, name)
-            offsets.append(threshold(MISMATCH_SKEWS, decisions, f"arbiter decision of sample {k}") * 1e12)
-            figures[f"lead_offset_mc{k}_ps"] = offsets[-1]
-        figures["lead_offset_mc_ps"] = worst(offsets, "lead offset")
+            deck, plan = dynamic_deck(header, netlist)
+            spicerun.run(deck, folder, "dynamic")
+            table = spicerun.read_table(Path(folder) / "pfd.txt",
+                                        ["v(refd)", "v(div)", "v(up)", "v(dn)", "v(lead)", "v(wide)", "v(vctrl)",
+                                         "i(vpfd)", "v(vdd)"])
+            figures.update(dynamic_figures(table, plan))
+            figures["trim_step_ps"] = trim_step_ps(found["iup_trim_low"], found["iup_trim_high"],
+                                                   found["iup_032"], figures["pfd_reset_ps"], steps=2)
 
-        # balance point, the divider's lead at zero net charge, at each vctrl
-        decks = {vctrl: balance_deck(header, netlist, vctrl) for vctrl in VCTRL_POINTS}
-        with ThreadPoolExecutor(len(decks)) as pool:
-            runs = {vctrl: pool.submit(spicerun.run, deck, folder, f"balance_{int(round(vctrl * 100)):03d}")
-                    for vctrl, deck in decks.items()}
+            mismatch_job.result()
+            names = [f"v(lead{k})" for k in range(1, SAMPLES + 1)]
+            table = spicerun.read_table(Path(folder) / "lead.txt", ["v(vdd)"] + names)
+            offsets = []
+            for k, name in enumerate(names, 1):
+                decisions = lead_decisions(table, ref_edges, name)
+                offsets.append(threshold(MISMATCH_SKEWS, decisions, f"arbiter decision of sample {k}") * 1e12)
+                figures[f"lead_offset_mc{k}_ps"] = offsets[-1]
+            figures["lead_offset_mc_ps"] = worst(offsets, "lead offset")
+
+            # balance point, the divider's lead at zero net charge, at each vctrl
             balances = []
-            for vctrl, job in runs.items():
-                text, cpu[f"balance_{int(round(vctrl * 100)):03d}"] = job.result()
+            for vctrl, job in balance_jobs.items():
+                text, _ = job.result()
                 found = spicerun.values(text, BALANCE_NAMES)
                 skew = balance_skew(BALANCE_SKEWS, [found[name] for name in BALANCE_NAMES], f"balance at {vctrl} V")
                 balances.append(-skew * 1e12)
                 figures[f"balance_{int(round(vctrl * 100)):03d}_ps"] = balances[-1]
-        figures["balance_ps"] = worst(balances, "balance")
+            figures["balance_ps"] = worst(balances, "balance")
 
         figures["power_uw"] = figures["bias_power_uw"] + figures["cp_power_uw"] + figures["pfd_power_uw"]
-        for name, seconds in cpu.items():
-            figures[f"cpu_{name}_s"] = seconds
     except (spicerun.SpiceError, ValueError, KeyError) as error:
         print(f"pfdcp: {error}", file=sys.stderr)
         return 1

@@ -103,8 +103,9 @@ Sizing
    * - ``pfdcp``
      - tt, ss, ff
      - 14 to 16 min
-     - bias, static and dynamic decks, the mismatch deck, then the three balance decks side by side
-       (5 ps largest step, which gave the balance within 0.05 ps of a 1 ps, trtol 1, reltol 1e-4 run)
+     - the bias, static and dynamic decks in a chain, beside the mismatch deck and the three balance
+       decks (5 ps largest step, which gave the balance within 0.05 ps of a 1 ps, trtol 1, reltol
+       1e-4 run)
    * - ``cycles`` (``make cycles``)
      - no
      - about 137 min at tt and 109 at ss with KLU (fits 12 and 14 min); ff not run
@@ -135,8 +136,9 @@ sweeps 567 to 1090 s (4579 s in all), the model bench 1390, 1214 and 1859 s, the
 the faults' reruns. The pump bench grew by its three balance decks (about 6 CPU minutes a corner),
 which run after its dynamic and mismatch decks, and the planted reset fault reruns the whole pump
 bench at every corner, so the faults took 846 s against 523 s and the run passed the 100-minute aim
-by 0.4 minutes. Running the pump bench's decks side by side, as the core tokens allow, is the next
-cut.
+by 0.4 minutes. Since then the pump bench runs its mismatch and balance decks beside the chain of
+its bias, static and dynamic decks, as the core tokens allow: alone at tt it took 281 s of wall time
+for 820 CPU s, with the same figures. That change has not been timed in a whole sign-off yet.
 
 The sign-off before it, from a clean clone of commit f25827a, took 5215 s (87 minutes) on the 8 cores:
 setup and tests 108 s, the benches 4582 s and the faults' reruns 523 s. By each bench's own
