@@ -72,7 +72,8 @@ def environment():
 
 # parts of the block figures, by run name
 PARTS = (("bands", "vco_b"), ("vco noise", "vconoise"), ("kicks", "isf"), ("dtc", "dtc"), ("pfd", "pfd"),
-         ("pump", "pump"), ("bias", "bias"), ("divider", "div"))
+         ("pump", "pump"), ("bias", "bias"), ("divider", "div"),
+         ("common noise", "vcostep"), ("common noise", "vcoline"))
 
 
 def cpu_parts(runs):
@@ -213,6 +214,18 @@ def print_loop_table(rows, measured):
         print(f"# {name} set by band {case['band']} at {case['channel_hz'] / 1e6:.2f} MHz")
 
 
+def print_common(noise, result):
+    """Gains behind the budget's common rows, their sum and the free-running noise they give."""
+    gains = noise["vco_line_gain"]
+    print(f"# VCO common rows: Kv {noise['vco_common_kv'] / 1e6:.0f} MHz/V from a {noise['vco_line_step'] * 1e3:g} mV "
+          f"step on vctrl; gate lines vbn {gains['vbn'] / 1e6:+.0f} MHz/V and vbp {gains['vbp'] / 1e6:+.0f} MHz/V "
+          "from steps with the other lines held")
+    print(f"# the lines' gains give {noise['vco_common_gain']:.3f} of that Kv from vctrl (one where they agree)")
+    common = math.sqrt(sum(sigma**2 for name, sigma, _ in result["rows"] if name.startswith("VCO common")))
+    print(f"# VCO common rows together {common * 1e12:.3f} ps; free-running L(1 MHz) from them "
+          f"{budget.common_free_running_dbc(noise, 1e6):.1f} dBc/Hz")
+
+
 def main():
     started = time.monotonic()
     header, netlist, folder, corner = environment()
@@ -309,6 +322,7 @@ def main():
     result = budget.budget(measured, codes[737.28e6], channel["deviation"] if channel else None,
                            band_choice=channel["band"] if channel else None)
     print(budget.table(result))
+    print_common(measured["noise"], result)
     figures["jitter_ps"] = result["total_s"] * 1e12
 
     # the logic bench's cases on the parameters fitted here

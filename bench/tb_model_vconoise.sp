@@ -1,4 +1,4 @@
-coot-pointer ring VCO device noise into p1 with the ring held at one point of its cycle
+coot-pointer ring VCO stage device noise into p1 with the ring held at one point of its cycle
 
 * corner and cells
 .include header.spice
@@ -71,6 +71,22 @@ Vhn2 xvco.n2 0 {vn2}
 Vhn3 xvco.n3 0 {vn3}
 Vhn4 xvco.n4 0 {vn4}
 Hsense sense 0 Vhp1 1
+
+* gate lines held for AC
+* Every device outside the stages reaches all four stages at once through these lines, so the line
+* deck takes that noise through the lines' gains instead. Here only the ring's own devices reach p1.
+Caclvbn xvco.vbn 0 1
+Caclvbp xvco.vbp 0 1
+Caclgn4 xvco.gn4 0 1
+Caclgn3 xvco.gn3 0 1
+Caclgn2 xvco.gn2 0 1
+Caclgn1 xvco.gn1 0 1
+Caclgn0 xvco.gn0 0 1
+Caclgp4 xvco.gp4 0 1
+Caclgp3 xvco.gp3 0 1
+Caclgp2 xvco.gp2 0 1
+Caclgp1 xvco.gp1 0 1
+Caclgp0 xvco.gp0 0 1
 Vfstart pfstart 0 {fstart}
 Vfstop pfstop 0 {fstop}
 

@@ -138,6 +138,49 @@ def vco_density(noise, f):
     return nodes * (f0 / f) ** 2 * (white_term + flicker(f))
 
 
+# group of the line deck's noise that belongs to the stages, whose own path is the impulse sensitivity
+STAGE_GROUP = "ring stages"
+
+
+def coherent_density(gains, density):
+    """Frequency noise (Hz^2/Hz) of one source that reaches the ring through several paths at once,
+    each with its signed gain (Hz per unit of the source): the paths add before squaring."""
+    return float(np.sum(gains)) ** 2 * np.asarray(density, dtype=float)
+
+
+def common_sources(noise):
+    """Kv of the common path and its groups {name: density at vctrl as a function of offset}, without
+    the stages' own devices."""
+    for key in ("vco_common", "vco_common_frequencies", "vco_common_kv"):
+        if key not in noise:
+            raise ValueError(f"noise {key} is missing")
+    frequencies = np.asarray(noise["vco_common_frequencies"], dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("noise vco_common_frequencies must rise and be positive, two or more")
+    kv = _positive(noise["vco_common_kv"], "noise vco_common_kv")
+    groups = noise["vco_common"]
+    if not isinstance(groups, dict):
+        raise ValueError("noise vco_common is not a dict of groups")
+    densities = {name: _density(values, frequencies, f"vco_common {name}")
+                 for name, values in groups.items() if name != STAGE_GROUP}
+    if not densities:
+        raise ValueError("noise vco_common holds no group outside the stages")
+    return kv, densities
+
+
+def common_density(kv, referred, loop, f):
+    """A source outside the stages, referred to vctrl with the lines' signed gains, reaches the phase
+    through Kv / f and is suppressed by the loop like the filter resistor."""
+    return coherent_density([kv], referred(f)) / f**2 * np.abs(loop.error_transfer(f)) ** 2
+
+
+def common_free_running_dbc(noise, offset):
+    """L(offset) of the free-running ring from every source outside the stages, dBc/Hz."""
+    kv, densities = common_sources(noise)
+    frequency = sum(coherent_density([kv], referred(offset)) for referred in densities.values())
+    return 10 * math.log10(frequency / offset**2 / 2)
+
+
 def resistor_density(noise, loop, f):
     """Filter noise at vctrl, reaching the VCO phase through kv / f and suppressed by the loop."""
     voltage = _density(noise["lf"], np.asarray(noise["frequencies"], dtype=float), "lf")
@@ -226,7 +269,7 @@ def budget(params, icp_code, deviation=None, band_choice=None, points=2000, samp
     if not isinstance(noise, dict):
         raise ValueError("the measured figures hold no noise dict")
     for key in ("frequencies", "cp_on", "cp_off", "lf", "dtc_cell", "dtc_cell_current", "isf", "isf_phase",
-                "vco_node", "vco_period"):
+                "vco_node", "vco_period", "vco_common", "vco_common_frequencies", "vco_common_kv"):
         if key not in noise:
             raise ValueError(f"noise {key} is missing")
     frequencies = np.asarray(noise["frequencies"], dtype=float)
@@ -246,8 +289,15 @@ def budget(params, icp_code, deviation=None, band_choice=None, points=2000, samp
     densities = {}
     basis = {}
 
-    densities["VCO (ring devices, impulse sensitivity)"] = vco_density(noise, f) * np.abs(loop.error_transfer(f)) ** 2
-    basis["VCO (ring devices, impulse sensitivity)"] = "simulated device noise"
+    name = "VCO stages' own devices (impulse sensitivity)"
+    densities[name] = vco_density(noise, f) * np.abs(loop.error_transfer(f)) ** 2
+    basis[name] = "simulated device noise, gate lines held"
+
+    kv_common, common = common_sources(noise)
+    for group, referred in common.items():
+        name = f"VCO common: {group} (through Kv)"
+        densities[name] = common_density(kv_common, referred, loop, f)
+        basis[name] = f"simulated device noise on the gate lines, {kv_common / 1e6:.0f} MHz/V from a step"
 
     densities["loop filter resistor"] = resistor_density(noise, loop, f)
     basis["loop filter resistor"] = "simulated device noise"
@@ -335,11 +385,11 @@ def _cell_delay_at_trim(params, fvco):
 def table(result):
     lines = [f"# noise budget at 737.28 MHz, band {result['band']}, Icp code {result['icp_code']}, "
              f"10 kHz to 13 MHz: {result['note']}",
-             f"# {'source':44s} {'ps rms':>8s} {'share':>7s}  basis"]
+             f"# {'source':48s} {'ps rms':>8s} {'share':>7s}  basis"]
     total = result["total_s"]
     for name, sigma, basis in sorted(result["rows"], key=lambda row: -row[1]):
-        lines.append(f"# {name:44s} {sigma * 1e12:8.3f} {100 * (sigma / total) ** 2:6.1f} %  {basis}")
-    lines.append(f"# {'total (root sum of squares)':44s} {total * 1e12:8.3f}")
+        lines.append(f"# {name:48s} {sigma * 1e12:8.3f} {100 * (sigma / total) ** 2:6.1f} %  {basis}")
+    lines.append(f"# {'total (root sum of squares)':48s} {total * 1e12:8.3f}")
     return "\n".join(lines)
 
 

@@ -986,6 +986,214 @@ def measure_isf(session, band, vctrl, target):
     }
 
 
+# ---- sources common to every stage ------------------------------------------------------------------
+
+# Steps on vctrl and on the gate lines (V), and the periods of the windows around them. The lines
+# behind the V-to-I settle within a few nanoseconds, so the window after the vctrl step starts later.
+LINE_STEP = 0.005
+LINE_HOLD = 1e-8
+STEP_START, STEP_WINDOW, STEP_SETTLE, KV_SETTLE = 4, 8, 2, 10
+# noise per device in the line deck, grouped by where it sits; the stages' own devices stay with the
+# impulse sensitivity and are left out of the common part
+COMMON_GROUPS = (
+    ("ring stages", re.compile(r"^xvco\.xst")),
+    ("bias block", re.compile(r"^xbias\.")),
+    ("fixed current", re.compile(r"^xvco\.(nnibn|nna|nnb|npa|npb|rtail|npfix|rfix|npfm)$")),
+    ("vbn/vbp diodes", re.compile(r"^xvco\.(nndio|nnmir|npdio)$")),
+    ("band switches", re.compile(r"^xvco\.xsw\d")),
+    ("V-to-I", re.compile(r"^xvco\.(nnvi|rdeg|npvq|npvm)$")),
+    ("other loads", re.compile(r".")),
+)
+NOISE_PARTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
+LEG = re.compile(r"^N\w+\s+(tp|tn)\s+(g[pn]\d?)\s+(vdd|vss)\s+\S+\s+\S+\s+nfin=(\d+)", re.I | re.M)
+
+
+def leg_fins(netlist):
+    """Fins of the starving legs of one stage by gate line (gp, gp0 to gp4, gn, gn0 to gn4)."""
+    text = Path(netlist).read_text()
+    stage = re.search(r"^\.subckt\s+vco_stage\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not stage:
+        raise MeasureError(f"{netlist} holds no vco_stage")
+    fins = {}
+    for _, gate, _, count in LEG.findall(stage.group(1)):
+        gate = gate.lower()
+        if gate in fins:
+            raise MeasureError(f"vco_stage has two legs on {gate}")
+        fins[gate] = int(count)
+    wanted = {f"{kind}{bit}" for kind in ("gp", "gn") for bit in ("", "0", "1", "2", "3", "4")}
+    if set(fins) != wanted:
+        raise MeasureError(f"vco_stage legs on {sorted(fins)}, expected {sorted(wanted)}")
+    return fins
+
+
+def line_weights(fins, band, gain_n, gain_p, kv):
+    """Each gate line's frequency gain over Kv, for the line deck.
+
+    A step on every nmos (pmos) line at once moves all four stages, so gain_n (gain_p) is the whole
+    ring's gain. Legs in parallel share their drain and source and sit at one gate voltage, so each
+    line takes its legs' share of the fins in use. Lines of bands that are off carry no weight."""
+    if not 0 <= band < BANDS:
+        raise MeasureError(f"band {band} outside 0 to {BANDS - 1}")
+    for value, name in ((gain_n, "nmos line gain"), (gain_p, "pmos line gain"), (kv, "Kv")):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} {value}")
+    if kv <= 0:
+        raise MeasureError(f"Kv {kv} is not positive")
+    weights = {}
+    for kind, base, gain in (("n", "vbn", gain_n), ("p", "vbp", gain_p)):
+        used = {base: fins[f"g{kind}"]}
+        used.update({f"g{kind}{bit}": fins[f"g{kind}{bit}"] for bit in range(5) if band >> bit & 1})
+        total = sum(used.values())
+        weights[f"w{base}"] = gain * used[base] / total / kv
+        for bit in range(5):
+            line = f"g{kind}{bit}"
+            weights[f"w{line}"] = gain * used[line] / total / kv if line in used else 0.0
+    return weights
+
+
+def window_frequency(edges, start, stop):
+    """Frequency from the least-squares slope of the rising edges inside [start, stop)."""
+    inside = [edge for edge in edges if start <= edge < stop]
+    if len(inside) < 4:
+        raise MeasureError(f"{len(inside)} edges from {start:.4g} to {stop:.4g} s, four needed")
+    period, _ = line_fit(list(range(len(inside))), inside)
+    if period <= 0:
+        raise MeasureError("edges that do not advance")
+    return 1 / period
+
+
+def step_windows(step, period, settle, window=STEP_WINDOW):
+    """Windows just before a step and after it settles, (start, stop) each."""
+    return (step - window * period, step), (step + settle * period, step + (settle + window) * period)
+
+
+def step_gain(edges, step, size, period, settle, window=STEP_WINDOW):
+    """Frequency change over the step size, from windows just before the step and after it settles."""
+    if size == 0:
+        raise MeasureError("a step of zero")
+    early, late = step_windows(step, period, settle, window)
+    before = window_frequency(edges, *early)
+    after = window_frequency(edges, *late)
+    return (after - before) / size, before
+
+
+def line_steps(table, step, period, settle, window=STEP_WINDOW):
+    """Change of the mean of vbn and of vbp across a step, from the same windows as its frequency."""
+    early, late = step_windows(step, period, settle, window)
+    return {line: mean_between(table["time"], table[line], *late, line)
+            - mean_between(table["time"], table[line], *early, line) for line in ("vbn", "vbp")}
+
+
+def held_step(moved, line, size, spread=0.1):
+    """The step that reached a held line; the other line must stay put."""
+    other = "vbp" if line == "vbn" else "vbn"
+    if abs(moved[line] - size) > spread * abs(size) or abs(moved[other]) > spread * abs(size):
+        raise MeasureError(f"a {size * 1e3:g} mV step on the {line} lines moved vbn by {moved['vbn'] * 1e3:.3g} mV "
+                           f"and vbp by {moved['vbp'] * 1e3:.3g} mV: the hold failed")
+    return moved[line]
+
+
+def read_noise_raw(path):
+    """Frequencies, output and input densities and each device's output density (squared, per hertz)
+    from an ASCII raw file of a noise run with one summary a point."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    text = path.read_text()
+    if "\nVariables:\n" not in text or "\nValues:\n" not in text:
+        raise MeasureError(f"{path} is not an ASCII raw file")
+    head, body = text.split("\nValues:\n", 1)
+    names = []
+    for line in head.split("\nVariables:\n", 1)[1].splitlines():
+        parts = line.split()
+        if len(parts) < 2 or not parts[0].isdigit() or int(parts[0]) != len(names):
+            raise MeasureError(f"{path}: unreadable variable line {line[:80]!r}")
+        names.append(parts[1].lower())
+    try:
+        numbers = [float(word) for word in body.split()]
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable value") from None
+    width = len(names) + 1
+    if not numbers or len(numbers) % width:
+        raise MeasureError(f"{path}: {len(numbers)} values for {len(names)} variables")
+    rows = [numbers[start:start + width] for start in range(0, len(numbers), width)]
+    if [row[0] for row in rows] != list(range(len(rows))):
+        raise MeasureError(f"{path}: points out of order")
+    columns = {name: [row[index + 1] for row in rows] for index, name in enumerate(names)}
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in columns:
+            raise MeasureError(f"{path} holds no {name}")
+    devices = {}
+    for name, values in columns.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if "_" in device and device.rsplit("_", 1)[1] in NOISE_PARTS:
+            continue
+        devices[device.split(".", 1)[1] if re.match(r"^[nr]\.", device) else device] = [v * v for v in values]
+    total = [v * v for v in columns["onoise_spectrum"]]
+    summed = [sum(column) for column in zip(*devices.values())] if devices else [0.0] * len(total)
+    if any(abs(a - b) > 1e-3 * b for a, b in zip(summed, total)):
+        raise MeasureError(f"{path}: device densities do not add up to the output density")
+    return (columns["frequency"], total, [v * v for v in columns["inoise_spectrum"]], devices)
+
+
+def common_groups(devices):
+    """Device densities summed by group (COMMON_GROUPS), each device in the first group it matches."""
+    groups = {name: None for name, _ in COMMON_GROUPS}
+    for device, density in devices.items():
+        name = next(name for name, pattern in COMMON_GROUPS if pattern.search(device))
+        old = groups[name]
+        groups[name] = density if old is None else [a + b for a, b in zip(old, density)]
+    return {name: density for name, density in groups.items() if density is not None}
+
+
+def measure_common(session, band, vctrl, target):
+    """Gains of vctrl and of the two gate-line groups from voltage steps, then the noise of every
+    device outside the stages on the lines, referred to vctrl through those gains."""
+    period = 1 / target
+    tkv = (STEP_START + STEP_WINDOW) * period
+    tn = tkv
+    tp = tn + (STEP_SETTLE + STEP_WINDOW) * period
+    held = {"band": band, "vctrl": vctrl, "tstep": period / 100, "hold": LINE_HOLD, "dn": LINE_STEP, "tn": tn,
+            "dp": LINE_STEP, "tp": tp, "tkv": tn, "dkv": 0.0,
+            "tstop": tp + (STEP_SETTLE + STEP_WINDOW + 0.5) * period}
+    free = {"band": band, "vctrl": vctrl, "tstep": period / 100, "hold": 1e-18, "dn": 0.0, "dp": 0.0,
+            "tn": tkv, "tp": tkv, "tkv": tkv, "dkv": LINE_STEP,
+            "tstop": tkv + (KV_SETTLE + STEP_WINDOW + 0.5) * period}
+    jobs = {name: session.runs.submit(session.run, f"vcostep_{name}", "vcostep", params,
+                                      [("vcostep.txt", f"vcostep_{name}.txt")])
+            for name, params in (("held", held), ("free", free))}
+    edges, tables = {}, {}
+    for name, job in jobs.items():
+        job.result()
+        tables[name] = spicerun.read_table(session.folder / f"vcostep_{name}.txt", ["outp", "vbn", "vbp"])
+        edges[name] = crossings(tables[name]["time"], tables[name]["outp"], session.vdd / 2, True, "outp")
+    kv, _ = step_gain(edges["free"], tkv, LINE_STEP, period, KV_SETTLE)
+    size_n = held_step(line_steps(tables["held"], tn, period, STEP_SETTLE), "vbn", LINE_STEP)
+    size_p = held_step(line_steps(tables["held"], tp, period, STEP_SETTLE), "vbp", LINE_STEP)
+    gain_n, _ = step_gain(edges["held"], tn, size_n, period, STEP_SETTLE)
+    gain_p, _ = step_gain(edges["held"], tp, size_p, period, STEP_SETTLE)
+
+    weights = line_weights(leg_fins(session.netlist), band, gain_n, gain_p, kv)
+    log = session.run("vcoline", "vcoline", dict(band=band, vctrl=vctrl, **weights))
+    lines = spicerun.values(log, ["vbn_v", "vbp_v"])
+    frequencies, total, referred_input, devices = read_noise_raw(session.folder / "noise_line.raw")
+    # The ratio of output to input noise is the squared gain from vctrl to the weighted lines, which
+    # the gains from the steps make one when they are consistent.
+    gain = math.sqrt(total[0] / referred_input[0])
+    return {
+        "vco_common_frequencies": frequencies,
+        "vco_common": common_groups(devices),
+        "vco_common_kv": kv,
+        "vco_common_gain": gain,
+        "vco_line_gain": {"vbn": gain_n, "vbp": gain_p},
+        "vco_line_weight": weights,
+        "vco_line_level": {"vbn": lines["vbn_v"], "vbp": lines["vbp_v"]},
+        "vco_line_step": LINE_STEP,
+    }
+
+
 def measure(header, netlist, folder, corner):
     """Every block figure at one corner, as a JSON-able dict in SI units.
 
@@ -1062,7 +1270,13 @@ def measure(header, netlist, folder, corner):
     | isf_shift, isf | s, s/C | delay of the later edges caused by each kick (positive: later), and over the charge |
     | isf_rms | s/C | rms of isf over the cycle |
     | vco_node_phase | periods | points of the cycle at which the ring is held |
-    | vco_node, vco_node_current | A^2/Hz, A | current noise into p1 and its DC current, ring held at each phase (one row a phase) |
+    | vco_node, vco_node_current | A^2/Hz, A | current noise into p1 from the ring's own devices (gate lines held for AC) and its DC current, ring held at each phase (one row a phase) |
+    | vco_common_frequencies | Hz | frequencies of vco_common |
+    | vco_common | V^2/Hz | noise of the devices outside the stages, referred to vctrl through the gate lines' gains (summed with their signs), by group (COMMON_GROUPS); "ring stages" is left out of the budget |
+    | vco_common_kv | Hz/V | Kv from a LINE_STEP step on vctrl, lines free |
+    | vco_common_gain | | vctrl to the weighted lines in the line deck, one where the line gains and Kv agree |
+    | vco_line_gain | Hz/V | vbn, vbp: whole-ring gain of a LINE_STEP step on every nmos (pmos) gate line, the others held |
+    | vco_line_weight, vco_line_level | , V | each line's gain over Kv in the line deck, and the lines' operating points |
 
     The other seven ring nodes have the same functions shifted by multiples of an eighth of a period.
     """
@@ -1079,6 +1293,7 @@ def measure(header, netlist, folder, corner):
         channel = bands["channels"]["737.28"]
         vctrl = min(max(channel["vctrl"], VCTRL_MIN), VCTRL_MAX)
         isf = measure_isf(session, channel["band"], vctrl, channel["target_hz"])
+        isf.update(measure_common(session, channel["band"], vctrl, channel["target_hz"]))
         dtc_figures, dtc_noise = dtc.result()
         results = [pump_result, bias.result(), pfd.result(), div.result(), dtc_figures, bands]
     session.runs.shutdown()

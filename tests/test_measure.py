@@ -47,6 +47,10 @@ def test_every_testbench_names_its_parameters_once():
         "isf": dict({"band": 22, "vctrl": 0.3, "q": 2e-14}, **{f"kick{k}": 1e-9 * k for k in range(20)}),
         "vconoise": {"band": 22, "vctrl": 0.3, "vp1": 0.1, "vn4": 0.6},
         "dtcnoise": {"gain": 150, "vramp": 0.35},
+        "vcostep": {"band": 21, "vctrl": 0.33, "tstep": 1e-11, "tstop": 4e-8, "hold": 1e-8, "dn": 0.005,
+                    "tn": 1e-8, "dp": 0.005, "tp": 2e-8, "dkv": 0.0, "tkv": 1e-8},
+        "vcoline": dict({"band": 21, "vctrl": 0.33}, **{f"w{line}": 0.1 for line in
+                        ["vbn", "vbp"] + [f"g{kind}{bit}" for kind in "np" for bit in range(5)]}),
     }.items():
         template = ROOT / "bench" / f"tb_model_{name}.sp"
         includes = {"header.spice": header, "cells.spice": cells}
@@ -445,6 +449,169 @@ def test_read_noise_squares_the_density(tmp_path):
         measure.read_noise(path)
     with pytest.raises(spicerun.SpiceError, match="not written"):
         measure.read_noise(tmp_path / "missing.txt")
+
+
+# ---- sources common to every stage ------------------------------------------------------------------
+
+def test_leg_fins_from_the_netlist():
+    fins = measure.leg_fins(ROOT / "spice" / "vco.sp")
+    assert fins["gp"] == 672 and fins["gn"] == 336
+    assert [fins[f"gp{bit}"] for bit in range(5)] == [32, 64, 128, 256, 512]
+    assert [fins[f"gn{bit}"] for bit in range(5)] == [16, 32, 64, 128, 256]
+
+
+def test_leg_fins_fail_on_a_missing_or_repeated_leg(tmp_path):
+    text = (ROOT / "spice" / "vco.sp").read_text()
+    path = tmp_path / "vco.sp"
+    path.write_text(text.replace("NNs3 tn gn3 vss vss", "NNs3 tn gn2 vss vss"))
+    with pytest.raises(MeasureError, match="two legs on gn2"):
+        measure.leg_fins(path)
+    path.write_text(text.replace("NPs4 tp gp4", "* NPs4 tp gp4"))
+    with pytest.raises(MeasureError, match="expected"):
+        measure.leg_fins(path)
+    path.write_text(text.replace(".subckt vco_stage", ".subckt ring_stage"))
+    with pytest.raises(MeasureError, match="no vco_stage"):
+        measure.leg_fins(path)
+
+
+def test_line_weights_share_the_gain_by_fins():
+    fins = measure.leg_fins(ROOT / "spice" / "vco.sp")
+    # band 21 turns on bits 4, 2 and 0: 672 + 512 + 128 + 32 pmos fins, 336 + 256 + 64 + 16 nmos fins
+    weights = measure.line_weights(fins, 21, 1.5e9, -2.5e9, 8e8)
+    assert weights["wvbn"] == pytest.approx(1.5e9 * 336 / 672 / 8e8)
+    assert weights["wgn4"] == pytest.approx(1.5e9 * 256 / 672 / 8e8)
+    assert weights["wvbp"] == pytest.approx(-2.5e9 * 672 / 1344 / 8e8)
+    assert weights["wgp0"] == pytest.approx(-2.5e9 * 32 / 1344 / 8e8)
+    assert weights["wgn3"] == weights["wgn1"] == weights["wgp3"] == weights["wgp1"] == 0.0
+    # a source on every nmos line at once gets the whole ring's gain
+    assert sum(weights[f"w{line}"] for line in ["vbn"] + [f"gn{bit}" for bit in range(5)]) == \
+        pytest.approx(1.5e9 / 8e8)
+    assert sum(weights[f"w{line}"] for line in ["vbp"] + [f"gp{bit}" for bit in range(5)]) == \
+        pytest.approx(-2.5e9 / 8e8)
+    # band 0 leaves the base legs alone
+    base = measure.line_weights(fins, 0, 1.5e9, -2.5e9, 8e8)
+    assert base["wvbn"] == pytest.approx(1.5e9 / 8e8)
+    assert all(base[f"wg{kind}{bit}"] == 0.0 for kind in "np" for bit in range(5))
+
+
+def test_line_weights_reject_bad_input():
+    fins = measure.leg_fins(ROOT / "spice" / "vco.sp")
+    with pytest.raises(MeasureError, match="Kv"):
+        measure.line_weights(fins, 21, 1.5e9, -2.5e9, 0.0)
+    with pytest.raises(MeasureError, match="nmos line gain"):
+        measure.line_weights(fins, 21, float("nan"), -2.5e9, 8e8)
+    with pytest.raises(MeasureError, match="band 32"):
+        measure.line_weights(fins, 32, 1.5e9, -2.5e9, 8e8)
+
+
+def step_edges(before, after, step, end, start=0.0):
+    edges, time = [], start
+    while time < end:
+        edges.append(time)
+        time += before if time < step else after
+    return edges
+
+
+@pytest.mark.parametrize("before,after", [(1.36e-9, 1.35e-9), (1.35e-9, 1.36e-9)])
+def test_step_gain_known_answer_both_ways(before, after):
+    edges = step_edges(before, after, 20e-9, 50e-9)
+    gain, frequency = measure.step_gain(edges, 20e-9, 0.005, 1.36e-9, 2)
+    assert frequency == pytest.approx(1 / before)
+    assert gain == pytest.approx((1 / after - 1 / before) / 0.005, rel=1e-6)
+    # Kv of a 1.36 to 1.35 ns step over 5 mV is about +1.09 GHz/V, the other way the same negative
+    assert abs(gain) == pytest.approx(1.0893e9, rel=1e-3)
+    assert (gain > 0) == (after < before)
+
+
+def test_step_gain_fails_on_too_few_edges_or_no_step():
+    edges = step_edges(1.36e-9, 1.35e-9, 20e-9, 25e-9)
+    with pytest.raises(MeasureError, match="four needed"):
+        measure.step_gain(edges, 20e-9, 0.005, 1.36e-9, 2)
+    with pytest.raises(MeasureError, match="step of zero"):
+        measure.step_gain(step_edges(1.36e-9, 1.35e-9, 20e-9, 50e-9), 20e-9, 0.0, 1.36e-9, 2)
+
+
+def test_held_step_takes_the_step_that_reached_the_line():
+    assert measure.held_step({"vbn": 0.00498, "vbp": 2e-5}, "vbn", 0.005) == pytest.approx(0.00498)
+    assert measure.held_step({"vbn": -1e-5, "vbp": 0.00502}, "vbp", 0.005) == pytest.approx(0.00502)
+    # a hold that let the line sag, or that moved the other line along, fails
+    with pytest.raises(MeasureError, match="hold failed"):
+        measure.held_step({"vbn": 0.0013, "vbp": 0.0}, "vbn", 0.005)
+    with pytest.raises(MeasureError, match="hold failed"):
+        measure.held_step({"vbn": 0.005, "vbp": -0.003}, "vbn", 0.005)
+
+
+def test_line_steps_from_the_window_means():
+    period = 1.36e-9
+    times = [k * 1e-11 for k in range(6001)]
+    table = {"time": times, "vbn": [0.48 + (0.005 if t > 20e-9 else 0.0) for t in times],
+             "vbp": [0.26 - (0.002 if t > 40e-9 else 0.0) for t in times]}
+    moved = measure.line_steps(table, 20e-9, period, 2)
+    assert moved["vbn"] == pytest.approx(0.005, rel=1e-9) and moved["vbp"] == pytest.approx(0.0, abs=1e-12)
+    moved = measure.line_steps(table, 40e-9, period, 2)
+    assert moved["vbn"] == pytest.approx(0.0, abs=1e-12) and moved["vbp"] == pytest.approx(-0.002, rel=1e-9)
+
+
+def raw_text(names, rows):
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+RAW_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xvco.nndio", "onoise_n.xvco.nndio_id",
+             "onoise_n.xvco.nndio_1overf", "onoise_r.xbias.rref", "onoise_r.xbias.rref_thermal",
+             "onoise_n.xvco.xst1.nps", "onoise_nncp", "onoise_spectrum"]
+
+
+def raw_rows(total=None):
+    rows = []
+    for frequency, (dio, rref, stage, load) in ((1e3, (4e-8, 3e-8, 1e-9, 2e-10)), (1e6, (3e-9, 4e-9, 1e-9, 0.0))):
+        out = math.sqrt(dio**2 + rref**2 + stage**2 + load**2) if total is None else total
+        rows.append([frequency, out / 0.25, dio, dio * 0.6, dio * 0.8, rref, rref, stage, load, out])
+    return rows
+
+
+def test_read_noise_raw_squares_and_names_the_devices(tmp_path):
+    path = tmp_path / "noise_line.raw"
+    path.write_text(raw_text(RAW_NAMES, raw_rows()))
+    frequencies, total, referred, devices = measure.read_noise_raw(path)
+    assert frequencies == [1e3, 1e6]
+    assert sorted(devices) == ["nncp", "xbias.rref", "xvco.nndio", "xvco.xst1.nps"]
+    assert devices["xvco.nndio"] == pytest.approx([1.6e-15, 9e-18])
+    assert total[1] == pytest.approx(9e-18 + 1.6e-17 + 1e-18)
+    assert math.sqrt(total[0] / referred[0]) == pytest.approx(0.25)
+    groups = measure.common_groups(devices)
+    assert groups["vbn/vbp diodes"] == pytest.approx([1.6e-15, 9e-18])
+    assert groups["bias block"] == pytest.approx([9e-16, 1.6e-17])
+    assert groups["ring stages"] == pytest.approx([1e-18, 1e-18])
+    assert groups["other loads"] == pytest.approx([4e-20, 0.0])
+    assert "fixed current" not in groups
+
+
+def test_read_noise_raw_fails_on_garbled_input(tmp_path):
+    path = tmp_path / "noise_line.raw"
+    with pytest.raises(MeasureError, match="not written"):
+        measure.read_noise_raw(path)
+    path.write_text(raw_text(RAW_NAMES, raw_rows(total=1e-7)))
+    with pytest.raises(MeasureError, match="do not add up"):
+        measure.read_noise_raw(path)
+    path.write_text(raw_text(RAW_NAMES[:-1], [row[:-1] for row in raw_rows()]))
+    with pytest.raises(MeasureError, match="no onoise_spectrum"):
+        measure.read_noise_raw(path)
+    path.write_text(raw_text(RAW_NAMES, raw_rows()).replace("4.000000000000000e-08", "garbled", 1))
+    with pytest.raises(MeasureError, match="unreadable value"):
+        measure.read_noise_raw(path)
+    path.write_text(raw_text(RAW_NAMES, raw_rows())[:-40])
+    with pytest.raises(MeasureError, match="values for"):
+        measure.read_noise_raw(path)
+    path.write_text("1e3 1e-9\n")
+    with pytest.raises(MeasureError, match="not an ASCII raw file"):
+        measure.read_noise_raw(path)
 
 
 # ---- power bench -------------------------------------------------------------------------------------

@@ -280,6 +280,70 @@ def test_vco_density_known_answer():
     assert budget.vco_density(noise, f) == pytest.approx(expected, rel=1e-9)
 
 
+def test_source_common_to_every_stage_adds_coherently():
+    # One bias line feeds four stages, each moving the ring by 200 MHz/V. The frequency noise is the
+    # whole ring's gain squared, 16 times one stage's share in power, where independent stages give 4.
+    stage_gain, line = 200e6, 1e-16
+    share = stage_gain**2 * line
+    coherent = budget.coherent_density([stage_gain] * 4, line)
+    assert coherent == pytest.approx(16 * share)
+    assert coherent != pytest.approx(4 * share)
+    # gains of opposite sign cancel, as a line that speeds the nmos legs and slows the pmos ones
+    assert budget.coherent_density([stage_gain, -stage_gain], line) == pytest.approx(0.0)
+
+
+def test_common_path_of_a_source_that_feeds_every_stage():
+    # The line deck refers the line noise to vctrl by the whole ring's gain over Kv. Through the budget
+    # that must come back as (4 g / f)^2 S_v |E|^2, four stages of gain g in phase.
+    params = measured()
+    noise = params["noise"]
+    stage_gain, line, kv = 200e6, 1e-16, 8e8
+    frequencies = noise["vco_common_frequencies"]
+    noise["vco_common"] = {"bias block": [(4 * stage_gain / kv) ** 2 * line] * len(frequencies)}
+    noise["vco_common_kv"] = kv
+    result = budget.budget(params, 5)
+    f = result["frequencies"]
+    expected = 16 * stage_gain**2 * line / f**2 * np.abs(result["loop"].error_transfer(f)) ** 2
+    got = result["densities"]["VCO common: bias block (through Kv)"]
+    assert got == pytest.approx(expected, rel=1e-9)
+    assert got != pytest.approx(expected / 4, rel=0.5)
+
+
+def test_control_path_gives_back_the_measured_kv():
+    # noise at vctrl itself, referred with weight one, is the filter resistor's path at the same Kv
+    params = measured()
+    noise = params["noise"]
+    noise["vco_common_frequencies"] = noise["frequencies"]
+    noise["vco_common"] = {"V-to-I": noise["lf"]}
+    result = budget.budget(params, 5)
+    loop_model = result["loop"]
+    noise["vco_common_kv"] = loop_model.kv
+    result = budget.budget(params, 5)
+    assert result["densities"]["VCO common: V-to-I (through Kv)"] == \
+        pytest.approx(result["densities"]["loop filter resistor"], rel=1e-9)
+    # twice the Kv gives four times the power
+    noise["vco_common_kv"] = 2 * loop_model.kv
+    doubled = budget.budget(params, 5)["densities"]["VCO common: V-to-I (through Kv)"]
+    assert doubled == pytest.approx(4 * result["densities"]["loop filter resistor"], rel=1e-9)
+
+
+def test_common_rows_leave_out_the_stages():
+    params = measured()
+    rows = dict((name, sigma) for name, sigma, _ in budget.budget(params, 5)["rows"])
+    assert "VCO common: bias block (through Kv)" in rows
+    assert "VCO common: fixed current (through Kv)" in rows
+    assert not any("ring stages" in name for name in rows)
+    # the two groups are typed in equal, so their rows are equal
+    assert rows["VCO common: bias block (through Kv)"] == pytest.approx(rows["VCO common: fixed current (through Kv)"])
+
+
+def test_free_running_common_noise_known_answer():
+    noise = measured()["noise"]
+    # two groups of 2e-16 V^2/Hz at 1 MHz through 800 MHz/V: S_f = 2.56e2 Hz^2/Hz
+    expected = 10 * math.log10(2 * 2e-16 * 8e8**2 / 1e6**2 / 2)
+    assert budget.common_free_running_dbc(noise, 1e6) == pytest.approx(expected, abs=1e-9)
+
+
 def test_white_time_noise_known_answer():
     # 1 ps rms a cycle spread over 13 MHz, all of it passed: (2 pi f0 1 ps)^2 in phase
     density = budget.white_time_density(1e-12, 26e6)
@@ -291,7 +355,8 @@ def test_white_time_noise_known_answer():
 def test_budget_rows_and_total():
     result = budget.budget(measured(), 5)
     names = [name for name, _, _ in result["rows"]]
-    for name in ("VCO (ring devices, impulse sensitivity)", "loop filter resistor", "PFD and pump",
+    for name in ("VCO stages' own devices (impulse sensitivity)", "VCO common: bias block (through Kv)",
+                 "loop filter resistor", "PFD and pump",
                  "DTC cells and fine stage", "DTC quantisation, mismatch and LMS dither", "reference crystal",
                  "DTC bias current", "divider, retime and bias", "post-divider and buffer"):
         assert name in names
@@ -314,6 +379,32 @@ def test_budget_missing_or_garbled_noise_fails():
     params = measured()
     params["noise"]["vco_node"] = params["noise"]["vco_node"][:3]
     with pytest.raises(ValueError, match="vco_node"):
+        budget.budget(params, 5)
+    for key in ("vco_common", "vco_common_frequencies", "vco_common_kv"):
+        params = measured()
+        del params["noise"][key]
+        with pytest.raises(ValueError, match=f"noise {key} is missing"):
+            budget.budget(params, 5)
+    params = measured()
+    params["noise"]["vco_common"]["bias block"] = params["noise"]["vco_common"]["bias block"][:4]
+    with pytest.raises(ValueError, match="vco_common bias block"):
+        budget.budget(params, 5)
+    params = measured()
+    params["noise"]["vco_common"]["fixed current"][1] = float("nan")
+    with pytest.raises(ValueError, match="fixed current"):
+        budget.budget(params, 5)
+    params = measured()
+    params["noise"]["vco_common"] = {"ring stages": params["noise"]["vco_common"]["ring stages"]}
+    with pytest.raises(ValueError, match="no group outside the stages"):
+        budget.budget(params, 5)
+    for kv in (0.0, -8e8, "8e8"):
+        params = measured()
+        params["noise"]["vco_common_kv"] = kv
+        with pytest.raises(ValueError, match="vco_common_kv"):
+            budget.budget(params, 5)
+    params = measured()
+    params["noise"]["vco_common_frequencies"] = params["noise"]["vco_common_frequencies"][::-1]
+    with pytest.raises(ValueError, match="vco_common_frequencies"):
         budget.budget(params, 5)
     with pytest.raises(FileNotFoundError):
         budget.load_measured(CASES / "model_py_absent.json")
@@ -617,8 +708,12 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert "`define COOT_DTC_CELL_TABLE" in params
     assert "real DTC_CELL [0:255] = '{5.000000e-11, 5.040000e-11," in params
     # the block parts add up to the measured total, and the SV runs are counted
-    assert "by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, divider 30" in out
+    assert ("by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, divider 30, "
+            "common noise 12") in out
     assert f"spur sweep {2.0 * len(load_bench().SWEEP):.1f} CPU s" in out
+    # the common rows' gains and their free-running noise: two groups of 2e-16 V^2/Hz through 800 MHz/V
+    assert "Kv 800 MHz/V from a 5 mV step on vctrl; gate lines vbn +1500 MHz/V and vbp -2500 MHz/V" in out
+    assert f"free-running L(1 MHz) from them {10 * math.log10(4e-16 * 8e8**2 / 1e12 / 2):.1f} dBc/Hz" in out
 
 
 def test_bench_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
