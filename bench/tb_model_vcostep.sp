@@ -10,8 +10,9 @@ coot-pointer ring VCO frequency before and after small steps on vctrl and on the
 .param tstep=13p tstop=45n
 
 * Steps of dkv on vctrl, dn on every nmos gate line and dp on every pmos gate line, at the times
-* below. A hold of 1 mF in series with each line's step source fixes the lines, so that a step on
-* one group leaves the other where it was. A tiny hold frees them for the vctrl step.
+* below. A hold capacitor in series with each line's step source fixes the lines, so that a step on
+* one group leaves the other where it was, and a tiny one frees them for the vctrl step. We use
+* 10 nF because 1 mF stopped the run on its first time step.
 .param hold=1e-18
 .param dkv=0 tkv=10n
 .param dn=0 tn=20n
