@@ -1,10 +1,14 @@
 # Jitter: the ring VCO's bias noise
 
-The jitter row (5 ps rms from 10 kHz to 13 MHz at 737.28 MHz) is an estimate. The model bench holds
-the ring at eight points of its cycle and runs `.noise` into node p1 there (the held-point deck),
-kicks p1 with small charges in a transient for the impulse sensitivity (ISF), and the Python budget
-turns both into phase noise through the loop's error transfer. Everything below is at tt, 25 C,
-band 21, Icp code 5, with the ring locked at vctrl 0.328 V.
+The jitter row (5 ps rms from 10 kHz to 13 MHz at 737.28 MHz) is an estimate. The model bench now
+splits the ring's noise in two. The stages' own devices go through the impulse sensitivity (ISF): the
+ring is held at eight points of its cycle with its gate lines held for AC, `.noise` gives the current
+into p1 there, and small charge kicks into p1 in a transient give the ISF. Every device outside the
+stages (bias block, fixed current, vbn/vbp diodes, band switches, V-to-I) reaches all four stages at
+once through the gate lines, so its noise is taken on the lines, summed with the sign of each line's
+gain and referred to vctrl, and goes through Kv and the loop's error transfer like the filter
+resistor. Attempts 1 to 3 below predate that split and used the ISF for every device. Everything
+below is at tt, 25 C, band 21, Icp code 5, with the ring locked near vctrl 0.328 V.
 
 ## Seen (attempt 1)
 The model bench at tt (`signoff sim signoff/coot.toml model --corner tt`) gave 8.01 ps. The ring's
@@ -117,3 +121,69 @@ move the bands during band search). In the first variant the vbn/vbp diodes (2.4
 largest parts. So the diodes and the legs would move to 84 nm together, and the OTA pair and the
 mirrors would grow again or take source degeneration. The budget's VCO row should sum the sources common to
 all stages coherently with the signed gain before any of these figures is taken as the jitter row.
+
+## Attempt 4: the budget sums the common sources coherently
+The product netlist is unchanged. The model bench gained two decks and changed a third.
+
+| deck | what it gives |
+|---|---|
+| `tb_model_vcostep.sp`, lines held | frequency before and after a 5 mV step on every nmos gate line (vbn, gn0 to gn4) and then on every pmos gate line, each line held by 10 nF in series with its step source |
+| `tb_model_vcostep.sp`, lines free | Kv from a 5 mV step on vctrl, measured ten periods after the step |
+| `tb_model_vcoline.sp` | `.noise` of a node that sums the twelve gate lines, each weighted by its gain over Kv, with one summary a point so that every device's share is kept |
+| `tb_model_vconoise.sp` | as before, with the gate lines held for AC by 1 F, so only the stages' own devices reach p1 |
+
+The legs of one band sit in parallel between a rail and the stage's starved node at one gate voltage,
+so each line takes its legs' share of the fins in use (band 21: 336, 256, 64 and 16 nmos fins on vbn,
+gn4, gn2 and gn0). The budget then adds the group densities at vctrl times Kv squared over f squared,
+through the error transfer, a row for each group.
+
+### Seen
+A hand run of the three new decks on the tt netlist of an earlier model bench run (band 21, vctrl
+0.3276 V, schematic) gave these gains and rows, with the rest of that run's budget unchanged.
+
+| figure | value |
+|---|---|
+| Kv, 5 mV step on vctrl | 815 MHz/V |
+| nmos lines, 5 mV step, pmos lines held | +1487 MHz/V |
+| pmos lines, 5 mV step, nmos lines held | -2667 MHz/V |
+| vctrl to the weighted lines in the line deck | 1.013 (the lines move 1.33 and -0.82 mV for the 5 mV step) |
+| vbn and vbp at the operating point | 0.484 and 0.260 V |
+| stages' own noise into p1 at 1 MHz, phase 0, lines held / free | 37 / 566 pA/rtHz |
+
+| group, through Kv | ps rms |
+|---|---|
+| fixed current | 10.17 |
+| bias block | 9.81 |
+| vbn/vbp diodes | 9.47 |
+| band switches | 4.33 |
+| V-to-I | 3.16 |
+| other loads | 0.00 |
+| all common groups | 17.84 |
+
+The free-running L(1 MHz) from the common groups is -91.0 dBc/Hz. The line deck's own stage devices
+give 0.17 nV/rtHz at vctrl, far below every group, which shows that the held ring couples little into
+the lines. The step decks cost 102 and 104 CPU s and the line deck 7 CPU s.
+
+The model bench at tt with the new decks (`signoff sim signoff/coot.toml model --corner tt`, schematic,
+band 21, vctrl 0.3276 V, Icp code 5) gave these figures.
+
+| figure | value |
+|---|---|
+| Kv, 5 mV step on vctrl | 815 MHz/V (the lock point's 10 mV pair gives 813) |
+| nmos / pmos lines, 5 mV step, the other group held | +1490 / -2678 MHz/V |
+| vctrl to the weighted lines | 1.016 |
+| common groups: fixed current, bias block, vbn/vbp diodes, band switches, V-to-I | 10.20, 9.84, 9.50, 4.34, 3.17 ps |
+| common groups together | 17.89 ps, L(1 MHz) free-running -91.0 dBc/Hz |
+| stages' own devices (ISF, lines held) | 0.79 ps (an earlier model bench run at tt, lines free, gave 7.80 ps for this row) |
+| jitter total (`model.jitter_ps`) | 18.14 ps, against 5 ps |
+| added CPU: two step runs and the line deck | 111 + 100 + 7 = 218 s of 1744 s for the bench (2761 s wall, one ngspice at a time beside a whole sign-off) |
+
+### Cause and what is left
+The row was missed with the old arithmetic too (8.33 ps in the earlier run), and the coherent sum
+puts it at 18 ps. The ring's own devices are well inside the row, and nearly all of the 18 ps comes
+from the bias chain. That is
+the fixed current, copied 134 times from the 20-fin vbn diode into band 21, the bias block's noise on
+`ibn_vco`, the diodes themselves and the 2-fin band switches. The design changes of attempts 2 and 3
+(the fixed part of the legs on a filtered, buffered line, a stronger tuning V-to-I with its own
+diodes, wider switches) are the way to the row. They now have to be judged by this budget, not by the
+ISF rows quoted in those attempts. The ss and ff corners were not run with the new decks.
