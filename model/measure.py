@@ -1148,6 +1148,19 @@ def common_groups(devices):
     return {name: density for name, density in groups.items() if density is not None}
 
 
+def line_agreement(output, referred, spread=0.25):
+    """Gain from vctrl to the weighted lines, from the line deck's output and input-referred noise.
+
+    The lines' step gains over Kv make it one when they agree with the vctrl step, so a gain outside
+    1 -+ spread means that a step or a hold went wrong."""
+    if not (output > 0 and referred > 0 and math.isfinite(output) and math.isfinite(referred)):
+        raise MeasureError(f"line deck noise {output!r} out and {referred!r} referred to vctrl")
+    gain = math.sqrt(output / referred)
+    if abs(gain - 1) > spread:
+        raise MeasureError(f"the lines' step gains give {gain:.3f} of the Kv from the vctrl step")
+    return gain
+
+
 def measure_common(session, band, vctrl, target):
     """Gains of vctrl and of the two gate-line groups from voltage steps, then the noise of every
     device outside the stages on the lines, referred to vctrl through those gains."""
@@ -1179,9 +1192,7 @@ def measure_common(session, band, vctrl, target):
     log = session.run("vcoline", "vcoline", dict(band=band, vctrl=vctrl, **weights))
     lines = spicerun.values(log, ["vbn_v", "vbp_v"])
     frequencies, total, referred_input, devices = read_noise_raw(session.folder / "noise_line.raw")
-    # The ratio of output to input noise is the squared gain from vctrl to the weighted lines, which
-    # the gains from the steps make one when they are consistent.
-    gain = math.sqrt(total[0] / referred_input[0])
+    gain = line_agreement(total[0], referred_input[0])
     return {
         "vco_common_frequencies": frequencies,
         "vco_common": common_groups(devices),

@@ -552,6 +552,17 @@ def test_line_steps_from_the_window_means():
     assert moved["vbn"] == pytest.approx(0.0, abs=1e-12) and moved["vbp"] == pytest.approx(-0.002, rel=1e-9)
 
 
+def test_line_agreement_takes_the_gain_and_fails_on_a_disagreement():
+    assert measure.line_agreement(1.0332e-16, 1e-16) == pytest.approx(1.0164, rel=1e-4)
+    # a hold left open in the held run gives line gains far below Kv, a broken vctrl step far above
+    with pytest.raises(MeasureError, match="0.500 of the Kv"):
+        measure.line_agreement(0.25e-16, 1e-16)
+    with pytest.raises(MeasureError, match="2.000 of the Kv"):
+        measure.line_agreement(4e-16, 1e-16)
+    with pytest.raises(MeasureError, match="line deck noise"):
+        measure.line_agreement(0.0, 1e-16)
+
+
 def raw_text(names, rows):
     lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
