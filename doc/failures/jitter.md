@@ -160,7 +160,7 @@ A hand run of the three new decks on the tt netlist of an earlier model bench ru
 | other loads | 0.00 |
 | all common groups | 17.84 |
 
-The free-running L(1 MHz) from the common groups is -91.0 dBc/Hz. The line deck's own stage devices
+The free-running L(1 MHz) from the common groups is -91.0 dBc/Hz. The bench fails when the lines' gains give less than 0.75 or more than 1.25 of the vctrl step's Kv, which would mean a step or a hold went wrong. The line deck's own stage devices
 give 0.17 nV/rtHz at vctrl, far below every group, which shows that the held ring couples little into
 the lines. The step decks cost 102 and 104 CPU s and the line deck 7 CPU s.
 
