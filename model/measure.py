@@ -636,6 +636,22 @@ class Session:
     def run(self, name, testbench, params, outputs=(), minutes=30):
         return self.simulate(name, self.deck(testbench, params, outputs), minutes)
 
+    def simulate_tried(self, name, text, option_sets):
+        """Run a deck under each set of options in turn while it stops on the time step. The deck's
+        first .option line is the one replaced, and each stopped run's log is kept as NAME-K.log."""
+        first = re.search(r"^\.option .*$", text, re.M)
+        if not first:
+            raise MeasureError(f"{name} has no .option line")
+        for attempt, options in enumerate(option_sets):
+            try:
+                return self.simulate(name, text.replace(first.group(0), f".option {options}"))
+            except spicerun.SpiceError as error:
+                log = self.folder / f"{name}.log"
+                said = str(error) + (log.read_text() if log.exists() else "")
+                if "timestep too small" not in said.lower() or attempt + 1 == len(option_sets):
+                    raise
+                log.rename(self.folder / f"{name}-{attempt}.log")
+
     # VCO points, each run once however many ask for it
     def request(self, band, vctrl):
         key = (band, round(vctrl, 4))
@@ -652,19 +668,9 @@ class Session:
         name = f"vco_b{band}_v{vctrl:.4f}"
         text = self.deck("vco", {"band": band, "vctrl": vctrl, "tstep": period / 50,
                                  "tstop": (SKIP + PERIODS + 1.5) * period}, [("vco.txt", f"{name}.txt")])
-        first = re.search(r"^\.option .*$", text, re.M)
         # A point that stops on the time step runs again under the VCO bench's later integration
         # settings, which it needed at -40 C.
-        for attempt, options in enumerate(VCO_OPTIONS):
-            try:
-                self.simulate(name, text.replace(first.group(0), f".option {options}"))
-                break
-            except spicerun.SpiceError as error:
-                log = self.folder / f"{name}.log"
-                said = str(error) + (log.read_text() if log.exists() else "")
-                if "timestep too small" not in said.lower() or attempt + 1 == len(VCO_OPTIONS):
-                    raise
-                log.rename(self.folder / f"{name}-{attempt}.log")
+        self.simulate_tried(name, text, VCO_OPTIONS)
         table = spicerun.read_table(self.folder / f"{name}.txt", ["outp", "ivco"])
         edges = crossings(table["time"], table["outp"], self.vdd / 2, True, "outp")
         try:
@@ -728,16 +734,7 @@ PFD_OPTIONS = ("method=trap rshunt=1e10 chgtol=1e-17", "method=trap rshunt=1e10 
 
 def measure_pfd(session, vpre):
     text = session.deck("pfd", {"icp": ICP_CODE, "trim": TRIM_CODE, "vctrl": vpre})
-    for attempt, options in enumerate(PFD_OPTIONS):
-        try:
-            session.simulate("pfd", text.replace(".option " + PFD_OPTIONS[0], ".option " + options))
-            break
-        except spicerun.SpiceError as error:
-            log = session.folder / "pfd.log"
-            said = str(error) + (log.read_text() if log.exists() else "")
-            if "timestep too small" not in said.lower() or attempt + 1 == len(PFD_OPTIONS):
-                raise
-            log.rename(session.folder / f"pfd-{attempt}.log")
+    session.simulate_tried("pfd", text, PFD_OPTIONS)
     table = spicerun.read_table(session.folder / "pfd.txt", ["refd", "div", "up", "dn", "lead", "ic"])
     return pfd_figures(table, session.vdd)
 
@@ -1174,8 +1171,11 @@ def measure_common(session, band, vctrl, target):
     free = {"band": band, "vctrl": vctrl, "tstep": period / 100, "hold": 1e-18, "dn": 0.0, "dp": 0.0,
             "tn": tkv, "tp": tkv, "tkv": tkv, "dkv": LINE_STEP,
             "tstop": tkv + (KV_SETTLE + STEP_WINDOW + 0.5) * period}
-    jobs = {name: session.runs.submit(session.run, f"vcostep_{name}", "vcostep", params,
-                                      [("vcostep.txt", f"vcostep_{name}.txt")])
+    # At ff the held run stopped on the time step at xbias.enb, a static node, 36 ns in, so the step
+    # runs take the VCO points' later settings as well.
+    jobs = {name: session.runs.submit(session.simulate_tried, f"vcostep_{name}",
+                                      session.deck("vcostep", params, [("vcostep.txt", f"vcostep_{name}.txt")]),
+                                      VCO_OPTIONS)
             for name, params in (("held", held), ("free", free))}
     edges, tables = {}, {}
     for name, job in jobs.items():

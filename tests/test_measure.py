@@ -835,3 +835,40 @@ def test_bias_settle_from_the_cold_ramp_takes_the_later_of_ok_and_the_current():
     del table["vpre"]
     with pytest.raises(KeyError):
         measure.bias_figures(table, 0.7)
+
+
+# ---- runs that stop on the time step ---------------------------------------------------------------
+
+class TriedSession(measure.Session):
+    """A session whose simulate stops on the time step for the first `stops` option sets."""
+
+    def __init__(self, folder, stops, said="doAnalyses: TRAN:  Timestep too small; time = 3.6e-08"):
+        self.folder, self.stops, self.said, self.options = Path(folder), stops, said, []
+
+    def simulate(self, name, text, minutes=30):
+        self.options.append(text.splitlines()[1])
+        if len(self.options) <= self.stops:
+            (self.folder / f"{name}.log").write_text(self.said)
+            raise spicerun.SpiceError(f"{name}: {self.said}")
+        return "ran"
+
+
+DECK = "* deck\n.option method=trap chgtol=1e-17\nR1 a 0 1\n.end\n"
+
+
+def test_tried_runs_take_the_later_options_in_order(tmp_path):
+    session = TriedSession(tmp_path, stops=2)
+    assert session.simulate_tried("step", DECK, ("method=trap a=1", "method=gear a=2", "rshunt=1e11")) == "ran"
+    assert session.options == [".option method=trap a=1", ".option method=gear a=2", ".option rshunt=1e11"]
+    assert (tmp_path / "step-0.log").exists() and (tmp_path / "step-1.log").exists()
+
+
+def test_tried_runs_raise_past_the_last_options_or_on_another_error(tmp_path):
+    with pytest.raises(spicerun.SpiceError, match="Timestep too small"):
+        TriedSession(tmp_path, stops=3).simulate_tried("step", DECK, ("a=1", "a=2"))
+    other = TriedSession(tmp_path, stops=1, said="Error: no such vector v(outp)")
+    with pytest.raises(spicerun.SpiceError, match="no such vector"):
+        other.simulate_tried("step", DECK, ("a=1", "a=2"))
+    assert other.options == [".option a=1"]
+    with pytest.raises(MeasureError, match="no .option line"):
+        TriedSession(tmp_path, stops=0).simulate_tried("step", "* deck\nR1 a 0 1\n", ("a=1",))

@@ -47,3 +47,8 @@ The sign-off still voided that run: the divider fit's first attempt stopped on t
 again at a 20 ps step, as it does at ff, and the bench's note of the retry quoted ngspice's message,
 which the sign-off reads as a failed simulation. The note now says that the deck stopped on the time
 step and points to its log, which keeps ngspice's own words, as the VCO bench does for its Gear reruns.
+
+The DTC trim deck at ff (gain 107, two edges) stopped on the time step in a whole sign-off of commit
+2154986 (which was stopped before its end) and in the runs before it that followed the PFD's aligned
+output stage. It ran again under the second step control (trtol 1, 100 ps largest step) in 348 CPU s
+and gave a range of 1352.2 ps, against 1351.8 ps in the run above, so the fallback carries it.
