@@ -18,3 +18,8 @@ Gear with a looser current tolerance, then a 100 Gohm shunt on every node), as t
 the PFD deck already did. Rerun by hand from the same folder, the held run ran under Gear (119 CPU s)
 and under the shunt (71 CPU s). The two gave line step gains of 1.9239 and 1.9233 GHz/V on the NMOS
 lines and -3.4667 and -3.4685 GHz/V on the PMOS lines, within 0.06 % of each other.
+
+## Result
+The model bench at ff with the fix (`signoff sim ... model --corner ff`, 1670 CPU s, 1272 s of wall
+time) ran to its end: both step runs stopped once under trap and ran under Gear. Its rows at ff were
+met except the jitter row (15.97 ps from the coherent budget, Kv 1095 MHz/V from the vctrl step).
