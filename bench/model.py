@@ -115,7 +115,8 @@ def spur_case(measured, n, fraction, run):
     predicted positions, and the worst line that the PFD error alone would give through the loop."""
     record = run.get("record")
     if record is not None:
-        trace = {"time": record["time_s"], "error": record["error_s"], "code": record["code"]}
+        trace = {"time": record["time_s"], "error": record["error_s"], "code": record["code"],
+                 "gain": record.get("gain"), "trim": record.get("trim")}
     else:
         trace = spur.read_trace(run["trace"])
     fvco = F_REF * (n + fraction / WORD)
@@ -127,27 +128,22 @@ def spur_case(measured, n, fraction, run):
     bin_hz = F_REF / len(deviation)
     check = spur.check_positions(lines, predicted["f_spur_hz"], bin_hz)
 
-    # Sign-LMS toggles the gain in a limit cycle of its own, which the accumulator's pattern does not
-    # predict. Lines off the word's grid must sit on the grid of both patterns together. A gain that
-    # toggles without a repeating cycle leaves lines that must sit on those of its own dither.
-    dither = None
-    gains = record.get("gain") if record is not None else trace.get("gain")
-    if check and check["off_grid"] and gains is not None:
-        period = spur.repeat_period(gains)
-        if period:
-            word_period = predicted["Y"] * predicted["R"]
-            common = word_period * period // math.gcd(word_period, period)
-            dither = {"period": period, "elsewhere": spur.check_positions(check["off_grid"], F_REF / common, bin_hz)}
-        else:
-            dither_lines = spur.dither_lines(gains, trace["code"])
-            dither = {"period": None, "lines": len(dither_lines),
-                      "unexplained": spur.off_lines(check["off_grid"], dither_lines, bin_hz)}
+    # Sign-LMS toggles the gain, and the offset loop the trim, in limit cycles of their own that the
+    # accumulator's pattern does not predict. Lines off the word's grid must sit on the grid of all
+    # these patterns together, or among the lines of a toggling that does not repeat.
+    toggles = None
+    if check and check["off_grid"]:
+        missing = [name for name in spur.TOGGLES if trace.get(name) is None]
+        if missing:
+            raise BenchError(f"trace of N = {n}, F = {fraction} has no {' or '.join(missing)} column")
+        toggles = spur.explain_off_grid(check["off_grid"], predicted["Y"] * predicted["R"], bin_hz, trace["code"],
+                                        {name: trace[name] for name in spur.TOGGLES})
 
     model = loop.band_loop(measured, int(run["band"]), fvco, int(run["icp"]))
     linear = spur.worst_spur(trace["error"], fvco, model)
     return {"n": n, "fraction": fraction, "band": int(run["band"]), "icp": int(run["icp"]),
             "gain": int(run["gain"]), "lock_us": run["lock_us"], "cycles": len(deviation), "worst": lines[0],
-            "linear": linear, "predicted": predicted, "check": check, "dither": dither, "deviation": deviation}
+            "linear": linear, "predicted": predicted, "check": check, "toggles": toggles, "deviation": deviation}
 
 
 def print_spur_table(cases):
@@ -168,25 +164,27 @@ def print_spur_table(cases):
               f"{case['worst']['frequency_hz']:10.0f} {case['linear']['dbc']:7.2f} {predicted['f_spur_hz']:12.2f} "
               f"{predicted['Y']:5d} {predicted['R']:4d}  {positions}")
         if check and check["off_grid"]:
-            dither = case["dither"]
-            worst = check["off_grid"][0]
-            if dither and dither["period"] is None:
-                unexplained = dither["unexplained"]
-                print(f"#     {len(check['off_grid'])} lines off the grid (largest {worst['dbc']:.2f} dBc at "
-                      f"{worst['frequency_hz']:.0f} Hz); the gain shows no repeating cycle, and all but "
-                      f"{len(unexplained)} lie on the {dither['lines']} lines of its dither times the code")
-                for line in unexplained[:5]:
-                    print(f"#       on neither: {line['frequency_hz']:.0f} Hz, {line['dbc']:.2f} dBc")
-            elif dither and dither["elsewhere"] is not None:
-                elsewhere = dither["elsewhere"]["off_grid"]
-                print(f"#     {len(check['off_grid'])} lines off the grid (largest {worst['dbc']:.2f} dBc at "
-                      f"{worst['frequency_hz']:.0f} Hz), all but {len(elsewhere)} on the grid of the LMS gain "
-                      f"cycle of {dither['period']} reference cycles")
-                for line in elsewhere[:5]:
-                    print(f"#       on neither grid: {line['frequency_hz']:.0f} Hz, {line['dbc']:.2f} dBc")
-            else:
-                print(f"#     {len(check['off_grid'])} lines off the grid, largest {worst['dbc']:.2f} dBc at "
-                      f"{worst['frequency_hz']:.0f} Hz; the gain shows no repeating cycle")
+            print_toggles(check["off_grid"], case["toggles"])
+
+
+def print_toggles(off_grid, toggles):
+    """Which of the gain's and the trim's patterns explain the lines off the word's grid."""
+    worst = off_grid[0]
+    periods = toggles["periods"]
+    patterns = ", ".join(f"{name} {'constant' if periods[name] == 1 else f'cycle {periods[name]}'}"
+                         if periods[name] else f"{name} not repeating" for name in spur.TOGGLES)
+    if toggles["grid"] is not None:
+        where = (f"on the grid of {toggles['common']} reference cycles (word {toggles['word_period']}, "
+                 f"{patterns})")
+    elif toggles["common"] is not None:
+        where = (f"among the {toggles['dither_lines']} lines of the gain's and the trim's dither, as their common "
+                 f"period of {toggles['common']} reference cycles ({patterns}) is finer than two bins")
+    else:
+        where = f"among the {toggles['dither_lines']} lines of the gain's and the trim's dither ({patterns})"
+    print(f"#     {len(off_grid)} lines off the grid (largest {worst['dbc']:.2f} dBc at {worst['frequency_hz']:.0f} Hz), "
+          f"all but {len(toggles['unexplained'])} {where}")
+    for line in toggles["unexplained"][:5]:
+        print(f"#       on none: {line['frequency_hz']:.0f} Hz, {line['dbc']:.2f} dBc")
 
 
 def print_loop_table(rows, measured):
@@ -282,15 +280,9 @@ def main():
     if cases:
         print_spur_table(cases)
     for case in cases:
-        check, dither = case["check"], case["dither"]
-        if check and check["off_grid"]:
-            if dither and dither["period"] is None:
-                explained = not dither["unexplained"]
-            else:
-                explained = dither and dither["elsewhere"] is not None and not dither["elsewhere"]["off_grid"]
-            if not explained:
-                failures.append(f"spur positions at N = {case['n']}, F = {case['fraction']}: lines on neither "
-                                "the predicted grid nor the LMS gain's")
+        if case["toggles"] and case["toggles"]["unexplained"]:
+            failures.append(f"spur positions at N = {case['n']}, F = {case['fraction']}: lines on neither "
+                            "the predicted grid nor those of the LMS gain and the offset trim")
     if len(cases) == len(SWEEP):
         figures["spur_dbc"] = max(case["worst"]["dbc"] for case in cases)
     if runs and len(cases) == len(SWEEP):

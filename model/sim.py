@@ -130,8 +130,13 @@ def status(text):
     return result
 
 
-def read_trace(path):
-    """Per-reference-cycle record of the model: time, error (s), code, gain and vctrl columns."""
+TRACE_COLUMNS = ("time_s", "error_s", "code", "gain", "vctrl_v", "trim")
+
+
+def read_trace(path, columns=TRACE_COLUMNS):
+    """Per-reference-cycle record of the model: time, error (s), code, gain, vctrl and trim columns.
+
+    The step run's fixed codes leave the trim out, so it reads the first five columns alone."""
     path = Path(path)
     if not path.is_file():
         raise SimError(f"trace {path} not found")
@@ -140,8 +145,9 @@ def read_trace(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 5:
-            raise SimError(f"{path}:{number}: expected 5 columns, found {len(fields)}")
+        if len(fields) != len(columns):
+            raise SimError(f"{path}:{number}: expected {len(columns)} columns ({' '.join(columns)}), "
+                           f"found {len(fields)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
@@ -151,8 +157,7 @@ def read_trace(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise SimError(f"trace {path} holds a value that is not finite")
-    return {"time_s": table[:, 0], "error_s": table[:, 1], "code": table[:, 2], "gain": table[:, 3],
-            "vctrl_v": table[:, 4]}
+    return {name: table[:, column] for column, name in enumerate(columns)}
 
 
 def loop_sources():
@@ -212,7 +217,7 @@ def spur(params=None, folder=None, n=28, fraction=374261, window=SPUR_WINDOW, se
     trace = folder / f"spur_{n}_{fraction}.txt"
     event_window = CODES_WINDOW if needs_cycles(fraction, window) else window
     args = ["no_clk_out", f"n={n}", f"f={fraction}", f"limit_us={limit_us}", f"window={event_window}",
-            f"settle_us={settle_us}", f"trace={trace}"]
+            f"settle_us={settle_us}", f"record={trace}"]
     text, cpu = run_bench(vvp, args, folder)
     (folder / f"spur_{n}_{fraction}.log").write_text(text)
     if re.search(r"^lock_us = none", text, re.M):
@@ -243,7 +248,7 @@ def spur_cycles(params, folder, n, fraction, codes):
     trace = folder / f"spur_{n}_{fraction}_cycles.txt"
     args = [f"n={n}", f"f={fraction}", f"band={codes['band']:.0f}", f"icp={codes['icp']:.0f}",
             f"trim={codes['trim']:.0f}", f"gain={codes['gain']:.0f}", f"vctrl={codes['vctrl_v']:.6f}",
-            f"cycles={pattern_period(fraction)}", f"skip={CYCLES_SKIP}", f"trace={trace}"]
+            f"cycles={pattern_period(fraction)}", f"skip={CYCLES_SKIP}", f"record={trace}"]
     text, cpu = run_bench(vvp, args, folder, timeout=CYCLES_TIMEOUT_S)
     (folder / f"spur_{n}_{fraction}_cycles.log").write_text(text)
     if not re.search(r"^done$", text, re.M):
@@ -263,7 +268,7 @@ def step(params=None, folder=None, size=300e-12, at=STEP_AT, cycles=STEP_CYCLES,
             f"phase_step={size:.6e}", f"phase_step_at={at:.9e}", f"trace_from={start:.9e}", f"trace={trace}"]
     text, cpu = run_bench(vvp, args, folder)
     (folder / "step.log").write_text(text)
-    record = read_trace(trace)
+    record = read_trace(trace, TRACE_COLUMNS[:5])
     after = record["time_s"] >= at
     if after.sum() < cycles or (~after).sum() < 1:
         raise SimError(f"step trace {trace} holds {(~after).sum()} cycles before and {after.sum()} after the step")

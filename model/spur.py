@@ -26,6 +26,8 @@ DITHER_MARGIN_DB = 10.0
 MOST_LINES = 4000
 
 TRACE_COLUMNS = ("error", "code", "gain", "vctrl")
+# toggling codes of the loop's own calibration, which the accumulator's pattern does not predict
+TOGGLES = ("gain", "trim")
 
 
 # trace
@@ -40,7 +42,7 @@ def _column_name(word):
 def read_trace(path):
     """Per-reference-cycle record of the SV model: time error at the PFD (s), code, gain, vctrl (V).
 
-    A header comment names the columns (as "# time_s error_s code gain vctrl_v"). Without one the
+    A header comment names the columns (as "# time_s error_s code gain vctrl_v trim"). Without one the
     columns are taken as error, code, gain and vctrl."""
     path = Path(path)
     if not path.is_file():
@@ -302,6 +304,60 @@ def dither_lines(gain, code, range_db=CHECK_RANGE_DB + DITHER_MARGIN_DB, fref=F_
     found = lines((gain - gain.mean()) * code, fref, f_min)
     largest = max(amplitude for _, amplitude, _ in found)
     return sorted(frequency for frequency, amplitude, _ in found if amplitude >= largest * 10 ** (-range_db / 20))
+
+
+def trim_lines(trim, range_db=CHECK_RANGE_DB + DITHER_MARGIN_DB, fref=F_REF, f_min=F_MIN):
+    """Frequencies of the lines of a trim that wanders without a repeating cycle.
+
+    A trim code moves the pump's balance, so the time error follows the trim itself, within
+    range_db of its largest line."""
+    trim = np.asarray(trim, dtype=float)
+    if not np.any(trim != trim[0]):
+        return []
+    found = lines(trim, fref, f_min)
+    largest = max(amplitude for _, amplitude, _ in found)
+    return sorted(frequency for frequency, amplitude, _ in found if amplitude >= largest * 10 ** (-range_db / 20))
+
+
+def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF):
+    """Lines off the word's grid, set against the LMS gain's and the offset trim's own toggling.
+
+    toggles maps "gain" and "trim" to their per-cycle columns. Where every one repeats, a line may
+    sit on the grid of the common period of the word and their cycles. A column without a repeating
+    cycle, or a common grid finer than two bins, leaves the lines of the columns' dither instead
+    (the gain's times the code, the trim's alone). Returns the periods found (1 for a constant
+    column, None where none repeats), the common period, the grid's verdict, the number of dither
+    lines and the lines that none of these explains."""
+    unknown = sorted(set(toggles) - set(TOGGLES))
+    if unknown:
+        raise ValueError(f"no toggling column called {', '.join(unknown)}")
+    columns = {}
+    for name in TOGGLES:
+        if toggles.get(name) is None:
+            raise ValueError(f"trace has no {name} column")
+        columns[name] = np.asarray(toggles[name], dtype=float)
+        if columns[name].shape != np.shape(code):
+            raise ValueError(f"{name} and code differ in length ({columns[name].size} and {np.size(code)})")
+    periods = {name: repeat_period(values) for name, values in columns.items()}
+
+    common = None
+    grid = None
+    if all(periods.values()):
+        common = int(word_period)
+        for period in periods.values():
+            common = common * period // math.gcd(common, period)
+        grid = check_positions(off_grid, fref / common, bin_hz)
+    left = grid["off_grid"] if grid is not None else list(off_grid)
+
+    dither = []
+    if grid is None:
+        if np.any(columns["gain"] != columns["gain"][0]):
+            dither += dither_lines(columns["gain"], code, fref=fref)
+        dither += trim_lines(columns["trim"], fref=fref)
+        if dither:
+            left = off_lines(left, dither, bin_hz)
+    return {"word_period": int(word_period), "periods": periods, "common": common, "grid": grid,
+            "dither_lines": len(dither), "unexplained": left}
 
 
 def off_lines(spurs, frequencies, bin_hz):

@@ -20,7 +20,8 @@ module tb_cycles;
 
   coot_accum accum (.clk(accum_clock), .rstb(accum_rstb), .N(n_int), .F(fraction), .p, .code);
 
-  integer settings, cycles, skip;
+  integer settings, cycles, skip, trace_file;
+  string  trace_path;
   real    vctrl, t_ref, t_refd, t_div, count_end, t_reset, t_period;
   logic [8:0] code_q;
 
@@ -34,6 +35,14 @@ module tb_cycles;
     cycles = 1 << 20;  void'($value$plusargs("cycles=%d", cycles));
     skip = 2000;       void'($value$plusargs("skip=%d", skip));
     vctrl = 0.32;      void'($value$plusargs("vctrl=%f", vctrl));
+
+    // trace with the trim, which the model's own trace leaves out
+    trace_file = 0;
+    if ($value$plusargs("record=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "tb_cycles: cannot open trace file %s", trace_path);
+      $fwrite(trace_file, "# time_s error_s code gain vctrl_v trim\n");
+    end
 
     // accumulator reset
     #1 accum_rstb = 0;
@@ -89,8 +98,9 @@ module tb_cycles;
       model.set_pump();
       model.t_up = t_refd;
       model.t_dn = t_div;
-      model.trace_on = k > skip;
-      model.record_cycle();
+      if (trace_file != 0 && k > skip)
+        $fwrite(trace_file, "%.12e %.9e %0d %0d %.9f %0d\n", model.t_up, model.t_up - model.t_dn, model.code_used,
+                model.gain_used, model.v_ctrl, trim);
 
       // reset pulse
       t_reset = (t_refd > t_div ? t_refd : t_div) + model.PFD_RESET;
@@ -107,6 +117,7 @@ module tb_cycles;
     end
     $display("cycles = %0d", cycles);
     $display("vctrl_v = %.6f", model.v_ctrl);
+    if (trace_file != 0) $fclose(trace_file);
     $display("done");
     $finish;
   end

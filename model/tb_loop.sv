@@ -45,6 +45,27 @@ module tb_loop;
   integer n_int, fraction, window, settings;
   real    limit_us, settle_us, start_us, en_us, lock_us;
 
+  // per-cycle trace with the trim
+  // The model's own trace has no trim column, so the bench writes this one itself. Both PFD edges
+  // set their flags and record in one step of the model, so a row taken here sees that same cycle.
+  integer trace_file = 0;
+  string  trace_path;
+
+  initial begin
+    if ($value$plusargs("record=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "tb_loop: cannot open trace file %s", trace_path);
+      $fwrite(trace_file, "# time_s error_s code gain vctrl_v trim\n");
+    end
+  end
+
+  always @(posedge model.up_on or posedge model.dn_on)
+    if (trace_file != 0 && model.trace_on && model.up_on && model.dn_on)
+      $fwrite(trace_file, "%.12e %.9e %0d %0d %.9f %0d\n", model.t_up, model.t_up - model.t_dn, model.code_used,
+              model.gain_used, model.v_ctrl, trim);
+
+  final if (trace_file != 0) $fclose(trace_file);
+
   initial begin
     n_int = 28;
     fraction = 374261;

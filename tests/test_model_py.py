@@ -548,6 +548,58 @@ def test_dither_lines_reject_bad_input():
         spur.dither_lines(gain, np.ones(256))
 
 
+def off_word_grid(wander, fraction=1 << 16):
+    bin_hz = 26e6 / len(wander)
+    spurs = spur.output_spurs(wander, F_VCO)
+    predicted = spur.predicted_fundamental(28, fraction)
+    check = spur.check_positions(spurs, predicted["f_spur_hz"], bin_hz)
+    return check["off_grid"], predicted["Y"] * predicted["R"], bin_hz
+
+
+def test_trim_cycle_explains_the_lines_on_its_grid():
+    cycles = 4096
+    trim = planted_trim_cycle(cycles)
+    gain = np.full(cycles, 150)
+    code = np.full(cycles, 300)
+    off_grid, word_period, bin_hz = off_word_grid(sine(1.625e6, 1e-12, cycles=cycles) + 0.2e-12 * (trim - trim.mean()))
+    assert min(abs(line["frequency_hz"] - 406250) for line in off_grid) < bin_hz
+    result = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim})
+    assert result["periods"] == {"gain": 1, "trim": 64} and result["common"] == 64
+    assert result["unexplained"] == []
+
+    # a planted 200 kHz line stays unexplained, and a constant trim explains nothing
+    wander = sine(1.625e6, 1e-12, cycles=cycles) + 0.2e-12 * (trim - trim.mean()) + sine(200e3, 0.3e-12, cycles=cycles)
+    off_grid, word_period, bin_hz = off_word_grid(wander)
+    result = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim})
+    assert [round(line["frequency_hz"] / 1e3) for line in result["unexplained"]] == [200]
+    result = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": np.full(cycles, 16)})
+    assert len(result["unexplained"]) == len(off_grid)
+
+
+def test_trim_without_a_cycle_explains_its_own_lines():
+    # a trim that steps every 16 cycles at random has no period, so its own lines stand in for the grid
+    cycles = 4096
+    steps = np.random.default_rng(3).choice([-1, 1], cycles // 16)
+    trim = 16 + np.repeat(np.clip(np.cumsum(steps), -3, 3), 16)
+    assert spur.repeat_period(trim) is None
+    gain = np.full(cycles, 150)
+    code = np.full(cycles, 300)
+    for stray in (0.0, 0.3e-12):
+        wander = 0.2e-12 * (trim - trim.mean()) + sine(1.625e6, 1e-12, cycles=cycles) + sine(1.1e6, stray, cycles=cycles)
+        off_grid, word_period, bin_hz = off_word_grid(wander)
+        result = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim})
+        assert result["common"] is None and result["dither_lines"] > 0
+        assert [round(line["frequency_hz"] / 1e3) for line in result["unexplained"]] == ([1100] if stray else [])
+
+
+def test_explain_off_grid_rejects_bad_columns():
+    code = np.full(256, 300)
+    with pytest.raises(ValueError, match="no trim column"):
+        spur.explain_off_grid([], 16, 1e5, code, {"gain": np.full(256, 150)})
+    with pytest.raises(ValueError, match="differ in length"):
+        spur.explain_off_grid([], 16, 1e5, code, {"gain": np.full(256, 150), "trim": np.full(255, 16)})
+
+
 def test_off_lines():
     spurs = [{"frequency_hz": 812500.0, "dbc": -44}, {"frequency_hz": 400000.0, "dbc": -80}]
     assert spur.off_lines(spurs, [812480.0], 6347.0) == [spurs[1]]
@@ -617,14 +669,21 @@ def test_output_deviation_rejects_a_wrong_word_or_a_gap():
 
 # the model bench, with the block measurement and the SV model stood in for
 
+def planted_trim_cycle(cycles, period=64):
+    """A trim that tracks 16 cycles a step, up and down by one code over a cycle of the given period."""
+    return 16 + (np.arange(cycles) % period >= period // 2).astype(int)
+
+
 class StandIn:
     """measure() and the SV model's lock() and spur() with fixed answers."""
 
     LOCK_WORD = (28, 374261)
 
-    def __init__(self, fail_word=None, stray_word=None):
+    def __init__(self, fail_word=None, stray_word=None, trim_word=None, columns=("gain", "trim")):
         self.fail_word = fail_word
         self.stray_word = stray_word
+        self.trim_word = trim_word
+        self.columns = columns
 
     def measure(self, header, netlist, folder, corner):
         return measured()
@@ -640,8 +699,13 @@ class StandIn:
         line = spur.predicted_fundamental(n, fraction)["f_spur_hz"]
         line = line if line >= 2 * 26e6 / 4096 and (n, fraction) != self.stray_word else 200e3
         wander = sine(line, 1e-12 if (n, fraction) == (28, 4096) else 0.1e-12, cycles=4096)
+        trim = np.full(4096, 16)
+        if (n, fraction) == self.trim_word:
+            trim = planted_trim_cycle(4096)
+            wander = wander + 0.2e-12 * (trim - trim.mean())
         trace = synthetic_run(n, fraction, wander, cycles=4096)
         record = {"time_s": trace["time"], "error_s": trace["error"], "code": trace["code"]}
+        record.update({name: {"gain": np.full(4096, 150), "trim": trim}[name] for name in self.columns})
         return {"record": record, "trace": None, "lock_us": 45.0 if fraction == 1 else 40.0, "band": 21,
                 "icp": 5, "gain": 150, "cpu_s": 2.0}
 
@@ -727,6 +791,28 @@ def test_bench_fails_on_a_line_off_the_predicted_grid(monkeypatch, tmp_path, cap
     # 200 kHz is no multiple of the 1.625 MHz grid of F = 2^16, and the stand-in has no gain cycle
     assert run_bench(monkeypatch, tmp_path, StandIn(stray_word=(28, 1 << 16))) == 1
     assert "spur positions at N = 28, F = 65536" in capsys.readouterr().err
+
+
+def test_bench_takes_lines_on_the_trim_cycle_grid(monkeypatch, tmp_path, capsys):
+    # A trim cycle of 64 cycles puts lines at odd multiples of 406.25 kHz, off the 1.625 MHz grid of
+    # F = 2^16 but on that of their common period of 64 cycles.
+    assert run_bench(monkeypatch, tmp_path, StandIn(trim_word=(28, 1 << 16))) == 0
+    out = capsys.readouterr().out
+    assert "on the grid of 64 reference cycles (word 16, gain constant, trim cycle 64)" in out
+    assert "all but 0 on the grid of 64" in out
+
+
+def test_bench_fails_on_a_line_off_the_trim_cycle_grid(monkeypatch, tmp_path, capsys):
+    # 200 kHz is no multiple of 406.25 kHz either
+    assert run_bench(monkeypatch, tmp_path, StandIn(trim_word=(28, 1 << 16), stray_word=(28, 1 << 16))) == 1
+    captured = capsys.readouterr()
+    assert "spur positions at N = 28, F = 65536" in captured.err
+    assert "on none: 200" in captured.out
+
+
+def test_bench_fails_without_the_trim_column(monkeypatch, tmp_path, capsys):
+    assert run_bench(monkeypatch, tmp_path, StandIn(trim_word=(28, 1 << 16), columns=("gain",))) == 1
+    assert "has no trim column" in capsys.readouterr().err
 
 
 def test_params_file_needs_every_figure():

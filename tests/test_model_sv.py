@@ -103,7 +103,20 @@ def test_values_missing_or_none_fail():
 
 def test_garbled_trace_fails():
     with pytest.raises(sim.SimError, match="not a number"):
-        sim.read_trace(CASES / "model_sv_trace_garbled.txt")
+        sim.read_trace(CASES / "model_sv_trace_trim_garbled.txt")
+    with pytest.raises(sim.SimError, match="not a number"):
+        sim.read_trace(CASES / "model_sv_trace_garbled.txt", sim.TRACE_COLUMNS[:5])
+
+
+def test_trace_needs_the_trim_column(tmp_path):
+    with pytest.raises(sim.SimError, match="expected 6 columns .* found 5"):
+        sim.read_trace(CASES / "model_sv_trace_five_columns.txt")
+    trace = tmp_path / "trace.txt"
+    trace.write_text("# time_s error_s code gain vctrl_v trim\n1e-6 1.5e-12 200 150 0.3114 17\n"
+                     "1.04e-6 -2e-12 198 151 0.3115 16\n")
+    record = sim.read_trace(trace)
+    assert list(record["trim"]) == [17, 16] and list(record["gain"]) == [150, 151]
+    assert list(record["error_s"]) == [1.5e-12, -2e-12]
 
 
 def test_missing_trace_fails(tmp_path):
@@ -162,14 +175,16 @@ def test_per_cycle_run_matches_the_event_run(tmp_path):
     events = tmp_path / "events"
     vvp = sim.compile_bench("tb_fixed", sim.fixed_sources(), sim.DEFAULT_PARAMS, events)
     sim.run_bench(vvp, ["no_clk_out", "stop=80e-6", "trace_from=40e-6", f"trace={events / 'trace.txt'}"], events)
-    event_errors = sim.read_trace(events / "trace.txt")["error_s"]
+    event_errors = sim.read_trace(events / "trace.txt", sim.TRACE_COLUMNS[:5])["error_s"]
 
     cycles = tmp_path / "cycles"
     vvp = sim.compile_bench("tb_cycles", sim.cycles_sources(), sim.DEFAULT_PARAMS, cycles)
-    text, _ = sim.run_bench(vvp, ["f=374261", "band=22", "gain=150", "vctrl=0.3114", "cycles=1000",
-                                  "skip=1500", f"trace={cycles / 'trace.txt'}"], cycles)
-    cycle_errors = sim.read_trace(cycles / "trace.txt")["error_s"]
+    text, _ = sim.run_bench(vvp, ["f=374261", "band=22", "gain=150", "trim=19", "vctrl=0.3114", "cycles=1000",
+                                  "skip=1500", f"record={cycles / 'trace.txt'}"], cycles)
+    record = sim.read_trace(cycles / "trace.txt")
+    cycle_errors = record["error_s"]
     assert len(cycle_errors) == 1000
+    assert np.all(record["trim"] == 19) and np.all(record["gain"] == 150)
     assert cycle_errors.mean() == pytest.approx(event_errors.mean(), abs=1e-12)
     assert cycle_errors.std() == pytest.approx(event_errors.std(), rel=0.2)
 
@@ -226,3 +241,12 @@ def test_lock_runs_in_a_relative_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     result = sim.lock(cold_params(tmp_path), "run", 28, 374261)
     assert (tmp_path / "run" / "lock_28_374261.log").is_file() and result["lock_us"] > 0
+
+
+def test_loop_trace_records_the_trim(tmp_path):
+    # The trim of the trace's last window must be the one the logic reports after it.
+    result = sim.spur(folder=tmp_path, n=28, fraction=1 << 19, window=64, settle_us=2.0)
+    trim = result["record"]["trim"]
+    assert len(trim) == 64
+    assert np.all((trim >= 0) & (trim <= 31) & (trim == np.round(trim)))
+    assert result["trim"] in set(trim[-16:])
