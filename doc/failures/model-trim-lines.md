@@ -18,10 +18,13 @@ The `second_trim` miss is the same wander read at one instant. A copy of the log
 prints the trim every cycle, run on `channel_change` with these parameters, shows the trim between 11 and 16 over the 512 cycles held at 614.4 MHz, with a
 mean of 13.74 against the balance of 14.05. A lock held for 32768 cycles at that word gave a mean of
 13.79, codes 11 to 17, and 0.9 % of the cycles more than 3 codes from the balance (737.28 MHz: mean
-14.27, codes 12 to 17, none). One trim code moves the balance by about 0.84 ps, against 3.1 ps rms
-of time error at 614.4 MHz, so each window's vote is noisy and the trim walks about its balance.
-At 491.52 MHz the 4096-cycle trace gives a mean of 12.59, which is 1.5 codes below the balance and
-looks like a bias rather than a wander. It was not examined further.
+14.27, codes 12 to 17, none). One trim code moves the balance by about 0.84 ps, against 4.2 ps rms
+of time error over that run, so each window's vote is noisy and the trim walks about its balance.
+
+At 491.52 MHz (N = 18, F = 948558) the time error is 9.0 ps rms, and a lock held for 32768 cycles
+gave a trim mean of 12.35, codes 9 to 16, with 23 % of the cycles more than 3 codes from the
+balance. That is a bias of 1.7 codes on top of the wander, so a single reading there passes the
+3-code check only by chance. It was not examined further.
 
 ## Fix
 Both loop testbenches write the trim as a sixth trace column, and the trace reader needs it. A line
