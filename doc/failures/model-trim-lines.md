@@ -15,11 +15,12 @@ spectrum has its largest lines at 263608, 1361349, 1888640 and 789783 Hz, which 
 within a bin. The trace had no trim column, so the check could not see this cycle.
 
 The `second_trim` miss is the same wander read at one instant. A copy of the logic testbench that
-prints the trim every cycle, run on `channel_change` with these parameters, shows the trim between 11 and 16 over the 512 cycles held at 614.4 MHz, with a
-mean of 13.74 against the balance of 14.05. A lock held for 32768 cycles at that word gave a mean of
-13.79, codes 11 to 17, and 0.9 % of the cycles more than 3 codes from the balance (737.28 MHz: mean
-14.27, codes 12 to 17, none). One trim code moves the balance by about 0.84 ps, against 4.2 ps rms
-of time error over that run, so each window's vote is noisy and the trim walks about its balance.
+prints the trim every cycle, run on `channel_change` with these parameters, shows the trim between
+11 and 16 over the 512 cycles held at 614.4 MHz, with a mean of 13.74 against the balance of 14.05.
+A lock held for 32768 cycles at that word gave a mean of 13.79, codes 11 to 17, and 0.9 % of the
+cycles more than 3 codes from the balance (737.28 MHz: mean 14.27, codes 12 to 17, none). One trim
+code moves the balance by about 0.84 ps, against 4.2 ps rms of time error over that run, so each
+window's vote is noisy and the trim walks about its balance.
 
 At 491.52 MHz (N = 18, F = 948558) the time error is 9.0 ps rms, and a lock held for 32768 cycles
 gave a trim mean of 12.35, codes 9 to 16, with 23 % of the cycles more than 3 codes from the
@@ -33,5 +34,6 @@ the trim's cycle, or among the lines of their dither where one of them does not 
 common grid is finer than two bins. At F = 4096 the common grid is 20.3 kHz, only 3.2 bins wide, so
 that grid accepts most positions there. The trim check of the logic cases is unchanged.
 
-In the spur sweep rerun in the SV model alone on the fitted ss parameters, every word passes, and the worst line is still -43.30 dBc at 162.5 kHz for F = 2^19. At F = 4096 the traces
-without the new column match the earlier run exactly.
+In the spur sweep rerun in the SV model alone on the fitted ss parameters, every word passes, and
+the worst line is still -43.30 dBc at 162.5 kHz for F = 2^19. At F = 4096 the first five columns of
+the new trace match the earlier run's trace exactly. Every trim figure here comes from the SV model.
