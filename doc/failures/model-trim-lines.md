@@ -2,9 +2,9 @@
 
 ## Seen
 With the flatter charge pump, the model bench at ss (`build/signoff/pm-model-ss`, pump mismatch
-fitted at 1.90 % on transistors) exited 1 on the spur position check at N = 28, F = 4096. Four of the
-16 lines sat on neither the word's 101.56 kHz grid nor the LMS gain's, which was constant: 263628 Hz
-at -51.06 dBc, 792830 Hz, 1361303 Hz and 1888660 Hz. The same bench's logic cases missed
+fitted at 1.90 % on transistors) exited 1 on the spur position check at N = 28, F = 4096. Four of
+the 16 lines sat on neither the word's 101.56 kHz grid nor the LMS gain's, which was constant:
+263628 Hz at -51.06 dBc, 792830 Hz, 1361303 Hz and 1888660 Hz. The same bench's logic cases missed
 `channel_change second_trim` (trim 11 after 512 cycles in lock, balance 14.1).
 
 ## Cause
@@ -30,9 +30,9 @@ balance. That is a bias of 1.7 codes on top of the wander, so a single reading t
 ## Fix
 Both loop testbenches write the trim as a sixth trace column, and the trace reader needs it. A line
 off the word's grid is accepted on the grid of the common period of the word, the gain's cycle and
-the trim's cycle, or among the lines of their dither where one of them does not repeat or the
-common grid is finer than two bins. At F = 4096 the common grid is 20.3 kHz, only 3.2 bins wide, so
-that grid accepts most positions there. The trim check of the logic cases is unchanged.
+the trim's cycle, or among the lines of their dither where one of them does not repeat or the common
+grid is finer than two bins. At F = 4096 the common grid is 20.3 kHz, only 3.2 bins wide, so that
+grid accepts most positions there. The trim check of the logic cases is unchanged.
 
 In the spur sweep rerun in the SV model alone on the fitted ss parameters, every word passes, and
 the worst line is still -43.30 dBc at 162.5 kHz for F = 2^19. At F = 4096 the first five columns of
