@@ -3,11 +3,10 @@
 ## Seen
 With a charge pump whose balance stays flat over vctrl (the third attempt of the static-offset
 failure note, run on a copy and not taken into the product), the model bench at ss (pump mismatch
-fitted at 1.90 % on transistors, against 2.14 % as built) exited 1 on the spur position check at
-N = 28, F = 4096. Four of
-the 16 lines sat on neither the word's 101.56 kHz grid nor the LMS gain's, which was constant:
-263628 Hz at -51.06 dBc, 792830 Hz, 1361303 Hz and 1888660 Hz. The same bench's logic cases missed
-`channel_change second_trim` (trim 11 after 512 cycles in lock, balance 14.1).
+fitted at 1.90 % on transistors, against 2.14 % as built) exited 1 on the spur position check at N =
+28, F = 4096. Four of the 16 lines sat on neither the word's 101.56 kHz grid nor the LMS gain's,
+which was constant: 263628 Hz at -51.06 dBc, 792830 Hz, 1361303 Hz and 1888660 Hz. The same bench's
+logic cases missed `channel_change second_trim` (trim 11 after 512 cycles in lock, balance 14.1).
 
 ## Cause
 The offset loop's majority tracking moves the trim one code after every 16-cycle window, and it
