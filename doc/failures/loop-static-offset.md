@@ -74,7 +74,69 @@ tt, ss and ff, so the `loop_offset` row still misses at ss, and `cp_balance` giv
 -2.48 ps at tt, +4.63, +0.93 and -1.95 ps at ss, +1.77, +0.42 and -1.36 ps at ff at 0.20, 0.32 and
 0.45 V, missing at tt and ss.
 
+## Attempt 3: a pump that stays flat over vctrl
+We split the balance into a DC part and a dynamic part. DC operating points at code 5 and trim 16,
+with vctrl held, showed the trim legs' current following vctrl, because their diode sits at
+vds = vsg while the legs sit at about vdd - vctrl. That is 1.1 % of Icp at ss and 0.20 V, and the
+off legs of the code DAC leak about as much at 125 C. Trim legs and their diode at 84 nm moved the
+mismatch by 0.2 % only. A copy of the off legs in the replica shifted the mismatch by about -0.9 %
+at every vctrl without changing its slope, so it was not kept. A copy of the middle trim in the
+replica (a 67-fin diode fed by a quarter unit, and 16 trim fins beside a 16-fin replica source)
+brought the mismatch at ss to +0.65 % at 0.20 V and -0.05 % at 0.45 V, against +2.14 and +0.60 %
+as built. At tt it became -0.63 to -0.93 % and at ff -0.45 to -0.83 %.
+
+The dynamic part was measured with the `pfdcp` balance testbench on copies of the pump at ss, run
+by hand (transistors, ps, divider ahead positive):
+
+| pump | 0.20 V | 0.32 V | 0.45 V |
+|---|---|---|---|
+| as built (whole sign-off, commit 9261af6) | +4.63 | +0.93 | -1.95 |
+| trim legs and their diode at 84 nm | +4.39 | +0.48 | -2.32 |
+| 16-fin complementary device beside each switch | +8.42 | +1.30 | -0.46 |
+| trim copy in the replica | +1.48 | -1.62 | -3.42 |
+| same, make-before-break drive from NOR and NAND pairs in the pump | -0.19 | -3.78 | -5.66 |
+| same, slvt switches | +3.01 | -1.42 | -3.89 |
+| same, 16-fin switches | +0.90 | -4.13 | -7.86 |
+| same, vdum from an ideal follower | -0.64 | -1.96 | -2.07 |
+| same, two-stage buffer with one common-source output | +1.11 | -1.65 | -2.53 |
+| same, buffer with one output device for each input pair | -1.18 | -1.91 | -1.62 |
+
+The 16-fin switches also cut the current at code 31 to between 185 and 306 uA over 0.20 to 0.45 V
+at ss, so smaller switches were out in any case. The ideal follower showed that the offset of the dummy buffer was the larger
+part of the spread, at about 0.3 ps a millivolt (see the note on the pump's dummy-node offset). The
+buffer with an output device for each input pair was kept.
+
+That left the balance about 1.5 ps below zero at tt and ss (-1.04 to -1.92 ps at tt with the ideal
+follower), so the replica's trim copy was cut from 16 to 13 fins. The middle trim then sits 1.1 %
+above balance in DC, and the balance is centred. The `pfdcp` bench on this pump (commit faaa4cf of
+the branch `pump-flat`, which is not in the product) gave:
+
+| corner | 0.20 V | 0.32 V | 0.45 V | cp_mismatch |
+|---|---|---|---|---|
+| tt | +0.11 | -0.31 | -0.41 | +0.70 % |
+| ss | +0.72 | -0.01 | +0.13 | +1.90 % |
+| ff | +0.87 | +0.06 | -0.28 | +0.90 % |
+
+Every other row of the bench stayed met at the three corners, and the pump's range (icp_min,
+icp_max) and the trim range moved by less than 1 % at tt and ss.
+
+The settling run at ss with this pump fitted a static offset of +2.84 ps, against
++3.68 ps in the whole sign-off of commit 9261af6, with lock at 46.3 ps, drift 17.7 ps and a DTC
+range error of -0.160 %. The run locked at 0.326 V, where the `pfdcp` testbench puts the balance at
+-0.01 ps, so the settling deck still reads about 2.8 ps above it, as it did before this attempt.
+The `loop_offset` row still misses at ss, and what is left belongs to the settling deck's step
+control. The settling run was not repeated at tt and ff.
+
+This pump was not taken into the product. The model bench at ss on its fitted figures (pump mismatch
+1.90 % against 2.14 %) failed the `model_logic` row, which is met as built: the logic case
+`channel_change` read the offset trim at 11 against a balance of 14.1, 0.1 code past the case's
+limit of 3 codes. The offset loop's trim wanders by up to 3 codes about its balance in lock, so a
+single reading passes or misses that limit by chance (see the note on the spur lines of the offset
+trim), and the pump's new figures moved the balance by 0.3 code. The trim's wander has to be settled
+in the logic first, and the pump then goes in with the `cp_balance` row.
+
 ## Still open
-The pump's mismatch over vctrl at ss, and the settling run's step control at the PFD events. The
-replica holds one NMOS unit against the 17-fin PMOS, but the trim legs and the off legs of the
-code DAC are not replicated, and at 125 C the off legs leak.
+The settling run's step control at the PFD events, the offset trim's wander in the logic, and then
+the pump above. The off legs of the code DAC leak at 125 C, about 0.9 % of Icp at ss at every vctrl,
+as built and in the pump above, where they and the trim copy's deliberate 1.1 % make up its 1.9 %
+`cp_mismatch` at ss.
