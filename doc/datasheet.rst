@@ -303,11 +303,12 @@ band that the count threshold of band search can select at each channel (bands 4
 21 at tt), each at the gain measured 10 mV either side of its own lock voltage. It gives at tt 1.113
 to 1.176 MHz of closed-loop bandwidth and 57.1° of margin, a worst spur of -43.4 dBc over the sweep,
 and lock 49.3 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -42.7 dBc,
-49.6 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.7 dBc, 49.1 µs). The jitter estimate is 8.3 ps at tt, over
-the 5 ps row. Most of it comes from the ring's bias chain and band switches, whose noise reaches all
-four stages at once. The budget adds it into the ring's nodes as independent noise, which
-understates it: taken through the measured Kv, the ring's part is 16 to 20 ps. The oscillator's bias
-must be rebuilt (see the jitter failure notes). The same bench runs the logic bench's 17 cases on the
+49.6 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.7 dBc, 49.1 µs). The jitter estimate is 18.15 ps at tt,
+19.08 ps at ss and 15.97 ps at ff, far over the 5 ps row. Almost all of it comes from the ring's
+bias chain and band switches, whose noise reaches all four stages at once. The budget takes every
+device outside the ring's stages through the gate lines coherently, and refers the lines to vctrl
+through their gains measured by voltage steps (Kv 815 MHz/V at tt from a 5 mV step). The
+oscillator's bias must be rebuilt (see the jitter failure notes). The same bench runs the logic bench's 17 cases on the
 model it fitted: none fails at any corner.
 
 The settling run fills the same model from its own fits and runs its response to the same 300 ps

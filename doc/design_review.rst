@@ -60,8 +60,9 @@ First review of the plan
      - high
      - R1 2.5 kΩ, C1 390 pF, C2 26 pF, Icp about 110 µA, VCO 12 mW.
      - Model jitter row at every corner.
-     - the ``model`` bench in the whole sign-off from a clean clone: 8.04, 8.42 and 7.30 ps at tt, ss and ff, missed; the ring's bias chain and band
-       switches give 7.5 ps of it at tt, and more through the measured Kv (jitter failure notes)
+     - the ``model`` bench with the coherent budget: 18.15, 19.08 and 15.97 ps at tt, ss and ff,
+       missed; the common noise of the ring's bias chain and band switches gives almost all of it
+       (jitter failure notes)
    * - 6
      - A fine full scale 3 % off one cell makes every tap boundary 9.1 ps or 0.3 ps, and 0.6 % cell
        mismatch gives negative steps.
@@ -355,10 +356,9 @@ three seeds in CI.
      - Pump code 10 with R1 1.24 kΩ, C1 790 pF and C2 53 pF gives the same bandwidth and about
        3.95 ps in all, at the cost of capacitor area.
      - Model jitter row at every corner.
-     - ``model`` bench: 8.04, 8.42 and 7.30 ps at tt, ss and ff, over the row, 7.5 ps of it at tt
-       from the ring's bias chain and band switches, so the pump current is not what sets it; the
-       budget adds the bias noise into the ring's nodes as independent, which understates it (16 to
-       20 ps through the measured Kv, see the jitter failure notes)
+     - ``model`` bench with the coherent budget: 18.15, 19.08 and 15.97 ps at tt, ss and ff, over
+       the row, almost all of it the common noise of the ring's bias chain and band switches, so the
+       pump current is not what sets it (jitter failure notes)
    * - 27
      - A trim that legitimately ends at code 31 at the slow supply leaves ``cal_fail`` low and lock low
        for ever, because the 1024-cycle watchdog starts only after a lock has been lost; the
@@ -424,8 +424,9 @@ SV model closed around the RTL, and the two theses' figures against the model's 
        each leg into a fixed part on a filtered, buffered line and a tuning part with its own diodes.
      - Model jitter row at every corner from the coherent sum; a budget test where one source feeds
        every stage.
-     - open: the budget still sums the bias noise as independent (8.33 ps at tt and 8.67 ps at ss in
-       the model bench), and the VCO bias is not rebuilt
+     - in part: the model bench sums every source outside the stages coherently on the gate lines
+       and refers them to vctrl through step-measured gains, 18.15, 19.08 and 15.97 ps at tt, ss and
+       ff; the VCO bias is not rebuilt
    * - 32
      - The bias block's 4-fin mirrors move ``ibn_dtc`` from -49 % to +57 % over eight seeds, and
        seed 4 trims at gain 253 of 255 at ss. Icp and the VCO bias come from the same mirrors.

@@ -58,7 +58,7 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 17 cases, 0 outputs unknown after reset | tt | `logic` bench, whole sign-off from a clean clone (RTL closed around the SV model with its typed tt figures; reset test in Icarus) | model and RTL |
 | model_logic: the same 17 cases on the model fitted at the corner (own row) | 0 failed checks | 0, 0, 0 | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
-| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 8.33, 8.66, 7.32 ps (missed; the budget still adds the bias chain's and band switches' noise into the ring as independent, which understates it; the coherent sum through the measured Kv, not built into the bench yet, gives 16 to 20 ps for the ring at tt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
+| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 18.15, 19.08, 15.97 ps (missed; the budget takes every source outside the ring's stages coherently through the Kv measured by a voltage step, and the common noise of the ring's bias chain and band switches makes up almost all of it, so the ring's bias must be rebuilt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
 | spur, worst over the fraction sweep | ≤ -35 dBc | -43.37, -42.73, -44.74 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
 | bandwidth, every band that band search can select, at its own lock voltage ±10 mV | 0.6 to 1.6 MHz | 1.113 to 1.176, 0.761 to 0.829, 1.247 to 1.306 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
 | phase margin, every band that band search can select | ≥ 45° | 57.1, 58.4, 55.6° | tt, ss, ff | as above | model |
