@@ -44,7 +44,7 @@ Unit costs
      - ``cycles`` run at tt, two runs of five cycles; with KLU, one- and two-cycle cost runs of
        ``make cycles`` at tt and ss (``COOT_CYCLES``) (transistors)
    * - PFD, charge pump and bias bench
-     - 14 to 16 min a corner (911, 822 and 969 s at tt, ss and ff), of which the three balance decks
+     - 14 to 16 min a corner (879, 873 and 966 s at tt, ss and ff), of which the three balance decks
        take about 6 min
      - ``pfdcp`` bench at tt, ss and ff (transistors)
    * - Divider bench: count run, 737.28 MHz chain, post-divider sweep
@@ -116,8 +116,9 @@ Sizing
      - count run at 1.3 times the top band
    * - ``model``
      - tt, ss, ff
-     - 24 min at tt and 20 at ss (1431 and 1225 CPU s; band points 686 and 494 s; the logic cases on
-       the fitted model under 1 min)
+     - 25, 22 and 37 min at tt, ss and ff (1503, 1293 and 2233 CPU s in a whole sign-off; at ff the
+       band points took 732 s and the step and line decks 271 s; the logic cases on the fitted model
+       under 1 min)
      - 33 band points (every band that band search can select, two points 20 mV apart about its own
        lock voltage), one mismatch seed of the DTC from four probes, 20 charge kicks for the ring's
        sensitivity, the logic bench's 17 cases
@@ -126,6 +127,15 @@ Sizing
      - 23 min (1380 CPU s; 1786 s with a lead-in cycle)
      - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
        edge, averaged over a window that holds one of each event of a cycle
+
+A whole sign-off from a clean clone (commit 3bae8d6) took 4960 s (82.7 minutes) on the 8 cores:
+setup and tests 94 s, the benches 4376 s and the faults' reruns 488 s. By each bench's own
+``bench_cpu_s``, the settling runs took 2724, 2624 and 3275 s at tt, ss and ff (the settling decks
+2336, 2275 and 2609 s for 22, 26 and 21 cycles), the DTC bench 3343, 2637 and 3733 s, the six VCO
+sweeps 496 to 965 s (4014 s in all), the model bench 1503, 1293 and 2233 s with the coherent
+budget's step and line decks, the power bench 1247 s, the pump bench 879, 873 and 966 s and the
+logic bench 24 s, about 523 CPU minutes before the faults' reruns. With the pump bench's mismatch and
+balance decks beside its chain, the faults' reruns fell from 846 to 488 s.
 
 A whole sign-off from a clean clone (commit 9261af6) took 6021 s (100.4 minutes) on the 8 cores:
 setup and tests 98 s, the benches about 5076 s and the faults' reruns 846 s. By each bench's own
@@ -138,7 +148,7 @@ which run after its dynamic and mismatch decks, and the planted reset fault reru
 bench at every corner, so the faults took 846 s against 523 s and the run passed the 100-minute aim
 by 0.4 minutes. Since then the pump bench runs its mismatch and balance decks beside the chain of
 its bias, static and dynamic decks, as the core tokens allow: alone at tt it took 281 s of wall time
-for 820 CPU s, with the same figures. That change has not been timed in a whole sign-off yet.
+for 820 CPU s, with the same figures. The sign-off above is the first with that change.
 
 The sign-off before it, from a clean clone of commit f25827a, took 5215 s (87 minutes) on the 8 cores:
 setup and tests 108 s, the benches 4582 s and the faults' reruns 523 s. By each bench's own
