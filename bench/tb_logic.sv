@@ -168,7 +168,7 @@ module tb_logic;
 
   // lock must stay high for a span, counted in reference cycles
   // The DAC code and the trim are summed over the span, since both dither in lock.
-  int  held_gain_low, held_gain_high;
+  int  held_gain_low, held_gain_high, held_trim_low, held_trim_high;
   real held_gain_mean, held_trim_mean;
 
   task automatic check_held(input string item, input int span, output int highs);
@@ -179,6 +179,8 @@ module tb_logic;
     trim_sum = 0;
     held_gain_low = 255;
     held_gain_high = 0;
+    held_trim_low = 31;
+    held_trim_high = 0;
     repeat (span) begin
       @(posedge ref_clock);
       if (!lock) drops++;
@@ -187,6 +189,8 @@ module tb_logic;
       trim_sum += trim;
       if (gain < held_gain_low) held_gain_low = gain;
       if (gain > held_gain_high) held_gain_high = gain;
+      if (trim < held_trim_low) held_trim_low = trim;
+      if (trim > held_trim_high) held_trim_high = trim;
     end
     held_gain_mean = gain_sum / real'(span);
     held_trim_mean = trim_sum / real'(span);
@@ -279,9 +283,11 @@ module tb_logic;
     want_trim = ideal_trim(icp, offset);
     check({label, "_trim"}, magnitude(trim - want_trim) <= 3.0,
           $sformatf("trim %0d after 512 cycles in lock, balance %.1f", trim, want_trim));
+    check({label, "_trim_spread"}, held_trim_high - held_trim_low <= 2,
+          $sformatf("trim %0d to %0d over 512 cycles in lock", held_trim_low, held_trim_high));
 
     // Where the code moves less than one step over the span (an integer word), nothing but the trim
-    // moves lead, so tracking settles into a cycle over the codes next to the balance, 16 cycles on
+    // moves lead, so tracking settles into a cycle over the codes next to the balance, 32 cycles on
     // each. Lead is then high for about a quarter or three quarters of the time, as the balance lies
     // below or above the middle code, and the trim's mean is the measure of the loop.
     if ((f < WORD - f ? f : WORD - f) * 512.0 * 512.0 < WORD) begin

@@ -186,7 +186,7 @@ sound.
      - medium
      - Both loops wait after release (9 µs at first, 6 µs since the cold-start schedule, with the
        offset search starting 9.8 µs after release). The offset search then runs with LMS held, then
-       LMS, then slow offset tracking with 16-cycle majority windows. The offset loop waits 4 µs
+       LMS, then slow offset tracking (a lead count of 32 either way a code). The offset loop waits 4 µs
        after F is restored (7 µs at first).
      - Model start-up at R and C +20 %, 491.52 MHz, 2.25 % initial error, F = 349525, comparing the
        trim and gain at lock with their static optimum; logic bench checks of the holds.

@@ -3,8 +3,8 @@
 // decides at the loop's balance point. More UP current moves the balance point towards a later
 // delayed reference, so lead high in more than half of the cycles calls for a higher trim. The search
 // sets the five bits from the top, each after 8 cycles to settle and 16 to count, and stops early
-// at a window with exactly half its leads high. Tracking then moves the trim by one code after each
-// 16-cycle window with a clear majority.
+// at a window with exactly half its leads high. Tracking then counts lead up for high and down for
+// low, and moves the trim by one code when the count reaches 32 either way, then starts it again.
 module coot_offset (
   input  logic       clk,
   input  logic       rst_n,
@@ -20,11 +20,13 @@ module coot_offset (
 
   localparam int SETTLE = 8;
   localparam int WINDOW = 16;
+  localparam int TRACK_LIMIT = 32;
 
   logic       busy, counting;
   logic [2:0] bit_index;
   logic [4:0] timer;
   logic [4:0] highs, highs_next;
+  logic signed [7:0] score;
 
   assign highs_next = highs + {4'd0, lead_sync};
 
@@ -37,6 +39,7 @@ module coot_offset (
       bit_index <= 3'd4;
       timer     <= '0;
       highs     <= '0;
+      score     <= '0;
     end else if (manual) begin
       trim     <= trim_set;
       done     <= 1'b1;
@@ -44,6 +47,7 @@ module coot_offset (
       counting <= 1'b0;
       timer    <= '0;
       highs    <= '0;
+      score    <= '0;
     end else if (search) begin
       trim      <= 5'd16;
       done      <= 1'b0;
@@ -83,19 +87,22 @@ module coot_offset (
 
     end else if (track) begin
 
-      // majority tracking
-      timer <= timer + 5'd1;
-      highs <= highs_next;
-      if (timer == 5'(WINDOW - 1)) begin
-        timer <= '0;
-        highs <= '0;
-        if (highs_next > 5'(WINDOW / 2) && trim != 5'd31) trim <= trim + 5'd1;
-        if (highs_next < 5'(WINDOW / 2) && trim != 5'd0)  trim <= trim - 5'd1;
-      end
+      // tracking
+      // The count spans many cycles because the time error in lock (4 to 9 ps rms) dwarfs a trim
+      // code (0.3 to 0.9 ps), and a vote over 16 cycles let the trim walk 3 codes about its balance.
+      if (lead_sync && score == 8'(TRACK_LIMIT - 1)) begin
+        score <= '0;
+        if (trim != 5'd31) trim <= trim + 5'd1;
+      end else if (!lead_sync && score == -8'(TRACK_LIMIT - 1)) begin
+        score <= '0;
+        if (trim != 5'd0) trim <= trim - 5'd1;
+      end else
+        score <= lead_sync ? score + 8'sd1 : score - 8'sd1;
 
     end else begin
       timer <= '0;
       highs <= '0;
+      score <= '0;
     end
   end
 

@@ -325,3 +325,16 @@ def test_near_integer_gain_catches_an_average_two_codes_high(tmp_path):
     checks = bench_case(tmp_path, copy, "near_integer")
     missed = {item for item, passed, _ in checks if not passed}
     assert "restored_gain" in missed
+
+
+# the offset loop's tracking in lock
+
+def test_trim_spread_catches_a_short_tracking_vote(tmp_path):
+    tool("patch")
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    fault = ROOT / "tests" / "faults" / "offset_short_vote.patch"
+    subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, check=True, capture_output=True)
+    checks = bench_case(tmp_path, copy / "rtl", "lock_737")
+    missed = {item for item, passed, _ in checks if not passed}
+    assert "startup_trim_spread" in missed
