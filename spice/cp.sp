@@ -49,7 +49,7 @@ NS2 nsn gn2 vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 NS3 nsn gn3 vss vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NS4 nsn gn4 vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 
-* UP source, 16/17 of a unit per unit
+* UP source, 16 fins a unit, biased by the replica
 NREF vbp ibn vss vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)} $ half a unit, the amplifier draws the rest
 NPD vbp vbp vdd vdd pmos_lvt nfin=17 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(17)}
 XGP4 icp4 icpb4 gp4 vbp vdd cp_psel
@@ -64,13 +64,18 @@ NP2 nsp gp2 vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 NP3 nsp gp3 vdd vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NP4 nsp gp4 vdd vdd pmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
 
-* replica, one unit with 17-fin source
-* The replica loop moves vbp until the replica node sits at vctrl, so a 17-fin PMOS carries
-* exactly one NMOS unit at the present vctrl. The 16-fin main legs then give 16/17 and the trim adds the rest.
+* replica, one unit from a 16-fin source and a copy of the middle trim
+* The replica loop moves vbp until the replica node sits at vctrl. Its trim copy has its own
+* quarter-unit diode, so it follows vctrl as the main trim legs do and the balance stays flat.
+* 13 copy fins leave the middle trim 1.1 % above DC balance, which centres the dynamic balance
+* (16 fins left it about 1.5 ps low).
 NRN nrs ibn vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NRSN nrep vdd nrs vss nmos_lvt nfin=3 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(3)}
 NRSP nrep vss nrp vdd pmos_lvt nfin=3 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(3)}
-NRP nrp vbp vdd vdd pmos_lvt nfin=17 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(17)}
+NRP nrp vbp vdd vdd pmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NRTU vbr ibn vss vss nmos_lvt nfin=2 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)} $ quarter unit, as NTU
+NRTD vbr vbr vdd vdd pmos_lvt nfin=67 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(67)}
+NRT nrp vbr vdd vdd pmos_lvt nfin=13 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(13)}
 CREP nrep vss {1p*cscale}
 
 * replica amplifier, current into vbp when nrep is above vctrl
@@ -88,8 +93,8 @@ NAMA ab1 ab1 vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 NAMB vbp ab1 vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 
 * trim, Icp/268 a step
-* A quarter-scale copy of the DN code feeds a 67-fin diode, so one trim fin carries Icp/268
-* and 10000 lands within 0.1 % of balance.
+* A quarter-scale copy of the DN code feeds a 67-fin diode, so one trim fin carries Icp/268.
+* 10000 sits 1.1 % above DC balance, set by the replica's trim copy.
 NTU vbt ibn vss vss nmos_lvt nfin=2 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NT0 vbt gn0 vss vss nmos_lvt nfin=2 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NT1 vbt gn1 vss vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
@@ -115,16 +120,21 @@ NSWD vctrl dn nsn vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NSWDD vdum dnb nsn vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 
 * dummy buffer, NMOS and PMOS pairs in parallel for the 0.2 to 0.45 V range
+* Each pair drives its own output device, with vdum on the diode side of its mirror. The output
+* devices run at their diode's current density, so each mirror sees equal drains wherever its
+* pair holds the loop. The PMOS source also carries the DN current while UP alone is on.
 NBTN tn ibn vss vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NBNA na1 vctrl tn vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NBNB vdum vdum tn vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBNA na1 vdum tn vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBNB nb1 vctrl tn vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NBLA na1 na1 vdd vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NBLB vdum na1 vdd vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBLB nb1 na1 vdd vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBOP vdum nb1 vdd vdd pmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)} $ NBLA's density
 NBTP tp vbq vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NBPA pa1 vctrl tp vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NBPB vdum vdum tp vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBPA pa1 vdum tp vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBPB pb1 vctrl tp vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NBMA pa1 pa1 vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NBMB vdum pa1 vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBMB pb1 pa1 vss vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NBON vdum pb1 vss vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)} $ NBMA's density
 CDUM vdum vss {500f*cscale}
 
 * preset switch
@@ -159,6 +169,7 @@ Cw_nsp nsp vss {cwire}
 Cw_nrs nrs vss {cwire}
 Cw_nrep nrep vss {cwire}
 Cw_nrp nrp vss {cwire}
+Cw_vbr vbr vss {cwire}
 Cw_vbq vbq vss {cwire}
 Cw_ta ta vss {cwire}
 Cw_aa1 aa1 vss {cwire}
@@ -173,6 +184,8 @@ Cw_gt0 gt0 vss {cwire}
 Cw_vdum vdum vss {cwire}
 Cw_tn tn vss {cwire}
 Cw_na1 na1 vss {cwire}
+Cw_nb1 nb1 vss {cwire}
 Cw_tp tp vss {cwire}
 Cw_pa1 pa1 vss {cwire}
+Cw_pb1 pb1 vss {cwire}
 .ends cp
