@@ -33,3 +33,12 @@ The buffer now also supplies the DN current while only UP flows. In that state a
 operating point) the old buffer let vdum fall to 0.02 to 0.06 V over 0.20 to 0.45 V, and the new
 one holds it within 4 mV of vctrl. The static bench reads that current as pump power. `cp_power_uw` rose from 128.9 to 169.1 uW at tt, and
 it is 171.3 uW at ss (the `pfdcp` bench, transistors).
+
+In the rebuilt pump (commit 8241c3b) the output devices are 16 fins, against the 8-fin diodes of the
+mirrors. With 8 fins vdum fell 14.6 mV (tt) to 100 mV (ss) below vctrl at 0.45 V while only UP
+flowed, and with 16 fins it stays within 3.7 mV at tt and 19.7 mV at ss (DC operating points). The
+idle offset is -1.32 to +0.78 mV at tt, -2.20 to +1.54 mV at ss and -1.06 to +0.44 mV at ff. The
+16-fin buffer is lightly damped: in a hand transient at tt and 0.45 V vdum overshoots about 8 mV
+when UP stops and rings at about 1.1 GHz, halving each period and within 0.5 mV after about 1.8 ns,
+worst at ss and 0.20 V. The balance figures show no harm from it, but a compensation capacitor
+inside the buffer has not been tried.

@@ -34,3 +34,18 @@ cycles on each. The logic bench now checks that the trim keeps within three adja
 512 cycles in lock of every start-up (`_trim_spread`). With the 16-cycle vote put back on a copy,
 that check missed in 7 of 13 start-ups at tt (every case but `reset`) (for example 16 to 19 at 737.28 MHz), and the test
 suite applies that vote as a planted fault to `lock_737`.
+
+The same held runs on the parameters that the model bench fitted at ss with the pump of the
+static-offset note's third attempt (`signoff sim` of the model bench at ss, merge commit a25370d)
+compare the two trackings:
+
+| tracking | 491.52 MHz | 614.4 MHz | 737.28 MHz |
+|---|---|---|---|
+| vote over 16 cycles | 9 to 16, mean 12.36, 23 % over 3 codes off | 10 to 17, mean 13.80, 1.0 % | 12 to 17, mean 14.25, none |
+| count to 32 | 11 to 13, mean 12.24, 0.9 % | 12 to 15, mean 13.62, none | 14 to 15, mean 14.23, none |
+
+The balance there is 14.05. At 491.52 MHz the trim still settles about 1.8 codes below the pump's
+static balance. The offset loop centres the median of the time error at the arbiter, and the loop
+filter its mean, so a skewed time error (9 ps rms at that word in the model) leaves the two apart
+by about 0.8 ps. The logic cases' 3-code check still passes there in 99 % of the cycles, and the
+model bench's 17 cases pass at tt, ss and ff.

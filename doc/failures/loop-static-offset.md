@@ -109,7 +109,7 @@ buffer with an output device for each input pair was kept.
 That left the balance about 1.5 ps below zero at tt and ss (-1.04 to -1.92 ps at tt with the ideal
 follower), so the replica's trim copy was cut from 16 to 13 fins. The middle trim then sits 1.1 %
 above balance in DC, and the balance is centred. The `pfdcp` bench on this pump (commit faaa4cf of
-the branch `pump-flat`, which is not in the product) gave:
+a branch that was later lost) gave:
 
 | corner | 0.20 V | 0.32 V | 0.45 V | cp_mismatch |
 |---|---|---|---|---|
@@ -124,19 +124,24 @@ The settling run at ss with this pump fitted a static offset of +2.84 ps, agains
 +3.68 ps in the whole sign-off of commit 9261af6, with lock at 46.3 ps, drift 17.7 ps and a DTC
 range error of -0.160 %. The run locked at 0.326 V, where the `pfdcp` testbench puts the balance at
 -0.01 ps, so the settling deck still reads about 2.8 ps above it, as it did before this attempt.
-The `loop_offset` row still misses at ss, and what is left belongs to the settling deck's step
-control. The settling run was not repeated at tt and ff.
+The `loop_offset` row still misses at ss, and what is left was put down to the settling deck's step
+control, which the note on the settling run's step control later ruled out. The settling run was not repeated at tt and ff.
 
-This pump was not taken into the product. The model bench at ss on its fitted figures (pump mismatch
-1.90 % against 2.14 %) failed the `model_logic` row, which is met as built: the logic case
-`channel_change` read the offset trim at 11 against a balance of 14.1, 0.1 code past the case's
-limit of 3 codes. The offset loop's trim wanders by up to 3 codes about its balance in lock, so a
-single reading passes or misses that limit by chance (see the note on the spur lines of the offset
-trim), and the pump's new figures moved the balance by 0.3 code. The trim's wander has to be settled
-in the logic first, and the pump then goes in with the `cp_balance` row.
+This pump was held back at first. The model bench at ss on its fitted figures (pump mismatch 1.90 %
+against 2.14 %) failed the `model_logic` row: the logic case `channel_change` read the offset trim
+at 11 against a balance of 14.1, 0.1 code past the case's limit of 3 codes, because the offset
+loop's trim walked by up to 3 codes about its balance in lock (see the note on the trim's walk).
+
+Once the offset loop tracked with a count to 32, the pump went into the product. Its netlist was
+rebuilt from the description above, because the branch that held it was lost (commit 8241c3b, the
+merge a25370d). The `pfdcp` bench (`signoff sim`, transistors) gave a balance of -0.14, -0.37 and
+-0.36 ps at tt, +0.66, +0.04 and +0.10 ps at ss and +0.80, +0.19 and +0.11 ps at ff at 0.20, 0.32
+and 0.45 V, with `cp_mismatch` 0.70, 1.90 and 0.90 % and every other row met. On the merge, the
+settling runs gave a static offset of +0.92, +2.84 and -0.01 ps at tt, ss and ff, and the model
+bench's logic cases passed at all three corners.
 
 ## Still open
-The settling run's step control at the PFD events, the offset trim's wander in the logic, and then
-the pump above. The off legs of the code DAC leak at 125 C, about 0.9 % of Icp at ss at every vctrl,
-as built and in the pump above, where they and the trim copy's deliberate 1.1 % make up its 1.9 %
-`cp_mismatch` at ss.
+The settling run reads about 2.8 ps above the balance deck at ss, 1.3 ps above it at tt and 0.2 ps
+below it at ff, so `loop_offset` still misses at ss. The off legs of the code DAC leak at 125 C,
+about 0.9 % of Icp at ss at every vctrl, where they and the trim copy's deliberate 1.1 % make up the
+1.9 % `cp_mismatch` at ss.
