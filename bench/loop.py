@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
-from waveform import delay_after, rising_edges  # noqa: E402
+from waveform import delay_after, level_at, rising_edges  # noqa: E402
 from spicerun import SpiceError, environment, read_table, run, values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,6 +105,16 @@ SETTLED_DRIFT = 20e-12
 # ngspice's measures differ from the bench's own by a few tenths of a picosecond, and the figure must
 # not sit on the window's edge, so the run stops a margin inside the window (2 ps of the drift)
 STOP_MARGIN = 0.9
+
+# Run in lock. The static offset is read from a second run that starts on the ideal loop's lock
+# position, by the pump's charge of each cycle against its time error. The fit of the settling run
+# takes the step response's own differences into its offset term: at ss the pump's DN side charged
+# as if the balance sat at +2.5 ps while the divider led by tens of picoseconds, and the fit gave
+# +3.7 ps where the loop held +1.6 ps in lock. The first cycle after the PFD release is left out.
+HOLD_CYCLES = 12
+HOLD_SKIP = 1
+HOLD_LEAST = 8
+HOLD_SPREAD = 1e-12
 
 # DTC fit. The first cycles after the PFD release are left out, and the fit needs this many after them.
 FIT_FROM = 3
@@ -396,6 +406,52 @@ def dtc_fit(errors, response, codes, first=FIT_FROM, least=FIT_CYCLES):
     left = [y - gain_error * x - offset * w for x, w, y in rows]
     rms = math.sqrt(sum(value * value for value in left) / len(left))
     return gain_error, offset, rms
+
+
+def cycle_charges(table, pairs, c1, c2):
+    """Charge into the loop filter over each pair's reference period, centred on its two edges.
+
+    The series branch carries C1 times the slope of its inner node and the shunt capacitor C2 times
+    the slope of vctrl, so a period's charge is C1 dv(nz) + C2 dv(vctrl) across it.
+    """
+    if not (c1 > 0 and c2 > 0):
+        raise ValueError(f"filter capacitors {c1:.4g} and {c2:.4g} F must be positive")
+    times = table["time"]
+    charges = []
+    for ref_time, div_time in pairs:
+        centre = 0.5 * (ref_time + div_time)
+        start, stop = centre - TREF / 2, centre + TREF / 2
+        inner = level_at(times, table["nz"], stop, "nz") - level_at(times, table["nz"], start, "nz")
+        outer = level_at(times, table["vctrl"], stop, "vctrl") - level_at(times, table["vctrl"], start, "vctrl")
+        charges.append(c1 * inner + c2 * outer)
+    return charges
+
+
+def charge_balance(errors, charges, least=HOLD_LEAST, spread=HOLD_SPREAD):
+    """Time error at which the line through each cycle's charge against its error crosses zero, and
+    the line's slope (charge a second of error).
+
+    A divider edge ahead of refd (a positive error) draws charge out of the filter, so the slope must
+    be negative.
+    """
+    errors = numbers(errors, "time errors")
+    charges = numbers(charges, "charges")
+    if len(errors) != len(charges):
+        raise ValueError(f"{len(errors)} time errors for {len(charges)} charges")
+    if len(errors) < least:
+        raise ValueError(f"{len(errors)} cycles in lock, {least} needed")
+    if max(errors) - min(errors) < spread:
+        raise ValueError(f"the time errors span {(max(errors) - min(errors)) * 1e12:.2f} ps, "
+                         f"too little for a line through the charges")
+    count = len(errors)
+    mean_error = sum(errors) / count
+    mean_charge = sum(charges) / count
+    sxx = sum((error - mean_error) ** 2 for error in errors)
+    sxy = sum((error - mean_error) * (charge - mean_charge) for error, charge in zip(errors, charges))
+    slope = sxy / sxx
+    if not slope < 0:
+        raise ValueError(f"the charge rises with the time error ({slope * 1e3:.3g} mA), so the pump runs backwards")
+    return mean_error - mean_charge / slope, slope
 
 
 def first_settled(errors, margin=STOP_MARGIN, error_limit=SETTLED_ERROR, drift_limit=SETTLED_DRIFT):
@@ -697,9 +753,14 @@ def core_netlist(stand_ins):
 
 
 def settle_deck(header, netlist, core_path, table, lock_vctrl, divider_delay, ref_delay, gain,
-                stand_ins, cycles, steps, first=RUN_FIRST):
-    """The settling run, checked every RUN_CHUNK reference cycles from the first until settled or cycles."""
+                stand_ins, cycles, steps, first=RUN_FIRST, data="settle.txt", filter_node=False):
+    """The settling run, checked every RUN_CHUNK reference cycles from the first until settled or cycles.
+
+    With filter_node set the deck also writes the loop filter's inner node, from which the pump's
+    charge of every cycle is read.
+    """
     level = 0.5 * supply(header)
+    nodes = "v(xcore.refd) v(div) v(vctrl)" + (" v(xcore.xlf.nz)" if filter_node else "")
     extra = [core_path, drive_file(stand_ins), BEHAV / "oscdiv.sp"]
     extra += [BEHAV / f"{block}.sp" for block in CORE_BLOCKS if block in stand_ins]
     points, freqs = table
@@ -738,7 +799,7 @@ Cw_ibn_vco ibn_vco 0 {{cwire}}
 .ic v(vctrl)={lock_vctrl:.6g} v(xcore.xlf.nz)={lock_vctrl:.6g}
 .control
 set xtrtol={steps.trtol}
-save v(xcore.refd) v(div) v(vctrl)
+save {nodes}
 """
     if not 10 <= first <= cycles:
         raise ValueError(f"first check at cycle {first}, outside 10 to {cycles}")
@@ -785,7 +846,7 @@ while chunk < chunks
 end
 rusage all
 option numdgt=15
-wrdata settle.txt v(xcore.refd) v(div) v(vctrl)
+wrdata {data} {nodes}
 .endc
 .end
 """
@@ -1138,6 +1199,33 @@ def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
     return table, cpu, cpu, points_run, lock_vctrl, ref_delay, steps
 
 
+def hold(header, netlist, folder, fits, stand_ins, ref_delay, start_error, cycles=HOLD_CYCLES):
+    """The settling deck started in lock: refd moved by start_error less the ideal loop's error at
+    the first cycle, so that the first edges meet where an ideal DTC would hold them.
+
+    The DTC's truncated residue is 0 to 1/512 of a VCO period, and the ideal loop holds its mean, half
+    of that, so the first cycle (residue 0) lies half a step early. Returns the table, the reference
+    delay used and the CPU seconds.
+    """
+    band, points, freqs, mmd_delay, gain, dtc_high, div_drive = fits
+    lock_vctrl = lock_voltage(points, freqs, FVCO)
+    core_path = folder / "loop_core.sp"
+    divider_delay = max(1e-12, mmd_delay - div_drive - 3e-12)
+    hold_delay = ref_delay - start_error - TVCO / DTC_CODES / 2
+    while hold_delay < 2e-9:
+        hold_delay += TREF
+
+    def build(steps):
+        return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, hold_delay,
+                           gain, stand_ins, cycles, steps, cycles, data="hold.txt", filter_node=True)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_stepped(build, folder, "hold", step_plan(stand_ins)[:1], SETTLE_MINUTES)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = drop_repeats(read_table(folder / "hold.txt", ["refd", "div", "vctrl", "nz"]))
+    return table, hold_delay, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
 def log_partial_run(path, ref_delay, level):
     """Log the time errors of a settling run that stopped early, where its waveforms were written."""
     try:
@@ -1208,7 +1296,6 @@ def main():
         "mmd_cpu_s": mmd_cpu,
         "pump_cpu_s": pump_cpu,
         "fit_cpu_s": vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
-        "bench_cpu_s": settle_cpu + vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
         "lock_vctrl_v": lock_vctrl,
         "vco_band": band if band is not None else -1,
         "mmd_delay_ps": mmd_delay * 1e12,
@@ -1232,8 +1319,21 @@ def main():
     log("run less the ideal model (ps): " + " ".join(f"{(ours - theirs) * 1e12:.1f}"
                                                     for ours, theirs in zip(errors, ideal)))
     gain_error, offset, rms = dtc_fit(errors, ideal, codes)
-    show({"dtc_range_err_pct": 100 * gain_error, "offset_ps": offset * 1e12, "fit_rms_ps": rms * 1e12,
+    show({"dtc_range_err_pct": 100 * gain_error, "fit_offset_ps": offset * 1e12, "fit_rms_ps": rms * 1e12,
           "fit_cycles": len(errors) - FIT_FROM, "model_cpu_s": model_cpu + ideal_cpu + schedule_cpu})
+
+    # static offset, in lock
+    level = 0.5 * supply(header)
+    held, hold_delay, hold_cpu = hold(header, netlist, folder, fits, stand_ins, ref_delay, errors[0])
+    held_pairs = run_pairs(held, hold_delay, level)[0][HOLD_SKIP:]
+    held_errors = time_errors(held_pairs)
+    charges = cycle_charges(held, held_pairs, pump["C1"], pump["C2"])
+    log("in lock, time errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in held_errors))
+    log("in lock, charges (fC): " + " ".join(f"{charge * 1e15:.3f}" for charge in charges))
+    balance, slope = charge_balance(held_errors, charges)
+    show({"offset_ps": balance * 1e12, "hold_slope_ua": -slope * 1e6, "hold_cycles": len(held_errors),
+          "hold_mean_err_ps": sum(held_errors) / len(held_errors) * 1e12, "hold_cpu_s": hold_cpu,
+          "bench_cpu_s": settle_cpu + hold_cpu + vco_cpu + mmd_cpu + dtc_cpu + pump_cpu})
 
 
 def show(figures):

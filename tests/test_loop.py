@@ -706,3 +706,93 @@ def test_gain_off_patch_applies_to_a_copy(tmp_path):
     patched = (tmp_path / "bench" / "loop.py").read_text()
     assert patched.count("gain + 3, stand_ins, RUN_LIMIT, steps, first)") == 1
     assert "gain + 3" not in (root / "bench" / "loop.py").read_text()
+
+
+# static offset in lock
+
+def test_cycle_charges_known_answer():
+    # nz climbs 1 mV a period and vctrl 2 mV, so each period carries 1 mV x 400 pF + 2 mV x 30 pF
+    start = 10 * NS
+    times = [start + index * loop.TREF / 4 for index in range(20)]
+    table = {"time": times,
+             "nz": [0.3 + 1e-3 * (t - start) / loop.TREF for t in times],
+             "vctrl": [0.3 + 2e-3 * (t - start) / loop.TREF for t in times]}
+    pairs = [(start + loop.TREF + 2 * PS, start + loop.TREF), (start + 2 * loop.TREF, start + 2 * loop.TREF)]
+    charges = loop.cycle_charges(table, pairs, 400e-12, 30e-12)
+    assert charges == pytest.approx([0.46e-12, 0.46e-12], rel=1e-9)
+    # the capacitors are not swapped: C1 goes with the inner node
+    swapped = loop.cycle_charges(table, pairs, 30e-12, 400e-12)
+    assert swapped[0] == pytest.approx(0.83e-12, rel=1e-9)
+
+
+def test_cycle_charges_fail_outside_the_waveform_or_without_capacitors():
+    table = {"time": [0.0, loop.TREF], "nz": [0.3, 0.3], "vctrl": [0.3, 0.3]}
+    with pytest.raises(ValueError, match="outside"):
+        loop.cycle_charges(table, [(loop.TREF, loop.TREF)], 400e-12, 30e-12)
+    with pytest.raises(ValueError, match="positive"):
+        loop.cycle_charges(table, [(loop.TREF / 2, loop.TREF / 2)], 0.0, 30e-12)
+
+
+def test_charge_balance_known_answer_and_sign():
+    # 60 uA of pump current about a balance at +1.5 ps: a divider 1 ps further ahead draws 60 aC
+    errors = [(-1.0 + 0.5 * index) * PS for index in range(10)]
+    charges = [-60e-6 * (error - 1.5 * PS) for error in errors]
+    balance, slope = loop.charge_balance(errors, charges)
+    assert balance == pytest.approx(1.5 * PS, abs=1e-16)
+    assert slope == pytest.approx(-60e-6, rel=1e-9)
+    # the same cycles in the other order give the same balance
+    assert loop.charge_balance(errors[::-1], charges[::-1])[0] == pytest.approx(1.5 * PS, abs=1e-16)
+    # a balance below zero keeps its sign
+    charges = [-60e-6 * (error + 0.7 * PS) for error in errors]
+    assert loop.charge_balance(errors, charges)[0] == pytest.approx(-0.7 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("errors, charges, message", [
+    ([0.5 * PS * index for index in range(7)], [-1e-16 * index for index in range(7)], "8 needed"),
+    ([0.1 * PS * index for index in range(9)], [-1e-17 * index for index in range(9)], "too little"),
+    ([0.5 * PS * index for index in range(9)], [1e-16 * index for index in range(9)], "backwards"),
+    ([0.5 * PS * index for index in range(9)], [-1e-16 * index for index in range(8)], "9 time errors for 8"),
+    ([0.5 * PS * index for index in range(9)], ["x"] + [-1e-16] * 8, "not numbers"),
+    ([float("nan")] + [0.5 * PS * index for index in range(8)], [-1e-16] * 9, "not finite"),
+])
+def test_charge_balance_rejects_bad_input(errors, charges, message):
+    with pytest.raises(ValueError, match=message):
+        loop.charge_balance(errors, charges)
+
+
+def test_settle_deck_in_lock_writes_the_filter_node(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    deck = loop.settle_deck(header, tmp_path / "cells", tmp_path / "core", ([0.3, 0.35], [7e8, 7.6e8]), 0.31,
+                            50e-12, 2.5e-9, 150, [], loop.HOLD_CYCLES, loop.DTC_STEPS[0], loop.HOLD_CYCLES,
+                            data="hold.txt", filter_node=True)
+    assert re.search(r"^wrdata hold\.txt v\(xcore\.refd\) v\(div\) v\(vctrl\) v\(xcore\.xlf\.nz\)$", deck, re.M)
+    assert re.search(r"^save v\(xcore\.refd\) v\(div\) v\(vctrl\) v\(xcore\.xlf\.nz\)$", deck, re.M)
+    assert re.search(r"^let chunks = 0$", deck, re.M)
+    plain = loop.settle_deck(header, tmp_path / "cells", tmp_path / "core", ([0.3, 0.35], [7e8, 7.6e8]), 0.31,
+                             50e-12, 2.5e-9, 150, [], loop.RUN_LIMIT, loop.DTC_STEPS[0], 23)
+    assert re.search(r"^wrdata settle\.txt v\(xcore\.refd\) v\(div\) v\(vctrl\)$", plain, re.M)
+
+
+def test_hold_starts_on_the_ideal_lock_position(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(build, folder, name, plan, minutes):
+        decks.append(build(plan[0]))
+        return "", 0.0, plan[0]
+
+    monkeypatch.setattr(loop, "run_stepped", fake_run)
+    monkeypatch.setattr(loop, "read_table", lambda path, columns: {name: [0.0, 1e-6] for name in ["time"] + columns})
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    fits = (22, [0.30, 0.35], [728.6e6, 769.4e6], 124.1e-12, 150, 1606.9e-12, 50e-12)
+    # a step run that began 288 ps with the divider ahead: refd moves 288 ps plus half a DTC step earlier
+    _, delay, _ = loop.hold(header, tmp_path / "cells", tmp_path, fits, [], 3 * loop.TREF, 288 * PS)
+    assert delay == pytest.approx(3 * loop.TREF - 288 * PS - loop.TVCO / 1024, abs=1e-15)
+    assert loop.TVCO / 1024 == pytest.approx(1.324 * PS, abs=0.001 * PS)
+    # the deck writes six digits, within a picosecond at this delay
+    source = re.search(r"^Vref src 0 pulse\(\{vdd\} 0 (\S+) ", decks[0], re.M)
+    assert float(source.group(1)) == pytest.approx(delay, abs=1 * PS)
+    # a start that would fall before 2 ns moves on by whole periods
+    _, delay, _ = loop.hold(header, tmp_path / "cells", tmp_path, fits, [], 2.1e-9, 288 * PS)
+    assert delay == pytest.approx(2.1e-9 - 288 * PS - loop.TVCO / 1024 + loop.TREF, abs=1e-15)
