@@ -11,8 +11,8 @@ SIGNOFF := signoff
 
 BLOCK_BENCHES := vco dtc pfdcp mmd
 
-.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop logic model power cycles dtc-seeds signoff pending \
-        budget datasheet wire2x crossings plots clean loop-gain-off
+.PHONY: all setup test rtl blocks $(BLOCK_BENCHES) loop hold logic model power cycles dtc-seeds signoff pending \
+        budget datasheet wire2x crossings plots clean loop-gain-off loop-trim-off
 
 all: test loop
 
@@ -39,7 +39,7 @@ build/rtl/coot_logic.vvp: $(wildcard rtl/coot_*.sv)
 
 blocks: $(BLOCK_BENCHES)
 
-$(BLOCK_BENCHES) loop:
+$(BLOCK_BENCHES) loop hold:
 	$(call need,$(SIGNOFF))
 	$(call need,ngspice)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
@@ -66,7 +66,7 @@ pending:
 # every row again with doubled wire loads, one corner
 wire2x:
 	$(call need,$(SIGNOFF))
-	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd loop --corner $(CORNER) --at cwire=3e-16 --out build/signoff/wire2x
+	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd loop hold --corner $(CORNER) --at cwire=3e-16 --out build/signoff/wire2x
 
 # shortest benches at the crossings of the ranges
 crossings:
@@ -97,6 +97,18 @@ loop-gain-off:
 	cp -r bench model rtl signoff spice $(GAIN_OFF)/
 	patch -s -d $(GAIN_OFF) -p1 < tests/faults/loop_gain_off.patch
 	cd $(GAIN_OFF) && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(CURDIR)/build/signoff/$(notdir $(GAIN_OFF))
+
+# The run in lock at tt with the pump trim 11 codes above the middle one (about 3.6 ps of balance), on
+# a patched copy of the tree, which the static-offset row must fail.
+TRIM_OFF := build/loop-trim-off
+loop-trim-off:
+	$(call need,$(SIGNOFF))
+	$(call need,ngspice)
+	rm -rf $(TRIM_OFF)
+	mkdir -p $(TRIM_OFF)
+	cp -r bench model rtl signoff spice $(TRIM_OFF)/
+	patch -s -d $(TRIM_OFF) -p1 < tests/faults/loop_trim_off.patch
+	cd $(TRIM_OFF) && $(SIGNOFF) sim $(CONFIG) hold --corner tt --out $(CURDIR)/build/signoff/$(notdir $(TRIM_OFF))
 
 # noise budget from the last make model at the corner
 budget:

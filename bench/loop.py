@@ -111,10 +111,21 @@ STOP_MARGIN = 0.9
 # takes the step response's own differences into its offset term: at ss the pump's DN side charged
 # as if the balance sat at +2.5 ps while the divider led by tens of picoseconds, and the fit gave
 # +3.7 ps where the loop held +1.6 ps in lock. The first cycle after the PFD release is left out.
+# The run is a bench of its own, so that a run that stops voids only its row. It starts where the
+# step run's first error, less the wanted one, puts it, and a line whose charges all have one sign
+# runs once more from the balance it read, because its zero is then an extrapolation, which read
+# 2.65 ps for 3 ps in a loop model with the pump's flatter slope near balance.
 HOLD_CYCLES = 12
 HOLD_SKIP = 1
 HOLD_LEAST = 8
 HOLD_SPREAD = 1e-12
+HOLD_EACH_SIGN = 2
+HOLD_RUNS = 2
+HOLD_PRIOR_LIMIT = 10e-12
+# the reference source crosses mid-level half an edge after its delay
+STEP_START = INITIAL_ERROR - EDGE / 2
+# every node's shunt draws its voltage over this from the filter, which the pump makes up
+SHUNT_OHM = float(SHUNT.split("=")[1])
 
 # DTC fit. The first cycles after the PFD release are left out, and the fit needs this many after them.
 FIT_FROM = 3
@@ -408,22 +419,32 @@ def dtc_fit(errors, response, codes, first=FIT_FROM, least=FIT_CYCLES):
     return gain_error, offset, rms
 
 
-def cycle_charges(table, pairs, c1, c2):
-    """Charge into the loop filter over each pair's reference period, centred on its two edges.
+def cycle_charges(table, pairs, c1, c2, ref_delay, shunt_ohm=None):
+    """Pump charge of each pair's reference cycle, from a quarter period before its source edge to
+    three quarters after, so the windows tile the run and hold the cycle's edges and no other.
 
     The series branch carries C1 times the slope of its inner node and the shunt capacitor C2 times
-    the slope of vctrl, so a period's charge is C1 dv(nz) + C2 dv(vctrl) across it.
+    the slope of vctrl, so a window's charge into the filter is C1 dv(nz) + C2 dv(vctrl). Node shunts
+    of shunt_ohm draw (v(nz) + v(vctrl)) / shunt_ohm besides, which the pump makes up, so that is
+    added back.
     """
     if not (c1 > 0 and c2 > 0):
         raise ValueError(f"filter capacitors {c1:.4g} and {c2:.4g} F must be positive")
+    if shunt_ohm is not None and not shunt_ohm > 0:
+        raise ValueError(f"shunt of {shunt_ohm:.4g} ohm must be positive")
     times = table["time"]
     charges = []
     for ref_time, div_time in pairs:
-        centre = 0.5 * (ref_time + div_time)
-        start, stop = centre - TREF / 2, centre + TREF / 2
-        inner = level_at(times, table["nz"], stop, "nz") - level_at(times, table["nz"], start, "nz")
-        outer = level_at(times, table["vctrl"], stop, "vctrl") - level_at(times, table["vctrl"], start, "vctrl")
-        charges.append(c1 * inner + c2 * outer)
+        source = ref_delay + math.floor((ref_time - ref_delay) / TREF) * TREF
+        if abs(div_time - ref_time) > TREF / 4:
+            raise ValueError(f"refd at {ref_time:.6g} s and div at {div_time:.6g} s are not one cycle's edges")
+        start, stop = source - TREF / 4, source + 3 * TREF / 4
+        inner = [level_at(times, table["nz"], when, "nz") for when in (start, stop)]
+        outer = [level_at(times, table["vctrl"], when, "vctrl") for when in (start, stop)]
+        charge = c1 * (inner[1] - inner[0]) + c2 * (outer[1] - outer[0])
+        if shunt_ohm is not None:
+            charge += TREF * (sum(inner) + sum(outer)) / 2 / shunt_ohm
+        charges.append(charge)
     return charges
 
 
@@ -1162,7 +1183,8 @@ def run_schedule(folder, fits, pump):
     return max(first, FIT_FROM + FIT_CYCLES, 10), cpu
 
 
-def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
+def step_timing(folder, fits, stand_ins):
+    """Lock voltage, core netlist, divider delay and reference delay of the settling deck's step."""
     band, points, freqs, mmd_delay, gain, dtc_high, div_drive = fits
     lock_vctrl = lock_voltage(points, freqs, FVCO)
     core_path = folder / "loop_core.sp"
@@ -1174,6 +1196,12 @@ def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
     ref_delay = first_div + INITIAL_ERROR - dtc_high - TREF - EDGE / 2
     while ref_delay < 2e-9:
         ref_delay += TREF
+    return lock_vctrl, core_path, divider_delay, ref_delay
+
+
+def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
+    band, points, freqs, mmd_delay, gain, dtc_high, div_drive = fits
+    lock_vctrl, core_path, divider_delay, ref_delay = step_timing(folder, fits, stand_ins)
 
     def build(steps):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, ref_delay,
@@ -1199,31 +1227,56 @@ def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
     return table, cpu, cpu, points_run, lock_vctrl, ref_delay, steps
 
 
-def hold(header, netlist, folder, fits, stand_ins, ref_delay, start_error, cycles=HOLD_CYCLES):
-    """The settling deck started in lock: refd moved by start_error less the ideal loop's error at
-    the first cycle, so that the first edges meet where an ideal DTC would hold them.
+def hold(header, netlist, folder, fits, stand_ins, prior=0.0, name="hold", cycles=HOLD_CYCLES):
+    """The settling deck started in lock, with the first error at prior less half a DTC step.
 
-    The DTC's truncated residue is 0 to 1/512 of a VCO period, and the ideal loop holds its mean, half
-    of that, so the first cycle (residue 0) lies half a step early. Returns the table, the reference
-    delay used and the CPU seconds.
+    The DTC's truncated residue is 0 to 1/512 of a VCO period and an ideal loop holds its mean, so the
+    first cycle (residue 0) lies half a step early, and a loop whose balance lies at prior holds its
+    errors prior later. Returns the table, the reference delay and the CPU seconds.
     """
     band, points, freqs, mmd_delay, gain, dtc_high, div_drive = fits
-    lock_vctrl = lock_voltage(points, freqs, FVCO)
-    core_path = folder / "loop_core.sp"
-    divider_delay = max(1e-12, mmd_delay - div_drive - 3e-12)
-    hold_delay = ref_delay - start_error - TVCO / DTC_CODES / 2
+    lock_vctrl, core_path, divider_delay, ref_delay = step_timing(folder, fits, stand_ins)
+    hold_delay = ref_delay - STEP_START + prior - TVCO / DTC_CODES / 2
     while hold_delay < 2e-9:
         hold_delay += TREF
 
     def build(steps):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, hold_delay,
-                           gain, stand_ins, cycles, steps, cycles, data="hold.txt", filter_node=True)
+                           gain, stand_ins, cycles, steps, cycles, data=f"{name}.txt", filter_node=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_stepped(build, folder, "hold", step_plan(stand_ins)[:1], SETTLE_MINUTES)
+    run_stepped(build, folder, name, step_plan(stand_ins)[:1], SETTLE_MINUTES)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = drop_repeats(read_table(folder / "hold.txt", ["refd", "div", "vctrl", "nz"]))
+    table = drop_repeats(read_table(folder / f"{name}.txt", ["refd", "div", "vctrl", "nz"]))
     return table, hold_delay, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
+def hold_balance(header, netlist, folder, fits, stand_ins, pump, runs=HOLD_RUNS):
+    """Static offset from runs in lock, the next starting from the balance that the last one read
+    while its charges all had one sign. Returns the figures and the CPU seconds."""
+    level = 0.5 * supply(header)
+    prior, cpu = 0.0, 0.0
+    for attempt in range(1, runs + 1):
+        name = "hold" if attempt == 1 else f"hold{attempt}"
+        table, delay, seconds = hold(header, netlist, folder, fits, stand_ins, prior, name)
+        cpu += seconds
+        pairs = run_pairs(table, delay, level)[0]
+        errors = time_errors(pairs)
+        charges = cycle_charges(table, pairs, pump["C1"], pump["C2"], delay, SHUNT_OHM)
+        log(f"{name}: from {prior * 1e12:+.2f} ps, time errors (ps): " + " ".join(f"{e * 1e12:.2f}" for e in errors))
+        log(f"{name}: charges (fC): " + " ".join(f"{charge * 1e15:.3f}" for charge in charges))
+        errors, charges = errors[HOLD_SKIP:], charges[HOLD_SKIP:]
+        balance, slope = charge_balance(errors, charges)
+        above = sum(1 for charge in charges if charge > 0)
+        below = sum(1 for charge in charges if charge < 0)
+        if min(above, below) >= HOLD_EACH_SIGN:
+            return {"offset_ps": balance * 1e12, "hold_slope_ua": -slope * 1e6, "hold_cycles": len(errors),
+                    "hold_runs": attempt, "hold_start_err_ps": time_errors(pairs)[0] * 1e12,
+                    "hold_mean_err_ps": sum(errors) / len(errors) * 1e12}, cpu
+        log(f"{name}: {above} charges above zero and {below} below, so the line's zero at "
+            f"{balance * 1e12:+.2f} ps is an extrapolation")
+        prior = max(-HOLD_PRIOR_LIMIT, min(HOLD_PRIOR_LIMIT, balance))
+    raise ValueError(f"no run in lock held {HOLD_EACH_SIGN} charges of each sign in {runs} runs")
 
 
 def log_partial_run(path, ref_delay, level):
@@ -1243,6 +1296,8 @@ def main():
     parser.add_argument("--stand-in", default=os.environ.get("COOT_LOOP_STAND_INS", ""),
                         help="comma list of blocks replaced by their bench/behav stand-ins "
                              f"({', '.join(STAND_IN_BLOCKS)}); also COOT_LOOP_STAND_INS")
+    parser.add_argument("--hold", action="store_true",
+                        help="read the static offset from runs started in lock, in place of the step run")
     parser.add_argument("--vco-mhz", default=CHANNEL, choices=sorted(CHANNELS),
                         help=f"channel by VCO frequency (default {CHANNEL})")
     args = parser.parse_args()
@@ -1254,17 +1309,23 @@ def main():
 
     header, netlist, folder = environment()
     # the settling run is the sign-off's longest, so its decks may take the reserved core tokens
-    spicerun.claim_priority()
+    if not args.hold:
+        spicerun.claim_priority()
     compile_logic(folder)
 
     band, points, freqs, vco_cpu = fit_vco(header, netlist, folder, stand_ins)
     mmd_delay, mmd_cpu = fit_mmd(header, netlist, folder, stand_ins)
     gain, span, dtc_high, div_drive, dtc_cpu, edge_cpu = trim_dtc(header, netlist, folder, stand_ins)
     pump, pump_cpu = fit_pump(header, netlist, folder, lock_voltage(points, freqs, FVCO), stand_ins)
+    fits = (band, points, freqs, mmd_delay, gain, dtc_high, div_drive)
+    if args.hold:
+        figures, hold_cpu = hold_balance(header, netlist, folder, fits, stand_ins, pump)
+        show(dict(figures, hold_cpu_s=hold_cpu, fit_cpu_s=vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
+                  bench_cpu_s=hold_cpu + vco_cpu + mmd_cpu + dtc_cpu + pump_cpu))
+        return
     model_fits = (band, points, freqs, mmd_delay, gain, span, dtc_high)
     first, schedule_cpu = run_schedule(folder, model_fits, pump)
     log(f"settle: first check at cycle {first}, from the ideal loop model")
-    fits = (band, points, freqs, mmd_delay, gain, dtc_high, div_drive)
     table, settle_cpu, last_cpu, points_run, lock_vctrl, ref_delay, steps = settle(header, netlist, folder,
                                                                                   fits, stand_ins, first)
     cycles_run = table["time"][-1] / TREF
@@ -1296,6 +1357,7 @@ def main():
         "mmd_cpu_s": mmd_cpu,
         "pump_cpu_s": pump_cpu,
         "fit_cpu_s": vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
+        "bench_cpu_s": settle_cpu + vco_cpu + mmd_cpu + dtc_cpu + pump_cpu,
         "lock_vctrl_v": lock_vctrl,
         "vco_band": band if band is not None else -1,
         "mmd_delay_ps": mmd_delay * 1e12,
@@ -1322,18 +1384,6 @@ def main():
     show({"dtc_range_err_pct": 100 * gain_error, "fit_offset_ps": offset * 1e12, "fit_rms_ps": rms * 1e12,
           "fit_cycles": len(errors) - FIT_FROM, "model_cpu_s": model_cpu + ideal_cpu + schedule_cpu})
 
-    # static offset, in lock
-    level = 0.5 * supply(header)
-    held, hold_delay, hold_cpu = hold(header, netlist, folder, fits, stand_ins, ref_delay, errors[0])
-    held_pairs = run_pairs(held, hold_delay, level)[0][HOLD_SKIP:]
-    held_errors = time_errors(held_pairs)
-    charges = cycle_charges(held, held_pairs, pump["C1"], pump["C2"])
-    log("in lock, time errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in held_errors))
-    log("in lock, charges (fC): " + " ".join(f"{charge * 1e15:.3f}" for charge in charges))
-    balance, slope = charge_balance(held_errors, charges)
-    show({"offset_ps": balance * 1e12, "hold_slope_ua": -slope * 1e6, "hold_cycles": len(held_errors),
-          "hold_mean_err_ps": sum(held_errors) / len(held_errors) * 1e12, "hold_cpu_s": hold_cpu,
-          "bench_cpu_s": settle_cpu + hold_cpu + vco_cpu + mmd_cpu + dtc_cpu + pump_cpu})
 
 
 def show(figures):

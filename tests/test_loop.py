@@ -708,29 +708,70 @@ def test_gain_off_patch_applies_to_a_copy(tmp_path):
     assert "gain + 3" not in (root / "bench" / "loop.py").read_text()
 
 
+def test_trim_off_patch_applies_to_a_copy(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    patch_file = root / "tests" / "faults" / "loop_trim_off.patch"
+    assert patch_file.read_text().startswith("Deliberate test bug:")
+    (tmp_path / "bench").mkdir()
+    shutil.copy(root / "bench" / "loop.py", tmp_path / "bench" / "loop.py")
+    if shutil.which("patch") is None:
+        pytest.fail("patch not found")
+    subprocess.run(["patch", "-s", "-d", str(tmp_path), "-p1", "-i", str(patch_file)], check=True)
+    patched = (tmp_path / "bench" / "loop.py").read_text()
+    assert patched.count("\nTRIM_CODE = 27\n") == 1 and loop.TRIM_CODE == 16
+
+
 # static offset in lock
 
+def steps_table(start, stop, steps):
+    """Piecewise-linear table of named nodes at 0.3 V that step by the given volts at the given times."""
+    times = sorted({start, stop} | {when + offset for when, _, _ in steps for offset in (-PS, PS)})
+    table = {"time": times, "nz": [], "vctrl": []}
+    for when in times:
+        for node in ("nz", "vctrl"):
+            table[node].append(0.3 + sum(volts for at, name, volts in steps if name == node and at < when))
+    return table
+
+
 def test_cycle_charges_known_answer():
-    # nz climbs 1 mV a period and vctrl 2 mV, so each period carries 1 mV x 400 pF + 2 mV x 30 pF
-    start = 10 * NS
-    times = [start + index * loop.TREF / 4 for index in range(20)]
-    table = {"time": times,
-             "nz": [0.3 + 1e-3 * (t - start) / loop.TREF for t in times],
-             "vctrl": [0.3 + 2e-3 * (t - start) / loop.TREF for t in times]}
-    pairs = [(start + loop.TREF + 2 * PS, start + loop.TREF), (start + 2 * loop.TREF, start + 2 * loop.TREF)]
-    charges = loop.cycle_charges(table, pairs, 400e-12, 30e-12)
-    assert charges == pytest.approx([0.46e-12, 0.46e-12], rel=1e-9)
-    # the capacitors are not swapped: C1 goes with the inner node
-    swapped = loop.cycle_charges(table, pairs, 30e-12, 400e-12)
-    assert swapped[0] == pytest.approx(0.83e-12, rel=1e-9)
+    ref_delay = 10 * NS
+    source = [ref_delay + index * loop.TREF for index in range(3)]
+    pairs = [(edge + NS, edge + NS - 2 * PS) for edge in source]
+    table = steps_table(0.0, source[2] + loop.TREF, [
+        (source[1] - 0.3 * loop.TREF, "nz", 5e-3),     # before window 1 opens, so cycle 0's
+        (source[1] + NS - PS / 2, "nz", 1e-3),         # between div and refd
+        (source[1] + NS, "vctrl", 2e-3),
+        (source[2] + 0.5 * NS, "nz", 3e-3),
+        (source[2] + 0.7 * loop.TREF, "nz", -2e-3),    # after the falling edge, still cycle 2's
+    ])
+    charges = loop.cycle_charges(table, pairs, 400e-12, 30e-12, ref_delay)
+    assert charges == pytest.approx([2.0e-12, 0.46e-12, 0.4e-12], abs=1e-20)
+    # C1 goes with the inner node
+    swapped = loop.cycle_charges(table, pairs, 30e-12, 400e-12, ref_delay)
+    assert swapped == pytest.approx([0.15e-12, 0.83e-12, 0.03e-12], abs=1e-20)
 
 
-def test_cycle_charges_fail_outside_the_waveform_or_without_capacitors():
+def test_cycle_charges_add_back_the_shunts():
+    ref_delay = 10 * NS
+    table = steps_table(0.0, ref_delay + 2 * loop.TREF, [])
+    pairs = [(ref_delay + NS, ref_delay + NS)]
+    # 0.3 V on each of nz and vctrl through 1 Gohm for a period
+    charges = loop.cycle_charges(table, pairs, 400e-12, 30e-12, ref_delay, 1e9)
+    assert charges == pytest.approx([loop.TREF * 0.6 / 1e9], abs=1e-22)
+    assert loop.cycle_charges(table, pairs, 400e-12, 30e-12, ref_delay) == pytest.approx([0.0], abs=1e-22)
+    assert loop.SHUNT_OHM in (1e9, 1e10)
+
+
+def test_cycle_charges_fail_on_bad_input():
     table = {"time": [0.0, loop.TREF], "nz": [0.3, 0.3], "vctrl": [0.3, 0.3]}
     with pytest.raises(ValueError, match="outside"):
-        loop.cycle_charges(table, [(loop.TREF, loop.TREF)], 400e-12, 30e-12)
+        loop.cycle_charges(table, [(loop.TREF, loop.TREF)], 400e-12, 30e-12, 0.0)
     with pytest.raises(ValueError, match="positive"):
-        loop.cycle_charges(table, [(loop.TREF / 2, loop.TREF / 2)], 0.0, 30e-12)
+        loop.cycle_charges(table, [(NS, NS)], 0.0, 30e-12, 0.0)
+    with pytest.raises(ValueError, match="positive"):
+        loop.cycle_charges(table, [(NS, NS)], 400e-12, 30e-12, 0.0, 0.0)
+    with pytest.raises(ValueError, match="not one cycle's edges"):
+        loop.cycle_charges(table, [(NS, NS + loop.TREF / 2)], 400e-12, 30e-12, 0.0)
 
 
 def test_charge_balance_known_answer_and_sign():
@@ -786,13 +827,59 @@ def test_hold_starts_on_the_ideal_lock_position(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     fits = (22, [0.30, 0.35], [728.6e6, 769.4e6], 124.1e-12, 150, 1606.9e-12, 50e-12)
-    # a step run that began 288 ps with the divider ahead: refd moves 288 ps plus half a DTC step earlier
-    _, delay, _ = loop.hold(header, tmp_path / "cells", tmp_path, fits, [], 3 * loop.TREF, 288 * PS)
-    assert delay == pytest.approx(3 * loop.TREF - 288 * PS - loop.TVCO / 1024, abs=1e-15)
+    step = loop.step_timing(tmp_path, fits, [])[3]
+    # the step run starts 287.5 ps with the divider ahead: refd moves that and half a DTC step earlier
+    _, delay, _ = loop.hold(header, tmp_path / "cells", tmp_path, fits, [])
+    want = step - 287.5 * PS - loop.TVCO / 1024
+    while want < 2e-9:
+        want += loop.TREF
+    assert delay == pytest.approx(want, abs=1e-16)
     assert loop.TVCO / 1024 == pytest.approx(1.324 * PS, abs=0.001 * PS)
-    # the deck writes six digits, within a picosecond at this delay
+    # the deck writes six digits
     source = re.search(r"^Vref src 0 pulse\(\{vdd\} 0 (\S+) ", decks[0], re.M)
-    assert float(source.group(1)) == pytest.approx(delay, abs=1 * PS)
-    # a start that would fall before 2 ns moves on by whole periods
-    _, delay, _ = loop.hold(header, tmp_path / "cells", tmp_path, fits, [], 2.1e-9, 288 * PS)
-    assert delay == pytest.approx(2.1e-9 - 288 * PS - loop.TVCO / 1024 + loop.TREF, abs=1e-15)
+    assert float(source.group(1)) == pytest.approx(delay, abs=0.1 * PS)
+    assert re.search(r"^wrdata hold\.txt ", decks[0], re.M)
+    # a balance read earlier moves the start later by as much
+    _, later, _ = loop.hold(header, tmp_path / "cells", tmp_path, fits, [], 1.5 * PS, "hold2")
+    assert later - delay == pytest.approx(1.5 * PS, abs=1e-16)
+    assert re.search(r"^wrdata hold2\.txt ", decks[1], re.M)
+
+
+def fake_holds(monkeypatch, balance, spread=2.6 * PS):
+    """Runs in lock of a linear pump about balance, whose errors spread about where each run starts."""
+    starts = []
+
+    def fake_hold(header, netlist, folder, fits, stand_ins, prior=0.0, name="hold"):
+        starts.append(prior)
+        errors = [prior + spread * ((index * 7) % 12 / 11 - 0.5) for index in range(13)]
+        return {"errors": errors}, 0.0, 100.0
+
+    monkeypatch.setattr(loop, "hold", fake_hold)
+    monkeypatch.setattr(loop, "supply", lambda header: 0.7)
+    monkeypatch.setattr(loop, "run_pairs", lambda table, delay, level: ([(e, 0.0) for e in table["errors"]], []))
+    monkeypatch.setattr(loop, "cycle_charges",
+                        lambda table, pairs, c1, c2, delay, shunt: [-60e-6 * (ref - balance) for ref, _ in pairs])
+    return starts
+
+
+def test_hold_balance_in_one_run(monkeypatch, tmp_path):
+    starts = fake_holds(monkeypatch, 0.4 * PS)
+    figures, cpu = loop.hold_balance("header", "cells", tmp_path, None, [], {"C1": 1.0, "C2": 1.0})
+    assert figures["offset_ps"] == pytest.approx(0.4, abs=1e-9) and figures["hold_runs"] == 1
+    assert figures["hold_slope_ua"] == pytest.approx(60.0, rel=1e-9) and figures["hold_cycles"] == 12
+    assert cpu == 100.0 and starts == [0.0]
+
+
+@pytest.mark.parametrize("balance", [3.0 * PS, -3.0 * PS])
+def test_hold_balance_runs_again_from_a_one_sided_line(monkeypatch, tmp_path, balance):
+    starts = fake_holds(monkeypatch, balance)
+    figures, cpu = loop.hold_balance("header", "cells", tmp_path, None, [], {"C1": 1.0, "C2": 1.0})
+    assert figures["offset_ps"] == pytest.approx(balance / PS, abs=1e-9) and figures["hold_runs"] == 2
+    assert starts == pytest.approx([0.0, balance], abs=1e-18) and cpu == 200.0
+
+
+def test_hold_balance_fails_when_no_run_straddles_the_balance(monkeypatch, tmp_path):
+    fake_holds(monkeypatch, 3.0 * PS, spread=1.2 * PS)
+    monkeypatch.setattr(loop, "HOLD_PRIOR_LIMIT", 1 * PS)
+    with pytest.raises(ValueError, match="2 charges of each sign in 2 runs"):
+        loop.hold_balance("header", "cells", tmp_path, None, [], {"C1": 1.0, "C2": 1.0})
