@@ -1244,8 +1244,10 @@ def hold(header, netlist, folder, fits, stand_ins, prior=0.0, name="hold", cycle
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, hold_delay,
                            gain, stand_ins, cycles, steps, cycles, data=f"{name}.txt", filter_node=True)
 
+    # A stop on the time step costs less here than in the step run, so the next step control follows.
+    # At ff the first stopped 43 ns in, ahead of the first DTC edge.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_stepped(build, folder, name, step_plan(stand_ins)[:1], SETTLE_MINUTES)
+    run_stepped(build, folder, name, step_plan(stand_ins), SETTLE_MINUTES)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = drop_repeats(read_table(folder / f"{name}.txt", ["refd", "div", "vctrl", "nz"]))
     return table, hold_delay, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
