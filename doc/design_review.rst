@@ -464,7 +464,12 @@ SV model closed around the RTL, and the two theses' figures against the model's 
        missed at every corner. Its cause was traced to skew within the pump's steering pairs, and
        with the PFD's outputs aligned the whole sign-off gives -0.094, -0.185 and -0.397 % and
        +1.41, +3.68 and +0.91 ps; the ``pfdcp`` bench's own balance row (``cp_balance``, 0.20 to
-       0.45 V) still misses at tt and ss (see the static-offset failure note)
+       0.45 V) still misses at tt and ss (see the static-offset failure note). The fit's offset
+       takes in the pump's large-signal difference between its DN and UP sides, so the offset row
+       is now read by the ``hold`` bench, a run started in lock, by each cycle's charge against its
+       time error; with the flat pump it gives +0.19 ps at tt and +0.82 ps at ss (``signoff sim``),
+       and ``make loop-trim-off`` (the pump trim 11 codes up, a test patch on a copy) reads +4.82 ps
+       at tt and fails the row
    * - 36
      - The bandwidth rows took one slope per band from vpre to 0.45 V and missed the bands that
        the count threshold of band search can select below or above the target.

@@ -132,11 +132,17 @@ the same, as the inner-clock readings show (+1.12 ps with the DTC, +1.11 ps with
 the divider's driver and the wire loads each moved the balance by less than 0.15 ps.
 
 ## Fix
-None in the product, and the bench's measurement is unchanged. Two things would bring the row's
-figure down to the in-lock balance. One is a settling run read in lock, by the charge of each cycle
-as above. The other is a fit restricted to the cycles after the divider stops leading. A pump whose
-DN side matched its UP side over long pulses would shrink the step-response part, and the pump of
-attempt 3 in "Settling run: static offset past the offset loop's reach" is the candidate to check
-for it. The balance testbench with refd from the DTC reads the balance at vdd/2 as the loop sees it.
-It reads about 1 ps higher than the `cp_balance` testbench at ss, so it should be run at the other corners
-before either is used against the 2 ps budget.
+The static offset is now read by its own bench, `hold`, which runs the settling deck started in lock
+and takes the zero of the line through each cycle's charge against its time error. The windows run
+from a quarter period before each source edge to three quarters after it, so they tile the run, and
+the charge that the simulator's node shunts draw from the filter is added back (estimated at about 0.5 ps
+at ff with its 1 Gohm shunts). A run whose charges all have one sign reads its zero by extrapolation, which
+read 2.65 ps for a 3 ps offset in a loop model with the pump's flatter slope near balance, so it runs
+again from the balance it read. The step run still prints its fitted offset as `fit_offset_ps`.
+
+On the product with the flat pump (`signoff sim` of the `hold` bench, transistors) the offset reads
++0.19 ps at tt and +0.82 ps at ss from one run each, against +0.92 and +2.84 ps from the step run's
+fit. The ss figure agrees with the balance testbench at the lock voltage (+0.04 ps) plus the 0.7 to
+1.0 ps of the DTC's faster edge found above. With the pump trim 11 codes above the middle one
+(`make loop-trim-off`, a test patch on a copy of the tree) the bench read +4.82 ps at tt after a
+second run, because the first run's charges all had one sign, and the row failed as it must.
