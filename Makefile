@@ -86,29 +86,23 @@ model power:
 	$(call need,iverilog)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
-# The settling run at tt with the DTC gain three codes off its trim, on a patched copy of the tree,
-# which the range-error row must fail. It costs a whole settling run, so it is no fault entry.
-GAIN_OFF := build/loop-gain-off
-loop-gain-off:
-	$(call need,$(SIGNOFF))
-	$(call need,ngspice)
-	rm -rf $(GAIN_OFF)
-	mkdir -p $(GAIN_OFF)
-	cp -r bench model rtl signoff spice $(GAIN_OFF)/
-	patch -s -d $(GAIN_OFF) -p1 < tests/faults/loop_gain_off.patch
-	cd $(GAIN_OFF) && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(CURDIR)/build/signoff/$(notdir $(GAIN_OFF))
+# A bench at tt on a copy of the tree with a planted fault patch: make-fault,TARGET,PATCH,BENCH.
+# Each costs a whole settling run, so none is a fault entry.
+define make-fault
+$(1):
+	$$(call need,$$(SIGNOFF))
+	$$(call need,ngspice)
+	rm -rf build/$(1)
+	mkdir -p build/$(1)
+	cp -r bench model rtl signoff spice build/$(1)/
+	patch -s -d build/$(1) -p1 < tests/faults/$(2)
+	cd build/$(1) && $$(SIGNOFF) sim $$(CONFIG) $(3) --corner tt --out $$(CURDIR)/build/signoff/$(1)
+endef
 
-# The run in lock at tt with the pump trim 11 codes above the middle one (about 3.6 ps of balance), on
-# a patched copy of the tree, which the static-offset row must fail.
-TRIM_OFF := build/loop-trim-off
-loop-trim-off:
-	$(call need,$(SIGNOFF))
-	$(call need,ngspice)
-	rm -rf $(TRIM_OFF)
-	mkdir -p $(TRIM_OFF)
-	cp -r bench model rtl signoff spice $(TRIM_OFF)/
-	patch -s -d $(TRIM_OFF) -p1 < tests/faults/loop_trim_off.patch
-	cd $(TRIM_OFF) && $(SIGNOFF) sim $(CONFIG) hold --corner tt --out $(CURDIR)/build/signoff/$(notdir $(TRIM_OFF))
+# the DTC gain three codes off its trim, which the range-error row must fail
+$(eval $(call make-fault,loop-gain-off,loop_gain_off.patch,loop))
+# the pump trim 11 codes above the middle one (about 3.6 ps of balance), which the offset row must fail
+$(eval $(call make-fault,loop-trim-off,loop_trim_off.patch,hold))
 
 # noise budget from the last make model at the corner
 budget:

@@ -120,14 +120,19 @@ def test_bench_case_passes(tmp_path):
     assert len(checks) >= 10 and not missed
 
 
-def test_bench_catches_the_pairing_fault(tmp_path):
+def missed_with_patch(tmp_path, patch, name):
+    """Checks of one case that miss on a copy of the RTL with a planted fault patch."""
     tool("patch")
     copy = tmp_path / "tree"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    fault = ROOT / "tests" / "faults" / "lms_lead_pairing.patch"
+    fault = ROOT / "tests" / "faults" / patch
     subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, check=True, capture_output=True)
-    checks = bench_case(tmp_path, copy / "rtl", "lock_737")
-    missed = {item for item, passed, _ in checks if not passed}
+    checks = bench_case(tmp_path, copy / "rtl", name)
+    return {item for item, passed, _ in checks if not passed}
+
+
+def test_bench_catches_the_pairing_fault(tmp_path):
+    missed = missed_with_patch(tmp_path, "lms_lead_pairing.patch", "lock_737")
     # with the pump at code 5 the mispaired LMS keeps the loop from locking at all; at code 10 it
     # locked with the gain far from its trim
     assert missed & {"startup_lock_time", "startup_gain"}
@@ -330,11 +335,4 @@ def test_near_integer_gain_catches_an_average_two_codes_high(tmp_path):
 # the offset loop's tracking in lock
 
 def test_trim_spread_catches_a_short_tracking_vote(tmp_path):
-    tool("patch")
-    copy = tmp_path / "tree"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    fault = ROOT / "tests" / "faults" / "offset_short_vote.patch"
-    subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, check=True, capture_output=True)
-    checks = bench_case(tmp_path, copy / "rtl", "lock_737")
-    missed = {item for item, passed, _ in checks if not passed}
-    assert "startup_trim_spread" in missed
+    assert "startup_trim_spread" in missed_with_patch(tmp_path, "offset_short_vote.patch", "lock_737")

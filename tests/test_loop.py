@@ -694,9 +694,13 @@ def test_settle_cpu_comes_from_the_process_not_the_log(monkeypatch, tmp_path):
     assert 0.25 < total == last < 5 and points == 10
 
 
-def test_gain_off_patch_applies_to_a_copy(tmp_path):
+@pytest.mark.parametrize("name, changed, left", [
+    ("loop_gain_off", "gain + 3, stand_ins, RUN_LIMIT, steps, first)", "gain + 3"),
+    ("loop_trim_off", "\nTRIM_CODE = 27\n", "TRIM_CODE = 27"),
+])
+def test_loop_patches_apply_to_a_copy(tmp_path, name, changed, left):
     root = Path(__file__).resolve().parents[1]
-    patch_file = root / "tests" / "faults" / "loop_gain_off.patch"
+    patch_file = root / "tests" / "faults" / f"{name}.patch"
     assert patch_file.read_text().startswith("Deliberate test bug:")
     (tmp_path / "bench").mkdir()
     shutil.copy(root / "bench" / "loop.py", tmp_path / "bench" / "loop.py")
@@ -704,21 +708,8 @@ def test_gain_off_patch_applies_to_a_copy(tmp_path):
         pytest.fail("patch not found")
     subprocess.run(["patch", "-s", "-d", str(tmp_path), "-p1", "-i", str(patch_file)], check=True)
     patched = (tmp_path / "bench" / "loop.py").read_text()
-    assert patched.count("gain + 3, stand_ins, RUN_LIMIT, steps, first)") == 1
-    assert "gain + 3" not in (root / "bench" / "loop.py").read_text()
-
-
-def test_trim_off_patch_applies_to_a_copy(tmp_path):
-    root = Path(__file__).resolve().parents[1]
-    patch_file = root / "tests" / "faults" / "loop_trim_off.patch"
-    assert patch_file.read_text().startswith("Deliberate test bug:")
-    (tmp_path / "bench").mkdir()
-    shutil.copy(root / "bench" / "loop.py", tmp_path / "bench" / "loop.py")
-    if shutil.which("patch") is None:
-        pytest.fail("patch not found")
-    subprocess.run(["patch", "-s", "-d", str(tmp_path), "-p1", "-i", str(patch_file)], check=True)
-    patched = (tmp_path / "bench" / "loop.py").read_text()
-    assert patched.count("\nTRIM_CODE = 27\n") == 1 and loop.TRIM_CODE == 16
+    assert patched.count(changed) == 1
+    assert left not in (root / "bench" / "loop.py").read_text()
 
 
 # static offset in lock
