@@ -84,6 +84,12 @@ Sizing
        the lock rows), 22 at tt and 26 at ss, and the deck checks there and then every cycle, 30 at
        most; band search starts next to the band of the corner's earlier runs, the VCO table is two
        points about the lock voltage and the trim search starts at the corner's earlier trim
+   * - ``hold``
+     - tt, ss, ff
+     - 11 to 21 min (610, 540 and 944 CPU s for the run in lock, fits 2.5 to 5 min)
+     - the settling bench's fits again, then 12 reference cycles of the settling deck started in
+       lock, and a second run only where the first run's charges all have one sign; at ff the
+       first step control stops 43 ns in and the second runs
    * - ``dtc``
      - tt, ss, ff
      - 45 to 63 min
@@ -127,6 +133,17 @@ Sizing
      - 23 min (1380 CPU s; 1786 s with a lead-in cycle)
      - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
        edge, averaged over a window that holds one of each event of a cycle
+
+A whole sign-off from a clean clone (commit 16fa298) took 2898 s (48.3 minutes) on the 8 cores:
+setup and tests 47 s, the benches 2646 s and the faults' reruns 205 s. By each bench's own
+``bench_cpu_s``, the settling runs took 1300, 1202 and 1499 s at tt, ss and ff, the runs in lock
+764, 683 and 1236 s with their fits, the DTC bench 1494, 1167 and 1725 s, the six VCO sweeps 239 to
+452 s (1939 s in all), the model bench 689, 576 and 1004 s, the power bench 558 s, the pump bench
+421, 376 and 427 s and the logic bench 10 s, about 284 CPU minutes before the faults' reruns. The
+same decks counted about half the CPU seconds that they counted in the sign-off of commit 3bae8d6
+below (the settling run at tt 1300 against 2724 s, with the same 22 cycles and figures), whose
+machine was busier. The counts are read from the processes, and the cause of the difference was not
+traced, so wall time is the safer figure to compare.
 
 A whole sign-off from a clean clone (commit 3bae8d6) took 4960 s (82.7 minutes) on the 8 cores:
 setup and tests 94 s, the benches 4376 s and the faults' reruns 488 s. By each bench's own

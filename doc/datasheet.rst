@@ -98,9 +98,12 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
    * - cp
      - vdd vss up upb dn dnb icp4..icp0 trim4..trim0 ibn preset vpre vctrl
      - Current steering with a dummy branch and a replica that holds the up and down currents
-       equal from 0.20 to 0.45 V (worst mismatch 0.59, 2.14 and 0.82 % at tt, ss and ff at pump
-       code 5, ``pfdcp`` bench in the whole sign-off, transistors). Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of
-       Icp on the UP source, only while UP flows.
+       equal from 0.20 to 0.45 V (worst mismatch 0.70, 1.90 and 0.90 % at tt, ss and ff at pump
+       code 5, ``pfdcp`` bench in the whole sign-off, transistors). The replica carries a copy of
+       the middle trim, so the balance stays flat over vctrl, and each input pair of the dummy
+       buffer drives its own output device, which holds the dummy node within about 2 mV of vctrl.
+       Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of Icp on the UP source, only
+       while UP flows.
    * - lf
      - vctrl vss
      - R1 2.5 kΩ in series with C1 390 pF, and C2 26 pF.
@@ -301,9 +304,9 @@ circuit* (sections 4.1 and 4.2).
 In the whole sign-off from a clean clone, the model bench takes the bandwidth and margin over every
 band that the count threshold of band search can select at each channel (bands 4, 5, 12, 13, 20 and
 21 at tt), each at the gain measured 10 mV either side of its own lock voltage. It gives at tt 1.113
-to 1.176 MHz of closed-loop bandwidth and 57.1° of margin, a worst spur of -43.4 dBc over the sweep,
-and lock 49.3 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -42.7 dBc,
-49.6 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.7 dBc, 49.1 µs). The jitter estimate is 18.15 ps at tt,
+to 1.176 MHz of closed-loop bandwidth and 57.1° of margin, a worst spur of -42.7 dBc over the sweep,
+and lock 49.3 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -43.7 dBc,
+49.6 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.7 dBc, 49.1 µs). The jitter estimate is 18.14 ps at tt,
 19.08 ps at ss and 15.97 ps at ff, far over the 5 ps row. Almost all of it comes from the ring's
 bias chain and band switches, whose noise reaches all four stages at once. The budget takes every
 device outside the ring's stages through the gate lines coherently, and refers the lines to vctrl
@@ -312,16 +315,21 @@ oscillator's bias must be rebuilt (see the jitter failure notes). The same bench
 model it fitted: none fails at any corner.
 
 The settling run fills the same model from its own fits and runs its response to the same 300 ps
-phase step. The two agree within 3.0 % of the peak error at tt, 5.5 % at ss and 1.8 % at ff. The run
-less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's range
-error (-0.094, -0.185 and -0.397 % at tt, ss and ff, against ±0.5 %) and the loop's static offset at
-the middle pump trim (+1.41, +3.68 and +0.91 ps against ±2 ps). The settling deck's step control
-moves a cycle's pump charge by about 1.5 ps of balance, so the ``pfdcp`` bench also measures the
-balance directly, with a finer step, at 0.20, 0.32 and 0.45 V: +1.39, -0.27 and -2.48 ps at tt,
-+4.63, +0.93 and -1.95 ps at ss, +1.77, +0.42 and -1.36 ps at ff. The pump's up and down currents
-drift apart over vctrl, so tt and ss miss the ±2 ps row at the ends of that range. With the DTC gain
-three codes off its trim at tt, the range error read +1.785 % while the lock rows still passed, so
-the range row is what shows a mistrimmed DTC.
+phase step. The two agree within 0.98 % of the peak error at tt, 1.61 % at ss and 1.04 % at ff. The
+run less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's
+range error (-0.034, -0.160 and -0.305 % at tt, ss and ff, against ±0.5 %). The loop's static offset
+at the middle pump trim is read in a second run of the same deck, started in lock, where the line
+through each cycle's pump charge against its time error crosses zero: +0.19 and +0.82 ps at tt and
+ss and -0.01 ps at ff, against ±2 ps. The step run's fit reads more (+0.92 and +2.84 ps at tt and ss),
+because while the divider leads by tens of picoseconds the pump's DN side charges as if the balance
+sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench measures the
+balance of the PFD and pump directly, with refd and div from kit inverters, at 0.20, 0.32 and
+0.45 V: -0.14, -0.37 and -0.36 ps at tt, +0.66, +0.04 and +0.10 ps at ss, +0.80, +0.19 and +0.11 ps
+at ff. The loop reads up to a picosecond above it, because the DTC's 1.5 to 1.9 ps output edge
+crosses vdd/2 ahead of the PFD's own threshold by more than the divider's slower edge does. With
+the DTC gain three codes off its trim at tt, the range error read +1.785 % while the lock rows still
+passed, and with the pump trim 11 codes up the offset read +4.82 ps, so each row shows its own
+fault.
 
 Results
 -------

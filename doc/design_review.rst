@@ -467,7 +467,7 @@ SV model closed around the RTL, and the two theses' figures against the model's 
        0.45 V) still misses at tt and ss (see the static-offset failure note). The fit's offset
        takes in the pump's large-signal difference between its DN and UP sides, so the offset row
        is now read by the ``hold`` bench, a run started in lock, by each cycle's charge against its
-       time error; with the flat pump it gives +0.19 ps at tt and +0.82 ps at ss (``signoff sim``),
+       time error; with the flat pump the whole sign-off gives +0.19, +0.82 and -0.01 ps at tt, ss and ff,
        and ``make loop-trim-off`` (the pump trim 11 codes up, a test patch on a copy) reads +4.82 ps
        at tt and fails the row
    * - 36

@@ -33,11 +33,11 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
 | lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 50.5 ps (initial error 288.0 ps, 22 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
-| lock at every corner | ≤ 100 ps | 50.5, 45.5, 61.5 ps (22, 26 and 21 cycles, the first check foretold by the ideal-DTC loop model) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| lock_drift | ≤ 20 ps | 14.8, 17.9, 14.6 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | -0.094, -0.185, -0.397 % (fit rms 1.63, 1.81, 1.53 ps); +1.785 % with the gain three codes off its trim at tt before the PFD's outputs were aligned, which fails the row as it must | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
-| loop_offset: static offset at the middle pump trim, from the same fit (own row) | ±2 ps | +1.41, +3.68, +0.91 ps (missed at ss; +6.56, +13.63 and +2.42 ps before the PFD's outputs were aligned; the settling deck's step control moves the balance by about 1.5 ps, see the static-offset failure note) | tt, ss, ff | as above | transistors and model |
-| cp_balance: the divider's lead at zero net pump charge, middle trim, vctrl 0.20 / 0.32 / 0.45 V (own row) | ±2 ps | +1.39 / -0.27 / -2.48, +4.63 / +0.93 / -1.95, +1.77 / +0.42 / -1.36 ps (missed at tt and ss: the pump's mismatch moves over vctrl) | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
+| lock at every corner | ≤ 100 ps | 50.5, 46.3, 61.8 ps (22, 26 and 21 cycles, the first check foretold by the ideal-DTC loop model) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| lock_drift | ≤ 20 ps | 14.4, 17.7, 14.0 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | -0.034, -0.160, -0.305 % (fit rms 1.34, 1.68, 0.91 ps); +1.785 % with the gain three codes off its trim at tt before the PFD's outputs were aligned, which fails the row as it must | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
+| loop_offset: static offset at the middle pump trim, where each cycle's pump charge against its time error crosses zero in a run started in lock (own row) | ±2 ps | +0.19, +0.82, -0.01 ps; the step run's fit gives +0.92, +2.84, -0.01 ps, because it takes in the pump's large-signal difference between its DN and UP sides (in-lock failure note); +4.82 ps with the pump trim 11 codes up at tt, which fails the row as it must | tt, ss, ff | `hold` bench, whole sign-off from a clean clone; `make loop-trim-off` at tt | transistors, behavioural oscillator and dividers |
+| cp_balance: the divider's lead at zero net pump charge, middle trim, vctrl 0.20 / 0.32 / 0.45 V (own row) | ±2 ps | -0.14 / -0.37 / -0.36, +0.66 / +0.04 / +0.10, +0.80 / +0.19 / +0.11 ps (before the pump's replica took a copy of the middle trim and its dummy buffer an output device for each input pair: +1.39 / -0.27 / -2.48, +4.63 / +0.93 / -1.95, +1.77 / +0.42 / -1.36 ps) | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
 | vco_fmin | ≤ 450 MHz | 366.7 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off from a clean clone | transistors |
 | vco_fmax | ≥ 800 MHz | 1015 / 962.3, 984.1 / 897.3, 1003 / 986.8 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 76.9, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
@@ -50,7 +50,7 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | cycles_count, cycles_sign | 0, 0 | 0 and 0 over ten cycles as two runs of five from lock (tt, without KLU); 0 and 0 in the cost runs with KLU over two cycles at tt and one at ss | tt, ss | `make cycles`, outside CI (about 137 CPU minutes at tt and 109 at ss for ten cycles); ff has no operating point in its whole-loop deck | transistors |
 | PFD reset pulse | 60 to 120 ps | 84.3, 111.6, 66.4 ps | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
 | arbiter offset, two mismatch draws | ±2 ps | -0.5, -1.5, -0.5 ps | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
-| charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.59, 2.14, 0.82 % at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
+| charge-pump up/down mismatch, 0.20 to 0.45 V | ±3 % | 0.70, 1.90, 0.90 % at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
 | balance-point move per trim step | ≤ 2 ps | 0.33, 0.44, 0.26 ps at pump code 5 | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
 | bias start-up after a cold ramp | ≤ 2 µs | 0.95, 0.97, 0.95 µs | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone | transistors |
 | divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
@@ -58,13 +58,13 @@ transistors costs about 790 CPU seconds a reference cycle against 94 for this ru
 | buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 17 cases, 0 outputs unknown after reset | tt | `logic` bench, whole sign-off from a clean clone (RTL closed around the SV model with its typed tt figures; reset test in Icarus) | model and RTL |
 | model_logic: the same 17 cases on the model fitted at the corner (own row) | 0 failed checks | 0, 0, 0 | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
-| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 18.15, 19.08, 15.97 ps (missed; the budget takes every source outside the ring's stages coherently through the Kv measured by a voltage step, and the common noise of the ring's bias chain and band switches makes up almost all of it, so the ring's bias must be rebuilt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
-| spur, worst over the fraction sweep | ≤ -35 dBc | -43.37, -42.73, -44.74 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
+| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 18.14, 19.08, 15.97 ps (missed; the budget takes every source outside the ring's stages coherently through the Kv measured by a voltage step, and the common noise of the ring's bias chain and band switches makes up almost all of it, so the ring's bias must be rebuilt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
+| spur, worst over the fraction sweep | ≤ -35 dBc | -42.67, -43.75, -44.66 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
 | bandwidth, every band that band search can select, at its own lock voltage ±10 mV | 0.6 to 1.6 MHz | 1.113 to 1.176, 0.761 to 0.829, 1.247 to 1.306 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
 | phase margin, every band that band search can select | ≥ 45° | 57.1, 58.4, 55.6° | tt, ss, ff | as above | model |
 | lock time from enable, bias from a cold supply ramp | ≤ 60 µs | 49.29, 49.60, 49.06 µs (near-integer words; 35.8 to 36.3 µs at the channels; two restarts of the lock count 54.3, 54.8 and 53.1 µs in the logic case wide_restart on the models fitted in the previous whole sign-off) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
-| model agreement on the phase step | ≤ 20 % | 3.0, 5.5, 1.8 % | tt, ss, ff | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
-| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.67 mW (VCO 11.93, DTC 1.46, pump 0.12 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
+| model agreement on the phase step | ≤ 20 % | 0.98, 1.61, 1.04 % | tt, ss, ff | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
+| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.46, pump 0.13 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in

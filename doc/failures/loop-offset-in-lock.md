@@ -140,9 +140,10 @@ at ff with its 1 Gohm shunts). A run whose charges all have one sign reads its z
 read 2.65 ps for a 3 ps offset in a loop model with the pump's flatter slope near balance, so it runs
 again from the balance it read. The step run still prints its fitted offset as `fit_offset_ps`.
 
-On the product with the flat pump (`signoff sim` of the `hold` bench, transistors) the offset reads
-+0.19 ps at tt and +0.82 ps at ss from one run each, against +0.92 and +2.84 ps from the step run's
-fit. The ss figure agrees with the balance testbench at the lock voltage (+0.04 ps) plus the 0.7 to
+On the product with the flat pump the `hold` bench reads +0.19, +0.82 and -0.01 ps at tt, ss and
+ff, each from one run, in the whole sign-off of commit 16fa298 (transistors), against +0.92, +2.84
+and -0.01 ps from the step run's fit. At ff the run stopped on the time step 43 ns in under the
+first step control and ran under the second (trtol 1, 100 ps), which took 944 CPU s. The ss figure agrees with the balance testbench at the lock voltage (+0.04 ps) plus the 0.7 to
 1.0 ps of the DTC's faster edge found above. With the pump trim 11 codes above the middle one
 (`make loop-trim-off`, a test patch on a copy of the tree) the bench read +4.82 ps at tt after a
 second run, because the first run's charges all had one sign, and the row failed as it must.
