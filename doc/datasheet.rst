@@ -314,21 +314,22 @@ through their gains measured by voltage steps (Kv 815 MHz/V at tt from a 5 mV st
 oscillator's bias must be rebuilt (see the jitter failure notes). The same bench runs the logic bench's 17 cases on the
 model it fitted: none fails at any corner.
 
-The settling run fills the same model from its own fits and runs its response to the same 300 ps
-phase step. The two agree within 0.98 % of the peak error at tt, 1.61 % at ss and 1.04 % at ff. The
+In the whole sign-off from a clean clone (commit 16fa298, transistors against the model), the settling
+run fills the same model from its own fits and runs its response to the same 300 ps phase step. The two agree within 0.98 % of the peak error at tt, 1.61 % at ss and 1.04 % at ff. The
 run less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's
 range error (-0.034, -0.160 and -0.305 % at tt, ss and ff, against ±0.5 %). The loop's static offset
-at the middle pump trim is read in a second run of the same deck, started in lock, where the line
+at the middle pump trim is read by the ``hold`` bench in the same sign-off, a second run of the
+same deck started in lock, where the line
 through each cycle's pump charge against its time error crosses zero: +0.19 and +0.82 ps at tt and
 ss and -0.01 ps at ff, against ±2 ps. The step run's fit reads more (+0.92 and +2.84 ps at tt and ss),
 because while the divider leads by tens of picoseconds the pump's DN side charges as if the balance
-sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench measures the
+sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench of the same sign-off measures the
 balance of the PFD and pump directly, with refd and div from kit inverters, at 0.20, 0.32 and
 0.45 V: -0.14, -0.37 and -0.36 ps at tt, +0.66, +0.04 and +0.10 ps at ss, +0.80, +0.19 and +0.11 ps
 at ff. The loop reads up to a picosecond above it, because the DTC's 1.5 to 1.9 ps output edge
 crosses vdd/2 ahead of the PFD's own threshold by more than the divider's slower edge does. With
-the DTC gain three codes off its trim at tt, the range error read +1.785 % while the lock rows still
-passed, and with the pump trim 11 codes up the offset read +4.82 ps, so each row shows its own
+the DTC gain three codes off its trim at tt (``make loop-gain-off``), the range error read +1.785 % while the lock
+rows still passed, and with the pump trim 11 codes up (``make loop-trim-off``) the offset read +4.82 ps, so each row shows its own
 fault.
 
 Results
