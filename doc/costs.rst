@@ -134,6 +134,13 @@ Sizing
      - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
        edge, averaged over a window that holds one of each event of a cycle
 
+The latest whole sign-off, ``.ci/run`` on a clean clone of commit 1457f24, took 2646 s (44.1 minutes)
+on the 8 cores: setup and tests 44 s, the benches 2416 s and the faults' reruns 184 s, with the
+same figures as the run of commit 16fa298 below. No bench ended at its time limit or on the time
+step. Some decks stopped on the time step and ran again under their next step control, as their
+benches provide: the run in lock at ff (43 ns in), the divider deck and the trim deck at gain 107 at
+ff in both settling benches, and two VCO points each in the ff and tt sweeps at -40 C.
+
 A whole sign-off from a clean clone (commit 16fa298) took 2898 s (48.3 minutes) on the 8 cores:
 setup and tests 47 s, the benches 2646 s and the faults' reruns 205 s. By each bench's own
 ``bench_cpu_s``, the settling runs took 1300, 1202 and 1499 s at tt, ss and ff, the runs in lock
