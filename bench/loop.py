@@ -589,7 +589,8 @@ Vc vctrl 0 0.3
 """
     deck += bits(band, 5, "band") + "\n" + bits(N, 5, "p") + "\n" + bits(0, 3, "sel") + "\n"
     deck += f"""Vrst rstb 0 {{vdd}}
-Xvco vdd 0 vctrl {bus('band', 5)} ibn_vco outp outn vco
+Vbypass bypass 0 0
+Xvco vdd 0 vctrl {bus('band', 5)} bypass ibn_vco outp outn vco
 Xmmd vdd 0 outp {bus('p', 5)} rstb div mmd
 Xpd vdd 0 outn {bus('sel', 3)} rstb pdo postdiv
 Cdiv div 0 1f

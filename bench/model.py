@@ -216,8 +216,8 @@ def print_common(noise, result):
     """Gains behind the budget's common rows, their sum and the free-running noise they give."""
     gains = noise["vco_line_gain"]
     print(f"# VCO common rows: Kv {noise['vco_common_kv'] / 1e6:.0f} MHz/V from a {noise['vco_line_step'] * 1e3:g} mV "
-          f"step on vctrl; gate lines vbn {gains['vbn'] / 1e6:+.0f} MHz/V and vbp {gains['vbp'] / 1e6:+.0f} MHz/V "
-          "from steps with the other lines held")
+          f"step on vctrl; gate lines vbn {gains['vbn'] / 1e6:+.0f}, vbp {gains['vbp'] / 1e6:+.0f}, "
+          f"vtn {gains['vtn'] / 1e6:+.0f} and vtp {gains['vtp'] / 1e6:+.0f} MHz/V from steps with the other lines held")
     print(f"# the lines' gains give {noise['vco_common_gain']:.3f} of that Kv from vctrl (one where they agree)")
     common = math.sqrt(sum(sigma**2 for name, sigma, _ in result["rows"] if name.startswith("VCO common")))
     print(f"# VCO common rows together {common * 1e12:.3f} ps; free-running L(1 MHz) from them "

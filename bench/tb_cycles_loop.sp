@@ -56,7 +56,9 @@ Xref vdd 0 src ref cycles_drive
 Xcore vdd 0 en ref rstb prstb preset gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0
 + code8 code7 code6 code5 code4 code3 code2 code1 code0 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0
 + div ibn_vco vctrl ok lead wide tap16 coot_top_core
-Xvco vdd 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock
+Vbypass bypass 0 0
+Xvco vdd 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 Xmmd vdd 0 outp p4 p3 p2 p1 p0 rstb div mmd
 
 * post-divider input stages and the inverters behind them

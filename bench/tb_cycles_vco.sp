@@ -31,7 +31,9 @@ Vband0 band0 0 0
 * The clock input behind the input stages is an inverter of the same gate size. A bare gate pair
 * (drain, source and body on one rail) sits at zero drain voltage, where the kit card stalls the
 * time step.
-Xvco vdd 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock
+Vbypass bypass 0 0
+Xvco vdd 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 Xmmd_in1 vdd 0 outp mmd_inb mmd_inv2
 Xmmd_in2 vdd 0 mmd_inb mmd_ck mmd_inv4
 NPmmd_ck mmd_ck_y mmd_ck vdd vdd pmos_lvt nfin=9 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(9)}

@@ -9,9 +9,10 @@ coot-pointer ring VCO bias noise on the legs' gate lines, referred to vctrl thro
 .param band=21 vctrl=0.32
 .param fstart=1k fstop=100meg
 
-* Each line's share of the ring gain, its frequency gain over Kv. Both starving lines and their
-* band-switched copies drive every stage at once, so the lines' noise is summed here with its sign.
-.param wvbn=0 wvbp=0
+* Each line's share of the ring gain, its frequency gain over Kv. The fixed lines, their
+* band-switched copies and the tuning lines drive every stage at once, so the lines' noise is summed
+* here with its sign.
+.param wvbn=0 wvbp=0 wvtn=0 wvtp=0
 .param wgn4=0 wgn3=0 wgn2=0 wgn1=0 wgn0=0
 .param wgp4=0 wgp3=0 wgp2=0 wgp1=0 wgp0=0
 
@@ -35,7 +36,9 @@ Vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 
-Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock
+Vbypass bypass 0 0
+Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 
 * loads, the divider's and the post-divider's input stages
 Xmmdin1 vdd 0 outp mmd_inb mmd_inv2
@@ -76,7 +79,7 @@ Vhn3 xvco.n3 0 {vdd/2}
 Vhn4 xvco.n4 0 {vdd/2}
 
 * lines weighted into an equivalent control voltage
-Bref ref 0 v={wvbn*v(xvco.vbn)+wvbp*v(xvco.vbp)
+Bref ref 0 v={wvbn*v(xvco.vbn)+wvbp*v(xvco.vbp)+wvtn*v(xvco.vtn)+wvtp*v(xvco.vtp)
 + +wgn4*v(xvco.gn4)+wgn3*v(xvco.gn3)+wgn2*v(xvco.gn2)+wgn1*v(xvco.gn1)+wgn0*v(xvco.gn0)
 + +wgp4*v(xvco.gp4)+wgp3*v(xvco.gp3)+wgp2*v(xvco.gp2)+wgp1*v(xvco.gp1)+wgp0*v(xvco.gp0)}
 Vfstart pfstart 0 {fstart}
@@ -88,6 +91,10 @@ let value = v(xvco.vbn)
 echo vbn_v = $&value
 let value = v(xvco.vbp)
 echo vbp_v = $&value
+let value = v(xvco.vtn)
+echo vtn_v = $&value
+let value = v(xvco.vtp)
+echo vtp_v = $&value
 let value = v(pfstart)
 set fstart = "$&value"
 let value = v(pfstop)

@@ -30,7 +30,9 @@ Vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 
-Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock
+Vbypass bypass 0 0
+Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 
 * loads, the divider's and the post-divider's input stages
 * The cells behind them are inverters of the same clock-input size into 1 fF, because their
@@ -87,6 +89,8 @@ Caclgp3 xvco.gp3 0 1
 Caclgp2 xvco.gp2 0 1
 Caclgp1 xvco.gp1 0 1
 Caclgp0 xvco.gp0 0 1
+Caclvtn xvco.vtn 0 1
+Caclvtp xvco.vtp 0 1
 Vfstart pfstart 0 {fstart}
 Vfstop pfstop 0 {fstop}
 

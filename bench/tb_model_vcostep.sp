@@ -9,14 +9,16 @@ coot-pointer ring VCO frequency before and after small steps on vctrl and on the
 .param band=21 vctrl=0.32
 .param tstep=13p tstop=45n
 
-* Steps of dkv on vctrl, dn on every nmos gate line and dp on every pmos gate line, at the times
-* below. A hold capacitor in series with each line's step source fixes the lines, so that a step on
+* Steps of dkv on vctrl, dn on every fixed nmos gate line, dp on every fixed pmos gate line, and dtn
+* and dtp on the tuning lines, at the times below. A hold capacitor in series with each line's step source fixes the lines, so that a step on
 * one group leaves the other where it was, and a tiny one frees them for the vctrl step. We use
 * 10 nF because 1 mF stopped the run on its first time step.
 .param hold=1e-18
 .param dkv=0 tkv=10n
 .param dn=0 tn=20n
 .param dp=0 tp=30n
+.param dtn=0 ttn=40n
+.param dtp=0 ttp=50n
 .param rise=20p
 
 * The kit's charges are far below the default chgtol, so the step control would pass over the
@@ -40,7 +42,9 @@ Vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 
-Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock
+Vbypass bypass 0 0
+Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 
 * loads, the divider's and the post-divider's input stages
 Xmmdin1 vdd 0 outp mmd_inb mmd_inv2
@@ -72,6 +76,8 @@ Cw_pd_ckb pd_ckb 0 {cwire}
 * gate lines, each behind its hold
 Vstepn stepn 0 pwl(0 0 {tn} 0 {tn+rise} {dn})
 Vstepp stepp 0 pwl(0 0 {tp} 0 {tp+rise} {dp})
+Vsteptn steptn 0 pwl(0 0 {ttn} 0 {ttn+rise} {dtn})
+Vsteptp steptp 0 pwl(0 0 {ttp} 0 {ttp+rise} {dtp})
 Chvbn xvco.vbn stepn {hold}
 Chgn4 xvco.gn4 stepn {hold}
 Chgn3 xvco.gn3 stepn {hold}
@@ -84,6 +90,8 @@ Chgp3 xvco.gp3 stepp {hold}
 Chgp2 xvco.gp2 stepp {hold}
 Chgp1 xvco.gp1 stepp {hold}
 Chgp0 xvco.gp0 stepp {hold}
+Chvtn xvco.vtn steptn {hold}
+Chvtp xvco.vtp steptp {hold}
 
 * kicked start, p1 low and n1 high
 .ic v(xvco.p1)=0 v(xvco.n1)={vdd}
@@ -92,9 +100,9 @@ Chgp0 xvco.gp0 stepp {hold}
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
-save v(outp) v(xvco.vbn) v(xvco.vbp)
+save v(outp) v(xvco.vbn) v(xvco.vbp) v(xvco.vtn) v(xvco.vtp)
 run
-wrdata vcostep.txt v(outp) v(xvco.vbn) v(xvco.vbp)
+wrdata vcostep.txt v(outp) v(xvco.vbn) v(xvco.vbp) v(xvco.vtn) v(xvco.vtp)
 rusage time
 .endc
 .end

@@ -112,7 +112,9 @@ Xpfd vdd_pfd 0 refd div pfd_rstb up upb dn dnb lead wide pfd
 Xcp vdd_cp 0 up upb dn dnb icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0
 + ibn_cp preset vpre vctrl cp
 Xlf vctrl 0 lf
-Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock
+Vbypass bypass 0 0
+Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 Xmmd vdd_mmd 0 outp p4 p3 p2 p1 p0 rstb div mmd
 Xpostdiv vdd_postdiv 0 outn sel2 sel1 sel0 rstb postdiv_out postdiv
 Xoutbuf vdd_outbuf 0 postdiv_out en clk_out outbuf

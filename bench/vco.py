@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import SpiceError, environment, print_cost, read_table, run  # noqa: E402
+from spicerun import SpiceError, environment, print_cost, read_table, run, values  # noqa: E402
 from waveform import crossings, mean_between, rising_edges  # noqa: E402
 
 BANDS = 32
@@ -236,7 +236,9 @@ Cw_ok ok 0 {{cwire}}
 {order}
 {sources}
 
-Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+* fixed-line filters in use, as in lock (the sequencer opens their bypass when band search ends)
+Vbypass bypass 0 0
+Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 Cw_outp outp 0 {{cwire}}
 Cw_outn outn 0 {{cwire}}
 
@@ -273,6 +275,48 @@ rusage
 .endc
 .end
 """
+
+
+# ---- fixed-line filters ---------------------------------------------------------------------------
+
+# The drop across each filter resistor with the bypass open, at the band and control voltage of the
+# 737.28 MHz channel. The followers' gate leakage is all the resistors carry, so a drop of a few
+# hundred microvolts would already move the bands.
+DROP_POINT = (21, 0.33)
+
+
+def drop_deck(header, netlist, vdd):
+    code, vctrl = DROP_POINT
+    bits = "\n".join(f"Vb{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1))
+    return f"""coot-pointer ring VCO fixed-line filter drop with the bypass open
+.include {header}
+.include {netlist}
+.param mc=0
+.option {OPTIONS[0]}
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd ibn_cp ibn_dtc ibn_vco vpre ok bias
+NNcp ibn_cp ibn_cp 0 0 nmos_lvt nfin=4 l=42n
+NNdtc ibn_dtc ibn_dtc 0 0 nmos_lvt nfin=4 l=42n
+Vctrl vctrl 0 {vctrl}
+{bits}
+Vbypass bypass 0 0
+Xvco vdd 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
+.control
+op
+let value = v(xvco.fn) - v(xvco.fnf)
+echo drop_n_v = $&value
+let value = v(xvco.fp) - v(xvco.fpf)
+echo drop_p_v = $&value
+rusage time
+.endc
+.end
+"""
+
+
+def worst_drop(found):
+    """The larger of the two filter drops, by magnitude, with its sign, in volts."""
+    drops = [found["drop_n_v"], found["drop_p_v"]]
+    return max(drops, key=abs)
 
 
 # ---- run ----------------------------------------------------------------------------------------
@@ -383,6 +427,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     found, power, cpu, reruns = sweep(header, netlist, vdd, folder)
+    log, _ = run(drop_deck(header, netlist, vdd), folder, "vco_drop", minutes=5)
+    drop = worst_drop(values(log, ["drop_n_v", "drop_p_v"]))
     if reruns:
         print(f"vco bench: {len(reruns)} points stopped on the time step and ran again alone: "
               + ", ".join(f"band {code} at {vctrl:.2f} V" for code, vctrl in reruns), file=sys.stderr)
@@ -408,6 +454,7 @@ def main():
     for target in TARGETS_MHZ:
         print(f"band_{int(target)} = {figures[f'band_{int(target)}']}")
         print(f"vctrl_{int(target)} = {figures[f'vctrl_{int(target)}']:.3f}")
+    print(f"line_drop_uv = {drop * 1e6:.4g}")
     print(f"cpu_s_per_point = {figures['cpu_s_per_point']:.3g}")
     print(f"rerun_points = {figures['rerun_points']}")
     for code in range(BANDS):

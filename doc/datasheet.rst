@@ -108,9 +108,11 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
      - vctrl vss
      - R1 2.5 kΩ in series with C1 390 pF, and C2 26 pF.
    * - vco
-     - vdd vss vctrl band4..band0 ibn outp outn
-     - Four pseudo-differential starved stages with cross-coupled latches, 32 bands of starving
-       legs, a degenerated V-to-I from vctrl, rail-to-rail output buffers.
+     - vdd vss vctrl band4..band0 bypass ibn outp outn
+     - Four pseudo-differential starved stages with cross-coupled latches. Each stage has 32 bands
+       of fixed starving legs on low-pass filtered, buffered bias lines and one tuning leg a side
+       fed by a degenerated, band-switched V-to-I from vctrl. ``bypass`` shorts the filters'
+       resistors. Rail-to-rail output buffers.
    * - mmd
      - vdd vss in p4..p0 rstb out
      - Four TSPC 2/3 cells in a Vaucher chain, modulus 16 to 31 on p4..p0.

@@ -996,9 +996,12 @@ COMMON_GROUPS = (
     ("ring stages", re.compile(r"^xvco\.xst")),
     ("bias block", re.compile(r"^xbias\.")),
     ("fixed current", re.compile(r"^xvco\.(nnibn|nna|nnb|npa|npb|rtail|npfix|rfix|npfm)$")),
-    ("vbn/vbp diodes", re.compile(r"^xvco\.(nndio|nnmir|npdio)$")),
+    ("fixed-line diodes", re.compile(r"^xvco\.(nndf|nnmf|npdf)$")),
+    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|nnbyn|npbyn|nnbyp|npbyp|nnbi|npbi)$")),
+    ("followers", re.compile(r"^xvco\.(nnfa|nnfb|npla|nplb|nnft|npfa|npfb|nnla|nnlb|npft)$")),
     ("band switches", re.compile(r"^xvco\.xsw\d")),
-    ("V-to-I", re.compile(r"^xvco\.(nnvi|rdeg|npvq|npvm)$")),
+    ("V-to-I", re.compile(r"^xvco\.(nnvi\d?|rdeg\d?|nnsw\d?|npvq|npvm)$")),
+    ("tuning diodes", re.compile(r"^xvco\.(nndt|nnmt|npdt)$")),
     ("other loads", re.compile(r".")),
 )
 NOISE_PARTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
@@ -1023,15 +1026,17 @@ def leg_fins(netlist):
     return fins
 
 
-def line_weights(fins, band, gain_n, gain_p, kv):
+def line_weights(fins, band, gain_n, gain_p, kv, gain_tn=0.0, gain_tp=0.0):
     """Each gate line's frequency gain over Kv, for the line deck.
 
-    A step on every nmos (pmos) line at once moves all four stages, so gain_n (gain_p) is the whole
-    ring's gain. Legs in parallel share their drain and source and sit at one gate voltage, so each
-    line takes its legs' share of the fins in use. Lines of bands that are off carry no weight."""
+    A step on every fixed nmos (pmos) line at once moves all four stages, so gain_n (gain_p) is the
+    whole ring's gain. Legs in parallel share their drain and source and sit at one gate voltage, so
+    each line takes its legs' share of the fins in use. Lines of bands that are off carry no weight.
+    The tuning lines vtn and vtp each drive one leg a stage, so they take their own gains whole."""
     if not 0 <= band < BANDS:
         raise MeasureError(f"band {band} outside 0 to {BANDS - 1}")
-    for value, name in ((gain_n, "nmos line gain"), (gain_p, "pmos line gain"), (kv, "Kv")):
+    for value, name in ((gain_n, "nmos line gain"), (gain_p, "pmos line gain"), (gain_tn, "nmos tuning gain"),
+                        (gain_tp, "pmos tuning gain"), (kv, "Kv")):
         if not math.isfinite(value):
             raise MeasureError(f"{name} {value}")
     if kv <= 0:
@@ -1045,6 +1050,8 @@ def line_weights(fins, band, gain_n, gain_p, kv):
         for bit in range(5):
             line = f"g{kind}{bit}"
             weights[f"w{line}"] = gain * used[line] / total / kv if line in used else 0.0
+    weights["wvtn"] = gain_tn / kv
+    weights["wvtp"] = gain_tp / kv
     return weights
 
 
@@ -1074,19 +1081,23 @@ def step_gain(edges, step, size, period, settle, window=STEP_WINDOW):
     return (after - before) / size, before
 
 
+STEP_LINES = ("vbn", "vbp", "vtn", "vtp")
+
+
 def line_steps(table, step, period, settle, window=STEP_WINDOW):
-    """Change of the mean of vbn and of vbp across a step, from the same windows as its frequency."""
+    """Change of the mean of each line in the table (vbn, vbp, vtn, vtp) across a step, from the same
+    windows as its frequency."""
     early, late = step_windows(step, period, settle, window)
     return {line: mean_between(table["time"], table[line], *late, line)
-            - mean_between(table["time"], table[line], *early, line) for line in ("vbn", "vbp")}
+            - mean_between(table["time"], table[line], *early, line) for line in STEP_LINES if line in table}
 
 
 def held_step(moved, line, size, spread=0.1):
-    """The step that reached a held line; the other line must stay put."""
-    other = "vbp" if line == "vbn" else "vbn"
-    if abs(moved[line] - size) > spread * abs(size) or abs(moved[other]) > spread * abs(size):
-        raise MeasureError(f"a {size * 1e3:g} mV step on the {line} lines moved vbn by {moved['vbn'] * 1e3:.3g} mV "
-                           f"and vbp by {moved['vbp'] * 1e3:.3g} mV: the hold failed")
+    """The step that reached a held line; every other line must stay put."""
+    others = [other for other in moved if other != line]
+    if abs(moved[line] - size) > spread * abs(size) or any(abs(moved[other]) > spread * abs(size) for other in others):
+        said = " and ".join(f"{name} by {moved[name] * 1e3:.3g} mV" for name in moved)
+        raise MeasureError(f"a {size * 1e3:g} mV step on the {line} lines moved {said}: the hold failed")
     return moved[line]
 
 
@@ -1159,17 +1170,17 @@ def line_agreement(output, referred, spread=0.25):
 
 
 def measure_common(session, band, vctrl, target):
-    """Gains of vctrl and of the two gate-line groups from voltage steps, then the noise of every
+    """Gains of vctrl and of the four gate-line groups from voltage steps, then the noise of every
     device outside the stages on the lines, referred to vctrl through those gains."""
     period = 1 / target
     tkv = (STEP_START + STEP_WINDOW) * period
-    tn = tkv
-    tp = tn + (STEP_SETTLE + STEP_WINDOW) * period
+    gap = (STEP_SETTLE + STEP_WINDOW) * period
+    tn, tp, ttn, ttp = (tkv + k * gap for k in range(4))
     held = {"band": band, "vctrl": vctrl, "tstep": period / 100, "hold": LINE_HOLD, "dn": LINE_STEP, "tn": tn,
-            "dp": LINE_STEP, "tp": tp, "tkv": tn, "dkv": 0.0,
-            "tstop": tp + (STEP_SETTLE + STEP_WINDOW + 0.5) * period}
+            "dp": LINE_STEP, "tp": tp, "dtn": LINE_STEP, "ttn": ttn, "dtp": LINE_STEP, "ttp": ttp,
+            "tkv": tn, "dkv": 0.0, "tstop": ttp + (STEP_SETTLE + STEP_WINDOW + 0.5) * period}
     free = {"band": band, "vctrl": vctrl, "tstep": period / 100, "hold": 1e-18, "dn": 0.0, "dp": 0.0,
-            "tn": tkv, "tp": tkv, "tkv": tkv, "dkv": LINE_STEP,
+            "dtn": 0.0, "dtp": 0.0, "tn": tkv, "tp": tkv, "ttn": tkv, "ttp": tkv, "tkv": tkv, "dkv": LINE_STEP,
             "tstop": tkv + (KV_SETTLE + STEP_WINDOW + 0.5) * period}
     # At ff the held run stopped on the time step at xbias.enb, a static node, 36 ns in, so the step
     # runs take the VCO points' later settings as well.
@@ -1180,17 +1191,17 @@ def measure_common(session, band, vctrl, target):
     edges, tables = {}, {}
     for name, job in jobs.items():
         job.result()
-        tables[name] = spicerun.read_table(session.folder / f"vcostep_{name}.txt", ["outp", "vbn", "vbp"])
+        tables[name] = spicerun.read_table(session.folder / f"vcostep_{name}.txt", ["outp", *STEP_LINES])
         edges[name] = crossings(tables[name]["time"], tables[name]["outp"], session.vdd / 2, True, "outp")
     kv, _ = step_gain(edges["free"], tkv, LINE_STEP, period, KV_SETTLE)
-    size_n = held_step(line_steps(tables["held"], tn, period, STEP_SETTLE), "vbn", LINE_STEP)
-    size_p = held_step(line_steps(tables["held"], tp, period, STEP_SETTLE), "vbp", LINE_STEP)
-    gain_n, _ = step_gain(edges["held"], tn, size_n, period, STEP_SETTLE)
-    gain_p, _ = step_gain(edges["held"], tp, size_p, period, STEP_SETTLE)
+    gains = {}
+    for line, at in zip(STEP_LINES, (tn, tp, ttn, ttp)):
+        size = held_step(line_steps(tables["held"], at, period, STEP_SETTLE), line, LINE_STEP)
+        gains[line], _ = step_gain(edges["held"], at, size, period, STEP_SETTLE)
 
-    weights = line_weights(leg_fins(session.netlist), band, gain_n, gain_p, kv)
+    weights = line_weights(leg_fins(session.netlist), band, gains["vbn"], gains["vbp"], kv, gains["vtn"], gains["vtp"])
     log = session.run("vcoline", "vcoline", dict(band=band, vctrl=vctrl, **weights))
-    lines = spicerun.values(log, ["vbn_v", "vbp_v"])
+    lines = spicerun.values(log, [f"{line}_v" for line in STEP_LINES])
     frequencies, total, referred_input, devices = read_noise_raw(session.folder / "noise_line.raw")
     gain = line_agreement(total[0], referred_input[0])
     return {
@@ -1198,9 +1209,9 @@ def measure_common(session, band, vctrl, target):
         "vco_common": common_groups(devices),
         "vco_common_kv": kv,
         "vco_common_gain": gain,
-        "vco_line_gain": {"vbn": gain_n, "vbp": gain_p},
+        "vco_line_gain": gains,
         "vco_line_weight": weights,
-        "vco_line_level": {"vbn": lines["vbn_v"], "vbp": lines["vbp_v"]},
+        "vco_line_level": {line: lines[f"{line}_v"] for line in STEP_LINES},
         "vco_line_step": LINE_STEP,
     }
 
@@ -1286,7 +1297,7 @@ def measure(header, netlist, folder, corner):
     | vco_common | V^2/Hz | noise of the devices outside the stages, referred to vctrl through the gate lines' gains (summed with their signs), by group (COMMON_GROUPS); "ring stages" is left out of the budget |
     | vco_common_kv | Hz/V | Kv from a LINE_STEP step on vctrl, lines free |
     | vco_common_gain | | vctrl to the weighted lines in the line deck, one where the line gains and Kv agree |
-    | vco_line_gain | Hz/V | vbn, vbp: whole-ring gain of a LINE_STEP step on every nmos (pmos) gate line, the others held |
+    | vco_line_gain | Hz/V | vbn, vbp, vtn, vtp: whole-ring gain of a LINE_STEP step on every fixed nmos (pmos) gate line, or on a tuning line, the others held |
     | vco_line_weight, vco_line_level | , V | each line's gain over Kv in the line deck, and the lines' operating points |
 
     The other seven ring nodes have the same functions shifted by multiples of an eighth of a period.

@@ -26,7 +26,7 @@ Cw_dnb dnb vss {cwire}
 .ends coot_top_core
 
 * whole IP: the mmd takes outp and the post-divider outn, to load the ring evenly
-.subckt coot_top vdd vss en ref rstb pfd_rstb preset
+.subckt coot_top vdd vss en ref rstb pfd_rstb preset bypass
 + band4 band3 band2 band1 band0
 + gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0
 + code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -36,7 +36,7 @@ Xcore vdd vss en ref rstb pfd_rstb preset gain7 gain6 gain5 gain4 gain3 gain2 ga
 + code8 code7 code6 code5 code4 code3 code2 code1 code0
 + icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0
 + div ibn_vco vctrl ok lead wide tap16 coot_top_core
-Xvco vdd vss vctrl band4 band3 band2 band1 band0 ibn_vco outp outn vco
+Xvco vdd vss vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 Xmmd vdd vss outp p4 p3 p2 p1 p0 rstb div mmd
 Xpostdiv vdd vss outn sel2 sel1 sel0 rstb postdiv_out postdiv
 Xoutbuf vdd vss postdiv_out en clk_out outbuf

@@ -2,8 +2,9 @@
 
 * one stage, an inverter pair and its latch on shared starved rails
 * The starving devices come in legs of 21, 1, 2, 4, 8 and 16 units (32 pmos and 16 nmos fins a
-* unit). The base leg is always on and each band bit turns on its own leg.
-.subckt vco_stage vdd vss ip in op on gp gn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0
+* unit) on the filtered fixed lines. The base leg is always on and each band bit turns on its own
+* leg. One tuning leg a side carries the band's share of the V-to-I current.
+.subckt vco_stage vdd vss ip in op on gp gn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vtp vtn
 
 * pmos starving legs
 NPs tp gp vdd vdd pmos_lvt nfin=672 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(672)}
@@ -20,6 +21,12 @@ NNs1 tn gn1 vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(
 NNs2 tn gn2 vss vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NNs3 tn gn3 vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NNs4 tn gn4 vss vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+
+* tuning legs
+* The tuning diodes' current times 5.6 (448 against 80 fins), which puts Kv near 840 MHz/V at tt
+* in the 737.28 MHz band and within 0.8 to 1.1 of it at ss and ff.
+NPt tp vtp vdd vdd pmos_lvt nfin=448 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(448)}
+NNt tn vtn vss vss nmos_lvt nfin=224 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(224)}
 
 * inverters, sized for all 52 units
 NPip op ip tp vdd pmos_lvt nfin=4992 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4992)}
@@ -49,14 +56,15 @@ Cw_tn tn vss {cwire}
 .subckt vco_switch vdd vss band vbp vbn gp gn
 NNinv bandb band vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NPinv bandb band vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNpass vbp band gp vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+* The pass devices sit in series with the legs' gates, so their channel noise reaches the ring.
+NNpass vbp band gp vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NPoff gp band vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NPpass vbn bandb gn vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+NPpass vbn bandb gn vdd pmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NNoff gn bandb vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 Cw_bandb bandb vss {cwire}
 .ends vco_switch
 
-.subckt vco vdd vss vctrl band4 band3 band2 band1 band0 ibn outp outn
+.subckt vco vdd vss vctrl band4 band3 band2 band1 band0 bypass ibn outp outn
 
 * bias input
 NNibn ibn ibn vss vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
@@ -72,18 +80,76 @@ NPa og ob vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 Ccc og vdd {100f*cscale}
 NPfix vfix og vdd vdd pmos_lvt nfin=100 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(100)}
 Rfix vfix vss {1.3k*rscale}
-NPfm vbn og vdd vdd pmos_lvt nfin=100 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(100)}
 
-* vctrl part, degenerated
-NNvi vq vctrl vdeg vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-Rdeg vdeg vss {800*rscale}
-NPvq vq vq vdd vdd pmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-NPvm vbn vq vdd vdd pmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+* fixed lines, unfiltered
+NPfm fn og vdd vdd pmos_lvt nfin=100 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(100)}
+NNdf fn fn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
+NNmf fp fn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
+NPdf fp fp vdd vdd pmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
 
-* starving bias lines, both carrying the sum
-NNdio vbn vbn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
-NNmir vbp vbn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
-NPdio vbp vbp vdd vdd pmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+* fixed-line filters, pole near 8 kHz
+* Each capacitor returns to the rail of the devices that its line drives, so supply noise does not
+* reach their gate drive. Ideal capacitors stand for metal ones: the kit has no capacitor device.
+* The bypass shorts each resistor from enable until band search ends, so band search sees the
+* final bias after a time constant of about 0.2 us.
+Rfn fn fnf {100k*rscale}
+Cfn fnf vss {200p*cscale}
+Rfp fp fpf {100k*rscale}
+Cfp fpf vdd {200p*cscale}
+NNbyn fn bypass fnf vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbyn fn bypassb fnf vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNbyp fp bypass fpf vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbyp fp bypassb fpf vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNbi bypassb bypass vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+NPbi bypassb bypass vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+
+* followers onto the legs' gate lines
+* A follower carries the legs' gate leakage, so the filter resistors carry no DC and the bands stay put
+* when the bypass opens at 125 C. Its own noise is not filtered, so the input pairs are wide and
+* run in weak inversion. Each tail takes twice the fixed current from the unfiltered line, whose
+* noise is common to both sides.
+NNfa fla fnf fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NNfb vbn vbn fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NPla fla fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
+NPlb vbn fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
+NNft fns fn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+Cdn vbn vss {5p*cscale}
+NPfa flp fpf fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NPfb vbp vbp fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NNla flp flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NNlb vbp flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NPft fps fp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
+Cdp vbp vdd {5p*cscale}
+
+* V-to-I, degenerated, a leg for each band leg
+* Legs of 21, 1, 2, 4, 8 and 16 units (4 fins and 8 kohm a unit) follow the ring's legs, so Kv
+* follows the band's frequency and the loop's bandwidth holds over the channels. Each source switch
+* sits below its resistor, where it adds a few per cent of degeneration.
+NNvi vq vctrl vdb vss nmos_lvt nfin=84 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(84)}
+Rdeg vdb vsb {381*rscale}
+NNsw vsb vdd vss vss nmos_lvt nfin=168 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(168)}
+NNvi0 vq vctrl vd0 vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
+Rdeg0 vd0 vs0 {8000*rscale}
+NNsw0 vs0 band0 vss vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NNvi1 vq vctrl vd1 vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+Rdeg1 vd1 vs1 {4000*rscale}
+NNsw1 vs1 band1 vss vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNvi2 vq vctrl vd2 vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+Rdeg2 vd2 vs2 {2000*rscale}
+NNsw2 vs2 band2 vss vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NNvi3 vq vctrl vd3 vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+Rdeg3 vd3 vs3 {1000*rscale}
+NNsw3 vs3 band3 vss vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
+NNvi4 vq vctrl vd4 vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
+Rdeg4 vd4 vs4 {500*rscale}
+NNsw4 vs4 band4 vss vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NPvq vq vq vdd vdd pmos_lvt nfin=160 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(160)}
+NPvm vtn vq vdd vdd pmos_lvt nfin=160 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(160)}
+
+* tuning lines
+NNdt vtn vtn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+NNmt vtp vtn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
+NPdt vtp vtp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
 
 * band switches
 Xsw4 vdd vss band4 vbp vbn gp4 gn4 vco_switch
@@ -93,10 +159,10 @@ Xsw1 vdd vss band1 vbp vbn gp1 gn1 vco_switch
 Xsw0 vdd vss band0 vbp vbn gp0 gn0 vco_switch
 
 * ring, crossed at the first stage
-Xst1 vdd vss n4 p4 p1 n1 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vco_stage
-Xst2 vdd vss p1 n1 p2 n2 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vco_stage
-Xst3 vdd vss p2 n2 p3 n3 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vco_stage
-Xst4 vdd vss p3 n3 p4 n4 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vco_stage
+Xst1 vdd vss n4 p4 p1 n1 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vtp vtn vco_stage
+Xst2 vdd vss p1 n1 p2 n2 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vtp vtn vco_stage
+Xst3 vdd vss p2 n2 p3 n3 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vtp vtn vco_stage
+Xst4 vdd vss p3 n3 p4 n4 vbp vbn gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vtp vtn vco_stage
 
 * output buffers
 NNbp1 bp p4 vss vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
@@ -110,9 +176,31 @@ NPbn2 outn bn vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}
-Cw_vdeg vdeg vss {cwire}
 Cw_ob ob vss {cwire}
 Cw_vq vq vss {cwire}
+Cw_vdb vdb vss {cwire}
+Cw_vsb vsb vss {cwire}
+Cw_vd0 vd0 vss {cwire}
+Cw_vs0 vs0 vss {cwire}
+Cw_vd1 vd1 vss {cwire}
+Cw_vs1 vs1 vss {cwire}
+Cw_vd2 vd2 vss {cwire}
+Cw_vs2 vs2 vss {cwire}
+Cw_vd3 vd3 vss {cwire}
+Cw_vs3 vs3 vss {cwire}
+Cw_vd4 vd4 vss {cwire}
+Cw_vs4 vs4 vss {cwire}
+Cw_vtn vtn vss {cwire}
+Cw_vtp vtp vss {cwire}
+Cw_fn fn vss {cwire}
+Cw_fp fp vss {cwire}
+Cw_fnf fnf vss {cwire}
+Cw_fpf fpf vss {cwire}
+Cw_fla fla vss {cwire}
+Cw_flp flp vss {cwire}
+Cw_fns fns vss {cwire}
+Cw_fps fps vss {cwire}
+Cw_bypassb bypassb vss {cwire}
 Cw_og og vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_vfix vfix vss {cwire}

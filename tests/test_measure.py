@@ -492,6 +492,22 @@ def test_line_weights_share_the_gain_by_fins():
     base = measure.line_weights(fins, 0, 1.5e9, -2.5e9, 8e8)
     assert base["wvbn"] == pytest.approx(1.5e9 / 8e8)
     assert all(base[f"wg{kind}{bit}"] == 0.0 for kind in "np" for bit in range(5))
+    assert base["wvtn"] == base["wvtp"] == 0.0
+
+
+def test_line_weights_take_the_tuning_gains_whole():
+    fins = measure.leg_fins(ROOT / "spice" / "vco.sp")
+    weights = measure.line_weights(fins, 21, 1.5e9, -2.5e9, 8e8, 6e8, -3e8)
+    assert weights["wvtn"] == pytest.approx(0.75) and weights["wvtp"] == pytest.approx(-0.375)
+    # the fixed lines keep their shares
+    assert weights["wvbn"] == pytest.approx(1.5e9 * 336 / 672 / 8e8)
+    with pytest.raises(MeasureError, match="pmos tuning gain"):
+        measure.line_weights(fins, 21, 1.5e9, -2.5e9, 8e8, 6e8, float("inf"))
+
+
+def test_leg_fins_leave_out_the_tuning_legs():
+    fins = measure.leg_fins(ROOT / "spice" / "vco.sp")
+    assert "vtp" not in fins and "vtn" not in fins
 
 
 def test_line_weights_reject_bad_input():
@@ -539,6 +555,13 @@ def test_held_step_takes_the_step_that_reached_the_line():
         measure.held_step({"vbn": 0.0013, "vbp": 0.0}, "vbn", 0.005)
     with pytest.raises(MeasureError, match="hold failed"):
         measure.held_step({"vbn": 0.005, "vbp": -0.003}, "vbn", 0.005)
+    # with the tuning lines, a step on one must leave the other three alone
+    lines = {"vbn": 1e-5, "vbp": -2e-5, "vtn": 0.00497, "vtp": 3e-5}
+    assert measure.held_step(lines, "vtn", 0.005) == pytest.approx(0.00497)
+    with pytest.raises(MeasureError, match="vtp by 0.004 mV|hold failed"):
+        measure.held_step(dict(lines, vtp=0.004), "vtn", 0.005)
+    with pytest.raises(MeasureError, match="hold failed"):
+        measure.held_step(dict(lines, vtn=0.004, vtp=0.005), "vtp", 0.005)
 
 
 def test_line_steps_from_the_window_means():
@@ -574,8 +597,8 @@ def raw_text(names, rows):
     return "\n".join(lines) + "\n"
 
 
-RAW_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xvco.nndio", "onoise_n.xvco.nndio_id",
-             "onoise_n.xvco.nndio_1overf", "onoise_r.xbias.rref", "onoise_r.xbias.rref_thermal",
+RAW_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xvco.nndf", "onoise_n.xvco.nndf_id",
+             "onoise_n.xvco.nndf_1overf", "onoise_r.xbias.rref", "onoise_r.xbias.rref_thermal",
              "onoise_n.xvco.xst1.nps", "onoise_nncp", "onoise_spectrum"]
 
 
@@ -592,12 +615,12 @@ def test_read_noise_raw_squares_and_names_the_devices(tmp_path):
     path.write_text(raw_text(RAW_NAMES, raw_rows()))
     frequencies, total, referred, devices = measure.read_noise_raw(path)
     assert frequencies == [1e3, 1e6]
-    assert sorted(devices) == ["nncp", "xbias.rref", "xvco.nndio", "xvco.xst1.nps"]
-    assert devices["xvco.nndio"] == pytest.approx([1.6e-15, 9e-18])
+    assert sorted(devices) == ["nncp", "xbias.rref", "xvco.nndf", "xvco.xst1.nps"]
+    assert devices["xvco.nndf"] == pytest.approx([1.6e-15, 9e-18])
     assert total[1] == pytest.approx(9e-18 + 1.6e-17 + 1e-18)
     assert math.sqrt(total[0] / referred[0]) == pytest.approx(0.25)
     groups = measure.common_groups(devices)
-    assert groups["vbn/vbp diodes"] == pytest.approx([1.6e-15, 9e-18])
+    assert groups["fixed-line diodes"] == pytest.approx([1.6e-15, 9e-18])
     assert groups["bias block"] == pytest.approx([9e-16, 1.6e-17])
     assert groups["ring stages"] == pytest.approx([1e-18, 1e-18])
     assert groups["other loads"] == pytest.approx([4e-20, 0.0])
@@ -872,3 +895,14 @@ def test_tried_runs_raise_past_the_last_options_or_on_another_error(tmp_path):
     assert other.options == [".option a=1"]
     with pytest.raises(MeasureError, match="no .option line"):
         TriedSession(tmp_path, stops=0).simulate_tried("step", "* deck\nR1 a 0 1\n", ("a=1",))
+
+
+def test_common_groups_place_the_filtered_bias_devices():
+    names = {"xvco.nndf": "fixed-line diodes", "xvco.rfn": "fixed-line filters", "xvco.npbyp": "fixed-line filters",
+             "xvco.nnfa": "followers", "xvco.npft": "followers", "xvco.nndt": "tuning diodes",
+             "xvco.npdt": "tuning diodes", "xvco.nnvi3": "V-to-I", "xvco.rdeg0": "V-to-I", "xvco.nnsw": "V-to-I",
+             "xvco.npvm": "V-to-I", "xvco.npfm": "fixed current", "xvco.xsw2.nnpass": "band switches",
+             "xvco.cdn": "other loads"}
+    for device, group in names.items():
+        groups = measure.common_groups({device: [1.0, 2.0]})
+        assert list(groups) == [group], device

@@ -409,3 +409,21 @@ def test_sweeps_go_on_under_gear_after_repeated_stops(monkeypatch, tmp_path):
                     (gear, [(0, 0.20)])]
     assert reruns == [(3, 0.20), (2, 0.20), (1, 0.20)]
     assert sorted(frequencies) == sorted(vco.SWEEP)
+
+
+@pytest.mark.parametrize("first,second", [(3.2e-5, -4.1e-5), (-4.1e-5, 3.2e-5)])
+def test_worst_drop_keeps_the_larger_magnitude_and_its_sign(first, second):
+    assert vco.worst_drop({"drop_n_v": first, "drop_p_v": second}) == -4.1e-5
+
+
+def test_drop_deck_opens_the_bypass_and_reads_both_resistors():
+    text = vco.drop_deck("header.spice", "cells.spice", 0.7)
+    assert "Vbypass bypass 0 0" in text
+    assert "v(xvco.fn) - v(xvco.fnf)" in text and "v(xvco.fp) - v(xvco.fpf)" in text
+    # band 21 is 10101
+    assert "Vb4 band4 0 0.7" in text and "Vb3 band3 0 0\n" in text and "Vb0 band0 0 0.7" in text
+
+
+def test_drop_fails_on_a_missing_reading():
+    with pytest.raises(vco.SpiceError, match="drop_p_v"):
+        vco.worst_drop(vco.values("drop_n_v = 1e-5\n", ["drop_n_v", "drop_p_v"]))
