@@ -20,7 +20,7 @@ RESET_TESTBENCH = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 
 CASES = ("lock_491", "lock_614", "lock_737", "near_integer", "near_integer_low", "near_integer_high", "gain_rail", "gain_rail_low", "trim_pinned",
          "channel_change", "phase_step", "arbiter_offset", "trim_beyond", "reset", "bad_words", "wide_restart",
-         "out_of_range")
+         "out_of_range", "bypass")
 CASE_MINUTES = 10
 # The cases take about 40 CPU seconds in all, so they run two at a time without the benches' core
 # tokens: in a whole sign-off the tokens stay with the settling runs and the DTC seeds for an hour,

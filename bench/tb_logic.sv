@@ -22,7 +22,7 @@ module tb_logic;
   localparam logic [31:0] RUN = 32'h1B, RUN_MANUAL_TRIM = 32'h0B;
 
   // sequencer states
-  localparam logic [3:0] RELEASE = 4'd3, COARSE = 4'd4, OFFSET = 4'd5, CAL_A = 4'd6, CAL_B = 4'd8,
+  localparam logic [3:0] OFF_STATE = 4'd0, BIAS_STATE = 4'd1, BAND_STATE = 4'd2, RELEASE = 4'd3, COARSE = 4'd4, OFFSET = 4'd5, CAL_A = 4'd6, CAL_B = 4'd8,
                          RESTORE = 4'd9, RUN_STATE = 4'd10;
 
   logic        rst_n = 1'b1;
@@ -31,7 +31,7 @@ module tb_logic;
   logic [31:0] reg_wdata = 32'd0;
   logic [31:0] reg_rdata;
   logic        ref_clock, div, ok, lead, wide, clk_out;
-  logic        en, preset, rstb, buf_en, lock, cal_done, cal_fail;
+  logic        en, preset, bypass, rstb, buf_en, lock, cal_done, cal_fail;
   logic [4:0]  band, icp, trim, p;
   logic [7:0]  gain;
   logic [8:0]  code;
@@ -39,8 +39,8 @@ module tb_logic;
 
   coot_logic dut (
     .\ref (ref_clock), .div, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .ok, .lead, .wide,
-    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock, .cal_done,
-    .cal_fail
+    .en, .preset, .bypass, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock,
+    .cal_done, .cal_fail
   );
 
   coot_model model (
@@ -424,6 +424,127 @@ module tb_logic;
     check_startup("second", 23, 661409, ARBITER_OFFSET, RUN);
   endtask
 
+  // VCO filter bypass, sampled on the falling edge against preset and the sequencer state
+  int   edge_count = 0;
+  int   bypass_rose = -1, bypass_fell = -1, preset_rose = -1, preset_fell = -1;
+  int   bypass_misplaced = 0, search_cycles = 0, search_bypass_low = 0;
+  int   event_edge, event_search, event_search_low;
+  logic bypass_before = 1'b1, preset_before = 1'b1;
+
+  always @(negedge ref_clock) begin
+    edge_count++;
+    if (bypass === 1'b1 && bypass_before !== 1'b1) bypass_rose = edge_count;
+    if (bypass === 1'b0 && bypass_before !== 1'b0) bypass_fell = edge_count;
+    if (preset === 1'b1 && preset_before !== 1'b1) preset_rose = edge_count;
+    if (preset === 1'b0 && preset_before !== 1'b0) preset_fell = edge_count;
+    if (bypass !== (dut.state == OFF_STATE || dut.state == BIAS_STATE || dut.state == BAND_STATE))
+      bypass_misplaced++;
+    if (dut.state == BIAS_STATE || dut.state == BAND_STATE) begin
+      search_cycles++;
+      if (bypass !== 1'b1) search_bypass_low++;
+    end
+    bypass_before = bypass;
+    preset_before = preset;
+  end
+
+  function automatic string after_event(input int edge_number);
+    string text;
+    text = "not after the event";
+    if (edge_number > event_edge) text = $sformatf("%0d cycles after the event", edge_number - event_edge);
+    return text;
+  endfunction
+
+  function automatic void mark_bypass_event();
+    event_edge       = edge_count;
+    event_search     = search_cycles;
+    event_search_low = search_bypass_low;
+  endfunction
+
+  // From the marked event to the end of the band search that follows it: the bypass must rise with
+  // preset (unless it was already high), stay high through bias and band search, fall with preset
+  // and then stay low through the release wait.
+  task automatic check_bypass_search(input string label, input bit rises);
+    int high_after;
+
+    fork
+      wait (dut.state == RELEASE);
+      #40us;
+    join_any
+    disable fork;
+    @(negedge ref_clock);
+
+    if (rises)
+      check({label, "_raised"}, bypass_rose > event_edge && bypass_rose == preset_rose,
+            $sformatf("bypass rose %s, preset %s", after_event(bypass_rose), after_event(preset_rose)));
+    check({label, "_held"}, search_cycles > event_search && search_bypass_low == event_search_low,
+          $sformatf("bypass low in %0d of %0d cycles of bias and band search",
+                    search_bypass_low - event_search_low, search_cycles - event_search));
+    check({label, "_released"}, dut.state == RELEASE && bypass === 1'b0 && bypass_fell > event_edge &&
+          bypass_fell == preset_fell,
+          $sformatf("state %0d, bypass fell %s, preset %s", dut.state, after_event(bypass_fell),
+                    after_event(preset_fell)));
+
+    high_after = 0;
+    repeat (150) begin
+      @(negedge ref_clock);
+      if (bypass !== 1'b0) high_after++;
+    end
+    check({label, "_low"}, high_after == 0,
+          $sformatf("bypass high in %0d of 150 cycles after band search", high_after));
+  endtask
+
+  // reset, enable and lock at 737.28 MHz, a move to 614.4 MHz, then a drop of ok in lock
+  task automatic bypass_case();
+    realtime start;
+    real     taken;
+
+    rst_n = 1'b0;
+    #100000;
+    check("in_reset", bypass === 1'b1 && preset === 1'b1,
+          $sformatf("bypass %b preset %b in reset", bypass, preset));
+    rst_n = 1'b1;
+    cycles(4);
+    check("off", bypass === 1'b1 && en === 1'b0, $sformatf("bypass %b en %b before enable", bypass, en));
+
+    setup_channel(28, 374261, 3, 142);
+    mark_bypass_event();
+    start = $realtime;
+    write(CTRL, RUN);
+    check_bypass_search("start", 1'b0);
+    wait_lock(start, 60.0 - ($realtime - start) / US, taken);
+    check("first_lock", taken > 0.0, $sformatf("lock %.2f us after enable", taken));
+
+    write(GAIN, 198);
+    mark_bypass_event();
+    start = $realtime;
+    write(N, 23);
+    write(F, 661409);
+    check_bypass_search("channel_change", 1'b1);
+    wait_lock(start, 60.0 - ($realtime - start) / US, taken);
+    check("second_lock", taken > 0.0, $sformatf("lock %.2f us after the new N", taken));
+
+    // The drop is forced on the logic's input alone, so the model's bias stays up.
+    @(negedge ref_clock);
+    mark_bypass_event();
+    start = $realtime;
+    force dut.ok = 1'b0;
+    fork
+      wait (dut.state == BIAS_STATE);
+      cycles(8);
+    join_any
+    disable fork;
+    check("ok_drop_bias", dut.state == BIAS_STATE,
+          $sformatf("state %0d %0d cycles after ok fell", dut.state, edge_count - event_edge));
+    cycles(16);
+    release dut.ok;
+    check_bypass_search("ok_drop", 1'b1);
+    wait_lock(start, 60.0 - ($realtime - start) / US, taken);
+    check("third_lock", taken > 0.0, $sformatf("lock %.2f us after ok fell", taken));
+
+    check("states", bypass_misplaced == 0,
+          $sformatf("bypass unlike OFF, BIAS or BAND in %0d of %0d cycles", bypass_misplaced, edge_count));
+  endtask
+
   // a 5 ns step of the reference phase in lock: loss, then relock without a restart
   task automatic phase_step_case();
     logic [31:0] status;
@@ -687,6 +808,7 @@ module tb_logic;
     else if (name == "gain_rail_low")  gain_rail_case(0, 0);
     else if (name == "trim_pinned")    trim_pinned_case();
     else if (name == "channel_change") channel_change_case();
+    else if (name == "bypass")         bypass_case();
     else if (name == "phase_step")     phase_step_case();
     else if (name == "wide_restart")   wide_restart_case(28, 4096, 142, 0.8e-9);
     else if (name == "out_of_range")   out_of_range_case();

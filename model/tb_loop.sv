@@ -12,7 +12,7 @@ module tb_loop;
   logic [31:0] reg_wdata = 32'd0;
   logic [31:0] reg_rdata;
   logic        ref_clock, div, ok, lead, wide, clk_out;
-  logic        en, preset, rstb, buf_en, lock, cal_done, cal_fail;
+  logic        en, preset, bypass, rstb, buf_en, lock, cal_done, cal_fail;
   logic [4:0]  band, icp, trim, p;
   logic [7:0]  gain;
   logic [8:0]  code;
@@ -20,8 +20,8 @@ module tb_loop;
 
   coot_logic logic_top (
     .\ref (ref_clock), .div, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .ok, .lead, .wide,
-    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock, .cal_done,
-    .cal_fail
+    .en, .preset, .bypass, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock,
+    .cal_done, .cal_fail
   );
 
   coot_model model (

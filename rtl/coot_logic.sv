@@ -14,6 +14,7 @@ module coot_logic (
   input  logic        wide,
   output logic        en,
   output logic        preset,
+  output logic        bypass,
   output logic        rstb,
   output logic [4:0]  band,
   output logic [4:0]  icp,
@@ -53,9 +54,9 @@ module coot_logic (
     .clk(\ref ), .rst_n, .ok, .enable, .out_en, .band_manual, .lms_on, .offset_on, .word, .out_of_range,
     .retune,
     .band_done, .offset_done, .gain_rail, .trim_rail, .locked, .lost, .mu,
-    .en, .preset, .rstb, .buf_en, .lock, .cal_done, .cal_fail, .near_integer, .bias_slow, .lock_lost,
-    .state, .accum_word, .band_start, .band_hold, .offset_search, .offset_track, .lms_load, .lms_run,
-    .lms_step, .lms_store, .lms_average, .lms_collect, .lock_run
+    .en, .preset, .bypass, .rstb, .buf_en, .lock, .cal_done, .cal_fail, .near_integer, .bias_slow,
+    .lock_lost, .state, .accum_word, .band_start, .band_hold, .offset_search, .offset_track, .lms_load,
+    .lms_run, .lms_step, .lms_store, .lms_average, .lms_collect, .lock_run
   );
 
   coot_band band_search (

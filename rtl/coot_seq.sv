@@ -31,6 +31,7 @@ module coot_seq (
 
   output logic        en,
   output logic        preset,
+  output logic        bypass,
   output logic        rstb,
   output logic        buf_en,
   output logic        lock,
@@ -144,8 +145,13 @@ module coot_seq (
       bias_slow <= 1'b0;
       lock_lost <= 1'b0;
       delivered <= 1'b0;
+      bypass    <= 1'b1;
     end else begin
       state <= next;
+
+      // The bypass comes from a flop, not a state decode as preset does, because it drives the
+      // switches across the VCO's bias filters and a decode glitch would kick the filtered lines.
+      bypass <= next == OFF || next == BIAS || next == BAND;
 
       // state timer, held at zero in lock
       if (next != state || (state == RUN && locked)) timer <= '0;

@@ -336,3 +336,16 @@ def test_near_integer_gain_catches_an_average_two_codes_high(tmp_path):
 
 def test_trim_spread_catches_a_short_tracking_vote(tmp_path):
     assert "startup_trim_spread" in missed_with_patch(tmp_path, "offset_short_vote.patch", "lock_737")
+
+
+# the VCO filter bypass through band search, a channel change and a drop of ok
+
+def test_bypass_case_passes(tmp_path):
+    checks = bench_case(tmp_path, ROOT / "rtl", "bypass")
+    missed = [(item, detail) for item, passed, detail in checks if not passed]
+    assert len(checks) >= 18 and not missed
+
+
+def test_bypass_case_catches_a_release_at_the_end_of_bias(tmp_path):
+    missed = missed_with_patch(tmp_path, "seq_bypass_early.patch", "bypass")
+    assert {"start_held", "start_released", "channel_change_raised", "ok_drop_held", "states"} <= missed

@@ -8,7 +8,7 @@ module logic_reset_tb;
   logic [31:0] reg_wdata = 32'd0;
 
   logic [31:0] reg_rdata;
-  logic        en, preset, rstb, buf_en, lock, cal_done, cal_fail;
+  logic        en, preset, bypass, rstb, buf_en, lock, cal_done, cal_fail;
   logic [4:0]  band, icp, trim, p;
   logic [7:0]  gain;
   logic [8:0]  code;
@@ -16,25 +16,25 @@ module logic_reset_tb;
 
   coot_logic dut (
     .\ref (ref_clock), .div, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .ok, .lead, .wide,
-    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock, .cal_done,
-    .cal_fail
+    .en, .preset, .bypass, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel, .buf_en, .lock,
+    .cal_done, .cal_fail
   );
 
   always #19231 ref_clock = ~ref_clock;
   always #12000 div = ~div;
 
   // unknown outputs, each port counted once
-  localparam int PORTS = 16;
+  localparam int PORTS = 17;
   logic [PORTS-1:0] unknown = '0;
-  string names [PORTS] = '{"reg_rdata", "en", "preset", "rstb", "band", "icp", "trim", "gain",
+  string names [PORTS] = '{"reg_rdata", "en", "preset", "bypass", "rstb", "band", "icp", "trim", "gain",
                            "code", "p", "sel", "buf_en", "lock", "cal_done", "cal_fail", "reg_rdata_scan"};
 
   task automatic look(input string moment);
     logic [PORTS-1:0] now;
     now = {1'b0, $isunknown(cal_fail), $isunknown(cal_done), $isunknown(lock), $isunknown(buf_en),
            $isunknown(sel), $isunknown(p), $isunknown(code), $isunknown(gain), $isunknown(trim),
-           $isunknown(icp), $isunknown(band), $isunknown(rstb), $isunknown(preset), $isunknown(en),
-           $isunknown(reg_rdata)};
+           $isunknown(icp), $isunknown(band), $isunknown(rstb), $isunknown(bypass), $isunknown(preset),
+           $isunknown(en), $isunknown(reg_rdata)};
     for (int i = 0; i < 16; i++) begin
       reg_addr = 4'(i);
       #1;
