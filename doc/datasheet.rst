@@ -136,7 +136,10 @@ which run on the divider output. Once ``enable`` is set, the sequencer powers th
 VCO band with vctrl preset, releases the loop, calibrates the DTC gain by sign-LMS, sets the
 charge-pump trim so that the arbiter decides at the loop's balance point, and then counts 64 clean
 reference cycles before it asserts ``lock``. Lock needs calibration done, ``cal_fail`` low and the
-trim off both rails. A write to N or F while enabled restarts the sequence at the band search.
+trim off both rails. A write to N or F while enabled restarts the sequence at the band search, and
+a drop of ``ok`` restarts it at the bias step. The ``bypass`` output shorts the resistors of the
+VCO's bias-line filters. It is high wherever vctrl is preset, so the lines settle in about 0.2 µs
+rather than through the filters' 20 µs time constant.
 
 .. list-table:: Start-up sequence
    :header-rows: 1
@@ -146,13 +149,14 @@ trim off both rails. A write to N or F while enabled restarts the sequence at th
      - Action
    * - bias
      - until ``ok``
-     - ``en`` high, vctrl preset, dividers held
+     - ``en`` high, vctrl preset, ``bypass`` high, dividers held
    * - band search
      - 5 x 75 cycles (14.4 µs)
      - each bit settles for 8 cycles, then divider edges are counted over 64 cycles at modulus N
    * - release
      - 158 cycles (6.1 µs)
-     - preset released, dividers and PFD held in reset for 2 cycles, both calibration loops held
+     - preset and ``bypass`` released, dividers and PFD held in reset for 2 cycles, both calibration
+       loops held
    * - coarse calibration
      - 96 cycles
      - LMS at a coarse step for 80 cycles, then a finer one
