@@ -280,8 +280,9 @@ rusage
 # ---- fixed-line filters ---------------------------------------------------------------------------
 
 # The drop across each filter resistor with the bypass open, at the band and control voltage of the
-# 737.28 MHz channel. The followers' gate leakage is all the resistors carry, so a drop of a few
-# hundred microvolts would already move the bands.
+# 737.28 MHz channel. The first resistors carry the followers' gate leakage alone, the second ones
+# the legs' gate leakage. Band search runs with the resistors shorted, so their drop is what the band
+# moves by after release (about 0.3 % a millivolt).
 DROP_POINT = (21, 0.33)
 
 
@@ -307,16 +308,22 @@ let value = v(xvco.fn) - v(xvco.fnf)
 echo drop_n_v = $&value
 let value = v(xvco.fp) - v(xvco.fpf)
 echo drop_p_v = $&value
+let value = v(xvco.fon) - v(xvco.vbn)
+echo drop_bn_v = $&value
+let value = v(xvco.fop) - v(xvco.vbp)
+echo drop_bp_v = $&value
 rusage time
 .endc
 .end
 """
 
 
+DROPS = ("drop_n_v", "drop_p_v", "drop_bn_v", "drop_bp_v")
+
+
 def worst_drop(found):
-    """The larger of the two filter drops, by magnitude, with its sign, in volts."""
-    drops = [found["drop_n_v"], found["drop_p_v"]]
-    return max(drops, key=abs)
+    """The largest of the filter drops, by magnitude, with its sign, in volts."""
+    return max((found[name] for name in DROPS), key=abs)
 
 
 # ---- run ----------------------------------------------------------------------------------------
@@ -428,7 +435,7 @@ def main():
 
     found, power, cpu, reruns = sweep(header, netlist, vdd, folder)
     log, _ = run(drop_deck(header, netlist, vdd), folder, "vco_drop", minutes=5)
-    drop = worst_drop(values(log, ["drop_n_v", "drop_p_v"]))
+    drop = worst_drop(values(log, DROPS))
     if reruns:
         print(f"vco bench: {len(reruns)} points stopped on the time step and ran again alone: "
               + ", ".join(f"band {code} at {vctrl:.2f} V" for code, vctrl in reruns), file=sys.stderr)

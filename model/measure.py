@@ -997,7 +997,7 @@ COMMON_GROUPS = (
     ("bias block", re.compile(r"^xbias\.")),
     ("fixed current", re.compile(r"^xvco\.(nnibn|nna|nnb|npa|npb|rtail|npfix|rfix|npfm)$")),
     ("fixed-line diodes", re.compile(r"^xvco\.(nndf|nnmf|npdf)$")),
-    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|nnbyn|npbyn|nnbyp|npbyp|nnbi|npbi)$")),
+    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|rbn|rbp|nnbyn|npbyn|nnbyp|npbyp|nnbybn|npbybn|nnbybp|npbybp|nnbi|npbi)$")),
     ("followers", re.compile(r"^xvco\.(nnfa|nnfb|npla|nplb|nnft|npfa|npfb|nnla|nnlb|npft)$")),
     ("band switches", re.compile(r"^xvco\.xsw\d")),
     ("V-to-I", re.compile(r"^xvco\.(nnvi\d?|rdeg\d?|nnsw\d?|npvq|npvm)$")),

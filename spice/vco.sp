@@ -57,9 +57,9 @@ Cw_tn tn vss {cwire}
 NNinv bandb band vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NPinv bandb band vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 * The pass devices sit in series with the legs' gates, so their channel noise reaches the ring.
-NNpass vbp band gp vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NNpass vbp band gp vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NPoff gp band vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NPpass vbn bandb gn vdd pmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NPpass vbn bandb gn vdd pmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 NNoff gn bandb vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 Cw_bandb bandb vss {cwire}
 .ends vco_switch
@@ -105,51 +105,60 @@ NPbi bypassb bypass vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1
 
 * followers onto the legs' gate lines
 * A follower carries the legs' gate leakage, so the filter resistors carry no DC and the bands stay put
-* when the bypass opens at 125 C. Its own noise is not filtered, so the input pairs are wide and
-* run in weak inversion. Each tail takes twice the fixed current from the unfiltered line, whose
-* noise is common to both sides.
+* when the bypass opens at 125 C. Each tail takes twice the fixed current from the unfiltered line,
+* whose noise is common to both sides.
 NNfa fla fnf fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NNfb vbn vbn fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NNfb fon fon fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NPla fla fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
-NPlb vbn fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
+NPlb fon fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
 NNft fns fn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-Cdn vbn vss {5p*cscale}
 NPfa flp fpf fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NPfb vbp vbp fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+NPfb fop fop fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 NNla flp flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NNlb vbp flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NNlb fop flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 NPft fps fp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
-Cdp vbp vdd {5p*cscale}
+
+* follower noise filters, pole near 160 kHz
+* The followers' own thermal noise sits near the loop's bandwidth, where the ring's noise counts
+* most. The resistors carry the legs' gate leakage, a static drop of well under a millivolt, and the
+* bypass shorts them too so that band search settles fast.
+Rbn fon vbn {20k*rscale}
+Cbn vbn vss {50p*cscale}
+Rbp fop vbp {20k*rscale}
+Cbp vbp vdd {50p*cscale}
+NNbybn fon bypass vbn vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbybn fon bypassb vbn vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNbybp fop bypass vbp vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbybp fop bypassb vbp vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 
 * V-to-I, degenerated, a leg for each band leg
 * Legs of 21, 1, 2, 4, 8 and 16 units (4 fins and 8 kohm a unit) follow the ring's legs, so Kv
 * follows the band's frequency and the loop's bandwidth holds over the channels. Each source switch
 * sits below its resistor, where it adds a few per cent of degeneration.
-NNvi vq vctrl vdb vss nmos_lvt nfin=84 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(84)}
+NNvi vtp vctrl vdb vss nmos_lvt nfin=84 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(84)}
 Rdeg vdb vsb {381*rscale}
 NNsw vsb vdd vss vss nmos_lvt nfin=168 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(168)}
-NNvi0 vq vctrl vd0 vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
+NNvi0 vtp vctrl vd0 vss nmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 Rdeg0 vd0 vs0 {8000*rscale}
 NNsw0 vs0 band0 vss vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NNvi1 vq vctrl vd1 vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NNvi1 vtp vctrl vd1 vss nmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 Rdeg1 vd1 vs1 {4000*rscale}
 NNsw1 vs1 band1 vss vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNvi2 vq vctrl vd2 vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNvi2 vtp vctrl vd2 vss nmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 Rdeg2 vd2 vs2 {2000*rscale}
 NNsw2 vs2 band2 vss vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NNvi3 vq vctrl vd3 vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NNvi3 vtp vctrl vd3 vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
 Rdeg3 vd3 vs3 {1000*rscale}
 NNsw3 vs3 band3 vss vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
-NNvi4 vq vctrl vd4 vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
+NNvi4 vtp vctrl vd4 vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
 Rdeg4 vd4 vs4 {500*rscale}
 NNsw4 vs4 band4 vss vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NPvq vq vq vdd vdd pmos_lvt nfin=160 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(160)}
-NPvm vtn vq vdd vdd pmos_lvt nfin=160 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(160)}
-
 * tuning lines
+* The V-to-I's pmos diode is the pmos tuning line itself, so its noise reaches the ring through one
+* mirror less.
+NPvq vtp vtp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
+NPvm vtn vtp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
 NNdt vtn vtn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-NNmt vtp vtn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-NPdt vtp vtp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
 
 * band switches
 Xsw4 vdd vss band4 vbp vbn gp4 gn4 vco_switch
@@ -177,7 +186,8 @@ NPbn2 outn bn vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_ob ob vss {cwire}
-Cw_vq vq vss {cwire}
+Cw_fon fon vss {cwire}
+Cw_fop fop vss {cwire}
 Cw_vdb vdb vss {cwire}
 Cw_vsb vsb vss {cwire}
 Cw_vd0 vd0 vss {cwire}

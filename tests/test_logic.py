@@ -159,7 +159,7 @@ def test_synthesis_has_no_latch_or_unknown_cell(tmp_path):
 
 # logic buses against the analog cells
 
-NETLIST = """.subckt vco vdd vss vctrl band4 band3 band2 band1 band0 ibn outp outn
+NETLIST = """.subckt vco vdd vss vctrl band4 band3 band2 band1 band0 bypass ibn outp outn
 .ends
 .subckt cp vdd vss up upb dn dnb icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 ibn preset vpre vctrl
 .ends
