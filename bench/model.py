@@ -72,7 +72,7 @@ def environment():
 
 # parts of the block figures, by run name
 PARTS = (("bands", "vco_b"), ("vco noise", "vconoise"), ("kicks", "isf"), ("dtc", "dtc"), ("pfd", "pfd"),
-         ("pump", "pump"), ("bias", "bias"), ("divider", "div"),
+         ("pump", "pump"), ("bias", "bias"), ("edges", "divedge"), ("edges", "outedge"), ("divider", "div"),
          ("common noise", "vcostep"), ("common noise", "vcoline"))
 
 
@@ -224,6 +224,20 @@ def print_common(noise, result):
           f"{budget.common_free_running_dbc(noise, 1e6):.1f} dBc/Hz")
 
 
+def measure_edges(measured, header, netlist, folder, corner):
+    """The divider's and the output path's stages, added to the block figures' noise and CPU seconds."""
+    from model import edges, measure
+    if not isinstance(measured.get("noise"), dict) or not isinstance(measured.get("cpu_s"), dict):
+        raise BenchError("measured figures lack their noise or CPU seconds")
+    session = measure.Session(header, netlist, folder, corner)
+    try:
+        measured["noise"]["edges"] = edges.measure_edges(session)
+    finally:
+        session.runs.shutdown()
+    measured["cpu_s"].update(session.cpu)
+    measured["cpu_s"]["total"] = sum(seconds for run, seconds in measured["cpu_s"].items() if run != "total")
+
+
 def main():
     started = time.monotonic()
     header, netlist, folder, corner = environment()
@@ -235,6 +249,7 @@ def main():
     from model import measure
     before = cpu_seconds()
     measured = measure.measure(header, netlist, folder, corner)
+    measure_edges(measured, header, netlist, folder, corner)
     block_cpu = cpu_seconds() - before
     (folder / "measured.json").write_text(json.dumps(measured, indent=1))
     params = folder / "params.svh"

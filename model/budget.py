@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import edges as edge_model
 from model import loop as loop_model
 from model import spur as spur_model
 
@@ -18,14 +19,14 @@ CELLS = 16
 ESTIMATE_NOTE = ("estimate from simulated device noise and sensitivities (.noise and charge kicks); "
                  "ngspice devices are silent in transient, so no noise comes from a transient")
 
-# Sources that no bench simulates yet are carried at their share of the architecture's jitter budget,
-# so the total stays an upper estimate rather than leaving them out.
-ALLOCATED = {
-    "divider, retime and bias": 0.6e-12,
-    "post-divider and buffer": 0.5e-12,
+# Sources that the budget carries with no density of their own, and why.
+COUNTED_ELSEWHERE = {
+    "bias block outputs": "counted in the pump, DTC bias and VCO common rows, whose decks hold the bias block",
+    "DTC retime flops": "they set the code half a cycle before the reference edge enters the line, so they move "
+                        "no edge",
 }
-# The crystal oscillator is outside the IP and is not simulated. We assume a flat -150 dBc/Hz at
-# 26 MHz, a usual floor for a handset reference.
+# The crystal oscillator is outside the IP and is not simulated. The datasheet states the flat
+# -150 dBc/Hz at 26 MHz that the jitter figure assumes, a usual floor for a handset reference.
 REFERENCE_FLOOR_DBC = -150.0
 
 
@@ -239,14 +240,14 @@ def dtc_bias_time_density(noise, cell_delay, f):
     return line**2 / 3 * relative
 
 
+def output_time_to_phase(density, fvco):
+    """A time-error density of the output edges (s^2/Hz), outside the loop, as output phase."""
+    return (2 * math.pi * fvco) ** 2 * np.asarray(density, dtype=float)
+
+
 def white_time_density(sigma, fref):
     """A white per-cycle time error of rms sigma, as a one-sided density up to fref / 2."""
     return 2 * sigma**2 / fref
-
-
-def allocated_density(sigma, fvco, band=BAND):
-    """Output jitter known only as an rms over the band, spread flat across it."""
-    return (2 * math.pi * fvco * sigma) ** 2 / (band[1] - band[0])
 
 
 # budget
@@ -328,11 +329,21 @@ def budget(params, icp_code, deviation=None, band_choice=None, points=2000, samp
 
     reference = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) * (fvco / fref) ** 2
     densities["reference crystal"] = reference * np.abs(loop.closed_loop(f)) ** 2
-    basis["reference crystal"] = f"assumed {REFERENCE_FLOOR_DBC:g} dBc/Hz floor, not simulated"
+    basis["reference crystal"] = f"datasheet input: {REFERENCE_FLOOR_DBC:g} dBc/Hz floor at 26 MHz, not simulated"
 
-    for name, sigma in ALLOCATED.items():
-        densities[name] = np.full_like(f, allocated_density(sigma, fvco))
-        basis[name] = "budget allocation, not simulated"
+    paths = noise.get("edges")
+    if not isinstance(paths, dict) or any(name not in paths for name in ("divider", "output")):
+        raise ValueError("noise edges is missing or lacks the divider or the output path")
+    name = "divider output edge and PFD input"
+    densities[name] = input_time_to_output(edge_model.path_time_density(paths["divider"], f), loop, fvco, f)
+    basis[name] = "stage noise over slew, bench/tb_model_divedge.sp, inside the loop"
+    name = "post-divider (1) and buffer"
+    densities[name] = output_time_to_phase(edge_model.path_time_density(paths["output"], f), fvco)
+    basis[name] = "stage noise over slew, bench/tb_model_outedge.sp, outside the loop"
+
+    for name, reason in COUNTED_ELSEWHERE.items():
+        densities[name] = np.zeros_like(f)
+        basis[name] = reason
 
     rows = [(name, jitter_from_density(f, density, fvco), basis[name]) for name, density in densities.items()]
     total = math.sqrt(sum(sigma**2 for _, sigma, _ in rows))
@@ -393,8 +404,13 @@ def table(result):
     return "\n".join(lines)
 
 
-def plot(result, path):
-    """Phase noise by source. Returns False, and writes nothing, when matplotlib is not installed."""
+PLOTTED_SOURCES = 6
+PLOT_COMMAND = "make budget CORNER=tt"
+
+
+def plot(result, path, corner=None):
+    """Phase noise of the total and of the largest sources. Returns False, and writes nothing, when
+    matplotlib is not installed."""
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -402,15 +418,24 @@ def plot(result, path):
     except ImportError:
         return False
     f = result["frequencies"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
-    for name, density in result["densities"].items():
-        axes.semilogx(f, 10 * np.log10(np.maximum(density / 2, 1e-30)), label=name)
+    largest = sorted((row for row in result["rows"] if row[1] > 0), key=lambda row: -row[1])[:PLOTTED_SOURCES]
+    total = sum(result["densities"].values())
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=80)
+    axes.semilogx(f, 10 * np.log10(total / 2), color="black", linewidth=2,
+                  label=f"total, {result['total_s'] * 1e12:.2f} ps")
+    for name, sigma, _ in largest:
+        density = result["densities"][name]
+        axes.semilogx(f, 10 * np.log10(np.maximum(density / 2, 1e-30)), label=f"{name}, {sigma * 1e12:.2f} ps")
+    axes.set_xlim(BAND)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"737.28 MHz, {result['total_s'] * 1e12:.2f} ps rms (estimate)")
+    where = f" at {corner}" if corner else ""
+    axes.set_title(f"737.28 MHz{where}: {result['total_s'] * 1e12:.2f} ps rms, 10 kHz to 13 MHz (estimate)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6)
-    figure.tight_layout()
+    axes.legend(fontsize=6, loc="lower left")
+    figure.text(0.01, 0.01, f"Generated by {PLOT_COMMAND} (model/budget.py) from the model bench's run; "
+                            "simulated device noise, not a noise measurement.", fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     plt.close(figure)
     return True
@@ -460,7 +485,7 @@ def main(argv=None):
     print(table(result))
     print(f"jitter_ps = {result['total_s'] * 1e12:.4f}")
     if args.plot:
-        if plot(result, args.plot):
+        if plot(result, args.plot, params.get("corner")):
             print(f"# plot written to {args.plot}")
         else:
             print("# matplotlib is not installed: no plot written")

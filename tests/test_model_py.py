@@ -358,12 +358,12 @@ def test_budget_rows_and_total():
     for name in ("VCO stages' own devices (impulse sensitivity)", "VCO common: bias block (through Kv)",
                  "loop filter resistor", "PFD and pump",
                  "DTC cells and fine stage", "DTC quantisation, mismatch and LMS dither", "reference crystal",
-                 "DTC bias current", "divider, retime and bias", "post-divider and buffer"):
+                 "DTC bias current", "divider output edge and PFD input", "post-divider (1) and buffer",
+                 "bias block outputs", "DTC retime flops"):
         assert name in names
     total = math.sqrt(sum(sigma**2 for _, sigma, _ in result["rows"]))
     assert result["total_s"] == pytest.approx(total)
-    allocated = dict((name, sigma) for name, sigma, _ in result["rows"])
-    assert allocated["post-divider and buffer"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert not any("allocation" in basis for _, _, basis in result["rows"])
     assert "estimate" in budget.table(result)
 
 
@@ -728,6 +728,8 @@ def run_bench(monkeypatch, tmp_path, stand_in, logic=None):
     import model
     bench = load_bench()
     monkeypatch.setattr(bench, "logic_bench", lambda: logic or LogicStandIn())
+    # the figures already hold the edge paths
+    monkeypatch.setattr(bench, "measure_edges", lambda *args: None)
     monkeypatch.setitem(sys.modules, "model.measure", stand_in)
     monkeypatch.setitem(sys.modules, "model.sim", stand_in)
     monkeypatch.setattr(model, "measure", stand_in, raising=False)
@@ -772,7 +774,7 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert "`define COOT_DTC_CELL_TABLE" in params
     assert "real DTC_CELL [0:255] = '{5.000000e-11, 5.040000e-11," in params
     # the block parts add up to the measured total, and the SV runs are counted
-    assert ("by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, divider 30, "
+    assert ("by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, edges 0, divider 30, "
             "common noise 12") in out
     assert f"spur sweep {2.0 * len(load_bench().SWEEP):.1f} CPU s" in out
     # the common rows' gains and their free-running noise: two groups of 2e-16 V^2/Hz through 800 MHz/V
@@ -841,9 +843,11 @@ def test_params_file_needs_the_whole_cell_table():
 def test_cpu_parts_by_run_name():
     bench = load_bench()
     parts = bench.cpu_parts({"vco_b4_v0.3198": 10.0, "vco_b5_v0.4500": 5.0, "vconoise3": 2.0, "dtc_gain146": 40.0,
-                             "dtc_probe120": 1.0, "isf": 3.0, "div": 7.0, "total": 68.0})
+                             "dtc_probe120": 1.0, "isf": 3.0, "div": 7.0, "divedge_held": 4.0, "outedge": 2.0,
+                             "total": 74.0})
     assert parts["bands"] == 15.0 and parts["vco noise"] == 2.0 and parts["dtc"] == 41.0
     assert parts["kicks"] == 3.0 and parts["divider"] == 7.0 and parts["pfd"] == 0.0
+    assert parts["edges"] == 6.0
     with pytest.raises(bench.BenchError, match="mystery"):
         bench.cpu_parts({"mystery": 1.0})
 

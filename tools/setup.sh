@@ -15,8 +15,8 @@ venv=build/venv
 if [ ! -x "$venv/bin/python3" ]; then
   python3 -m venv --system-site-packages "$venv"
 fi
-"$venv/bin/python3" -m pip install -q --disable-pip-version-check pytest numpy
-"$venv/bin/python3" -c "import pytest, numpy"
+"$venv/bin/python3" -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+"$venv/bin/python3" -c "import pytest, numpy, matplotlib"
 
 # The EDA tools come with the machine image; a missing one stops here.
 missing=()
