@@ -199,7 +199,7 @@ def stepped_source(name, node, values, spans):
     return f"{name} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def deck(header, netlist, vdd, points, options=OPTIONS[0], name="sweep"):
+def deck(header, netlist, vdd, points, options=OPTIONS[0], name="sweep", bypass=0.0):
     spans = schedule(points)
     sources = [stepped_source("Vctrl", "vctrl", [vctrl for _, vctrl in points], spans)]
     sources += [stepped_source(f"Vb{bit}", f"band{bit}", [vdd if code >> bit & 1 else 0 for code, _ in points], spans)
@@ -237,7 +237,7 @@ Cw_ok ok 0 {{cwire}}
 {sources}
 
 * fixed-line filters in use, as in lock (the sequencer opens their bypass when band search ends)
-Vbypass bypass 0 0
+Vbypass bypass 0 {bypass:g}
 Xvco vdd_vco 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 Cw_outp outp 0 {{cwire}}
 Cw_outn outn 0 {{cwire}}
@@ -279,10 +279,9 @@ rusage
 
 # ---- fixed-line filters ---------------------------------------------------------------------------
 
-# The drop across each filter resistor with the bypass open, at the band and control voltage of the
-# 737.28 MHz channel. The first resistors carry the followers' gate leakage alone, the second ones
-# the legs' gate leakage. Band search runs with the resistors shorted, so their drop is what the band
-# moves by after release (about 0.3 % a millivolt).
+# The drop across each filter resistor with the bypass open, and the frequency that it moves, at the
+# band and control voltage of the 737.28 MHz channel. The resistors carry the legs' gate leakage, and
+# band search runs with them shorted, so this is how far the band moves after release.
 DROP_POINT = (21, 0.33)
 
 
@@ -304,26 +303,41 @@ Vbypass bypass 0 0
 Xvco vdd 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 .control
 op
-let value = v(xvco.fn) - v(xvco.fnf)
+let value = v(xvco.fn) - v(xvco.vbn)
 echo drop_n_v = $&value
-let value = v(xvco.fp) - v(xvco.fpf)
+let value = v(xvco.fp) - v(xvco.vbp)
 echo drop_p_v = $&value
-let value = v(xvco.fon) - v(xvco.vbn)
-echo drop_bn_v = $&value
-let value = v(xvco.fop) - v(xvco.vbp)
-echo drop_bp_v = $&value
 rusage time
 .endc
 .end
 """
 
 
-DROPS = ("drop_n_v", "drop_p_v", "drop_bn_v", "drop_bp_v")
+DROPS = ("drop_n_v", "drop_p_v")
 
 
 def worst_drop(found):
-    """The largest of the filter drops, by magnitude, with its sign, in volts."""
+    """The larger of the filter drops, by magnitude, with its sign, in volts."""
     return max((found[name] for name in DROPS), key=abs)
+
+
+def release_shift_pct(closed_mhz, open_mhz):
+    """Frequency change when the bypass opens, in per cent of the bypassed frequency."""
+    if not closed_mhz > 0 or not open_mhz > 0:
+        raise ValueError(f"frequencies {closed_mhz!r} and {open_mhz!r} MHz")
+    return 100 * (open_mhz - closed_mhz) / closed_mhz
+
+
+def release_shift(header, netlist, vdd, folder):
+    """The drop point run twice, bypass shorted and open, each from its own operating point."""
+    found = {}
+    for name, level in (("closed", vdd), ("open", 0.0)):
+        frequencies, _, left, _, _ = run_sweep(header, netlist, vdd, folder, [DROP_POINT], OPTIONS[0],
+                                               f"vco_release_{name}", level)
+        if left:
+            raise SpiceError(f"the drop point with the bypass {name} gave no frequency")
+        found[name] = frequencies[DROP_POINT]
+    return release_shift_pct(found["closed"], found["open"])
 
 
 # ---- run ----------------------------------------------------------------------------------------
@@ -352,14 +366,14 @@ def measure(data, points, vdd):
     return frequencies, powers, left
 
 
-def run_sweep(header, netlist, vdd, folder, points, options, name):
+def run_sweep(header, netlist, vdd, folder, points, options, name, bypass=0.0):
     """One continuous sweep. Returns frequencies, powers, the points left without a frequency, whether
     the run stopped short, and its CPU seconds."""
     wave = Path(folder) / f"{name}.txt"
     wave.unlink(missing_ok=True)
     start = os.times()
     try:
-        run(deck(header, netlist, vdd, points, options, name), folder, name, minutes=85)
+        run(deck(header, netlist, vdd, points, options, name, bypass), folder, name, minutes=85)
         stopped = False
     except SpiceError as error:
         # The error names only the first error word of the log. A run that stops on the time step, or
@@ -436,6 +450,7 @@ def main():
     found, power, cpu, reruns = sweep(header, netlist, vdd, folder)
     log, _ = run(drop_deck(header, netlist, vdd), folder, "vco_drop", minutes=5)
     drop = worst_drop(values(log, DROPS))
+    shift = release_shift(header, netlist, vdd, folder)
     if reruns:
         print(f"vco bench: {len(reruns)} points stopped on the time step and ran again alone: "
               + ", ".join(f"band {code} at {vctrl:.2f} V" for code, vctrl in reruns), file=sys.stderr)
@@ -462,6 +477,7 @@ def main():
         print(f"band_{int(target)} = {figures[f'band_{int(target)}']}")
         print(f"vctrl_{int(target)} = {figures[f'vctrl_{int(target)}']:.3f}")
     print(f"line_drop_uv = {drop * 1e6:.4g}")
+    print(f"release_shift_pct = {shift:.4g}")
     print(f"cpu_s_per_point = {figures['cpu_s_per_point']:.3g}")
     print(f"rerun_points = {figures['rerun_points']}")
     for code in range(BANDS):

@@ -997,11 +997,10 @@ COMMON_GROUPS = (
     ("bias block", re.compile(r"^xbias\.")),
     ("fixed current", re.compile(r"^xvco\.(nnibn|nna|nnb|npa|npb|rtail|npfix|rfix|npfm)$")),
     ("fixed-line diodes", re.compile(r"^xvco\.(nndf|nnmf|npdf)$")),
-    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|rbn|rbp|nnbyn|npbyn|nnbyp|npbyp|nnbybn|npbybn|nnbybp|npbybp|nnbi|npbi)$")),
-    ("followers", re.compile(r"^xvco\.(nnfa|nnfb|npla|nplb|nnft|npfa|npfb|nnla|nnlb|npft)$")),
+    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|nnbyn|npbyn|nnbyp|npbyp|nnbi|npbi)$")),
     ("band switches", re.compile(r"^xvco\.xsw\d")),
     ("V-to-I", re.compile(r"^xvco\.(nnvi\d?|rdeg\d?|nnsw\d?|npvq|npvm)$")),
-    ("tuning diodes", re.compile(r"^xvco\.(nndt|nnmt|npdt)$")),
+    ("tuning diodes", re.compile(r"^xvco\.nndt$")),
     ("other loads", re.compile(r".")),
 )
 NOISE_PARTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")

@@ -89,47 +89,22 @@ NPdf fp fp vdd vdd pmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4
 
 * fixed-line filters, pole near 8 kHz
 * Each capacitor returns to the rail of the devices that its line drives, so supply noise does not
-* reach their gate drive. Ideal capacitors stand for metal ones: the kit has no capacitor device.
-* The bypass shorts each resistor from enable until band search ends, so band search sees the
-* final bias after a time constant of about 0.2 us.
-Rfn fn fnf {100k*rscale}
-Cfn fnf vss {200p*cscale}
-Rfp fp fpf {100k*rscale}
-Cfp fpf vdd {200p*cscale}
-NNbyn fn bypass fnf vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPbyn fn bypassb fnf vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNbyp fp bypass fpf vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPbyp fp bypassb fpf vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+* reach their gate drive. Ideal capacitors stand for metal ones, because MOS capacitors of this size
+* would leak more than the legs. A follower after each filter would keep the legs' gate leakage out
+* of the resistors, but its own thermal noise reached the ring near the loop's bandwidth and made up
+* most of the jitter, so the legs draw their leakage through the resistors instead. That drop
+* (about a millivolt at 125 C) slows the ring by under 1 % after release, which vctrl takes up.
+* The bypass shorts each resistor from enable until band search ends, so band search settles fast.
+Rfn fn vbn {50k*rscale}
+Cfn vbn vss {400p*cscale}
+Rfp fp vbp {50k*rscale}
+Cfp vbp vdd {400p*cscale}
+NNbyn fn bypass vbn vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbyn fn bypassb vbn vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNbyp fp bypass vbp vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbyp fp bypassb vbp vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNbi bypassb bypass vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NPbi bypassb bypass vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-
-* followers onto the legs' gate lines
-* A follower carries the legs' gate leakage, so the filter resistors carry no DC and the bands stay put
-* when the bypass opens at 125 C. Each tail takes twice the fixed current from the unfiltered line,
-* whose noise is common to both sides.
-NNfa fla fnf fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NNfb fon fon fns vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NPla fla fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
-NPlb fon fla vdd vdd pmos_lvt nfin=48 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(48)}
-NNft fns fn vss vss nmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(40)}
-NPfa flp fpf fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NPfb fop fop fps vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NNla flp flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NNlb fop flp vss vss nmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NPft fps fp vdd vdd pmos_lvt nfin=80 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(80)}
-
-* follower noise filters, pole near 160 kHz
-* The followers' own thermal noise sits near the loop's bandwidth, where the ring's noise counts
-* most. The resistors carry the legs' gate leakage, a static drop of well under a millivolt, and the
-* bypass shorts them too so that band search settles fast.
-Rbn fon vbn {20k*rscale}
-Cbn vbn vss {50p*cscale}
-Rbp fop vbp {20k*rscale}
-Cbp vbp vdd {50p*cscale}
-NNbybn fon bypass vbn vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPbybn fon bypassb vbn vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNbybp fop bypass vbp vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPbybp fop bypassb vbp vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 
 * V-to-I, degenerated, a leg for each band leg
 * Legs of 21, 1, 2, 4, 8 and 16 units (4 fins and 8 kohm a unit) follow the ring's legs, so Kv
@@ -186,8 +161,6 @@ NPbn2 outn bn vdd vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqr
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_ob ob vss {cwire}
-Cw_fon fon vss {cwire}
-Cw_fop fop vss {cwire}
 Cw_vdb vdb vss {cwire}
 Cw_vsb vsb vss {cwire}
 Cw_vd0 vd0 vss {cwire}
@@ -204,12 +177,6 @@ Cw_vtn vtn vss {cwire}
 Cw_vtp vtp vss {cwire}
 Cw_fn fn vss {cwire}
 Cw_fp fp vss {cwire}
-Cw_fnf fnf vss {cwire}
-Cw_fpf fpf vss {cwire}
-Cw_fla fla vss {cwire}
-Cw_flp flp vss {cwire}
-Cw_fns fns vss {cwire}
-Cw_fps fps vss {cwire}
 Cw_bypassb bypassb vss {cwire}
 Cw_og og vss {cwire}
 Cw_tail tail vss {cwire}

@@ -46,9 +46,17 @@ def decks():
     }
 
 
+# The VCO has since gained its filter bypass input, which these decks tie low. The comparison takes
+# that source and port out again.
+BYPASS = "* fixed-line filters in use, as in lock\nVbypass bypass 0 0\n"
+
+
 @pytest.mark.parametrize("name", sorted(BEFORE))
 def test_testbench_renders_the_deck_of_the_python_bench(name):
     deck = cycles.solver(decks()[name], klu=False, shunt=1e10).replace(f"shell sh {cycles.CPU_SCRIPT_NAME}\n", "")
+    if name.startswith(("vco", "loop")):
+        assert deck.count(BYPASS) == 1 and deck.count(" band0 bypass ibn_vco ") == 1
+        deck = deck.replace(BYPASS, "").replace(" band0 bypass ibn_vco ", " band0 ibn_vco ")
     assert digest(deck) == BEFORE[name]
 
 

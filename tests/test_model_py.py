@@ -778,7 +778,8 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
             "common noise 12") in out
     assert f"spur sweep {2.0 * len(load_bench().SWEEP):.1f} CPU s" in out
     # the common rows' gains and their free-running noise: two groups of 2e-16 V^2/Hz through 800 MHz/V
-    assert "Kv 800 MHz/V from a 5 mV step on vctrl; gate lines vbn +1500 MHz/V and vbp -2500 MHz/V" in out
+    assert ("Kv 800 MHz/V from a 5 mV step on vctrl; gate lines vbn +1500, vbp -2500, vtn +400 and vtp -600 MHz/V"
+            in out)
     assert f"free-running L(1 MHz) from them {10 * math.log10(4e-16 * 8e8**2 / 1e12 / 2):.1f} dBc/Hz" in out
 
 

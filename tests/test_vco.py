@@ -413,21 +413,32 @@ def test_sweeps_go_on_under_gear_after_repeated_stops(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("first,second", [(3.2e-5, -4.1e-5), (-4.1e-5, 3.2e-5)])
 def test_worst_drop_keeps_the_larger_magnitude_and_its_sign(first, second):
-    found = {"drop_n_v": first, "drop_p_v": second, "drop_bn_v": 1e-6, "drop_bp_v": -2e-6}
-    assert vco.worst_drop(found) == -4.1e-5
-    found = {"drop_n_v": 1e-6, "drop_p_v": -2e-6, "drop_bn_v": first, "drop_bp_v": second}
-    assert vco.worst_drop(found) == -4.1e-5
+    assert vco.worst_drop({"drop_n_v": first, "drop_p_v": second}) == -4.1e-5
 
 
 def test_drop_deck_opens_the_bypass_and_reads_both_resistors():
     text = vco.drop_deck("header.spice", "cells.spice", 0.7)
     assert "Vbypass bypass 0 0" in text
-    assert "v(xvco.fn) - v(xvco.fnf)" in text and "v(xvco.fp) - v(xvco.fpf)" in text
-    assert "v(xvco.fon) - v(xvco.vbn)" in text and "v(xvco.fop) - v(xvco.vbp)" in text
+    assert "v(xvco.fn) - v(xvco.vbn)" in text and "v(xvco.fp) - v(xvco.vbp)" in text
     # band 21 is 10101
     assert "Vb4 band4 0 0.7" in text and "Vb3 band3 0 0\n" in text and "Vb0 band0 0 0.7" in text
 
 
 def test_drop_fails_on_a_missing_reading():
     with pytest.raises(vco.SpiceError, match="drop_p_v"):
-        vco.worst_drop(vco.values("drop_n_v = 1e-5\ndrop_bn_v = 1e-5\ndrop_bp_v = 1e-5\n", vco.DROPS))
+        vco.worst_drop(vco.values("drop_n_v = 1e-5\n", vco.DROPS))
+
+
+def test_release_shift_known_answer_and_sign():
+    # 740 MHz bypassed, 733.34 MHz with the drop: 0.9 % slow
+    assert vco.release_shift_pct(740.0, 733.34) == pytest.approx(-0.9, abs=1e-9)
+    assert vco.release_shift_pct(733.34, 740.0) == pytest.approx(100 * 6.66 / 733.34)
+    with pytest.raises(ValueError):
+        vco.release_shift_pct(0.0, 740.0)
+    with pytest.raises(ValueError):
+        vco.release_shift_pct(740.0, float("nan"))
+
+
+def test_deck_sets_the_bypass_level():
+    assert "Vbypass bypass 0 0\n" in vco.deck("h", "n", 0.7, [(21, 0.33)])
+    assert "Vbypass bypass 0 0.7\n" in vco.deck("h", "n", 0.7, [(21, 0.33)], bypass=0.7)
