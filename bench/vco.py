@@ -329,15 +329,19 @@ def release_shift_pct(closed_mhz, open_mhz):
 
 
 def release_shift(header, netlist, vdd, folder):
-    """The drop point run twice, bypass shorted and open, each from its own operating point."""
-    found = {}
-    for name, level in (("closed", vdd), ("open", 0.0)):
-        frequencies, _, left, _, _ = run_sweep(header, netlist, vdd, folder, [DROP_POINT], OPTIONS[0],
-                                               f"vco_release_{name}", level)
-        if left:
-            raise SpiceError(f"the drop point with the bypass {name} gave no frequency")
-        found[name] = frequencies[DROP_POINT]
-    return release_shift_pct(found["closed"], found["open"])
+    """The drop point run twice, bypass shorted and open, each from its own operating point. Both
+    runs take the same options, the first set under which neither stops on the time step."""
+    for attempt, options in enumerate(OPTIONS):
+        found = {}
+        for name, level in (("closed", vdd), ("open", 0.0)):
+            frequencies, _, left, _, _ = run_sweep(header, netlist, vdd, folder, [DROP_POINT], options,
+                                                   f"vco_release_{name}_{attempt}", level)
+            if left:
+                break
+            found[name] = frequencies[DROP_POINT]
+        else:
+            return release_shift_pct(found["closed"], found["open"])
+    raise SpiceError("the drop point stops on the time step under every option set")
 
 
 # ---- run ----------------------------------------------------------------------------------------

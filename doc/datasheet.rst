@@ -147,6 +147,49 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
 
 The level above, ``spice/coot_top.sp``, wires the blocks for the benches.
 
+Ring oscillator bias
+~~~~~~~~~~~~~~~~~~~~
+
+Every starving leg of the ring is split in two. The fixed part of each leg (a base leg of 21 units
+and the band's legs of 1 to 16 units, 32 pmos and 16 nmos fins a unit) sits on two bias lines, vbn
+and vbp. They are copied from a fixed current of about 240 µA through 20- and 40-fin diodes and then
+low-passed by 50 kΩ and 400 pF each, a pole near 8 kHz. Each capacitor returns to the rail that its
+line's devices reference (vbp's to vdd), so supply noise does not reach their gate drive. The kit
+has no capacitor device, so the netlist uses ideal capacitors that stand for metal ones. At an
+assumed 2 fF/µm² for a stacked finger capacitor on the lower metals, the two take about 0.4 mm².
+MOS capacitors of that size would leak more at 125 °C than the legs do.
+
+The tuning part is one leg a side in each stage (448 pmos and 224 nmos fins) on lines of its own,
+vtp and vtn. They carry only the current of a degenerated V-to-I from vctrl, whose legs follow the
+band's legs (21 plus the band code, in units of 4 fins and 8 kΩ), so the gain grows with the band's
+frequency and the loop's bandwidth holds over the channels. The V-to-I's own 80-fin pmos diode is
+vtp. The band switches that connect each band's legs to vbn and vbp have 64-fin pass devices, so
+their channel resistance adds little noise.
+
+The sequencer's ``bypass`` output shorts both filter resistors from enable until band search ends,
+and again on a channel change and when the bias ``ok`` drops, so band search sees the lines settled
+within a fraction of a microsecond. The resistors carry the legs' gate leakage, so once the bypass
+opens the lines drop a little and the ring slows. The ``vco`` bench prints both at band 21, 0.33 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest filter drop, -40 / 125 °C
+     - frequency move when the bypass opens, -40 / 125 °C
+   * - tt
+     - -0.13 / -2.26 mV
+     - -0.063 / -0.637 %
+   * - ss
+     - -0.16 / -2.21 mV
+     - -0.065 / -0.585 %
+   * - ff
+     - FILL
+     - FILL
+
+These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). The drop builds over
+about 20 µs after release, and the loop takes up the move in vctrl, a few millivolts at the Kv below.
+
 Logic
 -----
 

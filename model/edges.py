@@ -1,6 +1,7 @@
 """Timing noise of the divider's output edge and of the post-divider and buffer, stage by stage."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -146,7 +147,13 @@ def path_sigma(path):
 def measure_path(session, name):
     """Transient of one deck for the stages' levels and slews, then the same deck with each stage held."""
     testbench, columns, rising = PATHS[name]
-    session.run(testbench, testbench, {"held": 0})
+    # At ss, 125 C the output path's transient stopped on the time step at the clock's first edge
+    # under trap, so a stop runs again under Gear.
+    text = session.deck(testbench, {"held": 0})
+    first = re.search(r"^\.option (.*)$", text, re.M)
+    if not first or "method=trap" not in first.group(1):
+        raise EdgeError(f"{testbench} has no trap .option line")
+    session.simulate_tried(testbench, text, [first.group(1), first.group(1).replace("method=trap", "method=gear")])
     table = spicerun.read_table(session.folder / f"{testbench}.txt", columns)
     points = stage_points(table, columns, rising, session.vdd, AFTER[name])
     levels = {f"v{k}": point["input_level"] for k, point in enumerate(points, 1)}
