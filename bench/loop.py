@@ -1208,13 +1208,13 @@ def settle(header, netlist, folder, fits, stand_ins, first=RUN_FIRST):
         return settle_deck(header, netlist, core_path, (points, freqs), lock_vctrl, divider_delay, ref_delay,
                            gain, stand_ins, RUN_LIMIT, steps, first)
 
-    # Only the first step control: a settling deck that stops on the time step has already cost most of
-    # a run (at ff, 16 cycles and 38 minutes), and the next one would start again from zero and pass
-    # the bench's limit. What it ran is logged before the bench fails.
+    # A settling deck that stops on the time step runs once more under the next step control, from
+    # zero. At ff with the split ring's fits the first stopped at 543 ns (13 cycles, 14 CPU minutes)
+    # inside a DTC edge. What the last one ran is logged before the bench fails.
     # The deck runs alone, so the CPU time of the children reaped meanwhile is its own.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        text, _, steps = run_stepped(build, folder, "settle", step_plan(stand_ins)[:1], SETTLE_MINUTES)
+        text, _, steps = run_stepped(build, folder, "settle", step_plan(stand_ins), SETTLE_MINUTES)
     except SpiceError:
         log_partial_run(folder / "settle.txt", ref_delay, 0.5 * supply(header))
         raise

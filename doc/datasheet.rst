@@ -184,8 +184,8 @@ opens the lines drop a little and the ring slows. The ``vco`` bench prints both 
      - -0.16 / -2.21 mV
      - -0.065 / -0.585 %
    * - ff
-     - FILL
-     - FILL
+     - -0.10 / -2.19 mV
+     - -0.050 / -0.661 %
 
 These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). The drop builds over
 about 20 µs after release, and the loop takes up the move in vctrl, a few millivolts at the Kv below.

@@ -424,16 +424,21 @@ SV model closed around the RTL, and the two theses' figures against the model's 
        each leg into a fixed part on a filtered, buffered line and a tuning part with its own diodes.
      - Model jitter row at every corner from the coherent sum; a budget test where one source feeds
        every stage.
-     - in part: the model bench sums every source outside the stages coherently on the gate lines
-       and refers them to vctrl through step-measured gains, 18.15, 19.08 and 15.97 ps at tt, ss and
-       ff; the VCO bias is not rebuilt
+     - the model bench sums every source outside the stages coherently on the four gate-line groups
+       (``test_source_common_to_every_stage_adds_coherently``, ``test_vctrl_path_gives_back_the_step_kv``).
+       With the legs split and the fixed lines filtered, ``model`` by ``signoff sim`` gives
+       3.53, 3.83 and 3.12 ps at tt, ss and ff, against 5 ps (see the jitter failure note, attempt 5)
    * - 32
      - The bias block's 4-fin mirrors move ``ibn_dtc`` from -49 % to +57 % over eight seeds, and
        seed 4 trims at gain 253 of 255 at ss. Icp and the VCO bias come from the same mirrors.
      - high
      - Output mirrors of at least 64 fins, for about 8 % σ.
      - Pump bench Icp over its draws; DTC trim codes over seeds.
-     - open
+     - open. A second attempt (128-fin mirrors on 10 kΩ, a larger PTAT pair) spreads 2 to 6 % at every
+       corner by an operating point of 32 blocks, and the settling runs at ff and the model bench at tt
+       pass on it, but at ss the settling run's trim search takes a code 0.39 % off target and the
+       range row misses at -0.676 %, and the ss currents move 1 to 4 %; it is not merged (bias mirror
+       spread failure note)
    * - 33
      - At ss the DTC trims at 245 to 253 of 255 with 15 % of its current left, and one code moves
        the current by 1.66 % against a 0.5 % gain budget.
@@ -532,3 +537,127 @@ SV model closed around the RTL, and the two theses' figures against the model's 
        two-cycle runs, 0 count and sign errors); they stay ``make cycles``, and ff's whole-loop deck
        still finds no operating point
 
+
+Review of the settled lock
+--------------------------
+
+The settled-lock work, the DTC's measured taps and the plans for the ring's bias and the DTC's gain
+were read against the requirements, with the project's own functions run on a clean clone's sign-off
+(no transistor deck). Nine cases were found, numbered on from the round before. Cases 43, 44 and 47
+to 51 concern the DTC's gain, the spur sweep, the model's defaults, the status bits and the ten-cycle
+rows, and are still open. The two on the ring's bias are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 45
+     - With the legs split, the ring loses its gain at ss on a band that band search can select
+       (144 MHz/V on band 22 in a split copy), and one pump code gives 0.27 MHz of bandwidth there.
+     - high
+     - Size the tuning path for ss, keeping Kv on every selectable band and corner inside one pump
+       code's window.
+     - Model ``bw_min``, ``bw_max`` and ``phase_margin`` over every selectable band at every corner.
+     - ``model`` by ``signoff sim`` with the split ring: 1.17 to 1.29 MHz and 56.6° at tt, 1.16 to
+       1.30 MHz and 53.9° at ss, 1.10 to 1.18 MHz and 55.2° at ff, at pump code 5; Kv at the lock band
+       694 and 969 MHz/V at ss and ff from a 5 mV step
+   * - 46
+     - Opening the filter's bypass moves the band at 125 °C, because gate leakage through 100 kΩ
+       drops the lines 1.9 to 5.0 mV (about 1.8 % slow).
+     - high
+     - A follower after the RC, or the band counted again after release.
+     - ``vco`` bench figures of the lines' drop and of the frequency move when the bypass opens.
+     - no follower, so the band moves; 50 kΩ in place of 100 kΩ halves the move. ``vco`` by ``signoff
+       sim``: drop -2.26, -2.21 and -2.19 mV and move -0.64, -0.58 and -0.66 % at 125 °C (tt, ss, ff),
+       under 0.2 mV and 0.07 % at -40 °C. At ss, 125 °C the 737.28 MHz band locks at 0.331 V and the
+       move takes about 8 mV more (case 53 covers its timing)
+
+Review of the rebuilt ring bias
+-------------------------------
+
+The ring's bias without followers was reviewed against the specification alone, with the changed
+plan's VCO row, by arithmetic on the stated figures (no simulation). Nine cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 52
+     - The release move is quoted at tt, 125 °C alone, while the drop and the lines' gains give
+       about 1 % there and up to 1.2 % with R +20 %.
+     - medium
+     - State the move at every corner and temperature end.
+     - ``vco`` bench ``release_shift_pct`` and ``line_drop_uv`` at every corner, -40 and 125 °C.
+     - ``vco`` by ``signoff sim`` at tt, ss and ff: see case 46
+   * - 53
+     - The drop builds over about 20 µs after release, during the calibration. The loop lags the
+       slowing ring by up to about 60 ps (a linear loop at pump code 5, Kv 850 MHz/V, 0.64 %), so
+       the offset search and sign-LMS see a one-sided error, the pump trim may rail, and lock may
+       come after the 60 µs row.
+     - high
+     - Cancel the leakage at the filtered node, or release the bypass only after lock with the
+       offset tracking held while the drop settles, or a quiet follower (a few mS of gm).
+     - Model cold start at 125 °C with the drift after release; a logic case on the release.
+     - DRIFT_RUNS
+   * - 54
+     - Kv goes as 1/R through the degenerated V-to-I, so with R and C crossed against the PTAT
+       pump current the bandwidth leaves 0.6 to 1.6 MHz (0.56 MHz at ss, cold, R +20 %; 2.0 MHz at
+       ff, hot, R -20 %).
+     - high
+     - Set the pump code from a two-point count, or a pump current that follows the resistors.
+     - Model bandwidth rows at the crossings (``make crossings``).
+     - open, the crossings have not been run
+   * - 55
+     - The V-to-I's threshold moves with temperature, so a band locked hot needs more vctrl when
+       it cools.
+     - medium
+     - A V-to-I referenced to vpre, or frequency against temperature stated for each band.
+     - ``vco`` bench, vctrl to hold each lock frequency at the other temperature end.
+     - open
+   * - 56
+     - The control range must hold a band picked one count low plus the release move.
+     - low
+     - Keep the least tuning range above about 14 %.
+     - ``vco`` bench ``tune_min_pct``.
+     - ``vco`` by ``signoff sim``: least tuning range 25.2 / 20.2 %, 23.1 / 18.9 % and 27.3 / 21.0 %
+       at tt, ss and ff, -40 / 125 °C
+   * - 57
+     - The filter resistors and the V-to-I carry noise near the loop's bandwidth.
+     - medium
+     - Count both in the budget.
+     - Model jitter row.
+     - both are rows of the model bench's budget (fixed-line filters, V-to-I)
+   * - 58
+     - The bypass must settle the lines within the band search's first window, and the open switch
+       must not leak across the resistor at ff, 125 °C.
+     - low
+     - Size the switches and state the diodes' currents.
+     - ``vco`` bench at ff, 125 °C.
+     - open; the lines are driven by the 20- and 40-fin diodes at about 240 µA (a settling time
+       constant near 0.2 µs, not simulated)
+   * - 59
+     - If the bypass closes while the loop is closed, the ring steps and ``wide`` reports a false
+       loss of lock.
+     - low
+     - Preset vctrl in the same cycle as the bypass closes.
+     - Logic case on a channel change and an ``ok`` drop.
+     - logic bench case ``bypass``: the bypass rises in the same cycle as ``preset`` on a channel
+       change and when ``ok`` drops
+   * - 60
+     - The two 400 pF capacitors are about 0.4 mm² of metal at 2 fF/µm².
+     - low
+     - State the area in the datasheet.
+     - Datasheet.
+     - the datasheet states it

@@ -905,3 +905,17 @@ def test_common_groups_place_the_filtered_bias_devices():
     for device, group in names.items():
         groups = measure.common_groups({device: [1.0, 2.0]})
         assert list(groups) == [group], device
+
+
+def test_vctrl_path_gives_back_the_step_kv():
+    # vctrl moves only the tuning lines; with the lines' own gains the weighted sum that the line deck
+    # builds must move by exactly one volt a volt when the gains add up to the vctrl step's Kv
+    fins = measure.leg_fins(ROOT / "spice" / "vco.sp")
+    gain_tn, gain_tp, kv = 4.3e8, -6.1e8, 8.5e8
+    move_tn = 0.55
+    move_tp = (kv - gain_tn * move_tn) / gain_tp
+    weights = measure.line_weights(fins, 22, 1.7e9, -2.5e9, kv, gain_tn, gain_tp)
+    assert weights["wvtn"] * move_tn + weights["wvtp"] * move_tp == pytest.approx(1.0, rel=1e-12)
+    # a Kv twice the lines' own sum reads as a gain of a half
+    halved = measure.line_weights(fins, 22, 1.7e9, -2.5e9, 2 * kv, gain_tn, gain_tp)
+    assert halved["wvtn"] * move_tn + halved["wvtp"] * move_tp == pytest.approx(0.5, rel=1e-12)
