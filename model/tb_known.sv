@@ -13,7 +13,7 @@ module tb_known;
   real        t_first, t_ref, sum;
 
   coot_model model (
-    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
+    .en, .preset, .bypass(1'b0), .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
     .\ref (\ref ), .div, .ok, .lead, .wide, .clk_out
   );
 

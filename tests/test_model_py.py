@@ -775,7 +775,10 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert "real DTC_CELL [0:255] = '{5.000000e-11, 5.040000e-11," in params
     # the block parts add up to the measured total, and the SV runs are counted
     assert ("by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, edges 0, divider 30, "
-            "common noise 12") in out
+            "common noise 12, release drift 0") in out
+    assert "`define COOT_RELEASE_DRIFT" in params
+    assert "localparam real RELEASE_DRIFT = -5.000000e-03;" in params
+    assert "release drift: filter drops 1.000 mV (nmos) and -0.800 mV (pmos), -0.500 % with a 20.0 us" in out
     assert f"spur sweep {2.0 * len(load_bench().SWEEP):.1f} CPU s" in out
     # the common rows' gains and their free-running noise: two groups of 2e-16 V^2/Hz through 800 MHz/V
     assert ("Kv 800 MHz/V from a 5 mV step on vctrl; gate lines vbn +1500, vbp -2500, vtn +400 and vtp -600 MHz/V"
