@@ -69,7 +69,6 @@ module coot_model (
 
   // fixed-line filters, charging from t_release while released
   bit  released = 0;
-  bit  bypass_s = 0;
   real t_release = 0.0;
 
   // divider and post-divider counts, in VCO cycles
@@ -270,11 +269,10 @@ module coot_model (
   // The bypass shorts the filter resistors, so the lines recover at once when it closes again.
   always @(bypass) begin
     advance();
-    if (bypass === 1'b0 && bypass_s) begin
+    if (bypass === 1'b0 && !released) begin
       released = 1;
       t_release = now_s();
-    end else if (bypass === 1'b1) released = 0;
-    bypass_s = bypass === 1'b1;
+    end else if (bypass !== 1'b0) released = 0;
     -> wake;
   end
 
