@@ -1,4 +1,4 @@
-coot-pointer ring VCO fixed-line filter drop with the bypass open, for the loop model's release drift
+coot-pointer ring VCO fixed lines' move when the filter bypass opens, for the loop model's release drift
 
 * corner and cells
 .include header.spice
@@ -27,8 +27,8 @@ Vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 
-* bypass open, as after band search
-Vbypass bypass 0 0
+* bypass shorted, as in band search, then opened by alter
+Vbypass bypass 0 {vdd}
 Xvco vdd 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 
 * wire loads
@@ -41,12 +41,19 @@ Cw_outp outp 0 {cwire}
 Cw_outn outn 0 {cwire}
 
 * The operating point leaves the ring wherever it settles, which does not matter here because the
-* drops come from the legs' gate leakage and the gates sit on the fixed lines.
+* lines sit on the bias chain and the legs' gates alone. Each drop is the line with the bypass shorted
+* less the line with it open.
 .control
 op
-let value = v(xvco.fn) - v(xvco.vbn)
+let value = v(xvco.vbn)
+set closed_n = "$&value"
+let value = v(xvco.vbp)
+set closed_p = "$&value"
+alter vbypass dc=0
+op
+let value = $closed_n - v(xvco.vbn)
 echo drop_n_v = $&value
-let value = v(xvco.fp) - v(xvco.vbp)
+let value = $closed_p - v(xvco.vbp)
 echo drop_p_v = $&value
 let value = @r.xvco.rfn[resistance]
 echo rfn_ohm = $&value

@@ -997,7 +997,8 @@ COMMON_GROUPS = (
     ("bias block", re.compile(r"^xbias\.")),
     ("fixed current", re.compile(r"^xvco\.(nnibn|nna|nnb|npa|npb|rtail|npfix|rfix|npfm)$")),
     ("fixed-line diodes", re.compile(r"^xvco\.(nndf|nnmf|npdf)$")),
-    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|nnbyn|npbyn|nnbyp|npbyp|nnbi|npbi)$")),
+    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|rtn|rtp|nnbyn|npbyn|nnbyp|npbyp|nnbytn|npbytn|nnbytp|npbytp|nnbi|npbi)$")),
+    ("followers", re.compile(r"^xvco\.(nnfa|nnfb|npla|nplb|nnft|npfa|npfb|nnla|nnlb|npft)$")),
     ("band switches", re.compile(r"^xvco\.xsw\d")),
     ("V-to-I", re.compile(r"^xvco\.(nnvi\d?|rdeg\d?|nnsw\d?|npvq|npvm)$")),
     ("tuning diodes", re.compile(r"^xvco\.nndt$")),
@@ -1231,8 +1232,8 @@ def _finite(value, name):
 def release_drift(drop_n, drop_p, gain_n, gain_p, hertz):
     """Fractional frequency move once the fixed-line filters have charged after release.
 
-    Each drop is the filter's input less its output (fn less vbn, fp less vbp), and each gain the
-    ring's frequency gain of that line (Hz/V). The lines' outputs move by minus their drops, so a
+    Each drop is the line with the bypass shorted less the line with it open (vbn, vbp), and each
+    gain the ring's frequency gain of that line (Hz/V). The lines move by minus their drops, so a
     positive nmos drop and a negative pmos drop both slow the ring. Negative means slower."""
     drop_n, drop_p = _finite(drop_n, "nmos line drop"), _finite(drop_p, "pmos line drop")
     gain_n, gain_p = _finite(gain_n, "vbn gain"), _finite(gain_p, "vbp gain")
