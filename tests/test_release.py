@@ -112,8 +112,10 @@ def test_deck_takes_the_point_and_opens_the_bypass():
     text = measure.fill(ROOT / "bench" / "tb_model_release.sp", {"header.spice": "/x/h", "cells.spice": "/x/c"},
                         {"band": 21, "vctrl": 0.3312})
     assert ".param band=21 vctrl=0.3312" in text
-    assert "\nVbypass bypass 0 0\n" in text
-    assert "\nop\n" in text and ".tran" not in text
+    # shorted first, then opened, each line's drop taken between the two operating points
+    assert "\nVbypass bypass 0 {vdd}\n" in text
+    assert text.count("\nop\n") == 2 and ".tran" not in text
+    assert text.index("\nop\n") < text.index("alter vbypass dc=0") < text.rindex("\nop\n")
     for key in measure.RELEASE_KEYS:
         assert f"echo {key} = $&value" in text
 
