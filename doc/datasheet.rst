@@ -152,12 +152,19 @@ Ring oscillator bias
 
 Every starving leg of the ring is split in two. The fixed part of each leg (a base leg of 21 units
 and the band's legs of 1 to 16 units, 32 pmos and 16 nmos fins a unit) sits on two bias lines, vbn
-and vbp. They are copied from a fixed current of about 240 µA through 20- and 40-fin diodes and then
-low-passed by 50 kΩ and 400 pF each, a pole near 8 kHz. Each capacitor returns to the rail that its
-line's devices reference (vbp's to vdd), so supply noise does not reach their gate drive. The kit
-has no capacitor device, so the netlist uses ideal capacitors that stand for metal ones. At an
-assumed 2 fF/µm² for a stacked finger capacitor on the lower metals, the two take about 0.4 mm².
-MOS capacitors of that size would leak more at 125 °C than the legs do.
+and vbp. They are copied from a fixed current of about 240 µA through 20- and 40-fin diodes,
+low-passed by 100 kΩ and 200 pF each (a pole near 8 kHz) and driven onto the legs' gates by
+unity-gain followers. Each capacitor returns to the rail that its line's devices reference (vbp's to
+vdd), so supply noise does not reach their gate drive. The kit has no capacitor device, so the
+netlist uses ideal capacitors that stand for metal ones. With the followers' tail filters (100 kΩ
+and 20 pF each) that is 440 pF, about 0.22 mm² at an assumed 2 fF/µm² for a stacked finger capacitor
+on the lower metals.
+
+The followers carry the legs' gate leakage, so the filter resistors carry no DC and the band does
+not move when the filters are switched in. Their own noise is not filtered, so each runs at sixteen
+times the fixed current (about 3.8 mA, 5 mW for the pair at tt) for a few mS of input gm. Their
+loads leave them little headroom at the slow corner, where vbn sits about 50 mV below its filtered
+input at 125 °C. The band search takes that up.
 
 The tuning part is one leg a side in each stage (448 pmos and 224 nmos fins) on lines of its own,
 vtp and vtn. They carry only the current of a degenerated V-to-I from vctrl, whose legs follow the
@@ -166,10 +173,10 @@ frequency and the loop's bandwidth holds over the channels. The V-to-I's own 80-
 vtp. The band switches that connect each band's legs to vbn and vbp have 64-fin pass devices, so
 their channel resistance adds little noise.
 
-The sequencer's ``bypass`` output shorts both filter resistors from enable until band search ends,
+The sequencer's ``bypass`` output shorts the filter resistors from enable until band search ends,
 and again on a channel change and when the bias ``ok`` drops, so band search sees the lines settled
-within a fraction of a microsecond. The resistors carry the legs' gate leakage, so once the bypass
-opens the lines drop a little and the ring slows. The ``vco`` bench prints both at band 21, 0.33 V.
+within a fraction of a microsecond. The ``vco`` bench prints the largest drop across a filter
+resistor with the bypass open and the frequency move when it opens, at band 21 and 0.33 V.
 
 .. list-table::
    :header-rows: 1
@@ -178,17 +185,19 @@ opens the lines drop a little and the ring slows. The ``vco`` bench prints both 
      - largest filter drop, -40 / 125 °C
      - frequency move when the bypass opens, -40 / 125 °C
    * - tt
-     - -0.13 / -2.26 mV
-     - -0.063 / -0.637 %
+     - -0.019 / -0.077 mV
+     - -0.007 / -0.010 %
    * - ss
-     - -0.16 / -2.21 mV
-     - -0.065 / -0.585 %
+     - -0.026 / -0.109 mV
+     - -0.004 / -0.007 %
    * - ff
-     - -0.10 / -2.19 mV
-     - -0.050 / -0.661 %
+     - -0.013 / -0.054 mV
+     - -0.006 / -0.005 %
 
-These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). The drop builds over
-about 20 µs after release, and the loop takes up the move in vctrl, a few millivolts at the Kv below.
+These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). Without the
+followers the legs' leakage dropped the lines about 2 mV at 125 °C and the band moved 0.6 % slow
+after release, and the loop model with that drift pulled the pump trim to a rail during the
+calibration at ss (see the jitter failure note).
 
 Logic
 -----

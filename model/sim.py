@@ -23,10 +23,13 @@ CHANNELS = [(18, 948558), (23, 661409), (28, 374261)]
 SWEEP = [(28, 1), (28, 4096), (28, 1 << 16), (28, 1 << 19), (28, WORD - 1)] + CHANNELS
 
 # Window of the spur trace in reference cycles, and the wait after lock before it opens. The LMS keeps
-# tracking after calibration, so the wait lets its dither settle. A power of two keeps the FFT bins on
-# multiples of fref/4096, where the lines of F = 4096, 2^16 and 2^19 fall exactly.
+# tracking after calibration, so the wait lets its dither settle. The VCO's filters also drift after
+# release with a time constant of 20 to 29 us, and with a 20 us wait the tail of a -0.01 % drift left
+# a -81.5 dBc line at 32 kHz on no grid at F = 4096, so the wait covers about five time constants
+# from release. A power of two keeps the FFT bins on multiples of fref/4096, where the lines of
+# F = 4096, 2^16 and 2^19 fall exactly.
 SPUR_WINDOW = 4096
-SPUR_SETTLE_US = 20.0
+SPUR_SETTLE_US = 80.0
 LOCK_LIMIT_US = 150.0
 
 # Step run: the fixed codes of the transistor settling run, a phase step once the loop has settled.
