@@ -109,7 +109,7 @@ NPbi bypassb bypass vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1
 * 2 mV at 125 C, and the ring's slow drift after release pulled the pump trim to a rail during the
 * calibration. The followers' own noise reaches the ring unfiltered, so they run at sixteen times the
 * fixed current each (about 3.8 mA) for a few mS of input gm. Their tails sit on filters of their own
-* (pole near 80 kHz), because on the unfiltered lines their noise reached the outputs, and on the
+* (pole near 16 kHz), because on the unfiltered lines their noise reached the outputs, and on the
 * main filters their gate leakage dropped those by a tenth of a millivolt.
 * Their loads stay wide because the lines leave them little headroom (0.2 V for vbn at ss), which
 * still costs about 50 mV of systematic offset on vbn at ss, 125 C; the bands take it up.
@@ -126,10 +126,10 @@ NNlb vbp flp vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqr
 NPft fps fpt vdd vdd pmos_lvt nfin=640 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(640)}
 Cdp vbp vdd {5p*cscale}
 Rtn fn fnt {100k*rscale}
-Ctn fnt vss {20p*cscale}
+Ctn fnt vss {100p*cscale}
 Rtp fp fpt {100k*rscale}
-Ctp fpt vdd {20p*cscale}
-NNbytn fn bypass fnt vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
+Ctp fpt vdd {100p*cscale}
+NNbytn fn bypass fnt vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
 NPbytn fn bypassb fnt vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 NNbytp fp bypass fpt vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 NPbytp fp bypassb fpt vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}

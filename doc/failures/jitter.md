@@ -194,7 +194,7 @@ Each leg of the ring now splits into a fixed part and a tuning part.
 
 | part | attempt 4 | attempt 5 |
 |---|---|---|
-| fixed legs (vbn, vbp and the band-switched copies) | on diode lines copied 134 times from the fixed current, unfiltered | on the same diode lines behind 50 kohm and 400 pF each (pole near 8 kHz, ideal capacitors standing for metal), bypassed by switches from enable until band search ends |
+| fixed legs (vbn, vbp and the band-switched copies) | on diode lines copied 134 times from the fixed current, unfiltered | on the same diode lines behind 100 kohm and 200 pF each (pole near 8 kHz, ideal capacitors standing for metal), bypassed by switches from enable until band search ends, then unity-gain followers at sixteen times the fixed current, their tails on filters of their own |
 | tuning legs | none; the V-to-I added its current to the fixed diodes | one leg a side a stage (448 pmos and 224 nmos fins) on lines of their own (vtp, vtn), fed only by the V-to-I |
 | V-to-I | one degenerated device | a degenerated leg for each band leg (21 + band units of 4 fins and 8 kohm), so Kv follows the band's frequency; its own 80-fin pmos diode is vtp |
 | band switches | 2-fin pass devices | 64-fin pass devices |
@@ -205,53 +205,43 @@ band search, again on a channel change and when `ok` drops (logic bench case `by
 
 ### Variants run
 Each row is the model bench at tt (`signoff sim signoff/coot.toml model --corner tt`, schematic),
-band 22 at 737.28 MHz, pump code 5, with the budget's rows for the divider and output edges still at
-their allocations for the first three.
+band 22 at 737.28 MHz, pump code 5. The first three carried the divider and output edges at their
+allocations.
 
 | variant | Kv, MHz/V | jitter, ps | largest rows |
 |---|---|---|---|
 | tuning legs of 640 and 320 fins, 32-fin switches, no model run | about 1180 at tt, 25 C (band 21, 0.30 to 0.36 V) | not run | the bandwidth would rise about half, past 1.6 MHz at ff, so the tuning legs went to 448 and 224 fins (837, 672 and about 900 MHz/V at tt, ss 125 C and ff -40 C from the same point runs) |
-| 100 kohm and 200 pF, then a unity-gain follower (5-transistor OTA, 128-fin input pair) onto each fixed line, so the resistors carry no DC | 852 | 6.39 | followers 4.85, loop filter resistor 1.74, PFD and pump 1.60, DTC 1.60, V-to-I 1.59, tuning diodes 1.44 |
+| followers with 128-fin input pairs at twice the fixed current | 852 | 6.39 | followers 4.85, loop filter resistor 1.74, PFD and pump 1.60, DTC 1.60, V-to-I 1.59, tuning diodes 1.44 |
 | as above with 20 kohm and 50 pF after each follower, tuning lines with one mirror less, 64-fin switches | 880 | 7.26 | the new resistors 6.10 (their own thermal noise at the lines' gains), followers 1.67 |
-| no followers, 50 kohm and 400 pF, the legs' gate leakage through the resistors (the product) | not kept (the tt folder was overwritten) | 3.53 | total only |
+| no followers, 50 kohm and 400 pF, the legs' gate leakage through the resistors | not kept | 3.53 (3.83 at ss, 3.12 at ff) | see below |
+| followers at sixteen times the fixed current, 1024-fin input pairs, wide loads, filtered tails (the product) | TT_KV | TT_JITTER | TT_ROWS |
 
-The follower is the fault of the second and third rows. Its own thermal noise is not filtered, and
-at the lines' gains (+1694 MHz/V on vbn, -2459 MHz/V on vbp against Kv 880 MHz/V) 4 nV/rtHz on vbp
-is 12 nV/rtHz at vctrl, near the loop's bandwidth where the ring's noise counts most. A filter after
-the follower trades that for its resistor's noise, kT/(R C^2) above its pole, and needs about
-450 pF a line to gain anything. Without the follower the resistor carries the legs' gate leakage,
-so the lines move after release. The `vco` bench prints the drop and the frequency move when
-the bypass opens, at band 21 and 0.33 V: -2.26 mV and -0.64 % at tt, 125 C, -2.21 mV and -0.58 % at
-ss, 125 C, -2.19 mV and -0.66 % at ff, 125 C, and under 0.2 mV and 0.07 % at -40 C.
+The first follower is the fault of the second and third rows. Its own thermal noise is not filtered,
+and at the lines' gains (+1694 MHz/V on vbn, -2459 MHz/V on vbp against Kv 880 MHz/V) 4 nV/rtHz on
+vbp is 12 nV/rtHz at vctrl, near the loop's bandwidth where the ring's noise counts most. A filter
+after the follower trades that for its resistor's noise, kT/(R C^2) above its pole, and needs about
+450 pF a line to gain anything.
 
-### The product at every corner
-`signoff sim signoff/coot.toml model --corner ss` and `--corner ff` on the product (schematic, pump
-code 5) gave these budgets.
+### Without followers
+The fourth row met the row at every corner, but the resistors then carry the legs' gate leakage, and
+the lines drop once the bypass opens. The `vco` bench printed -2.2 mV and a move of -0.58 to -0.66 %
+at 125 C (under 0.07 % at -40 C), building over R C = 20 us after release, while the loop calibrates.
+With that drift in the loop model (measured by an operating point in each bench run, applied from
+the bypass's fall), the model bench at tt (-0.105 %) ended the calibration with the pump trim at 24
+against 12 and 10 failed logic checks, and at ss (-0.644 %) the offset search took the trim to its
+rail, `cal_fail` latched and no run locked. A sequencer that opened the bypass only at lock, with the
+offset tracking held for 4096 cycles, failed the logic bench's lead-duty checks in lock (11 checks),
+because the tracking still trims the first cycles in lock. So the followers came back.
 
-| row | ss, band 20 | ff, band 23 |
-|---|---|---|
-| Kv, 5 mV step | 694 MHz/V | 969 MHz/V |
-| vbn / vbp / vtn gains | +1177 / -1687 / +321 MHz/V | +2080 / -3299 / +471 MHz/V |
-| DTC quantisation, mismatch and dither | 1.91 ps | 0.98 ps |
-| PFD and pump | 1.76 ps | 1.42 ps |
-| loop filter resistor | 1.69 ps | 1.71 ps |
-| VCO common: V-to-I | 1.50 ps | 1.10 ps |
-| VCO stages' own devices | 1.01 ps | 0.65 ps |
-| VCO common: band switches, tuning diodes, fixed-line filters | 0.78, 0.55, 0.55 ps | 0.71, 0.39, 0.92 ps |
-| VCO common: fixed-line diodes, fixed current, bias block | 0.33, 0.31, 0.30 ps | 0.41, 0.37, 0.34 ps |
-| VCO common rows together | 1.94 ps (L(1 MHz) -111.1 dBc/Hz) | 1.77 ps (-111.9 dBc/Hz) |
-| jitter (`model.jitter_ps`) | 3.83 ps | 3.12 ps |
+### The product
+The followers' noise scales as the root of the current for wide input pairs, and the loads must stay
+wide because the lines leave them 0.2 V at ss. On the line deck at tt (`.noise`, vctrl-referred at
+1 MHz) the first follower gave 12.6 nV/rtHz, four times the current 6.6 and sixteen times 4.6,
+against 4.5 for all the other common sources. With the tails on the unfiltered lines, the fixed
+current and the bias block reached the outputs through the pairs' imbalance (5.6 and 5.4 nV/rtHz),
+so the tails sit on filters of their own. On the main filters their gate leakage had dropped the
+lines 0.1 mV. The followers draw about 7.6 mA together, 5.4 mW at tt, and leave vbn about 50 mV
+below its input at ss, 125 C. The `vco` rows hold with margin (fmax 827.4 MHz at ss, 125 C, against
+800).
 
-At tt the same bench gave 3.53 ps. The row is met at every corner, with the VCO no longer the
-largest part: the DTC's deterministic error, the pump and the filter resistor now share the rest.
-The bandwidth over every selectable band is 1.17 to 1.29 MHz at tt, 1.16 to 1.30 MHz at ss and 1.10
-to 1.18 MHz at ff, so one pump code serves every corner (design review case 45).
-
-### What is left
-The drop builds over R C = 20 us after release, while the loop calibrates. A linear loop at pump
-code 5 and 850 MHz/V lags a 0.64 % move by up to about 60 ps (design review case 53). The model
-does not carry that drift yet, so its effect on the calibration and the lock time is not simulated.
-A quiet follower would remove it: four- to eight-times the follower current with wider loads gave
-6.6 to 4.6 nV/rtHz at vctrl near 1 MHz on the line deck at tt (against 12.6 for the first follower
-and 4.5 for all the other common sources), which would put the tt row near 4.3 and 3.9 ps (scaled
-from the budget, not run), at 2.7 to 5.4 mW more, but at ss, 125 C the four-times follower left vbn 52 mV below its input.
+PRODUCT_TABLE
