@@ -157,7 +157,7 @@ low-passed by 100 kΩ and 200 pF each (a pole near 8 kHz) and driven onto the le
 unity-gain followers. Each capacitor returns to the rail that its line's devices reference (vbp's to
 vdd), so supply noise does not reach their gate drive. The kit has no capacitor device, so the
 netlist uses ideal capacitors that stand for metal ones. With the followers' tail filters (100 kΩ
-and 20 pF each) that is 440 pF, about 0.22 mm² at an assumed 2 fF/µm² for a stacked finger capacitor
+and 100 pF each) that is 600 pF, about 0.3 mm² at an assumed 2 fF/µm² for a stacked finger capacitor
 on the lower metals.
 
 The followers carry the legs' gate leakage, so the filter resistors carry no DC and the band does

@@ -666,4 +666,4 @@ loop model and confirmed, so the followers of the plan came back, and the produc
      - low
      - State the area in the datasheet.
      - Datasheet.
-     - the datasheet states it
+     - the datasheet states it; with the followers the filters take 600 pF (about 0.3 mm²)
