@@ -39,6 +39,20 @@ def _real(value, name):
     return f"{float(value):.6e}"
 
 
+# A release drift under this fraction is printed but left out of the model. The followers leave
+# about -0.01 %, which moves the pump trim by about a code, while its exponential tail keeps the
+# gain's and the trim's dither from ever repeating, and the spur check can't place the lines of two
+# dithers that never repeat (at ss it found lines of -60 to -88 dBc on no grid in F = 4096, 2^16 and
+# 2^19, and none with the drift left out). Without the followers the drift is 0.6 % and is applied.
+DRIFT_FLOOR = 0.0005
+
+
+def _finite_value(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"measured {name} is {value!r}")
+    return value
+
+
 def params_text(measured, corner):
     """The SV model's include file for the corner, from the measured dict."""
     missing = [name for name in (*SCALARS, *ARRAYS) if name not in measured]
@@ -51,7 +65,10 @@ def params_text(measured, corner):
     # Without this the model leaves out the drift after release.
     lines.append("`define COOT_RELEASE_DRIFT")
     for name in SCALARS:
-        lines.append(f"localparam real {name} = {_real(measured[name], name)};")
+        value = measured[name]
+        if name == "RELEASE_DRIFT" and abs(_finite_value(value, name)) < DRIFT_FLOOR:
+            value = 0.0
+        lines.append(f"localparam real {name} = {_real(value, name)};")
     for name, size in ARRAYS.items():
         values = measured[name]
         if not isinstance(values, list) or len(values) != size:
@@ -271,7 +288,9 @@ def main():
 
     print(f"# release drift: filter drops {measured['RELEASE_DROP_N'] * 1e3:.3f} mV (nmos) and "
           f"{measured['RELEASE_DROP_P'] * 1e3:.3f} mV (pmos), {measured['RELEASE_DRIFT'] * 100:+.3f} % "
-          f"with a {measured['RELEASE_TAU'] * 1e6:.1f} us time constant")
+          f"with a {measured['RELEASE_TAU'] * 1e6:.1f} us time constant"
+          + (f", under {DRIFT_FLOOR * 100:g} % and left out of the model" if abs(measured['RELEASE_DRIFT']) < DRIFT_FLOOR
+             else ""))
 
     if "BIAS_OK" in measured:
         print(f"# bias from a cold supply ramp: BIAS_SETTLE {measured['BIAS_SETTLE'] * 1e6:.3f} us (ok "

@@ -129,12 +129,8 @@ module coot_model (
   // and the ring slows as the filters charge. The factor is taken once an interval, at its middle,
   // which is close enough because the solver's intervals end at every PFD edge, under 40 ns against
   // a time constant near 20 us.
-  // Ten time constants after release the drift is taken as settled. What is left, under 5e-5 of it,
-  // is far below every other figure here, but a tail that never ends keeps the gain's and the trim's
-  // dither from repeating in the spur windows, whose lines are then checked against no grid.
   function real drift_at(input real t);
     if (!released || t <= t_release) return 1.0;
-    if (t - t_release >= 10.0 * RELEASE_TAU) return 1.0 + RELEASE_DRIFT;
     return 1.0 + RELEASE_DRIFT * (1.0 - $exp(-(t - t_release) / RELEASE_TAU));
   endfunction
 

@@ -23,14 +23,10 @@ CHANNELS = [(18, 948558), (23, 661409), (28, 374261)]
 SWEEP = [(28, 1), (28, 4096), (28, 1 << 16), (28, 1 << 19), (28, WORD - 1)] + CHANNELS
 
 # Window of the spur trace in reference cycles, and the wait after lock before it opens. The LMS keeps
-# tracking after calibration, so the wait lets its dither settle. The VCO's filters also drift after
-# release, with a time constant of 20 to 29 us, and while any of that drift is left the gain's and the
-# trim's dither never repeats: a -0.01 % drift left lines on no grid at tt after a 20 us wait and at ss
-# after 160 us. The model takes the drift as settled ten time constants after release, and the wait
-# reaches that at ss. A power of two keeps the FFT bins on multiples of fref/4096, where the lines of
-# F = 4096, 2^16 and 2^19 fall exactly.
+# tracking after calibration, so the wait lets its dither settle. A power of two keeps the FFT bins on
+# multiples of fref/4096, where the lines of F = 4096, 2^16 and 2^19 fall exactly.
 SPUR_WINDOW = 4096
-SPUR_SETTLE_US = 300.0
+SPUR_SETTLE_US = 20.0
 LOCK_LIMIT_US = 150.0
 
 # Step run: the fixed codes of the transistor settling run, a phase step once the loop has settled.

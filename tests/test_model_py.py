@@ -880,3 +880,17 @@ def test_budget_from_a_run_folder(tmp_path, capsys):
     # a 1 ps sine at the output is 0.707 ps rms, all of it inside the band
     line = next(line for line in out.splitlines() if "DTC quantisation" in line)
     assert float(line.split()[7]) == pytest.approx(0.707, abs=0.01)
+
+
+def test_params_leave_out_a_drift_under_the_floor():
+    model_bench = load_bench()
+    measured = json.loads(MEASURED.read_text())
+    for drift, kept in ((-0.0001, False), (0.0001, False), (-0.0064, True), (0.0064, True)):
+        measured["RELEASE_DRIFT"] = drift
+        text = model_bench.params_text(measured, "tt")
+        line = next(line for line in text.splitlines() if "RELEASE_DRIFT =" in line)
+        assert (float(line.split("=")[1].rstrip(";")) == drift) == kept
+        assert kept or float(line.split("=")[1].rstrip(";")) == 0.0
+    measured["RELEASE_DRIFT"] = float("nan")
+    with pytest.raises(model_bench.BenchError, match="RELEASE_DRIFT"):
+        model_bench.params_text(measured, "tt")
