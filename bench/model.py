@@ -23,7 +23,7 @@ SWEEP = [(28, 1), (28, 4096), (28, 1 << 16), (28, 1 << 19), (28, WORD - 1)] + so
 
 SCALARS = ("F_REF", "VCTRL_REF", "VCTRL_MIN", "VCTRL_MAX", "VPRE", "ICP_STEP", "TRIM_STEP", "CP_MISMATCH",
            "R1", "C1", "C2", "PFD_RESET", "ARBITER_OFFSET", "DIV_DELAY", "BIAS_SETTLE", "DTC_CELL_AT_GAIN0",
-           "DTC_CELL_SLOPE", "DTC_FINE_RATIO", "DTC_OFFSET", "RELEASE_DRIFT", "RELEASE_TAU")
+           "DTC_CELL_SLOPE", "DTC_FINE_RATIO", "DTC_OFFSET")
 ARRAYS = {"BAND_F0": 32, "BAND_KV": 32, "DTC_TAP_ERR": 16, "DTC_CELL": 256}
 
 
@@ -39,20 +39,6 @@ def _real(value, name):
     return f"{float(value):.6e}"
 
 
-# A release drift under this fraction is printed but left out of the model. The followers leave
-# about -0.01 %, which moves the pump trim by about a code, while its exponential tail keeps the
-# gain's and the trim's dither from ever repeating, and the spur check can't place the lines of two
-# dithers that never repeat (at ss it found lines of -60 to -88 dBc on no grid in F = 4096, 2^16 and
-# 2^19, and none with the drift left out). Without the followers the drift is 0.6 % and is applied.
-DRIFT_FLOOR = 0.0005
-
-
-def _finite_value(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"measured {name} is {value!r}")
-    return value
-
-
 def params_text(measured, corner):
     """The SV model's include file for the corner, from the measured dict."""
     missing = [name for name in (*SCALARS, *ARRAYS) if name not in measured]
@@ -62,13 +48,8 @@ def params_text(measured, corner):
     # The model then reads the cell of every gain code from the table. The tangent at the trim stays
     # for the noise budget, but it falls short of the slowest channel's cell at ss.
     lines.append("`define COOT_DTC_CELL_TABLE")
-    # Without this the model leaves out the drift after release.
-    lines.append("`define COOT_RELEASE_DRIFT")
     for name in SCALARS:
-        value = measured[name]
-        if name == "RELEASE_DRIFT" and abs(_finite_value(value, name)) < DRIFT_FLOOR:
-            value = 0.0
-        lines.append(f"localparam real {name} = {_real(value, name)};")
+        lines.append(f"localparam real {name} = {_real(measured[name], name)};")
     for name, size in ARRAYS.items():
         values = measured[name]
         if not isinstance(values, list) or len(values) != size:
@@ -92,7 +73,7 @@ def environment():
 # parts of the block figures, by run name
 PARTS = (("bands", "vco_b"), ("vco noise", "vconoise"), ("kicks", "isf"), ("dtc", "dtc"), ("pfd", "pfd"),
          ("pump", "pump"), ("bias", "bias"), ("edges", "divedge"), ("edges", "outedge"), ("divider", "div"),
-         ("common noise", "vcostep"), ("common noise", "vcoline"), ("release drift", "release"))
+         ("common noise", "vcostep"), ("common noise", "vcoline"))
 
 
 def cpu_parts(runs):
@@ -285,12 +266,6 @@ def main():
         print(f"# dtc cells at gains {', '.join(sorted(cells, key=int))}: line model within "
               f"{measured['DTC_FIT_ERROR'] * 100:.2f} %, trim {measured.get('DTC_TRIM_GAIN')} at 737.28 MHz, "
               f"{measured.get('DTC_WIDE_GAIN')} at 491.52 MHz")
-
-    print(f"# release drift: filter drops {measured['RELEASE_DROP_N'] * 1e3:.3f} mV (nmos) and "
-          f"{measured['RELEASE_DROP_P'] * 1e3:.3f} mV (pmos), {measured['RELEASE_DRIFT'] * 100:+.3f} % "
-          f"with a {measured['RELEASE_TAU'] * 1e6:.1f} us time constant"
-          + (f", under {DRIFT_FLOOR * 100:g} % and left out of the model" if abs(measured['RELEASE_DRIFT']) < DRIFT_FLOOR
-             else ""))
 
     if "BIAS_OK" in measured:
         print(f"# bias from a cold supply ramp: BIAS_SETTLE {measured['BIAS_SETTLE'] * 1e6:.3f} us (ok "

@@ -44,7 +44,7 @@ module tb_logic;
   );
 
   coot_model model (
-    .en, .preset, .bypass, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
+    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
     .\ref (ref_clock), .div, .ok, .lead, .wide, .clk_out
   );
 

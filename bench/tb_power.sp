@@ -166,12 +166,7 @@ Cw_p0 p0 0 {cwire}
 
 * kicked ring and the filter at the lock voltage
 Ikick xvco.p1 xvco.n1 pwl(0 0 10p 20m 60p 20m 70p 0)
-* The ring starts from a kicked state, as in the VCO bench, and the followers of its bias lines
-* from near their levels. With the followers in the ring's bias the whole deck's operating point
-* failed under every homotopy without them.
-.ic v(vctrl)={vctrl} v(xlf.nz)={vctrl} v(xvco.p1)=0 v(xvco.n1)={vdd}
-.nodeset v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0
-.nodeset v(xvco.vbn)=0.44 v(xvco.vbp)=0.28 v(xvco.fla)=0.3 v(xvco.flp)=0.4 v(xvco.fns)=0.15 v(xvco.fps)=0.55
+.ic v(vctrl)={vctrl} v(xlf.nz)={vctrl}
 
 .tran {tstep} {tstop} 0 {tstep}
 

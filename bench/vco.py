@@ -279,10 +279,9 @@ rusage
 
 # ---- fixed-line filters ---------------------------------------------------------------------------
 
-# The drop across each filter resistor with the bypass open, and the frequency move when the bypass
-# opens, at the band and control voltage of the 737.28 MHz channel. The resistors carry only the
-# followers' gate leakage, and band search runs with them shorted, so the move is how far the band
-# goes after release.
+# The drop across each filter resistor with the bypass open, and the frequency that it moves, at the
+# band and control voltage of the 737.28 MHz channel. The resistors carry the legs' gate leakage, and
+# band search runs with them shorted, so this is how far the band moves after release.
 DROP_POINT = (21, 0.33)
 
 
@@ -304,9 +303,9 @@ Vbypass bypass 0 0
 Xvco vdd 0 vctrl band4 band3 band2 band1 band0 bypass ibn_vco outp outn vco
 .control
 op
-let value = v(xvco.fn) - v(xvco.fnf)
+let value = v(xvco.fn) - v(xvco.vbn)
 echo drop_n_v = $&value
-let value = v(xvco.fp) - v(xvco.fpf)
+let value = v(xvco.fp) - v(xvco.vbp)
 echo drop_p_v = $&value
 rusage time
 .endc

@@ -13,7 +13,6 @@
 module coot_model (
   input  logic       en,
   input  logic       preset,
-  input  logic       bypass,
   input  logic       rstb,
   input  logic [4:0] band,
   input  logic [4:0] icp,
@@ -31,12 +30,6 @@ module coot_model (
 );
 
   `include `COOT_PARAMS
-
-  // A params file without the release drift leaves the ring where band search found it.
-`ifndef COOT_RELEASE_DRIFT
-  localparam real RELEASE_DRIFT = 0.0;
-  localparam real RELEASE_TAU = 20e-6;
-`endif
 
   localparam real T_REF = 1.0 / F_REF;
   localparam real WIDE_WINDOW = 0.4e-9;
@@ -67,10 +60,6 @@ module coot_model (
   integer band_s = 0;
   real t_up, t_dn;
 
-  // fixed-line filters, charging from t_release while released
-  bit  released = 0;
-  real t_release = 0.0;
-
   // divider and post-divider counts, in VCO cycles
   real count_start = 0.0;
   real out_last = 0.0;
@@ -98,8 +87,6 @@ module coot_model (
     if (!(DTC_CELL_SLOPE > 0 && DTC_CELL_AT_GAIN0 + 255 * DTC_CELL_SLOPE > 0 &&
           DTC_FINE_RATIO > 0.5 && DTC_FINE_RATIO < 2))
       $fatal(1, "coot_model: DTC cell line or fine ratio out of range");
-    if (!(RELEASE_DRIFT > -0.1 && RELEASE_DRIFT < 0.1 && RELEASE_TAU > 0))
-      $fatal(1, "coot_model: release drift %g or time constant %g s out of range", RELEASE_DRIFT, RELEASE_TAU);
     for (int b = 0; b < 32; b++)
       if (!(BAND_F0[b] > 1e8 && BAND_F0[b] < 2e9 && BAND_KV[b] >= 0))
         $fatal(1, "coot_model: band %0d has F0 %g Hz and KV %g Hz/V", b, BAND_F0[b], BAND_KV[b]);
@@ -124,23 +111,9 @@ module coot_model (
     return v < VCTRL_MIN ? VCTRL_MIN : (v > VCTRL_MAX ? VCTRL_MAX : v);
   endfunction
 
-  // drift after release
-  // Once the bypass opens, gate leakage through each fixed line's filter resistor drops the line,
-  // and the ring slows as the filters charge. The factor is taken once an interval, at its middle,
-  // which is close enough because the solver's intervals end at every PFD edge, under 40 ns against
-  // a time constant near 20 us.
-  function real drift_at(input real t);
-    if (!released || t <= t_release) return 1.0;
-    return 1.0 + RELEASE_DRIFT * (1.0 - $exp(-(t - t_release) / RELEASE_TAU));
-  endfunction
-
-  function real band_freq(input real v);
+  function real vco_freq(input real v);
     if (!ok_s) return 0.0;
     return BAND_F0[band_s] + BAND_KV[band_s] * (clamp_v(v) - VCTRL_REF);
-  endfunction
-
-  function real vco_freq(input real v);
-    return band_freq(v) * drift_at(t_state);
   endfunction
 
   // filter voltages after dt at constant pump current, left in end_v2 and end_v1
@@ -174,25 +147,24 @@ module coot_model (
   // frequency is integrated by Simpson's rule over the exact voltage, on eight intervals because this
   // only happens while the loop acquires.
   function real phase_gain(input real dt);
-    real v_integral, h, sum, v2, v1, drift;
+    real v_integral, h, sum, v2, v1;
     integer n;
     v_integral = filter_at(dt);
     if (!ok_s || dt <= 0) return 0.0;
     v2 = end_v2;
     v1 = end_v1;
-    drift = drift_at(t_state + 0.5 * dt);
     if (v_ctrl >= VCTRL_MIN && v_ctrl <= VCTRL_MAX && v2 >= VCTRL_MIN && v2 <= VCTRL_MAX)
-      return drift * (BAND_F0[band_s] * dt + BAND_KV[band_s] * (v_integral - VCTRL_REF * dt));
+      return BAND_F0[band_s] * dt + BAND_KV[band_s] * (v_integral - VCTRL_REF * dt);
     n = 8;
     h = dt / n;
-    sum = band_freq(v_ctrl) + band_freq(v2);
+    sum = vco_freq(v_ctrl) + vco_freq(v2);
     for (int k = 1; k < n; k++) begin
       v_integral = filter_at(k * h);
-      sum += (k % 2 ? 4.0 : 2.0) * band_freq(end_v2);
+      sum += (k % 2 ? 4.0 : 2.0) * vco_freq(end_v2);
     end
     end_v2 = v2;
     end_v1 = v1;
-    return drift * sum * h / 3.0;
+    return sum * h / 3.0;
   endfunction
 
   // bring the state up to time t (s), now by default
@@ -265,16 +237,6 @@ module coot_model (
   end
 
   always @(p or sel) -> wake;
-
-  // The bypass shorts the filter resistors, so the lines recover at once when it closes again.
-  always @(bypass) begin
-    advance();
-    if (bypass === 1'b0 && !released) begin
-      released = 1;
-      t_release = now_s();
-    end else if (bypass !== 1'b0) released = 0;
-    -> wake;
-  end
 
   // bias
   always @(en) bias_edge();

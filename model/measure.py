@@ -997,8 +997,7 @@ COMMON_GROUPS = (
     ("bias block", re.compile(r"^xbias\.")),
     ("fixed current", re.compile(r"^xvco\.(nnibn|nna|nnb|npa|npb|rtail|npfix|rfix|npfm)$")),
     ("fixed-line diodes", re.compile(r"^xvco\.(nndf|nnmf|npdf)$")),
-    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|rtn|rtp|nnbyn|npbyn|nnbyp|npbyp|nnbytn|npbytn|nnbytp|npbytp|nnbi|npbi)$")),
-    ("followers", re.compile(r"^xvco\.(nnfa|nnfb|npla|nplb|nnft|npfa|npfb|nnla|nnlb|npft)$")),
+    ("fixed-line filters", re.compile(r"^xvco\.(rfn|rfp|nnbyn|npbyn|nnbyp|npbyp|nnbi|npbi)$")),
     ("band switches", re.compile(r"^xvco\.xsw\d")),
     ("V-to-I", re.compile(r"^xvco\.(nnvi\d?|rdeg\d?|nnsw\d?|npvq|npvm)$")),
     ("tuning diodes", re.compile(r"^xvco\.nndt$")),
@@ -1216,71 +1215,6 @@ def measure_common(session, band, vctrl, target):
     }
 
 
-# ---- release drift ------------------------------------------------------------------------------
-
-RELEASE_KEYS = ("drop_n_v", "drop_p_v", "rfn_ohm", "cfn_f", "rfp_ohm", "cfp_f")
-# The model has one time constant for both lines, which the netlist gives them alike.
-TAU_SPREAD = 0.05
-
-
-def _finite(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise MeasureError(f"{name} = {value!r} is not a number")
-    return float(value)
-
-
-def release_drift(drop_n, drop_p, gain_n, gain_p, hertz):
-    """Fractional frequency move once the fixed-line filters have charged after release.
-
-    Each drop is the line with the bypass shorted less the line with it open (vbn, vbp), and each
-    gain the ring's frequency gain of that line (Hz/V). The lines move by minus their drops, so a
-    positive nmos drop and a negative pmos drop both slow the ring. Negative means slower."""
-    drop_n, drop_p = _finite(drop_n, "nmos line drop"), _finite(drop_p, "pmos line drop")
-    gain_n, gain_p = _finite(gain_n, "vbn gain"), _finite(gain_p, "vbp gain")
-    hertz = _finite(hertz, "lock frequency")
-    if not hertz > 0:
-        raise MeasureError(f"lock frequency {hertz!r} Hz")
-    # A higher nmos gate speeds the ring and a higher pmos gate slows it, so swapped lines fail here.
-    if not gain_n > 0 or not gain_p < 0:
-        raise MeasureError(f"line gains vbn {gain_n:.4g} and vbp {gain_p:.4g} Hz/V: vbn must speed the ring "
-                           "and vbp slow it")
-    if abs(drop_n) > 0.05 or abs(drop_p) > 0.05:
-        raise MeasureError(f"filter drops of {drop_n * 1e3:.3g} and {drop_p * 1e3:.3g} mV: the legs' leakage "
-                           "gives millivolts")
-    return (gain_n * -drop_n + gain_p * -drop_p) / hertz
-
-
-def release_tau(rn, cn, rp, cp):
-    """Time constant of the fixed-line filters, R C, which both lines must share."""
-    values = [_finite(value, name) for value, name in ((rn, "Rfn"), (cn, "Cfn"), (rp, "Rfp"), (cp, "Cfp"))]
-    if any(not value > 0 for value in values):
-        raise MeasureError(f"filter elements {values} must be positive")
-    tau_n, tau_p = values[0] * values[1], values[2] * values[3]
-    if abs(tau_n - tau_p) > TAU_SPREAD * max(tau_n, tau_p):
-        raise MeasureError(f"filter time constants {tau_n:.4g} and {tau_p:.4g} s differ")
-    return 0.5 * (tau_n + tau_p)
-
-
-def release_figures(found, gains, hertz):
-    """RELEASE_DRIFT and RELEASE_TAU from the drop deck's values and the measured line gains."""
-    missing = [key for key in RELEASE_KEYS if key not in found]
-    if missing:
-        raise MeasureError(f"drop deck gives no {', '.join(missing)}")
-    if not isinstance(gains, dict) or "vbn" not in gains or "vbp" not in gains:
-        raise MeasureError("no vbn and vbp line gains")
-    return {
-        "RELEASE_DRIFT": release_drift(found["drop_n_v"], found["drop_p_v"], gains["vbn"], gains["vbp"], hertz),
-        "RELEASE_TAU": release_tau(found["rfn_ohm"], found["cfn_f"], found["rfp_ohm"], found["cfp_f"]),
-        "RELEASE_DROP_N": found["drop_n_v"],
-        "RELEASE_DROP_P": found["drop_p_v"],
-    }
-
-
-def measure_release(session, band, vctrl, gains, hertz):
-    log = session.run("release", "release", {"band": band, "vctrl": vctrl})
-    return release_figures(spicerun.values(log, RELEASE_KEYS), gains, hertz)
-
-
 def measure(header, netlist, folder, corner):
     """Every block figure at one corner, as a JSON-able dict in SI units.
 
@@ -1310,8 +1244,6 @@ def measure(header, netlist, folder, corner):
     | DTC_FINE_RATIO | fraction | fine full scale (32/31 of fine codes 0 to 31) over the mean cell |
     | DTC_TAP_ERR | s, 16 | tap k less k mean cells from tap 0, at the trim |
     | DTC_OFFSET | s | DTC input (ref) to output at code 0, at the trim |
-    | RELEASE_DRIFT | fraction | frequency move once the fixed-line filters charge after release, 737.28 MHz lock point (negative: slower) |
-    | RELEASE_TAU | s | R C of the fixed-line filters at the corner |
 
     Further figures:
 
@@ -1327,7 +1259,6 @@ def measure(header, netlist, folder, corner):
     centre, the 1 mV point nearest the lock voltage) and points ([[vctrl, Hz], ...] of every round);
     reason says why a band cannot be selected, or why a selectable band cannot lock.
     | ICP_NOMINAL | A | DN current at code 10, vctrl = VPRE |
-    | RELEASE_DROP_N, RELEASE_DROP_P | V | fn less vbn and fp less vbp with the bypass open, behind RELEASE_DRIFT |
     | BIAS_OK, BIAS_CURRENT_SETTLE | s | the two parts of BIAS_SETTLE, ok rising and ibn_cp within 2 % |
     | VPRE_SETTLE | s | ramp start to vpre within 1.5 % of its final value (1 pF load) |
     | BALANCE_OFFSET | s | skew (div less refd) at which PFD and pump give no net charge, trim 16 |
@@ -1384,9 +1315,8 @@ def measure(header, netlist, folder, corner):
         vctrl = min(max(channel["vctrl"], VCTRL_MIN), VCTRL_MAX)
         isf = measure_isf(session, channel["band"], vctrl, channel["target_hz"])
         isf.update(measure_common(session, channel["band"], vctrl, channel["target_hz"]))
-        release = measure_release(session, channel["band"], vctrl, isf["vco_line_gain"], channel["target_hz"])
         dtc_figures, dtc_noise = dtc.result()
-        results = [pump_result, bias.result(), pfd.result(), div.result(), dtc_figures, bands, release]
+        results = [pump_result, bias.result(), pfd.result(), div.result(), dtc_figures, bands]
     session.runs.shutdown()
 
     figures = {"corner": corner, "source": "schematic (transistors), ngspice", "F_REF": F_REF,

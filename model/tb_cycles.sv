@@ -14,7 +14,7 @@ module tb_cycles;
   logic       accum_clock = 0, accum_rstb = 1;
 
   coot_model model (
-    .en, .preset, .bypass(1'b1), .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
+    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
     .\ref (\ref ), .div, .ok, .lead, .wide, .clk_out
   );
 

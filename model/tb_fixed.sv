@@ -13,7 +13,7 @@ module tb_fixed;
   logic       \ref , div, ok, lead, wide, clk_out;
 
   coot_model model (
-    .en, .preset, .bypass(1'b1), .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
+    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
     .\ref (\ref ), .div, .ok, .lead, .wide, .clk_out
   );
 

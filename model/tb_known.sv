@@ -3,17 +3,17 @@
 // Open-loop figures of coot_model: divider period with vctrl preset, and DTC delay of one code
 module tb_known;
 
-  logic       en = 0, preset = 0, bypass = 1, rstb;
+  logic       en = 0, preset = 0, rstb;
   logic [4:0] band = 5'd3, icp = 5'd10, trim = 5'd16, p = 5'd16;
   logic [7:0] gain = 8'd50;
   logic [8:0] code = 9'b0101_01000;
   logic [2:0] sel = 3'd0;
   logic       \ref , div, ok, lead, wide, clk_out;
   integer     settings;
-  real        t_first, t_ref, sum, hold_us;
+  real        t_first, t_ref, sum;
 
   coot_model model (
-    .en, .preset, .bypass, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
+    .en, .preset, .rstb, .band, .icp, .trim, .gain, .code, .p, .sel,
     .\ref (\ref ), .div, .ok, .lead, .wide, .clk_out
   );
 
@@ -28,18 +28,9 @@ module tb_known;
     @(negedge \ref );
     rstb = 1;
 
-    // bypass opened for a while, then closed again on request
-    if ($value$plusargs("release_us=%f", hold_us)) begin
-      bypass = 0;
-      $display("release_s = %.15e", $realtime * 1e-12);
-      #(hold_us * 1e6);
-      if ($test$plusargs("reclose")) bypass = 1;
-    end
-
     // divider period over 64 counts
     @(posedge div);
     t_first = $realtime;
-    $display("div_start_s = %.15e", t_first * 1e-12);
     repeat (64) @(posedge div);
     $display("div_period_s = %.15e", ($realtime - t_first) * 1e-12 / 64);
 

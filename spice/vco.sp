@@ -89,50 +89,22 @@ NPdf fp fp vdd vdd pmos_lvt nfin=40 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4
 
 * fixed-line filters, pole near 8 kHz
 * Each capacitor returns to the rail of the devices that its line drives, so supply noise does not
-* reach their gate drive. Ideal capacitors stand for metal ones: the kit has no capacitor device, and
-* MOS capacitors of this size would leak through the resistors at 125 C. The bypass shorts each
-* resistor from enable until band search ends, so band search sees the final bias.
-Rfn fn fnf {100k*rscale}
-Cfn fnf vss {200p*cscale}
-Rfp fp fpf {100k*rscale}
-Cfp fpf vdd {200p*cscale}
-NNbyn fn bypass fnf vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPbyn fn bypassb fnf vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNbyp fp bypass fpf vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NPbyp fp bypassb fpf vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+* reach their gate drive. Ideal capacitors stand for metal ones, because MOS capacitors of this size
+* would leak more than the legs. A follower after each filter would keep the legs' gate leakage out
+* of the resistors, but its own thermal noise reached the ring near the loop's bandwidth and made up
+* most of the jitter, so the legs draw their leakage through the resistors instead. That drop
+* (about a millivolt at 125 C) slows the ring by under 1 % after release, which vctrl takes up.
+* The bypass shorts each resistor from enable until band search ends, so band search settles fast.
+Rfn fn vbn {50k*rscale}
+Cfn vbn vss {400p*cscale}
+Rfp fp vbp {50k*rscale}
+Cfp vbp vdd {400p*cscale}
+NNbyn fn bypass vbn vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbyn fn bypassb vbn vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NNbyp fp bypass vbp vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPbyp fp bypassb vbp vdd pmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
 NNbi bypassb bypass vss vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
 NPbi bypassb bypass vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-
-* followers onto the legs' gate lines
-* A unity-gain follower after each filter carries the legs' gate leakage, so the resistors carry no
-* DC and the band stays put when the bypass opens. Without them the leakage dropped the lines about
-* 2 mV at 125 C, and the ring's slow drift after release pulled the pump trim to a rail during the
-* calibration. The followers' own noise reaches the ring unfiltered, so they run at sixteen times the
-* fixed current each (about 3.8 mA) for a few mS of input gm. Their tails sit on filters of their own
-* (pole near 16 kHz), because on the unfiltered lines their noise reached the outputs, and on the
-* main filters their gate leakage dropped those by a tenth of a millivolt.
-* Their loads stay wide because the lines leave them little headroom (0.2 V for vbn at ss), which
-* still costs about 50 mV of systematic offset on vbn at ss, 125 C; the bands take it up.
-NNfa fla fnf fns vss nmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
-NNfb vbn vbn fns vss nmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
-NPla fla fla vdd vdd pmos_lvt nfin=192 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(192)}
-NPlb vbn fla vdd vdd pmos_lvt nfin=192 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(192)}
-NNft fns fnt vss vss nmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
-Cdn vbn vss {5p*cscale}
-NPfa flp fpf fps vdd pmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
-NPfb vbp vbp fps vdd pmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
-NNla flp flp vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NNlb vbp flp vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NPft fps fpt vdd vdd pmos_lvt nfin=640 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(640)}
-Cdp vbp vdd {5p*cscale}
-Rtn fn fnt {100k*rscale}
-Ctn fnt vss {100p*cscale}
-Rtp fp fpt {100k*rscale}
-Ctp fpt vdd {100p*cscale}
-NNbytn fn bypass fnt vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NPbytn fn bypassb fnt vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-NNbytp fp bypass fpt vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-NPbytp fp bypassb fpt vdd pmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
 
 * V-to-I, degenerated, a leg for each band leg
 * Legs of 21, 1, 2, 4, 8 and 16 units (4 fins and 8 kohm a unit) follow the ring's legs, so Kv
@@ -207,14 +179,6 @@ Cw_fn fn vss {cwire}
 Cw_fp fp vss {cwire}
 Cw_bypassb bypassb vss {cwire}
 Cw_og og vss {cwire}
-Cw_fnf fnf vss {cwire}
-Cw_fpf fpf vss {cwire}
-Cw_fla fla vss {cwire}
-Cw_flp flp vss {cwire}
-Cw_fns fns vss {cwire}
-Cw_fnt fnt vss {cwire}
-Cw_fpt fpt vss {cwire}
-Cw_fps fps vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_vfix vfix vss {cwire}
 Cw_gp4 gp4 vss {cwire}

@@ -899,8 +899,7 @@ def test_tried_runs_raise_past_the_last_options_or_on_another_error(tmp_path):
 
 def test_common_groups_place_the_filtered_bias_devices():
     names = {"xvco.nndf": "fixed-line diodes", "xvco.rfn": "fixed-line filters", "xvco.npbyp": "fixed-line filters",
-             "xvco.nnfa": "followers", "xvco.npft": "followers", "xvco.nndt": "tuning diodes",
-             "xvco.nnvi3": "V-to-I", "xvco.rdeg0": "V-to-I", "xvco.nnsw": "V-to-I",
+             "xvco.nndt": "tuning diodes", "xvco.nnvi3": "V-to-I", "xvco.rdeg0": "V-to-I", "xvco.nnsw": "V-to-I",
              "xvco.npvm": "V-to-I", "xvco.npfm": "fixed current", "xvco.xsw2.nnpass": "band switches",
              "xvco.cdn": "other loads"}
     for device, group in names.items():

@@ -775,10 +775,7 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert "real DTC_CELL [0:255] = '{5.000000e-11, 5.040000e-11," in params
     # the block parts add up to the measured total, and the SV runs are counted
     assert ("by part, CPU s: bands 20, vco noise 5, kicks 100, dtc 30, pfd 70, pump 7, bias 20, edges 0, divider 30, "
-            "common noise 12, release drift 0") in out
-    assert "`define COOT_RELEASE_DRIFT" in params
-    assert "localparam real RELEASE_DRIFT = -5.000000e-03;" in params
-    assert "release drift: filter drops 1.000 mV (nmos) and -0.800 mV (pmos), -0.500 % with a 20.0 us" in out
+            "common noise 12") in out
     assert f"spur sweep {2.0 * len(load_bench().SWEEP):.1f} CPU s" in out
     # the common rows' gains and their free-running noise: two groups of 2e-16 V^2/Hz through 800 MHz/V
     assert ("Kv 800 MHz/V from a 5 mV step on vctrl; gate lines vbn +1500, vbp -2500, vtn +400 and vtp -600 MHz/V"
@@ -880,17 +877,3 @@ def test_budget_from_a_run_folder(tmp_path, capsys):
     # a 1 ps sine at the output is 0.707 ps rms, all of it inside the band
     line = next(line for line in out.splitlines() if "DTC quantisation" in line)
     assert float(line.split()[7]) == pytest.approx(0.707, abs=0.01)
-
-
-def test_params_leave_out_a_drift_under_the_floor():
-    model_bench = load_bench()
-    measured = json.loads(MEASURED.read_text())
-    for drift, kept in ((-0.0001, False), (0.0001, False), (-0.0064, True), (0.0064, True)):
-        measured["RELEASE_DRIFT"] = drift
-        text = model_bench.params_text(measured, "tt")
-        line = next(line for line in text.splitlines() if "RELEASE_DRIFT =" in line)
-        assert (float(line.split("=")[1].rstrip(";")) == drift) == kept
-        assert kept or float(line.split("=")[1].rstrip(";")) == 0.0
-    measured["RELEASE_DRIFT"] = float("nan")
-    with pytest.raises(model_bench.BenchError, match="RELEASE_DRIFT"):
-        model_bench.params_text(measured, "tt")

@@ -419,7 +419,7 @@ def test_worst_drop_keeps_the_larger_magnitude_and_its_sign(first, second):
 def test_drop_deck_opens_the_bypass_and_reads_both_resistors():
     text = vco.drop_deck("header.spice", "cells.spice", 0.7)
     assert "Vbypass bypass 0 0" in text
-    assert "v(xvco.fn) - v(xvco.fnf)" in text and "v(xvco.fp) - v(xvco.fpf)" in text
+    assert "v(xvco.fn) - v(xvco.vbn)" in text and "v(xvco.fp) - v(xvco.vbp)" in text
     # band 21 is 10101
     assert "Vb4 band4 0 0.7" in text and "Vb3 band3 0 0\n" in text and "Vb0 band0 0 0.7" in text
 
