@@ -152,19 +152,12 @@ Ring oscillator bias
 
 Every starving leg of the ring is split in two. The fixed part of each leg (a base leg of 21 units
 and the band's legs of 1 to 16 units, 32 pmos and 16 nmos fins a unit) sits on two bias lines, vbn
-and vbp. They are copied from a fixed current of about 240 µA through 20- and 40-fin diodes,
-low-passed by 100 kΩ and 200 pF each (a pole near 8 kHz) and driven onto the legs' gates by
-unity-gain followers. Each capacitor returns to the rail that its line's devices reference (vbp's to
-vdd), so supply noise does not reach their gate drive. The kit has no capacitor device, so the
-netlist uses ideal capacitors that stand for metal ones. With the followers' tail filters (100 kΩ
-and 100 pF each) that is 600 pF, about 0.3 mm² at an assumed 2 fF/µm² for a stacked finger capacitor
-on the lower metals.
-
-The followers carry the legs' gate leakage, so the filter resistors carry no DC and the band does
-not move when the filters are switched in. Their own noise is not filtered, so each runs at sixteen
-times the fixed current (about 3.8 mA, 5 mW for the pair at tt) for a few mS of input gm. Their
-loads leave them little headroom at the slow corner, where vbn sits about 50 mV below its filtered
-input at 125 °C. The band search takes that up.
+and vbp. They are copied from a fixed current of about 240 µA through 20- and 40-fin diodes and then
+low-passed by 50 kΩ and 400 pF each, a pole near 8 kHz. Each capacitor returns to the rail that its
+line's devices reference (vbp's to vdd), so supply noise does not reach their gate drive. The kit
+has no capacitor device, so the netlist uses ideal capacitors that stand for metal ones. At an
+assumed 2 fF/µm² for a stacked finger capacitor on the lower metals, the two take about 0.4 mm².
+MOS capacitors of that size would leak more at 125 °C than the legs do.
 
 The tuning part is one leg a side in each stage (448 pmos and 224 nmos fins) on lines of its own,
 vtp and vtn. They carry only the current of a degenerated V-to-I from vctrl, whose legs follow the
@@ -173,10 +166,10 @@ frequency and the loop's bandwidth holds over the channels. The V-to-I's own 80-
 vtp. The band switches that connect each band's legs to vbn and vbp have 64-fin pass devices, so
 their channel resistance adds little noise.
 
-The sequencer's ``bypass`` output shorts the filter resistors from enable until band search ends,
+The sequencer's ``bypass`` output shorts both filter resistors from enable until band search ends,
 and again on a channel change and when the bias ``ok`` drops, so band search sees the lines settled
-within a fraction of a microsecond. The ``vco`` bench prints the largest drop across a filter
-resistor with the bypass open and the frequency move when it opens, at band 21 and 0.33 V.
+within a fraction of a microsecond. The resistors carry the legs' gate leakage, so once the bypass
+opens the lines drop a little and the ring slows. The ``vco`` bench prints both at band 21, 0.33 V.
 
 .. list-table::
    :header-rows: 1
@@ -185,19 +178,24 @@ resistor with the bypass open and the frequency move when it opens, at band 21 a
      - largest filter drop, -40 / 125 °C
      - frequency move when the bypass opens, -40 / 125 °C
    * - tt
-     - -0.019 / -0.077 mV
-     - -0.007 / -0.010 %
+     - -0.13 / -2.26 mV
+     - -0.063 / -0.637 %
    * - ss
-     - -0.026 / -0.109 mV
-     - -0.004 / -0.007 %
+     - -0.16 / -2.21 mV
+     - -0.065 / -0.585 %
    * - ff
-     - -0.013 / -0.054 mV
-     - -0.006 / -0.005 %
+     - -0.10 / -2.19 mV
+     - -0.050 / -0.661 %
 
-These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). Without the
-followers the legs' leakage dropped the lines about 2 mV at 125 °C and the band moved 0.6 % slow
-after release, and the loop model with that drift pulled the pump trim to a rail during the
-calibration at ss (see the jitter failure note).
+These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). The drop builds over
+about 20 µs after release, and the loop takes up the move in vctrl, a few millivolts at the Kv below.
+That slow move falls in the calibration, though, and it is an open fault (design review case 53).
+In the loop model with the drift applied, the offset search reads the loop's lag behind it as pump
+offset: at tt the trim ends the calibration 12 codes high, and at ss (-0.64 %) it reaches its rail and
+``cal_fail`` latches. The sign-off's model leaves the drift out. Unity-gain followers after the
+filters, at sixteen times the fixed current, remove the move (under 0.01 %) and met the jitter row
+in a whole sign-off at 4.04, 4.39 and 3.64 ps, for about 5 mW more, but that sign-off missed one
+logic check on the model at ss, so they are not in this netlist yet (jitter failure note).
 
 Logic
 -----
@@ -331,10 +329,11 @@ in-range write. N stops at 30 because N + 1 must fit the 5-bit modulus. A word w
 a VCO outside 450 to 800 MHz (for example N = 30, F = 2^20 - 4096, 805.9 MHz) raises
 ``out_of_range``, and the sequencer then starts nothing until a word inside the range is written.
 
-The pump code is 5 (60 µA) at all three channels. The 737.28 MHz band tunes at about 790 MHz/V
-(the settling run's fit at tt), so Icp·R1·Kv/(2πN) puts the open-loop crossover near 0.67 MHz. A
-ring's gain grows with its frequency, so Kv/N and with it the bandwidth stay close over the
-channels, and one code serves all three.
+The pump code is 5 (60 µA) at all three channels. With the ring's split legs the 737.28 MHz lock band
+tunes at KV_TT MHz/V at tt, 694 at ss and 969 at ff (5 mV steps in the model bench), so the
+spread of Kv over the corners no longer adds to that of Icp·R1. A ring's gain grows with its
+frequency, and the V-to-I's legs follow the band's legs, so Kv/N and with it the bandwidth stay
+close over the channels, and one code serves all three.
 
 The schedule is counted from a cold supply ramp. The loop's slow tail after release, or after F is
 restored, shrinks about fivefold a microsecond, so the mean phase error is near 1 ps 6 µs after
@@ -377,16 +376,14 @@ f_spur = fref·2^M/(Y·Ph·R) of *Characterisation of the jitter and spectral sp
 circuit* (sections 4.1 and 4.2).
 
 In the whole sign-off from a clean clone, the model bench takes the bandwidth and margin over every
-band that the count threshold of band search can select at each channel (bands 4, 5, 12, 13, 20 and
-21 at tt), each at the gain measured 10 mV either side of its own lock voltage. It gives at tt 1.113
-to 1.176 MHz of closed-loop bandwidth and 57.1° of margin, a worst spur of -42.7 dBc over the sweep,
-and lock 49.3 µs after enable at near-integer words (ss 0.761 to 0.829 MHz, 58.4°, -43.7 dBc,
-49.6 µs; ff 1.247 to 1.306 MHz, 55.6°, -44.7 dBc, 49.1 µs). The jitter estimate is 18.14 ps at tt,
-19.08 ps at ss and 15.97 ps at ff, far over the 5 ps row. Almost all of it comes from the ring's
-bias chain and band switches, whose noise reaches all four stages at once. The budget takes every
-device outside the ring's stages through the gate lines coherently, and refers the lines to vctrl
-through their gains measured by voltage steps (Kv 815 MHz/V at tt from a 5 mV step). The
-oscillator's bias must be rebuilt (see the jitter failure notes).
+band that the count threshold of band search can select at each channel, each at the gain measured
+10 mV either side of its own lock voltage. It gives at tt 1.170 to 1.289 MHz of closed-loop bandwidth and 56.6° of margin, a worst spur of -43.5 dBc over the sweep and lock 49.3 µs after enable at near-integer words, and at ss 1.155 to 1.305 MHz, 53.9°, -45.6 dBc and 49.6 µs, and at ff
+1.101 to 1.177 MHz, 55.2°, -44.4 dBc and 48.1 µs. The jitter estimate is 3.53 ps at tt, 3.83 ps at ss and 3.12 ps at ff, against the
+5 ps row. The budget takes every device outside the ring's stages through the gate lines
+coherently, and refers the lines to vctrl through their gains measured by voltage steps. With the
+fixed lines filtered, the ring's common noise is no longer the largest part: the DTC's
+deterministic error, the pump, the loop filter's resistor and the V-to-I share the total (jitter
+failure note, attempt 5).
 
 The divider's output edge with the PFD's input inverter, and the post-divider at 1 with the output
 buffer, are measured stage by stage (``bench/tb_model_divedge.sp`` and ``bench/tb_model_outedge.sp``).
@@ -398,19 +395,19 @@ the bias block, and the DTC's retime flops settle the code before the reference 
 line. The phase noise by source at tt (``doc/phase_noise.png``) is generated by ``make budget
 CORNER=tt`` from the model bench's run.
 
-The same bench runs the logic bench's 17 cases on the
+The same bench runs the logic bench's 18 cases on the
 model it fitted: none fails at any corner.
 
-In the whole sign-off from a clean clone (commit 16fa298, transistors against the model), the settling
-run fills the same model from its own fits and runs its response to the same 300 ps phase step. The two agree within 0.98 % of the peak error at tt, 1.61 % at ss and 1.04 % at ff. The
+In the whole sign-off from a clean clone (commit 776fc7f, transistors against the model), the settling
+run fills the same model from its own fits and runs its response to the same 300 ps phase step. The two agree within 0.98 % of the peak error at tt, 1.64 % at ss and 1.05 % at ff. The
 run less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's
-range error (-0.034, -0.160 and -0.305 % at tt, ss and ff, against ±0.5 %). The loop's static offset
+range error (-0.028, -0.216 and -0.275 % at tt, ss and ff, against ±0.5 %). The loop's static offset
 at the middle pump trim is read by the ``hold`` bench in the same sign-off, a second run of the
 same deck started in lock, where the line
-through each cycle's pump charge against its time error crosses zero: +0.19 and +0.82 ps at tt and
-ss and -0.01 ps at ff, against ±2 ps. The step run's fit reads more (+0.92 and +2.84 ps at tt and ss),
+through each cycle's pump charge against its time error crosses zero: +0.22 and +0.82 ps at tt and
+ss and -0.08 ps at ff, against ±2 ps. In an earlier sign-off the step run's fit read more (+0.92 and +2.84 ps at tt and ss),
 because while the divider leads by tens of picoseconds the pump's DN side charges as if the balance
-sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench of the same sign-off measures the
+sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench of the sign-off of commit 16fa298 measures the
 balance of the PFD and pump directly, with refd and div from kit inverters, at 0.20, 0.32 and
 0.45 V: -0.14, -0.37 and -0.36 ps at tt, +0.66, +0.04 and +0.10 ps at ss, +0.80, +0.19 and +0.11 ps
 at ff. The loop reads up to a picosecond above it, because the DTC's 1.5 to 1.9 ps output edge

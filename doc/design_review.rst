@@ -573,18 +573,19 @@ rows, and are still open. The two on the ring's bias are below.
      - high
      - A follower after the RC, or the band counted again after release.
      - ``vco`` bench figures of the lines' drop and of the frequency move when the bypass opens.
-     - a follower after each RC, with its tail on a filter of its own. ``vco`` by ``signoff sim``:
-       largest drop across a filter resistor -77, -109 and -54 µV and move when the bypass opens
-       -0.010, -0.007 and -0.005 % at 125 °C (tt, ss, ff). A variant without followers moved
-       -0.58 to -0.66 % at 125 °C (see case 53)
+     - no follower in the netlist, so the band moves; 50 kΩ in place of 100 kΩ halves the move.
+       ``vco`` by ``signoff sim``: drop -2.26, -2.21 and -2.19 mV and move -0.64, -0.58 and -0.66 %
+       at 125 °C (tt, ss, ff), under 0.2 mV and 0.07 % at -40 °C. At ss, 125 °C the 737.28 MHz band
+       locks at 0.331 V and the move takes about 8 mV more. Its timing is case 53
 
 Review of the rebuilt ring bias
 -------------------------------
 
-A variant of the ring's bias without followers (50 kΩ and 400 pF filters carrying the legs' gate
+The ring's bias without followers (50 kΩ and 400 pF filters carrying the legs' gate
 leakage) was reviewed against the specification alone, with the changed plan's VCO row, by
 arithmetic on the stated figures (no simulation). Nine cases were found. Case 53 was then run in the
-loop model and confirmed, so the followers of the plan came back, and the product was rerun.
+loop model and confirmed. Followers fix it and were run through a whole sign-off, which missed one
+logic check on the model at ss, so they are not in the netlist yet (jitter failure note).
 
 .. list-table::
    :header-rows: 1
@@ -612,11 +613,11 @@ loop model and confirmed, so the followers of the plan came back, and the produc
      - Cancel the leakage at the filtered node, or release the bypass only after lock with the
        offset tracking held while the drop settles, or a quiet follower (a few mS of gm).
      - Model cold start at 125 °C with the drift after release; a logic case on the release.
-     - the model bench now measures the lines' move between the bypass states and applies it after
-       the bypass falls. Without followers it gave -0.105 % at tt and -0.644 % at ss: the trim ended
-       the calibration at 24 against 12 at tt with 10 failed logic checks, and at ss the offset
-       search took the trim to its rail, ``cal_fail`` latched and no run locked. With the followers
-       the move is DRIFT_FIGURES and the model's rows hold (``model`` by ``signoff sim``)
+     - open. In the loop model with the drift applied from the bypass's fall (runs outside the
+       sign-off): at tt (-0.105 %) the trim ended the calibration at 24 against 12 with 10 failed
+       logic checks, and at ss (-0.644 %) the offset search took the trim to its rail, ``cal_fail``
+       latched and no run locked. With followers the move is under 0.01 % and a whole sign-off met
+       every row but one logic check at ss (near-integer gain one step and 0.01 off)
    * - 54
      - Kv goes as 1/R through the degenerated V-to-I, so with R and C crossed against the PTAT
        pump current the bandwidth leaves 0.6 to 1.6 MHz (0.56 MHz at ss, cold, R +20 %; 2.0 MHz at
@@ -637,7 +638,7 @@ loop model and confirmed, so the followers of the plan came back, and the produc
      - low
      - Keep the least tuning range above about 14 %.
      - ``vco`` bench ``tune_min_pct``.
-     - ``vco`` by ``signoff sim``: least tuning range 27.6 / 23.1 %, 26.6 / 24.1 % and 28.6 / 22.8 %
+     - ``vco`` by ``signoff sim``: least tuning range 25.2 / 20.2 %, 23.1 / 18.9 % and 27.3 / 21.0 %
        at tt, ss and ff, -40 / 125 °C
    * - 57
      - The filter resistors and the V-to-I carry noise near the loop's bandwidth.
@@ -666,4 +667,4 @@ loop model and confirmed, so the followers of the plan came back, and the produc
      - low
      - State the area in the datasheet.
      - Datasheet.
-     - the datasheet states it; with the followers the filters take 600 pF (about 0.3 mm²)
+     - the datasheet states it

@@ -29,21 +29,21 @@ ASAP7 models with 0.15 fF on every local net. The settling run in CI is transist
 DTC, PFD, charge pump and loop filter, with a behavioural oscillator and dividers that the same run
 fits to their transistor decks at the corner, as the specification allows: the whole loop on
 transistors costs about 790 CPU seconds a reference cycle against 94 for this run at tt.
-"Whole sign-off from a clean clone" is `.ci/run` on a clean clone of commit 1457f24 (2646 s, SIGNOFF
-OPEN), which gave the same figures as the run of commit 16fa298 before it.
+"Whole sign-off from a clean clone" is `.ci/run` on a clean clone of commit 776fc7f (CI_TIME s, SIGNOFF
+OPEN). The DTC and pump rows are unchanged since the sign-off of commit 1457f24.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 50.5 ps (initial error 288.0 ps, 22 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
-| lock at every corner | ≤ 100 ps | 50.5, 46.3, 61.8 ps (22, 26 and 21 cycles, the first check foretold by the ideal-DTC loop model) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| lock_drift | ≤ 20 ps | 14.4, 17.7, 14.0 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | -0.034, -0.160, -0.305 % (fit rms 1.34, 1.68, 0.91 ps); +1.785 % with the gain three codes off its trim at tt before the PFD's outputs were aligned, which fails the row as it must | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
-| loop_offset: static offset at the middle pump trim, where each cycle's pump charge against its time error crosses zero in a run started in lock (own row) | ±2 ps | +0.19, +0.82, -0.01 ps; the step run's fit gives +0.92, +2.84, -0.01 ps, because it takes in the pump's large-signal difference between its DN and UP sides (in-lock failure note); +4.82 ps with the pump trim 11 codes up at tt, which fails the row as it must | tt, ss, ff | `hold` bench, whole sign-off from a clean clone; `make loop-trim-off` at tt | transistors, behavioural oscillator and dividers |
+| lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 49.6 ps (initial error 288.1 ps, 21 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
+| lock at every corner | ≤ 100 ps | 49.6, 46.5, 64.8 ps (21, 20 and 23 cycles, the first check foretold by the ideal-DTC loop model) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| lock_drift | ≤ 20 ps | 16.2, 12.7, 12.3 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
+| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | -0.028, -0.216, -0.275 %; +1.785 % with the gain three codes off its trim at tt before the PFD's outputs were aligned, which fails the row as it must | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
+| loop_offset: static offset at the middle pump trim, where each cycle's pump charge against its time error crosses zero in a run started in lock (own row) | ±2 ps | +0.22, +0.82, -0.08 ps; +4.82 ps with the pump trim 11 codes up at tt in an earlier sign-off, which fails the row as it must | tt, ss, ff | `hold` bench, whole sign-off from a clean clone; `make loop-trim-off` at tt | transistors, behavioural oscillator and dividers |
 | cp_balance: the divider's lead at zero net pump charge, middle trim, vctrl 0.20 / 0.32 / 0.45 V (own row) | ±2 ps | -0.14 / -0.37 / -0.36, +0.66 / +0.04 / +0.10, +0.80 / +0.19 / +0.11 ps (before the pump's replica took a copy of the middle trim and its dummy buffer an output device for each input pair: +1.39 / -0.27 / -2.48, +4.63 / +0.93 / -1.95, +1.77 / +0.42 / -1.36 ps) | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
-| vco_fmin | ≤ 450 MHz | 366.7 / 414.8, 377.7 / 403.9, 348.6 / 414.3 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off from a clean clone | transistors |
-| vco_fmax | ≥ 800 MHz | 1015 / 962.3, 984.1 / 897.3, 1003 / 986.8 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
-| vco_overlap | ≥ 25 % | 86.4 / 82.4, 82.9 / 76.9, 88.0 / 84.7 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
-| VCO power at 737.28 MHz | 12 mW budget | 11.65 / 12.57, 8.30 / 9.14, 17.06 / 17.92 mW | tt, ss, ff at -40 / 125 °C | as above | transistors |
+| vco_fmin | ≤ 450 MHz | 365.4 / 410.5, 376.8 / 401.6, 347.3 / 408.5 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off from a clean clone | transistors |
+| vco_fmax | ≥ 800 MHz | 996.0 / 971.2, 998.2 / 935.3, 968.8 / 974.5 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
+| vco_overlap | ≥ 25 % | 86.6 / 87.2, 85.9 / 87.0, 87.0 / 87.3 % | tt, ss, ff at -40 / 125 °C | as above | transistors |
+| VCO power at 737.28 MHz | 12 mW budget | 11.94 / 12.92, 8.50 / 9.41, 17.49 / 18.46 mW | tt, ss, ff at -40 / 125 °C | as above | transistors |
 | dtc_range after trim, least of three seeds | ≥ 2.4 ns | 2.409, 2.425, 2.415 ns | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | dtc_step, largest | ≤ 6 ps | 6.20, 5.24, 7.01 ps (missed at tt and ff) | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
 | dtc_monotonic, smallest step | ≥ 0 | 2.76, 1.67, 3.22 ps | tt, ss, ff | `dtc` in the whole sign-off from a clean clone, seeds 1 to 3 | transistors |
@@ -58,15 +58,15 @@ OPEN), which gave the same figures as the run of commit 16fa298 before it.
 | divider count errors, 16 to 31 switching | 0 | 0, 0, 0 | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | post-divider duty, ÷1 to ÷16 | 45 to 55 % | 50.5, 50.7, 50.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
 | buffer edge into 250 fF, share of the period | ≤ 15 % | 6.7, 10.2, 4.5 % | tt, ss, ff | `mmd` bench by `signoff sim` (`make mmd`, outside CI); tt run on the plain decks of 2aff55a, ss and ff from runs of the earlier Python decks, which write the same netlists | transistors |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 17 cases, 0 outputs unknown after reset | tt | `logic` bench, whole sign-off from a clean clone (RTL closed around the SV model with its typed tt figures; reset test in Icarus) | model and RTL |
-| model_logic: the same 17 cases on the model fitted at the corner (own row) | 0 failed checks | 0, 0, 0 | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
-| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 18.14, 19.08, 15.97 ps (missed; the budget takes every source outside the ring's stages coherently through the Kv measured by a voltage step, and the common noise of the ring's bias chain and band switches makes up almost all of it, so the ring's bias must be rebuilt) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
-| spur, worst over the fraction sweep | ≤ -35 dBc | -42.67, -43.75, -44.66 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
-| bandwidth, every band that band search can select, at its own lock voltage ±10 mV | 0.6 to 1.6 MHz | 1.113 to 1.176, 0.761 to 0.829, 1.247 to 1.306 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
-| phase margin, every band that band search can select | ≥ 45° | 57.1, 58.4, 55.6° | tt, ss, ff | as above | model |
-| lock time from enable, bias from a cold supply ramp | ≤ 60 µs | 49.29, 49.60, 49.06 µs (near-integer words; 35.8 to 36.3 µs at the channels; two restarts of the lock count 54.3, 54.8 and 53.1 µs in the logic case wide_restart on the models fitted in the previous whole sign-off) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
-| model agreement on the phase step | ≤ 20 % | 0.98, 1.61, 1.04 % | tt, ss, ff | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
-| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.69 mW (VCO 11.93, DTC 1.46, pump 0.13 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown | 0 failures in 18 cases, 0 outputs unknown after reset | tt | `logic` bench, whole sign-off from a clean clone (RTL closed around the SV model with its typed tt figures; reset test in Icarus) | model and RTL |
+| model_logic: the same 18 cases on the model fitted at the corner (own row) | 0 failed checks | 0, 0, 0 | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
+| jitter, 10 kHz to 13 MHz at 737.28 MHz | ≤ 5 ps | 3.53, 3.83, 3.12 ps (the ring's legs split into fixed parts on filtered lines and a tuning part; the budget takes every source outside the stages coherently through step-measured gains; the drift of the filtered lines after release is an open fault, see signoff/pending) | tt, ss, ff | `model`, whole sign-off from a clean clone | model, an estimate from simulated device noise and the ring's impulse sensitivity |
+| spur, worst over the fraction sweep | ≤ -35 dBc | -43.52, -45.61, -44.39 dBc | tt, ss, ff | `model`, whole sign-off from a clean clone | model fitted to transistor block figures of the same run |
+| bandwidth, every band that band search can select, at its own lock voltage ±10 mV | 0.6 to 1.6 MHz | 1.170 to 1.289, 1.155 to 1.305, 1.101 to 1.177 MHz | tt, ss, ff | `model`, whole sign-off from a clean clone | model |
+| phase margin, every band that band search can select | ≥ 45° | 56.6, 53.9, 55.2° | tt, ss, ff | as above | model |
+| lock time from enable, bias from a cold supply ramp | ≤ 60 µs | 49.29, 49.60, 48.14 µs (near-integer words) | tt, ss, ff | `model`, whole sign-off from a clean clone | model and RTL |
+| model agreement on the phase step | ≤ 20 % | 0.98, 1.64, 1.05 % | tt, ss, ff | `loop` settling run against the SV model filled from the same run's fits, whole sign-off from a clean clone | model against transistors |
+| power at 737.28 MHz, buffer into 250 fF | ≤ 32 mW | 13.93 mW (VCO 12.18, DTC 1.46, pump 0.13 mW; logic not simulated) at pump code 5 | tt | `power`, whole sign-off from a clean clone | transistors, every block |
 
 The specification's rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints. The costs behind the split between CI and the make targets are in

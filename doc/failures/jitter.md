@@ -213,8 +213,8 @@ allocations.
 | tuning legs of 640 and 320 fins, 32-fin switches, no model run | about 1180 at tt, 25 C (band 21, 0.30 to 0.36 V) | not run | the bandwidth would rise about half, past 1.6 MHz at ff, so the tuning legs went to 448 and 224 fins (837, 672 and about 900 MHz/V at tt, ss 125 C and ff -40 C from the same point runs) |
 | followers with 128-fin input pairs at twice the fixed current | 852 | 6.39 | followers 4.85, loop filter resistor 1.74, PFD and pump 1.60, DTC 1.60, V-to-I 1.59, tuning diodes 1.44 |
 | as above with 20 kohm and 50 pF after each follower, tuning lines with one mirror less, 64-fin switches | 880 | 7.26 | the new resistors 6.10 (their own thermal noise at the lines' gains), followers 1.67 |
-| no followers, 50 kohm and 400 pF, the legs' gate leakage through the resistors | not kept | 3.53 (3.83 at ss, 3.12 at ff) | see below |
-| followers at sixteen times the fixed current, 1024-fin input pairs, wide loads, filtered tails (the product) | TT_KV | TT_JITTER | TT_ROWS |
+| no followers, 50 kohm and 400 pF, the legs' gate leakage through the resistors (the product) | not kept | 3.53 (3.83 at ss, 3.12 at ff) | see below |
+| followers at sixteen times the fixed current, 1024-fin input pairs, wide loads, filtered tails | 920 | 4.12 (4.04 in a whole sign-off) | loop filter resistor 1.81, followers 1.81, PFD and pump 1.66, DTC 1.60, V-to-I 1.35, fixed-line filters 1.15 |
 
 The first follower is the fault of the second and third rows. Its own thermal noise is not filtered,
 and at the lines' gains (+1694 MHz/V on vbn, -2459 MHz/V on vbp against Kv 880 MHz/V) 4 nV/rtHz on
@@ -222,26 +222,58 @@ vbp is 12 nV/rtHz at vctrl, near the loop's bandwidth where the ring's noise cou
 after the follower trades that for its resistor's noise, kT/(R C^2) above its pole, and needs about
 450 pF a line to gain anything.
 
-### Without followers
-The fourth row met the row at every corner, but the resistors then carry the legs' gate leakage, and
-the lines drop once the bypass opens. The `vco` bench printed -2.2 mV and a move of -0.58 to -0.66 %
-at 125 C (under 0.07 % at -40 C), building over R C = 20 us after release, while the loop calibrates.
-With that drift in the loop model (measured by an operating point in each bench run, applied from
-the bypass's fall), the model bench at tt (-0.105 %) ended the calibration with the pump trim at 24
-against 12 and 10 failed logic checks, and at ss (-0.644 %) the offset search took the trim to its
-rail, `cal_fail` latched and no run locked. A sequencer that opened the bypass only at lock, with the
-offset tracking held for 4096 cycles, failed the logic bench's lead-duty checks in lock (11 checks),
-because the tracking still trims the first cycles in lock. So the followers came back.
+### The product: no followers
+The fourth row is the netlist. The resistors carry the legs' gate leakage, and the lines drop once
+the bypass opens. The `vco` bench printed -2.2 mV and a move of -0.58 to -0.66 % at 125 C (under
+0.07 % at -40 C), building over R C = 20 us after release.
 
-### The product
+`signoff sim signoff/coot.toml model --corner ss` and `--corner ff` on the product (schematic, pump
+code 5) gave these budgets.
+
+| row | ss, band 20 | ff, band 23 |
+|---|---|---|
+| Kv, 5 mV step | 694 MHz/V | 969 MHz/V |
+| vbn / vbp / vtn gains | +1177 / -1687 / +321 MHz/V | +2080 / -3299 / +471 MHz/V |
+| DTC quantisation, mismatch and dither | 1.91 ps | 0.98 ps |
+| PFD and pump | 1.76 ps | 1.42 ps |
+| loop filter resistor | 1.69 ps | 1.71 ps |
+| VCO common: V-to-I | 1.50 ps | 1.10 ps |
+| VCO stages' own devices | 1.01 ps | 0.65 ps |
+| VCO common: band switches, tuning diodes, fixed-line filters | 0.78, 0.55, 0.55 ps | 0.71, 0.39, 0.92 ps |
+| VCO common: fixed-line diodes, fixed current, bias block | 0.33, 0.31, 0.30 ps | 0.41, 0.37, 0.34 ps |
+| VCO common rows together | 1.94 ps (L(1 MHz) -111.1 dBc/Hz) | 1.77 ps (-111.9 dBc/Hz) |
+| jitter (`model.jitter_ps`) | 3.83 ps | 3.12 ps |
+
+At tt the same bench gave 3.53 ps. The row is met at every corner, with the VCO no longer the
+largest part: the DTC's deterministic error, the pump and the filter resistor now share the rest.
+The bandwidth over every selectable band is 1.17 to 1.29 MHz at tt, 1.16 to 1.30 MHz at ss and 1.10
+to 1.18 MHz at ff, so one pump code serves every corner (design review case 45).
+
+### The drift after release, an open fault
+The move builds while the loop calibrates. With that drift in the loop model (measured by an
+operating point at the lock point in each bench run and applied from the bypass's fall), the model
+bench at tt (-0.105 %) ended the calibration with the pump trim at 24 against 12 and 10 failed logic
+checks, and at ss (-0.644 %) the offset search took the trim to its rail, `cal_fail` latched and no
+run locked. A sequencer that opened the bypass only at lock, with the offset tracking held for 4096
+cycles, failed the logic bench's lead-duty checks in lock (11 checks), because the tracking still
+trims the first cycles in lock. The sign-off's model leaves the drift out, and the fault stands in
+the pending list (design review case 53).
+
+### Followers, the fix not yet in the netlist
 The followers' noise scales as the root of the current for wide input pairs, and the loads must stay
 wide because the lines leave them 0.2 V at ss. On the line deck at tt (`.noise`, vctrl-referred at
 1 MHz) the first follower gave 12.6 nV/rtHz, four times the current 6.6 and sixteen times 4.6,
 against 4.5 for all the other common sources. With the tails on the unfiltered lines, the fixed
 current and the bias block reached the outputs through the pairs' imbalance (5.6 and 5.4 nV/rtHz),
-so the tails sit on filters of their own. On the main filters their gate leakage had dropped the
-lines 0.1 mV. The followers draw about 7.6 mA together, 5.4 mW at tt, and leave vbn about 50 mV
-below its input at ss, 125 C. The `vco` rows hold with margin (fmax 827.4 MHz at ss, 125 C, against
-800).
+so the tails sat on filters of their own (100 kohm and 100 pF), and with 20 pF there the tails'
+resistors still gave 1.75 ps at ss. The followers draw about 7.6 mA together (the power bench gave
+17.94 mW at tt against 13.93 without them) and leave vbn about 50 mV below its input at ss, 125 C
+(fmax 827.4 MHz there, against 800). The lines then move under 0.01 % when the bypass opens.
 
-PRODUCT_TABLE
+A whole sign-off from a clean clone of that netlist (commit 3d2ca6a, 2735 s) met the jitter row at
+4.04, 4.39 and 3.64 ps and every other row it had met before, except one check of the logic cases
+on the model fitted at ss: at the near-integer word below the band (N = 28, F small) the frozen gain
+was 193 against an ideal of 194.01, one DAC step being allowed. Its tail of -0.01 % drift also kept
+the gain's and the trim's dither from ever repeating in the spur windows, whose check then found
+lines of -60 to -88 dBc on no grid, so that model printed the drift and left it out. The near-integer
+calibration's margin at ss must be found before the followers go in.
