@@ -141,6 +141,16 @@ step. Some decks stopped on the time step and ran again under their next step co
 benches provide: the run in lock at ff (43 ns in), the divider deck and the trim deck at gain 107 at
 ff in both settling benches, and two VCO points each in the ff and tt sweeps at -40 C.
 
+A whole sign-off from a clean clone of commit 776fc7f (the ring's bias split, without followers)
+took 2726 s (45.4 minutes) on the 8 cores, SIGNOFF OPEN. The sign-off of commit 3d2ca6a before it, with followers on
+the ring's bias lines, took 2735 s (45.6 minutes) and ended SIGNOFF FAIL on one logic check of the
+model at ss. By each bench's own ``bench_cpu_s`` in that run, the settling runs took 1162, 963 and
+2379 s at tt, ss and ff (at ff the settling deck found no operating point under KLU and ran again
+without it), the runs in lock 766, 613 and 1019 s, the DTC bench 1376, 1100 and 1543 s, the six VCO
+sweeps 244 to 490 s (2112 s in all), the model bench 743, 621 and 976 s, the power bench 548 s, the
+pump bench 352, 315 and 396 s and the logic bench 13 s, about 283 CPU minutes before the faults'
+reruns (182 s).
+
 A whole sign-off from a clean clone (commit 16fa298) took 2898 s (48.3 minutes) on the 8 cores:
 setup and tests 47 s, the benches 2646 s and the faults' reruns 205 s. By each bench's own
 ``bench_cpu_s``, the settling runs took 1300, 1202 and 1499 s at tt, ss and ff, the runs in lock

@@ -330,7 +330,7 @@ a VCO outside 450 to 800 MHz (for example N = 30, F = 2^20 - 4096, 805.9 MHz) ra
 ``out_of_range``, and the sequencer then starts nothing until a word inside the range is written.
 
 The pump code is 5 (60 µA) at all three channels. With the ring's split legs the 737.28 MHz lock band
-tunes at KV_TT MHz/V at tt, 694 at ss and 969 at ff (5 mV steps in the model bench), so the
+tunes at 853 MHz/V at tt, 694 at ss and 969 at ff (5 mV steps in the model bench), so the
 spread of Kv over the corners no longer adds to that of Icp·R1. A ring's gain grows with its
 frequency, and the V-to-I's legs follow the band's legs, so Kv/N and with it the bandwidth stay
 close over the channels, and one code serves all three.

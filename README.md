@@ -29,7 +29,7 @@ ASAP7 models with 0.15 fF on every local net. The settling run in CI is transist
 DTC, PFD, charge pump and loop filter, with a behavioural oscillator and dividers that the same run
 fits to their transistor decks at the corner, as the specification allows: the whole loop on
 transistors costs about 790 CPU seconds a reference cycle against 94 for this run at tt.
-"Whole sign-off from a clean clone" is `.ci/run` on a clean clone of commit 776fc7f (CI_TIME s, SIGNOFF
+"Whole sign-off from a clean clone" is `.ci/run` on a clean clone of commit 776fc7f (2726 s, 45.4 minutes, SIGNOFF
 OPEN). The DTC and pump rows are unchanged since the sign-off of commit 1457f24.
 
 | row | limit | figure | corner | run | source |
