@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""DTC bench: trim each mismatch seed to the shortest range of at least 2.4 ns, then read every code."""
+"""DTC bench: trim each mismatch seed to the shortest range of at least 2.4 ns, then read every code.
+
+With --span GAIN it reads only the span from code 0 to 511 at that gain code for each seed.
+"""
 
 import math
 import os
@@ -44,6 +47,13 @@ FINE = 32
 
 # Codes of the testbench: 0, full code, then every fine code once and every tap twice.
 SWEEP = (0, 511) + tuple(FINE * (edge % TAPS) + edge for edge in range(1, FINE - 1))
+
+# Span runs: code 0, then full code, with a reference high long enough for the slowest gain code.
+# The run stops just before the reference falls on the second edge.
+SPAN_TESTBENCH = TESTBENCH.parent / "tb_dtc_span.sp"
+SPAN_CODES = (0, FINE * TAPS - 1)
+SPAN_HIGH, SPAN_LOW = 8e-9, 2.5e-9
+SPAN_STOP = T0 + SPAN_HIGH + SPAN_LOW + SPAN_HIGH - 0.1e-9
 
 
 # ---- measurement -----------------------------------------------------------------------------
@@ -192,7 +202,7 @@ SHORT = "line short of the aim"
 
 # ---- deck --------------------------------------------------------------------------------------
 
-def deck(header, netlist, seed, wave, gain, stop, klu=True, until=None, check=None):
+def deck(header, netlist, seed, wave, gain, stop, klu=True, until=None, check=None, testbench=TESTBENCH):
     """One run: the testbench at a seed, a gain code and a stop time, and the waves to read.
 
     until (node, level) ends the run once that node has risen past the level. check (aim in s,
@@ -212,7 +222,7 @@ def deck(header, netlist, seed, wave, gain, stop, klu=True, until=None, check=No
         f".include {header}",
         f".include {netlist}",
         f".param gain={gain} tstop={stop:.6e}",
-        f".include {TESTBENCH}",
+        f".include {testbench}",
         "",
         ".control",
     ] + running + [
@@ -294,13 +304,15 @@ class Seed:
         total, runs = self.spent.get(kind, (0.0, 0))
         self.spent[kind] = (total + seconds, runs + 1)
 
-    def simulate(self, name, edges, gain, tail, until=None, check=None, kind="run"):
-        """Edge records of one run; a run that check ends after its first edge gives that one only."""
+    def simulate(self, name, edges, gain, tail, until=None, check=None, kind="run", codes=SWEEP,
+                 testbench=TESTBENCH, stop=None):
+        """Edge records of one run; a run that check ends after its first edge gives that one only.
+        stop, where given, replaces the stop that edges and tail make."""
         # KLU cuts a run by a fifth, but at tt, seed 2, gain 219 the operating point failed with KLU and
         # converged without it, so a deck whose operating point fails runs once more without KLU.
         for klu in (True, False):
-            text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain, stop_after(edges, tail), klu,
-                        until, check)
+            text = deck(self.header, self.netlist, self.seed, f"{name}.txt", gain,
+                        stop_after(edges, tail) if stop is None else stop, klu, until, check, testbench)
             try:
                 log, cpu = spicerun.run(text, self.folder, name, minutes=60)
                 break
@@ -317,7 +329,7 @@ class Seed:
             edges = 1
         table = spicerun.read_table(self.folder / f"{name}.txt", WAVE_COLUMNS)
         found = {node: rising_edges(table["time"], table[node], self.vdd / 2) for node in WAVE_COLUMNS}
-        return edge_record(found.pop("ref"), found, SWEEP[:edges])
+        return edge_record(found.pop("ref"), found, codes[:edges])
 
     def probe(self, gain):
         # the probe reads the line only, so it ends once tap16 has risen
@@ -343,6 +355,12 @@ class Seed:
         self.gain = gain
         self.result = transfer(SWEEP, records)
         return True
+
+    def span(self, gain):
+        """Delay from code 0 to full code at one gain code (ns)."""
+        records = self.simulate(f"dtc_seed{self.seed}_span{gain}", len(SPAN_CODES), gain, 0.0, kind="span",
+                                codes=SPAN_CODES, testbench=SPAN_TESTBENCH, stop=SPAN_STOP)
+        return (records[1]["out"] - records[0]["out"]) * 1e9
 
     def run(self):
         # The search probes one edge at a time. A code whose next lower code is known to fall short
@@ -373,10 +391,46 @@ class Seed:
         return self.result
 
 
+def span_figures(spans):
+    """Least and largest span over the seeds, {seed: ns}, each with its seed."""
+    for seed, span in spans.items():
+        if not (isinstance(span, (int, float)) and math.isfinite(span) and span > 0):
+            raise ValueError(f"seed {seed}: span {span!r} is not a positive number")
+    least, least_seed = worst(spans, min)
+    most, most_seed = worst(spans, max)
+    return {"span_least_ns": least, "span_least_seed": least_seed, "span_most_ns": most, "span_most_seed": most_seed}
+
+
+def span_gain(argv):
+    """The gain code after --span, or None without it."""
+    if "--span" not in argv:
+        return None
+    index = argv.index("--span")
+    if index + 1 >= len(argv) or not re.fullmatch(r"\d+", argv[index + 1]) or int(argv[index + 1]) > 255:
+        raise ValueError("--span needs a gain code from 0 to 255")
+    return int(argv[index + 1])
+
+
+def main_span(seeds, gain):
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+        spans = dict(zip((s.seed for s in seeds), pool.map(lambda s: s.span(gain), seeds)))
+    for s in seeds:
+        for line in s.log:
+            print(f"seed {s.seed}: {line}", file=sys.stderr)
+        print(f"seed {s.seed}: span {spans[s.seed]:.4f} ns at gain {gain}, cpu {s.cpu:.0f} s", file=sys.stderr)
+    figures = span_figures(spans)
+    figures.update(gain=gain, seeds=len(seeds), cpu_s=sum(s.cpu for s in seeds))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    spicerun.print_cost()
+
+
 def main():
     header, netlist, folder = spicerun.environment()
-    if not TESTBENCH.exists():
-        raise spicerun.SpiceError(f"{TESTBENCH} is missing")
+    gain = span_gain(sys.argv[1:])
+    for bench in (TESTBENCH, SPAN_TESTBENCH, TESTBENCH.parent / "tb_dtc_fixture.sp"):
+        if not bench.exists():
+            raise spicerun.SpiceError(f"{bench} is missing")
     for cell in ("bias", "dtc", "pfd_inv", "pfd_inv4"):
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist.read_text(), re.M | re.I):
             raise spicerun.SpiceError(f"the netlist holds no {cell} cell")
@@ -386,6 +440,9 @@ def main():
     # DTC_SEEDS (for example "1") narrows a hand run, and CI leaves it unset
     chosen = [int(seed) for seed in os.environ.get("DTC_SEEDS", "").split(",") if seed] or SEEDS
     seeds = [Seed(header, netlist, folder, vdd, seed, first_gain) for seed in chosen]
+    if gain is not None:
+        main_span(seeds, gain)
+        return
     with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
         results = list(pool.map(Seed.run, seeds))
 

@@ -378,3 +378,67 @@ def test_cpu_comes_from_the_process_by_run_kind(monkeypatch, tmp_path):
     seed.simulate("dtc_seed1_gain217", 32, 217, dtc.HIGH, kind="code run")
     assert seed.cpu == pytest.approx(71.0)
     assert seed.spent == {"probe": (41.0, 2), "code run": (30.0, 1)}
+
+
+# spans at one gain code
+
+def test_span_figures_pick_the_least_and_largest_in_either_order():
+    spans = {1: 2.51, 2: 2.38, 3: 2.64}
+    for order in (spans, dict(reversed(list(spans.items())))):
+        figures = dtc.span_figures(order)
+        assert figures["span_least_ns"] == 2.38 and figures["span_least_seed"] == 2
+        assert figures["span_most_ns"] == 2.64 and figures["span_most_seed"] == 3
+
+
+def test_span_figures_refuse_no_seed_or_a_span_that_is_not_a_positive_number():
+    with pytest.raises(ValueError):
+        dtc.span_figures({})
+    for bad in (float("nan"), -1.2, 0.0, None, "2.4"):
+        with pytest.raises(ValueError, match="seed 2"):
+            dtc.span_figures({1: 2.4, 2: bad})
+
+
+def test_span_gain_reads_the_code_after_the_flag():
+    assert dtc.span_gain(["--span", "255"]) == 255 and dtc.span_gain(["--span", "0"]) == 0
+    assert dtc.span_gain([]) is None
+    for bad in (["--span"], ["--span", "256"], ["--span", "-1"], ["--span", "fast"]):
+        with pytest.raises(ValueError, match="--span"):
+            dtc.span_gain(bad)
+
+
+def test_span_is_the_second_edge_less_the_first_on_the_span_testbench(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_simulate(self, name, edges, gain, tail, until=None, check=None, kind="run", codes=dtc.SWEEP,
+                      testbench=dtc.TESTBENCH, stop=None):
+        calls.append((edges, gain, codes, testbench, stop))
+        return [{"out": 0.95e-9}, {"out": 3.35e-9}]
+
+    monkeypatch.setattr(dtc.Seed, "simulate", fake_simulate)
+    seed = dtc.Seed("h.spice", "c.spice", tmp_path, 0.7, 2, 220)
+    assert seed.span(255) == pytest.approx(2.4)
+    assert calls == [(2, 255, dtc.SPAN_CODES, dtc.SPAN_TESTBENCH, dtc.SPAN_STOP)]
+
+
+def test_span_deck_includes_the_span_testbench():
+    text = dtc.deck("h.spice", "c.spice", 3, "w.txt", 255, dtc.SPAN_STOP, testbench=dtc.SPAN_TESTBENCH)
+    assert f".include {dtc.SPAN_TESTBENCH}" in text and f".include {dtc.TESTBENCH}\n" not in text
+
+
+def test_span_testbench_runs_code_0_then_full_code_and_stops_before_the_reference_falls():
+    text = dtc.SPAN_TESTBENCH.read_text()
+    params = dict(pair.split("=") for pair in re.search(r"^\.param t0=.*$", text, re.M).group(0).split()[1:])
+    assert spice_number(params["t0"]) == pytest.approx(dtc.T0)
+    assert spice_number(params["high"]) == pytest.approx(dtc.SPAN_HIGH)
+    assert spice_number(params["low"]) == pytest.approx(dtc.SPAN_LOW)
+    period = dtc.SPAN_HIGH + dtc.SPAN_LOW
+    codes = [0, 0]
+    for bit in range(9):
+        points = re.search(rf"^Vcode{bit} code{bit} 0 pwl\((.*?)\)", text, re.M).group(1).split()
+        pairs = [(spice_number(t), v != "0") for t, v in zip(points[::2], points[1::2])]
+        for edge in range(2):
+            when = dtc.T0 + edge * period - 0.1e-9
+            codes[edge] |= [high for t, high in pairs if t <= when][-1] << bit
+    assert tuple(codes) == dtc.SPAN_CODES
+    assert dtc.T0 + period < dtc.SPAN_STOP < dtc.T0 + period + dtc.SPAN_HIGH
+    assert ".include tb_dtc_fixture.sp" in text and ".include tb_dtc_fixture.sp" in dtc.TESTBENCH.read_text()
