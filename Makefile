@@ -68,12 +68,13 @@ wire2x:
 	$(call need,$(SIGNOFF))
 	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd loop hold --corner $(CORNER) --at cwire=3e-16 --out build/signoff/wire2x
 
-# shortest benches at the crossings of the ranges
+# shortest benches at the crossings of the ranges, one --at a setting (commas make a sweep)
 crossings:
 	$(call need,$(SIGNOFF))
 	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner ss --at temp=-40 --out build/signoff/crossing-slow-cold
-	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner ff --at temp=125,vdd=0.665 --out build/signoff/crossing-fast-hot-low
-	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner tt --at rscale=1.2,cscale=0.8 --out build/signoff/crossing-rc-crossed
+	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner ff --at temp=125 --at vdd=0.665 --out build/signoff/crossing-fast-hot-low
+	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner ff --at rscale=1.2 --at cscale=1.2 --out build/signoff/crossing-fast-rc-high
+	$(SIGNOFF) sim $(CONFIG) vco dtc pfdcp mmd --corner ss --at rscale=0.8 --at cscale=0.8 --out build/signoff/crossing-slow-rc-low
 
 logic:
 	$(call need,$(SIGNOFF))

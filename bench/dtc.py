@@ -22,13 +22,13 @@ SEEDS = (1, 2, 3)
 # corner, and make dtc-seeds reads twenty through DTC_SEEDS.
 TARGET_NS = 2.4
 
-# Trim. The DAC's DC current falls linearly with the gain code and would reach zero near code 300
-# at every corner, so the line delay follows L = a + b / (300 - code). One-edge probes read the line
+# Trim. The DAC's current falls linearly with the gain code and would reach zero near code 300 at
+# every corner, so the line delay follows L = a + b / (300 - code). One-edge probes read the line
 # (tap0 to tap16) and follow that model until two adjacent codes bracket the aim, usually after
 # three. The range is the line less a cell plus 31/32 of the fine full scale and the pointer, 4 to
 # 6 ps more than the line, so the probes aim at the target itself.
 POLE = 300.0
-FIRST_GAIN = {"ss": 246, "tt": 216, "ff": 192}
+FIRST_GAIN = {"ss": 221, "tt": 220, "ff": 220}
 LINE_AIM_NS = TARGET_NS
 PROBES = 6
 RETRIM = 1

@@ -144,16 +144,22 @@ SETTLE_MINUTES = 90
 # Trim search: codes of the reference edges of a trim deck, the first gain by process and the most
 # probes. The range is taken between the last two edges. The first edge leaves reset at code 0, so two
 # edges are the fewest, and each edge costs as much as a reference cycle of the settling run. The first
-# gains are the trims that the runs at 737.28 MHz found (150, 195 and 107, within 0.2 % of the target).
+# gains are near the trims that the settling runs found at 737.28 MHz.
 TRIM_CODES = (0, 511)
-TRIM_START = {"tt": 150, "ss": 195, "ff": 107}
+TRIM_START = {"tt": 142, "ss": 140, "ff": 142}
 TRIM_PROBES = 5
 # Share by which the reciprocal of the range falls a gain code, for the second probe when the first
-# misses: 0.59, 0.73 and 0.48 % at tt, ss and ff between the probes of the earlier two-probe start.
-TRIM_SLOPE = 0.006
-# A range short by 1 % leaves about 14 ps of the fraction's sawtooth in the time error, so the search
-# stops once a probe is this close to the target.
-TRIM_TOLERANCE = 0.005
+# misses: 0.53, 0.48 and 0.55 % at tt, ss and ff between codes 130 and 150 of two-edge DTC decks.
+TRIM_SLOPE = 0.005
+# A range short by 1 % leaves about 14 ps of the fraction's sawtooth in the time error. A code moves
+# the range about 0.5 %, so the search stops only at a probe within about half a code of the target.
+TRIM_TOLERANCE = 0.003
+# The settling run's fit reads the slope of the DTC's delay against its code, which is a mean cell
+# over 32 codes. The fine stage's full scale sits a few per cent above a cell at the 737.28 MHz trim
+# (1.037 of it at tt), which puts the range from code 0 to 511 about 0.2 to 0.3 % above 511/32
+# cells. Sign-LMS settles on the slope, so the search aims 511/32 of the first edge's mean cell
+# (tap 0 to tap 15 over 15) at the target.
+SLOPE_CODES = 511 / 32
 
 # The table is the chord through two points either side of the lock voltage. Band search leaves the
 # lock voltage within half a band step of BAND_VCTRL (0.311, 0.326 and 0.313 V at tt, ss and ff), and
@@ -651,6 +657,7 @@ def dtc_deck(header, netlist, gain, codes, stand_ins, steps):
     pfd = "behav_pfd" if "pfd" in stand_ins else "pfd"
     bias = "behav_bias" if "bias" in stand_ins else "bias"
     extra = [drive_file(stand_ins)] + [BEHAV / f"{block}.sp" for block in ("bias", "pfd", "dtc") if block in stand_ins]
+    taps = [] if "dtc" in stand_ins else ["xdtc.tap0", "xdtc.tap15"]
     deck = head(f"DTC delays at gain {gain}", header, netlist, extra, steps.options())
     deck += f".param behav_dtc_offset={NOMINAL_DTC_OFFSET} behav_dtc_step={TVCO / 512}\n"
     deck += bits(gain, 8, "gain") + "\n"
@@ -685,11 +692,13 @@ Clead lead 0 1f
 Cwide wide 0 1f
 Ctap tap16 0 1f
 .control
-save v(refd) v(div)
+save v(refd) v(div){''.join(f' v({tap})' for tap in taps)}
 tran 1p {stop:.6g} 0 {steps.max_step:.6g}
 """
     for index in range(len(codes)):
         deck += f"meas tran dtc_refd{index} when v(refd)={level} rise={index + 1}\n"
+    for tap in taps:
+        deck += f"meas tran dtc_{tap.split('.')[-1]} when v({tap})={level} rise=1\n"
     deck += f"""meas tran dtc_div when v(div)={level} rise=1
 rusage
 .endc
@@ -750,6 +759,16 @@ def dtc_delays(text, count):
     found = values(text, [f"dtc_refd{index}" for index in range(count)] + ["dtc_div"])
     delays = [found[f"dtc_refd{index}"] - (TRIM_FIRST + index * TREF + EDGE / 2) for index in range(count)]
     return delays, found["dtc_div"] - (TRIM_FIRST + TRIM_DIV + EDGE / 2)
+
+
+def dtc_slope_range(text):
+    """511/32 of the first edge's mean cell (tap 0 to tap 15 over 15): the range that the slope of
+    the DTC's delay against its code gives."""
+    found = values(text, ["dtc_tap0", "dtc_tap15"])
+    cell = (found["dtc_tap15"] - found["dtc_tap0"]) / 15
+    if not cell > 0:
+        raise SpiceError(f"tap 15 does not follow tap 0 ({found['dtc_tap0']:.4g} and {found['dtc_tap15']:.4g} s)")
+    return SLOPE_CODES * cell
 
 
 def core_netlist(stand_ins):
@@ -1074,11 +1093,13 @@ def fit_mmd(header, netlist, folder, stand_ins):
 
 
 def trim_dtc(header, netlist, folder, stand_ins):
-    """Gain code whose code 0 to 511 range is nearest 511/512 of a VCO period, with the delays there.
+    """Gain code whose slope range (SLOPE_CODES mean cells) is nearest 511/512 of a VCO period, with
+    the code 0 to 511 range and the delays there, and the slope range.
 
     The first gain is the corner's earlier trim, and the second, where the first misses, comes from
     TRIM_SLOPE. After them the secant through the two probes nearest the target picks the next gain,
     until a probe lands within TRIM_TOLERANCE, a guess is a gain already run, or TRIM_PROBES have run.
+    A DTC stand-in has no taps, so its range stands for the slope.
     """
     target = TVCO * 511 / 512
     cpu = 0.0
@@ -1094,14 +1115,16 @@ def trim_dtc(header, netlist, folder, stand_ins):
             cpu += seconds
             edges += len(TRIM_CODES)
             delays, div_delay = dtc_delays(text, len(TRIM_CODES))
-            measured[gain] = (delays[-1] - delays[-2], delays[-1], div_delay)
+            span = delays[-1] - delays[-2]
+            slope = span if "dtc" in stand_ins else dtc_slope_range(text)
+            measured[gain] = (span, delays[-1], div_delay, slope)
             log(f"dtc: gain {gain} delays {', '.join(f'{delay * 1e12:.1f}' for delay in delays)} ps, "
-                f"range {measured[gain][0] * 1e12:.1f} ps, {seconds:.0f} CPU s")
+                f"range {span * 1e12:.1f} ps, slope range {slope * 1e12:.1f} ps, {seconds:.0f} CPU s")
 
     if "dtc" in stand_ins:
         probe([128])
-        span, high, div_delay = measured[128]
-        return 128, span, high, div_delay, cpu, cpu / edges
+        span, high, div_delay, slope = measured[128]
+        return 128, span, high, div_delay, cpu, cpu / edges, slope
 
     probe([TRIM_START.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TRIM_START["tt"])])
     forecast = settle_forecast(cpu / edges)
@@ -1109,22 +1132,22 @@ def trim_dtc(header, netlist, folder, stand_ins):
         raise SpiceError(f"the DTC trim decks foretell {forecast:.0f} CPU seconds for the settling run, "
                          f"over the {SETTLE_BUDGET_S} s budget")
     while len(measured) < TRIM_PROBES:
-        nearest = sorted(measured.items(), key=lambda item: abs(item[1][0] - target))
+        nearest = sorted(measured.items(), key=lambda item: abs(item[1][3] - target))
         first = nearest[0][0]
-        if abs(measured[first][0] - target) < TRIM_TOLERANCE * target:
+        if abs(measured[first][3] - target) < TRIM_TOLERANCE * target:
             break
         if len(nearest) == 1:
-            guess = first + (1 - measured[first][0] / target) / TRIM_SLOPE
+            guess = first + (1 - measured[first][3] / target) / TRIM_SLOPE
         else:
             second = nearest[1][0]
-            guess = gain_for(measured[first][0], measured[second][0], first, second, target)
+            guess = gain_for(measured[first][3], measured[second][3], first, second, target)
         guess = min(255, max(0, round(guess)))
         if guess in measured:
             break
         probe([guess])
-    best = min(measured, key=lambda gain: abs(measured[gain][0] - target))
-    span, high, div_delay = measured[best]
-    return best, span, high, div_delay, cpu, cpu / edges
+    best = min(measured, key=lambda gain: abs(measured[gain][3] - target))
+    span, high, div_delay, slope = measured[best]
+    return best, span, high, div_delay, cpu, cpu / edges, slope
 
 
 def fit_pump(header, netlist, folder, vctrl, stand_ins):
@@ -1318,7 +1341,7 @@ def main():
 
     band, points, freqs, vco_cpu = fit_vco(header, netlist, folder, stand_ins)
     mmd_delay, mmd_cpu = fit_mmd(header, netlist, folder, stand_ins)
-    gain, span, dtc_high, div_drive, dtc_cpu, edge_cpu = trim_dtc(header, netlist, folder, stand_ins)
+    gain, span, dtc_high, div_drive, dtc_cpu, edge_cpu, slope_range = trim_dtc(header, netlist, folder, stand_ins)
     pump, pump_cpu = fit_pump(header, netlist, folder, lock_voltage(points, freqs, FVCO), stand_ins)
     fits = (band, points, freqs, mmd_delay, gain, dtc_high, div_drive)
     if args.hold:
@@ -1366,6 +1389,7 @@ def main():
         "mmd_delay_ps": mmd_delay * 1e12,
         "dtc_gain": gain,
         "dtc_range_ps": span * 1e12,
+        "dtc_slope_range_ps": slope_range * 1e12,
         "icp_ua": pump["ICP_STEP"] * (ICP_CODE + 1) * 1e6,
         "cp_mismatch_pct": pump["CP_MISMATCH"] * 100,
     }

@@ -137,7 +137,8 @@ def spur_case(measured, n, fraction, run):
         if missing:
             raise BenchError(f"trace of N = {n}, F = {fraction} has no {' or '.join(missing)} column")
         toggles = spur.explain_off_grid(check["off_grid"], predicted["Y"] * predicted["R"], bin_hz, trace["code"],
-                                        {name: trace[name] for name in spur.TOGGLES})
+                                        {name: trace[name] for name in spur.TOGGLES}, deviation=deviation,
+                                        fvco=fvco)
 
     model = loop.band_loop(measured, int(run["band"]), fvco, int(run["icp"]))
     linear = spur.worst_spur(trace["error"], fvco, model)

@@ -15,12 +15,9 @@ coot-pointer DTC cell and bias noise at the ramp's bias point, for the noise bud
 * supply and bias, the other two bias outputs in their blocks' diodes
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias vdd 0 en ibn_cp ibn_dtc_bias ibn_vco vpre ok bias
+Xbias vdd 0 en ibn_cp ibn_dtc ibn_vco vpre ok bias
 NNlcp ibn_cp ibn_cp 0 0 nmos_lvt nfin=4 l=42n
 NNlvco ibn_vco ibn_vco 0 0 nmos_lvt nfin=4 l=42n
-
-* bias current into the DTC through an ammeter
-Vmdtc ibn_dtc_bias ibn_dtc 0
 
 * DTC idle, reference low, code 0 and the retime flops in reset, which gives their latches a
 * state (the operating point failed at ff, -40 C with them released)
@@ -55,9 +52,8 @@ Xcell in_high cell_out vbn_quiet vdd 0 dtc_cell
 Vhold xcell.s 0 dc {vramp} ac 1
 Cw_cell_out cell_out 0 {cwire}
 
-* currents read as voltages for the noise analyses
+* the cell's current read as a voltage for the noise analysis
 Hcell cell 0 Vhold 1
-Hbias bias 0 Vmdtc 1
 Vfstart pfstart 0 {fstart}
 Vfstop pfstop 0 {fstop}
 
@@ -73,33 +69,35 @@ Cw_pfd1 pfd1 0 {cwire}
 
 .control
 op
-let value = i(Vmdtc)
-echo bias_a = $&value
 let value = v(xdtc.vbn)
 echo vbn_v = $&value
 set vbn = "$&value"
+let value = v(xdtc.vbn) + 1m
+set vbn_up = "$&value"
 let value = v(pfstart)
 set fstart = "$&value"
 let value = v(pfstop)
 set fstop = "$&value"
 
-* bias current and gate line, common to every cell
+* gate line, common to every cell, with the gain DAC and its reference behind it
 * A noise analysis leaves its integrated plot current, so the spectrum is the one before it.
-noise v(bias) Vhold dec 2 $fstart $fstop
-setplot previous
-wrdata noise_dtc_bias.txt onoise_spectrum
 noise v(xdtc.vbn) Vhold dec 2 $fstart $fstop
 setplot previous
 wrdata noise_dtc_vbn.txt onoise_spectrum
 
-* the lone cell at the DTC's gate voltage
+* the lone cell at the DTC's gate voltage, then 1 mV above it for its gm
 alter Vgate dc = $vbn
 op
 let value = -i(Vhold)
 echo cell_a = $&value
+set cell = "$&value"
 noise v(cell) Vhold dec 2 $fstart $fstop
 setplot previous
 wrdata noise_dtc_cell.txt onoise_spectrum
+alter Vgate dc = $vbn_up
+op
+let value = (-i(Vhold) - $cell) / 1m
+echo cell_gm_a_per_v = $&value
 rusage time
 .endc
 .end

@@ -136,8 +136,9 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
    * - dtc
      - vdd vss ref gain7..gain0 code8..code0 ibn rstb out tap16
      - Sixteen current-starved cells, a one-hot pointer on code8..code5, a 5-bit fine stage of
-       switched loads on a copy of the cell node, an 8-bit bias DAC for the gain, and nine retime
-       flops clocked by the falling edge of tap16.
+       switched loads on a copy of the cell node, an 8-bit bias DAC for the gain on a reference of
+       the block's own, and nine retime flops clocked by the falling edge of tap16. ``ibn`` only
+       biases the reference's amplifier.
    * - postdiv
      - vdd vss in sel2 sel1 sel0 rstb out
      - Divides by 1, 2, 4, 8 or 16 with a 50 % duty cycle.
@@ -196,6 +197,48 @@ offset: at tt the trim ends the calibration 12 codes high, and at ss (-0.64 %) i
 filters, at sixteen times the fixed current, remove the move (under 0.01 %) and met the jitter row
 in a whole sign-off at 4.04, 4.39 and 3.64 ps, for about 5 mW more, but that sign-off missed one
 logic check on the model at ss, so they are not in this netlist yet (jitter failure note).
+
+DTC gain
+~~~~~~~~
+
+The cells' current comes from a reference inside the DTC. A divider of two 200 kΩ resistors gives
+vdd/2, and an amplifier sets the gate line of the DAC's PMOS sources so that a reference source of
+43 units drives exactly vdd/2 into 8 kΩ. A unit is then about 1 µA at tt. It goes as vdd/R and
+holds within a few per cent from -40 to 125 °C, which suits the cells: at a fixed current their
+ramp delay moves only a few per cent with temperature, and it grows with the supply. The bias
+block's PTAT current only biases the amplifier, so its mirror spread stays out of the span.
+
+The gain DAC is a base of 41 units and 2^i units for bit i. Each source sits on a 48 kΩ/2^i source
+resistor (50 mV), which holds the ratios to the resistors and the step at a major carry within about
+half a unit (1 sigma), and behind a switch that a set bit opens. The current into the 20-fin diode
+vbn is therefore about (296 - code) units, and a higher code gives more delay. The diode mirrors it
+to the cells' starving devices at 1:160.
+
+What the DAC has to cover is then the resistors' ±20 %, the process and the supply. The trims sit
+near the same codes at every corner: about 220 for 2.4 ns, 205 for 491.52 MHz and 140 to 150 for
+737.28 MHz. Two rows of the design hold the DAC's ends where the cells run fastest and slowest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition, at tt, ss and ff and both supply ends
+     - Limit
+     - Worst figure
+   * - ``dtc_span_slow``: code 0 to 511 at gain code 255, least over seeds 1 to 3
+     - 125 °C, R and C -20 %
+     - ≥ 2.4 ns
+     - 2.786 ns (ss, 0.665 V)
+   * - ``dtc_span_fast``: the same at gain code 0, largest over seeds 1 to 3
+     - -40 °C, R and C +20 %
+     - ≤ 1.354 ns, 511/512 of the 737.28 MHz period
+     - 1.105 ns (ff, 0.735 V)
+
+These are from the ``dtcslow`` and ``dtcfast`` benches by ``signoff sim`` (transistors). With the
+bias block disabled the DTC still draws 30 µA at code 0 and 18 µA at code 255 at tt, 27 °C (an
+operating point), because the amplifier's tail leakage keeps it regulating, and at 125 °C the idle
+block leaks about 0.4 mA, mostly through its ramp loads. A DTC enable would cut both (design review
+case 66).
 
 Logic
 -----

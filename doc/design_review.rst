@@ -445,7 +445,9 @@ SV model closed around the RTL, and the two theses' figures against the model's 
      - high
      - A gain DAC that adds current, with headroom at both ends and a step of 0.5 % or less.
      - Own row on the trim's distance from the rails, from the ``dtc`` bench.
-     - open
+     - open for the step. The DAC now adds current on the DTC's own reference (case 61), and the
+       trims sit at codes 219 to 222 for 2.4 ns and 139 to 142 at 737.28 MHz at every corner, but a
+       code still moves the current about 0.7 % at the 737.28 MHz trim
    * - 34
      - Boundary steps reach 6.20 and 7.01 ps at tt and ff because the fine full scale does not
        track the cell.
@@ -668,3 +670,82 @@ logic check on the model at ss, so they are not in the netlist yet (jitter failu
      - State the area in the datasheet.
      - Datasheet.
      - the datasheet states it
+
+Review of the DTC's own reference
+---------------------------------
+
+The DTC's gain DAC and its new reference were reviewed against the specification alone, with the
+changed plan's DTC section and the DAC's netlist, by a reviewer who ran operating points over the
+corners and crossings, an AC sweep of the amplifier's loop gain (worst phase margin 53.6°), start-up
+and gain-step transients and 60 mismatch seeds of the DAC alone. The cells, the fine stage and the
+range decks were not part of that review, and the source resistors of case 63 were added after it.
+Case 61 is the fault that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 61
+     - One code's span moved 3:1 with R and temperature: at ff 2.32 ns at the slowest code hot,
+       1.46 ns at the fastest cold.
+     - high
+     - The DTC's own vdd/2-over-R reference, not the PTAT bias.
+     - ``dtc_span_slow``, ``dtc_span_fast``
+     - least 2.786 ns, largest 1.105 ns
+   * - 62
+     - The gain bits reach the switches without retiming, so a change can land while an edge is in
+       the line. A source that was open dumps the charge of its floating drain onto vbn: 20.7 fC for
+       127 to 128 at tt.
+     - medium
+     - None yet. The cells' 40 ns gate filters take most of it. Retiming the gain bits on the
+       falling edge of tap16, like the code, would remove it.
+     - Two-edge DTC deck that switches the gain at the second reference edge.
+     - tt, 25 °C, two-edge deck: 127 to 128 at the edge moves that edge 1.9 ps from the old code's
+       delay; 145 to 146 leaves it at the old code's delay, since the filters pass the new current
+       only over about 40 ns. Open
+   * - 63
+     - Bit 7 matched the lower bits to 1.5 LSB (1 sigma) at 27 °C and 1.9 LSB at -40 °C, so the
+       step at a major carry could span 2 % of range.
+     - medium
+     - 50 mV source resistors on every source, which cut the share of a threshold offset that reaches
+       the current about threefold.
+     - Operating points of the DAC over mismatch seeds at codes 63, 64, 127 and 128.
+     - tt, 0.7 V: 0.46 LSB at 27 °C and 0.42 LSB at -40 °C (13 and 8 seeds that converged)
+   * - 64
+     - A code moves the gain 0.93 % near the 491.52 MHz trim and 1.45 % there with R -20 %, above
+       the 0.5 % gain budget.
+     - medium
+     - None in this change; the step was the same with the subtractive DAC (case 33). LMS dithers
+       between two codes, and the spur row sees it through the model's table of 256 codes.
+     - Model spur sweep, which includes 491.52 MHz.
+     - ``model`` by ``signoff sim``: -50.6, -48.5 and -50.3 dBc at 491.52 MHz at tt, ss and ff;
+       open as case 33
+   * - 65
+     - The settling run's start codes disagree with a 1.4:1 process spread of the cells' ramp charge.
+     - low
+     - None needed at the sign-off corners, which pair ss with R +20 % and ff with R -20 %; the
+       crossings are held by the span rows.
+     - Settling run's trim search.
+     - ``loop`` by ``signoff sim``: trims 139 to 142 at tt, ss and ff, two probes each
+   * - 66
+     - With the bias block off, leakage keeps the amplifier regulating and the sources still draw
+       current.
+     - low
+     - None: the DTC has no enable, and its ramp loads leak about 0.4 mA at 125 °C when idle anyway.
+     - Operating point with ``en`` low.
+     - tt, 27 °C, 0.7 V: the DTC draws 30 µA at code 0 and 18 µA at code 255 with the bias block
+       off, against 343 and 104 µA on. Open
+   * - 67
+     - At 125 °C and low supply the sources keep little drain voltage, so the code-0 unit falls up
+       to 15 % below the code-255 unit at ss with R -20 %.
+     - low
+     - None: the fast codes are needed cold with R +20 %, where the sources keep about 0.25 V, and
+       the slow codes, which the hot crossings need, stay saturated.
+     - Span rows at the crossings.
+     - as case 61

@@ -228,13 +228,13 @@ def dtc_line_density(cell_density, cells=CELLS, reference_density=0.0, correctio
 
 
 def dtc_bias_time_density(noise, cell_delay, f):
-    """The bias current sets every cell alike, so its relative noise moves the whole delay in use,
-    on average half the line."""
-    if "dtc_bias_current" not in noise:
-        return None
+    """Every cell takes its current from the gate line vbn, so the line's voltage noise times the
+    cell's gm over its current is a relative current noise common to the cells, and it moves the whole
+    delay in use, on average half the line."""
     frequencies = np.asarray(noise["frequencies"], dtype=float)
-    current = _positive(noise["dtc_bias_current"], "noise dtc_bias_current")
-    relative = _density(noise["dtc_bias"], frequencies, "dtc_bias")(f) / current**2
+    current = _positive(noise["dtc_cell_current"], "noise dtc_cell_current")
+    gm = _positive(noise["dtc_cell_gm"], "noise dtc_cell_gm")
+    relative = _density(noise["dtc_vbn"], frequencies, "dtc_vbn")(f) * (gm / current) ** 2
     line = CELLS * cell_delay
     # mean of (tap delay)^2 over a uniform pointer is line^2 / 3
     return line**2 / 3 * relative
@@ -269,7 +269,8 @@ def budget(params, icp_code, deviation=None, band_choice=None, points=2000, samp
     noise = params.get("noise")
     if not isinstance(noise, dict):
         raise ValueError("the measured figures hold no noise dict")
-    for key in ("frequencies", "cp_on", "cp_off", "lf", "dtc_cell", "dtc_cell_current", "isf", "isf_phase",
+    for key in ("frequencies", "cp_on", "cp_off", "lf", "dtc_cell", "dtc_cell_current", "dtc_cell_gm", "dtc_vbn",
+                "isf", "isf_phase",
                 "vco_node", "vco_period", "vco_common", "vco_common_frequencies", "vco_common_kv"):
         if key not in noise:
             raise ValueError(f"noise {key} is missing")
@@ -311,9 +312,8 @@ def budget(params, icp_code, deviation=None, band_choice=None, points=2000, samp
     basis["DTC cells and fine stage"] = "simulated device noise"
 
     bias = dtc_bias_time_density(noise, cell_delay, f)
-    if bias is not None:
-        densities["DTC bias current"] = input_time_to_output(bias, loop, fvco, f)
-        basis["DTC bias current"] = "simulated device noise"
+    densities["DTC bias current"] = input_time_to_output(bias, loop, fvco, f)
+    basis["DTC bias current"] = "simulated device noise on the gate line, through the cell's gm"
 
     name = "DTC quantisation, mismatch and LMS dither"
     if deviation is not None:

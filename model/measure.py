@@ -426,7 +426,7 @@ def settle_time(times, values, start, tolerance):
 DTC_SEED = 1
 DTC_POLE = 300.0
 # first two gains by process, bracketing the trims of the settling runs
-DTC_GAINS = {"tt": (120, 152), "ss": (168, 200), "ff": (96, 128)}
+DTC_GAINS = {"tt": (128, 160), "ss": (128, 160), "ff": (128, 160)}
 TAPS, FINE = 16, 32
 
 
@@ -832,9 +832,9 @@ def measure_dtc(session):
 
     log = session.runs.submit(session.run, "dtcnoise", "dtcnoise",
                               {"gain": trim, "vramp": session.vdd / 2}).result()
-    found = spicerun.values(log, ["cell_a", "bias_a", "vbn_v"])
-    noise = {"dtc_cell_current": found["cell_a"], "dtc_bias_current": found["bias_a"]}
-    for key in ("cell", "bias", "vbn"):
+    found = spicerun.values(log, ["cell_a", "cell_gm_a_per_v", "vbn_v"])
+    noise = {"dtc_cell_current": found["cell_a"], "dtc_cell_gm": found["cell_gm_a_per_v"]}
+    for key in ("cell", "vbn"):
         _, noise[f"dtc_{key}"] = read_noise(session.folder / f"noise_dtc_{key}.txt")
     return figures, noise
 
@@ -1283,8 +1283,8 @@ def measure(header, netlist, folder, corner):
     | cp_on, cp_off | A^2/Hz | pump output current noise, UP and DN both on (reset pulse), both off, vctrl = VPRE |
     | lf | V^2/Hz | filter noise at vctrl with the pump port open |
     | dtc_cell, dtc_cell_current | A^2/Hz, A | ramp current of a lone cell at the trim's gate voltage, node s at vdd/2 |
-    | dtc_bias, dtc_bias_current | A^2/Hz, A | the DTC's bias current from the bias block |
-    | dtc_vbn | V^2/Hz | the DTC's gate line, common to every cell |
+    | dtc_cell_gm | A/V | the lone cell's ramp current against its gate voltage, over 1 mV at the gate line's level |
+    | dtc_vbn | V^2/Hz | the DTC's gate line, common to every cell, with its gain DAC and reference |
     | vco_band, vco_vctrl, vco_period | , V, s | point of the kicked run (737.28 MHz channel) |
     | isf_charge | C | charge of each kick into node p1 |
     | isf_phase | periods | kick time after the rising crossing of p1 |

@@ -319,7 +319,7 @@ def trim_lines(trim, range_db=CHECK_RANGE_DB + DITHER_MARGIN_DB, fref=F_REF, f_m
     return sorted(frequency for frequency, amplitude, _ in found if amplitude >= largest * 10 ** (-range_db / 20))
 
 
-def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF):
+def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF, deviation=None, fvco=None):
     """Lines off the word's grid, set against the LMS gain's and the offset trim's own toggling.
 
     toggles maps "gain" and "trim" to their per-cycle columns. Where every one repeats, a line may
@@ -327,7 +327,12 @@ def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF):
     cycle, or a common grid finer than two bins, leaves the lines of the columns' dither instead
     (the gain's times the code, the trim's alone). Returns the periods found (1 for a constant
     column, None where none repeats), the common period, the grid's verdict, the number of dither
-    lines and the lines that none of these explains."""
+    lines and the lines that none of these explains.
+
+    Where the common period does not divide the window, the lines of a pattern with that period
+    fall between bins, and the lobes of neighbouring ones can raise a peak more than a bin from
+    both. So with the trace's deviation (and fvco) given, the grid is checked again on the last
+    whole number of common periods, where every such line sits on a bin."""
     unknown = sorted(set(toggles) - set(TOGGLES))
     if unknown:
         raise ValueError(f"no toggling column called {', '.join(unknown)}")
@@ -347,6 +352,13 @@ def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF):
         for period in periods.values():
             common = common * period // math.gcd(common, period)
         grid = check_positions(off_grid, fref / common, bin_hz)
+        length = 0 if deviation is None else len(deviation)
+        whole = length // common * common
+        if grid["off_grid"] and whole < length and whole >= 16 * LOBE:
+            if fvco is None:
+                raise ValueError("a deviation needs its fvco")
+            spurs = output_spurs(np.asarray(deviation, dtype=float)[-whole:], fvco, fref=fref)
+            grid = check_positions(spurs, fref / common, fref / whole)
     left = grid["off_grid"] if grid is not None else list(off_grid)
 
     dither = []

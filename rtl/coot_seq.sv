@@ -62,11 +62,13 @@ module coot_seq (
 
   // durations in reference cycles (38.46 ns)
   // The loop's slow tail after release or a word step shrinks about fivefold a microsecond, so 6 us
-  // after release the mean phase error is near 1 ps, and 4 us after F is restored it is within a few
-  // ps. The lock count then starts at 5 us and ends about 7.5 us after the step. The quarter-word step
-  // into the second calibration takes longer, and at ss lead stays low for about 6 us after it, so the
-  // second calibration is 6.8 us long and only its end does the work. Lock from a cold start is near
-  // 49.6 us at near-integer words, so two restarts of the lock count still fit in 60 us.
+  // after release the mean phase error is near 1 ps, and 3 us after F is restored it is a few ps. The
+  // offset loop then resumes tracking, and the lock count starts at 3.5 us and ends about 6 us after
+  // the step. The quarter-word step into the second calibration takes longer: at ss lead stays low for
+  // about 6 us after it, and the gain there lies about 1.7 DAC steps from the first calibration's, so
+  // the second calibration starts 3 us after the step, runs 6.8 us, and only its end does the work.
+  // Lock from a cold start is near 49.6 us at near-integer words, so two restarts of the lock count
+  // still fit in 60 us.
   localparam int BIAS_LIMIT     = 208;   // 8 us
   localparam int BAND_SETTLE    = 8;
   localparam int RESET_PULSE    = 2;
@@ -74,10 +76,10 @@ module coot_seq (
   localparam int COARSE_CYCLES  = 96;
   localparam int COARSE_FAST    = 80;
   localparam int CAL_A_CYCLES   = 96;
-  localparam int SHIFT_WAIT     = 39;    // 1.5 us
+  localparam int SHIFT_WAIT     = 78;    // 3 us
   localparam int CAL_B_CYCLES   = 176;
-  localparam int RESTORE_WAIT   = 130;   // 5 us
-  localparam int RESTORE_OFFSET = 104;   // 4 us
+  localparam int RESTORE_WAIT   = 91;    // 3.5 us
+  localparam int RESTORE_OFFSET = 78;    // 3 us
   localparam int RELOCK_LIMIT   = 1024;
   localparam int CAL_MEAN       = 32;
 

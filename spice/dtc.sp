@@ -271,33 +271,75 @@ NPu2 out ob vdd vdd pmos_lvt nfin=120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 NNu2 out ob vss vss nmos_lvt nfin=120 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(120)}
 
 * gain DAC
-* NNsrc sources 27 ibn (about 300 uA) into vbn through NPd/NPm, and each set gain bit takes 2^i/10
-* ibn back out, so a higher code starves the cells more, down to about 4 ibn at code 255. The cell
-* current then spans more than 6:1, which covers the 2:1 trim and the spread of ibn and of the
-* ramp load over the corners. NNvb mirrors vbn to the starving devices at 1:160.
-* The mirror devices run near 17 nA a fin, in weak inversion, so they take 16 fins for every one
-* that the ratios need: bit 7 then matches the lower bits to about 0.8 LSB (1 sigma).
+* The cells take their current from a reference of vdd/2 over a resistor, which holds within a few
+* per cent from -40 to 125 C, so a gain code gives nearly the same span hot and cold, where the
+* bias block's PTAT current moved it 2 to 3 times over R and temperature. That current only runs
+* the amplifier, whose output hardly depends on it, so its 4-fin mirror spread stays out of the span.
 NNib ibn ibn vss vss nmos_lvt nfin=640 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(640)}
-NNsrc vp ibn vss vss nmos_lvt nfin=17280 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(17280)}
-NPd vp vp vdd vdd pmos_lvt nfin=1200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1200)}
-NPm vbn vp vdd vdd pmos_lvt nfin=1200 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1200)}
+
+* reference voltage
+Rdv1 vdd vdv {200k*rscale}
+Rdv2 vdv vss {200k*rscale}
+Cdv vdv vss {2p*cscale}
+
+* amplifier
+* It sets the gate line vq of the PMOS sources so that the reference source drives exactly vdv
+* into Rref. The line's 20000 fins of gate are its dominant pole. 256-fin pairs keep the offset
+* near 2.5 mV (1 sigma), 0.7 % of the current.
+NNtail ot ibn vss vss nmos_lvt nfin=320 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(320)}
+NNin1 od vy ot vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+NNin2 vq vdv ot vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+NPld1 od od vdd vdd pmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+NPld2 vq od vdd vdd pmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+Cq vq vdd {1p*cscale}
+* Lifts vq when ibn is off. The sources then still draw 12 to 25 uA at tt, 27 C, without a DTC
+* enable to cut them.
+Rpu vdd vq {20meg*rscale}
+
+* reference source, 43 units (44 uA at tt)
+NPdq vy vq sq vdd pmos_lvt nfin=2752 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2752)}
+Rsq vdd sq {1.116k*rscale}
+Rref vy vss {8k*rscale}
+
+* sources
+* A base of 41 units and 2^i units a bit feed vbn, each through a switch that a set bit opens, so a
+* higher code gives less current and more delay: about (296 - code) units. That spans the 1.354 ns
+* of 737.28 MHz at the fastest code and 2.4 ns at the slowest, with about 15 % to spare each way,
+* over R and C +-20 %, supply and temperature.
+* A unit is 64 fins at about 15 nA a fin, in weak inversion, on 48 kohm. The 50 mV across the
+* resistors cuts the share of a threshold offset that reaches the current about threefold, so bit 7
+* matches the lower bits within about 0.5 unit (1 sigma), and the ratios follow the resistors.
+* The switches are narrow and at twice the least length to keep their leakage at 125 C off vbn.
+NPbase xb vq sb vdd pmos_lvt nfin=2624 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2624)}
+Rsb vdd sb {1.171k*rscale}
+NPsb vbn vss xb vdd pmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
+NPdac0 x0 vq s0 vdd pmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
+Rs0 vdd s0 {48k*rscale}
+NPsw0 vbn gain0 x0 vdd pmos_lvt nfin=2 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+NPdac1 x1 vq s1 vdd pmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
+Rs1 vdd s1 {24k*rscale}
+NPsw1 vbn gain1 x1 vdd pmos_lvt nfin=2 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+NPdac2 x2 vq s2 vdd pmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
+Rs2 vdd s2 {12k*rscale}
+NPsw2 vbn gain2 x2 vdd pmos_lvt nfin=2 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
+NPdac3 x3 vq s3 vdd pmos_lvt nfin=512 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(512)}
+Rs3 vdd s3 {6k*rscale}
+NPsw3 vbn gain3 x3 vdd pmos_lvt nfin=4 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
+NPdac4 x4 vq s4 vdd pmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
+Rs4 vdd s4 {3k*rscale}
+NPsw4 vbn gain4 x4 vdd pmos_lvt nfin=8 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
+NPdac5 x5 vq s5 vdd pmos_lvt nfin=2048 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2048)}
+Rs5 vdd s5 {1.5k*rscale}
+NPsw5 vbn gain5 x5 vdd pmos_lvt nfin=16 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
+NPdac6 x6 vq s6 vdd pmos_lvt nfin=4096 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4096)}
+Rs6 vdd s6 {750*rscale}
+NPsw6 vbn gain6 x6 vdd pmos_lvt nfin=32 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
+NPdac7 x7 vq s7 vdd pmos_lvt nfin=8192 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8192)}
+Rs7 vdd s7 {375*rscale}
+NPsw7 vbn gain7 x7 vdd pmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
+
+* NNvb mirrors vbn to the starving devices at 1:160.
 NNvb vbn vbn vss vss nmos_lvt nfin=20 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(20)}
-NNd0 y0 ibn vss vss nmos_lvt nfin=64 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
-NNw0 vbn gain0 y0 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNd1 y1 ibn vss vss nmos_lvt nfin=128 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
-NNw1 vbn gain1 y1 vss nmos_lvt nfin=2 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2)}
-NNd2 y2 ibn vss vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
-NNw2 vbn gain2 y2 vss nmos_lvt nfin=4 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4)}
-NNd3 y3 ibn vss vss nmos_lvt nfin=512 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(512)}
-NNw3 vbn gain3 y3 vss nmos_lvt nfin=8 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8)}
-NNd4 y4 ibn vss vss nmos_lvt nfin=1024 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(1024)}
-NNw4 vbn gain4 y4 vss nmos_lvt nfin=16 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(16)}
-NNd5 y5 ibn vss vss nmos_lvt nfin=2048 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(2048)}
-NNw5 vbn gain5 y5 vss nmos_lvt nfin=32 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(32)}
-NNd6 y6 ibn vss vss nmos_lvt nfin=4096 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(4096)}
-NNw6 vbn gain6 y6 vss nmos_lvt nfin=64 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(64)}
-NNd7 y7 ibn vss vss nmos_lvt nfin=8192 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(8192)}
-NNw7 vbn gain7 y7 vss nmos_lvt nfin=128 l=21n delvtrand={mc*agauss(0,sigvt,1)/sqrt(128)}
 
 * wire loads
 Cw_r1 r1 vss {cwire}
@@ -395,14 +437,29 @@ Cw_gb4 gb4 vss {cwire}
 Cw_fl4 fl4 vss {cwire}
 Cw_fo4 fo4 vss {cwire}
 Cw_ob ob vss {cwire}
-Cw_vp vp vss {cwire}
 Cw_vbn vbn vss {cwire}
-Cw_y0 y0 vss {cwire}
-Cw_y1 y1 vss {cwire}
-Cw_y2 y2 vss {cwire}
-Cw_y3 y3 vss {cwire}
-Cw_y4 y4 vss {cwire}
-Cw_y5 y5 vss {cwire}
-Cw_y6 y6 vss {cwire}
-Cw_y7 y7 vss {cwire}
+Cw_vdv vdv vss {cwire}
+Cw_ot ot vss {cwire}
+Cw_od od vss {cwire}
+Cw_vq vq vss {cwire}
+Cw_vy vy vss {cwire}
+Cw_xb xb vss {cwire}
+Cw_sq sq vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_s0 s0 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_s4 s4 vss {cwire}
+Cw_s5 s5 vss {cwire}
+Cw_s6 s6 vss {cwire}
+Cw_s7 s7 vss {cwire}
+Cw_x0 x0 vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+Cw_x3 x3 vss {cwire}
+Cw_x4 x4 vss {cwire}
+Cw_x5 x5 vss {cwire}
+Cw_x6 x6 vss {cwire}
+Cw_x7 x7 vss {cwire}
 .ends dtc

@@ -413,13 +413,18 @@ def test_unknown_channel_fails():
 
 # trim decks and search
 
-def fake_trim_log(deck, delay_of):
-    """The log that a trim deck would print with delay_of(gain, code) from each source edge."""
+def fake_trim_log(deck, delay_of, fine_excess=0.0):
+    """The log that a trim deck would print with delay_of(gain, code) from each source edge. Where the
+    deck reads taps, the cell is that of a line whose fine full scale is (1 + fine_excess) cells."""
     gain = int(re.search(r"^\* DTC delays at gain (\d+)", deck, re.M).group(1))
     lines = []
     for index, code in enumerate(loop.TRIM_CODES):
         at = loop.TRIM_FIRST + index * loop.TREF + loop.EDGE / 2 + delay_of(gain, code)
         lines.append(f"dtc_refd{index}            =  {at:.9e}")
+    if "dtc_tap0" in deck:
+        cell = (delay_of(gain, 511) - delay_of(gain, 0)) / (15 + 31 / 32 * (1 + fine_excess))
+        lines.append(f"dtc_tap0             =  {loop.TRIM_FIRST + 100 * PS:.9e}")
+        lines.append(f"dtc_tap15            =  {loop.TRIM_FIRST + 100 * PS + 15 * cell:.9e}")
     lines.append(f"dtc_div              =  {loop.TRIM_FIRST + loop.TRIM_DIV + loop.EDGE / 2 + 30 * PS:.9e}")
     lines.append("Total analysis time (seconds) = 40")
     return "\n".join(lines) + "\n"
@@ -452,14 +457,14 @@ def test_dtc_deck_codes_reach_the_flops_between_edges(tmp_path):
         loop.dtc_deck(header, tmp_path / "cells.spice", 80, (511, 0), [], loop.DTC_STEPS[0])
 
 
-def fake_trim_runs(monkeypatch, tmp_path, delay_of):
+def fake_trim_runs(monkeypatch, tmp_path, delay_of, fine_excess=0.0):
     """Trim decks answered from delay_of(gain, code) at 40 CPU seconds each; the names of the runs and
     a header."""
     runs = []
 
     def fake_run(deck, folder, name, minutes=30):
         runs.append(name)
-        return fake_trim_log(deck, delay_of), 40.0
+        return fake_trim_log(deck, delay_of, fine_excess), 40.0
 
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
@@ -483,7 +488,7 @@ def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
     try:
         loop.use_channel("491.52")
         target = loop.TVCO * 511 / 512
-        gain, found, high, div_delay, cpu, edge_cpu = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
+        gain, found, high, div_delay, cpu, edge_cpu, slope = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
         best = min(range(256), key=lambda code: abs(span(code) - target))
     finally:
         loop.use_channel("737.28")
@@ -495,6 +500,48 @@ def test_trim_search_lands_on_the_nearest_gain(monkeypatch, tmp_path, curve):
     assert div_delay == pytest.approx(30 * PS, abs=1e-15)
     assert len(runs) <= loop.TRIM_PROBES and cpu == pytest.approx(40.0 * len(runs))
     assert edge_cpu == pytest.approx(40.0 / len(loop.TRIM_CODES))
+
+
+def test_dtc_slope_range_known_answer_and_a_missing_or_swapped_tap():
+    text = "dtc_tap0 = 1.0e-9\ndtc_tap15 = 2.275e-9\n"
+    # 15 cells of 85 ps, and 511/32 of a cell
+    assert loop.dtc_slope_range(text) == pytest.approx(511 / 32 * 85 * PS, rel=1e-9)
+    with pytest.raises(loop.SpiceError, match="dtc_tap15"):
+        loop.dtc_slope_range("dtc_tap0 = 1.0e-9\n")
+    with pytest.raises(loop.SpiceError, match="does not follow"):
+        loop.dtc_slope_range("dtc_tap0 = 2.275e-9\ndtc_tap15 = 1.0e-9\n")
+
+
+def test_trim_deck_reads_taps_only_on_the_transistor_dtc(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    deck = loop.dtc_deck(header, tmp_path / "cells.spice", 80, loop.TRIM_CODES, [], loop.DTC_STEPS[0])
+    assert "meas tran dtc_tap0 when v(xdtc.tap0)=0.35 rise=1" in deck
+    assert "meas tran dtc_tap15 when v(xdtc.tap15)=0.35 rise=1" in deck
+    stand_in = loop.dtc_deck(header, tmp_path / "cells.spice", 80, loop.TRIM_CODES, ["dtc"], loop.DTC_STEPS[0])
+    assert "dtc_tap" not in stand_in
+
+
+def test_trim_search_aims_the_slope_and_not_the_range(monkeypatch, tmp_path):
+    # The fine full scale sits 10 % above a cell, so the range runs 0.61 % above 511/32 cells: the
+    # search must land on the gain whose slope range, not whose range, is nearest the target.
+    target = loop.TVCO * 511 / 512
+
+    def span(gain):
+        return 0.2e-9 + 180e-9 / (300 - gain)
+
+    def delay_of(gain, code):
+        return 0.35e-9 + span(gain) * code / 511
+
+    excess = 0.10
+    slope_of = {gain: span(gain) * 511 / 32 / (15 + 31 / 32 * (1 + excess)) for gain in range(256)}
+    runs, header = fake_trim_runs(monkeypatch, tmp_path, delay_of, excess)
+    gain, found, high, div_delay, cpu, edge_cpu, slope = loop.trim_dtc(header, tmp_path / "cells", tmp_path, [])
+    best = min(range(256), key=lambda code: abs(slope_of[code] - target))
+    by_range = min(range(256), key=lambda code: abs(span(code) - target))
+    assert best != by_range
+    assert gain == best or abs(slope_of[gain] - target) < loop.TRIM_TOLERANCE * target
+    assert slope == pytest.approx(slope_of[gain], rel=1e-6) and found == pytest.approx(span(gain), rel=1e-6)
 
 
 def test_trim_search_stops_within_the_tolerance(monkeypatch, tmp_path):

@@ -367,6 +367,33 @@ def test_budget_rows_and_total():
     assert "estimate" in budget.table(result)
 
 
+def test_dtc_bias_row_known_answer():
+    noise = {"frequencies": [1e3, 1e7], "dtc_cell_current": 2e-5, "dtc_cell_gm": 4e-4, "dtc_vbn": [1e-16, 1e-16]}
+    density = budget.dtc_bias_time_density(noise, 100e-12, np.array([1e4, 1e6]))
+    # relative current noise 1e-16 V^2/Hz * (20 / V)^2, over a line of 16 cells, line^2 / 3
+    assert density == pytest.approx([(1.6e-9) ** 2 / 3 * 4e-14] * 2)
+    # twice the gm over the same current is four times the density
+    noise["dtc_cell_gm"] = 8e-4
+    assert budget.dtc_bias_time_density(noise, 100e-12, np.array([1e5]))[0] == pytest.approx(4 * density[0])
+
+
+def test_dtc_bias_row_missing_or_garbled_fails():
+    for key in ("dtc_cell_gm", "dtc_vbn"):
+        params = measured()
+        del params["noise"][key]
+        with pytest.raises(ValueError, match=f"noise {key} is missing"):
+            budget.budget(params, 5)
+    for gm in (0.0, -4e-4, "4e-4", float("nan")):
+        params = measured()
+        params["noise"]["dtc_cell_gm"] = gm
+        with pytest.raises(ValueError, match="dtc_cell_gm"):
+            budget.budget(params, 5)
+    params = measured()
+    params["noise"]["dtc_vbn"] = params["noise"]["dtc_vbn"][:3]
+    with pytest.raises(ValueError, match="dtc_vbn"):
+        budget.budget(params, 5)
+
+
 def test_budget_missing_or_garbled_noise_fails():
     params = measured()
     del params["noise"]["isf"]
@@ -590,6 +617,42 @@ def test_trim_without_a_cycle_explains_its_own_lines():
         result = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim})
         assert result["common"] is None and result["dither_lines"] > 0
         assert [round(line["frequency_hz"] / 1e3) for line in result["unexplained"]] == ([1100] if stray else [])
+
+
+def periodic_wander(seed, cycles=4096, period=768, harmonics=100):
+    """An exactly periodic time error: harmonics of fref / period with random sizes and phases."""
+    rng = np.random.default_rng(seed)
+    k = np.arange(cycles)
+    sizes = 1e-12 * np.exp(rng.normal(-3, 1.5, harmonics))
+    return sum(size * np.cos(2 * np.pi * h * k / period + rng.uniform(0, 2 * np.pi))
+               for h, size in zip(range(1, harmonics + 1), sizes))
+
+
+@pytest.mark.parametrize("seed", [19, 26])
+def test_a_period_that_does_not_divide_the_window_is_checked_on_whole_periods(seed):
+    # a trim cycle of 768 over a 4096-cycle window: the lobes of neighbouring harmonics raise a peak
+    # more than a bin from both, which only the whole-period window puts right
+    cycles = 4096
+    trim = 16 + (np.arange(cycles) % 768 < 384).astype(float)
+    gain = np.full(cycles, 148)
+    code = np.full(cycles, 300)
+    wander = periodic_wander(seed)
+    bin_hz = 26e6 / cycles
+    off_grid = spur.check_positions(spur.output_spurs(wander, F_VCO), 26e6 / 256, bin_hz)["off_grid"]
+    plain = spur.explain_off_grid(off_grid, 256, bin_hz, code, {"gain": gain, "trim": trim})
+    assert plain["common"] == 768 and plain["unexplained"]
+    whole = spur.explain_off_grid(off_grid, 256, bin_hz, code, {"gain": gain, "trim": trim}, deviation=wander,
+                                  fvco=F_VCO)
+    assert whole["unexplained"] == []
+
+    # a line off the grid of 768 cycles (220 kHz, between its 6th and 7th harmonics) stays unexplained
+    planted = wander + 0.2e-12 * np.sin(2 * np.pi * 220e3 * np.arange(cycles) / 26e6)
+    off_grid = spur.check_positions(spur.output_spurs(planted, F_VCO), 26e6 / 256, bin_hz)["off_grid"]
+    result = spur.explain_off_grid(off_grid, 256, bin_hz, code, {"gain": gain, "trim": trim}, deviation=planted,
+                                   fvco=F_VCO)
+    assert [round(line["frequency_hz"] / 1e4) for line in result["unexplained"]] == [22]
+    with pytest.raises(ValueError, match="fvco"):
+        spur.explain_off_grid(off_grid, 256, bin_hz, code, {"gain": gain, "trim": trim}, deviation=planted)
 
 
 def test_explain_off_grid_rejects_bad_columns():

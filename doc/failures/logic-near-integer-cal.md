@@ -52,3 +52,22 @@ typed params, with or without this change.
 The longer second calibration moves lock at near-integer words to 49.29 us (tt), 49.60 us (ss) and
 49.06 us (ff), from the model's own lock runs on the fitted params at the words of the model bench's
 sweep. The channel words lock at 34.2 to 36.3 us. `wide_restart` locks at 54.29, 54.79 and 53.06 us.
+
+## With the DTC's own reference
+A DAC step at the 737.28 MHz trim is now 0.52 % of range at ss, against 0.73 % with the subtractive
+DAC, so the gain at N + F - 1/8 lies about 1.7 steps above the one at N + F + 1/8. On the model
+fitted at ss (`model` by `signoff sim`) four cases froze the gain 1.03 to 1.57 codes low:
+`near_integer_high` stored 139.71 from the first calibration and only 139.82 from the second, against
+a balance near 141.4 there, because lead was still held by the pull-in after the quarter-word step.
+
+| variant of the second calibration | failed checks at ss |
+|---|---|
+| two eighths of a step for its first 64 cycles | 2 |
+| a 2.25 us wait before it, with or without the faster start | 1 |
+| a 3 us wait and 39 cycles less calibration | 4 |
+| a 3 us wait | 0 |
+
+The wait before the second calibration is now 3 us (78 cycles), and the restore that follows is
+3.5 us (91 cycles), with offset tracking from 3 us, so the schedule keeps its length and lock its
+time. All 18 cases pass on the fitted tt, ss and ff params of those runs and on the typed tt params,
+with `wide_restart` locking at 54.29, 53.75 and 53.06 us.
