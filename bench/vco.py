@@ -462,6 +462,14 @@ def main():
     powers = {code: tuple(power[(code, vctrl)] for vctrl in VCTRL) for code in range(BANDS)}
     figures = summary(frequencies)
 
+    # the bands and the range rows first, so that a ring that misses a channel still reports them
+    for code in range(BANDS):
+        print(f"band {code:2d}: {frequencies[code][0]:9.3f} {frequencies[code][1]:9.3f} MHz, "
+              f"{powers[code][0]:5.2f} {powers[code][1]:5.2f} mW", file=sys.stderr)
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "overlap_min_band", "band_step_max_pct",
+                 "band_step_max_band", "band_step_min_pct", "tune_min_pct"):
+        print(f"{name} = {figures[name]:.4g}")
+
     low, high = VCTRL
     band, vctrl = locate(frequencies, TARGETS_MHZ[0])
     start, end = frequencies[band]
@@ -474,8 +482,7 @@ def main():
     figures["cpu_s_per_point"] = cpu / len(SWEEP)
     figures["rerun_points"] = len(reruns)
 
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "overlap_min_band", "band_step_max_pct",
-                 "band_step_max_band", "band_step_min_pct", "tune_min_pct", "kv_mhz_per_v", "power_mw"):
+    for name in ("kv_mhz_per_v", "power_mw"):
         print(f"{name} = {figures[name]:.4g}")
     for target in TARGETS_MHZ:
         print(f"band_{int(target)} = {figures[f'band_{int(target)}']}")
@@ -484,9 +491,6 @@ def main():
     print(f"release_shift_pct = {shift:.4g}")
     print(f"cpu_s_per_point = {figures['cpu_s_per_point']:.3g}")
     print(f"rerun_points = {figures['rerun_points']}")
-    for code in range(BANDS):
-        print(f"band {code:2d}: {frequencies[code][0]:9.3f} {frequencies[code][1]:9.3f} MHz, "
-              f"{powers[code][0]:5.2f} {powers[code][1]:5.2f} mW", file=sys.stderr)
     print_cost()
 
 

@@ -627,7 +627,9 @@ logic check on the model at ss, so they are not in the netlist yet (jitter failu
      - high
      - Set the pump code from a two-point count, or a pump current that follows the resistors.
      - Model bandwidth rows at the crossings (``make crossings``).
-     - open, the crossings have not been run
+     - open. The ``vco`` bench by ``signoff sim`` misses the range row at both crossings: band 31
+       reaches 714.4 MHz at 0.45 V at ff, -40 °C with R and C +20 %, and band 0 stays at 478 MHz at
+       0.20 V at ss, 125 °C with R and C -20 %. The model has not been run there
    * - 55
      - The V-to-I's threshold moves with temperature, so a band locked hot needs more vctrl when
        it cools.

@@ -442,3 +442,22 @@ def test_release_shift_known_answer_and_sign():
 def test_deck_sets_the_bypass_level():
     assert "Vbypass bypass 0 0\n" in vco.deck("h", "n", 0.7, [(21, 0.33)])
     assert "Vbypass bypass 0 0.7\n" in vco.deck("h", "n", 0.7, [(21, 0.33)], bypass=0.7)
+
+
+def test_main_prints_the_range_rows_before_failing_on_a_channel_no_band_holds(monkeypatch, tmp_path, capsys):
+    # every band well below 737.28 MHz, 300 to 455 MHz at the low control voltage and 60 MHz more at the high
+    found = {(code, vctrl): 300.0 + 5 * code + (60.0 if vctrl == vco.VCTRL[1] else 0.0)
+             for code in range(vco.BANDS) for vctrl in vco.VCTRL}
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(vco, "environment", lambda: (tmp_path / "h", tmp_path / "c", tmp_path))
+    monkeypatch.setattr(vco, "sweep", lambda *args: (found, {point: 5.0 for point in found}, 100.0, []))
+    monkeypatch.setattr(vco, "drop_deck", lambda *args: "deck")
+    monkeypatch.setattr(vco, "run", lambda *args, **kwargs: ("log", 1.0))
+    monkeypatch.setattr(vco, "values", lambda log, names: {})
+    monkeypatch.setattr(vco, "worst_drop", lambda found: 1e-3)
+    monkeypatch.setattr(vco, "release_shift", lambda *args: -0.5)
+    with pytest.raises(ValueError, match="no band holds 737.28"):
+        vco.main()
+    out = capsys.readouterr().out
+    assert "fmin_mhz = 300" in out and "fmax_mhz = 515" in out
+    assert "power_mw" not in out
