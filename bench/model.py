@@ -138,7 +138,7 @@ def spur_case(measured, n, fraction, run):
             raise BenchError(f"trace of N = {n}, F = {fraction} has no {' or '.join(missing)} column")
         toggles = spur.explain_off_grid(check["off_grid"], predicted["Y"] * predicted["R"], bin_hz, trace["code"],
                                         {name: trace[name] for name in spur.TOGGLES}, deviation=deviation,
-                                        fvco=fvco)
+                                        fvco=fvco, error=trace["error"])
 
     model = loop.band_loop(measured, int(run["band"]), fvco, int(run["icp"]))
     linear = spur.worst_spur(trace["error"], fvco, model)

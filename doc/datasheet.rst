@@ -235,7 +235,7 @@ near the same codes at every corner: about 220 for 2.4 ns, 205 for 491.52 MHz an
      - 1.105 ns (ff, 0.735 V)
 
 These are from the ``dtcslow`` and ``dtcfast`` benches by ``signoff sim`` (transistors). With the
-bias block disabled the DTC still draws 30 µA at code 0 and 18 µA at code 255 at tt, 27 °C (an
+bias block disabled the DTC still draws 29 µA at code 0 and 17 µA at code 255 at tt, 27 °C (an
 operating point), because the amplifier's tail leakage keeps it regulating, and at 125 °C the idle
 block leaks about 0.4 mA, mostly through its ramp loads. A DTC enable would cut both (design review
 case 66).

@@ -741,8 +741,8 @@ Case 61 is the fault that led to the change.
      - low
      - None: the DTC has no enable, and its ramp loads leak about 0.4 mA at 125 °C when idle anyway.
      - Operating point with ``en`` low.
-     - tt, 27 °C, 0.7 V: the DTC draws 30 µA at code 0 and 18 µA at code 255 with the bias block
-       off, against 343 and 104 µA on. Open
+     - tt, 27 °C, 0.7 V, operating points: the DTC draws 29 µA at code 0 and 17 µA at code 255
+       with the bias block off, against 354 and 104 µA on. Open
    * - 67
      - At 125 °C and low supply the sources keep little drain voltage, so the code-0 unit falls up
        to 15 % below the code-255 unit at ss with R -20 %.

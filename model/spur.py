@@ -319,7 +319,8 @@ def trim_lines(trim, range_db=CHECK_RANGE_DB + DITHER_MARGIN_DB, fref=F_REF, f_m
     return sorted(frequency for frequency, amplitude, _ in found if amplitude >= largest * 10 ** (-range_db / 20))
 
 
-def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF, deviation=None, fvco=None):
+def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF, deviation=None, fvco=None,
+                     error=None):
     """Lines off the word's grid, set against the LMS gain's and the offset trim's own toggling.
 
     toggles maps "gain" and "trim" to their per-cycle columns. Where every one repeats, a line may
@@ -332,7 +333,11 @@ def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF, d
     Where the common period does not divide the window, the lines of a pattern with that period
     fall between bins, and the lobes of neighbouring ones can raise a peak more than a bin from
     both. So with the trace's deviation (and fvco) given, the grid is checked again on the last
-    whole number of common periods, where every such line sits on a bin."""
+    whole number of common periods, where every such line sits on a bin.
+
+    The trim steps the pump's UP current, so it also scales the charge that each cycle's time error
+    drives: with the trace's time error given, the lines of the trim's dither times that error count
+    among the dither lines as well."""
     unknown = sorted(set(toggles) - set(TOGGLES))
     if unknown:
         raise ValueError(f"no toggling column called {', '.join(unknown)}")
@@ -366,6 +371,11 @@ def explain_off_grid(off_grid, word_period, bin_hz, code, toggles, fref=F_REF, d
         if np.any(columns["gain"] != columns["gain"][0]):
             dither += dither_lines(columns["gain"], code, fref=fref)
         dither += trim_lines(columns["trim"], fref=fref)
+        if error is not None:
+            error = np.asarray(error, dtype=float)
+            if error.shape != np.shape(code):
+                raise ValueError(f"error and code differ in length ({error.size} and {np.size(code)})")
+            dither += dither_lines(columns["trim"], error - error.mean(), fref=fref)
         if dither:
             left = off_lines(left, dither, bin_hz)
     return {"word_period": int(word_period), "periods": periods, "common": common, "grid": grid,

@@ -292,8 +292,8 @@ NNin2 vq vdv ot vss nmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt
 NPld1 od od vdd vdd pmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
 NPld2 vq od vdd vdd pmos_lvt nfin=256 l=42n delvtrand={mc*agauss(0,sigvt,1)/sqrt(256)}
 Cq vq vdd {1p*cscale}
-* Lifts vq when ibn is off. The sources then still draw 12 to 25 uA at tt, 27 C, without a DTC
-* enable to cut them.
+* Lifts vq when ibn is off, though the tail's leakage still holds the sources partly on: the DTC
+* then draws 17 to 29 uA at tt, 27 C, for want of an enable.
 Rpu vdd vq {20meg*rscale}
 
 * reference source, 43 units (44 uA at tt)

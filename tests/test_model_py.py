@@ -655,6 +655,29 @@ def test_a_period_that_does_not_divide_the_window_is_checked_on_whole_periods(se
         spur.explain_off_grid(off_grid, 256, bin_hz, code, {"gain": gain, "trim": trim}, deviation=planted)
 
 
+def test_the_trim_times_the_time_error_explains_its_lines():
+    # a trim that toggles at random scales the pump's charge on an 812.5 kHz time error, which puts
+    # lines at 812.5 kHz either side of the trim's own; a planted 2.21 MHz line stays unexplained
+    cycles = 4096
+    k = np.arange(cycles)
+    trim = 14 + np.repeat(np.random.default_rng(7).integers(0, 2, cycles // 16), 16).astype(float)
+    error = 2e-12 * np.sin(2 * np.pi * 812.5e3 * k / 26e6)
+    gain = np.full(cycles, 150.0)
+    code = np.full(cycles, 300.0)
+    product = sine(1.625e6, 1e-12, cycles=cycles) + 0.3 * (trim - trim.mean()) * error
+    off_grid, word_period, bin_hz = off_word_grid(product)
+    alone = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim})
+    assert alone["periods"]["trim"] is None and len(alone["unexplained"]) > 10
+    both = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim}, error=error)
+    assert both["unexplained"] == []
+    planted = product + sine(2.21e6, 0.05e-12, cycles=cycles)
+    off_grid, word_period, bin_hz = off_word_grid(planted)
+    result = spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim}, error=error)
+    assert [round(line["frequency_hz"] / 1e4) for line in result["unexplained"]] == [221]
+    with pytest.raises(ValueError, match="error and code differ"):
+        spur.explain_off_grid(off_grid, word_period, bin_hz, code, {"gain": gain, "trim": trim}, error=error[:-1])
+
+
 def test_explain_off_grid_rejects_bad_columns():
     code = np.full(256, 300)
     with pytest.raises(ValueError, match="no trim column"):
