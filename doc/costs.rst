@@ -77,8 +77,8 @@ Sizing
      - Sizing
    * - ``loop``
      - tt, ss, ff
-     - about 45 min at tt (22 cycles, 2720 CPU s for the settling deck, fits 6 to 8 min); 25 to 30
-       cycles before the first check was foretold
+     - 10 to 14 min in the sign-off of commit e17428b (21 to 23 cycles); 25 to 30 cycles before the
+       first check was foretold
      - transistor DTC; the ideal-DTC loop model foretells the first cycle at which the last ten
        errors lie within 90 ps and the last two groups of five within 18 ps of each other (0.9 of
        the lock rows), 22 at tt and 26 at ss, and the deck checks there and then every cycle, 30 at
@@ -86,17 +86,22 @@ Sizing
        points about the lock voltage and the trim search starts at the corner's earlier trim
    * - ``hold``
      - tt, ss, ff
-     - 11 to 21 min (610, 540 and 944 CPU s for the run in lock, fits 2.5 to 5 min)
+     - 7 to 15 min in the sign-off of commit e17428b
      - the settling bench's fits again, then 12 reference cycles of the settling deck started in
        lock, and a second run only where the first run's charges all have one sign; at ff the
        first step control stops 43 ns in and the second runs
    * - ``dtc``
      - tt, ss, ff
-     - 45 to 63 min
+     - 11 to 16 min in the sign-off of commit e17428b
      - three fixed seeds side by side, as the core tokens allow; one to three one-edge trim probes
        that stop once tap16 has risen,
        a 32-edge run that reads every code, and a two-edge run at gain 0, a seed; ``make dtc-seeds``
        reads seeds 1 to 20 at one corner outside CI
+   * - ``dtcslow``, ``dtcfast``
+     - tt, ss, ff at two supplies each, at their crossings
+     - 43 to 63 CPU s a point
+     - one two-edge span run a seed (code 0, then 511) at gain code 255 or 0, seeds 1 to 3, on a
+       testbench with an 8 ns reference high
    * - ``logic``
      - once
      - under 1 min
@@ -134,7 +139,17 @@ Sizing
      - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
        edge, averaged over a window that holds one of each event of a cycle
 
-The latest whole sign-off, ``.ci/run`` on a clean clone of commit 1457f24, took 2646 s (44.1 minutes)
+The latest whole sign-off, ``.ci/run`` on a clean clone of commit e17428b (the DTC on its own
+reference, with the span rows), took 2123 s (35.4 minutes) on the 8 cores, SIGNOFF OPEN: setup and
+tests 26 s, the benches 1950 s and the faults' reruns 147 s. By each bench's own ``bench_cpu_s``,
+the settling runs took 645, 589 and 811 s at tt, ss and ff, the runs in lock 450, 449 and 929 s, the
+DTC bench 822, 684 and 940 s, the twelve span points 43 to 63 s each (618 s in all), the six VCO
+sweeps 173 to 311 s (1314 s in all), the model bench 497, 386 and 560 s, the power bench 347 s, the
+pump bench 190 to 225 s a corner and the logic bench 5 s, about 178 CPU minutes before the faults'
+reruns. The commit before it (8aacb78) ran the same benches in 2369 s and stopped on the model
+bench's spur position check at ss (model spur window failure note).
+
+A whole sign-off, ``.ci/run`` on a clean clone of commit 1457f24, took 2646 s (44.1 minutes)
 on the 8 cores: setup and tests 44 s, the benches 2416 s and the faults' reruns 184 s, with the
 same figures as the run of commit 16fa298 below. No bench ended at its time limit or on the time
 step. Some decks stopped on the time step and ran again under their next step control, as their

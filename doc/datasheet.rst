@@ -234,7 +234,8 @@ near the same codes at every corner: about 220 for 2.4 ns, 205 for 491.52 MHz an
      - ≤ 1.354 ns, 511/512 of the 737.28 MHz period
      - 1.105 ns (ff, 0.735 V)
 
-These are from the ``dtcslow`` and ``dtcfast`` benches by ``signoff sim`` (transistors). With the
+These are from the ``dtcslow`` and ``dtcfast`` benches in the whole sign-off from a clean clone of
+commit e17428b (transistors). With the
 bias block disabled the DTC still draws 29 µA at code 0 and 17 µA at code 255 at tt, 27 °C (an
 operating point), because the amplifier's tail leakage keeps it regulating, and at 125 °C the idle
 block leaks about 0.4 mA, mostly through its ramp loads. A DTC enable would cut both (design review
@@ -279,11 +280,11 @@ rather than through the filters' 20 µs time constant.
      - 96 cycles
      - half a step, then the MU step
    * - second calibration
-     - 39 + 128 cycles
-     - near-integer words only, at N + F - 1/8
+     - 78 + 176 cycles
+     - near-integer words only: a 3 µs wait after the word steps to N + F - 1/8, then calibration
    * - restore
-     - 130 cycles (5 µs)
-     - near-integer words only: F restored, offset tracking from 4 µs
+     - 91 cycles (3.5 µs)
+     - near-integer words only: F restored, offset tracking from 3 µs
    * - run
      - from 64 clean cycles
      - lock count, offset tracking, LMS tracking unless the word is near-integer
@@ -380,15 +381,16 @@ close over the channels, and one code serves all three.
 
 The schedule is counted from a cold supply ramp. The loop's slow tail after release, or after F is
 restored, shrinks about fivefold a microsecond, so the mean phase error is near 1 ps 6 µs after
-release and within a few picoseconds 4 µs after the restore. In the model bench (SV model fitted on
+release and a few picoseconds 3 µs after the restore. In the model bench (SV model fitted on
 transistors at the corner, with the RTL) lock comes 49.29 µs after enable at near-integer words and
 36.02 µs at the channels at tt, and 49.60 and 36.33 µs at ss, with the bias settle taken from a cold
-ramp (1.28 µs at tt, 1.60 µs at ss, set by ``ok``). The near-integer calibration takes longer than
-before because its first window now steps in three gears (half a step, an eighth, then the register's
-step) and its second window runs 176 cycles. Each restart of the 64-cycle lock count costs about
-2.5 µs. The logic case with two ``wide`` cycles late in the count locked after 54.29, 54.79 and
-53.06 µs on the models fitted at tt, ss and ff in the previous whole sign-off, so two restarts still
-fit in the 60 µs row.
+ramp (1.28 µs at tt, 1.60 µs at ss, set by ``ok``). The near-integer calibration is the longest
+path. Its first window steps in three gears (half a step, an eighth, then the register's step), and
+its second window runs 176 cycles from 3 µs after the word steps, since the gain at the second word
+lies about 1.7 DAC steps from the first at ss and the loop's pull-in holds ``lead`` until then. Each
+restart of the 64-cycle lock count costs about 2.5 µs. The logic case with two ``wide`` cycles late
+in the count locked after 54.29, 53.75 and 53.06 µs on the models fitted at tt, ss and ff by
+``signoff sim``, so two restarts still fit in the 60 µs row.
 
 Loop model
 ----------
@@ -420,9 +422,12 @@ circuit* (sections 4.1 and 4.2).
 
 In the whole sign-off from a clean clone, the model bench takes the bandwidth and margin over every
 band that the count threshold of band search can select at each channel, each at the gain measured
-10 mV either side of its own lock voltage. It gives at tt 1.170 to 1.289 MHz of closed-loop bandwidth and 56.6° of margin, a worst spur of -43.5 dBc over the sweep and lock 49.3 µs after enable at near-integer words, and at ss 1.155 to 1.305 MHz, 53.9°, -45.6 dBc and 49.6 µs, and at ff
-1.101 to 1.177 MHz, 55.2°, -44.4 dBc and 48.1 µs. The jitter estimate is 3.53 ps at tt, 3.83 ps at ss and 3.12 ps at ff, against the
-5 ps row. The budget takes every device outside the ring's stages through the gate lines
+10 mV either side of its own lock voltage (commit e17428b). It gives at tt 1.170 to 1.289 MHz of
+closed-loop bandwidth and 56.6° of margin, a worst spur of -42.7 dBc over the sweep and lock 49.3 µs
+after enable at near-integer words, at ss 1.155 to 1.305 MHz, 53.9°, -43.5 dBc and 49.6 µs, and at
+ff 1.101 to 1.177 MHz, 55.2°, -43.5 dBc and 49.1 µs. The jitter estimate is 3.52 ps at tt, 3.58 ps
+at ss and 3.29 ps at ff, against the 5 ps row, with 0.13 ps at tt from the noise of the DTC's gate
+line (its reference, gain DAC and diode) through the cells' gm. The budget takes every device outside the ring's stages through the gate lines
 coherently, and refers the lines to vctrl through their gains measured by voltage steps. With the
 fixed lines filtered, the ring's common noise is no longer the largest part: the DTC's
 deterministic error, the pump, the loop filter's resistor and the V-to-I share the total (jitter
@@ -441,14 +446,17 @@ CORNER=tt`` from the model bench's run.
 The same bench runs the logic bench's 18 cases on the
 model it fitted: none fails at any corner.
 
-In the whole sign-off from a clean clone (commit 776fc7f, transistors against the model), the settling
-run fills the same model from its own fits and runs its response to the same 300 ps phase step. The two agree within 0.98 % of the peak error at tt, 1.64 % at ss and 1.05 % at ff. The
-run less the model's response with an ideal DTC, fitted against each cycle's code, gives the DTC's
-range error (-0.028, -0.216 and -0.275 % at tt, ss and ff, against ±0.5 %). The loop's static offset
-at the middle pump trim is read by the ``hold`` bench in the same sign-off, a second run of the
-same deck started in lock, where the line
-through each cycle's pump charge against its time error crosses zero: +0.22 and +0.82 ps at tt and
-ss and -0.08 ps at ff, against ±2 ps. In an earlier sign-off the step run's fit read more (+0.92 and +2.84 ps at tt and ss),
+In the whole sign-off from a clean clone (commit e17428b, transistors against the model), the
+settling run fills the same model from its own fits and runs its response to the same 300 ps phase
+step. The two agree within 1.55 % of the peak error at tt, 1.53 % at ss and 0.99 % at ff. The DTC's
+gain is preset where 511/32 of its mean cell (tap 0 to tap 15 of a trim deck) meets 511/512 of a
+period, because that slope is what sign-LMS settles on: the range from code 0 to 511 runs 0.2 to
+0.3 % longer through the fine stage's full scale. The run less the model's response with an ideal
+DTC, fitted against each cycle's code, gives the DTC's range error (+0.120, +0.042 and -0.042 % at
+tt, ss and ff, against ±0.5 %). The loop's static offset at the middle pump trim is read by the
+``hold`` bench in the same sign-off, a second run of the same deck started in lock, where the line
+through each cycle's pump charge against its time error crosses zero: +0.13 and +0.57 ps at tt and
+ss and -0.02 ps at ff, against ±2 ps. In an earlier sign-off the step run's fit read more (+0.92 and +2.84 ps at tt and ss),
 because while the divider leads by tens of picoseconds the pump's DN side charges as if the balance
 sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench of the sign-off of commit 16fa298 measures the
 balance of the PFD and pump directly, with refd and div from kit inverters, at 0.20, 0.32 and

@@ -426,8 +426,9 @@ SV model closed around the RTL, and the two theses' figures against the model's 
        every stage.
      - the model bench sums every source outside the stages coherently on the four gate-line groups
        (``test_source_common_to_every_stage_adds_coherently``, ``test_vctrl_path_gives_back_the_step_kv``).
-       With the legs split and the fixed lines filtered, ``model`` by ``signoff sim`` gives
-       3.53, 3.83 and 3.12 ps at tt, ss and ff, against 5 ps (see the jitter failure note, attempt 5)
+       With the legs split and the fixed lines filtered, the whole sign-off from a clean clone of
+       commit e17428b gives 3.52, 3.58 and 3.29 ps at tt, ss and ff, against 5 ps (see the jitter
+       failure note, attempt 5)
    * - 32
      - The bias block's 4-fin mirrors move ``ibn_dtc`` from -49 % to +57 % over eight seeds, and
        seed 4 trims at gain 253 of 255 at ss. Icp and the VCO bias come from the same mirrors.
@@ -454,7 +455,8 @@ SV model closed around the RTL, and the two theses' figures against the model's 
      - high
      - A fine-gain trim set on each die by a second sign-LMS on the fine code's sign.
      - ``dtc_step`` over seeds at every corner.
-     - open
+     - open: 6.21, 5.21 and 6.93 ps at tt, ss and ff in the whole sign-off from a clean clone of
+       commit e17428b
    * - 35
      - The lock rows read the loop's slow tail. A linear loop with an ideal DTC stops where the
        settling runs stopped, and with a 4 % DTC range error it still passes.
@@ -699,7 +701,7 @@ Case 61 is the fault that led to the change.
      - high
      - The DTC's own vdd/2-over-R reference, not the PTAT bias.
      - ``dtc_span_slow``, ``dtc_span_fast``
-     - least 2.786 ns, largest 1.105 ns
+     - 2.786 ns least, 1.105 ns largest
    * - 62
      - The gain bits reach the switches without retiming, so a change can land while an edge is in
        the line. A source that was open dumps the charge of its floating drain onto vbn: 20.7 fC for
@@ -726,7 +728,7 @@ Case 61 is the fault that led to the change.
      - None in this change; the step was the same with the subtractive DAC (case 33). LMS dithers
        between two codes, and the spur row sees it through the model's table of 256 codes.
      - Model spur sweep, which includes 491.52 MHz.
-     - ``model`` by ``signoff sim``: -50.6, -48.5 and -50.3 dBc at 491.52 MHz at tt, ss and ff;
+     - whole sign-off of commit e17428b: -50.6, -48.5 and -50.3 dBc at 491.52 MHz at tt, ss and ff;
        open as case 33
    * - 65
      - The settling run's start codes disagree with a 1.4:1 process spread of the cells' ramp charge.
@@ -734,7 +736,8 @@ Case 61 is the fault that led to the change.
      - None needed at the sign-off corners, which pair ss with R +20 % and ff with R -20 %; the
        crossings are held by the span rows.
      - Settling run's trim search.
-     - ``loop`` by ``signoff sim``: trims 139 to 142 at tt, ss and ff, two probes each
+     - ``loop`` in the whole sign-off of commit e17428b: trims 142, 139 and 142 at tt, ss and ff, two
+       probes each
    * - 66
      - With the bias block off, leakage keeps the amplifier regulating and the sources still draw
        current.
