@@ -139,8 +139,21 @@ Sizing
      - one reference cycle of the whole chip on transistors from 3.6 ns after the first divider
        edge, averaged over a window that holds one of each event of a cycle
 
-The latest whole sign-off, ``.ci/run`` on a clean clone of commit e17428b (the DTC on its own
-reference, with the span rows), took 2123 s (35.4 minutes) on the 8 cores, SIGNOFF OPEN: setup and
+The latest whole sign-off, ``.ci/run`` on a clean clone of commit 0b2feaf, with an empty HOME and
+CI=true, took 2253 s (37.6 minutes) on the 8 cores, SIGNOFF OPEN: setup and tests 29 s, the benches
+2076 s and the faults' reruns 147 s. Two planted-fault settling runs (``make loop-gain-off`` and
+``make loop-trim-off``) shared the cores with it. By each bench's own ``bench_cpu_s``, the settling
+runs took 703, 654 and 878 s at tt, ss and ff, the runs in lock 453, 431 and 932 s, the DTC bench
+881, 706 and 1004 s, the twelve span points 48 to 66 s each (661 s in all), the six VCO sweeps 186
+to 333 s (1421 s in all), the model bench 512, 404 and 595 s, the power bench 336 s, the pump bench
+207 to 245 s a corner and the logic bench 5 s, about 188 CPU minutes before the faults' reruns. No
+bench ended at its time limit or on the time step. Decks that stopped on the time step ran again
+under their next step control, as their benches provide: the run in lock at ff, the divider deck of
+both settling benches at ff and two VCO points at ff, -40 C (band 21 at 0.20 V and band 4 at
+0.45 V). Several DTC decks found no operating point under KLU and ran again without it.
+
+The whole sign-off of commit e17428b (the DTC on its own reference, with the span rows), with the
+same product files, took 2123 s (35.4 minutes) on the 8 cores, SIGNOFF OPEN: setup and
 tests 26 s, the benches 1950 s and the faults' reruns 147 s. By each bench's own ``bench_cpu_s``,
 the settling runs took 645, 589 and 811 s at tt, ss and ff, the runs in lock 450, 449 and 929 s, the
 DTC bench 822, 684 and 940 s, the twelve span points 43 to 63 s each (618 s in all), the six VCO

@@ -70,7 +70,8 @@ Conditions and inputs
    * - Reference
      - 26 MHz crystal oscillator
    * - Reference phase-noise floor that the jitter figure assumes
-     - -150 dBc/Hz at 26 MHz, flat (not simulated), about 0.3 ps of the jitter at tt
+     - -150 dBc/Hz at 26 MHz, flat (not simulated), 0.34 ps of the jitter at tt (model bench, whole
+       sign-off from a clean clone of commit 0b2feaf)
 
 Pipeline
 --------
@@ -101,13 +102,13 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
    * - bias
      - vdd vss en ibn_cp ibn_dtc ibn_vco vpre ok
      - Self-biased reference on a resistor, with start-up. Three outputs of 10.6 µA at tt and ff
-       and 11.6 µA at ss, ``ok`` after 1.28 µs at tt (1.60 at ss, 1.05 at ff), all from the
-       ``pfdcp`` bench in the sign-off (transistors); ``vpre`` is designed for 0.32 V, the filter
-       preset.
+       and 11.6 µA at ss (``pfdcp`` bench), ``ok`` after 1.28 µs at tt (1.60 at ss, 1.05 at ff;
+       ``model`` bench), both in the whole sign-off from a clean clone of commit 0b2feaf
+       (transistors). ``vpre`` is designed for 0.32 V, the filter preset.
    * - pfd
      - vdd vss refd div rstb up upb dn dnb lead wide
      - Tristate PFD of resettable flops with an RC reset delay (reset pulse 84.3, 111.6 and
-       66.4 ps at tt, ss and ff, ``pfdcp`` bench in the whole sign-off, transistors), a symmetric arbiter
+       66.4 ps at tt, ss and ff, ``pfdcp`` bench in the whole sign-off from a clean clone of commit 0b2feaf, transistors), a symmetric arbiter
        for ``lead``, and a window detector for ``wide`` designed for about 0.4 ns (the bench checks
        0.3 ns low and 0.5 ns high). A pass gate on each true output matches the flop's output
        inverter, and weak cross-coupled inverters hold up with upb and dn with dnb, because any skew
@@ -116,7 +117,7 @@ the devices. Buses are flattened with the most significant bit first (``band4`` 
      - vdd vss up upb dn dnb icp4..icp0 trim4..trim0 ibn preset vpre vctrl
      - Current steering with a dummy branch and a replica that holds the up and down currents
        equal from 0.20 to 0.45 V (worst mismatch 0.70, 1.90 and 0.90 % at tt, ss and ff at pump
-       code 5, ``pfdcp`` bench in the whole sign-off, transistors). The replica carries a copy of
+       code 5, ``pfdcp`` bench in the whole sign-off from a clean clone of commit 0b2feaf, transistors). The replica carries a copy of
        the middle trim, so the balance stays flat over vctrl, and each input pair of the dummy
        buffer drives its own output device, which holds the dummy node within about 2 mV of vctrl.
        Icp is (code + 1) × 10 µA. The trim adds or removes up to 6 % of Icp on the UP source, only
@@ -188,14 +189,15 @@ opens the lines drop a little and the ring slows. The ``vco`` bench prints both 
      - -0.10 / -2.19 mV
      - -0.050 / -0.661 %
 
-These are from the ``vco`` bench by ``signoff sim`` at each corner (transistors). The drop builds over
+These are from the ``vco`` bench in the whole sign-off from a clean clone of commit 0b2feaf at each
+corner (transistors). The drop builds over
 about 20 µs after release, and the loop takes up the move in vctrl, a few millivolts at the Kv below.
 That slow move falls in the calibration, though, and it is an open fault (design review case 53).
 In the loop model with the drift applied, the offset search reads the loop's lag behind it as pump
 offset: at tt the trim ends the calibration 12 codes high, and at ss (-0.64 %) it reaches its rail and
 ``cal_fail`` latches. The sign-off's model leaves the drift out. Unity-gain followers after the
 filters, at sixteen times the fixed current, remove the move (under 0.01 %) and met the jitter row
-in a whole sign-off at 4.04, 4.39 and 3.64 ps, for about 5 mW more, but that sign-off missed one
+in the whole sign-off of commit 3d2ca6a at 4.04, 4.39 and 3.64 ps, for about 5 mW more, but that sign-off missed one
 logic check on the model at ss, so they are not in this netlist yet (jitter failure note).
 
 DTC gain
@@ -210,13 +212,14 @@ block's PTAT current only biases the amplifier, so its mirror spread stays out o
 
 The gain DAC is a base of 41 units and 2^i units for bit i. Each source sits on a 48 kΩ/2^i source
 resistor (50 mV), which holds the ratios to the resistors and the step at a major carry within about
-half a unit (1 sigma), and behind a switch that a set bit opens. The current into the 20-fin diode
+half a unit (1 sigma; operating points over mismatch seeds, design review case 63), and behind a switch that a set bit opens. The current into the 20-fin diode
 vbn is therefore about (296 - code) units, and a higher code gives more delay. The diode mirrors it
 to the cells' starving devices at 1:160.
 
 What the DAC has to cover is then the resistors' ±20 %, the process and the supply. The trims sit
-near the same codes at every corner: about 220 for 2.4 ns, 205 for 491.52 MHz and 140 to 150 for
-737.28 MHz. Two rows of the design hold the DAC's ends where the cells run fastest and slowest:
+near the same codes at every corner: 218 to 222 for 2.4 ns (``dtc`` bench, seeds 1 to 3), 205 for
+491.52 MHz and 145 to 152 for 737.28 MHz (``model`` bench, seed 1), and 139 to 142 for 737.28 MHz in
+the settling runs, all in the whole sign-off from a clean clone of commit 0b2feaf. Two rows of the design hold the DAC's ends where the cells run fastest and slowest:
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +238,7 @@ near the same codes at every corner: about 220 for 2.4 ns, 205 for 491.52 MHz an
      - 1.105 ns (ff, 0.735 V)
 
 These are from the ``dtcslow`` and ``dtcfast`` benches in the whole sign-off from a clean clone of
-commit e17428b (transistors). With the
+commit 0b2feaf (transistors). With the
 bias block disabled the DTC still draws 29 µA at code 0 and 17 µA at code 255 at tt, 27 °C (an
 operating point), because the amplifier's tail leakage keeps it regulating, and at 125 °C the idle
 block leaks about 0.4 mA, mostly through its ramp loads. A DTC enable would cut both (design review
@@ -374,7 +377,7 @@ a VCO outside 450 to 800 MHz (for example N = 30, F = 2^20 - 4096, 805.9 MHz) ra
 ``out_of_range``, and the sequencer then starts nothing until a word inside the range is written.
 
 The pump code is 5 (60 µA) at all three channels. With the ring's split legs the 737.28 MHz lock band
-tunes at 853 MHz/V at tt, 694 at ss and 969 at ff (5 mV steps in the model bench), so the
+tunes at 853 MHz/V at tt, 694 at ss and 969 at ff (5 mV steps in the model bench, whole sign-off from a clean clone of commit 0b2feaf), so the
 spread of Kv over the corners no longer adds to that of Icp·R1. A ring's gain grows with its
 frequency, and the V-to-I's legs follow the band's legs, so Kv/N and with it the bandwidth stay
 close over the channels, and one code serves all three.
@@ -382,8 +385,9 @@ close over the channels, and one code serves all three.
 The schedule is counted from a cold supply ramp. The loop's slow tail after release, or after F is
 restored, shrinks about fivefold a microsecond, so the mean phase error is near 1 ps 6 µs after
 release and a few picoseconds 3 µs after the restore. In the model bench (SV model fitted on
-transistors at the corner, with the RTL) lock comes 49.29 µs after enable at near-integer words and
-36.02 µs at the channels at tt, and 49.60 and 36.33 µs at ss, with the bias settle taken from a cold
+transistors at the corner, with the RTL, in the whole sign-off from a clean clone of commit 0b2feaf)
+lock comes 49.29 µs after enable at near-integer words and 36.02 µs at the channels at tt, and 49.60
+and 36.33 µs at ss, with the bias settle taken from a cold
 ramp (1.28 µs at tt, 1.60 µs at ss, set by ``ok``). The near-integer calibration is the longest
 path. Its first window steps in three gears (half a step, an eighth, then the register's step), and
 its second window runs 176 cycles from 3 µs after the word steps, since the gain at the second word
@@ -422,7 +426,7 @@ circuit* (sections 4.1 and 4.2).
 
 In the whole sign-off from a clean clone, the model bench takes the bandwidth and margin over every
 band that the count threshold of band search can select at each channel, each at the gain measured
-10 mV either side of its own lock voltage (commit e17428b). It gives at tt 1.170 to 1.289 MHz of
+10 mV either side of its own lock voltage (commit 0b2feaf). It gives at tt 1.170 to 1.289 MHz of
 closed-loop bandwidth and 56.6° of margin, a worst spur of -42.7 dBc over the sweep and lock 49.3 µs
 after enable at near-integer words, at ss 1.155 to 1.305 MHz, 53.9°, -43.5 dBc and 49.6 µs, and at
 ff 1.101 to 1.177 MHz, 55.2°, -43.5 dBc and 49.1 µs. The jitter estimate is 3.52 ps at tt, 3.58 ps
@@ -446,7 +450,7 @@ CORNER=tt`` from the model bench's run.
 The same bench runs the logic bench's 18 cases on the
 model it fitted: none fails at any corner.
 
-In the whole sign-off from a clean clone (commit e17428b, transistors against the model), the
+In the whole sign-off from a clean clone (commit 0b2feaf, transistors against the model), the
 settling run fills the same model from its own fits and runs its response to the same 300 ps phase
 step. The two agree within 1.55 % of the peak error at tt, 1.53 % at ss and 0.99 % at ff. The DTC's
 gain is preset where 511/32 of its mean cell (tap 0 to tap 15 of a trim deck) meets 511/512 of a
@@ -456,15 +460,15 @@ DTC, fitted against each cycle's code, gives the DTC's range error (+0.120, +0.0
 tt, ss and ff, against ±0.5 %). The loop's static offset at the middle pump trim is read by the
 ``hold`` bench in the same sign-off, a second run of the same deck started in lock, where the line
 through each cycle's pump charge against its time error crosses zero: +0.13 and +0.57 ps at tt and
-ss and -0.02 ps at ff, against ±2 ps. In an earlier sign-off the step run's fit read more (+0.92 and +2.84 ps at tt and ss),
+ss and -0.02 ps at ff, against ±2 ps. The step run's own fit in the same sign-off reads more (+1.17 and +2.28 ps at tt and ss),
 because while the divider leads by tens of picoseconds the pump's DN side charges as if the balance
 sat about 2.5 ps later, and the fit takes that into its offset. The ``pfdcp`` bench of the sign-off of commit 16fa298 measures the
 balance of the PFD and pump directly, with refd and div from kit inverters, at 0.20, 0.32 and
 0.45 V: -0.14, -0.37 and -0.36 ps at tt, +0.66, +0.04 and +0.10 ps at ss, +0.80, +0.19 and +0.11 ps
 at ff. The loop reads up to a picosecond above it, because the DTC's 1.5 to 1.9 ps output edge
 crosses vdd/2 ahead of the PFD's own threshold by more than the divider's slower edge does. With
-the DTC gain three codes off its trim at tt (``make loop-gain-off``), the range error read +1.785 % while the lock
-rows still passed, and with the pump trim 11 codes up (``make loop-trim-off``) the offset read +4.82 ps, so each row shows its own
+the DTC gain three codes off its trim at tt (``make loop-gain-off`` on commit 0b2feaf), the range error read +1.816 % while the lock
+rows still passed (57.6 ps, drift 10.1 ps), and with the pump trim 11 codes up (``make loop-trim-off`` on the same commit) the offset read +4.96 ps, so each row shows its own
 fault.
 
 Results

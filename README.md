@@ -29,7 +29,7 @@ ASAP7 models with 0.15 fF on every local net. The settling run in CI is transist
 DTC, PFD, charge pump and loop filter, with a behavioural oscillator and dividers that the same run
 fits to their transistor decks at the corner, as the specification allows: the whole loop on
 transistors costs about 790 CPU seconds a reference cycle against 94 for this run at tt.
-"Whole sign-off from a clean clone" is `.ci/run` on a clean clone of commit e17428b (2123 s, 35.4 minutes,
+"Whole sign-off from a clean clone" is `.ci/run` on a clean clone of commit 0b2feaf (2253 s, 37.6 minutes,
 SIGNOFF OPEN). The pump rows are unchanged since the sign-off of commit 1457f24.
 
 | row | limit | figure | corner | run | source |
@@ -37,8 +37,8 @@ SIGNOFF OPEN). The pump rows are unchanged since the sign-off of commit 1457f24.
 | lock_tt: largest time error over the last ten cycles | ≤ 100 ps | 49.6 ps (initial error 288.1 ps, 21 cycles, pump code 5) | tt | `loop` settling run, whole sign-off from a clean clone | transistors, behavioural oscillator and dividers |
 | lock at every corner | ≤ 100 ps | 49.6, 45.7, 64.5 ps (21, 21 and 23 cycles, the first check foretold by the ideal-DTC loop model) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
 | lock_drift | ≤ 20 ps | 15.6, 11.7, 12.3 ps | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone | as above |
-| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | +0.120, +0.042, -0.042 % at gains 142, 139 and 142, trimmed where 511/32 mean cells meet 511/512 of a period; +1.785 % with the gain three codes off its trim at tt in an earlier sign-off, which fails the row as it must | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
-| loop_offset: static offset at the middle pump trim, where each cycle's pump charge against its time error crosses zero in a run started in lock (own row) | ±2 ps | +0.13, +0.57, -0.02 ps; +4.82 ps with the pump trim 11 codes up at tt in an earlier sign-off, which fails the row as it must | tt, ss, ff | `hold` bench, whole sign-off from a clean clone; `make loop-trim-off` at tt | transistors, behavioural oscillator and dividers |
+| loop_dtc_range: DTC range error, the run less the ideal-DTC model fitted against each cycle's code (own row) | ±0.5 % | +0.120, +0.042, -0.042 % at gains 142, 139 and 142, trimmed where 511/32 mean cells meet 511/512 of a period; +1.816 % with the gain three codes off its trim at tt (`make loop-gain-off` on commit 0b2feaf), which fails the row as it must while the lock rows pass (57.6 ps, drift 10.1 ps) | tt, ss, ff | `loop` settling run, whole sign-off from a clean clone; `make loop-gain-off` at tt | transistors and model |
+| loop_offset: static offset at the middle pump trim, where each cycle's pump charge against its time error crosses zero in a run started in lock (own row) | ±2 ps | +0.13, +0.57, -0.02 ps; +4.96 ps with the pump trim 11 codes up at tt (`make loop-trim-off` on commit 0b2feaf), which fails the row as it must | tt, ss, ff | `hold` bench, whole sign-off from a clean clone; `make loop-trim-off` at tt | transistors, behavioural oscillator and dividers |
 | cp_balance: the divider's lead at zero net pump charge, middle trim, vctrl 0.20 / 0.32 / 0.45 V (own row) | ±2 ps | -0.14 / -0.37 / -0.36, +0.66 / +0.04 / +0.10, +0.80 / +0.19 / +0.11 ps (before the pump's replica took a copy of the middle trim and its dummy buffer an output device for each input pair: +1.39 / -0.27 / -2.48, +4.63 / +0.93 / -1.95, +1.77 / +0.42 / -1.36 ps) | tt, ss, ff | `pfdcp`, whole sign-off from a clean clone (pump code 5) | transistors |
 | vco_fmin | ≤ 450 MHz | 365.4 / 410.5, 376.8 / 401.6, 347.3 / 408.5 MHz | tt, ss, ff at -40 / 125 °C | `vco`, whole sign-off from a clean clone | transistors |
 | vco_fmax | ≥ 800 MHz | 996.0 / 971.2, 998.2 / 935.3, 968.8 / 974.5 MHz | tt, ss, ff at -40 / 125 °C | as above | transistors |
